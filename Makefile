@@ -1,0 +1,108 @@
+# ============================================================================
+# Makefile  acvex build, characterisation and library merge
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+KIT        := sky130_fd_sc_hd
+KIT_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/spice/$(KIT).spice
+BUILD      := build
+ACVEX      := $(BUILD)/cmake/acvex
+LAUNCH     ?=
+JOBS       ?= $(shell nproc)
+
+# ----------------------------------------------------------------------------
+# library sets
+
+DATAPATH_CELLS   := inv_1 nand2_1 xor2_1
+DATAPATH_CORNERS := tt_025C_1v80 tt_025C_1v40
+
+# Temperature field of a corner name (025C), and the corners at it
+temp_of     = $(word 2,$(subst _, ,$(1)))
+corners_at  = $(subst $(space),$(comma),$(strip $(foreach c,$(DATAPATH_CORNERS),$(if $(filter $(1),$(call temp_of,$(c))),$(c)))))
+empty       :=
+space       := $(empty) $(empty)
+comma       := ,
+DATAPATH_TEMPS := $(sort $(foreach c,$(DATAPATH_CORNERS),$(call temp_of,$(c))))
+
+.PHONY: all build test datapath clean-lib
+all: datapath
+
+# ----------------------------------------------------------------------------
+# program and unit tests
+
+build:
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+$(ACVEX): build
+
+test: build
+	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+
+# ----------------------------------------------------------------------------
+# kit header and run-time netlists
+
+$(BUILD)/kit/header.json: | build
+	mkdir -p $(dir $@)
+	$(ACVEX) libhead --kit $(KIT) --out $@
+
+# One subckt per file, cut from the kit's SPICE, so that the characteriser
+# and signoff include the same text.
+$(BUILD)/netlist/$(KIT)__%.spice: $(KIT_SPICE)
+	mkdir -p $(dir $@)
+	awk '/^\.subckt $(KIT)__$* /,/^\.ends/' $< > $@.part
+	grep -q '^\.ends' $@.part || { echo "no subckt $(KIT)__$* in $<" >&2; rm -f $@.part; exit 1; }
+	mv $@.part $@
+
+$(BUILD)/lib/head/%.lib: $(BUILD)/kit/header.json
+	mkdir -p $(dir $@)
+	$(ACVEX) libhead --header $< --corner $* --out $@
+
+# ----------------------------------------------------------------------------
+# characterisation jobs: one cell at one temperature
+
+define job_rule
+$(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/cell.sp decks/chain.sp $(BUILD)/kit/header.json \
+    $(BUILD)/netlist/$(KIT)__$(1).spice $(BUILD)/netlist/$(KIT)__inv_1.spice | build
+	rm -rf $(BUILD)/run/$(1).$(2)
+	mkdir -p $(BUILD)/run/$(1).$(2)
+	$(LAUNCH) $(ACVEX) char --cell cells/$(1).lib --chain-cell cells/inv_1.lib \
+	  --header $(BUILD)/kit/header.json --corners $(call corners_at,$(2)) \
+	  --run $(BUILD)/run/$(1).$(2) --lib $(BUILD)/lib \
+	  --netlist $(BUILD)/netlist/$(KIT)__$(1).spice \
+	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice
+endef
+$(foreach cell,$(DATAPATH_CELLS),$(foreach temp,$(DATAPATH_TEMPS),$(eval $(call job_rule,$(cell),$(temp)))))
+
+# ----------------------------------------------------------------------------
+# merge: header, fragments in cell-list order, closing brace
+
+# A cell that failed at a corner is left out; it must then stand in
+# signoff/pending, or the merge stops.
+define merge_rule
+$(BUILD)/lib/$(1)/$(3).lib: $(BUILD)/lib/head/$(3).lib \
+    $(foreach cell,$(2),$(BUILD)/run/$(cell).$(call temp_of,$(3))/summary.json)
+	mkdir -p $$(dir $$@)
+	cat $$< > $$@.part
+	for cell in $(2); do \
+	  fragment=$(BUILD)/lib/$(3)/$(KIT)__$$$$cell.lib; \
+	  failure=$(BUILD)/lib/$(3)/$(KIT)__$$$$cell.fail; \
+	  if [ -f $$$$fragment ]; then cat $$$$fragment >> $$@.part; \
+	  elif [ -f $$$$failure ]; then \
+	    cat $$$$failure >&2; \
+	    grep -q "^$(1):liberty:$(KIT)__$$$${cell}/$(3)/present" signoff/pending || \
+	      { echo "$(KIT)__$$$$cell failed at $(3) and is not in signoff/pending" >&2; exit 1; }; \
+	  else echo "no fragment or failure record for $$$$cell at $(3)" >&2; exit 1; fi; \
+	done
+	echo "}" >> $$@.part
+	mv $$@.part $$@
+endef
+$(foreach corner,$(DATAPATH_CORNERS),$(eval $(call merge_rule,datapath,$(DATAPATH_CELLS),$(corner))))
+
+datapath: $(foreach c,$(DATAPATH_CORNERS),$(BUILD)/lib/datapath/$(c).lib) \
+          $(foreach c,$(DATAPATH_CELLS),$(BUILD)/netlist/$(KIT)__$(c).spice)
+
+clean-lib:
+	rm -rf $(BUILD)/lib $(BUILD)/run $(BUILD)/kit $(BUILD)/netlist

@@ -1,0 +1,114 @@
+// ============================================================================
+// cell.cc  cell templates
+// ============================================================================
+
+#include "char/cell.h"
+
+#include <algorithm>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "char/function.h"
+#include "liberty/reader.h"
+
+namespace acvex {
+
+CellTemplate CellTemplate::readFile(const std::string &path)
+{
+  std::ifstream stream(path);
+  if (!stream)
+    throw CellError(path + ": cannot read cell template");
+  std::stringstream buffer;
+  buffer << stream.rdbuf();
+  return readText(buffer.str(), path);
+}
+
+// A cell template is a Liberty cell group holding pins, pg_pins and
+// functions only.
+CellTemplate CellTemplate::readText(const std::string &text, const std::string &path)
+{
+  std::unique_ptr<LibertyGroup> group;
+  try {
+    group = readLibertyText(text, path);
+  } catch (const LibertyError &error) {
+    throw CellError(error.what());
+  }
+  auto where = [&](const LibertyGroup &g) {
+    return path + ":" + std::to_string(g.line) + ": ";
+  };
+  if (group->type != "cell" || group->names.size() != 1)
+    throw CellError(where(*group) + "a cell template holds one cell group");
+
+  auto attribute = [&](const LibertyGroup &g, const std::string &name,
+                       bool needed) -> std::string {
+    const LibertyAttribute *found = g.findAttribute(name);
+    if (!found || found->values.size() != 1) {
+      if (needed)
+        throw CellError(where(g) + g.type + " " +
+                        (g.names.empty() ? "" : g.names[0]) + " has no " + name);
+      return "";
+    }
+    return found->values[0];
+  };
+
+  CellTemplate cell;
+  cell.name = group->names[0];
+  for (const LibertyGroup *pg_pin : group->groupsOfType("pg_pin")) {
+    if (pg_pin->names.size() != 1)
+      throw CellError(where(*pg_pin) + "pg_pin needs one name");
+    cell.supplies.push_back({pg_pin->names[0], attribute(*pg_pin, "pg_type", true),
+                             attribute(*pg_pin, "related_bias_pin", false)});
+  }
+  for (const LibertyGroup *pin : group->groupsOfType("pin")) {
+    if (pin->names.size() != 1)
+      throw CellError(where(*pin) + "pin needs one name");
+    std::string direction = attribute(*pin, "direction", true);
+    if (direction == "input")
+      cell.inputs.push_back(pin->names[0]);
+    else if (direction == "output")
+      cell.outputs.push_back({pin->names[0], attribute(*pin, "function", true)});
+    else
+      throw CellError(where(*pin) + "pin " + pin->names[0] + " has direction " +
+                      direction);
+  }
+
+  // Consistency
+  if (cell.inputs.empty() || cell.outputs.empty())
+    throw CellError(path + ": cell " + cell.name + " needs inputs and outputs");
+  std::set<std::string> names;
+  for (const std::string &input : cell.inputs)
+    if (!names.insert(input).second)
+      throw CellError(path + ": pin " + input + " is listed twice");
+  for (const OutputPin &output : cell.outputs) {
+    if (!names.insert(output.name).second)
+      throw CellError(path + ": pin " + output.name + " is listed twice");
+    try {
+      BoolFunction function(output.function);
+      for (const std::string &variable : function.variables())
+        if (std::find(cell.inputs.begin(), cell.inputs.end(), variable) ==
+            cell.inputs.end())
+          throw CellError(path + ": function of " + output.name + " names " +
+                          variable + ", which is not an input");
+    } catch (const FunctionError &error) {
+      throw CellError(path + ": pin " + output.name + ": " + error.what());
+    }
+  }
+  for (const char *pg_type : {"primary_power", "primary_ground", "nwell", "pwell"})
+    try {
+      cell.supply(pg_type);
+    } catch (const CellError &error) {
+      throw CellError(where(*group) + error.what());
+    }
+  return cell;
+}
+
+const SupplyPin &CellTemplate::supply(const std::string &pg_type) const
+{
+  for (const SupplyPin &pin : supplies)
+    if (pin.pg_type == pg_type)
+      return pin;
+  throw CellError("cell " + name + " has no pg_pin of type " + pg_type);
+}
+
+} // namespace acvex

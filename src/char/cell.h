@@ -1,0 +1,46 @@
+// ============================================================================
+// cell.h  cell templates
+// ============================================================================
+
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace acvex {
+
+class CellError : public std::runtime_error
+{
+public:
+  using std::runtime_error::runtime_error;
+};
+
+struct SupplyPin
+{
+  std::string name;              // VPWR
+  std::string pg_type;           // primary_power, primary_ground, nwell, pwell
+  std::string related_bias_pin;  // may be empty
+  bool isPower() const { return pg_type == "primary_power" || pg_type == "nwell"; }
+};
+
+struct OutputPin
+{
+  std::string name;
+  std::string function;
+};
+
+// Pins and functions of one combinational cell, from cells/NAME.lib.
+struct CellTemplate
+{
+  std::string name;  // full kit name
+  std::vector<std::string> inputs;
+  std::vector<OutputPin> outputs;
+  std::vector<SupplyPin> supplies;
+
+  static CellTemplate readFile(const std::string &path);
+  static CellTemplate readText(const std::string &text, const std::string &path);
+  const SupplyPin &supply(const std::string &pg_type) const;
+};
+
+} // namespace acvex

@@ -1,0 +1,83 @@
+// ============================================================================
+// corner.cc  kits and corner names
+// ============================================================================
+
+#include "char/corner.h"
+
+#include <cmath>
+#include <cstdio>
+#include <regex>
+
+namespace acvex {
+
+std::string Corner::name() const
+{
+  int temp = static_cast<int>(std::lround(temperature));
+  long millivolts = std::lround(vdd * 100.0);
+  char buffer[64];
+  if (temp < 0)
+    std::snprintf(buffer, sizeof buffer, "%s_n%02dC_%ldv%02ld", process.c_str(),
+                  -temp, millivolts / 100, millivolts % 100);
+  else
+    std::snprintf(buffer, sizeof buffer, "%s_%03dC_%ldv%02ld", process.c_str(), temp,
+                  millivolts / 100, millivolts % 100);
+  return buffer;
+}
+
+Corner Corner::parse(const std::string &name)
+{
+  static const std::regex pattern("(tt|ss|ff|sf|fs)_(n[0-9]{2,3}|[0-9]{3})C_([0-9])v([0-9]{2})");
+  std::smatch match;
+  if (!std::regex_match(name, match, pattern))
+    throw CornerError("corner '" + name +
+                      "' is not of the form tt_025C_1v80 or tt_n40C_1v20");
+  Corner corner;
+  corner.process = match[1];
+  std::string temperature = match[2];
+  corner.temperature = temperature[0] == 'n' ? -std::stod(temperature.substr(1))
+                                             : std::stod(temperature);
+  corner.vdd = std::stod(match[3]) + std::stod(match[4]) / 100.0;
+  if (corner.vdd <= 0.0)
+    throw CornerError("corner '" + name + "' has no supply");
+  return corner;
+}
+
+// ---------------------------------------------------------------------------
+
+Kit Kit::find(const std::string &name, const std::string &pdk_root)
+{
+  if (name != "sky130_fd_sc_hd")
+    throw CornerError("unknown kit '" + name +
+                      "': the known kit is sky130_fd_sc_hd");
+  if (pdk_root.empty())
+    throw CornerError("PDK_ROOT is not set");
+  return Kit{name, pdk_root, "sky130A"};
+}
+
+std::string Kit::libertyFile(const std::string &corner) const
+{
+  return pdk_root + "/" + pdk + "/libs.ref/" + name + "/lib/" + name + "__" +
+         corner + ".lib";
+}
+
+std::string Kit::spiceFile() const
+{
+  return pdk_root + "/" + pdk + "/libs.ref/" + name + "/spice/" + name + ".spice";
+}
+
+std::string Kit::lefFile() const
+{
+  return pdk_root + "/" + pdk + "/libs.ref/" + name + "/lef/" + name + ".lef";
+}
+
+std::string Kit::modelLibrary() const
+{
+  return pdk_root + "/" + pdk + "/libs.tech/combined/sky130.lib.spice";
+}
+
+std::string Kit::cellName(const std::string &short_name) const
+{
+  return name + "__" + short_name;
+}
+
+} // namespace acvex

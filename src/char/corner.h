@@ -1,0 +1,45 @@
+// ============================================================================
+// corner.h  kits and corner names
+// ============================================================================
+
+#pragma once
+
+#include <stdexcept>
+#include <string>
+
+namespace acvex {
+
+class CornerError : public std::runtime_error
+{
+public:
+  using std::runtime_error::runtime_error;
+};
+
+// tt_025C_1v80, tt_n40C_1v20: process, temperature, supply.
+struct Corner
+{
+  std::string process;
+  double temperature = 0.0;  // C
+  double vdd = 0.0;          // V
+
+  std::string name() const;
+  static Corner parse(const std::string &name);
+};
+
+// Where a kit's views lie under PDK_ROOT. Only kits installed on this
+// machine are known; any other name is an error.
+struct Kit
+{
+  std::string name;
+  std::string pdk_root;
+  std::string pdk;
+
+  static Kit find(const std::string &name, const std::string &pdk_root);
+  std::string libertyFile(const std::string &corner) const;
+  std::string spiceFile() const;
+  std::string lefFile() const;
+  std::string modelLibrary() const;
+  std::string cellName(const std::string &short_name) const;
+};
+
+} // namespace acvex

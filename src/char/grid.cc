@@ -1,0 +1,136 @@
+// ============================================================================
+// grid.cc  index grids and the refinement rule
+// ============================================================================
+
+#include "char/grid.h"
+
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+namespace acvex {
+
+std::vector<double>
+geometricIndex(double first, double last, int count)
+{
+  if (count < 2 || !(first > 0.0) || !(last > first) || !std::isfinite(last)) {
+    std::ostringstream message;
+    message << "geometricIndex: bad index from " << first << " to " << last
+            << " with " << count << " points";
+    throw std::invalid_argument(message.str());
+  }
+
+  std::vector<double> index(count);
+  const double span = last / first;
+  for (int i = 0; i < count; ++i)
+    index[i] = first * std::pow(span, static_cast<double>(i) / (count - 1));
+
+  // Pin both ends so the written index holds the requested values exactly.
+  index.front() = first;
+  index.back() = last;
+  return index;
+}
+
+bool
+missesTolerance(double interpolated, double direct, const Tolerance &tolerance)
+{
+  double error = std::fabs(interpolated - direct);
+  return error > tolerance.percent / 100.0 * std::fabs(direct)
+      && error > tolerance.absolute;
+}
+
+// ----------------------------------------------------------------------------
+
+namespace {
+
+int
+middleInterval(size_t size)
+{
+  return static_cast<int>((size - 2) / 2);
+}
+
+int
+lastInterval(size_t size)
+{
+  return static_cast<int>(size - 2);
+}
+
+double
+intervalCentre(const std::vector<double> &index, int interval)
+{
+  return 0.5 * (index[interval] + index[interval + 1]);
+}
+
+} // namespace
+
+std::vector<CheckPoint>
+intervalCheckPoints(const std::vector<double> &index1,
+                    const std::vector<double> &index2)
+{
+  if (index1.size() < 2)
+    throw std::invalid_argument("intervalCheckPoints: index1 has "
+                                + std::to_string(index1.size())
+                                + " points, at least 2 are needed");
+  if (index2.size() == 1)
+    throw std::invalid_argument("intervalCheckPoints: index2 has 1 point, "
+                                "at least 2 are needed");
+
+  const int last1 = lastInterval(index1.size());
+  const int middle1 = middleInterval(index1.size());
+
+  // One-axis table
+  if (index2.empty()) {
+    CheckPoint last;
+    last.x1 = intervalCentre(index1, last1);
+    last.interval1 = last1;
+    last.name = "last1";
+
+    CheckPoint centre;
+    centre.x1 = intervalCentre(index1, middle1);
+    centre.interval1 = middle1;
+    centre.name = "centre";
+    return {last, centre};
+  }
+
+  const int last2 = lastInterval(index2.size());
+  const int middle2 = middleInterval(index2.size());
+
+  CheckPoint along1;
+  along1.x1 = intervalCentre(index1, last1);
+  along1.x2 = intervalCentre(index2, middle2);
+  along1.interval1 = last1;
+  along1.interval2 = middle2;
+  along1.name = "last1";
+
+  CheckPoint along2;
+  along2.x1 = intervalCentre(index1, middle1);
+  along2.x2 = intervalCentre(index2, last2);
+  along2.interval1 = middle1;
+  along2.interval2 = last2;
+  along2.name = "last2";
+
+  CheckPoint centre;
+  centre.x1 = intervalCentre(index1, middle1);
+  centre.x2 = intervalCentre(index2, middle2);
+  centre.interval1 = middle1;
+  centre.interval2 = middle2;
+  centre.name = "centre";
+
+  return {along1, along2, centre};
+}
+
+std::vector<double>
+splitInterval(const std::vector<double> &index, int interval)
+{
+  if (interval < 0 || static_cast<size_t>(interval) + 1 >= index.size())
+    throw std::out_of_range("splitInterval: interval "
+                            + std::to_string(interval) + " of an index with "
+                            + std::to_string(index.size()) + " points");
+
+  std::vector<double> split(index);
+  split.insert(split.begin() + interval + 1, intervalCentre(index, interval));
+  return split;
+}
+
+} // namespace acvex

@@ -1,0 +1,843 @@
+// ============================================================================
+// job.cc  one cell at one temperature across its corners
+// ============================================================================
+
+#include "char/job.h"
+
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include <nlohmann/json.hpp>
+
+#include "char/arcs.h"
+#include "char/cell.h"
+#include "char/corner.h"
+#include "char/function.h"
+#include "char/grid.h"
+#include "char/measure.h"
+#include "char/netlist.h"
+#include "liberty/header.h"
+#include "liberty/writer.h"
+#include "spice/deck.h"
+#include "spice/session.h"
+
+namespace acvex {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// Grid constants
+
+constexpr double first_slew = 5e-12;         // s, fixed at every corner
+constexpr double last_slew_nominal = 1.5e-9; // s, times k
+constexpr double first_load = 0.5e-15;       // F
+constexpr double last_load = 80e-15;         // F
+constexpr int index_points = 8;
+constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
+constexpr double start_offset = 10e-12;      // s, before the first edge
+constexpr double settle_fraction = 0.01;     // of the rail
+
+// A point that could not be measured, kept for the failure record.
+class PointError : public std::runtime_error
+{
+public:
+  using std::runtime_error::runtime_error;
+};
+
+std::string nodeName(const std::string &pin)
+{
+  std::string name = "p_";
+  for (char c : pin)
+    name += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return name;
+}
+
+std::string sourceName(const std::string &pin)
+{
+  return "v" + nodeName(pin);
+}
+
+std::string loadName(const std::string &pin)
+{
+  return "cl_" + nodeName(pin).substr(2);
+}
+
+std::string format(double value)
+{
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "%.6g", value);
+  return buffer;
+}
+
+// Output edges seen after the input's rising and falling ramps.
+struct EdgeResult
+{
+  double delay = 0.0;
+  double slew = 0.0;
+};
+
+struct PointResult
+{
+  EdgeResult after_input_rise;
+  EdgeResult after_input_fall;
+};
+
+struct TableMiss
+{
+  std::string table;
+  std::string point;
+  double slew = 0.0;
+  double load = 0.0;
+  double interpolated = 0.0;
+  double direct = 0.0;
+};
+
+struct ArcOutcome
+{
+  std::vector<double> index1;
+  std::vector<double> index2;
+  std::map<std::string, Table> tables;
+  int checks = 0;
+  int refinements = 0;
+  double worst_check_error_ps = 0.0;
+  double worst_check_error_pct = 0.0;
+};
+
+// This process and its finished chain child
+double cpuSeconds()
+{
+  double seconds = 0.0;
+  for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+    rusage usage{};
+    getrusage(who, &usage);
+    seconds += usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 +
+               usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
+  }
+  return seconds;
+}
+
+long peakKilobytes()
+{
+  long peak = 0;
+  for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+    rusage usage{};
+    getrusage(who, &usage);
+    peak = std::max(peak, usage.ru_maxrss);
+  }
+  return peak;
+}
+
+// ---------------------------------------------------------------------------
+// Characteriser
+
+class Characteriser
+{
+public:
+  Characteriser(const JobOptions &options);
+  int run();
+
+private:
+  std::string portList(const CellTemplate &cell, const std::vector<std::string> &ports,
+                       const std::string &netlist,
+                       const std::map<std::string, std::string> &signals);
+  void writeDeckCopy(const std::vector<std::string> &lines, const std::string &name);
+  void loadChainDeck();
+  void loadCellDeck();
+  json measureChain();
+  void setCorner(const Corner &corner);
+  void holdInputs(const std::map<std::string, bool> &levels);
+  double stageDelay();
+
+  PointResult measurePoint(const CombinationalArc &arc, double slew, double load,
+                           const PointResult *neighbour);
+  PointResult measurePointOnce(const CombinationalArc &arc, double slew,
+                               double load, double max_step_scale);
+  std::pair<double, double> measureCharge(const std::string &pin,
+                                          const std::map<std::string, bool> &side,
+                                          double slew, double load);
+
+  ArcOutcome characteriseArc(const CombinationalArc &arc);
+  void writeFragment(const Corner &corner, const CellGroup &cell);
+  void writeFailure(const Corner &corner, const std::string &reason);
+
+  double rampTime(double slew) const { return slew * header_.slew_derate / header_.slewSpanRise(); }
+
+  JobOptions options_;
+  CellTemplate cell_;
+  CellTemplate chain_cell_;
+  LibertyHeader header_;
+  std::vector<Corner> corners_;
+  std::vector<std::string> dut_ports_;
+  std::vector<std::string> chain_ports_;
+  double area_ = 0.0;
+  std::vector<CombinationalArc> arcs_;
+  std::unique_ptr<SpiceSession> session_;
+
+  // Corner state
+  double vdd_ = 0.0;
+  double stage_delay_ = 0.0;
+  double k_ = 1.0;
+  std::vector<double> slew_index_;
+  std::vector<double> load_index_;
+  double expected_delay_ = 0.0;
+  double expected_window_ = 0.0;
+  std::map<std::string, double> current_loads_;
+
+  json summary_;
+  int failed_points_ = 0;
+  int retried_points_ = 0;
+};
+
+Characteriser::Characteriser(const JobOptions &options) :
+  options_(options)
+{
+  cell_ = CellTemplate::readFile(options_.cell_template);
+  chain_cell_ = CellTemplate::readFile(options_.chain_template);
+  std::ifstream header_stream(options_.header);
+  if (!header_stream)
+    throw std::runtime_error(options_.header + ": cannot read header");
+  json header_json;
+  try {
+    header_json = json::parse(header_stream);
+  } catch (const json::exception &error) {
+    throw std::runtime_error(options_.header + ": " + error.what());
+  }
+  header_ = headerFromJson(header_json);
+
+  if (options_.corners.empty())
+    throw std::runtime_error("no corners given");
+  for (const std::string &name : options_.corners) {
+    corners_.push_back(Corner::parse(name));
+    if (corners_.back().temperature != corners_.front().temperature)
+      throw std::runtime_error("corners of one job must share a temperature: " +
+                               corners_.front().name() + " and " + name);
+  }
+
+  dut_ports_ = readSubcktPorts(options_.netlist, cell_.name);
+  chain_ports_ = readSubcktPorts(options_.chain_netlist, chain_cell_.name);
+  area_ = readMacroArea(options_.lef, cell_.name);
+
+  for (const OutputPin &output : cell_.outputs) {
+    BoolFunction function(output.function);
+    for (CombinationalArc &arc : deriveArcs(output.name, function, cell_.inputs))
+      arcs_.push_back(arc);
+  }
+  if (arcs_.empty())
+    throw std::runtime_error("cell " + cell_.name + " has no timing arc");
+}
+
+// ---------------------------------------------------------------------------
+// Deck
+
+std::string Characteriser::portList(const CellTemplate &cell,
+                                    const std::vector<std::string> &ports,
+                                    const std::string &netlist,
+                                    const std::map<std::string, std::string> &signals)
+{
+  std::string text;
+  for (const std::string &port : ports) {
+    std::string node;
+    for (const SupplyPin &supply : cell.supplies)
+      if (supply.name == port)
+        node = supply.isPower() ? "vdd" : "0";
+    if (node.empty()) {
+      auto found = signals.find(port);
+      if (found == signals.end())
+        throw std::runtime_error(netlist + ": port " + port + " of " + cell.name +
+                                 " is not in its cell template");
+      node = found->second;
+    }
+    text += node + ' ';
+  }
+  return text;
+}
+
+void Characteriser::writeDeckCopy(const std::vector<std::string> &lines,
+                                  const std::string &name)
+{
+  std::ofstream copy(options_.run_folder + "/" + name);
+  for (const std::string &line : lines)
+    copy << line << '\n';
+}
+
+// The chain has its own circuit because its devices would otherwise be
+// solved in every cell transient (five times the cost on inv_1).
+void Characteriser::loadChainDeck()
+{
+  if (chain_cell_.inputs.size() != 1 || chain_cell_.outputs.size() != 1)
+    throw std::runtime_error(options_.chain_template + ": chain cell must be an inverter");
+  std::string ports = portList(chain_cell_, chain_ports_, options_.chain_netlist,
+                               {{chain_cell_.inputs[0], "in"},
+                                {chain_cell_.outputs[0].name, "out"}});
+  DeckTemplate deck = DeckTemplate::readFile(options_.chain_deck);
+  std::vector<std::string> lines = deck.fill({
+    {"models", options_.models},
+    {"chain_netlist", fs::absolute(options_.chain_netlist).string()},
+    {"chain_ports", ports},
+    {"chain_cell", chain_cell_.name},
+    {"vdd", format(header_.nom_voltage)},
+    {"temperature", format(header_.nom_temperature)},
+  });
+  writeDeckCopy(lines, "chain.sp");
+  session_->load(lines);
+}
+
+// A second circuit in one libngspice instance loads about three times slower
+// than the first, so the chain runs in a child process with its own instance.
+json Characteriser::measureChain()
+{
+  fs::path record = fs::path(options_.run_folder) / "chain.json";
+  fs::remove(record);
+  std::fflush(nullptr);
+  pid_t child = fork();
+  if (child < 0)
+    throw std::runtime_error("cannot fork the chain measurement");
+  if (child == 0) {
+    int status = 0;
+    try {
+      json result;
+      session_ = std::make_unique<SpiceSession>(options_.run_folder + "/chain.log");
+      loadChainDeck();
+      Corner nominal{"tt", header_.nom_temperature, header_.nom_voltage};
+      setCorner(nominal);
+      result["nominal_stage_delay_s"] = stageDelay();
+      for (const Corner &corner : corners_) {
+        json stage;
+        try {
+          setCorner(corner);
+          stage["stage_delay_s"] = stageDelay();
+        } catch (const PointError &error) {
+          stage["failure"] = std::string("inverter chain: ") + error.what();
+        }
+        result["corners"][corner.name()] = stage;
+      }
+      result["transients"] = session_->transientCount();
+      std::ofstream out(record);
+      out << result.dump(2) << '\n';
+      if (!out)
+        status = 1;
+    } catch (const std::exception &error) {
+      std::fprintf(stderr, "acvex char: inverter chain: %s\n", error.what());
+      status = 1;
+    }
+    std::fflush(nullptr);
+    _exit(status);
+  }
+
+  int status = 0;
+  if (waitpid(child, &status, 0) != child || !WIFEXITED(status) ||
+      WEXITSTATUS(status) != 0)
+    throw std::runtime_error("inverter chain measurement failed; see " +
+                             (fs::path(options_.run_folder) / "chain.log").string());
+  std::ifstream in(record);
+  return json::parse(in);
+}
+
+void Characteriser::loadCellDeck()
+{
+  std::map<std::string, std::string> signals;
+  std::string sources;
+  std::vector<std::string> saves;
+  for (const std::string &input : cell_.inputs) {
+    signals[input] = nodeName(input);
+    sources += sourceName(input) + ' ' + nodeName(input) +
+               " 0 pulse(0 0 1 10p 10p 1 2)\n";
+    saves.push_back(nodeName(input));
+    saves.push_back(sourceName(input) + "#branch");
+  }
+  std::string loads;
+  for (const OutputPin &output : cell_.outputs) {
+    signals[output.name] = nodeName(output.name);
+    loads += loadName(output.name) + ' ' + nodeName(output.name) + " 0 1f\n";
+    saves.push_back(nodeName(output.name));
+  }
+
+  DeckTemplate deck = DeckTemplate::readFile(options_.deck);
+  std::vector<std::string> lines = deck.fill({
+    {"models", options_.models},
+    {"netlist", fs::absolute(options_.netlist).string()},
+    {"dut_ports", portList(cell_, dut_ports_, options_.netlist, signals)},
+    {"cell", cell_.name},
+    {"input_sources", sources},
+    {"output_loads", loads},
+    {"vdd", format(corners_.front().vdd)},
+    {"temperature", format(corners_.front().temperature)},
+    {"saves", saveLine(saves)},
+  });
+  writeDeckCopy(lines, "cell.sp");
+  session_->load(lines);
+}
+
+void Characteriser::setCorner(const Corner &corner)
+{
+  vdd_ = corner.vdd;
+  session_->alterValue("vvdd", vdd_);
+  session_->setTemperature(corner.temperature);
+}
+
+void Characteriser::holdInputs(const std::map<std::string, bool> &levels)
+{
+  for (const std::string &input : cell_.inputs) {
+    auto found = levels.find(input);
+    double level = found != levels.end() && found->second ? vdd_ : 0.0;
+    session_->alterPulse(sourceName(input), level, level, 1, 10e-12, 10e-12, 1, 2);
+  }
+}
+
+// Stage delay of inv_1 in a chain, mean of both edges over four stages.
+double Characteriser::stageDelay()
+{
+  double window = 1e-9;
+  for (int attempt = 0; attempt <= options_.settle_doublings; attempt++) {
+    double start = start_offset;
+    double width = window;
+    double stop = start + 2 * chain_ramp + 2 * window;
+    session_->alterPulse("vchain", 0, vdd_, start, chain_ramp, chain_ramp, width, 2 * stop);
+    Waveforms wave = session_->transient(window / 2000, stop, window / 2000, {"c1", "c5"});
+    double level = vdd_ * header_.input_threshold_rise / 100.0;
+    try {
+      double fall_edge = start + chain_ramp + width;
+      double rise_c1 = findCrossing(wave.time, wave["c1"], level, Edge::fall, start);
+      double rise_c5 = findCrossing(wave.time, wave["c5"], level, Edge::fall, start);
+      double fall_c1 = findCrossing(wave.time, wave["c1"], level, Edge::rise, fall_edge);
+      double fall_c5 = findCrossing(wave.time, wave["c5"], level, Edge::rise, fall_edge);
+      if (rise_c5 < fall_edge)
+        return ((rise_c5 - rise_c1) + (fall_c5 - fall_c1)) / 8.0;
+    } catch (const MeasureError &) {
+    }
+    window *= 2;
+  }
+  throw PointError("inverter chain did not settle within " +
+                   std::to_string(options_.settle_doublings) + " window doublings");
+}
+
+// ---------------------------------------------------------------------------
+// Measurement
+
+PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double slew,
+                                            double load, double max_step_scale)
+{
+  holdInputs(arc.side_state);
+  for (const OutputPin &output : cell_.outputs) {
+    double value = output.name == arc.output ? load : load_index_[load_index_.size() / 2];
+    if (current_loads_[output.name] != value) {
+      session_->alterValue(loadName(output.name), value);
+      current_loads_[output.name] = value;
+    }
+  }
+
+  double ramp = rampTime(slew);
+  double max_step = std::min(slew, expected_delay_) / 20.0 * max_step_scale;
+  double window = std::max(expected_window_, ramp + 20 * stage_delay_);
+  double in_rise = vdd_ * header_.input_threshold_rise / 100.0;
+  double in_fall = vdd_ * header_.input_threshold_fall / 100.0;
+  double out_rise = vdd_ * header_.output_threshold_rise / 100.0;
+  double out_fall = vdd_ * header_.output_threshold_fall / 100.0;
+  double lower_rise = vdd_ * header_.slew_lower_rise / 100.0;
+  double upper_rise = vdd_ * header_.slew_upper_rise / 100.0;
+  double lower_fall = vdd_ * header_.slew_lower_fall / 100.0;
+  double upper_fall = vdd_ * header_.slew_upper_fall / 100.0;
+  std::string in = nodeName(arc.related_pin);
+  std::string out = nodeName(arc.output);
+
+  for (int attempt = 0; attempt <= options_.settle_doublings; attempt++) {
+    double start = start_offset;
+    double fall_start = start + ramp + window;
+    double stop = fall_start + ramp + window;
+    session_->alterPulse(sourceName(arc.related_pin), 0, vdd_, start, ramp, ramp,
+                         window, 2 * stop);
+    Waveforms wave = session_->transient(max_step, stop, max_step, {in, out});
+
+    // Settled before the second edge and at the end
+    const std::vector<double> &output = wave[out];
+    double first_rail = arc.positive_unate ? vdd_ : 0.0;
+    double before_fall = sampleAt(wave.time, output, fall_start);
+    double at_end = output.back();
+    if (std::abs(before_fall - first_rail) > settle_fraction * vdd_ ||
+        std::abs(at_end - (vdd_ - first_rail)) > settle_fraction * vdd_) {
+      window *= 2;
+      continue;
+    }
+
+    auto edge = [&](Edge input_edge, double after) {
+      EdgeResult result;
+      Edge output_edge = (input_edge == Edge::rise) == arc.positive_unate ? Edge::rise
+                                                                          : Edge::fall;
+      double t_in = findCrossing(wave.time, wave[in],
+                                 input_edge == Edge::rise ? in_rise : in_fall,
+                                 input_edge, after);
+      double t_out = findCrossing(wave.time, output,
+                                  output_edge == Edge::rise ? out_rise : out_fall,
+                                  output_edge, after);
+      double t_lower, t_upper;
+      if (output_edge == Edge::rise) {
+        t_lower = findCrossing(wave.time, output, lower_rise, Edge::rise, after);
+        t_upper = findCrossing(wave.time, output, upper_rise, Edge::rise, after);
+        result.slew = (t_upper - t_lower) / header_.slew_derate;
+      } else {
+        t_upper = findCrossing(wave.time, output, upper_fall, Edge::fall, after);
+        t_lower = findCrossing(wave.time, output, lower_fall, Edge::fall, after);
+        result.slew = (t_lower - t_upper) / header_.slew_derate;
+      }
+      result.delay = t_out - t_in;
+      return result;
+    };
+    PointResult result;
+    result.after_input_rise = edge(Edge::rise, 0.0);
+    result.after_input_fall = edge(Edge::fall, fall_start);
+    return result;
+  }
+  throw PointError("output did not settle within " +
+                   std::to_string(options_.settle_doublings) + " window doublings");
+}
+
+// Retries a failed point twice, with tighter tolerances and a smaller step.
+PointResult Characteriser::measurePoint(const CombinationalArc &arc, double slew,
+                                        double load, const PointResult *neighbour)
+{
+  // Step and window from the point at the next lower slew and same load
+  expected_delay_ = stage_delay_;
+  expected_window_ = 0.0;
+  if (neighbour) {
+    const EdgeResult &rise = neighbour->after_input_rise;
+    const EdgeResult &fall = neighbour->after_input_fall;
+    expected_delay_ = std::max(std::min(rise.delay, fall.delay), 0.5 * stage_delay_);
+    expected_window_ = rampTime(slew) + 3 * std::max(rise.delay + rise.slew,
+                                                     fall.delay + fall.slew);
+  }
+
+  std::string last_error;
+  for (int attempt = 0; attempt <= options_.retries; attempt++) {
+    try {
+      if (attempt > 0) {
+        retried_points_++;
+        session_->command("option reltol=" + format(1e-4 / std::pow(10.0, attempt)));
+      }
+      PointResult result = measurePointOnce(arc, slew, load, std::pow(0.5, attempt));
+      if (attempt > 0)
+        session_->command("option reltol=1e-4");
+      return result;
+    } catch (const SpiceError &error) {
+      last_error = error.what();
+    } catch (const MeasureError &error) {
+      last_error = error.what();
+    } catch (const PointError &error) {
+      last_error = error.what();
+    }
+  }
+  session_->command("option reltol=1e-4");
+  failed_points_++;
+  throw PointError("arc " + arc.related_pin + " to " + arc.output +
+                   (arc.when().empty() ? "" : " when " + arc.when()) + " at slew " +
+                   format(slew * 1e12) + " ps, load " + format(load * 1e15) +
+                   " fF: " + last_error);
+}
+
+// Charge drawn from the input source on each ramp, output at the middle load.
+std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
+                                                       const std::map<std::string, bool> &side,
+                                                       double slew, double load)
+{
+  CombinationalArc probe;
+  probe.related_pin = pin;
+  probe.side_state = side;
+  std::string last_error;
+  for (int attempt = 0; attempt <= options_.retries; attempt++) {
+    try {
+      holdInputs(side);
+      for (const OutputPin &output : cell_.outputs)
+        if (current_loads_[output.name] != load) {
+          session_->alterValue(loadName(output.name), load);
+          current_loads_[output.name] = load;
+        }
+      double ramp = rampTime(slew);
+      double window = std::max(expected_window_, ramp + 40 * stage_delay_);
+      double start = start_offset;
+      double fall_start = start + ramp + window;
+      double stop = fall_start + ramp + window;
+      double max_step = std::min(slew, expected_delay_) / 20.0 * std::pow(0.5, attempt);
+      session_->alterPulse(sourceName(pin), 0, vdd_, start, ramp, ramp, window, 2 * stop);
+      std::string branch = sourceName(pin) + "#branch";
+      Waveforms wave = session_->transient(max_step, stop, max_step, {branch});
+      double end = std::min(stop, wave.time.back());
+      double rise = std::abs(integrate(wave.time, wave[branch], 0.0, fall_start)) / vdd_;
+      double fall = std::abs(integrate(wave.time, wave[branch], fall_start, end)) / vdd_;
+      return {rise, fall};
+    } catch (const SpiceError &error) {
+      last_error = error.what();
+    } catch (const MeasureError &error) {
+      last_error = error.what();
+    }
+  }
+  failed_points_++;
+  throw PointError("pin " + pin + " capacitance at slew " + format(slew * 1e12) +
+                   " ps: " + last_error);
+}
+
+// ---------------------------------------------------------------------------
+// Tables and refinement
+
+ArcOutcome Characteriser::characteriseArc(const CombinationalArc &arc)
+{
+  ArcOutcome outcome;
+  outcome.index1 = slew_index_;
+  outcome.index2 = load_index_;
+  std::map<std::pair<double, double>, PointResult> points;
+  auto point = [&](double slew, double load) -> const PointResult & {
+    auto key = std::make_pair(slew, load);
+    auto found = points.find(key);
+    if (found != points.end())
+      return found->second;
+    const PointResult *neighbour = nullptr;
+    for (const auto &[other, result] : points)
+      if (other.second == load && other.first < slew)
+        neighbour = &result;
+    return points.emplace(key, measurePoint(arc, slew, load, neighbour)).first->second;
+  };
+
+  // Liberty table kinds from the output edge each input edge gives
+  std::string after_rise_delay = arc.positive_unate ? "cell_rise" : "cell_fall";
+  std::string after_rise_slew = arc.positive_unate ? "rise_transition" : "fall_transition";
+  std::string after_fall_delay = arc.positive_unate ? "cell_fall" : "cell_rise";
+  std::string after_fall_slew = arc.positive_unate ? "fall_transition" : "rise_transition";
+  auto kinds = [&](const PointResult &result) {
+    return std::map<std::string, double>{
+      {after_rise_delay, result.after_input_rise.delay},
+      {after_rise_slew, result.after_input_rise.slew},
+      {after_fall_delay, result.after_input_fall.delay},
+      {after_fall_slew, result.after_input_fall.slew},
+    };
+  };
+
+  while (true) {
+    // Grid
+    std::map<std::string, std::vector<double>> values;
+    for (double slew : outcome.index1)
+      for (double load : outcome.index2)
+        for (const auto &[kind, value] : kinds(point(slew, load)))
+          values[kind].push_back(value);
+    outcome.tables.clear();
+    for (const auto &[kind, table_values] : values)
+      outcome.tables[kind] = Table(outcome.index1, outcome.index2, table_values);
+
+    // Interval checks
+    std::set<int> split1, split2;
+    std::vector<TableMiss> misses;
+    for (const CheckPoint &check : intervalCheckPoints(outcome.index1, outcome.index2)) {
+      outcome.checks++;
+      for (const auto &[kind, direct] : kinds(point(check.x1, check.x2))) {
+        double interpolated = outcome.tables[kind].lookup(check.x1, check.x2);
+        double error_ps = std::abs(interpolated - direct) * 1e12;
+        double error_pct = 100.0 * std::abs(interpolated - direct) / std::abs(direct);
+        if (error_ps > 2.0)
+          outcome.worst_check_error_ps = std::max(outcome.worst_check_error_ps, error_ps);
+        if (error_pct > 5.0)
+          outcome.worst_check_error_pct = std::max(outcome.worst_check_error_pct, error_pct);
+        if (missesTolerance(interpolated, direct, Tolerance{})) {
+          misses.push_back({kind, check.name, check.x1, check.x2, interpolated, direct});
+          std::string name = check.name;
+          if (name == "last1" || name == "centre")
+            split1.insert(check.interval1);
+          if (name == "last2" || name == "centre")
+            split2.insert(check.interval2);
+        }
+      }
+    }
+    if (misses.empty())
+      return outcome;
+
+    // Split from the top so earlier interval numbers stay valid
+    for (auto interval = split1.rbegin(); interval != split1.rend(); ++interval)
+      outcome.index1 = splitInterval(outcome.index1, *interval);
+    for (auto interval = split2.rbegin(); interval != split2.rend(); ++interval)
+      outcome.index2 = splitInterval(outcome.index2, *interval);
+    outcome.refinements++;
+    if (static_cast<int>(outcome.index1.size()) > options_.max_index_points ||
+        static_cast<int>(outcome.index2.size()) > options_.max_index_points) {
+      const TableMiss &miss = misses.front();
+      throw PointError("arc " + arc.related_pin + " to " + arc.output +
+                       (arc.when().empty() ? "" : " when " + arc.when()) + ": " +
+                       miss.table + " at slew " + format(miss.slew * 1e12) +
+                       " ps, load " + format(miss.load * 1e15) + " fF misses ngspice (" +
+                       format(miss.interpolated * 1e12) + " ps against " +
+                       format(miss.direct * 1e12) + " ps) with " +
+                       std::to_string(options_.max_index_points) + " index points");
+    }
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Output
+
+void Characteriser::writeFragment(const Corner &corner, const CellGroup &cell)
+{
+  fs::path folder = fs::path(options_.library_folder) / corner.name();
+  fs::create_directories(folder);
+  fs::remove(folder / (cell_.name + ".fail"));
+  std::ofstream out(folder / (cell_.name + ".lib"));
+  out << "  /* " << cell_.name << " at " << corner.name()
+      << ", written by acvex char from its own ngspice runs */\n"
+      << writeCellGroup(cell, header_);
+  if (!out)
+    throw std::runtime_error("cannot write fragment in " + folder.string());
+}
+
+void Characteriser::writeFailure(const Corner &corner, const std::string &reason)
+{
+  fs::path folder = fs::path(options_.library_folder) / corner.name();
+  fs::create_directories(folder);
+  fs::remove(folder / (cell_.name + ".lib"));
+  std::ofstream out(folder / (cell_.name + ".fail"));
+  out << cell_.name << ' ' << corner.name() << ": " << reason << '\n';
+}
+
+// ---------------------------------------------------------------------------
+
+int Characteriser::run()
+{
+  fs::create_directories(options_.run_folder);
+  auto wall_start = std::chrono::steady_clock::now();
+  json chain = measureChain();
+  double nominal_stage = chain.at("nominal_stage_delay_s").get<double>();
+  summary_["cell"] = cell_.name;
+  summary_["nominal_stage_delay_ps"] = nominal_stage * 1e12;
+  summary_["chain"] = chain;
+
+  session_ = std::make_unique<SpiceSession>(options_.run_folder + "/ngspice.log");
+  loadCellDeck();
+  int failed_corners = 0;
+  for (const Corner &corner : corners_) {
+    json record;
+    record["corner"] = corner.name();
+    int transients_before = session_->transientCount();
+    try {
+      const json &stage = chain.at("corners").at(corner.name());
+      if (stage.contains("failure"))
+        throw PointError(stage.at("failure").get<std::string>());
+      setCorner(corner);
+      stage_delay_ = stage.at("stage_delay_s").get<double>();
+      k_ = stage_delay_ / nominal_stage;
+      record["stage_delay_ps"] = stage_delay_ * 1e12;
+      record["k"] = k_;
+      slew_index_ = geometricIndex(first_slew, last_slew_nominal * k_, index_points);
+      load_index_ = geometricIndex(first_load, last_load, index_points);
+      current_loads_.clear();
+      expected_delay_ = stage_delay_;
+      expected_window_ = 0.0;
+
+      CellGroup cell;
+      cell.name = cell_.name;
+      cell.area = area_;
+      for (const SupplyPin &supply : cell_.supplies)
+        cell.pg_pins.push_back({supply.name, supply.pg_type, supply.related_bias_pin});
+      std::string power = cell_.supply("primary_power").name;
+      std::string ground = cell_.supply("primary_ground").name;
+
+      // Input pins
+      double middle_slew = slew_index_[(slew_index_.size() - 1) / 2];
+      double middle_load = load_index_[(load_index_.size() - 1) / 2];
+      for (const std::string &input : cell_.inputs) {
+        PinGroup pin;
+        pin.name = input;
+        pin.direction = "input";
+        pin.related_power_pin = power;
+        pin.related_ground_pin = ground;
+        pin.max_transition = slew_index_.back();
+        std::vector<std::map<std::string, bool>> states;
+        for (const CombinationalArc &arc : arcs_)
+          if (arc.related_pin == input)
+            states.push_back(arc.side_state);
+        if (states.empty())
+          states.push_back({});
+        for (const auto &state : states) {
+          auto [rise, fall] = measureCharge(input, state, middle_slew, middle_load);
+          pin.rise_capacitance = std::max(pin.rise_capacitance, rise);
+          pin.fall_capacitance = std::max(pin.fall_capacitance, fall);
+        }
+        pin.capacitance = std::max(pin.rise_capacitance, pin.fall_capacitance);
+        record["capacitance_ff"][input] = {pin.rise_capacitance * 1e15,
+                                           pin.fall_capacitance * 1e15};
+        cell.pins.push_back(pin);
+      }
+
+      // Output pins and their arcs
+      for (const OutputPin &output : cell_.outputs) {
+        PinGroup pin;
+        pin.name = output.name;
+        pin.direction = "output";
+        pin.function = output.function;
+        pin.related_power_pin = power;
+        pin.related_ground_pin = ground;
+        pin.max_capacitance = load_index_.back();
+        for (const CombinationalArc &arc : arcs_) {
+          if (arc.output != output.name)
+            continue;
+          ArcOutcome outcome = characteriseArc(arc);
+          TimingGroup timing;
+          timing.related_pin = arc.related_pin;
+          timing.timing_sense = arc.timingSense();
+          timing.when = arc.when();
+          timing.sdf_cond = arc.sdfCond();
+          for (const char *kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+            timing.tables.emplace_back(kind, outcome.tables.at(kind));
+          pin.timings.push_back(timing);
+          record["arcs"].push_back({
+            {"related_pin", arc.related_pin},
+            {"when", arc.when()},
+            {"slew_points", outcome.index1.size()},
+            {"load_points", outcome.index2.size()},
+            {"checks", outcome.checks},
+            {"refinements", outcome.refinements},
+          });
+        }
+        cell.pins.push_back(pin);
+      }
+      writeFragment(corner, cell);
+      record["status"] = "written";
+    } catch (const PointError &error) {
+      failed_corners++;
+      writeFailure(corner, error.what());
+      record["status"] = "failed";
+      record["failure"] = error.what();
+    }
+    record["transients"] = session_->transientCount() - transients_before;
+    summary_["corners"].push_back(record);
+  }
+
+  summary_["transients"] = session_->transientCount();
+  summary_["transient_s"] = session_->transientSeconds();
+  summary_["load_s"] = session_->loadSeconds();
+  summary_["retried_points"] = retried_points_;
+  summary_["failed_points"] = failed_points_;
+  summary_["cpu_s"] = cpuSeconds();
+  summary_["wall_s"] = std::chrono::duration<double>(
+                         std::chrono::steady_clock::now() - wall_start).count();
+  summary_["peak_rss_mb"] = peakKilobytes() / 1024.0;
+  std::ofstream out(fs::path(options_.run_folder) / "summary.json");
+  out << summary_.dump(2) << '\n';
+  return failed_corners;
+}
+
+} // namespace
+
+int runCharacterisation(const JobOptions &options)
+{
+  Characteriser characteriser(options);
+  return characteriser.run();
+}
+
+} // namespace acvex

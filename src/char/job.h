@@ -1,0 +1,35 @@
+// ============================================================================
+// job.h  one cell at one temperature across its corners
+// ============================================================================
+
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace acvex {
+
+struct JobOptions
+{
+  std::string cell_template;   // cells/inv_1.lib
+  std::string chain_template;  // cells/inv_1.lib
+  std::string header;          // build/kit/header.json
+  std::string deck;            // decks/cell.sp
+  std::string chain_deck;      // decks/chain.sp
+  std::string netlist;         // build/netlist/CELL.spice
+  std::string chain_netlist;   // build/netlist/sky130_fd_sc_hd__inv_1.spice
+  std::string lef;
+  std::string models;
+  std::vector<std::string> corners;  // one temperature
+  std::string run_folder;      // build/run/CELL.TEMP
+  std::string library_folder;  // build/lib; fragments go to CORNER/CELL.lib
+  int max_index_points = 16;
+  int settle_doublings = 6;
+  int retries = 2;
+};
+
+// Runs the job; returns the number of corners at which the cell failed.
+// Throws on bad input, before any simulation where it can.
+int runCharacterisation(const JobOptions &options);
+
+} // namespace acvex

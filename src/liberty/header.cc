@@ -1,0 +1,357 @@
+// ============================================================================
+// header.cc  library header values read from the kit
+// ============================================================================
+
+#include "liberty/header.h"
+
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <stdexcept>
+#include <utility>
+#include <vector>
+
+#include "liberty/reader.h"
+
+namespace acvex {
+
+namespace {
+
+std::string trim(const std::string &text)
+{
+  size_t first = text.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos)
+    return "";
+  size_t last = text.find_last_not_of(" \t\r\n");
+  return text.substr(first, last - first + 1);
+}
+
+std::string lower(std::string text)
+{
+  for (char &c : text)
+    c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+// Whole text must be one finite number.
+bool parseNumber(const std::string &text, double &value)
+{
+  std::string trimmed = trim(text);
+  if (trimmed.empty())
+    return false;
+  const char *start = trimmed.c_str();
+  char *stop = nullptr;
+  errno = 0;
+  value = std::strtod(start, &stop);
+  return errno == 0 && stop == start + trimmed.size() && std::isfinite(value);
+}
+
+struct UnitPrefix
+{
+  const char *suffix;
+  double scale;
+};
+
+// Leading number times the scale of the suffix, which is case-insensitive.
+double scaleWithSuffix(const std::string &text, const char *attribute,
+                       const std::vector<UnitPrefix> &units)
+{
+  std::string trimmed = trim(text);
+  const char *start = trimmed.c_str();
+  char *stop = nullptr;
+  double number = std::strtod(start, &stop);
+  std::string suffix = lower(trim(std::string(stop)));
+
+  std::string known;
+  for (const UnitPrefix &unit : units) {
+    if (suffix == unit.suffix && stop != start && std::isfinite(number)
+        && number > 0.0)
+      return number * unit.scale;
+    known += known.empty() ? "" : ", ";
+    known += unit.suffix;
+  }
+  throw std::invalid_argument(std::string(attribute) + " '" + text
+                              + "' is not a positive number followed by one of "
+                              + known);
+}
+
+// ----------------------------------------------------------------------------
+
+class HeaderReader
+{
+public:
+  explicit HeaderReader(const LibertyGroup &library) : library_(library) {}
+
+  const LibertyAttribute &attribute(const char *name) const;
+  double number(const char *name) const;
+  std::string text(const char *name) const;
+  void percent(const char *name, double value) const;
+  void below(const char *lower, double lower_value, const char *upper,
+             double upper_value) const;
+  void positive(const char *name, double value) const;
+  [[noreturn]] void fail(const char *name, const std::string &message) const;
+
+private:
+  const LibertyGroup &library_;
+};
+
+const LibertyAttribute &HeaderReader::attribute(const char *name) const
+{
+  const LibertyAttribute *found = library_.findAttribute(name);
+  if (!found) {
+    std::string library_name = library_.names.empty() ? "" : library_.names.front();
+    throw LibertyError(library_.file, library_.line,
+                       library_.type + " (" + library_name + ") has no attribute "
+                       + name);
+  }
+  return *found;
+}
+
+void HeaderReader::fail(const char *name, const std::string &message) const
+{
+  throw LibertyError(library_.file, attribute(name).line, message);
+}
+
+double HeaderReader::number(const char *name) const
+{
+  const LibertyAttribute &found = attribute(name);
+  if (found.complex || found.values.size() != 1)
+    fail(name, std::string("attribute ") + name
+         + " must be a simple attribute holding one number");
+  double value = 0.0;
+  if (!parseNumber(found.values.front(), value))
+    fail(name, std::string("attribute ") + name + " value '"
+         + found.values.front() + "' is not a number");
+  return value;
+}
+
+std::string HeaderReader::text(const char *name) const
+{
+  const LibertyAttribute &found = attribute(name);
+  if (found.complex || found.values.size() != 1 || trim(found.values.front()).empty())
+    fail(name, std::string("attribute ") + name
+         + " must be a simple attribute holding one value");
+  return trim(found.values.front());
+}
+
+void HeaderReader::percent(const char *name, double value) const
+{
+  if (!(value > 0.0 && value < 100.0))
+    fail(name, std::string("attribute ") + name + " value "
+         + std::to_string(value) + " is outside (0, 100)");
+}
+
+void HeaderReader::below(const char *lower, double lower_value,
+                         const char *upper, double upper_value) const
+{
+  if (!(lower_value < upper_value))
+    fail(upper, std::string("attribute ") + upper + " ("
+         + std::to_string(upper_value) + ") must exceed " + lower + " ("
+         + std::to_string(lower_value) + ")");
+}
+
+void HeaderReader::positive(const char *name, double value) const
+{
+  if (!(value > 0.0))
+    fail(name, std::string("attribute ") + name + " value "
+         + std::to_string(value) + " must be positive");
+}
+
+} // namespace
+
+// ----------------------------------------------------------------------------
+
+double LibertyHeader::timeScale() const
+{
+  return scaleWithSuffix(time_unit, "time_unit",
+                         {{"s", 1.0}, {"ms", 1e-3}, {"us", 1e-6},
+                          {"ns", 1e-9}, {"ps", 1e-12}, {"fs", 1e-15}});
+}
+
+double LibertyHeader::capacitanceScale() const
+{
+  std::string name = lower(trim(capacitive_load_name));
+  double unit = 0.0;
+  if (name == "ff")
+    unit = 1e-15;
+  else if (name == "pf")
+    unit = 1e-12;
+  else if (name == "nf")
+    unit = 1e-9;
+  else
+    throw std::invalid_argument("capacitive_load_unit name '" + capacitive_load_name
+                                + "' is not one of ff, pf, nf");
+  if (!(std::isfinite(capacitive_load_scale) && capacitive_load_scale > 0.0))
+    throw std::invalid_argument("capacitive_load_unit scale "
+                                + std::to_string(capacitive_load_scale)
+                                + " must be a positive number");
+  return capacitive_load_scale * unit;
+}
+
+double LibertyHeader::slewSpanRise() const
+{
+  return (slew_upper_rise - slew_lower_rise) / 100.0;
+}
+
+double LibertyHeader::slewSpanFall() const
+{
+  return (slew_upper_fall - slew_lower_fall) / 100.0;
+}
+
+// ----------------------------------------------------------------------------
+
+LibertyHeader readLibertyHeader(const LibertyGroup &library)
+{
+  HeaderReader reader(library);
+  LibertyHeader header;
+  header.source_file = library.file;
+
+  // operating point
+  header.nom_voltage = reader.number("nom_voltage");
+  header.nom_temperature = reader.number("nom_temperature");
+  reader.positive("nom_voltage", header.nom_voltage);
+
+  // measurement thresholds
+  header.input_threshold_rise  = reader.number("input_threshold_pct_rise");
+  header.input_threshold_fall  = reader.number("input_threshold_pct_fall");
+  header.output_threshold_rise = reader.number("output_threshold_pct_rise");
+  header.output_threshold_fall = reader.number("output_threshold_pct_fall");
+  header.slew_lower_rise       = reader.number("slew_lower_threshold_pct_rise");
+  header.slew_upper_rise       = reader.number("slew_upper_threshold_pct_rise");
+  header.slew_lower_fall       = reader.number("slew_lower_threshold_pct_fall");
+  header.slew_upper_fall       = reader.number("slew_upper_threshold_pct_fall");
+  header.slew_derate           = reader.number("slew_derate_from_library");
+
+  reader.percent("input_threshold_pct_rise", header.input_threshold_rise);
+  reader.percent("input_threshold_pct_fall", header.input_threshold_fall);
+  reader.percent("output_threshold_pct_rise", header.output_threshold_rise);
+  reader.percent("output_threshold_pct_fall", header.output_threshold_fall);
+  reader.percent("slew_lower_threshold_pct_rise", header.slew_lower_rise);
+  reader.percent("slew_upper_threshold_pct_rise", header.slew_upper_rise);
+  reader.percent("slew_lower_threshold_pct_fall", header.slew_lower_fall);
+  reader.percent("slew_upper_threshold_pct_fall", header.slew_upper_fall);
+  reader.below("slew_lower_threshold_pct_rise", header.slew_lower_rise,
+               "slew_upper_threshold_pct_rise", header.slew_upper_rise);
+  reader.below("slew_lower_threshold_pct_fall", header.slew_lower_fall,
+               "slew_upper_threshold_pct_fall", header.slew_upper_fall);
+  reader.positive("slew_derate_from_library", header.slew_derate);
+
+  // units
+  header.time_unit               = reader.text("time_unit");
+  header.voltage_unit            = reader.text("voltage_unit");
+  header.current_unit            = reader.text("current_unit");
+  header.pulling_resistance_unit = reader.text("pulling_resistance_unit");
+  header.leakage_power_unit      = reader.text("leakage_power_unit");
+  try {
+    header.timeScale();
+  }
+  catch (const std::invalid_argument &error) {
+    reader.fail("time_unit", error.what());
+  }
+
+  const LibertyAttribute &load = reader.attribute("capacitive_load_unit");
+  if (!load.complex || load.values.size() != 2)
+    reader.fail("capacitive_load_unit",
+                "attribute capacitive_load_unit must read capacitive_load_unit(scale, name)");
+  if (!parseNumber(load.values[0], header.capacitive_load_scale))
+    reader.fail("capacitive_load_unit", "attribute capacitive_load_unit scale '"
+                + load.values[0] + "' is not a number");
+  header.capacitive_load_name = trim(load.values[1]);
+  try {
+    header.capacitanceScale();
+  }
+  catch (const std::invalid_argument &error) {
+    reader.fail("capacitive_load_unit", error.what());
+  }
+
+  return header;
+}
+
+LibertyHeader readLibertyHeaderFile(const std::string &path)
+{
+  std::unique_ptr<LibertyGroup> library = readLibertyFile(path, true);
+  return readLibertyHeader(*library);
+}
+
+// ----------------------------------------------------------------------------
+
+nlohmann::json headerToJson(const LibertyHeader &header)
+{
+  nlohmann::json json;
+  json["source_file"]                   = header.source_file;
+  json["nom_voltage"]                   = header.nom_voltage;
+  json["nom_temperature"]               = header.nom_temperature;
+  json["input_threshold_pct_rise"]      = header.input_threshold_rise;
+  json["input_threshold_pct_fall"]      = header.input_threshold_fall;
+  json["output_threshold_pct_rise"]     = header.output_threshold_rise;
+  json["output_threshold_pct_fall"]     = header.output_threshold_fall;
+  json["slew_lower_threshold_pct_rise"] = header.slew_lower_rise;
+  json["slew_upper_threshold_pct_rise"] = header.slew_upper_rise;
+  json["slew_lower_threshold_pct_fall"] = header.slew_lower_fall;
+  json["slew_upper_threshold_pct_fall"] = header.slew_upper_fall;
+  json["slew_derate_from_library"]      = header.slew_derate;
+  json["time_unit"]                     = header.time_unit;
+  json["voltage_unit"]                  = header.voltage_unit;
+  json["current_unit"]                  = header.current_unit;
+  json["pulling_resistance_unit"]       = header.pulling_resistance_unit;
+  json["leakage_power_unit"]            = header.leakage_power_unit;
+  json["capacitive_load_unit"] = nlohmann::json::array(
+    {header.capacitive_load_scale, header.capacitive_load_name});
+  return json;
+}
+
+namespace {
+
+template <typename Value>
+Value jsonValue(const nlohmann::json &json, const char *key)
+{
+  if (!json.contains(key))
+    throw std::runtime_error(std::string("library header JSON has no key '")
+                             + key + "'");
+  try {
+    return json.at(key).get<Value>();
+  }
+  catch (const nlohmann::json::exception &) {
+    throw std::runtime_error(std::string("library header JSON key '") + key
+                             + "' has the wrong type");
+  }
+}
+
+} // namespace
+
+LibertyHeader headerFromJson(const nlohmann::json &json)
+{
+  if (!json.is_object())
+    throw std::runtime_error("library header JSON is not an object");
+
+  LibertyHeader header;
+  header.source_file             = jsonValue<std::string>(json, "source_file");
+  header.nom_voltage             = jsonValue<double>(json, "nom_voltage");
+  header.nom_temperature         = jsonValue<double>(json, "nom_temperature");
+  header.input_threshold_rise    = jsonValue<double>(json, "input_threshold_pct_rise");
+  header.input_threshold_fall    = jsonValue<double>(json, "input_threshold_pct_fall");
+  header.output_threshold_rise   = jsonValue<double>(json, "output_threshold_pct_rise");
+  header.output_threshold_fall   = jsonValue<double>(json, "output_threshold_pct_fall");
+  header.slew_lower_rise         = jsonValue<double>(json, "slew_lower_threshold_pct_rise");
+  header.slew_upper_rise         = jsonValue<double>(json, "slew_upper_threshold_pct_rise");
+  header.slew_lower_fall         = jsonValue<double>(json, "slew_lower_threshold_pct_fall");
+  header.slew_upper_fall         = jsonValue<double>(json, "slew_upper_threshold_pct_fall");
+  header.slew_derate             = jsonValue<double>(json, "slew_derate_from_library");
+  header.time_unit               = jsonValue<std::string>(json, "time_unit");
+  header.voltage_unit            = jsonValue<std::string>(json, "voltage_unit");
+  header.current_unit            = jsonValue<std::string>(json, "current_unit");
+  header.pulling_resistance_unit = jsonValue<std::string>(json, "pulling_resistance_unit");
+  header.leakage_power_unit      = jsonValue<std::string>(json, "leakage_power_unit");
+
+  nlohmann::json load = jsonValue<nlohmann::json>(json, "capacitive_load_unit");
+  if (!load.is_array() || load.size() != 2 || !load[0].is_number()
+      || !load[1].is_string())
+    throw std::runtime_error("library header JSON key 'capacitive_load_unit' "
+                             "must be [scale, name]");
+  header.capacitive_load_scale = load[0].get<double>();
+  header.capacitive_load_name = load[1].get<std::string>();
+  return header;
+}
+
+} // namespace acvex

@@ -1,0 +1,246 @@
+// ============================================================================
+// session.cc  libngspice session through the shared API
+// ============================================================================
+
+#include "spice/session.h"
+
+#include <ngspice/sharedspice.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <sstream>
+
+namespace acvex {
+
+namespace {
+
+SpiceSession *active_session = nullptr;
+bool library_initialised = false;
+
+int receiveChar(char *text, int, void *)
+{
+  if (active_session && text)
+    active_session->receive(text);
+  return 0;
+}
+
+int receiveStatus(char *, int, void *)
+{
+  return 0;
+}
+
+int receiveExit(int status, NG_BOOL, NG_BOOL, int, void *)
+{
+  if (active_session)
+    active_session->receiveExit(status);
+  return 0;
+}
+
+std::string lower(std::string text)
+{
+  std::transform(text.begin(), text.end(), text.begin(),
+                 [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+std::string formatNumber(double value)
+{
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "%.12g", value);
+  return buffer;
+}
+
+} // namespace
+
+// ---------------------------------------------------------------------------
+
+const std::vector<double> &Waveforms::operator[](const std::string &name) const
+{
+  auto found = vectors.find(name);
+  if (found == vectors.end())
+    throw SpiceError("vector " + name + " was not saved");
+  return found->second;
+}
+
+bool isFailureLine(const std::string &line)
+{
+  static const char *patterns[] = {
+    "error",
+    "timestep too small",
+    "time step too small",
+    "aborted",
+    "singular matrix",
+    "gmin stepping failed",
+    "source stepping failed",
+    "no convergence",
+    "iteration limit",
+    "could not find",
+    "unknown subckt",
+    "unable to find",
+    "not found",
+    "closing } not found",
+    "fatal",
+  };
+  std::string text = lower(line);
+  for (const char *pattern : patterns)
+    if (text.find(pattern) != std::string::npos)
+      return true;
+  return false;
+}
+
+// ---------------------------------------------------------------------------
+
+SpiceSession::SpiceSession(const std::string &log_path) :
+  log_path_(log_path)
+{
+  if (active_session)
+    throw SpiceError("a libngspice session is already open in this process");
+  active_session = this;
+  if (!log_path_.empty()) {
+    log_ = std::fopen(log_path_.c_str(), "w");
+    if (!log_)
+      throw SpiceError("cannot write " + log_path_);
+  }
+
+  // ngspice runs two OpenMP threads unless told; the environment does not
+  // change that, only this variable does.
+  if (!library_initialised) {
+    ngSpice_Init(receiveChar, receiveStatus, acvex::receiveExit, nullptr,
+                 nullptr, nullptr, nullptr);
+    library_initialised = true;
+  }
+  command("set num_threads=1");
+  command("set ngbehavior=hsa");
+  command("set ng_nomodcheck");
+}
+
+SpiceSession::~SpiceSession()
+{
+  if (!exited_)
+    ngSpice_Command(const_cast<char *>("remcirc"));
+  if (log_)
+    std::fclose(log_);
+  active_session = nullptr;
+}
+
+void SpiceSession::receive(const std::string &line)
+{
+  std::string text = line;
+  if (text.rfind("stdout ", 0) == 0 || text.rfind("stderr ", 0) == 0)
+    text = text.substr(7);
+  output_.push_back(text);
+  if (log_) {
+    std::fputs(text.c_str(), log_);
+    std::fputc('\n', log_);
+  }
+}
+
+void SpiceSession::receiveExit(int status)
+{
+  exited_ = true;
+  output_.push_back("ngspice exited with status " + std::to_string(status));
+}
+
+void SpiceSession::checkOutput(const std::string &what)
+{
+  if (exited_)
+    throw SpiceError(what + ": ngspice has exited");
+  for (const std::string &line : output_)
+    if (isFailureLine(line))
+      throw SpiceError(what + ": " + line);
+}
+
+// ---------------------------------------------------------------------------
+
+void SpiceSession::load(const std::vector<std::string> &deck)
+{
+  std::vector<std::string> lines = deck;
+  std::vector<char *> pointers;
+  for (std::string &line : lines)
+    pointers.push_back(line.data());
+  pointers.push_back(nullptr);
+
+  output_.clear();
+  if (log_)
+    std::fprintf(log_, "** load %zu lines\n", deck.size());
+  auto start = std::chrono::steady_clock::now();
+  int status = ngSpice_Circ(pointers.data());
+  load_seconds_ += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  if (status != 0)
+    throw SpiceError("deck was not loaded (status " + std::to_string(status) + ")");
+  checkOutput("deck load");
+}
+
+void SpiceSession::command(const std::string &text)
+{
+  output_.clear();
+  if (log_)
+    std::fprintf(log_, "** %s\n", text.c_str());
+  std::string copy = text;
+  int status = ngSpice_Command(copy.data());
+  if (status != 0)
+    throw SpiceError("command '" + text + "' returned " + std::to_string(status));
+  checkOutput(text);
+}
+
+void SpiceSession::alterValue(const std::string &device, double value)
+{
+  command("alter " + device + " = " + formatNumber(value));
+}
+
+void SpiceSession::alterPulse(const std::string &source, double initial,
+                              double pulsed, double delay, double rise,
+                              double fall, double width, double period)
+{
+  std::ostringstream text;
+  text << "alter @" << source << "[pulse] = [ " << formatNumber(initial) << ' '
+       << formatNumber(pulsed) << ' ' << formatNumber(delay) << ' '
+       << formatNumber(rise) << ' ' << formatNumber(fall) << ' '
+       << formatNumber(width) << ' ' << formatNumber(period) << " ]";
+  command(text.str());
+}
+
+void SpiceSession::setTemperature(double celsius)
+{
+  command("option temp=" + formatNumber(celsius));
+}
+
+Waveforms SpiceSession::transient(double step, double stop_time,
+                                  double max_step,
+                                  const std::vector<std::string> &names)
+{
+  auto start = std::chrono::steady_clock::now();
+  command("tran " + formatNumber(step) + ' ' + formatNumber(stop_time) + " 0 " +
+          formatNumber(max_step));
+  transient_seconds_ += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  transient_count_++;
+
+  Waveforms result;
+  std::string plot = ngSpice_CurPlot() ? ngSpice_CurPlot() : "";
+  auto copyVector = [&](const std::string &name) {
+    pvector_info info = ngGet_Vec_Info(const_cast<char *>(name.c_str()));
+    if (!info || !info->v_realdata || info->v_length < 2)
+      throw SpiceError("transient in plot " + plot + " has no vector " + name);
+    return std::vector<double>(info->v_realdata, info->v_realdata + info->v_length);
+  };
+  result.time = copyVector("time");
+  for (const std::string &name : names) {
+    result.vectors[name] = copyVector(name);
+    if (result.vectors[name].size() != result.time.size())
+      throw SpiceError("vector " + name + " is not the length of time");
+  }
+  command("destroy all");
+
+  // A run that stopped early can print nothing at all.
+  double reached = result.time.back();
+  if (reached < stop_time * (1.0 - 1e-9))
+    throw SpiceError("transient stopped at " + formatNumber(reached) +
+                     " s of " + formatNumber(stop_time) + " s");
+  return result;
+}
+
+} // namespace acvex

@@ -1,0 +1,82 @@
+// ============================================================================
+// session.h  libngspice session through the shared API
+// ============================================================================
+
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace acvex {
+
+// A simulation that failed: an error line, a failed analysis, a time step
+// too small, non-convergence or an incomplete result.
+class SpiceError : public std::runtime_error
+{
+public:
+  using std::runtime_error::runtime_error;
+};
+
+// Vectors of one finished transient, by the names asked for.
+struct Waveforms
+{
+  std::vector<double> time;
+  std::map<std::string, std::vector<double>> vectors;
+
+  const std::vector<double> &operator[](const std::string &name) const;
+};
+
+// The one libngspice instance of this process. ngspice keeps global state,
+// so a second session in the same process is refused.
+class SpiceSession
+{
+public:
+  explicit SpiceSession(const std::string &log_path = "");
+  ~SpiceSession();
+  SpiceSession(const SpiceSession &) = delete;
+  SpiceSession &operator=(const SpiceSession &) = delete;
+
+  // Loads a deck given line by line (title first, .end last).
+  void load(const std::vector<std::string> &deck);
+  // Runs one control command; throws SpiceError on error text.
+  void command(const std::string &text);
+
+  void alterValue(const std::string &device, double value);
+  void alterPulse(const std::string &source, double initial, double pulsed,
+                  double delay, double rise, double fall, double width,
+                  double period);
+  void setTemperature(double celsius);
+
+  // .tran with the given maximum step; the result must reach stop_time. The
+  // plot is destroyed once its vectors are copied.
+  Waveforms transient(double step, double stop_time, double max_step,
+                      const std::vector<std::string> &names);
+
+  // Text of the last command, for failure records.
+  const std::vector<std::string> &lastOutput() const { return output_; }
+  int transientCount() const { return transient_count_; }
+  double transientSeconds() const { return transient_seconds_; }
+  double loadSeconds() const { return load_seconds_; }
+
+  // Character callback target; public for the C callback.
+  void receive(const std::string &line);
+  void receiveExit(int status);
+
+private:
+  void checkOutput(const std::string &what);
+
+  std::vector<std::string> output_;
+  std::string log_path_;
+  FILE *log_ = nullptr;
+  bool exited_ = false;
+  int transient_count_ = 0;
+  double transient_seconds_ = 0.0;
+  double load_seconds_ = 0.0;
+};
+
+// True when an ngspice output line reports a failure.
+bool isFailureLine(const std::string &line);
+
+} // namespace acvex

@@ -1,0 +1,112 @@
+// ============================================================================
+// test_grid.cc  unit tests of index grids and refinement
+// ============================================================================
+
+#include <cmath>
+
+#include <gtest/gtest.h>
+
+#include "char/grid.h"
+
+using namespace acvex;
+
+TEST(Grid, GeometricIndex)
+{
+  auto index = geometricIndex(5e-12, 1.5e-9, 8);
+  ASSERT_EQ(index.size(), 8u);
+  EXPECT_EQ(index.front(), 5e-12);
+  EXPECT_EQ(index.back(), 1.5e-9);
+
+  const double ratio = std::pow(300.0, 1.0 / 7.0);
+  for (size_t i = 1; i < index.size(); ++i)
+    EXPECT_NEAR(index[i] / index[i - 1], ratio, 1e-12 * ratio) << i;
+}
+
+TEST(Grid, GeometricIndexBadArguments)
+{
+  EXPECT_THROW(geometricIndex(5e-12, 1.5e-9, 1), std::invalid_argument);
+  EXPECT_THROW(geometricIndex(0.0, 1.5e-9, 8), std::invalid_argument);
+  EXPECT_THROW(geometricIndex(1.5e-9, 5e-12, 8), std::invalid_argument);
+  EXPECT_THROW(geometricIndex(1e-9, 1e-9, 8), std::invalid_argument);
+}
+
+TEST(Grid, ToleranceRelativeBound)
+{
+  Tolerance tolerance;
+  EXPECT_TRUE(missesTolerance(105.01e-12, 100e-12, tolerance));
+  EXPECT_FALSE(missesTolerance(104.99e-12, 100e-12, tolerance));
+  EXPECT_TRUE(missesTolerance(94.99e-12, 100e-12, tolerance));
+}
+
+TEST(Grid, ToleranceAbsoluteBound)
+{
+  Tolerance tolerance;
+  EXPECT_TRUE(missesTolerance(12.01e-12, 10e-12, tolerance));
+  EXPECT_FALSE(missesTolerance(11.99e-12, 10e-12, tolerance));
+  EXPECT_FALSE(missesTolerance(8.01e-12, 10e-12, tolerance));
+}
+
+TEST(Grid, CheckPointsEightByEight)
+{
+  std::vector<double> index1 = {1, 2, 4, 8, 16, 32, 64, 128};
+  std::vector<double> index2 = {0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0};
+  auto points = intervalCheckPoints(index1, index2);
+  ASSERT_EQ(points.size(), 3u);
+
+  // Intervals 6 (last) and 3 (middle): 96 and 12 on axis 1, 1.5 and 0.15 on 2
+  EXPECT_STREQ(points[0].name, "last1");
+  EXPECT_DOUBLE_EQ(points[0].x1, 96.0);
+  EXPECT_DOUBLE_EQ(points[0].x2, 0.15);
+  EXPECT_EQ(points[0].interval1, 6);
+  EXPECT_EQ(points[0].interval2, 3);
+
+  EXPECT_STREQ(points[1].name, "last2");
+  EXPECT_DOUBLE_EQ(points[1].x1, 12.0);
+  EXPECT_DOUBLE_EQ(points[1].x2, 1.5);
+  EXPECT_EQ(points[1].interval1, 3);
+  EXPECT_EQ(points[1].interval2, 6);
+
+  EXPECT_STREQ(points[2].name, "centre");
+  EXPECT_DOUBLE_EQ(points[2].x1, 12.0);
+  EXPECT_DOUBLE_EQ(points[2].x2, 0.15);
+  EXPECT_EQ(points[2].interval1, 3);
+  EXPECT_EQ(points[2].interval2, 3);
+}
+
+TEST(Grid, CheckPointsTwoPointAxis)
+{
+  auto points = intervalCheckPoints({1.0, 3.0}, {10.0, 20.0, 30.0});
+  ASSERT_EQ(points.size(), 3u);
+  for (const auto &point : points) {
+    EXPECT_DOUBLE_EQ(point.x1, 2.0);
+    EXPECT_EQ(point.interval1, 0);
+  }
+  EXPECT_DOUBLE_EQ(points[1].x2, 25.0);
+  EXPECT_DOUBLE_EQ(points[2].x2, 15.0);
+}
+
+TEST(Grid, CheckPointsOneAxis)
+{
+  auto points = intervalCheckPoints({1, 2, 4, 8, 16, 32, 64, 128}, {});
+  ASSERT_EQ(points.size(), 2u);
+  EXPECT_STREQ(points[0].name, "last1");
+  EXPECT_DOUBLE_EQ(points[0].x1, 96.0);
+  EXPECT_EQ(points[0].interval1, 6);
+  EXPECT_STREQ(points[1].name, "centre");
+  EXPECT_DOUBLE_EQ(points[1].x1, 12.0);
+  EXPECT_EQ(points[1].x2, 0.0);
+  EXPECT_EQ(points[1].interval2, 0);
+
+  EXPECT_THROW(intervalCheckPoints({1.0}, {}), std::invalid_argument);
+}
+
+TEST(Grid, SplitInterval)
+{
+  std::vector<double> index = {1.0, 2.0, 4.0};
+  std::vector<double> expected = {1.0, 2.0, 3.0, 4.0};
+  EXPECT_EQ(splitInterval(index, 1), expected);
+  expected = {1.0, 1.5, 2.0, 4.0};
+  EXPECT_EQ(splitInterval(index, 0), expected);
+  EXPECT_THROW(splitInterval(index, 2), std::out_of_range);
+  EXPECT_THROW(splitInterval(index, -1), std::out_of_range);
+}
