@@ -26,7 +26,7 @@ space       := $(empty) $(empty)
 comma       := ,
 DATAPATH_TEMPS := $(sort $(foreach c,$(DATAPATH_CORNERS),$(call temp_of,$(c))))
 
-.PHONY: all build test datapath clean-lib
+.PHONY: all build unit check test datapath samples runstats clean-lib
 all: datapath
 
 # ----------------------------------------------------------------------------
@@ -38,8 +38,14 @@ build:
 
 $(ACVEX): build
 
-test: build
-	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+unit: build
+	cd $(BUILD)/cmake && ctest -L unit --output-on-failure -j $(JOBS)
+
+# Flow checks on the written libraries
+check: datapath
+	cd $(BUILD)/cmake && ctest -L flow --output-on-failure -j $(JOBS)
+
+test: unit check
 
 # ----------------------------------------------------------------------------
 # kit header and run-time netlists
@@ -103,6 +109,16 @@ $(foreach corner,$(DATAPATH_CORNERS),$(eval $(call merge_rule,datapath,$(DATAPAT
 
 datapath: $(foreach c,$(DATAPATH_CORNERS),$(BUILD)/lib/datapath/$(c).lib) \
           $(foreach c,$(DATAPATH_CELLS),$(BUILD)/netlist/$(KIT)__$(c).spice)
+
+# Committed Liberty samples, held equal to the fresh build by signoff's
+# rebuilt check
+SAMPLE_CORNER := tt_025C_1v80
+samples: $(BUILD)/lib/datapath/$(SAMPLE_CORNER).lib
+	mkdir -p doc/liberty/datapath
+	cp $< doc/liberty/datapath/$(SAMPLE_CORNER).lib
+
+runstats:
+	$(ACVEX) runstats $(wildcard $(BUILD)/run/*/summary.json)
 
 clean-lib:
 	rm -rf $(BUILD)/lib $(BUILD)/run $(BUILD)/kit $(BUILD)/netlist

@@ -2,6 +2,8 @@
 // main.cc  acvex command line
 // ============================================================================
 
+#include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -32,6 +34,9 @@ const char *const usage_text =
   "       [--chain-cell inv_1.lib] [--deck decks/cell.sp]\n"
   "       [--chain-deck decks/chain.sp] [--kit KIT]\n"
   "      characterise one cell at one temperature across its corners\n"
+  "\n"
+  "  runstats SUMMARY.json...\n"
+  "      jobs, transients, CPU time and peak memory of characterisation jobs\n"
   "\n"
   "PDK_ROOT locates the kit.\n";
 
@@ -157,6 +162,43 @@ int characterise(int argc, char **argv)
   return 0;
 }
 
+// Totals over job summaries; a summary that cannot be read is an error.
+int runstats(int argc, char **argv)
+{
+  if (argc < 3)
+    throw UsageError("runstats needs at least one summary");
+  int jobs = 0, transients = 0, chain_transients = 0, failed_corners = 0;
+  double cpu = 0.0, wall = 0.0, peak = 0.0;
+  std::string peak_job;
+  for (int i = 2; i < argc; i++) {
+    nlohmann::json summary = readJson(argv[i]);
+    try {
+      jobs++;
+      transients += summary.at("transients").get<int>();
+      chain_transients += summary.at("chain").at("transients").get<int>();
+      cpu += summary.at("cpu_s").get<double>();
+      wall = std::max(wall, summary.at("wall_s").get<double>());
+      double rss = summary.at("peak_rss_mb").get<double>();
+      if (rss > peak) {
+        peak = rss;
+        peak_job = argv[i];
+      }
+      for (const auto &corner : summary.at("corners"))
+        failed_corners += corner.at("status").get<std::string>() != "written";
+    } catch (const nlohmann::json::exception &error) {
+      throw std::runtime_error(std::string(argv[i]) + ": " + error.what());
+    }
+  }
+  std::printf("characterisation jobs       %d\n", jobs);
+  std::printf("cell transients             %d\n", transients);
+  std::printf("chain transients            %d\n", chain_transients);
+  std::printf("failed cell corners         %d\n", failed_corners);
+  std::printf("job CPU time                %.1f s\n", cpu);
+  std::printf("longest job wall time       %.1f s\n", wall);
+  std::printf("peak job memory             %.1f MB (%s)\n", peak, peak_job.c_str());
+  return 0;
+}
+
 } // namespace
 
 int main(int argc, char **argv)
@@ -171,6 +213,8 @@ int main(int argc, char **argv)
       return libhead(argc, argv);
     if (command == "char")
       return characterise(argc, argv);
+    if (command == "runstats")
+      return runstats(argc, argv);
     if (command == "help" || command == "--help" || command == "-h") {
       std::cout << usage_text;
       return 0;

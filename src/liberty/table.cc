@@ -4,7 +4,10 @@
 
 #include "liberty/table.h"
 
+#include "liberty/reader.h"
+
 #include <algorithm>
+#include <sstream>
 #include <stdexcept>
 #include <utility>
 
@@ -123,6 +126,60 @@ bool Table::extrapolates(double x1, double x2) const
   if (x1 < index1_.front() || x1 > index1_.back())
     return true;
   return !index2_.empty() && (x2 < index2_.front() || x2 > index2_.back());
+}
+
+// ---------------------------------------------------------------------------
+
+namespace {
+
+std::vector<double> numberList(const LibertyGroup &group, const LibertyAttribute &attribute)
+{
+  std::vector<double> numbers;
+  for (const std::string &value : attribute.values) {
+    std::string text = value;
+    std::replace(text.begin(), text.end(), ',', ' ');
+    std::istringstream stream(text);
+    std::string word;
+    while (stream >> word) {
+      size_t used = 0;
+      double number = 0.0;
+      try {
+        number = std::stod(word, &used);
+      } catch (const std::exception &) {
+        used = 0;
+      }
+      if (used != word.size())
+        throw LibertyError(group.file, attribute.line,
+                           group.type + " " + attribute.name + ": '" + word +
+                           "' is not a number");
+      numbers.push_back(number);
+    }
+  }
+  return numbers;
+}
+
+} // namespace
+
+Table readTable(const LibertyGroup &group, double scale1, double scale2, double value_scale)
+{
+  const LibertyAttribute *index1 = group.findAttribute("index_1");
+  const LibertyAttribute *index2 = group.findAttribute("index_2");
+  const LibertyAttribute *values = group.findAttribute("values");
+  if (!index1 || !values)
+    throw LibertyError(group.file, group.line,
+                       group.type + " has no " + (index1 ? "values" : "index_1"));
+  auto scaled = [](std::vector<double> numbers, double scale) {
+    for (double &number : numbers)
+      number *= scale;
+    return numbers;
+  };
+  try {
+    return Table(scaled(numberList(group, *index1), scale1),
+                 index2 ? scaled(numberList(group, *index2), scale2) : std::vector<double>{},
+                 scaled(numberList(group, *values), value_scale));
+  } catch (const std::invalid_argument &error) {
+    throw LibertyError(group.file, group.line, group.type + ": " + error.what());
+  }
 }
 
 } // namespace acvex

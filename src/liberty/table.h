@@ -40,4 +40,13 @@ void checkTable(const std::vector<double> &index1,
                 const std::vector<double> &index2,
                 const std::vector<double> &values);
 
+class LibertyGroup;
+
+// Table group of a Liberty file (index_1, index_2, values), each axis and the
+// values multiplied by their scale to SI. Throws LibertyError naming the file
+// and line on a missing attribute, a word that is no number or a size that
+// does not fit.
+Table readTable(const LibertyGroup &group, double scale1, double scale2,
+                double value_scale);
+
 } // namespace acvex

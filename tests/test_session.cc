@@ -1,0 +1,79 @@
+// ============================================================================
+// test_session.cc  libngspice session on small decks
+// ============================================================================
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+
+#include "char/measure.h"
+#include "spice/session.h"
+
+using namespace acvex;
+
+namespace {
+
+const std::string source_dir = ACVEX_SOURCE_DIR;
+
+std::vector<std::string> readDeck(const std::string &name)
+{
+  std::ifstream in(source_dir + "/tests/cases/" + name);
+  std::vector<std::string> lines;
+  std::string line;
+  while (std::getline(in, line))
+    lines.push_back(line);
+  return lines;
+}
+
+} // namespace
+
+TEST(Session, FailureLines)
+{
+  EXPECT_TRUE(isFailureLine("doAnalyses: TRAN:  Timestep too small; time = 1e-09"));
+  EXPECT_TRUE(isFailureLine("Error on line 7 : x1 in out 0 no_such_cell"));
+  EXPECT_TRUE(isFailureLine("Warning: singular matrix:  check node out"));
+  EXPECT_TRUE(isFailureLine("gmin stepping failed"));
+  EXPECT_TRUE(isFailureLine("Closing } not found"));
+  EXPECT_FALSE(isFailureLine("Reference value :  1.13375e-09"));
+  EXPECT_FALSE(isFailureLine("No. of Data Rows : 4240"));
+}
+
+// Step response of 1 kOhm and 100 fF: the 50 % point lies ln 2 RC = 69.31 ps
+// after the 1 ps edge's middle, and alter must double it.
+TEST(Session, RcDelayAndAlter)
+{
+  SpiceSession session;
+  session.load(readDeck("rc.sp"));
+  Waveforms wave = session.transient(1e-12, 1e-9, 1e-12, {"in", "out"});
+  double t_in = findCrossing(wave.time, wave["in"], 0.5, Edge::rise);
+  double t_out = findCrossing(wave.time, wave["out"], 0.5, Edge::rise);
+  EXPECT_NEAR(t_out - t_in, std::log(2.0) * 1e3 * 100e-15, 0.5e-12);
+
+  session.alterValue("c1", 200e-15);
+  wave = session.transient(1e-12, 1e-9, 1e-12, {"in", "out"});
+  t_out = findCrossing(wave.time, wave["out"], 0.5, Edge::rise);
+  EXPECT_NEAR(t_out - t_in, std::log(2.0) * 1e3 * 200e-15, 0.5e-12);
+  EXPECT_EQ(session.transientCount(), 2);
+  EXPECT_THROW(wave["never_saved"], SpiceError);
+}
+
+TEST(Session, UnknownSubcktFails)
+{
+  SpiceSession session;
+  EXPECT_THROW(session.load(readDeck("bad_subckt.sp")), SpiceError);
+}
+
+TEST(Session, BadCommandFails)
+{
+  SpiceSession session;
+  session.load(readDeck("rc.sp"));
+  EXPECT_THROW(session.command("alter no_such_device = 1"), SpiceError);
+  EXPECT_THROW(session.transient(1e-12, 1e-9, 1e-12, {"no_such_node"}), SpiceError);
+}
+
+TEST(Session, OneSessionPerProcess)
+{
+  SpiceSession session;
+  EXPECT_THROW(SpiceSession second, SpiceError);
+}

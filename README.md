@@ -1,0 +1,67 @@
+# acvex
+
+acvex characterises sky130_fd_sc_hd cells with its own ngspice runs and writes
+one Liberty library per corner. The libraries are to feed an event-driven
+delay calculator that predicts, bit by bit, which outputs of a small
+registered datapath latch wrong values when Vdd is lowered under a fixed
+clock, after the bit-level history-based error model. This release holds the
+characteriser and its first library set: inv_1, nand2_1 and xor2_1 at
+tt_025C_1v80 and tt_025C_1v40. What is not built yet is listed in
+signoff/pending.
+
+The characteriser is a C++17 program, `acvex`, linked against libngspice
+through its shared API. Each job loads the sky130A tt models once, derives the
+cell's timing arcs from its Liberty function by the Boolean difference, and
+measures delay, slew and input capacitance tables on index grids that it
+refines until interpolation agrees with direct simulation. The method and the
+measured results are given in doc/datasheet.md.
+
+## 1. Set-up and use
+
+The two commands below do all the set-up on a fresh machine of this kind. The
+first builds the program and characterises the default sample into
+build/lib/datapath/. The second builds and runs the unit tests and the flow
+checks on the written libraries.
+
+```
+make datapath
+make test
+```
+
+CI runs `bash .ci/run`, which also installs the Debian packages used (cmake,
+g++, Eigen, GoogleTest, nlohmann-json) and signs the libraries off.
+
+## 2. Tools
+
+The tools in the table below must be on the machine. None of them is copied
+into this repository.
+
+| Tool      | Use                                                          |
+|-----------|--------------------------------------------------------------|
+| libngspice | ngspice 45 shared library in /usr/local (NGSPICE_ROOT in CMake), the build that `signoff` also runs |
+| ngspice   | batch runs of the plain decks in the flow checks              |
+| sky130A   | device models (libs.tech/combined) and sky130_fd_sc_hd views under PDK_ROOT (default /opt/pdk) |
+| signoff   | the project's sign-off of the written Liberty                 |
+
+CMake finds libngspice as ngspice/sharedspice.h and libngspice.so under
+NGSPICE_ROOT, which defaults to /usr/local, and sets the run path to it.
+
+## 3. Sign-off
+
+`signoff run signoff/datapath.toml` re-simulates the written libraries and
+judges their logic, Liberty syntax, arcs, capacitances and distance from the
+kit's own tables. Only a last line of SIGNOFF PASS is signed off. Open items
+stand in signoff/pending, which CI prints.
+
+## 4. Layout
+
+| Path        | Contents                                               |
+|-------------|--------------------------------------------------------|
+| src/spice   | libngspice session and deck templates                  |
+| src/liberty | Liberty reader, header, tables and writer              |
+| src/char    | functions, arcs, measurement, grids, cell jobs         |
+| cells/      | cell templates (Liberty cell groups with pins and functions) |
+| decks/      | SPICE deck templates                                   |
+| signoff/    | signoff configuration and the pending list             |
+| tests/      | unit tests, flow checks, cases/ (own inputs)           |
+| doc/        | datasheet, design review table, Liberty sample          |
