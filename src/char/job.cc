@@ -163,7 +163,7 @@ private:
   double stageDelay();
 
   PointResult measurePoint(const CombinationalArc &arc, double slew, double load,
-                           const PointResult *neighbour);
+                           const PointResult *neighbour, double load_ratio);
   PointResult measurePointOnce(const CombinationalArc &arc, double slew,
                                double load, double max_step_scale);
   std::pair<double, double> measureCharge(const std::string &pin,
@@ -507,17 +507,20 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
 
 // Retries a failed point twice, with tighter tolerances and a smaller step.
 PointResult Characteriser::measurePoint(const CombinationalArc &arc, double slew,
-                                        double load, const PointResult *neighbour)
+                                        double load, const PointResult *neighbour,
+                                        double load_ratio)
 {
-  // Step and window from the point at the next lower slew and same load
+  // Step and window from a measured neighbour, its delay and slew scaled
+  // by the load ratio
   expected_delay_ = stage_delay_;
   expected_window_ = 0.0;
   if (neighbour) {
     const EdgeResult &rise = neighbour->after_input_rise;
     const EdgeResult &fall = neighbour->after_input_fall;
     expected_delay_ = std::max(std::min(rise.delay, fall.delay), 0.5 * stage_delay_);
-    expected_window_ = rampTime(slew) + 3 * std::max(rise.delay + rise.slew,
-                                                     fall.delay + fall.slew);
+    expected_window_ = rampTime(slew) + 3 * load_ratio *
+                                          std::max(rise.delay + rise.slew,
+                                                   fall.delay + fall.slew);
   }
 
   std::string last_error;
@@ -602,11 +605,20 @@ ArcOutcome Characteriser::characteriseArc(const CombinationalArc &arc)
     auto found = points.find(key);
     if (found != points.end())
       return found->second;
+    // Same slew and next lower load first, else same load and lower slew
     const PointResult *neighbour = nullptr;
+    double nearest_load = 0.0;
     for (const auto &[other, result] : points)
       if (other.second == load && other.first < slew)
         neighbour = &result;
-    return points.emplace(key, measurePoint(arc, slew, load, neighbour)).first->second;
+    for (const auto &[other, result] : points)
+      if (other.first == slew && other.second < load && other.second > nearest_load) {
+        neighbour = &result;
+        nearest_load = other.second;
+      }
+    double ratio = nearest_load > 0.0 ? load / nearest_load : 1.0;
+    return points.emplace(key, measurePoint(arc, slew, load, neighbour, ratio))
+      .first->second;
   };
 
   // Liberty table kinds from the output edge each input edge gives

@@ -1,0 +1,193 @@
+.. ===========================================================================
+.. design_review.rst  review findings and the tests that cover them
+.. ===========================================================================
+
+=====================
+acvex Design Review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any design work for ordinary operation, limits
+and errors, and budgets. Each finding below states the failing case, the
+change made to the design and the test or run that covers it. Where the part
+is not built yet, the column names the part that will carry the test, and the
+part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Clock and operand slews of 50 ps times k reach 1.7 ns at 0.9 V and
+       133 ns at 0.6 V, so a reference clock never reaches the rails.
+     - high
+     - Clock and operand slews are a fixed 50 ps. The slew index starts at a
+       fixed 5 ps and ends at 1.5 ns times k, so 50 ps lies inside it at
+       every corner.
+     - The slew index is built this way in src/char/job.cc (tt_025C_1v40:
+       5 ps to 2.68 ns). The clock-reaches-both-rails test comes with the
+       reference deck (acvex:ref).
+   * - R2
+     - A probe period of 2,000 times the nominal clock-to-output stopped the
+       Vdd ladder 0.2 V to 0.3 V early.
+     - high
+     - The probe period scales with the measured k and doubles up to four
+       times before a step fails.
+     - Not built yet (acvex:corners:ladder). Its case at 25 C and 0.6 V must
+       pass only after scaling.
+   * - R3
+     - Constraint tables of 3 by 3 points miss linear interpolation by 23 ps
+       to 28 ps in the last interval of dfxtp_1 setup.
+     - high
+     - A fixed clock-slew index holding 50 ps, a data-slew index refined to
+       3 ps up to 16 points, absolute time-step bounds and a measured noise
+       floor. An arc that misses is left out and listed.
+     - Not built yet (acvex:cells:dfxtp_1). The delay tables already refine
+       by the same scheme, tested in test_grid.cc.
+   * - R4
+     - Whole timed paths were only compared with OpenSTA, which reads the same
+       tables, so an error that both share passes.
+     - high
+     - The reference deck times the worst static path and a
+       simultaneous-switching pair at each CI corner, held to 10 %.
+     - Not built yet (acvex:ref).
+   * - R5
+     - The wrong-Vdd setup fault moves the 1.3 V path by 1 % to 3 % only, so
+       its fault entry could never fail an item.
+     - medium
+     - The calculator's setup term is compared with OpenSTA's library setup
+       within 1 ps, and that check is the fault's catch.
+     - Not built yet (acvex:faults:wrong_vdd_setup, acvex:sta).
+   * - R6
+     - The correlated adder trace can ask for the result 511, which no operand
+       pair gives, and c = 0 meant anti-correlated.
+     - medium
+     - An infeasible result is redrawn and counted, and c is the expected
+       share of kept bits, so c = 0.5 is uncorrelated.
+     - Not built yet (acvex:trace).
+   * - R7
+     - One merged library per corner made signoff judge registers at corners
+       where they do not exist.
+     - medium
+     - Library sets, each merged to its own files with its own signoff
+       configuration.
+     - The datapath set is merged by make into build/lib/datapath/ and signed
+       off by signoff/datapath.toml in CI. The registers and full sets are
+       not built yet (acvex:sets:registers, acvex:sets:full).
+   * - R8
+     - The budget left out interval checks, own constraint checks and longer
+       low-Vdd searches.
+     - high
+     - Every run kind is counted, rise and fall share a transient, and the
+       first CI landing measures real counts.
+     - .ci/run prints each step's wall and CPU time and the jobs'
+       transients, CPU time and peak memory (acvex runstats).
+   * - R9
+     - A reference deck without a save list kept every node, 3 GB to 6 GB
+       per deck.
+     - high
+     - Every deck saves only what it measures, and each plot is destroyed
+       once measured.
+     - test_deck.cc (Deck.CellDeckSavesOnlyMeasuredVectors,
+       Deck.ChainDeckSavesTwoNodes, Deck.SaveLineRefusesEverything). The
+       jobs' peak memory is printed in CI.
+   * - R10
+     - Below about 1.0 V the clock phase is shorter than min_pulse_width and
+       clock-to-output exceeds the period, which the replay did not model.
+     - medium
+     - A register keeps its state on a phase shorter than min_pulse_width,
+       a late Q stays stale, and both are counted per corner.
+     - Not built yet (acvex:calc).
+   * - R11
+     - Reference runs had stopped on a parse error from constant nets and
+       concatenated assigns, and ngspice ran two OpenMP threads.
+     - high
+     - The deck writer ties constants to the rails and splits assigns, and
+       every session sets num_threads=1.
+     - Every session sets num_threads=1 (src/spice/session.cc). The deck
+       writer test comes with the reference (acvex:ref).
+
+2. Changes made while building
+==============================
+
+The changes below were made to the design after measurements on this
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The inverter chain for k in the cell deck was solved in every cell
+       transient, five times the cost of an inv_1 transient (0.45 s against
+       0.08 s). A second circuit in the same libngspice instance loaded in
+       about 21 s against 7 s for the first.
+     - medium
+     - Each job measures k first in a child process with its own libngspice
+       instance and the chain deck, then loads the cell deck once in its own
+       instance. A job therefore loads the models twice, once per process.
+     - The job summary records the chain's transients and stage delays; CI
+       prints them through acvex runstats.
+
+3. Cases from the second review
+===============================
+
+The cases below were raised by a second reading of the plan. Each held for
+the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - ID
+     - Case
+     - Design
+     - Status
+   * - S1
+     - AAERD compares only per-bit error rates, so a calculator that predicts
+       no errors, or the right count on the wrong operations, can pass.
+     - The calculator is also compared bit by bit with the reference on the
+       same operations, with missed and false errors gated as shares of the
+       reference's errors, beside AAERD.
+     - Not built yet (acvex:calc).
+   * - S2
+     - Constraint tables stop at 150 ps clock slew while CLK-to-Q tables reach
+       1.5 ns times k, so setup and hold at slow clocks are extrapolated.
+     - The related-pin index reaches the largest clock slew of the CLK-to-Q
+       table at each corner and keeps 50 ps, and the off-grid check covers the
+       new intervals.
+     - Not built yet (acvex:constraints:clock_slew).
+   * - S3
+     - The starting register state is undefined, and below about 1.0 V it
+       decides every observed bit.
+     - Every reference run and chunk first loads one defined operand pair
+       with a clock slowed by k, and the calculator starts from the same state.
+     - Not built yet (acvex:ref, acvex:calc).
+   * - S4
+     - Pin capacitance and min_pulse_width are written but never compared
+       with a second simulation.
+     - Pin capacitance of inv_1 is compared with a plain deck's charge over
+       swing at the middle grid point, rise and fall, to 2 %. Rise and fall
+       charges of a combinational input are equal by charge conservation, so
+       a swap cannot be seen there. The register comparison, with unequal
+       values, comes with the registers.
+     - tests/flow/test_hand.cc for inv_1; the rest not built yet
+       (acvex:checks:mpw_cap).
+   * - S5
+     - sdfxtp_1, edfxtp_1, dlxtp_1 and dlclkp_1 carry no min_pulse_width, so
+       STA reports no pulse-width check on them.
+     - min_pulse_width on CLK of sdfxtp_1, edfxtp_1 and dlclkp_1 and on GATE
+       of dlxtp_1, measured as for dfxtp_1.
+     - Not built yet (acvex:cells rows of the four registers).
