@@ -27,6 +27,7 @@
 #include "char/grid.h"
 #include "char/measure.h"
 #include "char/netlist.h"
+#include "char/refine.h"
 #include "liberty/header.h"
 #include "liberty/writer.h"
 #include "spice/deck.h"
@@ -96,28 +97,6 @@ struct PointResult
   EdgeResult after_input_fall;
 };
 
-struct TableMiss
-{
-  std::string table;
-  std::string point;
-  double slew = 0.0;
-  double load = 0.0;
-  double interpolated = 0.0;
-  double direct = 0.0;
-};
-
-struct ArcOutcome
-{
-  std::vector<double> index1;
-  std::vector<double> index2;
-  std::map<std::string, Table> tables;
-  int checks = 0;
-  int refinements = 0;
-  double worst_check_error_ps = 0.0;
-  double worst_check_error_pct = 0.0;
-};
-
-// This process and its finished chain child
 double cpuSeconds()
 {
   double seconds = 0.0;
@@ -170,7 +149,8 @@ private:
                                           const std::map<std::string, bool> &side,
                                           double slew, double load);
 
-  ArcOutcome characteriseArc(const CombinationalArc &arc);
+  RefinedTables characteriseArc(const CombinationalArc &arc);
+  std::string arcName(const CombinationalArc &arc) const;
   void writeFragment(const Corner &corner, const CellGroup &cell);
   void writeFailure(const Corner &corner, const std::string &reason);
 
@@ -523,31 +503,28 @@ PointResult Characteriser::measurePoint(const CombinationalArc &arc, double slew
                                                    fall.delay + fall.slew);
   }
 
-  std::string last_error;
-  for (int attempt = 0; attempt <= options_.retries; attempt++) {
-    try {
+  try {
+    PointResult result = withRetries<PointResult>(options_.retries, [&](int attempt) {
       if (attempt > 0) {
         retried_points_++;
         session_->command("option reltol=" + format(1e-4 / std::pow(10.0, attempt)));
       }
-      PointResult result = measurePointOnce(arc, slew, load, std::pow(0.5, attempt));
-      if (attempt > 0)
-        session_->command("option reltol=1e-4");
-      return result;
-    } catch (const SpiceError &error) {
-      last_error = error.what();
-    } catch (const MeasureError &error) {
-      last_error = error.what();
-    } catch (const PointError &error) {
-      last_error = error.what();
-    }
+      return measurePointOnce(arc, slew, load, std::pow(0.5, attempt));
+    });
+    session_->command("option reltol=1e-4");
+    return result;
+  } catch (const std::runtime_error &error) {
+    session_->command("option reltol=1e-4");
+    failed_points_++;
+    throw PointError(arcName(arc) + " at slew " + format(slew * 1e12) + " ps, load " +
+                     format(load * 1e15) + " fF: " + error.what());
   }
-  session_->command("option reltol=1e-4");
-  failed_points_++;
-  throw PointError("arc " + arc.related_pin + " to " + arc.output +
-                   (arc.when().empty() ? "" : " when " + arc.when()) + " at slew " +
-                   format(slew * 1e12) + " ps, load " + format(load * 1e15) +
-                   " fF: " + last_error);
+}
+
+std::string Characteriser::arcName(const CombinationalArc &arc) const
+{
+  return "arc " + arc.related_pin + " to " + arc.output +
+         (arc.when().empty() ? "" : " when " + arc.when());
 }
 
 // Charge drawn from the input source on each ramp, output at the middle load.
@@ -555,12 +532,8 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
                                                        const std::map<std::string, bool> &side,
                                                        double slew, double load)
 {
-  CombinationalArc probe;
-  probe.related_pin = pin;
-  probe.side_state = side;
-  std::string last_error;
-  for (int attempt = 0; attempt <= options_.retries; attempt++) {
-    try {
+  try {
+    return withRetries<std::pair<double, double>>(options_.retries, [&](int attempt) {
       holdInputs(side);
       for (const OutputPin &output : cell_.outputs)
         if (current_loads_[output.name] != load) {
@@ -579,32 +552,27 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
       double end = std::min(stop, wave.time.back());
       double rise = std::abs(integrate(wave.time, wave[branch], 0.0, fall_start)) / vdd_;
       double fall = std::abs(integrate(wave.time, wave[branch], fall_start, end)) / vdd_;
-      return {rise, fall};
-    } catch (const SpiceError &error) {
-      last_error = error.what();
-    } catch (const MeasureError &error) {
-      last_error = error.what();
-    }
+      return std::make_pair(rise, fall);
+    });
+  } catch (const std::runtime_error &error) {
+    failed_points_++;
+    throw PointError("pin " + pin + " capacitance at slew " + format(slew * 1e12) +
+                     " ps: " + error.what());
   }
-  failed_points_++;
-  throw PointError("pin " + pin + " capacitance at slew " + format(slew * 1e12) +
-                   " ps: " + last_error);
 }
 
 // ---------------------------------------------------------------------------
 // Tables and refinement
 
-ArcOutcome Characteriser::characteriseArc(const CombinationalArc &arc)
+RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc)
 {
-  ArcOutcome outcome;
-  outcome.index1 = slew_index_;
-  outcome.index2 = load_index_;
   std::map<std::pair<double, double>, PointResult> points;
   auto point = [&](double slew, double load) -> const PointResult & {
     auto key = std::make_pair(slew, load);
     auto found = points.find(key);
     if (found != points.end())
       return found->second;
+
     // Same slew and next lower load first, else same load and lower slew
     const PointResult *neighbour = nullptr;
     double nearest_load = 0.0;
@@ -626,8 +594,9 @@ ArcOutcome Characteriser::characteriseArc(const CombinationalArc &arc)
   std::string after_rise_slew = arc.positive_unate ? "rise_transition" : "fall_transition";
   std::string after_fall_delay = arc.positive_unate ? "cell_fall" : "cell_rise";
   std::string after_fall_slew = arc.positive_unate ? "fall_transition" : "rise_transition";
-  auto kinds = [&](const PointResult &result) {
-    return std::map<std::string, double>{
+  Sampler sampler = [&](double slew, double load) {
+    const PointResult &result = point(slew, load);
+    return PointValues{
       {after_rise_delay, result.after_input_rise.delay},
       {after_rise_slew, result.after_input_rise.slew},
       {after_fall_delay, result.after_input_fall.delay},
@@ -635,60 +604,17 @@ ArcOutcome Characteriser::characteriseArc(const CombinationalArc &arc)
     };
   };
 
-  while (true) {
-    // Grid
-    std::map<std::string, std::vector<double>> values;
-    for (double slew : outcome.index1)
-      for (double load : outcome.index2)
-        for (const auto &[kind, value] : kinds(point(slew, load)))
-          values[kind].push_back(value);
-    outcome.tables.clear();
-    for (const auto &[kind, table_values] : values)
-      outcome.tables[kind] = Table(outcome.index1, outcome.index2, table_values);
-
-    // Interval checks
-    std::set<int> split1, split2;
-    std::vector<TableMiss> misses;
-    for (const CheckPoint &check : intervalCheckPoints(outcome.index1, outcome.index2)) {
-      outcome.checks++;
-      for (const auto &[kind, direct] : kinds(point(check.x1, check.x2))) {
-        double interpolated = outcome.tables[kind].lookup(check.x1, check.x2);
-        double error_ps = std::abs(interpolated - direct) * 1e12;
-        double error_pct = 100.0 * std::abs(interpolated - direct) / std::abs(direct);
-        if (error_ps > 2.0)
-          outcome.worst_check_error_ps = std::max(outcome.worst_check_error_ps, error_ps);
-        if (error_pct > 5.0)
-          outcome.worst_check_error_pct = std::max(outcome.worst_check_error_pct, error_pct);
-        if (missesTolerance(interpolated, direct, Tolerance{})) {
-          misses.push_back({kind, check.name, check.x1, check.x2, interpolated, direct});
-          std::string name = check.name;
-          if (name == "last1" || name == "centre")
-            split1.insert(check.interval1);
-          if (name == "last2" || name == "centre")
-            split2.insert(check.interval2);
-        }
-      }
-    }
-    if (misses.empty())
-      return outcome;
-
-    // Split from the top so earlier interval numbers stay valid
-    for (auto interval = split1.rbegin(); interval != split1.rend(); ++interval)
-      outcome.index1 = splitInterval(outcome.index1, *interval);
-    for (auto interval = split2.rbegin(); interval != split2.rend(); ++interval)
-      outcome.index2 = splitInterval(outcome.index2, *interval);
-    outcome.refinements++;
-    if (static_cast<int>(outcome.index1.size()) > options_.max_index_points ||
-        static_cast<int>(outcome.index2.size()) > options_.max_index_points) {
-      const TableMiss &miss = misses.front();
-      throw PointError("arc " + arc.related_pin + " to " + arc.output +
-                       (arc.when().empty() ? "" : " when " + arc.when()) + ": " +
-                       miss.table + " at slew " + format(miss.slew * 1e12) +
-                       " ps, load " + format(miss.load * 1e15) + " fF misses ngspice (" +
-                       format(miss.interpolated * 1e12) + " ps against " +
-                       format(miss.direct * 1e12) + " ps) with " +
-                       std::to_string(options_.max_index_points) + " index points");
-    }
+  try {
+    return refineTables(slew_index_, load_index_, sampler, Tolerance{},
+                        options_.max_index_points);
+  } catch (const RefineError &error) {
+    const TableMiss &miss = error.miss();
+    throw PointError(arcName(arc) + ": " + miss.table + " at slew " +
+                     format(miss.x1 * 1e12) + " ps, load " + format(miss.x2 * 1e15) +
+                     " fF interpolates to " + format(miss.interpolated * 1e12) +
+                     " ps against " + format(miss.direct * 1e12) +
+                     " ps in ngspice, over 5 % and 2 ps with " +
+                     std::to_string(options_.max_index_points) + " index points");
   }
 }
 
@@ -735,6 +661,12 @@ int Characteriser::run()
   for (const Corner &corner : corners_) {
     json record;
     record["corner"] = corner.name();
+    auto failCorner = [&](const Corner &failed, const std::string &reason) {
+      failed_corners++;
+      writeFailure(failed, reason);
+      record["status"] = "failed";
+      record["failure"] = reason;
+    };
     int transients_before = session_->transientCount();
     try {
       const json &stage = chain.at("corners").at(corner.name());
@@ -775,12 +707,15 @@ int Characteriser::run()
             states.push_back(arc.side_state);
         if (states.empty())
           states.push_back({});
+        std::vector<PinCapacitance> charges;
         for (const auto &state : states) {
           auto [rise, fall] = measureCharge(input, state, middle_slew, middle_load);
-          pin.rise_capacitance = std::max(pin.rise_capacitance, rise);
-          pin.fall_capacitance = std::max(pin.fall_capacitance, fall);
+          charges.push_back({rise, fall});
         }
-        pin.capacitance = std::max(pin.rise_capacitance, pin.fall_capacitance);
+        PinCapacitance largest = largestCapacitance(charges);
+        pin.rise_capacitance = largest.rise;
+        pin.fall_capacitance = largest.fall;
+        pin.capacitance = largest.larger();
         record["capacitance_ff"][input] = {pin.rise_capacitance * 1e15,
                                            pin.fall_capacitance * 1e15};
         cell.pins.push_back(pin);
@@ -798,7 +733,7 @@ int Characteriser::run()
         for (const CombinationalArc &arc : arcs_) {
           if (arc.output != output.name)
             continue;
-          ArcOutcome outcome = characteriseArc(arc);
+          RefinedTables outcome = characteriseArc(arc);
           TimingGroup timing;
           timing.related_pin = arc.related_pin;
           timing.timing_sense = arc.timingSense();
@@ -814,6 +749,8 @@ int Characteriser::run()
             {"load_points", outcome.index2.size()},
             {"checks", outcome.checks},
             {"refinements", outcome.refinements},
+            {"largest_check_error_ps", outcome.largest_error * 1e12},
+            {"largest_check_error_pct", outcome.largest_error_percent},
           });
         }
         cell.pins.push_back(pin);
@@ -821,10 +758,9 @@ int Characteriser::run()
       writeFragment(corner, cell);
       record["status"] = "written";
     } catch (const PointError &error) {
-      failed_corners++;
-      writeFailure(corner, error.what());
-      record["status"] = "failed";
-      record["failure"] = error.what();
+      failCorner(corner, error.what());
+    } catch (const MeasureError &error) {
+      failCorner(corner, error.what());
     }
     record["transients"] = session_->transientCount() - transients_before;
     summary_["corners"].push_back(record);

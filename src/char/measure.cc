@@ -128,4 +128,20 @@ sampleAt(const std::vector<double> &time, const std::vector<double> &value,
   return interpolate(time[i], value[i], time[i + 1], value[i + 1], t);
 }
 
+// ---------------------------------------------------------------------------
+
+PinCapacitance largestCapacitance(const std::vector<PinCapacitance> &states)
+{
+  if (states.empty())
+    throw MeasureError("pin capacitance: no side state was measured");
+  PinCapacitance largest = states.front();
+  for (const PinCapacitance &state : states) {
+    if (!(state.rise > 0.0) || !(state.fall > 0.0))
+      throw MeasureError("pin capacitance: a side state gave no positive charge");
+    largest.rise = std::max(largest.rise, state.rise);
+    largest.fall = std::max(largest.fall, state.fall);
+  }
+  return largest;
+}
+
 } // namespace acvex

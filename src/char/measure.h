@@ -35,4 +35,16 @@ double integrate(const std::vector<double> &time,
 double sampleAt(const std::vector<double> &time,
                 const std::vector<double> &value, double t);
 
+// Charge over swing of one input under one side state, in F.
+struct PinCapacitance
+{
+  double rise = 0.0;
+  double fall = 0.0;
+  double larger() const { return rise > fall ? rise : fall; }
+};
+
+// Rise and fall taken separately as the largest over the side states.
+// Throws MeasureError on no state or a value that is not positive.
+PinCapacitance largestCapacitance(const std::vector<PinCapacitance> &states);
+
 } // namespace acvex

@@ -1,0 +1,87 @@
+// ============================================================================
+// refine.h  table refinement against direct simulation
+// ============================================================================
+
+#pragma once
+
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "char/grid.h"
+#include "liberty/table.h"
+
+namespace acvex {
+
+// Values of every table kind at one point (cell_rise, rise_transition, ...).
+using PointValues = std::map<std::string, double>;
+using Sampler = std::function<PointValues(double x1, double x2)>;
+
+struct TableMiss
+{
+  std::string table;
+  std::string check;
+  double x1 = 0.0;
+  double x2 = 0.0;
+  double interpolated = 0.0;
+  double direct = 0.0;
+  double error() const;  // |interpolated - direct|
+};
+
+struct RefinedTables
+{
+  std::vector<double> index1;
+  std::vector<double> index2;
+  std::map<std::string, Table> tables;
+  int checks = 0;
+  int refinements = 0;
+  // Largest interval-check errors of the final grid, each over all tables
+  double largest_error = 0.0;          // same unit as the values
+  double largest_error_percent = 0.0;
+};
+
+// The grid could not meet the tolerance within the point cap; carries the
+// largest miss of the last round.
+class RefineError : public std::runtime_error
+{
+public:
+  RefineError(const std::string &message, TableMiss miss);
+  const TableMiss &miss() const { return miss_; }
+
+private:
+  TableMiss miss_;
+};
+
+// Samples every grid point, checks the interval centres of
+// intervalCheckPoints against direct samples, and splits the intervals that
+// miss (last1 on axis 1, last2 on axis 2, centre on both) until every check
+// passes. Throws RefineError once an axis would hold more than max_points.
+// The sampler is called for every point on every round, so it should cache.
+RefinedTables refineTables(std::vector<double> index1, std::vector<double> index2,
+                           const Sampler &sampler, const Tolerance &tolerance,
+                           int max_points);
+
+// The miss with the largest error; throws std::invalid_argument on none.
+const TableMiss &largestMiss(const std::vector<TableMiss> &misses);
+
+// Calls measure(attempt) for attempt 0 to retries until one returns. Each
+// failure's message is kept; once all attempts fail, the last message is
+// thrown as std::runtime_error with the attempt count.
+template <class Result>
+Result withRetries(int retries, const std::function<Result(int attempt)> &measure)
+{
+  std::string last_error;
+  for (int attempt = 0; attempt <= retries; attempt++) {
+    try {
+      return measure(attempt);
+    } catch (const std::runtime_error &error) {
+      last_error = error.what();
+    }
+  }
+  throw std::runtime_error("failed " + std::to_string(retries + 1) +
+                           " attempts, last: " + last_error);
+}
+
+} // namespace acvex

@@ -1,0 +1,141 @@
+// ============================================================================
+// test_refine.cc  table refinement, retries and pin capacitance
+// ============================================================================
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+
+#include "char/measure.h"
+#include "char/refine.h"
+
+using namespace acvex;
+
+namespace {
+
+const std::vector<double> axis1 = {1, 2, 4, 8, 16, 32, 64, 128};
+const std::vector<double> axis2 = {1, 2, 3, 4, 5, 6, 7, 8};
+
+Sampler bilinear()
+{
+  return [](double x1, double x2) {
+    return PointValues{{"cell_rise", 3.0 + 2.0 * x1 + 0.5 * x2 + 0.25 * x1 * x2}};
+  };
+}
+
+// Square in axis 1, so only the axis-1 intervals can miss
+Sampler curvedInAxis1()
+{
+  return [](double x1, double x2) {
+    return PointValues{{"cell_rise", 0.01 * x1 * x1 + x2}};
+  };
+}
+
+Tolerance loose()
+{
+  return Tolerance{5.0, 0.1};
+}
+
+} // namespace
+
+TEST(Refine, BilinearNeedsNoPoints)
+{
+  RefinedTables result = refineTables(axis1, axis2, bilinear(), loose(), 16);
+  EXPECT_EQ(result.refinements, 0);
+  EXPECT_EQ(result.checks, 3);
+  EXPECT_EQ(result.index1, axis1);
+  EXPECT_NEAR(result.largest_error, 0.0, 1e-9);
+  EXPECT_DOUBLE_EQ(result.tables.at("cell_rise").value(7, 7), 3.0 + 256 + 4 + 256);
+}
+
+TEST(Refine, CurvedAxisGainsPointsOnlyThere)
+{
+  RefinedTables result = refineTables(axis1, axis2, curvedInAxis1(), loose(), 16);
+  EXPECT_GT(result.refinements, 0);
+  EXPECT_GT(result.index1.size(), axis1.size());
+  EXPECT_EQ(result.index2, axis2);
+  // The last interval was split at its centre, 96
+  EXPECT_NE(std::find(result.index1.begin(), result.index1.end(), 96.0), result.index1.end());
+}
+
+// Just past the point cap: the cap that the refinement reached passes, one
+// less fails with the largest miss.
+TEST(Refine, PointCapJustPast)
+{
+  RefinedTables result = refineTables(axis1, axis2, curvedInAxis1(), loose(), 16);
+  int needed = static_cast<int>(result.index1.size());
+  EXPECT_NO_THROW(refineTables(axis1, axis2, curvedInAxis1(), loose(), needed));
+  try {
+    refineTables(axis1, axis2, curvedInAxis1(), loose(), needed - 1);
+    FAIL() << "refinement passed with " << needed - 1 << " points";
+  } catch (const RefineError &error) {
+    EXPECT_EQ(error.miss().table, "cell_rise");
+    EXPECT_GT(error.miss().error(), 0.1);
+  }
+}
+
+TEST(Refine, LargestMissEitherOrder)
+{
+  TableMiss small{"cell_rise", "last1", 1, 1, 10.0, 11.0};
+  TableMiss large{"cell_fall", "centre", 2, 2, 10.0, 14.0};
+  EXPECT_EQ(largestMiss({small, large}).table, "cell_fall");
+  EXPECT_EQ(largestMiss({large, small}).table, "cell_fall");
+  EXPECT_THROW(largestMiss({}), std::invalid_argument);
+}
+
+TEST(Refine, SamplerFailureStops)
+{
+  Sampler failing = [](double, double) -> PointValues {
+    throw std::runtime_error("time step too small");
+  };
+  EXPECT_THROW(refineTables(axis1, axis2, failing, loose(), 16), std::runtime_error);
+}
+
+// Two retries: a point that fails twice is measured, three times is not.
+TEST(Retries, AtMostTwo)
+{
+  int calls = 0;
+  auto failTwice = [&](int attempt) {
+    calls++;
+    if (attempt < 2)
+      throw std::runtime_error("no convergence " + std::to_string(attempt));
+    return 42.0;
+  };
+  EXPECT_DOUBLE_EQ(withRetries<double>(2, failTwice), 42.0);
+  EXPECT_EQ(calls, 3);
+
+  calls = 0;
+  auto failAlways = [&](int attempt) -> double {
+    calls++;
+    throw std::runtime_error("no convergence " + std::to_string(attempt));
+  };
+  try {
+    withRetries<double>(2, failAlways);
+    FAIL() << "a point that always fails was measured";
+  } catch (const std::runtime_error &error) {
+    EXPECT_NE(std::string(error.what()).find("no convergence 2"), std::string::npos);
+  }
+  EXPECT_EQ(calls, 3);
+}
+
+TEST(PinCapacitance, LargestOfEachEdgeEitherOrder)
+{
+  PinCapacitance first{2.0e-15, 1.5e-15};
+  PinCapacitance second{1.8e-15, 1.9e-15};
+  for (const auto &states : {std::vector<PinCapacitance>{first, second},
+                             std::vector<PinCapacitance>{second, first}}) {
+    PinCapacitance largest = largestCapacitance(states);
+    EXPECT_DOUBLE_EQ(largest.rise, 2.0e-15);
+    EXPECT_DOUBLE_EQ(largest.fall, 1.9e-15);
+    EXPECT_DOUBLE_EQ(largest.larger(), 2.0e-15);
+  }
+  EXPECT_DOUBLE_EQ((PinCapacitance{1.0e-15, 3.0e-15}).larger(), 3.0e-15);
+}
+
+TEST(PinCapacitance, MissingOrBadChargeFails)
+{
+  EXPECT_THROW(largestCapacitance({}), MeasureError);
+  EXPECT_THROW(largestCapacitance({{2.0e-15, 0.0}}), MeasureError);
+  EXPECT_THROW(largestCapacitance({{std::nan(""), 1.0e-15}}), MeasureError);
+}
