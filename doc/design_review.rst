@@ -140,6 +140,17 @@ machine.
        instance. A job therefore loads the models twice, once per process.
      - The job summary records the chain's transients and stage delays; CI
        prints them through acvex runstats.
+   * - D2
+     - A maximum step of a twentieth of the smaller of the index slew and the
+       expected delay allowed about 16 ps for xor2_1 (A when !B) at 664 ps
+       input slew and 9.1 fF at tt_025C_1v80. Its fall_transition came out at
+       64.3 ps against 62.67 ps from a plain deck run with a 0.2 ps step,
+       because the output edge is far shorter than the delay.
+     - medium
+     - The expected output slew bounds the step as well, so the step is a
+       twentieth of the smallest of the index slew, the expected delay and
+       the expected output slew, each taken from the nearest measured point.
+     - signoff arcs at both corners; the committed sample under rebuilt.
 
 3. Cases from the second review
 ===============================

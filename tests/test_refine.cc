@@ -139,3 +139,17 @@ TEST(PinCapacitance, MissingOrBadChargeFails)
   EXPECT_THROW(largestCapacitance({{2.0e-15, 0.0}}), MeasureError);
   EXPECT_THROW(largestCapacitance({{std::nan(""), 1.0e-15}}), MeasureError);
 }
+
+// A waveform that settles only from an 8 ns window: three doublings from
+// 1 ns reach it, two do not.
+TEST(Doublings, JustPastLimit)
+{
+  int runs = 0;
+  std::function<std::optional<double>(double)> settlesAt8ns = [&](double window) {
+    runs++;
+    return window >= 8e-9 ? std::optional<double>(window) : std::nullopt;
+  };
+  EXPECT_DOUBLE_EQ(withDoublings<double>(3, 1e-9, settlesAt8ns), 8e-9);
+  EXPECT_EQ(runs, 4);
+  EXPECT_THROW(withDoublings<double>(2, 1e-9, settlesAt8ns), std::runtime_error);
+}

@@ -381,28 +381,33 @@ void Characteriser::holdInputs(const std::map<std::string, bool> &levels)
 // Stage delay of inv_1 in a chain, mean of both edges over four stages.
 double Characteriser::stageDelay()
 {
-  double window = 1e-9;
-  for (int attempt = 0; attempt <= options_.settle_doublings; attempt++) {
-    double start = start_offset;
-    double width = window;
-    double stop = start + 2 * chain_ramp + 2 * window;
-    session_->alterPulse("vchain", 0, vdd_, start, chain_ramp, chain_ramp, width, 2 * stop);
-    Waveforms wave = session_->transient(window / 2000, stop, window / 2000, {"c1", "c5"});
-    double level = vdd_ * header_.input_threshold_rise / 100.0;
-    try {
-      double fall_edge = start + chain_ramp + width;
-      double rise_c1 = findCrossing(wave.time, wave["c1"], level, Edge::fall, start);
-      double rise_c5 = findCrossing(wave.time, wave["c5"], level, Edge::fall, start);
-      double fall_c1 = findCrossing(wave.time, wave["c1"], level, Edge::rise, fall_edge);
-      double fall_c5 = findCrossing(wave.time, wave["c5"], level, Edge::rise, fall_edge);
-      if (rise_c5 < fall_edge)
-        return ((rise_c5 - rise_c1) + (fall_c5 - fall_c1)) / 8.0;
-    } catch (const MeasureError &) {
-    }
-    window *= 2;
+  try {
+    return withDoublings<double>(options_.settle_doublings, 1e-9, [&](double window)
+                                   -> std::optional<double> {
+      double start = start_offset;
+      double fall_edge = start + chain_ramp + window;
+      double stop = fall_edge + chain_ramp + window;
+      session_->alterPulse("vchain", 0, vdd_, start, chain_ramp, chain_ramp, window,
+                           2 * stop);
+      Waveforms wave = session_->transient(window / 2000, stop, window / 2000,
+                                           {"c1", "c5"});
+      double level = vdd_ * header_.input_threshold_rise / 100.0;
+      try {
+        double rise_c1 = findCrossing(wave.time, wave["c1"], level, Edge::fall, start);
+        double rise_c5 = findCrossing(wave.time, wave["c5"], level, Edge::fall, start);
+        double fall_c1 = findCrossing(wave.time, wave["c1"], level, Edge::rise, fall_edge);
+        double fall_c5 = findCrossing(wave.time, wave["c5"], level, Edge::rise, fall_edge);
+        if (rise_c5 < fall_edge)
+          return ((rise_c5 - rise_c1) + (fall_c5 - fall_c1)) / 8.0;
+      } catch (const MeasureError &) {
+      }
+      return std::nullopt;
+    });
+  } catch (const SpiceError &error) {
+    throw PointError(std::string("inverter chain: ") + error.what());
+  } catch (const std::runtime_error &error) {
+    throw PointError(std::string("inverter chain: ") + error.what());
   }
-  throw PointError("inverter chain did not settle within " +
-                   std::to_string(options_.settle_doublings) + " window doublings");
 }
 
 // ---------------------------------------------------------------------------
@@ -422,7 +427,7 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
 
   double ramp = rampTime(slew);
   double max_step = std::min(slew, expected_delay_) / 20.0 * max_step_scale;
-  double window = std::max(expected_window_, ramp + 20 * stage_delay_);
+  double first_window = std::max(expected_window_, ramp + 20 * stage_delay_);
   double in_rise = vdd_ * header_.input_threshold_rise / 100.0;
   double in_fall = vdd_ * header_.input_threshold_fall / 100.0;
   double out_rise = vdd_ * header_.output_threshold_rise / 100.0;
@@ -434,7 +439,9 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
   std::string in = nodeName(arc.related_pin);
   std::string out = nodeName(arc.output);
 
-  for (int attempt = 0; attempt <= options_.settle_doublings; attempt++) {
+  return withDoublings<PointResult>(options_.settle_doublings, first_window,
+                                    [&](double window)
+                                      -> std::optional<PointResult> {
     double start = start_offset;
     double fall_start = start + ramp + window;
     double stop = fall_start + ramp + window;
@@ -448,10 +455,8 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
     double before_fall = sampleAt(wave.time, output, fall_start);
     double at_end = output.back();
     if (std::abs(before_fall - first_rail) > settle_fraction * vdd_ ||
-        std::abs(at_end - (vdd_ - first_rail)) > settle_fraction * vdd_) {
-      window *= 2;
-      continue;
-    }
+        std::abs(at_end - (vdd_ - first_rail)) > settle_fraction * vdd_)
+      return std::nullopt;
 
     auto edge = [&](Edge input_edge, double after) {
       EdgeResult result;
@@ -480,9 +485,7 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
     result.after_input_rise = edge(Edge::rise, 0.0);
     result.after_input_fall = edge(Edge::fall, fall_start);
     return result;
-  }
-  throw PointError("output did not settle within " +
-                   std::to_string(options_.settle_doublings) + " window doublings");
+  });
 }
 
 // Retries a failed point twice, with tighter tolerances and a smaller step.
@@ -490,14 +493,17 @@ PointResult Characteriser::measurePoint(const CombinationalArc &arc, double slew
                                         double load, const PointResult *neighbour,
                                         double load_ratio)
 {
-  // Step and window from a measured neighbour, its delay and slew scaled
-  // by the load ratio
+  // Step and window from a measured neighbour. The output slew bounds the
+  // step too, because a fast output under a slow input ramp was measured 2.6 %
+  // slow with the step that the delay alone allows.
   expected_delay_ = stage_delay_;
   expected_window_ = 0.0;
   if (neighbour) {
     const EdgeResult &rise = neighbour->after_input_rise;
     const EdgeResult &fall = neighbour->after_input_fall;
-    expected_delay_ = std::max(std::min(rise.delay, fall.delay), 0.5 * stage_delay_);
+    double shortest = std::min({std::abs(rise.delay), std::abs(fall.delay), rise.slew,
+                                fall.slew});
+    expected_delay_ = std::max(shortest, 0.5 * stage_delay_);
     expected_window_ = rampTime(slew) + 3 * load_ratio *
                                           std::max(rise.delay + rise.slew,
                                                    fall.delay + fall.slew);

@@ -6,6 +6,7 @@
 
 #include <functional>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -82,6 +83,22 @@ Result withRetries(int retries, const std::function<Result(int attempt)> &measur
   }
   throw std::runtime_error("failed " + std::to_string(retries + 1) +
                            " attempts, last: " + last_error);
+}
+
+// Calls run(window) with the window doubled after each result that had not
+// settled (an empty optional), at most `doublings` times.
+template <class Result>
+Result withDoublings(int doublings, double window,
+                     const std::function<std::optional<Result>(double window)> &run)
+{
+  for (int attempt = 0; attempt <= doublings; attempt++) {
+    if (std::optional<Result> result = run(window))
+      return *result;
+    window *= 2;
+  }
+  throw std::runtime_error("not settled after " + std::to_string(doublings) +
+                           " window doublings (last window " +
+                           std::to_string(window / 2 * 1e9) + " ns)");
 }
 
 } // namespace acvex

@@ -1,0 +1,245 @@
+# acvex Characteriser Datasheet
+
+acvex writes NLDM Liberty libraries for sky130_fd_sc_hd cells from its own
+ngspice runs. One job characterises one cell at one temperature across that
+temperature's supply corners. The job reads the cell's template, derives its
+timing arcs from the Liberty function, measures each arc's delay and slew
+tables and each input's capacitance, and writes one Liberty cell group per
+corner. make merges the groups of a library set into one library per corner,
+and `signoff` re-simulates the result.
+
+The figures in Section 7 come from the run `make -j 8 datapath` of
+2026-12-19 on this repository's sources (the "datasheet run"), and from
+`signoff run signoff/datapath.toml` on its output the same day.
+
+## 1. Simulation
+
+Every run uses the sky130A tt device models from libs.tech/combined and a
+copy of the cell's subckt cut from the kit's SPICE netlist by make
+(build/netlist/CELL.spice). The same file is given to `signoff` through the
+`netlist` key, so both simulate the same circuit. The netlists carry no
+parasitics.
+
+A job runs two libngspice instances, one after the other, each in its own
+process with one thread (`set num_threads=1`). The first loads the inverter
+chain deck (decks/chain.sp) and measures the stage delay of inv_1 at nominal
+and at every corner of the job. The second loads the cell deck
+(decks/cell.sp) once and runs every cell transient of the job. The supply is
+changed with `alter` and the temperature with `option temp`. Each transient
+saves only the vectors that it measures, and its plot is destroyed once they
+are copied.
+
+Any ngspice line that reports an error, a failed analysis, non-convergence or
+a time step too small fails the point, and so does a transient that stops
+before its stop time. A failed point is retried at most twice, with `reltol`
+divided by 10 and the maximum step halved on each retry. A point that still
+fails fails its cell at that corner. The cell is then left out of that
+corner's library, a .fail record holds the failing point, and the merge stops
+unless signoff/pending lists the cell as left out.
+
+The simulator settings are given in the table below.
+
+| Setting            | Value                                                    |
+|--------------------|----------------------------------------------------------|
+| Integration        | gear, `reltol=1e-4`                                      |
+| Maximum step       | 1/20 of the smallest of the index slew, the expected delay and the expected output slew |
+| Settling           | output within 1 % of the rail before the second edge and at the end |
+| Window doublings   | at most 6                                                |
+| Retries            | at most 2                                                |
+
+The expected delay and output slew are taken from the nearest point already
+measured in the same table, at the same slew and the next lower load, or else
+at the same load and the next lower slew. Before any point is measured, the
+corner's chain stage delay stands in.
+
+## 2. Thresholds and stimulus
+
+The thresholds, slew derate and units are read from the header of the kit
+Liberty tt_025C_1v80 by `acvex libhead` and are written unchanged into every
+library. On this kit they are as follows.
+
+| Item                 | Value            |
+|----------------------|------------------|
+| Delay thresholds     | 50 % rise and fall, input and output |
+| Slew thresholds      | 20 % and 80 %    |
+| Slew derate          | 1.0              |
+| Units                | ns, pF, V, mA, kohm, nW |
+
+Inputs are ideal linear ramps whose 0 % to 100 % time is the index slew times
+the derate divided by the slew threshold span (0.6). The output is loaded by
+an ideal capacitor. One transient holds both input edges, the rising edge
+first. Delays run from the input's crossing of its threshold to the output's,
+and slews between the slew thresholds divided by the derate. Every crossing is
+found in C++ by linear interpolation between the simulator's time points.
+
+## 3. Corners and index grids
+
+The corner factor k is the inv_1 chain's stage delay at the corner divided by
+its stage delay at nominal (1.80 V, 25 C), both measured by each job. The
+stage delay is the mean of both edges over four stages of a seven-stage chain
+driven by a 50 ps ramp.
+
+Each timing table starts on the grids below.
+
+| Axis                          | Points | Range                    | Spacing   |
+|-------------------------------|--------|--------------------------|-----------|
+| input_net_transition          | 8      | 5 ps to 1.5 ns times k   | geometric |
+| total_output_net_capacitance  | 8      | 0.5 fF to 80 fF          | geometric |
+
+Each table is then checked against direct simulation at three points: the
+centre of the last slew interval (load at the centre of the middle load
+interval), the centre of the last load interval (slew at the centre of the
+middle slew interval), and the table centre. A check misses when the
+bilinear value differs from ngspice by more than 5 % and more than 2 ps. The
+interval that missed is split at its centre (both middle intervals for the
+table centre), the new points are measured and the checks repeat. A table
+that would need more than 16 points on an axis fails its cell at that corner.
+The four tables of one arc share one grid, because one transient gives all
+four.
+
+Each input pin carries `max_transition` at the last slew index and each
+output `max_capacitance` at the last load index.
+
+## 4. Cells and arcs
+
+A cell template in cells/ is a Liberty cell group that holds only the pg_pin
+groups with their pg_type, the pins with their direction, and each output's
+function. For every input and every assignment of the other inputs under
+which the function depends on that input, one timing group is written with
+that assignment as `when` and `sdf_cond` and the timing_sense that the
+function gives there. The arcs of this release are listed in the table below.
+
+| Cell     | Output function      | Timing groups (related pin, when, sense)                      |
+|----------|----------------------|---------------------------------------------------------------|
+| inv_1    | `(!A)`               | A, none, negative_unate                                       |
+| nand2_1  | `(!(A&B))`           | A, B, negative_unate; B, A, negative_unate                    |
+| xor2_1   | `(A&!B) \| (!A&B)`   | A, !B, positive; A, B, negative; B, !A, positive; B, A, negative |
+
+The area is read from the SIZE of the cell's macro in the kit LEF. Every cell
+carries the pg_pin groups VGND (primary_ground), VNB (pwell), VPB (nwell) and
+VPWR (primary_power).
+
+## 5. Pin capacitance
+
+The capacitance of an input is the charge drawn from its source over each
+ramp divided by the swing, with the output loaded by the fourth load index
+(4.40 fF) and the input ramped at the fourth slew index. It is measured under
+every side state that sensitises the pin, and rise_capacitance and
+fall_capacitance are each the largest over those states. `capacitance` is the
+larger of the two. Note that on a combinational input the rise and fall
+charges are equal within a side state, because the input returns to its
+starting state.
+
+## 6. Libraries
+
+`acvex libhead` writes each library's opening: the kit's units, thresholds and
+derate, nom_voltage and nom_temperature of the corner, one
+operating_conditions group named after the corner, voltage_map entries for
+VPWR, VGND, VPB and VNB, and the table template `acvex_delay`. make appends
+the cell groups of the set in the order of its cell list. The library is named
+acvex_CORNER.
+
+The library sets of this release are given below.
+
+| Set      | Cells                  | Corners                      | signoff configuration |
+|----------|------------------------|------------------------------|-----------------------|
+| datapath | inv_1, nand2_1, xor2_1 | tt_025C_1v80, tt_025C_1v40   | signoff/datapath.toml |
+
+doc/liberty/datapath/tt_025C_1v80.lib is a copy of the built library, made by
+`make samples`. Every `signoff run` holds it equal to the fresh build.
+
+## 7. Measured results
+
+### 7.1 Corners
+
+The chain stage delays of the datasheet run are given below.
+
+| Corner       | Stage delay | k      | Last slew index |
+|--------------|-------------|--------|-----------------|
+| tt_025C_1v80 | 26.28 ps    | 1.0000 | 1.500 ns        |
+| tt_025C_1v40 | 47.01 ps    | 1.7887 | 2.683 ns        |
+
+### 7.2 Grids and interval checks
+
+The table below gives each arc's final grid (slew by load points) and the
+largest interval-check errors of that grid, over its four tables, from the
+datasheet run. The two largest errors may come from different checks.
+
+| Cell    | Arc      | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
+|---------|----------|-------------------|---------------------|-------------------|---------------------|
+| inv_1   | A        | 9 by 8            | 6.28 ps, 3.88 %     | 8 by 8            | 28.24 ps, 4.49 %    |
+| nand2_1 | A when B | 9 by 8            | 6.12 ps, 2.95 %     | 8 by 8            | 27.80 ps, 4.24 %    |
+| nand2_1 | B when A | 9 by 8            | 5.24 ps, 2.82 %     | 8 by 8            | 26.38 ps, 3.74 %    |
+| xor2_1  | A when !B | 8 by 8           | 5.81 ps, 2.02 %     | 8 by 8            | 16.81 ps, 1.83 %    |
+| xor2_1  | A when B | 8 by 8            | 10.43 ps, 4.62 %    | 8 by 8            | 20.95 ps, 3.30 %    |
+| xor2_1  | B when !A | 8 by 8           | 6.60 ps, 1.83 %     | 8 by 8            | 19.93 ps, 2.00 %    |
+| xor2_1  | B when A | 8 by 8            | 11.15 ps, 4.71 %    | 8 by 8            | 22.41 ps, 3.71 %    |
+
+At tt_025C_1v80, inv_1 and both nand2_1 arcs gained one slew point in their
+last interval.
+
+### 7.3 Pin capacitance
+
+The capacitances of the datasheet run are given below, rise and fall.
+
+| Cell    | Pin | tt_025C_1v80         | tt_025C_1v40         |
+|---------|-----|----------------------|----------------------|
+| inv_1   | A   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.914 fF   |
+| nand2_1 | A   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.914 fF   |
+| nand2_1 | B   | 2.022 fF, 1.998 fF   | 1.874 fF, 1.846 fF   |
+| xor2_1  | A   | 3.847 fF, 3.816 fF   | 3.557 fF, 3.521 fF   |
+| xor2_1  | B   | 3.314 fF, 3.360 fF   | 3.140 fF, 3.139 fF   |
+
+### 7.4 Comparison with signoff and a plain deck
+
+`signoff run signoff/datapath.toml` on the datasheet run's libraries ended in
+SIGNOFF PASS. Its arcs check compared 112 table values with its own ngspice
+runs and every pin capacitance with its charge over swing. The largest
+differences per corner and kind are given below.
+
+| Corner       | Kind  | On a grid point | Between grid points |
+|--------------|-------|-----------------|---------------------|
+| tt_025C_1v80 | delay | 3.42 %          | 4.87 %              |
+| tt_025C_1v80 | slew  | 0.56 %          | 2.55 %              |
+| tt_025C_1v40 | delay | 2.52 %          | 2.50 %              |
+| tt_025C_1v40 | slew  | 0.92 %          | 3.93 %              |
+
+The largest grid-point differences are xor2_1 rise delays under a side
+state of 1 (B to X when A, 76.34 ps against 79.04 ps at 11.3 ps and 2.13 fF).
+These rise edges are the second edge of the characteriser's transient, while
+`signoff` starts each edge from the operating point. A likely cause, not
+simulated separately, is the node between the stacked PMOS devices of xor2_1
+(a_117_297#), which floats with both inputs high and keeps the charge that the
+first edge left on it.
+
+The median distance of the delay and slew tables from the kit's own
+tt_025C_1v80 tables was 10.59 % (kit_median_error_tt_025C_1v80_plain_pct),
+against a limit of 25 % for plain netlists. The kit ships no tt library at
+1.40 V, so tt_025C_1v40 was not compared.
+
+The flow check tests/flow/test_hand.cc runs a plain deck
+(tests/cases/inv_1_hand.sp) that measures inv_1 with `.meas` outside the
+characteriser, at the middle grid point of tt_025C_1v80. Its results in the
+datasheet run are given below. The bound is 2 %.
+
+| Figure           | Liberty   | Plain deck |
+|------------------|-----------|------------|
+| cell_rise        | 68.76 ps  | 68.76 ps   |
+| cell_fall        | 40.61 ps  | 40.61 ps   |
+| rise_capacitance | 2.0570 fF | 2.0567 fF  |
+| fall_capacitance | 2.0560 fF | 2.0562 fF  |
+
+### 7.5 Cost
+
+The run counts and times of the datasheet run, on 8 cores, are given below.
+
+| Job           | Cell transients | Chain transients | CPU     | Model loads | Peak memory |
+|---------------|-----------------|------------------|---------|-------------|-------------|
+| inv_1.025C    | 149             | 3                | 30.6 s  | 6.5 s       | 79.1 MB     |
+| nand2_1.025C  | 298             | 3                | 61.1 s  | 5.9 s       | 80.3 MB     |
+| xor2_1.025C   | 568             | 3                | 330.7 s | 7.1 s       | 85.7 MB     |
+
+The xor2_1 job takes 0.58 s per transient against 0.20 s for inv_1. The
+5 ps slew rows need a 0.25 ps step over transients of up to 37 ns at 80 fF,
+and the cell has five times the devices of inv_1. A job's memory stays under
+90 MB, well below the 0.7 GB that the plan allowed.
