@@ -9,11 +9,12 @@ acvex Design Review
 1. Findings on the plan
 =======================
 
-The plan was reviewed before any design work for ordinary operation, limits
-and errors, and budgets. Each finding below states the failing case, the
-change made to the design and the test or run that covers it. Where the part
-is not built yet, the column names the part that will carry the test, and the
-part stands in signoff/pending.
+The findings below come from the review of the plan held before any design
+work, which looked for failures in ordinary operation, limits and errors, and
+budgets. Each finding states the failing case, the change made to the design
+and the test or run that covers it. Where the part is not built yet, the
+column names the part that will carry the test, and the part stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -8,25 +8,14 @@
 
 #include "char/cell.h"
 #include "char/netlist.h"
+#include "paths.h"
 
 using namespace acvex;
 
-namespace {
-
-const std::string source_dir = ACVEX_SOURCE_DIR;
-
-std::string kitFile(const std::string &view, const std::string &ending)
-{
-  const char *root = std::getenv("PDK_ROOT");
-  return std::string(root ? root : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/" +
-         view + "/sky130_fd_sc_hd." + ending;
-}
-
-} // namespace
 
 TEST(CellTemplate, Xor2)
 {
-  CellTemplate cell = CellTemplate::readFile(source_dir + "/cells/xor2_1.lib");
+  CellTemplate cell = CellTemplate::readFile(sourcePath("cells/xor2_1.lib"));
   EXPECT_EQ(cell.name, "sky130_fd_sc_hd__xor2_1");
   EXPECT_EQ(cell.inputs, (std::vector<std::string>{"A", "B"}));
   ASSERT_EQ(cell.outputs.size(), 1u);
@@ -41,14 +30,14 @@ TEST(CellTemplate, Xor2)
 TEST(CellTemplate, EveryCommittedTemplateReads)
 {
   for (const char *name : {"inv_1", "nand2_1", "xor2_1"})
-    EXPECT_NO_THROW(CellTemplate::readFile(source_dir + "/cells/" + name + ".lib")) << name;
+    EXPECT_NO_THROW(CellTemplate::readFile(sourcePath(std::string("cells/") + name + ".lib"))) << name;
 }
 
 TEST(CellTemplate, BadTemplatesFail)
 {
   for (const char *name : {"cell_bad_direction.lib", "cell_unknown_pin.lib",
                            "cell_missing_pwell.lib", "cell_garbled.lib", "absent.lib"}) {
-    std::string path = source_dir + "/tests/cases/" + name;
+    std::string path = casePath(name);
     try {
       CellTemplate::readFile(path);
       ADD_FAILURE() << name << " accepted";
@@ -60,7 +49,7 @@ TEST(CellTemplate, BadTemplatesFail)
 
 TEST(Netlist, SubcktPorts)
 {
-  std::string path = source_dir + "/tests/cases/ports.spice";
+  std::string path = casePath("ports.spice");
   EXPECT_EQ(readSubcktPorts(path, "sky130_fd_sc_hd__inv_1"),
             (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
   EXPECT_THROW(readSubcktPorts(path, "empty_ports"), NetlistError);
@@ -70,15 +59,15 @@ TEST(Netlist, SubcktPorts)
 
 TEST(Netlist, KitPortsAndArea)
 {
-  EXPECT_EQ(readSubcktPorts(kitFile("spice", "spice"), "sky130_fd_sc_hd__nand2_1"),
+  EXPECT_EQ(readSubcktPorts(kitPath("spice", "sky130_fd_sc_hd.spice"), "sky130_fd_sc_hd__nand2_1"),
             (std::vector<std::string>{"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}));
   // 1.38 um by 2.72 um
-  EXPECT_NEAR(readMacroArea(kitFile("lef", "lef"), "sky130_fd_sc_hd__inv_1"), 3.7536, 1e-9);
+  EXPECT_NEAR(readMacroArea(kitPath("lef", "sky130_fd_sc_hd.lef"), "sky130_fd_sc_hd__inv_1"), 3.7536, 1e-9);
 }
 
 TEST(Netlist, GarbledSizeFails)
 {
-  std::string path = source_dir + "/tests/cases/garbled_size.lef";
+  std::string path = casePath("garbled_size.lef");
   try {
     readMacroArea(path, "sky130_fd_sc_hd__inv_1");
     FAIL() << "garbled SIZE accepted";

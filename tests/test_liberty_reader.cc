@@ -8,21 +8,11 @@
 #include <gtest/gtest.h>
 
 #include "liberty/reader.h"
+#include "paths.h"
 
 namespace acvex {
 namespace {
 
-std::string casePath(const std::string &name)
-{
-  return std::string(ACVEX_SOURCE_DIR) + "/tests/cases/" + name;
-}
-
-std::string kitLibertyPath()
-{
-  const char *root = std::getenv("PDK_ROOT");
-  return std::string(root ? root : "/opt/pdk")
-    + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-}
 
 void expectError(const std::string &path, int line, const std::string &words)
 {
