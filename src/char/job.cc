@@ -41,7 +41,7 @@ using nlohmann::json;
 namespace {
 
 // ---------------------------------------------------------------------------
-// Grid constants
+// Grid and stimulus constants
 
 constexpr double first_slew = 5e-12;         // s, fixed at every corner
 constexpr double last_slew_nominal = 1.5e-9; // s, times k
