@@ -16,6 +16,7 @@
 
 #include "char/corner.h"
 #include "char/job.h"
+#include "char/runstats.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
@@ -167,35 +168,10 @@ int runstats(int argc, char **argv)
 {
   if (argc < 3)
     throw UsageError("runstats needs at least one summary");
-  int jobs = 0, transients = 0, chain_transients = 0, failed_corners = 0;
-  double cpu = 0.0, wall = 0.0, peak = 0.0;
-  std::string peak_job;
-  for (int i = 2; i < argc; i++) {
-    nlohmann::json summary = readJson(argv[i]);
-    try {
-      jobs++;
-      transients += summary.at("transients").get<int>();
-      chain_transients += summary.at("chain").at("transients").get<int>();
-      cpu += summary.at("cpu_s").get<double>();
-      wall = std::max(wall, summary.at("wall_s").get<double>());
-      double rss = summary.at("peak_rss_mb").get<double>();
-      if (rss > peak) {
-        peak = rss;
-        peak_job = argv[i];
-      }
-      for (const auto &corner : summary.at("corners"))
-        failed_corners += corner.at("status").get<std::string>() != "written";
-    } catch (const nlohmann::json::exception &error) {
-      throw std::runtime_error(std::string(argv[i]) + ": " + error.what());
-    }
-  }
-  std::printf("characterisation jobs       %d\n", jobs);
-  std::printf("cell transients             %d\n", transients);
-  std::printf("chain transients            %d\n", chain_transients);
-  std::printf("failed cell corners         %d\n", failed_corners);
-  std::printf("job CPU time                %.1f s\n", cpu);
-  std::printf("longest job wall time       %.1f s\n", wall);
-  std::printf("peak job memory             %.1f MB (%s)\n", peak, peak_job.c_str());
+  std::vector<std::pair<std::string, nlohmann::json>> summaries;
+  for (int i = 2; i < argc; i++)
+    summaries.emplace_back(argv[i], readJson(argv[i]));
+  std::fputs(acvex::formatTotals(acvex::totalRuns(summaries)).c_str(), stdout);
   return 0;
 }
 

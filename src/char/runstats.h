@@ -1,0 +1,33 @@
+// ============================================================================
+// runstats.h  totals over characterisation job summaries
+// ============================================================================
+
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+namespace acvex {
+
+struct RunTotals
+{
+  int jobs = 0;
+  int transients = 0;
+  int chain_transients = 0;
+  int failed_corners = 0;
+  double cpu_seconds = 0.0;
+  double longest_wall_seconds = 0.0;
+  std::string longest_job;
+  double peak_memory_mb = 0.0;
+  std::string peak_job;
+};
+
+// Summaries by job name; a missing or mistyped field throws
+// std::runtime_error naming the job.
+RunTotals totalRuns(const std::vector<std::pair<std::string, nlohmann::json>> &summaries);
+
+std::string formatTotals(const RunTotals &totals);
+
+} // namespace acvex
