@@ -154,7 +154,10 @@ private:
   void writeFragment(const Corner &corner, const CellGroup &cell);
   void writeFailure(const Corner &corner, const std::string &reason);
 
-  double rampTime(double slew) const { return slew * header_.slew_derate / header_.slewSpanRise(); }
+  // 0 % to 100 % time of an input ramp whose slew is the index value
+  double rampTime(double slew) const { return riseRamp(slew); }
+  double riseRamp(double slew) const { return slew * header_.slew_derate / header_.slewSpanRise(); }
+  double fallRamp(double slew) const { return slew * header_.slew_derate / header_.slewSpanFall(); }
 
   JobOptions options_;
   CellTemplate cell_;
@@ -425,7 +428,7 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
     }
   }
 
-  double ramp = rampTime(slew);
+  double ramp = std::max(riseRamp(slew), fallRamp(slew));
   double max_step = std::min(slew, expected_delay_) / 20.0 * max_step_scale;
   double first_window = std::max(expected_window_, ramp + 20 * stage_delay_);
   double in_rise = vdd_ * header_.input_threshold_rise / 100.0;
@@ -445,8 +448,8 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
     double start = start_offset;
     double fall_start = start + ramp + window;
     double stop = fall_start + ramp + window;
-    session_->alterPulse(sourceName(arc.related_pin), 0, vdd_, start, ramp, ramp,
-                         window, 2 * stop);
+    session_->alterPulse(sourceName(arc.related_pin), 0, vdd_, start, riseRamp(slew),
+                         fallRamp(slew), window + ramp - riseRamp(slew), 2 * stop);
     Waveforms wave = session_->transient(max_step, stop, max_step, {in, out});
 
     // Settled before the second edge and at the end
@@ -546,13 +549,14 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
           session_->alterValue(loadName(output.name), load);
           current_loads_[output.name] = load;
         }
-      double ramp = rampTime(slew);
+      double ramp = std::max(riseRamp(slew), fallRamp(slew));
       double window = std::max(expected_window_, ramp + 40 * stage_delay_);
       double start = start_offset;
       double fall_start = start + ramp + window;
       double stop = fall_start + ramp + window;
       double max_step = std::min(slew, expected_delay_) / 20.0 * std::pow(0.5, attempt);
-      session_->alterPulse(sourceName(pin), 0, vdd_, start, ramp, ramp, window, 2 * stop);
+      session_->alterPulse(sourceName(pin), 0, vdd_, start, riseRamp(slew), fallRamp(slew),
+                           window + ramp - riseRamp(slew), 2 * stop);
       std::string branch = sourceName(pin) + "#branch";
       Waveforms wave = session_->transient(max_step, stop, max_step, {branch});
       double end = std::min(stop, wave.time.back());
