@@ -239,6 +239,18 @@ The run counts and times of the datasheet run, on 8 cores, are given below.
 | nand2_1.025C  | 298             | 3                | 61.1 s  | 5.9 s       | 80.3 MB     |
 | xor2_1.025C   | 568             | 3                | 330.7 s | 7.1 s       | 85.7 MB     |
 
+`.ci/run` on a clean clone, limited to 2 cores with taskset on 2026-12-20,
+took the times below. Its characterisation ran the same 1,015 cell
+transients and 9 chain transients as the datasheet run, in 476.0 s of job
+CPU time.
+
+| Step          | Wall    | CPU     | Peak memory |
+|---------------|---------|---------|-------------|
+| build         | 99.4 s  | 189.7 s | 604 MB      |
+| characterise  | 404.2 s | 476.6 s | 88 MB       |
+| test          | 9.4 s   | 9.9 s   | 82 MB       |
+| signoff       | 7.4 s   | 10.9 s  | 364 MB      |
+
 The xor2_1 job takes 0.58 s per transient against 0.20 s for inv_1. The
 5 ps slew rows need a 0.25 ps step over transients of up to 37 ns at 80 fF,
 and the cell has five times the devices of inv_1. A job's memory stays under
