@@ -254,4 +254,4 @@ CPU time.
 The xor2_1 job takes 0.58 s per transient against 0.20 s for inv_1. The
 5 ps slew rows need a 0.25 ps step over transients of up to 37 ns at 80 fF,
 and the cell has five times the devices of inv_1. A job's memory stays under
-90 MB, well below the 0.7 GB that the plan allowed.
+90 MB, well below the 0.8 GB budgeted for a characterisation job.
