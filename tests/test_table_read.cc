@@ -41,4 +41,5 @@ TEST(TableRead, GarbledTablesFail)
   expectFailureAtLine("cell_rise", 8);
   expectFailureAtLine("cell_fall", 11);
   expectFailureAtLine("rise_transition", 15);
+  expectFailureAtLine("rise_power", 29);
 }

@@ -97,6 +97,7 @@ struct PointResult
   EdgeResult after_input_fall;
 };
 
+// This process and its finished chain child
 double cpuSeconds()
 {
   double seconds = 0.0;
@@ -154,8 +155,8 @@ private:
   void writeFragment(const Corner &corner, const CellGroup &cell);
   void writeFailure(const Corner &corner, const std::string &reason);
 
-  // 0 % to 100 % time of an input ramp whose slew is the index value
-  double rampTime(double slew) const { return riseRamp(slew); }
+  // 0 % to 100 % times of input ramps whose slew is the index value
+  double longerRamp(double slew) const { return std::max(riseRamp(slew), fallRamp(slew)); }
   double riseRamp(double slew) const { return slew * header_.slew_derate / header_.slewSpanRise(); }
   double fallRamp(double slew) const { return slew * header_.slew_derate / header_.slewSpanFall(); }
 
@@ -406,8 +407,6 @@ double Characteriser::stageDelay()
       }
       return std::nullopt;
     });
-  } catch (const SpiceError &error) {
-    throw PointError(std::string("inverter chain: ") + error.what());
   } catch (const std::runtime_error &error) {
     throw PointError(std::string("inverter chain: ") + error.what());
   }
@@ -428,7 +427,7 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
     }
   }
 
-  double ramp = std::max(riseRamp(slew), fallRamp(slew));
+  double ramp = longerRamp(slew);
   double max_step = std::min(slew, expected_delay_) / 20.0 * max_step_scale;
   double first_window = std::max(expected_window_, ramp + 20 * stage_delay_);
   double in_rise = vdd_ * header_.input_threshold_rise / 100.0;
@@ -507,7 +506,7 @@ PointResult Characteriser::measurePoint(const CombinationalArc &arc, double slew
     double shortest = std::min({std::abs(rise.delay), std::abs(fall.delay), rise.slew,
                                 fall.slew});
     expected_delay_ = std::max(shortest, 0.5 * stage_delay_);
-    expected_window_ = rampTime(slew) + 3 * load_ratio *
+    expected_window_ = longerRamp(slew) + 3 * load_ratio *
                                           std::max(rise.delay + rise.slew,
                                                    fall.delay + fall.slew);
   }
@@ -549,12 +548,12 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
           session_->alterValue(loadName(output.name), load);
           current_loads_[output.name] = load;
         }
-      double ramp = std::max(riseRamp(slew), fallRamp(slew));
-      double window = std::max(expected_window_, ramp + 40 * stage_delay_);
+      double ramp = longerRamp(slew);
+      double window = ramp + 40 * stage_delay_;
       double start = start_offset;
       double fall_start = start + ramp + window;
       double stop = fall_start + ramp + window;
-      double max_step = std::min(slew, expected_delay_) / 20.0 * std::pow(0.5, attempt);
+      double max_step = std::min(slew, stage_delay_) / 20.0 * std::pow(0.5, attempt);
       session_->alterPulse(sourceName(pin), 0, vdd_, start, riseRamp(slew), fallRamp(slew),
                            window + ramp - riseRamp(slew), 2 * stop);
       std::string branch = sourceName(pin) + "#branch";

@@ -34,19 +34,6 @@ std::string lower(std::string text)
   return text;
 }
 
-// Whole text must be one finite number.
-bool parseNumber(const std::string &text, double &value)
-{
-  std::string trimmed = trim(text);
-  if (trimmed.empty())
-    return false;
-  const char *start = trimmed.c_str();
-  char *stop = nullptr;
-  errno = 0;
-  value = std::strtod(start, &stop);
-  return errno == 0 && stop == start + trimmed.size() && std::isfinite(value);
-}
-
 struct UnitPrefix
 {
   const char *suffix;
@@ -120,7 +107,7 @@ double HeaderReader::number(const char *name) const
     fail(name, std::string("attribute ") + name
          + " must be a simple attribute holding one number");
   double value = 0.0;
-  if (!parseNumber(found.values.front(), value))
+  if (!parseLibertyNumber(found.values.front(), value))
     fail(name, std::string("attribute ") + name + " value '"
          + found.values.front() + "' is not a number");
   return value;
@@ -254,7 +241,7 @@ LibertyHeader readLibertyHeader(const LibertyGroup &library)
   if (!load.complex || load.values.size() != 2)
     reader.fail("capacitive_load_unit",
                 "attribute capacitive_load_unit must read capacitive_load_unit(scale, name)");
-  if (!parseNumber(load.values[0], header.capacitive_load_scale))
+  if (!parseLibertyNumber(load.values[0], header.capacitive_load_scale))
     reader.fail("capacitive_load_unit", "attribute capacitive_load_unit scale '"
                 + load.values[0] + "' is not a number");
   header.capacitive_load_name = trim(load.values[1]);

@@ -4,6 +4,12 @@
 
 #include "liberty/reader.h"
 
+#include <cstdlib>
+
+#include <cmath>
+
+#include <cerrno>
+
 #include <fstream>
 #include <utility>
 
@@ -26,6 +32,20 @@ std::string describeGroup(const LibertyGroup &group)
 }
 
 } // namespace
+
+bool parseLibertyNumber(const std::string &text, double &value)
+{
+  size_t first = text.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos)
+    return false;
+  size_t last = text.find_last_not_of(" \t\r\n");
+  std::string trimmed = text.substr(first, last - first + 1);
+  const char *start = trimmed.c_str();
+  char *stop = nullptr;
+  errno = 0;
+  value = std::strtod(start, &stop);
+  return errno == 0 && stop == start + trimmed.size() && std::isfinite(value);
+}
 
 LibertyError::LibertyError(const std::string &file, int line,
                            const std::string &message) :

@@ -58,4 +58,7 @@ std::unique_ptr<LibertyGroup> readLibertyText(const std::string &text,
                                               const std::string &file_name,
                                               bool header_only = false);
 
+// True when the whole text, spaces aside, is one finite number.
+bool parseLibertyNumber(const std::string &text, double &value);
+
 } // namespace acvex

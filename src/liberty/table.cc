@@ -141,14 +141,8 @@ std::vector<double> numberList(const LibertyGroup &group, const LibertyAttribute
     std::istringstream stream(text);
     std::string word;
     while (stream >> word) {
-      size_t used = 0;
       double number = 0.0;
-      try {
-        number = std::stod(word, &used);
-      } catch (const std::exception &) {
-        used = 0;
-      }
-      if (used != word.size())
+      if (!parseLibertyNumber(word, number))
         throw LibertyError(group.file, attribute.line,
                            group.type + " " + attribute.name + ": '" + word +
                            "' is not a number");

@@ -1,5 +1,5 @@
 /* ============================================================================
- * garbled_table.lib  delay tables with a bad word and a missing values
+ * garbled_table.lib  delay tables with bad words and a missing values
  * ============================================================================ */
 
 library (garbled_table) {
@@ -22,5 +22,10 @@ library (garbled_table) {
     index_2 ("0.001, 0.002");
     values ("0.1, 0.2", \
             "0.3, 0.4");
+  }
+  rise_power (acvex_delay) {
+    index_1 ("0.01, 0.02");
+    index_2 ("0.001, 0.002");
+    values ("0.1, nan", "0.3, 0.4");
   }
 }

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <regex>
 #include <sstream>
@@ -44,7 +45,7 @@ std::map<std::string, double> runPlainDeck(double slew, double load)
                             point);
 
   std::string folder = source_dir + "/build/check/hand";
-  std::system(("mkdir -p " + folder).c_str());
+  std::filesystem::create_directories(folder);
   std::ofstream(folder + "/inv_1_hand.sp") << deck;
   std::string command = "cd " + folder + " && ngspice -b inv_1_hand.sp 2>&1";
   FILE *pipe = popen(command.c_str(), "r");
