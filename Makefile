@@ -12,10 +12,15 @@ ACVEX      := $(BUILD)/cmake/acvex
 LAUNCH     ?=
 JOBS       ?= $(shell nproc)
 
+# Jobs run on every core unless the command line sets -j
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(JOBS)
+endif
+
 # ----------------------------------------------------------------------------
 # library sets
 
-DATAPATH_CELLS   := inv_1 nand2_1 xor2_1
+DATAPATH_CELLS   := inv_1 buf_1 nand2_1 xor2_1
 DATAPATH_CORNERS := tt_025C_1v80 tt_025C_1v40
 
 # Temperature field of a corner name (025C), and the corners at it
@@ -34,7 +39,7 @@ all: datapath
 
 build:
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo
-	cmake --build $(BUILD)/cmake -j $(JOBS)
+	cmake --build $(BUILD)/cmake
 
 $(ACVEX): build
 
@@ -83,27 +88,17 @@ endef
 $(foreach cell,$(DATAPATH_CELLS),$(foreach temp,$(DATAPATH_TEMPS),$(eval $(call job_rule,$(cell),$(temp)))))
 
 # ----------------------------------------------------------------------------
-# merge: header, fragments in cell-list order, closing brace
+# merge: header, templates, fragments in cell-list order
 
-# A cell that failed at a corner is left out; it must then stand in
-# signoff/pending, or the merge stops.
+# A cell that failed at a corner is left out only where signoff/pending
+# lists it; acvex merge stops otherwise.
 define merge_rule
-$(BUILD)/lib/$(1)/$(3).lib: $(BUILD)/lib/head/$(3).lib \
+$(BUILD)/lib/$(1)/$(3).lib: $(BUILD)/lib/head/$(3).lib signoff/pending \
     $(foreach cell,$(2),$(BUILD)/run/$(cell).$(call temp_of,$(3))/summary.json)
 	mkdir -p $$(dir $$@)
-	cat $$< > $$@.part
-	for cell in $(2); do \
-	  fragment=$(BUILD)/lib/$(3)/$(KIT)__$$$$cell.lib; \
-	  failure=$(BUILD)/lib/$(3)/$(KIT)__$$$$cell.fail; \
-	  if [ -f $$$$fragment ]; then cat $$$$fragment >> $$@.part; \
-	  elif [ -f $$$$failure ]; then \
-	    cat $$$$failure >&2; \
-	    grep -q "^$(1):liberty:$(KIT)__$$$${cell}/$(3)/present" signoff/pending || \
-	      { echo "$(KIT)__$$$$cell failed at $(3) and is not in signoff/pending" >&2; exit 1; }; \
-	  else echo "no fragment or failure record for $$$$cell at $(3)" >&2; exit 1; fi; \
-	done
-	echo "}" >> $$@.part
-	mv $$@.part $$@
+	$(ACVEX) merge --set $(1) --corner $(3) --head $$< --fragments $(BUILD)/lib/$(3) \
+	  --cells $(subst $(space),$(comma),$(strip $(addprefix $(KIT)__,$(2)))) \
+	  --pending signoff/pending --out $$@
 endef
 $(foreach corner,$(DATAPATH_CORNERS),$(eval $(call merge_rule,datapath,$(DATAPATH_CELLS),$(corner))))
 

@@ -4,7 +4,7 @@
 * ============================================================================
 
 * models
-.lib "{models}" tt
+.lib "{models}" {process}
 .include "{netlist}"
 
 * device under test

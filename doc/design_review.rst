@@ -115,6 +115,32 @@ signoff/pending.
      - Every session sets num_threads=1 (src/spice/session.cc). The deck
        writer test comes with the reference (acvex:ref).
 
+   * - R12
+     - ABC refuses a library that holds no combinational cell ("Library with
+       only 0 cell classes cannot be used"), so the registers set could not
+       be mapped through `abc -liberty` alone.
+     - high
+     - A library with combinational cells is mapped through ABC. A library of
+       registers only is mapped through dfflibmap, with the same corner's
+       datapath library for the logic.
+     - The mapping step of .ci/run (`make map`) on every library written, and
+       the mapping test on the registers-only case library
+       tests/cases/map_registers_only.lib.
+   * - R15
+     - One table template for every grid could not be written before the
+       grids exist, while refinement sets each table's size (9 by 8 beside
+       8 by 8 at tt_025C_1v80), so ABC would still stop on its index-size
+       check.
+     - high
+     - Each job writes its tables' templates beside its fragment
+       (CELL.templates), and `acvex merge` gives every distinct grid of a set
+       one template with its index lines, renames the fragments' references,
+       and reads the library back to check that every table matches its
+       template.
+     - test_merge.cc (MergeTest.MixedGridsGetOneTemplateEach merges 9 by 8
+       and 8 by 8 tables, MergeTest.TableOffItsTemplateGridFails); ABC's
+       `read_lib` in the mapping step.
+
 2. Changes made while building
 ==============================
 
@@ -152,6 +178,41 @@ machine.
        twentieth of the smallest of the index slew, the expected delay and
        the expected output slew, each taken from the nearest measured point.
      - signoff arcs at both corners; the committed sample under rebuilt.
+
+   * - D3
+     - `yosys-abc -c "read_lib LIB"` ended in a segmentation fault on every
+       written library, even one holding inv_1 alone. Its one template,
+       acvex_delay, had no index lines and served tables of 9 by 8 and 8 by 8
+       points. With index lines added by hand ABC stopped on an assertion on
+       the index sizes, and with that worked round the mapping crashed after
+       "genlib library reader cannot detect the buffer gate", because the set
+       had no buffer. OpenSTA and Yosys's own reader accepted the library.
+     - high
+     - One template per distinct grid with its index lines (row R15), and
+       buf_1 added to the datapath set.
+     - The mapping step of .ci/run runs `read_lib` and a Yosys mapping on
+       every library written. The mapping test fails on
+       tests/cases/map_template_without_index.lib, the previous release's
+       sample.
+   * - D4
+     - `acvex char --corners ss_025C_1v80` wrote a library named for the ss
+       process from decks that load the tt models, and corners such as
+       tt_025C_9v99 and tt_999C_1v80 were accepted.
+     - medium
+     - Both decks load the model section of the corner's process, a job
+       refuses corners of two processes, and the corner parser refuses a
+       supply outside 0.30 V to 2.20 V and a temperature outside -40 C to
+       125 C.
+     - test_job.cc (Job.DecksLoadTheCornerProcess, Job.MixedProcessesRefused),
+       test_corner.cc (Corner.SupplyAndTemperatureRanges).
+   * - D5
+     - A library folder that could not be created failed only after the
+       whole job had simulated (about 5 minutes for xor2_1).
+     - low
+     - Every output folder is created and written once before the first
+       simulation.
+     - test_job.cc (Job.UnwritableLibraryFolderFailsEarly,
+       Job.UnwritableRunFolderFailsEarly).
 
 3. Cases from the second review
 ===============================

@@ -18,6 +18,7 @@
 #include "char/job.h"
 #include "char/runstats.h"
 #include "liberty/header.h"
+#include "liberty/merge.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 
@@ -33,8 +34,12 @@ const char *const usage_text =
   "  char --cell CELL.lib --header HEADER.json --corners C1,C2 --run DIR\n"
   "       --lib DIR --netlist CELL.spice --chain-netlist INV.spice\n"
   "       [--chain-cell inv_1.lib] [--deck decks/cell.sp]\n"
-  "       [--chain-deck decks/chain.sp] [--kit KIT]\n"
-  "      characterise one cell at one temperature across its corners\n"
+  "       [--chain-deck decks/chain.sp] [--kit KIT] [--decks-only]\n"
+  "      characterise one cell at one temperature across its corners;\n"
+  "      --decks-only writes the filled decks to the run folder and stops\n"
+  "  merge --set SET --corner CORNER --head HEAD.lib --fragments DIR\n"
+  "        --cells CELL1,CELL2 --pending PENDING --out LIB\n"
+  "      one library of a set from its header and the cells' fragments\n"
   "\n"
   "  runstats SUMMARY.json...\n"
   "      jobs, transients, CPU time and peak memory of characterisation jobs\n"
@@ -47,18 +52,26 @@ public:
   using std::runtime_error::runtime_error;
 };
 
-// --name value pairs; every option must be known to the command.
+// --name value pairs and bare --flags; every option must be known to the
+// command. A flag is stored with the value "yes".
 std::map<std::string, std::string> parseOptions(int argc, char **argv,
-                                                const std::vector<std::string> &known)
+                                                const std::vector<std::string> &known,
+                                                const std::vector<std::string> &flags = {})
 {
   std::map<std::string, std::string> options;
   for (int i = 2; i < argc; i++) {
     std::string name = argv[i];
-    if (name.rfind("--", 0) != 0 || i + 1 >= argc)
-      throw UsageError("option " + name + " needs a value");
+    if (name.rfind("--", 0) != 0)
+      throw UsageError("unexpected argument '" + name + "'");
     name = name.substr(2);
+    if (std::find(flags.begin(), flags.end(), name) != flags.end()) {
+      options[name] = "yes";
+      continue;
+    }
     if (std::find(known.begin(), known.end(), name) == known.end())
       throw UsageError("unknown option --" + name);
+    if (i + 1 >= argc)
+      throw UsageError("option --" + name + " needs a value");
     options[name] = argv[++i];
   }
   return options;
@@ -140,7 +153,8 @@ int characterise(int argc, char **argv)
 {
   auto options = parseOptions(argc, argv,
                               {"cell", "chain-cell", "header", "corners", "run", "lib",
-                               "netlist", "chain-netlist", "deck", "chain-deck", "kit"});
+                               "netlist", "chain-netlist", "deck", "chain-deck", "kit"},
+                              {"decks-only"});
   acvex::Kit kit = acvex::Kit::find(options.count("kit") ? options["kit"] : "sky130_fd_sc_hd",
                                     pdkRoot());
   acvex::JobOptions job;
@@ -156,10 +170,39 @@ int characterise(int argc, char **argv)
   job.corners = splitList(required(options, "corners"));
   job.run_folder = required(options, "run");
   job.library_folder = required(options, "lib");
+  job.decks_only = options.count("decks-only") > 0;
   int failed = acvex::runCharacterisation(job);
   if (failed)
     std::cerr << "acvex char: " << job.cell_template << " failed at " << failed
               << " corner(s); see the .fail records\n";
+  return 0;
+}
+
+// Library of one set at one corner, written whole or not at all
+int merge(int argc, char **argv)
+{
+  auto options = parseOptions(argc, argv,
+                              {"set", "corner", "head", "fragments", "cells", "pending", "out"});
+  acvex::MergeInput input;
+  input.set = required(options, "set");
+  input.corner = acvex::Corner::parse(required(options, "corner")).name();
+  input.head = required(options, "head");
+  input.fragments = required(options, "fragments");
+  input.cells = splitList(required(options, "cells"));
+  input.pending = required(options, "pending");
+  if (input.cells.empty())
+    throw UsageError("--cells names no cell");
+  std::string out = required(options, "out");
+
+  acvex::MergeResult result = acvex::mergeLibrary(input);
+  writeFile(out + ".part", result.text);
+  if (std::rename((out + ".part").c_str(), out.c_str()) != 0)
+    throw std::runtime_error("cannot move " + out + ".part to " + out);
+  for (const std::string &cell : result.left_out)
+    std::cerr << "acvex merge: " << cell << " is left out of " << out
+              << "; it stands in signoff/pending\n";
+  std::cout << "acvex merge: " << out << ": " << result.written.size() << " cells, "
+            << result.templates.size() << " table templates\n";
   return 0;
 }
 
@@ -189,6 +232,8 @@ int main(int argc, char **argv)
       return libhead(argc, argv);
     if (command == "char")
       return characterise(argc, argv);
+    if (command == "merge")
+      return merge(argc, argv);
     if (command == "runstats")
       return runstats(argc, argv);
     if (command == "help" || command == "--help" || command == "-h") {

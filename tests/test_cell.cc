@@ -77,3 +77,14 @@ TEST(Netlist, GarbledSizeFails)
   }
   EXPECT_THROW(readMacroArea(path, "sky130_fd_sc_hd__nand2_1"), NetlistError);
 }
+
+TEST(CellFootprint, DriveSuffixRemoved)
+{
+  EXPECT_EQ(cellFootprint("sky130_fd_sc_hd__inv_1"), "sky130_fd_sc_hd__inv");
+  EXPECT_EQ(cellFootprint("sky130_fd_sc_hd__nand2_1"), "sky130_fd_sc_hd__nand2");
+  EXPECT_EQ(cellFootprint("sky130_fd_sc_hd__o21ai_0"), "sky130_fd_sc_hd__o21ai");
+  EXPECT_EQ(cellFootprint("sky130_fd_sc_hd__dfrtp_2"), "sky130_fd_sc_hd__dfrtp");
+  for (const char *name : {"sky130_fd_sc_hd__conb", "sky130_fd_sc_hd__inv_", "sky130_fd_sc_hd__inv_x",
+                           "sky130_fd_sc_hd___1", "", "1"})
+    EXPECT_THROW(cellFootprint(name), CellError) << name;
+}

@@ -31,13 +31,44 @@ TEST(Corner, GarbledNamesFail)
     EXPECT_THROW(Corner::parse(name), CornerError) << name;
 }
 
+TEST(Corner, ProcessesOfTheModels)
+{
+  for (const char *process : {"tt", "ss", "ff", "sf", "fs"})
+    EXPECT_EQ(Corner::parse(std::string(process) + "_025C_1v80").process, process);
+  EXPECT_THROW(Corner::parse("ll_025C_1v80"), CornerError);
+}
+
+// Limits accepted, one step past each refused with the range named
+TEST(Corner, SupplyAndTemperatureRanges)
+{
+  for (const char *name : {"tt_025C_0v30", "tt_025C_2v20", "tt_n40C_1v80", "tt_125C_1v80"})
+    EXPECT_NO_THROW(Corner::parse(name)) << name;
+
+  struct Refused { const char *name; const char *words; };
+  for (const Refused &refused : {Refused{"tt_025C_0v29", "supply 0.29 V is outside 0.30 V to 2.20 V"},
+                                 Refused{"tt_025C_2v21", "supply 2.21 V is outside"},
+                                 Refused{"tt_025C_9v99", "supply 9.99 V is outside"},
+                                 Refused{"tt_n41C_1v80", "temperature -41 C is outside -40 C to 125 C"},
+                                 Refused{"tt_126C_1v80", "temperature 126 C is outside"},
+                                 Refused{"tt_999C_1v80", "temperature 999 C is outside"}}) {
+    try {
+      Corner::parse(refused.name);
+      ADD_FAILURE() << refused.name << " accepted";
+    } catch (const CornerError &error) {
+      std::string message = error.what();
+      EXPECT_NE(message.find(refused.name), std::string::npos) << message;
+      EXPECT_NE(message.find(refused.words), std::string::npos) << message;
+    }
+  }
+}
+
 TEST(Kit, UnknownKitRejected)
 {
   try {
     Kit::find("nokit", "/opt/pdk");
     FAIL() << "nokit accepted";
   } catch (const CornerError &error) {
-    EXPECT_NE(std::string(error.what()).find("nokit"), std::string::npos);
+    EXPECT_NE(std::string(error.what()).find("unknown kit 'nokit'"), std::string::npos);
   }
   EXPECT_THROW(Kit::find("sky130_fd_sc_hd", ""), CornerError);
 }

@@ -23,6 +23,7 @@ std::map<std::string, std::string> cellFields()
     {"cell", "sky130_fd_sc_hd__inv_1"},
     {"input_sources", "vp_a p_a 0 pulse(0 0 1 10p 10p 1 2)\n"},
     {"output_loads", "cl_y p_y 0 1f\n"},
+    {"process", "tt"},
     {"vdd", "1.8"},
     {"temperature", "25"},
     {"saves", saveLine({"p_a", "vp_a#branch", "p_y"})},
@@ -51,7 +52,7 @@ TEST(Deck, ChainDeckSavesTwoNodes)
 {
   DeckTemplate deck = DeckTemplate::readFile(source_dir + "/decks/chain.sp");
   std::vector<std::string> lines = deck.fill({
-    {"models", "/m"}, {"chain_netlist", "/n"}, {"chain_ports", "in 0 0 vdd vdd out"},
+    {"models", "/m"}, {"process", "tt"}, {"chain_netlist", "/n"}, {"chain_ports", "in 0 0 vdd vdd out"},
     {"chain_cell", "sky130_fd_sc_hd__inv_1"}, {"vdd", "1.8"}, {"temperature", "25"},
   });
   int saves = 0;

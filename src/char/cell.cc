@@ -5,6 +5,7 @@
 #include "char/cell.h"
 
 #include <algorithm>
+#include <cctype>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -109,6 +110,20 @@ const SupplyPin &CellTemplate::supply(const std::string &pg_type) const
     if (pin.pg_type == pg_type)
       return pin;
   throw CellError("cell " + name + " has no pg_pin of type " + pg_type);
+}
+
+// ---------------------------------------------------------------------------
+
+std::string cellFootprint(const std::string &name)
+{
+  size_t underscore = name.rfind('_');
+  bool suffix = underscore != std::string::npos && underscore + 1 < name.size() &&
+                underscore > 0 && name[underscore - 1] != '_';
+  for (size_t i = underscore + 1; suffix && i < name.size(); i++)
+    suffix = std::isdigit(static_cast<unsigned char>(name[i]));
+  if (!suffix)
+    throw CellError("cell " + name + " has no drive suffix (such as _1) for its footprint");
+  return name.substr(0, underscore);
 }
 
 } // namespace acvex

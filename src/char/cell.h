@@ -43,4 +43,9 @@ struct CellTemplate
   const SupplyPin &supply(const std::string &pg_type) const;
 };
 
+// Footprint shared by the drive strengths of one cell: the full name less
+// its drive suffix (sky130_fd_sc_hd__inv for sky130_fd_sc_hd__inv_1).
+// Throws CellError on a name with no drive suffix.
+std::string cellFootprint(const std::string &name);
+
 } // namespace acvex

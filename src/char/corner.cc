@@ -37,8 +37,17 @@ Corner Corner::parse(const std::string &name)
   corner.temperature = temperature[0] == 'n' ? -std::stod(temperature.substr(1))
                                              : std::stod(temperature);
   corner.vdd = std::stod(match[3]) + std::stod(match[4]) / 100.0;
-  if (corner.vdd <= 0.0)
-    throw CornerError("corner '" + name + "' has no supply");
+  char range[160];
+  if (corner.vdd < lowest_supply - 1e-9 || corner.vdd > highest_supply + 1e-9) {
+    std::snprintf(range, sizeof range, "supply %.2f V is outside %.2f V to %.2f V",
+                  corner.vdd, lowest_supply, highest_supply);
+    throw CornerError("corner '" + name + "': " + range);
+  }
+  if (corner.temperature < lowest_temperature || corner.temperature > highest_temperature) {
+    std::snprintf(range, sizeof range, "temperature %.0f C is outside %.0f C to %.0f C",
+                  corner.temperature, lowest_temperature, highest_temperature);
+    throw CornerError("corner '" + name + "': " + range);
+  }
   return corner;
 }
 

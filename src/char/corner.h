@@ -15,7 +15,14 @@ public:
   using std::runtime_error::runtime_error;
 };
 
-// tt_025C_1v80, tt_n40C_1v20: process, temperature, supply.
+// Corners outside these ranges are refused by Corner::parse.
+constexpr double lowest_supply = 0.30;         // V
+constexpr double highest_supply = 2.20;        // V
+constexpr double lowest_temperature = -40.0;   // C
+constexpr double highest_temperature = 125.0;  // C
+
+// tt_025C_1v80, tt_n40C_1v20: process, temperature, supply. The process
+// names a section of the combined sky130 models (tt, ss, ff, sf, fs).
 struct Corner
 {
   std::string process;

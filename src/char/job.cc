@@ -29,6 +29,7 @@
 #include "char/netlist.h"
 #include "char/refine.h"
 #include "liberty/header.h"
+#include "liberty/merge.h"
 #include "liberty/writer.h"
 #include "spice/deck.h"
 #include "spice/session.h"
@@ -135,8 +136,9 @@ private:
                        const std::string &netlist,
                        const std::map<std::string, std::string> &signals);
   void writeDeckCopy(const std::vector<std::string> &lines, const std::string &name);
-  void loadChainDeck();
-  void loadCellDeck();
+  void prepareFolders();
+  std::vector<std::string> chainDeckLines();
+  std::vector<std::string> cellDeckLines();
   json measureChain();
   void setCorner(const Corner &corner);
   void holdInputs(const std::map<std::string, bool> &levels);
@@ -209,6 +211,10 @@ Characteriser::Characteriser(const JobOptions &options) :
     if (corners_.back().temperature != corners_.front().temperature)
       throw std::runtime_error("corners of one job must share a temperature: " +
                                corners_.front().name() + " and " + name);
+    if (corners_.back().process != corners_.front().process)
+      throw std::runtime_error("corners of one job must share a process, because the "
+                               "models are loaded once: " + corners_.front().name() +
+                               " and " + name);
   }
 
   dut_ports_ = readSubcktPorts(options_.netlist, cell_.name);
@@ -253,14 +259,41 @@ std::string Characteriser::portList(const CellTemplate &cell,
 void Characteriser::writeDeckCopy(const std::vector<std::string> &lines,
                                   const std::string &name)
 {
-  std::ofstream copy(options_.run_folder + "/" + name);
+  std::string path = options_.run_folder + "/" + name;
+  std::ofstream copy(path);
   for (const std::string &line : lines)
     copy << line << '\n';
+  if (!copy)
+    throw std::runtime_error(path + ": cannot write deck");
+}
+
+// Every output folder is created and written once before the first
+// simulation, so a bad path fails in seconds, not after the job.
+void Characteriser::prepareFolders()
+{
+  std::vector<fs::path> folders{options_.run_folder};
+  for (const Corner &corner : corners_)
+    folders.push_back(fs::path(options_.library_folder) / corner.name());
+  for (const fs::path &folder : folders) {
+    std::error_code error;
+    fs::create_directories(folder, error);
+    if (error || !fs::is_directory(folder))
+      throw std::runtime_error(folder.string() + ": cannot create output folder" +
+                               (error ? ": " + error.message() : ""));
+    fs::path probe = folder / ".write_test";
+    {
+      std::ofstream out(probe);
+      out << "acvex write test\n";
+      if (!out.flush())
+        throw std::runtime_error(folder.string() + ": cannot write in output folder");
+    }
+    fs::remove(probe);
+  }
 }
 
 // The chain has its own circuit because its devices would otherwise be
 // solved in every cell transient (five times the cost on inv_1).
-void Characteriser::loadChainDeck()
+std::vector<std::string> Characteriser::chainDeckLines()
 {
   if (chain_cell_.inputs.size() != 1 || chain_cell_.outputs.size() != 1)
     throw std::runtime_error(options_.chain_template + ": chain cell must be an inverter");
@@ -268,16 +301,15 @@ void Characteriser::loadChainDeck()
                                {{chain_cell_.inputs[0], "in"},
                                 {chain_cell_.outputs[0].name, "out"}});
   DeckTemplate deck = DeckTemplate::readFile(options_.chain_deck);
-  std::vector<std::string> lines = deck.fill({
+  return deck.fill({
     {"models", options_.models},
+    {"process", corners_.front().process},
     {"chain_netlist", fs::absolute(options_.chain_netlist).string()},
     {"chain_ports", ports},
     {"chain_cell", chain_cell_.name},
     {"vdd", format(header_.nom_voltage)},
     {"temperature", format(header_.nom_temperature)},
   });
-  writeDeckCopy(lines, "chain.sp");
-  session_->load(lines);
 }
 
 // A second circuit in one libngspice instance loads about three times slower
@@ -295,8 +327,8 @@ json Characteriser::measureChain()
     try {
       json result;
       session_ = std::make_unique<SpiceSession>(options_.run_folder + "/chain.log");
-      loadChainDeck();
-      Corner nominal{"tt", header_.nom_temperature, header_.nom_voltage};
+      session_->load(chainDeckLines());
+      Corner nominal{corners_.front().process, header_.nom_temperature, header_.nom_voltage};
       setCorner(nominal);
       result["nominal_stage_delay_s"] = stageDelay();
       for (const Corner &corner : corners_) {
@@ -331,7 +363,7 @@ json Characteriser::measureChain()
   return json::parse(in);
 }
 
-void Characteriser::loadCellDeck()
+std::vector<std::string> Characteriser::cellDeckLines()
 {
   std::map<std::string, std::string> signals;
   std::string sources;
@@ -351,8 +383,9 @@ void Characteriser::loadCellDeck()
   }
 
   DeckTemplate deck = DeckTemplate::readFile(options_.deck);
-  std::vector<std::string> lines = deck.fill({
+  return deck.fill({
     {"models", options_.models},
+    {"process", corners_.front().process},
     {"netlist", fs::absolute(options_.netlist).string()},
     {"dut_ports", portList(cell_, dut_ports_, options_.netlist, signals)},
     {"cell", cell_.name},
@@ -362,8 +395,6 @@ void Characteriser::loadCellDeck()
     {"temperature", format(corners_.front().temperature)},
     {"saves", saveLine(saves)},
   });
-  writeDeckCopy(lines, "cell.sp");
-  session_->load(lines);
 }
 
 void Characteriser::setCorner(const Corner &corner)
@@ -633,12 +664,14 @@ RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc)
 void Characteriser::writeFragment(const Corner &corner, const CellGroup &cell)
 {
   fs::path folder = fs::path(options_.library_folder) / corner.name();
-  fs::create_directories(folder);
   fs::remove(folder / (cell_.name + ".fail"));
+  std::vector<TableTemplate> templates;
+  std::string group = writeCellGroup(cell, header_, templates);
+  writeTemplateFile((folder / (cell_.name + ".templates")).string(), templates);
   std::ofstream out(folder / (cell_.name + ".lib"));
   out << "  /* " << cell_.name << " at " << corner.name()
       << ", written by acvex char from its own ngspice runs */\n"
-      << writeCellGroup(cell, header_);
+      << group;
   if (!out)
     throw std::runtime_error("cannot write fragment in " + folder.string());
 }
@@ -646,8 +679,8 @@ void Characteriser::writeFragment(const Corner &corner, const CellGroup &cell)
 void Characteriser::writeFailure(const Corner &corner, const std::string &reason)
 {
   fs::path folder = fs::path(options_.library_folder) / corner.name();
-  fs::create_directories(folder);
   fs::remove(folder / (cell_.name + ".lib"));
+  fs::remove(folder / (cell_.name + ".templates"));
   std::ofstream out(folder / (cell_.name + ".fail"));
   out << cell_.name << ' ' << corner.name() << ": " << reason << '\n';
 }
@@ -656,7 +689,12 @@ void Characteriser::writeFailure(const Corner &corner, const std::string &reason
 
 int Characteriser::run()
 {
-  fs::create_directories(options_.run_folder);
+  prepareFolders();
+  writeDeckCopy(chainDeckLines(), "chain.sp");
+  writeDeckCopy(cellDeckLines(), "cell.sp");
+  if (options_.decks_only)
+    return 0;
+
   auto wall_start = std::chrono::steady_clock::now();
   json chain = measureChain();
   double nominal_stage = chain.at("nominal_stage_delay_s").get<double>();
@@ -665,7 +703,7 @@ int Characteriser::run()
   summary_["chain"] = chain;
 
   session_ = std::make_unique<SpiceSession>(options_.run_folder + "/ngspice.log");
-  loadCellDeck();
+  session_->load(cellDeckLines());
   int failed_corners = 0;
   for (const Corner &corner : corners_) {
     json record;
@@ -694,6 +732,7 @@ int Characteriser::run()
 
       CellGroup cell;
       cell.name = cell_.name;
+      cell.footprint = cellFootprint(cell_.name);
       cell.area = area_;
       for (const SupplyPin &supply : cell_.supplies)
         cell.pg_pins.push_back({supply.name, supply.pg_type, supply.related_bias_pin});

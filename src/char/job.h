@@ -26,10 +26,12 @@ struct JobOptions
   int max_index_points = 16;
   int settle_doublings = 6;
   int retries = 2;
+  bool decks_only = false;     // write the filled decks and stop
 };
 
 // Runs the job; returns the number of corners at which the cell failed.
-// Throws on bad input, before any simulation where it can.
+// Throws on bad input and on output folders that cannot be written, before
+// any simulation.
 int runCharacterisation(const JobOptions &options);
 
 } // namespace acvex

@@ -4,6 +4,7 @@
 
 #include "liberty/writer.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <sstream>
 #include <stdexcept>
@@ -11,8 +12,6 @@
 #include "liberty/header.h"
 
 namespace acvex {
-
-const char *const delay_template_name = "acvex_delay";
 
 namespace {
 
@@ -41,17 +40,42 @@ std::string indexList(const std::vector<double> &index, double scale, int digits
   return text;
 }
 
-void writeTable(std::ostringstream &out, const std::string &kind,
-                const Table &table, const LibertyHeader &header,
-                const std::string &indent)
+size_t indexCount(const std::string &index)
+{
+  return index.empty() ? 0 : 1 + std::count(index.begin(), index.end(), ',');
+}
+
+// Template of this grid among the cell's own, added when new
+const TableTemplate &gridTemplate(const std::string &cell, const std::string &index_1,
+                                  const std::string &index_2,
+                                  std::vector<TableTemplate> &templates)
+{
+  TableTemplate grid{"", "delay", "input_net_transition", "total_output_net_capacitance",
+                     index_1, index_2};
+  for (const TableTemplate &known : templates)
+    if (known.sameGrid(grid) && known.name.rfind(cell + "/", 0) == 0)
+      return known;
+  int count = 1;
+  for (const TableTemplate &known : templates)
+    if (known.name.rfind(cell + "/", 0) == 0)
+      count++;
+  grid.name = cell + "/delay_" + std::to_string(count);
+  templates.push_back(grid);
+  return templates.back();
+}
+
+void writeTable(std::ostringstream &out, const std::string &kind, const Table &table,
+                const std::string &cell, const LibertyHeader &header,
+                const std::string &indent, std::vector<TableTemplate> &templates)
 {
   double time = header.timeScale();
   double capacitance = header.capacitanceScale();
-  out << indent << kind << " (" << quoted(delay_template_name) << ") {\n";
-  out << indent << "  index_1 (" << quoted(indexList(table.index1(), time, time_digits))
-      << ");\n";
-  out << indent << "  index_2 ("
-      << quoted(indexList(table.index2(), capacitance, capacitance_digits)) << ");\n";
+  std::string index_1 = indexList(table.index1(), time, time_digits);
+  std::string index_2 = indexList(table.index2(), capacitance, capacitance_digits);
+  const TableTemplate &grid = gridTemplate(cell, index_1, index_2, templates);
+  out << indent << kind << " (" << quoted(grid.name) << ") {\n";
+  out << indent << "  index_1 (" << quoted(index_1) << ");\n";
+  out << indent << "  index_2 (" << quoted(index_2) << ");\n";
   out << indent << "  values (";
   size_t columns = table.index2().size();
   for (size_t row = 0; row < table.index1().size(); row++) {
@@ -101,20 +125,52 @@ std::string writeLibraryHead(const LibertyHeader &header, const LibraryCorner &c
       << "  default_operating_conditions : " << quoted(corner.name) << ";\n";
   for (const auto &[name, volts] : corner.voltage_map)
     out << "  voltage_map (" << quoted(name) << ", " << number(volts, 3) << ");\n";
-  out << "  lu_table_template (" << quoted(delay_template_name) << ") {\n"
-      << "    variable_1 : input_net_transition;\n"
-      << "    variable_2 : total_output_net_capacitance;\n"
+  return out.str();
+}
+
+// ---------------------------------------------------------------------------
+
+size_t TableTemplate::size1() const
+{
+  return indexCount(index_1);
+}
+
+size_t TableTemplate::size2() const
+{
+  return indexCount(index_2);
+}
+
+bool TableTemplate::sameGrid(const TableTemplate &other) const
+{
+  return kind == other.kind && variable_1 == other.variable_1 &&
+         variable_2 == other.variable_2 && index_1 == other.index_1 &&
+         index_2 == other.index_2;
+}
+
+std::string writeTableTemplate(const TableTemplate &table_template)
+{
+  std::ostringstream out;
+  out << "  lu_table_template (" << quoted(table_template.name) << ") {\n"
+      << "    variable_1 : " << table_template.variable_1 << ";\n"
+      << "    variable_2 : " << table_template.variable_2 << ";\n"
+      << "    index_1 (" << quoted(table_template.index_1) << ");\n"
+      << "    index_2 (" << quoted(table_template.index_2) << ");\n"
       << "  }\n";
   return out.str();
 }
 
-std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header)
+// ---------------------------------------------------------------------------
+
+std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header,
+                           std::vector<TableTemplate> &templates)
 {
   double time = header.timeScale();
   double capacitance = header.capacitanceScale();
   std::ostringstream out;
   out << "  cell (" << quoted(cell.name) << ") {\n"
       << "    area : " << number(cell.area, 6) << ";\n";
+  if (!cell.footprint.empty())
+    out << "    cell_footprint : " << quoted(cell.footprint) << ";\n";
 
   for (const PgPinGroup &pg_pin : cell.pg_pins) {
     out << "    pg_pin (" << quoted(pg_pin.name) << ") {\n"
@@ -159,7 +215,7 @@ std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header)
         out << "        when : " << quoted(timing.when) << ";\n"
             << "        sdf_cond : " << quoted(timing.sdf_cond) << ";\n";
       for (const auto &[kind, table] : timing.tables)
-        writeTable(out, kind, table, header, "        ");
+        writeTable(out, kind, table, cell.name, header, "        ", templates);
       out << "      }\n";
     }
     out << "    }\n";

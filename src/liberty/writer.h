@@ -49,6 +49,7 @@ struct PgPinGroup
 struct CellGroup
 {
   std::string name;
+  std::string footprint;
   double area = 0.0;  // um2
   std::vector<PgPinGroup> pg_pins;
   std::vector<PinGroup> pins;
@@ -64,9 +65,26 @@ struct LibraryCorner
 };
 std::string writeLibraryHead(const LibertyHeader &header, const LibraryCorner &corner);
 
-std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header);
+// One lu_table_template per distinct grid. The index lines hold the text
+// written into the tables, in library units, so grids compare as written.
+struct TableTemplate
+{
+  std::string name;
+  std::string kind;  // delay
+  std::string variable_1;
+  std::string variable_2;
+  std::string index_1;
+  std::string index_2;
+  size_t size1() const;
+  size_t size2() const;
+  bool sameGrid(const TableTemplate &other) const;
+};
+std::string writeTableTemplate(const TableTemplate &table_template);
 
-// Name of the lu_table_template that every timing table refers to.
-extern const char *const delay_template_name;
+// Cell group whose tables refer to templates local to the cell
+// (CELL/delay_1, ...); `acvex merge` renames them library-wide. The
+// templates are appended to `templates`.
+std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header,
+                           std::vector<TableTemplate> &templates);
 
 } // namespace acvex

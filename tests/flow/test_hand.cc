@@ -79,8 +79,8 @@ TEST(HandCheck, InverterDelayAgainstPlainDeck)
   const LibertyGroup &pin = child(cell, "pin", "Y");
   const LibertyGroup &timing = child(pin, "timing", "");
   ASSERT_EQ(timing.findAttribute("related_pin")->values.at(0), "A");
-  Table rise = readTable(child(timing, "cell_rise", "acvex_delay"), 1e-9, 1e-12, 1e-9);
-  Table fall = readTable(child(timing, "cell_fall", "acvex_delay"), 1e-9, 1e-12, 1e-9);
+  Table rise = readTable(child(timing, "cell_rise", ""), 1e-9, 1e-12, 1e-9);
+  Table fall = readTable(child(timing, "cell_fall", ""), 1e-9, 1e-12, 1e-9);
 
   // The middle grid point, where the characteriser also takes pin charge
   size_t slew_point = 3, load_point = 3;

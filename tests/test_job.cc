@@ -1,0 +1,118 @@
+// ============================================================================
+// test_job.cc  job set-up before any simulation
+// ============================================================================
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include <gtest/gtest.h>
+
+#include "char/corner.h"
+#include "char/job.h"
+#include "liberty/header.h"
+#include "paths.h"
+
+namespace acvex {
+namespace {
+
+namespace fs = std::filesystem;
+
+// inv_1 job on the kit's own views, run folder under build/check/job
+JobOptions inverterJob(const std::string &name, const std::string &corners)
+{
+  fs::path folder = fs::path(sourcePath("build/check/job")) / name;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  std::ofstream(folder / "header.json")
+    << headerToJson(readLibertyHeaderFile(kitLibertyPath())).dump(2);
+
+  Kit kit = Kit::find("sky130_fd_sc_hd", std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT")
+                                                                  : "/opt/pdk");
+  JobOptions job;
+  job.cell_template = sourcePath("cells/inv_1.lib");
+  job.chain_template = sourcePath("cells/inv_1.lib");
+  job.header = (folder / "header.json").string();
+  job.deck = sourcePath("decks/cell.sp");
+  job.chain_deck = sourcePath("decks/chain.sp");
+  job.netlist = kit.spiceFile();
+  job.chain_netlist = kit.spiceFile();
+  job.lef = kit.lefFile();
+  job.models = kit.modelLibrary();
+  std::stringstream list(corners);
+  for (std::string corner; std::getline(list, corner, ',');)
+    job.corners.push_back(corner);
+  job.run_folder = (folder / "run").string();
+  job.library_folder = (folder / "lib").string();
+  return job;
+}
+
+std::string fileText(const fs::path &path)
+{
+  std::stringstream text;
+  text << std::ifstream(path).rdbuf();
+  return text.str();
+}
+
+std::string jobMessage(const JobOptions &job)
+{
+  try {
+    runCharacterisation(job);
+  } catch (const std::exception &error) {
+    return error.what();
+  }
+  return "";
+}
+
+// ---------------------------------------------------------------------------
+
+TEST(Job, DecksLoadTheCornerProcess)
+{
+  JobOptions job = inverterJob("ss", "ss_025C_1v60,ss_025C_1v40");
+  job.decks_only = true;
+  EXPECT_EQ(runCharacterisation(job), 0);
+  std::string models = ".lib \"" + job.models + "\" ";
+  for (const char *deck : {"cell.sp", "chain.sp"}) {
+    std::string text = fileText(fs::path(job.run_folder) / deck);
+    EXPECT_NE(text.find(models + "ss\n"), std::string::npos) << deck;
+    EXPECT_EQ(text.find(models + "tt"), std::string::npos) << deck;
+  }
+  EXPECT_FALSE(fs::exists(fs::path(job.run_folder) / "chain.log"));
+}
+
+TEST(Job, MixedProcessesRefused)
+{
+  JobOptions job = inverterJob("mixed", "tt_025C_1v80,ss_025C_1v40");
+  job.decks_only = true;
+  EXPECT_NE(jobMessage(job).find("must share a process"), std::string::npos);
+}
+
+// A library path below a plain file cannot be created; the job must stop
+// before its first simulation.
+TEST(Job, UnwritableLibraryFolderFailsEarly)
+{
+  JobOptions job = inverterJob("unwritable", "tt_025C_1v80");
+  fs::path blocker = fs::path(job.library_folder).parent_path() / "plain_file";
+  std::ofstream(blocker) << "not a folder\n";
+  job.library_folder = (blocker / "lib").string();
+  std::string message = jobMessage(job);
+  EXPECT_NE(message.find("cannot create output folder"), std::string::npos) << message;
+  EXPECT_NE(message.find((blocker / "lib" / "tt_025C_1v80").string()), std::string::npos)
+    << message;
+  EXPECT_FALSE(fs::exists(fs::path(job.run_folder) / "chain.log"));
+  EXPECT_FALSE(fs::exists(fs::path(job.run_folder) / "summary.json"));
+}
+
+TEST(Job, UnwritableRunFolderFailsEarly)
+{
+  JobOptions job = inverterJob("unwritable_run", "tt_025C_1v80");
+  fs::path blocker = fs::path(job.run_folder).parent_path() / "plain_file";
+  std::ofstream(blocker) << "not a folder\n";
+  job.run_folder = (blocker / "run").string();
+  EXPECT_NE(jobMessage(job).find("cannot create output folder"), std::string::npos);
+  EXPECT_FALSE(fs::exists(fs::path(job.library_folder) / "tt_025C_1v80"));
+}
+
+} // namespace
+} // namespace acvex

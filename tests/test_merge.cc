@@ -1,0 +1,273 @@
+// ============================================================================
+// test_merge.cc  library merge, table templates and the writer
+// ============================================================================
+
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <gtest/gtest.h>
+
+#include "liberty/header.h"
+#include "liberty/merge.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+#include "paths.h"
+
+namespace acvex {
+namespace {
+
+namespace fs = std::filesystem;
+
+const char *const corner = "tt_025C_1v80";
+
+// Geometric axis in SI, count points
+std::vector<double> axis(double first, double last, int count)
+{
+  std::vector<double> points;
+  for (int i = 0; i < count; i++)
+    points.push_back(first * std::pow(last / first, double(i) / (count - 1)));
+  return points;
+}
+
+// Table whose values differ everywhere
+Table table(const std::vector<double> &slews, const std::vector<double> &loads, double base)
+{
+  std::vector<double> values;
+  for (size_t i = 0; i < slews.size(); i++)
+    for (size_t j = 0; j < loads.size(); j++)
+      values.push_back(base + 1e-12 * (3 * i + 7 * j + i * j));
+  return Table(slews, loads, values);
+}
+
+CellGroup inverter(const std::string &name, const std::vector<double> &slews,
+                   const std::vector<double> &loads)
+{
+  CellGroup cell;
+  cell.name = name;
+  cell.footprint = "sky130_fd_sc_hd__inv";
+  cell.area = 3.7536;
+  cell.pg_pins = {{"VGND", "primary_ground", "VNB"}, {"VPWR", "primary_power", "VPB"}};
+  PinGroup input;
+  input.name = "A";
+  input.direction = "input";
+  input.related_power_pin = "VPWR";
+  input.related_ground_pin = "VGND";
+  input.capacitance = input.rise_capacitance = input.fall_capacitance = 2e-15;
+  PinGroup output;
+  output.name = "Y";
+  output.direction = "output";
+  output.function = "(!A)";
+  output.related_power_pin = "VPWR";
+  output.related_ground_pin = "VGND";
+  TimingGroup timing;
+  timing.related_pin = "A";
+  timing.timing_sense = "negative_unate";
+  for (const char *kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+    timing.tables.emplace_back(kind, table(slews, loads, 20e-12));
+  output.timings.push_back(timing);
+  cell.pins = {input, output};
+  return cell;
+}
+
+// A set folder with a header and fragments written by the writer
+class MergeTest : public ::testing::Test
+{
+protected:
+  void SetUp() override
+  {
+    folder_ = fs::path(sourcePath("build/check/merge")) /
+              ::testing::UnitTest::GetInstance()->current_test_info()->name();
+    fs::remove_all(folder_);
+    fs::create_directories(folder_ / corner);
+    header_ = readLibertyHeaderFile(casePath("header_good.lib"));
+    LibraryCorner library{corner, 1.8, 25.0, {{"VPWR", 1.8}, {"VGND", 0.0}}};
+    std::ofstream(folder_ / "head.lib") << writeLibraryHead(header_, library);
+    std::ofstream(folder_ / "pending") << "datapath:liberty:cell_d_1/tt_025C_1v80/present  "
+                                          "failed at one point\n";
+  }
+
+  void writeFragment(const CellGroup &cell)
+  {
+    std::vector<TableTemplate> templates;
+    std::string text = writeCellGroup(cell, header_, templates);
+    std::ofstream(folder_ / corner / (cell.name + ".lib")) << text;
+    writeTemplateFile((folder_ / corner / (cell.name + ".templates")).string(), templates);
+  }
+
+  MergeInput input(const std::vector<std::string> &cells) const
+  {
+    return MergeInput{"datapath", corner, (folder_ / "head.lib").string(),
+                      (folder_ / corner).string(), cells, (folder_ / "pending").string()};
+  }
+
+  fs::path folder_;
+  LibertyHeader header_;
+};
+
+std::string mergeMessage(const MergeInput &input)
+{
+  try {
+    mergeLibrary(input);
+  } catch (const MergeError &error) {
+    return error.what();
+  }
+  return "";
+}
+
+// ---------------------------------------------------------------------------
+// templates
+
+TEST(Writer, TablesReferToCellTemplates)
+{
+  LibertyHeader header = readLibertyHeaderFile(casePath("header_good.lib"));
+  std::vector<TableTemplate> templates;
+  std::string text = writeCellGroup(inverter("cell_a_1", axis(5e-12, 1.5e-9, 9),
+                                             axis(0.5e-15, 80e-15, 8)),
+                                    header, templates);
+  ASSERT_EQ(templates.size(), 1u);
+  EXPECT_EQ(templates[0].name, "cell_a_1/delay_1");
+  EXPECT_EQ(templates[0].size1(), 9u);
+  EXPECT_EQ(templates[0].size2(), 8u);
+  EXPECT_NE(text.find("cell_rise (\"cell_a_1/delay_1\")"), std::string::npos);
+  EXPECT_NE(text.find("cell_footprint : \"sky130_fd_sc_hd__inv\";"), std::string::npos);
+  EXPECT_NE(writeTableTemplate(templates[0]).find("index_1 (\"0.050000,"), std::string::npos);
+}
+
+TEST_F(MergeTest, MixedGridsGetOneTemplateEach)
+{
+  std::vector<double> loads = axis(0.5e-15, 80e-15, 8);
+  writeFragment(inverter("cell_a_1", axis(5e-12, 1.5e-9, 9), loads));
+  writeFragment(inverter("cell_b_1", axis(5e-12, 1.5e-9, 8), loads));
+  writeFragment(inverter("cell_c_1", axis(5e-12, 1.5e-9, 9), loads));
+  std::vector<double> other = axis(5e-12, 1.5e-9, 8);
+  other[3] *= 1.1;
+  writeFragment(inverter("cell_e_1", other, loads));
+
+  MergeResult result = mergeLibrary(input({"cell_a_1", "cell_b_1", "cell_c_1", "cell_e_1"}));
+  ASSERT_EQ(result.templates.size(), 3u);
+  EXPECT_EQ(result.templates[0].name, "delay_template_9x8_1");
+  EXPECT_EQ(result.templates[1].name, "delay_template_8x8_1");
+  EXPECT_EQ(result.templates[2].name, "delay_template_8x8_2");
+  EXPECT_EQ(result.default_max_transition, "15.000000");
+
+  // Read back: each table's template has its sizes and index values
+  auto library = readLibertyText(result.text, "merged.lib");
+  std::map<std::string, std::pair<std::string, std::string>> grids;
+  for (const LibertyGroup *group : library->groupsOfType("lu_table_template"))
+    grids[group->names[0]] = {group->findAttribute("index_1")->values[0],
+                              group->findAttribute("index_2")->values[0]};
+  std::vector<std::string> expected{"delay_template_9x8_1", "delay_template_8x8_1",
+                                    "delay_template_9x8_1", "delay_template_8x8_2"};
+  auto cells = library->groupsOfType("cell");
+  ASSERT_EQ(cells.size(), 4u);
+  for (size_t i = 0; i < cells.size(); i++) {
+    const LibertyGroup *timing = cells[i]->findGroup("pin", "Y")->findGroup("timing");
+    for (const auto &table : timing->groups) {
+      ASSERT_EQ(table->names[0], expected[i]) << cells[i]->names[0];
+      EXPECT_EQ(table->findAttribute("index_1")->values[0], grids[expected[i]].first);
+      EXPECT_EQ(table->findAttribute("index_2")->values[0], grids[expected[i]].second);
+    }
+  }
+  EXPECT_NE(result.text.find("default_max_transition : 15.000000;"), std::string::npos);
+  EXPECT_EQ(result.text.find("/delay_"), std::string::npos);
+}
+
+// The least last slew is taken in either cell order
+TEST_F(MergeTest, DefaultMaxTransitionIsTheLeastLastSlew)
+{
+  std::vector<double> loads = axis(0.5e-15, 80e-15, 8);
+  writeFragment(inverter("cell_a_1", axis(5e-12, 1.5e-9, 8), loads));
+  writeFragment(inverter("cell_b_1", axis(5e-12, 1.4e-9, 8), loads));
+  EXPECT_EQ(mergeLibrary(input({"cell_a_1", "cell_b_1"})).default_max_transition, "14.000000");
+  EXPECT_EQ(mergeLibrary(input({"cell_b_1", "cell_a_1"})).default_max_transition, "14.000000");
+}
+
+// ---------------------------------------------------------------------------
+// cells left out and bad input
+
+TEST_F(MergeTest, FailedCellLeftOutOnlyWhenPending)
+{
+  writeFragment(inverter("cell_a_1", axis(5e-12, 1.5e-9, 8), axis(0.5e-15, 80e-15, 8)));
+  std::ofstream(folder_ / corner / "cell_d_1.fail") << "cell_d_1 tt_025C_1v80: point\n";
+  std::ofstream(folder_ / corner / "cell_f_1.fail") << "cell_f_1 tt_025C_1v80: point\n";
+
+  MergeResult result = mergeLibrary(input({"cell_a_1", "cell_d_1"}));
+  EXPECT_EQ(result.written, std::vector<std::string>{"cell_a_1"});
+  EXPECT_EQ(result.left_out, std::vector<std::string>{"cell_d_1"});
+  EXPECT_EQ(result.text.find("cell_d_1"), std::string::npos);
+
+  std::string message = mergeMessage(input({"cell_a_1", "cell_f_1"}));
+  EXPECT_NE(message.find("datapath:liberty:cell_f_1/tt_025C_1v80/present"), std::string::npos)
+    << message;
+}
+
+TEST_F(MergeTest, MissingFragmentFails)
+{
+  writeFragment(inverter("cell_a_1", axis(5e-12, 1.5e-9, 8), axis(0.5e-15, 80e-15, 8)));
+  std::string message = mergeMessage(input({"cell_a_1", "cell_g_1"}));
+  EXPECT_NE(message.find("no fragment or failure record for cell_g_1"), std::string::npos)
+    << message;
+}
+
+TEST_F(MergeTest, OnlyFailedCellsFail)
+{
+  std::ofstream(folder_ / corner / "cell_d_1.fail") << "cell_d_1 tt_025C_1v80: point\n";
+  EXPECT_NE(mergeMessage(input({"cell_d_1"})).find("would hold no cell"), std::string::npos);
+}
+
+TEST_F(MergeTest, GarbledTemplateFileFails)
+{
+  writeFragment(inverter("cell_a_1", axis(5e-12, 1.5e-9, 8), axis(0.5e-15, 80e-15, 8)));
+  fs::copy_file(casePath("merge_garbled.templates"), folder_ / corner / "cell_a_1.templates",
+                fs::copy_options::overwrite_existing);
+  std::string message = mergeMessage(input({"cell_a_1"}));
+  EXPECT_NE(message.find("'0.005x'"), std::string::npos) << message;
+
+  fs::remove(folder_ / corner / "cell_a_1.templates");
+  message = mergeMessage(input({"cell_a_1"}));
+  EXPECT_NE(message.find("cannot read templates"), std::string::npos) << message;
+}
+
+// A table whose own index is not its template's would crash ABC's reader
+TEST_F(MergeTest, TableOffItsTemplateGridFails)
+{
+  writeFragment(inverter("cell_a_1", axis(5e-12, 1.5e-9, 8), axis(0.5e-15, 80e-15, 8)));
+  fs::path fragment = folder_ / corner / "cell_a_1.lib";
+  std::stringstream text;
+  text << std::ifstream(fragment).rdbuf();
+  std::string edited = std::regex_replace(text.str(), std::regex("index_1 \\(\"0\\.050000, "),
+                                          "index_1 (\"0.060000, ", std::regex_constants::format_first_only);
+  ASSERT_NE(edited, text.str());
+  std::ofstream(fragment) << edited;
+  std::string message = mergeMessage(input({"cell_a_1"}));
+  EXPECT_NE(message.find("index_1 differs from template delay_template_8x8_1"),
+            std::string::npos) << message;
+}
+
+TEST_F(MergeTest, UnusedTemplateFails)
+{
+  writeFragment(inverter("cell_a_1", axis(5e-12, 1.5e-9, 8), axis(0.5e-15, 80e-15, 8)));
+  std::vector<TableTemplate> templates =
+    readTemplateFile((folder_ / corner / "cell_a_1.templates").string());
+  templates.push_back(templates[0]);
+  templates.back().name = "cell_a_1/delay_2";
+  templates.back().index_1 = "0.001000, 0.002000";
+  writeTemplateFile((folder_ / corner / "cell_a_1.templates").string(), templates);
+  std::string message = mergeMessage(input({"cell_a_1"}));
+  EXPECT_NE(message.find("cell_a_1/delay_2 is used by no table"), std::string::npos) << message;
+}
+
+TEST(Pending, LeavesOutByExactKey)
+{
+  std::string pending = casePath("pending_good.txt");
+  EXPECT_FALSE(pendingLeavesOut(pending, "datapath", "sky130_fd_sc_hd__inv_1", corner));
+  EXPECT_THROW(pendingLeavesOut(casePath("no_such_pending"), "datapath", "x", corner),
+               MergeError);
+}
+
+} // namespace
+} // namespace acvex

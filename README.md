@@ -5,7 +5,7 @@ one Liberty library per corner. The libraries are to feed an event-driven
 delay calculator that predicts, bit by bit, which outputs of a small
 registered datapath latch wrong values when Vdd is lowered under a fixed
 clock, after the bit-level history-based error model. This release holds the
-characteriser and its first library set: inv_1, nand2_1 and xor2_1 at
+characteriser and its first library set: inv_1, buf_1, nand2_1 and xor2_1 at
 tt_025C_1v80 and tt_025C_1v40. What is not built yet is listed in
 signoff/pending.
 
@@ -18,15 +18,22 @@ measured results are given in doc/datasheet.md.
 
 ## 1. Set-up and use
 
-The two commands below do all the set-up on a fresh machine of this kind. The
+The commands below do all the set-up on a fresh machine of this kind. The
 first builds the program and characterises the default sample into
-build/lib/datapath/. The second builds and runs the unit tests and the flow
+build/lib/datapath/, running one job per cell and temperature on every core
+of the machine. The second maps a small design with Yosys and ABC onto every
+library written. The third builds and runs the unit tests and the flow
 checks on the written libraries.
 
 ```
 make datapath
+make map
 make test
 ```
+
+A job count given on the command line (`make -j 2 datapath`) replaces the
+default. `LAUNCH` prefixes every characterisation job, for example
+`LAUNCH="srun -c1"` on a Slurm cluster.
 
 CI runs `bash .ci/run`, which also installs the Debian packages used (cmake,
 g++, Eigen, GoogleTest, nlohmann-json) and signs the libraries off.
@@ -40,6 +47,7 @@ into this repository.
 |-----------|--------------------------------------------------------------|
 | libngspice | ngspice 45 shared library in /usr/local (NGSPICE_ROOT in CMake), the build that `signoff` also runs |
 | ngspice   | batch runs of the plain decks in the flow checks              |
+| yosys, yosys-abc | mapping check of every written library                 |
 | sky130A   | device models (libs.tech/combined) and sky130_fd_sc_hd views under PDK_ROOT (default /opt/pdk) |
 | signoff   | the project's sign-off of the written Liberty                 |
 
@@ -58,8 +66,10 @@ stand in signoff/pending, which CI prints.
 | Path        | Contents                                               |
 |-------------|--------------------------------------------------------|
 | src/spice   | libngspice session and deck templates                  |
-| src/liberty | Liberty reader, header, tables and writer              |
+| src/liberty | Liberty reader, header, tables, writer and merge       |
 | src/char    | functions, arcs, measurement, grids, cell jobs         |
+| src/map     | Yosys mapping check                                    |
+| rtl/, synth/ | designs and the Yosys script of the mapping check     |
 | cells/      | cell templates (Liberty cell groups with pins and functions) |
 | decks/      | SPICE deck templates                                   |
 | signoff/    | signoff configuration and the pending list             |

@@ -14,7 +14,8 @@ The figures in Section 7 come from the run `make -j 8 datapath` of
 
 ## 1. Simulation
 
-Every run uses the sky130A tt device models from libs.tech/combined and a
+Every run uses the sky130A device models from libs.tech/combined, in the
+section that the corner's process names (tt, ss, ff, sf or fs), and a
 copy of the cell's subckt cut from the kit's SPICE netlist by make
 (build/netlist/CELL.spice). The same file is given to `signoff` through the
 `netlist` key, so both simulate the same circuit. The netlists carry no
@@ -74,10 +75,21 @@ found in C++ by linear interpolation between the simulator's time points.
 
 ## 3. Corners and index grids
 
+A corner is named in the kit's style, process, temperature and supply
+(tt_025C_1v80, tt_n40C_1v20). All corners of one job share the process and
+the temperature, because a job loads the models once. The corner names that
+`acvex` accepts are limited as the table below gives.
+
+| Item        | Range            | Reason                                                  |
+|-------------|------------------|---------------------------------------------------------|
+| Process     | tt, ss, ff, sf, fs | the corner sections of the combined sky130 models     |
+| Temperature | -40 C to 125 C   | the temperatures of the Vdd ladders; outside them a curve is extrapolated, never simulated |
+| Supply      | 0.30 V to 2.20 V | one ladder step under the lowest expected Vmin (near 0.4 V at 125 C), and up to the highest supply of the temperature crossover runs |
+
 The corner factor k is the inv_1 chain's stage delay at the corner divided by
-its stage delay at nominal (1.80 V, 25 C), both measured by each job. The
-stage delay is the mean of both edges over four stages of a seven-stage chain
-driven by a 50 ps ramp.
+its stage delay at nominal (1.80 V, 25 C) in the same process, both measured
+by each job. The stage delay is the mean of both edges over four stages of a
+seven-stage chain driven by a 50 ps ramp.
 
 Each timing table starts on the grids below.
 
@@ -112,12 +124,16 @@ function gives there. The arcs of this release are listed in the table below.
 | Cell     | Output function      | Timing groups (related pin, when, sense)                      |
 |----------|----------------------|---------------------------------------------------------------|
 | inv_1    | `(!A)`               | A, none, negative_unate                                       |
+| buf_1    | `(A)`                | A, none, positive_unate                                       |
 | nand2_1  | `(!(A&B))`           | A, B, negative_unate; B, A, negative_unate                    |
 | xor2_1   | `(A&!B) \| (!A&B)`   | A, !B, positive; A, B, negative; B, !A, positive; B, A, negative |
 
-The area is read from the SIZE of the cell's macro in the kit LEF. Every cell
-carries the pg_pin groups VGND (primary_ground), VNB (pwell), VPB (nwell) and
-VPWR (primary_power).
+The area is read from the SIZE of the cell's macro in the kit LEF. The
+cell_footprint is the cell's name less its drive suffix
+(sky130_fd_sc_hd__inv for sky130_fd_sc_hd__inv_1), as in the kit's own
+library, so that a resizer can swap drive strengths. Every cell carries the
+pg_pin groups VGND (primary_ground), VNB (pwell), VPB (nwell) and VPWR
+(primary_power).
 
 ## 5. Pin capacitance
 
@@ -134,16 +150,33 @@ starting state.
 
 `acvex libhead` writes each library's opening: the kit's units, thresholds and
 derate, nom_voltage and nom_temperature of the corner, one
-operating_conditions group named after the corner, voltage_map entries for
-VPWR, VGND, VPB and VNB, and the table template `acvex_delay`. make appends
-the cell groups of the set in the order of its cell list. The library is named
-acvex_CORNER.
+operating_conditions group named after the corner, and voltage_map entries
+for VPWR, VGND, VPB and VNB. The library is named acvex_CORNER.
+
+A job writes, beside each cell group (build/lib/CORNER/CELL.lib), the table
+templates that its tables refer to (CELL.templates), one per distinct grid of
+the cell. The grids are known only after refinement. `acvex merge` then
+builds the library of a set at one corner from the opening and the set's
+cell groups in the order of its cell list. It gives every distinct grid of
+the set one lu_table_template that carries its index_1 and index_2, named
+after its kind and size (delay_template_9x8_1), points every table at it,
+and reads the library back to check that each table's index lines equal its
+template's. ABC's Liberty reader takes the table sizes from the template and
+crashes on a template without index lines. The merge also writes
+default_max_transition, the least last slew index of the set's grids, which
+every table of the corner covers. A cell that failed at the corner is left
+out only where signoff/pending lists it as
+SET:liberty:CELL/CORNER/present, and the merge stops otherwise.
 
 The library sets of this release are given below.
 
-| Set      | Cells                  | Corners                      | signoff configuration |
-|----------|------------------------|------------------------------|-----------------------|
-| datapath | inv_1, nand2_1, xor2_1 | tt_025C_1v80, tt_025C_1v40   | signoff/datapath.toml |
+| Set      | Cells                         | Corners                      | signoff configuration |
+|----------|-------------------------------|------------------------------|-----------------------|
+| datapath | inv_1, buf_1, nand2_1, xor2_1 | tt_025C_1v80, tt_025C_1v40   | signoff/datapath.toml |
+
+The libraries hold no power or leakage groups yet. The characteriser
+measures no supply current, and a figure that no run of its own made is
+never written. Both stand in signoff/pending.
 
 doc/liberty/datapath/tt_025C_1v80.lib is a copy of the built library, made by
 `make samples`. Every `signoff run` holds it equal to the fresh build.
