@@ -20,6 +20,7 @@
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "map/mapcheck.h"
 
 namespace {
 
@@ -38,6 +39,10 @@ const char *const usage_text =
   "\n"
   "  runstats SUMMARY.json...\n"
   "      jobs, transients, CPU time and peak memory of characterisation jobs\n"
+  "  map --lib LIB --out DIR [--logic-lib LIB2] [--rtl-dir rtl]\n"
+  "      [--script synth/map.ys]\n"
+  "      map rtl/alu8.v, and rtl/alu8_reg.v for a library with flip-flops,\n"
+  "      with Yosys and ABC; LIB2 gives the logic of a registers-only LIB\n"
   "\n"
   "PDK_ROOT locates the kit.\n";
 
@@ -175,6 +180,33 @@ int runstats(int argc, char **argv)
   return 0;
 }
 
+// Mapping check; a failed check is a runtime error, exit status 1.
+int mapCheck(int argc, char **argv)
+{
+  auto options = parseOptions(argc, argv, {"lib", "out", "logic-lib", "rtl-dir", "script"});
+  acvex::MapOptions check;
+  check.library = required(options, "lib");
+  check.out_folder = required(options, "out");
+  if (options.count("logic-lib"))
+    check.logic_library = options["logic-lib"];
+  if (options.count("rtl-dir"))
+    check.rtl_folder = options["rtl-dir"];
+  if (options.count("script"))
+    check.script = options["script"];
+
+  acvex::MapResult result;
+  try {
+    result = acvex::runMapCheck(check);
+  } catch (const acvex::MapUsageError &error) {
+    throw UsageError(error.what());
+  }
+  for (const std::string &note : result.notes)
+    std::cout << "map: " << note << '\n';
+  for (const acvex::DesignCount &design : result.designs)
+    std::cout << acvex::formatMapLine(result, design) << '\n';
+  return 0;
+}
+
 } // namespace
 
 int main(int argc, char **argv)
@@ -191,6 +223,8 @@ int main(int argc, char **argv)
       return characterise(argc, argv);
     if (command == "runstats")
       return runstats(argc, argv);
+    if (command == "map")
+      return mapCheck(argc, argv);
     if (command == "help" || command == "--help" || command == "-h") {
       std::cout << usage_text;
       return 0;
