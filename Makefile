@@ -122,3 +122,19 @@ runstats:
 
 clean-lib:
 	rm -rf $(BUILD)/lib $(BUILD)/run $(BUILD)/kit $(BUILD)/netlist
+
+# ----------------------------------------------------------------------------
+# mapping check
+
+MAP_SETS             := datapath
+MAP_CORNERS_datapath := $(DATAPATH_CORNERS)
+
+define map_rule
+$(BUILD)/map/$(1)/$(2)/summary.json: $(BUILD)/lib/$(1)/$(2).lib rtl/alu8.v rtl/alu8_reg.v \
+    synth/map.ys | build
+	$(ACVEX) map --lib $$< --out $(BUILD)/map/$(1)/$(2)
+endef
+$(foreach set,$(MAP_SETS),$(foreach corner,$(MAP_CORNERS_$(set)),$(eval $(call map_rule,$(set),$(corner)))))
+
+.PHONY: map
+map: $(foreach set,$(MAP_SETS),$(foreach corner,$(MAP_CORNERS_$(set)),$(BUILD)/map/$(set)/$(corner)/summary.json))

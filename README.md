@@ -42,6 +42,7 @@ into this repository.
 | ngspice   | batch runs of the plain decks in the flow checks              |
 | sky130A   | device models (libs.tech/combined) and sky130_fd_sc_hd views under PDK_ROOT (default /opt/pdk) |
 | signoff   | the project's sign-off of the written Liberty                 |
+| yosys, yosys-abc | mapping check of the written libraries (`make map`)     |
 
 CMake finds libngspice as ngspice/sharedspice.h and libngspice.so under
 NGSPICE_ROOT, which defaults to /usr/local, and sets the run path to it.
@@ -64,4 +65,52 @@ stand in signoff/pending, which CI prints.
 | decks/      | SPICE deck templates                                   |
 | signoff/    | signoff configuration and the pending list             |
 | tests/      | unit tests, flow checks, cases/ (own inputs)           |
+| src/map     | mapping check: Yosys and ABC runs and their judgement  |
+| rtl/        | designs of the mapping check                           |
+| synth/      | Yosys script template of the mapping check             |
 | doc/        | datasheet, design review table, Liberty sample          |
+
+## 5. Mapping check
+
+`make map` has Yosys map a small datapath onto every written library, with
+one make target per library, and writes to build/map/SET/CORNER/. Each target
+runs the command below.
+
+```
+acvex map --lib LIB --out DIR [--logic-lib LIB2] [--rtl-dir rtl] [--script synth/map.ys]
+```
+
+LIB is read with the project's Liberty reader, then by `yosys-abc -c
+"read_lib LIB"`, and then mapped by Yosys with synth/map.ys, whose `{name}`
+fields are filled as in the deck templates. A library with combinational
+cells maps rtl/alu8.v through `abc -liberty`, and rtl/alu8_reg.v as well when
+it holds a flip-flop. A library of registers alone maps rtl/alu8_reg.v through
+`dfflibmap` and needs LIB2, the logic library of the same corner, for the
+logic. ABC refuses a library without combinational cells, so the ABC read is
+skipped for such a library and the output says so.
+
+The check fails on any condition in the table below. The exit status is 0
+on a pass, 1 on a failed check and 2 on a usage error, which includes a
+registers-only library given without `--logic-lib`.
+
+| Step         | Fails on                                                          |
+|--------------|-------------------------------------------------------------------|
+| Liberty read | a missing or unreadable file, a library without cells            |
+| ABC read     | a line with an error or warning, a non-zero exit, a signal, no `Library ... has N cells` line |
+| Yosys run    | a line holding `Warning:`, `ERROR` or `Error:`, a non-zero exit, a signal, a run longer than 600 s |
+| Netlist      | no JSON netlist, one that cannot be parsed, a top module without cells, a cell type that is not in the libraries given (Yosys internal cells included) |
+| Statistics   | no `stat` chip area for the top module, or one that differs from the sum of the Liberty areas |
+
+One Yosys log line is waived, `ABC: Warning: The network is combinational
+(run "fraig" or "fraig_sweep").`, because the scorr step of the default abc
+script prints it for every network without flip-flops, and the abc pass is
+only ever given the combinational logic. Waived lines are listed in
+DIR/summary.json, which also holds the cell counts and area of each design.
+The Yosys and ABC runs are given TMPDIR=/tmp and TERM=xterm, because the abc
+pass of Yosys hangs where TERM is unset or dumb and TMPDIR is long.
+
+The libraries that this release writes have a table template without index
+lines and no buffer cell. `yosys-abc` dies with a segmentation fault on them,
+so `make map` fails on them. On this branch the check has passed on the case
+libraries in tests/cases and on private copies of the written libraries with
+index lines and a buffer added, not on a written library.
