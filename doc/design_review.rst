@@ -124,8 +124,9 @@ signoff/pending.
        registers only is mapped through dfflibmap, with the same corner's
        datapath library for the logic.
      - The mapping step of .ci/run (`make map`) on every library written, and
-       the mapping test on the registers-only case library
-       tests/cases/map_registers_only.lib.
+       MapRun.RegistersOnlyLibraryMapsThroughDfflibmap and
+       MapRun.RegistersOnlyLibraryNeedsLogicLibrary on the registers-only case
+       library tests/cases/map_registers_only.lib.
    * - R15
      - One table template for every grid could not be written before the
        grids exist, while refinement sets each table's size (9 by 8 beside
@@ -191,9 +192,9 @@ machine.
      - One template per distinct grid with its index lines (row R15), and
        buf_1 added to the datapath set.
      - The mapping step of .ci/run runs `read_lib` and a Yosys mapping on
-       every library written. The mapping test fails on
-       tests/cases/map_template_without_index.lib, the previous release's
-       sample.
+       every library written. MapRun.TemplateWithoutIndexFailsOnAbcCrash fails
+       on tests/cases/map_no_index.lib, the previous release's sample, and
+       MapRun.LibraryWithoutBufferFailsAbcRead on a library without a buffer.
    * - D4
      - `acvex char --corners ss_025C_1v80` wrote a library named for the ss
        process from decks that load the tt models, and corners such as

@@ -97,13 +97,9 @@ TEST(MapLibrary, GarbledFileNamesFileAndLine)
 // ----------------------------------------------------------------------------
 // Yosys log
 
-TEST(MapLog, CleanLogPassesWithTheAbcLineWaived)
+TEST(MapLog, CleanLogPasses)
 {
-  std::vector<LogLine> waived;
-  EXPECT_FALSE(findYosysProblem(readCase("map_yosys_good.txt"), 1, &waived));
-  ASSERT_EQ(waived.size(), 1u);
-  EXPECT_EQ(waived[0].number, 8);
-  EXPECT_EQ(waived[0].text, yosys_waived_line);
+  EXPECT_FALSE(findYosysProblem(readCase("map_yosys_good.txt"), 1));
 }
 
 TEST(MapLog, WarningLineFails)
@@ -121,12 +117,13 @@ TEST(MapLog, LineNumbersContinueFromFirstLine)
   EXPECT_EQ(problem->number, 103);
 }
 
-TEST(MapLog, ErrorsAndAlteredWaiverFail)
+// ABC's warning on a combinational network is not waived either
+TEST(MapLog, ErrorsAndAbcWarningsFail)
 {
   EXPECT_TRUE(findYosysProblem("ERROR: ABC failed with status B\n", 1));
   EXPECT_TRUE(findYosysProblem("ABC: Error: cannot read library\n", 1));
-  EXPECT_TRUE(findYosysProblem("ABC: Warning: The network is combinational.\n", 1));
-  EXPECT_TRUE(findYosysProblem(std::string("x ") + yosys_waived_line + "\n", 1));
+  EXPECT_TRUE(findYosysProblem(
+    "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").\n", 1));
 }
 
 TEST(MapLog, StatAreaIsRead)

@@ -209,7 +209,6 @@ TEST(MapRun, LogicLibraryMapsTheDatapath)
   EXPECT_GT(design.total, 20);
   EXPECT_GT(design.cells.at("sky130_fd_sc_hd__nand2_1"), 0);
   EXPECT_TRUE(result.notes.empty());
-  EXPECT_FALSE(result.waived.empty());
 
   nlohmann::json summary = nlohmann::json::parse(readText(folder + "/summary.json"));
   EXPECT_EQ(summary["library"], library);
@@ -254,7 +253,7 @@ TEST(MapRun, RegistersOnlyLibraryMapsThroughDfflibmap)
 
   std::string script = readText(folder + "/alu8_reg.ys");
   EXPECT_TRUE(contains(script, "dfflibmap -liberty " + library + "\n"));
-  EXPECT_TRUE(contains(script, "abc -liberty " + options.logic_library + "\n"));
+  EXPECT_TRUE(contains(script, "abc -liberty " + options.logic_library + " -script "));
   EXPECT_TRUE(contains(readText(folder + "/yosys.log"),
                        "cell sky130_fd_sc_hd__dfxtp_1 (noninv, pins=3, area=20.02) is a direct "
                        "match for cell type $_DFF_P_."));
@@ -366,4 +365,23 @@ TEST(MapCommand, ExitStatusFollowsTheCheck)
   EXPECT_EQ(good.exit_status, 0);
   EXPECT_EQ(readText(folder + "/good.txt").rfind("map: " + casePath("map_logic_untimed.lib") +
                                                  " alu8 ", 0), 0u);
+}// Yosys caches libraries under TMPDIR. A library rewritten at the same path
+// must be mapped as it now stands, not from that cache.
+TEST(MapRun, RewrittenLibraryIsReadAgain)
+{
+  std::string folder = freshFolder("rewritten");
+  std::string library = folder + "/logic.lib";
+  std::string text = readText(casePath("map_logic_untimed.lib"));
+  std::ofstream(library) << text;
+  MapResult first = runMapCheck(optionsFor(library, folder + "/first"));
+  ASSERT_GT(first.designs.at(0).cells.count("sky130_fd_sc_hd__xor2_1"), 0u);
+
+  size_t start = text.find("  cell (\"sky130_fd_sc_hd__xor2_1\")");
+  size_t end = text.rfind("}");
+  ASSERT_NE(start, std::string::npos);
+  std::ofstream(library) << text.substr(0, start) + text.substr(end);
+  MapResult second = runMapCheck(optionsFor(library, folder + "/second"));
+  EXPECT_EQ(second.designs.at(0).cells.count("sky130_fd_sc_hd__xor2_1"), 0u);
 }
+
+

@@ -4,10 +4,14 @@
 
 #include "map/mapcheck.h"
 
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <regex>
 #include <sstream>
 
@@ -18,9 +22,6 @@
 namespace acvex {
 
 namespace fs = std::filesystem;
-
-const char *const yosys_waived_line =
-  "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").";
 
 namespace {
 
@@ -114,15 +115,37 @@ void requirePlainPath(const std::string &path, const std::string &what)
                    "which Yosys and ABC cannot take");
 }
 
-const std::map<std::string, std::string> &toolEnvironment()
+// Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long, and it
+// keeps a cache of libraries under TMPDIR that outlives a rewrite of the
+// library file (a cell removed from a library at the same path was still
+// mapped). Every check therefore runs with a short scratch TMPDIR of its own.
+class ScratchFolder
 {
-  // Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long.
-  static const std::map<std::string, std::string> environment = {
-    {"TMPDIR", "/tmp"},
-    {"TERM", "xterm"},
-  };
-  return environment;
-}
+public:
+  ScratchFolder()
+  {
+    char name[] = "/tmp/acvex-map-XXXXXX";
+    if (!mkdtemp(name))
+      throw MapError(std::string("cannot create a scratch folder under /tmp: ") +
+                     std::strerror(errno));
+    path_ = name;
+  }
+  ~ScratchFolder()
+  {
+    std::error_code error;
+    fs::remove_all(path_, error);
+  }
+  ScratchFolder(const ScratchFolder &) = delete;
+  ScratchFolder &operator=(const ScratchFolder &) = delete;
+
+  std::map<std::string, std::string> environment() const
+  {
+    return {{"TMPDIR", path_}, {"TERM", "xterm"}};
+  }
+
+private:
+  std::string path_;
+};
 
 } // namespace
 
@@ -202,20 +225,13 @@ bool MappingLibrary::hasFlipFlop() const
 // ----------------------------------------------------------------------------
 // tool output
 
-std::optional<LogLine> findYosysProblem(const std::string &text, int first_line,
-                                        std::vector<LogLine> *waived)
+std::optional<LogLine> findYosysProblem(const std::string &text, int first_line)
 {
   int number = first_line;
   for (const std::string &line : splitLines(text)) {
-    if (line == yosys_waived_line) {
-      if (waived)
-        waived->push_back({number, line});
-    }
-    else if (line.find("Warning:") != std::string::npos ||
-             line.find("ERROR") != std::string::npos ||
-             line.find("Error:") != std::string::npos) {
+    if (line.find("Warning:") != std::string::npos || line.find("ERROR") != std::string::npos ||
+        line.find("Error:") != std::string::npos)
       return LogLine{number, line};
-    }
     number++;
   }
   return std::nullopt;
@@ -335,11 +351,11 @@ struct DesignPlan
 };
 
 void readWithAbc(const MappingLibrary &library, const MapOptions &options,
-                 const std::string &log_path)
+                 const ScratchFolder &scratch, const std::string &log_path)
 {
   std::string before = readText(log_path);
   ChildResult run = runChild({options.yosys_abc, "-c", "read_lib " + library.path()},
-                             toolEnvironment(), log_path, options.time_limit);
+                             scratch.environment(), log_path, options.time_limit);
   std::string text = appendedText(log_path, before);
   int first_line = countLines(before) + 1;
   if (!run.passed()) {
@@ -353,7 +369,7 @@ void readWithAbc(const MappingLibrary &library, const MapOptions &options,
 
 DesignCount mapDesign(const DesignPlan &plan, const ScriptTemplate &script,
                       const std::vector<const MappingLibrary *> &libraries,
-                      const MapOptions &options, MapResult &result)
+                      const MapOptions &options, const ScratchFolder &scratch)
 {
   const std::string &out = options.out_folder;
   std::string rtl = options.rtl_folder + "/" + plan.top + ".v";
@@ -386,12 +402,11 @@ DesignCount mapDesign(const DesignPlan &plan, const ScriptTemplate &script,
 
   // run
   std::string before = readText(log_path);
-  ChildResult run = runChild({options.yosys, "-s", script_path}, toolEnvironment(), log_path,
+  ChildResult run = runChild({options.yosys, "-s", script_path}, scratch.environment(), log_path,
                              options.time_limit);
   std::string text = appendedText(log_path, before);
   int first_line = countLines(before) + 1;
-  std::vector<LogLine> waived;
-  std::optional<LogLine> problem = findYosysProblem(text, first_line, &waived);
+  std::optional<LogLine> problem = findYosysProblem(text, first_line);
   std::string subject = options.library + ": yosys mapping " + plan.top;
   if (!run.passed()) {
     std::string message = subject + " " + run.describe();
@@ -422,8 +437,6 @@ DesignCount mapDesign(const DesignPlan &plan, const ScriptTemplate &script,
                    " um2, but the Liberty areas of the netlist's cells add up to " +
                    formatArea(count.area) + " um2");
 
-  for (LogLine &line : waived)
-    result.waived.push_back(line);
   return count;
 }
 
@@ -490,13 +503,14 @@ MapResult runMapCheck(const MapOptions &options)
   // ABC reads
   // ABC refuses a library without combinational cells outright, so only the
   // libraries that the logic mapping uses are read.
+  ScratchFolder scratch;
   if (library.combinationalCount() > 0)
-    readWithAbc(library, options, abc_log);
+    readWithAbc(library, options, scratch, abc_log);
   else
     result.notes.push_back(options.library + ": ABC read skipped, the library holds no "
                            "combinational cell");
   if (logic)
-    readWithAbc(*logic, options, abc_log);
+    readWithAbc(*logic, options, scratch, abc_log);
 
   // Yosys mapping
   ScriptTemplate script = [&] {
@@ -508,7 +522,7 @@ MapResult runMapCheck(const MapOptions &options)
     }
   }();
   for (const DesignPlan &plan : plans)
-    result.designs.push_back(mapDesign(plan, script, libraries, options, result));
+    result.designs.push_back(mapDesign(plan, script, libraries, options, scratch));
 
   // summary
   std::string part = summary_path + ".part";
@@ -539,9 +553,6 @@ nlohmann::json mapSummary(const MapResult &result)
     entry["area_um2"] = std::round(design.area * 1e4) / 1e4;
     summary["designs"].push_back(entry);
   }
-  summary["waived_log_lines"] = nlohmann::json::array();
-  for (const LogLine &line : result.waived)
-    summary["waived_log_lines"].push_back({{"line", line.number}, {"text", line.text}});
   return summary;
 }
 

@@ -63,13 +63,9 @@ struct LogLine
   std::string text;
 };
 
-// ABC prints this for every combinational network, whatever the library.
-extern const char *const yosys_waived_line;
-
 // First line holding "Warning:", "ERROR" or "Error:", line numbers counted
-// from first_line. A line equal to yosys_waived_line is added to waived.
-std::optional<LogLine> findYosysProblem(const std::string &text, int first_line,
-                                        std::vector<LogLine> *waived = nullptr);
+// from first_line.
+std::optional<LogLine> findYosysProblem(const std::string &text, int first_line);
 
 // Judges the output of yosys-abc -c "read_lib LIBRARY" and returns the cell
 // count of its Library line. Throws MapError naming the library.
@@ -112,7 +108,6 @@ struct MapResult
   std::string logic_library;
   std::vector<std::string> notes;
   std::vector<DesignCount> designs;
-  std::vector<LogLine> waived;
 };
 
 // Reads the library, has ABC read it and Yosys map the designs, and judges

@@ -111,16 +111,12 @@ registers-only library given without `--logic-lib`.
 | Netlist      | no JSON netlist, one that cannot be parsed, a top module without cells, a cell type that is not in the libraries given (Yosys internal cells included) |
 | Statistics   | no `stat` chip area for the top module, or one that differs from the sum of the Liberty areas |
 
-One Yosys log line is waived, `ABC: Warning: The network is combinational
-(run "fraig" or "fraig_sweep").`, because the scorr step of the default abc
-script prints it for every network without flip-flops, and the abc pass is
-only ever given the combinational logic. Waived lines are listed in
-DIR/summary.json, which also holds the cell counts and area of each design.
-The Yosys and ABC runs are given TMPDIR=/tmp and TERM=xterm, because the abc
-pass of Yosys hangs where TERM is unset or dumb and TMPDIR is long.
-
-The libraries that this release writes have a table template without index
-lines and no buffer cell. `yosys-abc` dies with a segmentation fault on them,
-so `make map` fails on them. On this branch the check has passed on the case
-libraries in tests/cases and on private copies of the written libraries with
-index lines and a buffer added, not on a written library.
+synth/map.ys leaves the gate mapping to the abc pass and gives it Yosys's
+default ABC script less scorr and dretime. Those two steps work on
+flip-flops, which the abc pass never hands to ABC, and scorr prints a warning
+on every network without them. DIR/summary.json holds the cell counts and
+area of each design. Each check runs Yosys and ABC with TERM=xterm and a
+short TMPDIR of its own under /tmp, removed afterwards. The abc pass of Yosys
+hangs where TERM is unset or dumb and TMPDIR is long, and Yosys caches every
+library it reads under TMPDIR, where a library rewritten at the same path was
+seen to be mapped from the stale copy.

@@ -8,8 +8,8 @@ tables and each input's capacitance, and writes one Liberty cell group per
 corner. make merges the groups of a library set into one library per corner,
 and `signoff` re-simulates the result.
 
-The figures in Section 7 come from the run `make -j 8 datapath` of
-2026-12-19 on this repository's sources (the "datasheet run"), and from
+The figures in Section 7 come from the run `make datapath` on 8 cores of
+2026-12-20 on this repository's sources (the "datasheet run"), and from
 `signoff run signoff/datapath.toml` on its output the same day.
 
 ## 1. Simulation
@@ -174,6 +174,10 @@ The library sets of this release are given below.
 |----------|-------------------------------|------------------------------|-----------------------|
 | datapath | inv_1, buf_1, nand2_1, xor2_1 | tt_025C_1v80, tt_025C_1v40   | signoff/datapath.toml |
 
+Every library written is read by OpenSTA in `signoff`, and by ABC's
+`read_lib` and mapped by Yosys in `make map`, which fails on any warning
+(Section 7.5).
+
 The libraries hold no power or leakage groups yet. The characteriser
 measures no supply current, and a figure that no run of its own made is
 never written. Both stand in signoff/pending.
@@ -201,6 +205,7 @@ datasheet run. The two largest errors may come from different checks.
 | Cell    | Arc      | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
 |---------|----------|-------------------|---------------------|-------------------|---------------------|
 | inv_1   | A        | 9 by 8            | 6.28 ps, 3.88 %     | 8 by 8            | 28.24 ps, 4.49 %    |
+| buf_1   | A        | 8 by 8            | 5.46 ps, 2.45 %     | 8 by 8            | 17.71 ps, 2.25 %    |
 | nand2_1 | A when B | 9 by 8            | 6.12 ps, 2.95 %     | 8 by 8            | 27.80 ps, 4.24 %    |
 | nand2_1 | B when A | 9 by 8            | 5.24 ps, 2.82 %     | 8 by 8            | 26.38 ps, 3.74 %    |
 | xor2_1  | A when !B | 8 by 8           | 5.81 ps, 2.02 %     | 8 by 8            | 16.81 ps, 1.83 %    |
@@ -218,6 +223,7 @@ The capacitances of the datasheet run are given below, rise and fall.
 | Cell    | Pin | tt_025C_1v80         | tt_025C_1v40         |
 |---------|-----|----------------------|----------------------|
 | inv_1   | A   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.914 fF   |
+| buf_1   | A   | 1.641 fF, 1.640 fF   | 1.529 fF, 1.529 fF   |
 | nand2_1 | A   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.914 fF   |
 | nand2_1 | B   | 2.022 fF, 1.998 fF   | 1.874 fF, 1.846 fF   |
 | xor2_1  | A   | 3.847 fF, 3.816 fF   | 3.557 fF, 3.521 fF   |
@@ -226,7 +232,7 @@ The capacitances of the datasheet run are given below, rise and fall.
 ### 7.4 Comparison with signoff and a plain deck
 
 `signoff run signoff/datapath.toml` on the datasheet run's libraries ended in
-SIGNOFF PASS. Its arcs check compared 112 table values with its own ngspice
+SIGNOFF PASS. Its arcs check compared 128 table values with its own ngspice
 runs and every pin capacitance with its charge over swing. The largest
 differences per corner and kind are given below.
 
@@ -246,7 +252,7 @@ simulated separately, is the node between the stacked PMOS devices of xor2_1
 first edge left on it.
 
 The median distance of the delay and slew tables from the kit's own
-tt_025C_1v80 tables was 10.59 % (kit_median_error_tt_025C_1v80_plain_pct),
+tt_025C_1v80 tables was 10.89 % (kit_median_error_tt_025C_1v80_plain_pct),
 against a limit of 25 % for plain netlists. The kit ships no tt library at
 1.40 V, so tt_025C_1v40 was not compared.
 
@@ -262,15 +268,33 @@ datasheet run are given below. The bound is 2 %.
 | rise_capacitance | 2.0570 fF | 2.0567 fF  |
 | fall_capacitance | 2.0560 fF | 2.0562 fF  |
 
-### 7.5 Cost
+### 7.5 Mapping
+
+`make map` on the datapath run's libraries read each library with
+`yosys-abc` and mapped rtl/alu8.v (an 8-bit add or exclusive-or) onto it
+with Yosys, with no warning from either tool. The mapped cells are given
+below. No mapping used buf_1, which the set holds because ABC's mapper needs
+a buffer cell in the library.
+
+| Library      | Cells | inv_1 | nand2_1 | xor2_1 | Area          |
+|--------------|-------|-------|---------|--------|---------------|
+| tt_025C_1v80 | 81    | 19    | 54      | 8      | 344.08 um2    |
+| tt_025C_1v40 | 81    | 19    | 54      | 8      | 344.08 um2    |
+
+### 7.6 Cost
 
 The run counts and times of the datasheet run, on 8 cores, are given below.
 
 | Job           | Cell transients | Chain transients | CPU     | Model loads | Peak memory |
 |---------------|-----------------|------------------|---------|-------------|-------------|
-| inv_1.025C    | 149             | 3                | 30.6 s  | 6.5 s       | 79.1 MB     |
-| nand2_1.025C  | 298             | 3                | 61.1 s  | 5.9 s       | 80.3 MB     |
-| xor2_1.025C   | 568             | 3                | 330.7 s | 7.1 s       | 85.7 MB     |
+| inv_1.025C    | 149             | 3                | 42.0 s  | 10.1 s      | 79.2 MB     |
+| buf_1.025C    | 140             | 3                | 55.9 s  | 9.5 s       | 80.2 MB     |
+| nand2_1.025C  | 298             | 3                | 80.8 s  | 9.7 s       | 80.2 MB     |
+| xor2_1.025C   | 568             | 3                | 442.7 s | 13.0 s      | 85.8 MB     |
+
+These CPU times are about a third above those of the same jobs in the
+previous release, because another characterisation ran on the machine at the
+same time. The transient counts and every table are unchanged.
 
 `.ci/run` on a clean clone, limited to 2 cores with taskset on 2026-12-20,
 took the times below. Its characterisation ran the same 1,015 cell
