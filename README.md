@@ -19,13 +19,15 @@ measured results are given in doc/datasheet.md.
 ## 1. Set-up and use
 
 The commands below do all the set-up on a fresh machine of this kind. The
-first builds the program and characterises the default sample into
-build/lib/datapath/, running one job per cell and temperature on every core
-of the machine. The second maps a small design with Yosys and ABC onto every
-library written. The third builds and runs the unit tests and the flow
-checks on the written libraries.
+first installs the Debian packages that the build uses. The second builds the
+program and characterises the default sample into build/lib/datapath/,
+running one job per cell and temperature on every core of the machine. The
+third maps a small design with Yosys and ABC onto every library written. The
+last builds and runs the unit tests and the flow checks on the written
+libraries.
 
 ```
+apt-get install -y cmake g++ make libeigen3-dev libgtest-dev nlohmann-json3-dev
 make datapath
 make map
 make test
@@ -35,8 +37,8 @@ A job count given on the command line (`make -j 2 datapath`) replaces the
 default. `LAUNCH` prefixes every characterisation job, for example
 `LAUNCH="srun -c1"` on a Slurm cluster.
 
-CI runs `bash .ci/run`, which also installs the Debian packages used (cmake,
-g++, Eigen, GoogleTest, nlohmann-json) and signs the libraries off.
+CI runs `bash .ci/run`, which does the same with its own job count and signs
+the libraries off.
 
 ## 2. Tools
 
