@@ -296,17 +296,18 @@ These CPU times are about a third above those of the same jobs in the
 previous release, because another characterisation ran on the machine at the
 same time. The transient counts and every table are unchanged.
 
-`.ci/run` on a clean clone, limited to 2 cores with taskset on 2026-12-20,
-took the times below. Its characterisation ran the same 1,015 cell
-transients and 9 chain transients as the datasheet run, in 476.0 s of job
-CPU time.
+`.ci/run` on a clean clone of commit 32440e2, limited to 2 cores with
+taskset on 2026-12-20, took the times below. Its characterisation ran the
+same 1,155 cell transients and 12 chain transients as the datasheet run, in
+606.9 s of job CPU time.
 
 | Step          | Wall    | CPU     | Peak memory |
 |---------------|---------|---------|-------------|
-| build         | 99.4 s  | 189.7 s | 604 MB      |
-| characterise  | 404.2 s | 476.6 s | 88 MB       |
-| test          | 9.4 s   | 9.9 s   | 82 MB       |
-| signoff       | 7.4 s   | 10.9 s  | 364 MB      |
+| build         | 191.5 s | 360.7 s | 605 MB      |
+| characterise  | 481.4 s | 607.6 s | 88 MB       |
+| map           | 1.0 s   | 1.3 s   | 37 MB       |
+| test          | 8.9 s   | 16.4 s  | 82 MB       |
+| signoff       | 7.8 s   | 12.3 s  | 363 MB      |
 
 The xor2_1 job takes 0.58 s per transient against 0.20 s for inv_1. The
 5 ps slew rows need a 0.25 ps step over transients of up to 37 ns at 80 fF,
