@@ -74,9 +74,12 @@ $(BUILD)/lib/head/%.lib: $(BUILD)/kit/header.json
 # ----------------------------------------------------------------------------
 # characterisation jobs: one cell at one temperature
 
+# A job reruns when the characteriser's sources change, not only its inputs.
+CHAR_SOURCES := $(wildcard src/char/* src/spice/* src/liberty/*)
+
 define job_rule
 $(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/cell.sp decks/chain.sp $(BUILD)/kit/header.json \
-    $(BUILD)/netlist/$(KIT)__$(1).spice $(BUILD)/netlist/$(KIT)__inv_1.spice | build
+    $(BUILD)/netlist/$(KIT)__$(1).spice $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | build
 	rm -rf $(BUILD)/run/$(1).$(2)
 	mkdir -p $(BUILD)/run/$(1).$(2)
 	$(LAUNCH) $(ACVEX) char --cell cells/$(1).lib --chain-cell cells/inv_1.lib \

@@ -96,9 +96,10 @@ signoff/pending.
      - high
      - Every deck saves only what it measures, and each plot is destroyed
        once measured.
-     - test_deck.cc (Deck.CellDeckSavesOnlyMeasuredVectors,
-       Deck.ChainDeckSavesTwoNodes, Deck.SaveLineRefusesEverything). The
-       jobs' peak memory is printed in CI.
+     - test_job.cc (Job.DecksSaveOnlyMeasuredVectors reads the save lines
+       of the decks that the characteriser writes), test_deck.cc
+       (Deck.SaveLineRefusesEverything). The jobs' peak memory is printed in
+       CI.
    * - R10
      - Below about 1.0 V the clock phase is shorter than min_pulse_width and
        clock-to-output exceeds the period, which the replay did not model.
@@ -127,6 +128,17 @@ signoff/pending.
        MapRun.RegistersOnlyLibraryMapsThroughDfflibmap and
        MapRun.RegistersOnlyLibraryNeedsLogicLibrary on the registers-only case
        library tests/cases/map_registers_only.lib.
+   * - R13
+     - A register's DC operating point is not defined: a fresh `.op` of
+       dfxtp_1 with CLK low gave Q = 1 for D = 0 at 25 C and 1.8 V, so a
+       search that starts from the operating point can start with Q already
+       at the captured value and time no edge.
+     - high
+     - The operating-point rule holds for combinational edges only. Every
+       register trial first stores the opposite value with a preconditioning
+       clock cycle and checks Q before the measured edge.
+     - Not built yet (acvex:cells:dfxtp_1). A start-state test of each
+       register at every CI corner comes with the first register.
    * - R15
      - One table template for every grid could not be written before the
        grids exist, while refinement sets each table's size (9 by 8 beside
@@ -214,6 +226,67 @@ machine.
        simulation.
      - test_job.cc (Job.UnwritableLibraryFolderFailsEarly,
        Job.UnwritableRunFolderFailsEarly).
+
+   * - D6
+     - A draw of 336 delay and slew checks at random off-grid points on the
+       CI libraries found xor2_1 cell_fall from A when B at tt_025C_1v80,
+       997.4 ps and 0.97 fF, 5.2 % (4.57 ps) under a direct run. The delay
+       falls with slew in the last slew interval at light load, and that
+       interval was checked only at the middle load.
+     - high
+     - Each table is checked at the centre of every load interval on the
+       slowest slew row and of every slew interval on the lightest load
+       column, beside the last-interval and centre checks, 17 checks on a
+       grid of 8 by 8.
+     - test_grid.cc (Grid.CheckPointsEightByEight), test_refine.cc
+       (Refine.BumpInFirstSlewIntervalForcesRefinement,
+       Refine.BumpInFirstLoadIntervalForcesRefinement,
+       Refine.FallAtSlowSlewLightLoadForcesRefinement), and the flow check
+       HandCheck.XorSlowSlewLightLoadPoint, a plain deck at the point of the
+       draw.
+   * - D7
+     - The second edge of a two-edge transient started from the state that
+       the first edge left: xor2_1 B to X when A gave cell_rise 76.34 ps
+       against 79.04 ps from the operating point.
+     - medium
+     - Each input edge has its own transient from the DC operating point of
+       its input state, and the output must start within 1 % of its rail.
+     - The flow check HandCheck.XorEdgeFromOperatingPoint, a plain deck from
+       the operating point at that grid point, held to 0.5 %.
+   * - D8
+     - The delay and slew measurement, derate, settle test, ramps, step and
+       charge windows sat in an anonymous namespace, and nothing called the
+       Liberty writer in a test. A multiplied derate, negated fall slews or
+       a disabled settle test left every test passing.
+     - high
+     - The measurement is a set of named functions (rampTime, measureEdge,
+       checkEdgeTiming, settledAt, maxStep, chargeWindows), each tested, and
+       the writer is read back in a test.
+     - test_measure.cc (MeasureEdge.* with derate 0.5 and unequal thresholds
+       from tests/cases/header_good.lib, a flat output, NaN and negative
+       slews), test_merge.cc (Writer.TableReadsBackInItsOwnOrientation on a
+       3 by 4 table whose values all differ).
+   * - D9
+     - The JSON header skipped the range checks of the Liberty reader (derate
+       0, a lower slew threshold above the upper one and an input threshold
+       of 150 were written), and NaN passed the tolerance and settle tests.
+     - medium
+     - One header validation for both paths, and a value that is not finite
+       misses every tolerance and never settles.
+     - test_liberty_header.cc (LibertyHeader.JsonRangeChecks), test_grid.cc
+       (Grid.ToleranceNotFiniteMisses), test_measure.cc
+       (MeasureEdge.SettledJustInsideAndPastTheBound).
+   * - D10
+     - The save-list test built its own list and asserted it back, and
+       nothing showed that `alter` on the supply and `option temp` reached
+       the circuit.
+     - medium
+     - The test reads the decks that the characteriser writes
+       (`acvex char --decks-only`), and a session test measures a supply
+       divider and a resistor with a temperature coefficient after each
+       change.
+     - test_job.cc (Job.DecksSaveOnlyMeasuredVectors), test_session.cc
+       (Session.SupplyAndTemperatureReachTheCircuit).
 
 3. Cases from the second review
 ===============================

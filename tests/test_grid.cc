@@ -46,43 +46,75 @@ TEST(Grid, ToleranceAbsoluteBound)
   EXPECT_FALSE(missesTolerance(8.01e-12, 10e-12, tolerance));
 }
 
+TEST(Grid, ToleranceNotFiniteMisses)
+{
+  Tolerance tolerance;
+  EXPECT_TRUE(missesTolerance(std::nan(""), 10e-12, tolerance));
+  EXPECT_TRUE(missesTolerance(10e-12, std::nan(""), tolerance));
+  EXPECT_TRUE(missesTolerance(INFINITY, 10e-12, tolerance));
+  EXPECT_TRUE(missesTolerance(10e-12, -INFINITY, tolerance));
+}
+
 TEST(Grid, CheckPointsEightByEight)
 {
   std::vector<double> index1 = {1, 2, 4, 8, 16, 32, 64, 128};
   std::vector<double> index2 = {0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0};
   auto points = intervalCheckPoints(index1, index2);
-  ASSERT_EQ(points.size(), 3u);
+  ASSERT_EQ(points.size(), 17u);
+
+  // Slowest slew row: slew 128 at every load interval's centre
+  for (int i = 0; i < 7; i++) {
+    EXPECT_STREQ(points[i].name, "slow_row");
+    EXPECT_DOUBLE_EQ(points[i].x1, 128.0);
+    EXPECT_DOUBLE_EQ(points[i].x2, 0.5 * (index2[i] + index2[i + 1]));
+    EXPECT_EQ(points[i].interval2, i);
+    EXPECT_FALSE(points[i].split1);
+    EXPECT_TRUE(points[i].split2);
+  }
+
+  // Lightest load column: load 0.01 at every slew interval's centre
+  for (int i = 0; i < 7; i++) {
+    const CheckPoint &point = points[7 + i];
+    EXPECT_STREQ(point.name, "light_column");
+    EXPECT_DOUBLE_EQ(point.x1, 0.5 * (index1[i] + index1[i + 1]));
+    EXPECT_DOUBLE_EQ(point.x2, 0.01);
+    EXPECT_EQ(point.interval1, i);
+    EXPECT_TRUE(point.split1);
+    EXPECT_FALSE(point.split2);
+  }
 
   // Intervals 6 (last) and 3 (middle): 96 and 12 on axis 1, 1.5 and 0.15 on 2
-  EXPECT_STREQ(points[0].name, "last1");
-  EXPECT_DOUBLE_EQ(points[0].x1, 96.0);
-  EXPECT_DOUBLE_EQ(points[0].x2, 0.15);
-  EXPECT_EQ(points[0].interval1, 6);
-  EXPECT_EQ(points[0].interval2, 3);
+  EXPECT_STREQ(points[14].name, "last1");
+  EXPECT_DOUBLE_EQ(points[14].x1, 96.0);
+  EXPECT_DOUBLE_EQ(points[14].x2, 0.15);
+  EXPECT_TRUE(points[14].split1 && !points[14].split2);
 
-  EXPECT_STREQ(points[1].name, "last2");
-  EXPECT_DOUBLE_EQ(points[1].x1, 12.0);
-  EXPECT_DOUBLE_EQ(points[1].x2, 1.5);
-  EXPECT_EQ(points[1].interval1, 3);
-  EXPECT_EQ(points[1].interval2, 6);
+  EXPECT_STREQ(points[15].name, "last2");
+  EXPECT_DOUBLE_EQ(points[15].x1, 12.0);
+  EXPECT_DOUBLE_EQ(points[15].x2, 1.5);
+  EXPECT_TRUE(!points[15].split1 && points[15].split2);
 
-  EXPECT_STREQ(points[2].name, "centre");
-  EXPECT_DOUBLE_EQ(points[2].x1, 12.0);
-  EXPECT_DOUBLE_EQ(points[2].x2, 0.15);
-  EXPECT_EQ(points[2].interval1, 3);
-  EXPECT_EQ(points[2].interval2, 3);
+  EXPECT_STREQ(points[16].name, "centre");
+  EXPECT_DOUBLE_EQ(points[16].x1, 12.0);
+  EXPECT_DOUBLE_EQ(points[16].x2, 0.15);
+  EXPECT_TRUE(points[16].split1 && points[16].split2);
 }
 
 TEST(Grid, CheckPointsTwoPointAxis)
 {
   auto points = intervalCheckPoints({1.0, 3.0}, {10.0, 20.0, 30.0});
-  ASSERT_EQ(points.size(), 3u);
-  for (const auto &point : points) {
-    EXPECT_DOUBLE_EQ(point.x1, 2.0);
-    EXPECT_EQ(point.interval1, 0);
-  }
+  ASSERT_EQ(points.size(), 6u);
+  EXPECT_DOUBLE_EQ(points[0].x1, 3.0);
+  EXPECT_DOUBLE_EQ(points[0].x2, 15.0);
   EXPECT_DOUBLE_EQ(points[1].x2, 25.0);
-  EXPECT_DOUBLE_EQ(points[2].x2, 15.0);
+  EXPECT_DOUBLE_EQ(points[2].x1, 2.0);
+  EXPECT_DOUBLE_EQ(points[2].x2, 10.0);
+  for (size_t i = 3; i < points.size(); i++) {
+    EXPECT_DOUBLE_EQ(points[i].x1, 2.0);
+    EXPECT_EQ(points[i].interval1, 0);
+  }
+  EXPECT_DOUBLE_EQ(points[4].x2, 25.0);
+  EXPECT_DOUBLE_EQ(points[5].x2, 15.0);
 }
 
 TEST(Grid, CheckPointsOneAxis)

@@ -6,6 +6,8 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -79,6 +81,28 @@ TEST(Job, DecksLoadTheCornerProcess)
     EXPECT_EQ(text.find(models + "tt"), std::string::npos) << deck;
   }
   EXPECT_FALSE(fs::exists(fs::path(job.run_folder) / "chain.log"));
+}
+
+// Design review R9: the characteriser's own decks keep only the vectors that
+// it measures.
+TEST(Job, DecksSaveOnlyMeasuredVectors)
+{
+  JobOptions job = inverterJob("saves", "tt_025C_1v80");
+  job.decks_only = true;
+  runCharacterisation(job);
+  for (const auto &[deck, expected] :
+       {std::pair<const char *, const char *>{"cell.sp", ".save p_a vp_a#branch p_y"},
+        std::pair<const char *, const char *>{"chain.sp", ".save c1 c5"}}) {
+    std::stringstream text(fileText(fs::path(job.run_folder) / deck));
+    std::vector<std::string> saves;
+    for (std::string line; std::getline(text, line);) {
+      EXPECT_EQ(line.find("save all"), std::string::npos) << deck << ": " << line;
+      if (line.rfind(".save", 0) == 0 || line.rfind("save", 0) == 0)
+        saves.push_back(line);
+    }
+    ASSERT_EQ(saves.size(), 1u) << deck;
+    EXPECT_EQ(saves[0], expected) << deck;
+  }
 }
 
 TEST(Job, MixedProcessesRefused)

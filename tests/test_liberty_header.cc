@@ -211,5 +211,42 @@ TEST(LibertyHeader, JsonRoundTrip)
   EXPECT_THROW(headerFromJson(json), std::runtime_error);
 }
 
+// The JSON path applies the same range checks as the Liberty path
+TEST(LibertyHeader, JsonRangeChecks)
+{
+  nlohmann::json good = headerToJson(readLibertyHeaderFile(casePath("header_good.lib")));
+  auto messageOf = [&](const char *key, const nlohmann::json &value) {
+    nlohmann::json edited = good;
+    edited[key] = value;
+    try {
+      headerFromJson(edited);
+    }
+    catch (const std::runtime_error &error) {
+      return std::string(error.what());
+    }
+    return std::string();
+  };
+  struct Garbled { const char *key; nlohmann::json value; const char *named; };
+  for (const Garbled &garbled : {
+         Garbled{"slew_derate_from_library", 0, "slew_derate_from_library"},
+         Garbled{"slew_derate_from_library", -0.5, "slew_derate_from_library"},
+         Garbled{"slew_lower_threshold_pct_rise", 95.0, "slew_upper_threshold_pct_rise"},
+         Garbled{"slew_lower_threshold_pct_fall", 70.0, "slew_upper_threshold_pct_fall"},
+         Garbled{"input_threshold_pct_rise", 150.0, "input_threshold_pct_rise"},
+         Garbled{"input_threshold_pct_fall", 0.0, "input_threshold_pct_fall"},
+         Garbled{"output_threshold_pct_rise", 100.0, "output_threshold_pct_rise"},
+         Garbled{"output_threshold_pct_fall", -5.0, "output_threshold_pct_fall"},
+         Garbled{"nom_voltage", 0.0, "nom_voltage"},
+         Garbled{"nom_voltage", nullptr, "nom_voltage"},
+         Garbled{"time_unit", "1xs", "time_unit"},
+         Garbled{"capacitive_load_unit", nlohmann::json::array({0, "pf"}), "capacitive_load_unit"},
+         Garbled{"capacitive_load_unit", nlohmann::json::array({1, "uh"}), "capacitive_load_unit"}}) {
+    std::string message = messageOf(garbled.key, garbled.value);
+    EXPECT_NE(message.find(std::string("'") + garbled.named + "'"), std::string::npos)
+      << garbled.key << " = " << garbled.value.dump() << ": " << message;
+  }
+  EXPECT_EQ(messageOf("slew_derate_from_library", 1.0), "");
+}
+
 } // namespace
 } // namespace acvex

@@ -4,7 +4,12 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
+
 #include "char/measure.h"
+#include "liberty/header.h"
+#include "paths.h"
 
 using namespace acvex;
 
@@ -106,4 +111,125 @@ TEST(Measure, SampleAt)
   EXPECT_DOUBLE_EQ(sampleAt(time, value, 3.0), 0.0);
   EXPECT_THROW(sampleAt(time, value, 3.5), MeasureError);
   EXPECT_THROW(sampleAt(time, value, -1.0), MeasureError);
+}
+
+// ---------------------------------------------------------------------------
+// Edges of one cell transient
+
+namespace {
+
+// Header with derate 0.5, slew thresholds 10/90 rising and 30/70 falling,
+// input thresholds 50/45 and output thresholds 55/50
+LibertyHeader unequalHeader()
+{
+  return readLibertyHeaderFile(sourcePath("tests/cases/header_good.lib"));
+}
+
+// 1 V ramps on a 1 ps grid: input from `in_start` over 200 ps, output from
+// 200 ps over 400 ps
+struct Ramps
+{
+  std::vector<double> time, input, output;
+};
+
+Ramps ramps(Edge input_edge, Edge output_edge)
+{
+  Ramps wave;
+  for (int i = 0; i <= 1000; i++) {
+    double t = i * 1e-12;
+    double in = std::clamp((t - 100e-12) / 200e-12, 0.0, 1.0);
+    double out = std::clamp((t - 200e-12) / 400e-12, 0.0, 1.0);
+    wave.time.push_back(t);
+    wave.input.push_back(input_edge == Edge::rise ? in : 1.0 - in);
+    wave.output.push_back(output_edge == Edge::rise ? out : 1.0 - out);
+  }
+  return wave;
+}
+
+} // namespace
+
+TEST(MeasureEdge, RampTimeDividesBySpanAndScalesByDerate)
+{
+  LibertyHeader header = unequalHeader();
+  EXPECT_NEAR(rampTime(header, 100e-12, Edge::rise), 62.5e-12, 1e-18);
+  EXPECT_NEAR(rampTime(header, 100e-12, Edge::fall), 125e-12, 1e-18);
+}
+
+// Hand values: input 50 % at 200 ps, output 50 % at 400 ps, 70 % at 320 ps
+// and 30 % at 480 ps, slew (480 - 320) / 0.5. A multiplied derate gives a
+// quarter of it and swapped thresholds move every crossing.
+TEST(MeasureEdge, FallingOutputWithUnequalThresholds)
+{
+  Thresholds thresholds = Thresholds::at(unequalHeader(), 1.0);
+  Ramps wave = ramps(Edge::rise, Edge::fall);
+  EdgeTiming timing = measureEdge(wave.time, wave.input, wave.output, thresholds,
+                                  Edge::rise, Edge::fall);
+  EXPECT_NEAR(timing.delay, 200e-12, 1e-16);
+  EXPECT_NEAR(timing.slew, 320e-12, 1e-16);
+}
+
+// Input 45 % at 210 ps, output 55 % at 420 ps, 10 % at 240 ps, 90 % at 560 ps
+TEST(MeasureEdge, RisingOutputWithUnequalThresholds)
+{
+  Thresholds thresholds = Thresholds::at(unequalHeader(), 1.0);
+  Ramps wave = ramps(Edge::fall, Edge::rise);
+  EdgeTiming timing = measureEdge(wave.time, wave.input, wave.output, thresholds,
+                                  Edge::fall, Edge::rise);
+  EXPECT_NEAR(timing.delay, 210e-12, 1e-16);
+  EXPECT_NEAR(timing.slew, 640e-12, 1e-16);
+}
+
+TEST(MeasureEdge, NonSwitchingOutputFails)
+{
+  Thresholds thresholds = Thresholds::at(unequalHeader(), 1.0);
+  Ramps wave = ramps(Edge::rise, Edge::fall);
+  std::fill(wave.output.begin(), wave.output.end(), 1.0);
+  EXPECT_THROW(measureEdge(wave.time, wave.input, wave.output, thresholds, Edge::rise,
+                           Edge::fall), MeasureError);
+}
+
+TEST(MeasureEdge, NaNOutputFails)
+{
+  Thresholds thresholds = Thresholds::at(unequalHeader(), 1.0);
+  Ramps wave = ramps(Edge::rise, Edge::fall);
+  for (size_t i = 300; i < 500; i++)
+    wave.output[i] = std::nan("");
+  EXPECT_THROW(measureEdge(wave.time, wave.input, wave.output, thresholds, Edge::rise,
+                           Edge::fall), MeasureError);
+}
+
+TEST(MeasureEdge, NegativeOrNaNSlewFails)
+{
+  EXPECT_NO_THROW(checkEdgeTiming({-5e-12, 1e-12}));
+  EXPECT_THROW(checkEdgeTiming({10e-12, -1e-12}), MeasureError);
+  EXPECT_THROW(checkEdgeTiming({10e-12, 0.0}), MeasureError);
+  EXPECT_THROW(checkEdgeTiming({10e-12, std::nan("")}), MeasureError);
+  EXPECT_THROW(checkEdgeTiming({std::nan(""), 1e-12}), MeasureError);
+  EXPECT_THROW(checkEdgeTiming({INFINITY, 1e-12}), MeasureError);
+}
+
+// 1 % of 1.8 V is 18 mV; NaN never settles
+TEST(MeasureEdge, SettledJustInsideAndPastTheBound)
+{
+  EXPECT_TRUE(settledAt(0.0179, 0.0, 1.8, 0.01));
+  EXPECT_FALSE(settledAt(0.0181, 0.0, 1.8, 0.01));
+  EXPECT_TRUE(settledAt(1.7821, 1.8, 1.8, 0.01));
+  EXPECT_FALSE(settledAt(1.7819, 1.8, 1.8, 0.01));
+  EXPECT_FALSE(settledAt(std::nan(""), 0.0, 1.8, 0.01));
+}
+
+TEST(MeasureEdge, MaxStepTakesTheSmaller)
+{
+  EXPECT_NEAR(maxStep(100e-12, 40e-12, 1.0), 2e-12, 1e-20);
+  EXPECT_NEAR(maxStep(40e-12, 100e-12, 1.0), 2e-12, 1e-20);
+  EXPECT_NEAR(maxStep(40e-12, 100e-12, 0.5), 1e-12, 1e-20);
+}
+
+// Window of 100 ps ramp plus 40 stages of 25 ps
+TEST(MeasureEdge, ChargeWindows)
+{
+  ChargeWindows windows = chargeWindows(10e-12, 100e-12, 25e-12);
+  EXPECT_NEAR(windows.start, 10e-12, 1e-20);
+  EXPECT_NEAR(windows.fall_start, 1210e-12, 1e-18);
+  EXPECT_NEAR(windows.stop, 2410e-12, 1e-18);
 }

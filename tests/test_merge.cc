@@ -137,6 +137,38 @@ TEST(Writer, TablesReferToCellTemplates)
   EXPECT_NE(writeTableTemplate(templates[0]).find("index_1 (\"0.050000,"), std::string::npos);
 }
 
+// A 3 by 4 table whose values all differ reads back unchanged, so a
+// transposed or mis-scaled writer fails here.
+TEST(Writer, TableReadsBackInItsOwnOrientation)
+{
+  LibertyHeader header = readLibertyHeaderFile(casePath("header_good.lib"));
+  std::vector<double> slews{10e-12, 40e-12, 90e-12};
+  std::vector<double> loads{1e-15, 3e-15, 7e-15, 20e-15};
+  CellGroup cell = inverter("cell_a_1", slews, loads);
+  Table written(slews, loads, {11e-12, 12e-12, 14e-12, 17e-12,
+                               21e-12, 23e-12, 26e-12, 30e-12,
+                               35e-12, 38e-12, 42e-12, 49e-12});
+  cell.pins[1].timings[0].tables[0].second = written;
+  std::vector<TableTemplate> templates;
+  std::string text = "library (l) {\n" + writeCellGroup(cell, header, templates) + "}\n";
+
+  auto library = readLibertyText(text, "written.lib");
+  const LibertyGroup *timing =
+    library->findGroup("cell", "cell_a_1")->findGroup("pin", "Y")->findGroup("timing");
+  ASSERT_EQ(timing->groups[0]->type, "cell_rise");
+  Table read = readTable(*timing->groups[0], header.timeScale(), header.capacitanceScale(),
+                         header.timeScale());
+  ASSERT_EQ(read.index1().size(), 3u);
+  ASSERT_EQ(read.index2().size(), 4u);
+  for (size_t i = 0; i < 3; i++) {
+    EXPECT_NEAR(read.index1()[i], slews[i], 1e-18);
+    for (size_t j = 0; j < 4; j++) {
+      EXPECT_NEAR(read.index2()[j], loads[j], 1e-21);
+      EXPECT_NEAR(read.value(i, j), written.value(i, j), 1e-18) << i << ", " << j;
+    }
+  }
+}
+
 TEST_F(MergeTest, MixedGridsGetOneTemplateEach)
 {
   std::vector<double> loads = axis(0.5e-15, 80e-15, 8);

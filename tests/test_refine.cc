@@ -37,13 +37,25 @@ Tolerance loose()
   return Tolerance{5.0, 0.1};
 }
 
+// Triangle of height 50 centred on `centre`, zero at both ends of its
+// interval, so no grid point sees it
+double bump(double x, double centre, double half_width)
+{
+  return 50.0 * std::max(0.0, 1.0 - std::abs(x - centre) / half_width);
+}
+
+bool holds(const std::vector<double> &index, double value)
+{
+  return std::find(index.begin(), index.end(), value) != index.end();
+}
+
 } // namespace
 
 TEST(Refine, BilinearNeedsNoPoints)
 {
   RefinedTables result = refineTables(axis1, axis2, bilinear(), loose(), 16);
   EXPECT_EQ(result.refinements, 0);
-  EXPECT_EQ(result.checks, 3);
+  EXPECT_EQ(result.checks, 17);
   EXPECT_EQ(result.index1, axis1);
   EXPECT_NEAR(result.largest_error, 0.0, 1e-9);
   EXPECT_DOUBLE_EQ(result.tables.at("cell_rise").value(7, 7), 3.0 + 256 + 4 + 256);
@@ -57,6 +69,42 @@ TEST(Refine, CurvedAxisGainsPointsOnlyThere)
   EXPECT_EQ(result.index2, axis2);
   // The last interval was split at its centre, 96
   EXPECT_NE(std::find(result.index1.begin(), result.index1.end(), 96.0), result.index1.end());
+}
+
+// A bump inside the first interval of either axis
+TEST(Refine, BumpInFirstSlewIntervalForcesRefinement)
+{
+  Sampler sampler = [](double x1, double x2) {
+    return PointValues{{"cell_rise", 100.0 + x1 + x2 + bump(x1, 1.5, 0.5)}};
+  };
+  RefinedTables result = refineTables(axis1, axis2, sampler, loose(), 16);
+  EXPECT_GT(result.refinements, 0);
+  EXPECT_TRUE(holds(result.index1, 1.5));
+  EXPECT_EQ(result.index2, axis2);
+}
+
+TEST(Refine, BumpInFirstLoadIntervalForcesRefinement)
+{
+  Sampler sampler = [](double x1, double x2) {
+    return PointValues{{"cell_rise", 100.0 + x1 + x2 + bump(x2, 1.5, 0.5)}};
+  };
+  RefinedTables result = refineTables(axis1, axis2, sampler, loose(), 16);
+  EXPECT_GT(result.refinements, 0);
+  EXPECT_TRUE(holds(result.index2, 1.5));
+  EXPECT_EQ(result.index1, axis1);
+}
+
+// The delay falls with slew in the last slew interval at light load only, as
+// xor2_1's cell_fall did; the middle-load check of that interval sees nothing.
+TEST(Refine, FallAtSlowSlewLightLoadForcesRefinement)
+{
+  Sampler sampler = [](double x1, double x2) {
+    double fall = x1 > 64.0 ? 400.0 * std::pow((x1 - 64.0) / 64.0, 2) : 0.0;
+    return PointValues{{"cell_rise", 1000.0 + x1 + x2 - fall * std::max(0.0, 2.0 - x2)}};
+  };
+  RefinedTables result = refineTables(axis1, axis2, sampler, loose(), 16);
+  EXPECT_GT(result.refinements, 0);
+  EXPECT_TRUE(holds(result.index1, 96.0));
 }
 
 // Just past the point cap: the cap that the refinement reached passes, one

@@ -58,6 +58,33 @@ TEST(Session, RcDelayAndAlter)
   EXPECT_THROW(wave["never_saved"], SpiceError);
 }
 
+// The corner changes of a job, `alter` on the supply source and `option
+// temp`, must reach the circuit: the divider follows the supply, and r1
+// (1 kOhm, tc1 = 5e-3 from 27 C) gives ln 2 RC of 68.62 ps at 25 C and
+// 103.28 ps at 125 C.
+TEST(Session, SupplyAndTemperatureReachTheCircuit)
+{
+  SpiceSession session;
+  session.load(readDeck("rc_supply.sp"));
+  auto delayAndMiddle = [&] {
+    Waveforms wave = session.transient(1e-12, 1e-9, 1e-12, {"in", "out", "mid"});
+    double t_in = findCrossing(wave.time, wave["in"], 0.5, Edge::rise);
+    double t_out = findCrossing(wave.time, wave["out"], 0.5, Edge::rise);
+    return std::make_pair(t_out - t_in, wave["mid"].back());
+  };
+
+  session.setTemperature(25.0);
+  auto [cool_delay, nominal_middle] = delayAndMiddle();
+  EXPECT_NEAR(cool_delay, std::log(2.0) * 990.0 * 100e-15, 0.5e-12);
+  EXPECT_NEAR(nominal_middle, 0.9, 1e-6);
+
+  session.setTemperature(125.0);
+  session.alterValue("vvdd", 1.4);
+  auto [hot_delay, low_middle] = delayAndMiddle();
+  EXPECT_NEAR(hot_delay, std::log(2.0) * 1490.0 * 100e-15, 0.5e-12);
+  EXPECT_NEAR(low_middle, 0.7, 1e-6);
+}
+
 TEST(Session, UnknownSubcktFails)
 {
   SpiceSession session;

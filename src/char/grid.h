@@ -14,7 +14,7 @@ std::vector<double> geometricIndex(double first, double last, int count);
 
 // Refinement tolerance of the delay and slew tables: a check point misses
 // when |interpolated - direct| is more than both percent of |direct| and
-// absolute (same unit as the values).
+// absolute (same unit as the values). A value that is not finite misses.
 struct Tolerance
 {
   double percent = 5.0;
@@ -23,17 +23,28 @@ struct Tolerance
 bool missesTolerance(double interpolated, double direct,
                      const Tolerance &tolerance);
 
-// Points at which a table is checked against direct simulation: the centre
-// of the last interval of axis 1 (axis 2 at the centre of its middle
-// interval), the centre of the last interval of axis 2 (axis 1 likewise),
-// and the table centre (both axes at the centres of their middle
-// intervals). Each carries the interval it tests on each axis.
+// Points at which a table is checked against direct simulation, each with
+// the intervals it tests and the axes to split where it misses:
+//   slow_row      the last slew index at the centre of every load interval
+//                 (splits that load interval)
+//   light_column  the first load index at the centre of every slew interval
+//                 (splits that slew interval), where the delay can fall with
+//                 slew
+//   last1         the last slew interval's centre at the middle load
+//                 interval's centre (splits the slew interval)
+//   last2         the middle slew interval's centre at the last load
+//                 interval's centre (splits the load interval)
+//   centre        both middle intervals' centres (splits both)
+// A one-axis table is checked at the centres of its last and middle
+// intervals.
 struct CheckPoint
 {
   double x1 = 0.0;
   double x2 = 0.0;
-  int interval1 = 0;  // x1 lies between index1[interval1] and the next
+  int interval1 = 0;  // x1 lies in [index1[interval1], index1[interval1 + 1]]
   int interval2 = 0;
+  bool split1 = false;
+  bool split2 = false;
   const char *name = "";
 };
 std::vector<CheckPoint> intervalCheckPoints(const std::vector<double> &index1,

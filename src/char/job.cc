@@ -86,16 +86,10 @@ std::string format(double value)
 }
 
 // Output edges seen after the input's rising and falling ramps.
-struct EdgeResult
-{
-  double delay = 0.0;
-  double slew = 0.0;
-};
-
 struct PointResult
 {
-  EdgeResult after_input_rise;
-  EdgeResult after_input_fall;
+  EdgeTiming after_input_rise;
+  EdgeTiming after_input_fall;
 };
 
 // This process and its finished chain child
@@ -148,6 +142,8 @@ private:
                            const PointResult *neighbour, double load_ratio);
   PointResult measurePointOnce(const CombinationalArc &arc, double slew,
                                double load, double max_step_scale);
+  EdgeTiming measureEdgeOnce(const CombinationalArc &arc, double slew, Edge input_edge,
+                             double max_step);
   std::pair<double, double> measureCharge(const std::string &pin,
                                           const std::map<std::string, bool> &side,
                                           double slew, double load);
@@ -157,10 +153,10 @@ private:
   void writeFragment(const Corner &corner, const CellGroup &cell);
   void writeFailure(const Corner &corner, const std::string &reason);
 
-  // 0 % to 100 % times of input ramps whose slew is the index value
-  double longerRamp(double slew) const { return std::max(riseRamp(slew), fallRamp(slew)); }
-  double riseRamp(double slew) const { return slew * header_.slew_derate / header_.slewSpanRise(); }
-  double fallRamp(double slew) const { return slew * header_.slew_derate / header_.slewSpanFall(); }
+  double longerRamp(double slew) const
+  {
+    return std::max(rampTime(header_, slew, Edge::rise), rampTime(header_, slew, Edge::fall));
+  }
 
   JobOptions options_;
   CellTemplate cell_;
@@ -446,6 +442,40 @@ double Characteriser::stageDelay()
 // ---------------------------------------------------------------------------
 // Measurement
 
+// Each edge has its own transient, which starts from the DC operating point
+// of the input state before the edge, as a Liberty table assumes a settled
+// cell. In a transient holding both edges, xor2_1's second edge came out
+// 3.4 % fast, because the node between its stacked PMOS devices keeps the
+// charge of the first edge.
+EdgeTiming Characteriser::measureEdgeOnce(const CombinationalArc &arc, double slew,
+                                          Edge input_edge, double max_step)
+{
+  Edge output_edge = (input_edge == Edge::rise) == arc.positive_unate ? Edge::rise
+                                                                      : Edge::fall;
+  double ramp = rampTime(header_, slew, input_edge);
+  double from = input_edge == Edge::rise ? 0.0 : vdd_;
+  double first_rail = output_edge == Edge::rise ? 0.0 : vdd_;
+  double first_window = std::max(expected_window_, ramp + 20 * stage_delay_);
+  Thresholds thresholds = Thresholds::at(header_, vdd_);
+  std::string in = nodeName(arc.related_pin);
+  std::string out = nodeName(arc.output);
+
+  return withDoublings<EdgeTiming>(options_.settle_doublings, first_window,
+                                   [&](double window) -> std::optional<EdgeTiming> {
+    double stop = start_offset + ramp + window;
+    session_->alterPulse(sourceName(arc.related_pin), from, vdd_ - from, start_offset, ramp,
+                         ramp, 2 * stop, 4 * stop);
+    Waveforms wave = session_->transient(max_step, stop, max_step, {in, out});
+    const std::vector<double> &output = wave[out];
+    if (!settledAt(output.front(), first_rail, vdd_, settle_fraction))
+      throw MeasureError("output " + arc.output + " starts at " + format(output.front()) +
+                         " V, off its rail, in the operating point");
+    if (!settledAt(output.back(), vdd_ - first_rail, vdd_, settle_fraction))
+      return std::nullopt;
+    return measureEdge(wave.time, wave[in], output, thresholds, input_edge, output_edge);
+  });
+}
+
 PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double slew,
                                             double load, double max_step_scale)
 {
@@ -458,67 +488,11 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
     }
   }
 
-  double ramp = longerRamp(slew);
-  double max_step = std::min(slew, expected_delay_) / 20.0 * max_step_scale;
-  double first_window = std::max(expected_window_, ramp + 20 * stage_delay_);
-  double in_rise = vdd_ * header_.input_threshold_rise / 100.0;
-  double in_fall = vdd_ * header_.input_threshold_fall / 100.0;
-  double out_rise = vdd_ * header_.output_threshold_rise / 100.0;
-  double out_fall = vdd_ * header_.output_threshold_fall / 100.0;
-  double lower_rise = vdd_ * header_.slew_lower_rise / 100.0;
-  double upper_rise = vdd_ * header_.slew_upper_rise / 100.0;
-  double lower_fall = vdd_ * header_.slew_lower_fall / 100.0;
-  double upper_fall = vdd_ * header_.slew_upper_fall / 100.0;
-  std::string in = nodeName(arc.related_pin);
-  std::string out = nodeName(arc.output);
-
-  return withDoublings<PointResult>(options_.settle_doublings, first_window,
-                                    [&](double window)
-                                      -> std::optional<PointResult> {
-    double start = start_offset;
-    double fall_start = start + ramp + window;
-    double stop = fall_start + ramp + window;
-    session_->alterPulse(sourceName(arc.related_pin), 0, vdd_, start, riseRamp(slew),
-                         fallRamp(slew), window + ramp - riseRamp(slew), 2 * stop);
-    Waveforms wave = session_->transient(max_step, stop, max_step, {in, out});
-
-    // Settled before the second edge and at the end
-    const std::vector<double> &output = wave[out];
-    double first_rail = arc.positive_unate ? vdd_ : 0.0;
-    double before_fall = sampleAt(wave.time, output, fall_start);
-    double at_end = output.back();
-    if (std::abs(before_fall - first_rail) > settle_fraction * vdd_ ||
-        std::abs(at_end - (vdd_ - first_rail)) > settle_fraction * vdd_)
-      return std::nullopt;
-
-    auto edge = [&](Edge input_edge, double after) {
-      EdgeResult result;
-      Edge output_edge = (input_edge == Edge::rise) == arc.positive_unate ? Edge::rise
-                                                                          : Edge::fall;
-      double t_in = findCrossing(wave.time, wave[in],
-                                 input_edge == Edge::rise ? in_rise : in_fall,
-                                 input_edge, after);
-      double t_out = findCrossing(wave.time, output,
-                                  output_edge == Edge::rise ? out_rise : out_fall,
-                                  output_edge, after);
-      double t_lower, t_upper;
-      if (output_edge == Edge::rise) {
-        t_lower = findCrossing(wave.time, output, lower_rise, Edge::rise, after);
-        t_upper = findCrossing(wave.time, output, upper_rise, Edge::rise, after);
-        result.slew = (t_upper - t_lower) / header_.slew_derate;
-      } else {
-        t_upper = findCrossing(wave.time, output, upper_fall, Edge::fall, after);
-        t_lower = findCrossing(wave.time, output, lower_fall, Edge::fall, after);
-        result.slew = (t_lower - t_upper) / header_.slew_derate;
-      }
-      result.delay = t_out - t_in;
-      return result;
-    };
-    PointResult result;
-    result.after_input_rise = edge(Edge::rise, 0.0);
-    result.after_input_fall = edge(Edge::fall, fall_start);
-    return result;
-  });
+  double max_step = maxStep(slew, expected_delay_, max_step_scale);
+  PointResult result;
+  result.after_input_rise = measureEdgeOnce(arc, slew, Edge::rise, max_step);
+  result.after_input_fall = measureEdgeOnce(arc, slew, Edge::fall, max_step);
+  return result;
 }
 
 // Retries a failed point twice, with tighter tolerances and a smaller step.
@@ -532,8 +506,8 @@ PointResult Characteriser::measurePoint(const CombinationalArc &arc, double slew
   expected_delay_ = stage_delay_;
   expected_window_ = 0.0;
   if (neighbour) {
-    const EdgeResult &rise = neighbour->after_input_rise;
-    const EdgeResult &fall = neighbour->after_input_fall;
+    const EdgeTiming &rise = neighbour->after_input_rise;
+    const EdgeTiming &fall = neighbour->after_input_fall;
     double shortest = std::min({std::abs(rise.delay), std::abs(fall.delay), rise.slew,
                                 fall.slew});
     expected_delay_ = std::max(shortest, 0.5 * stage_delay_);
@@ -579,19 +553,17 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
           session_->alterValue(loadName(output.name), load);
           current_loads_[output.name] = load;
         }
-      double ramp = longerRamp(slew);
-      double window = ramp + 40 * stage_delay_;
-      double start = start_offset;
-      double fall_start = start + ramp + window;
-      double stop = fall_start + ramp + window;
-      double max_step = std::min(slew, stage_delay_) / 20.0 * std::pow(0.5, attempt);
-      session_->alterPulse(sourceName(pin), 0, vdd_, start, riseRamp(slew), fallRamp(slew),
-                           window + ramp - riseRamp(slew), 2 * stop);
+      double rise_ramp = rampTime(header_, slew, Edge::rise);
+      ChargeWindows windows = chargeWindows(start_offset, longerRamp(slew), stage_delay_);
+      double max_step = maxStep(slew, stage_delay_, std::pow(0.5, attempt));
+      session_->alterPulse(sourceName(pin), 0, vdd_, windows.start, rise_ramp,
+                           rampTime(header_, slew, Edge::fall),
+                           windows.fall_start - windows.start - rise_ramp, 2 * windows.stop);
       std::string branch = sourceName(pin) + "#branch";
-      Waveforms wave = session_->transient(max_step, stop, max_step, {branch});
-      double end = std::min(stop, wave.time.back());
-      double rise = std::abs(integrate(wave.time, wave[branch], 0.0, fall_start)) / vdd_;
-      double fall = std::abs(integrate(wave.time, wave[branch], fall_start, end)) / vdd_;
+      Waveforms wave = session_->transient(max_step, windows.stop, max_step, {branch});
+      double end = std::min(windows.stop, wave.time.back());
+      double rise = std::abs(integrate(wave.time, wave[branch], 0.0, windows.fall_start)) / vdd_;
+      double fall = std::abs(integrate(wave.time, wave[branch], windows.fall_start, end)) / vdd_;
       return std::make_pair(rise, fall);
     });
   } catch (const std::runtime_error &error) {

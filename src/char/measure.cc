@@ -5,7 +5,10 @@
 #include "char/measure.h"
 
 #include <algorithm>
+#include <cmath>
 #include <sstream>
+
+#include "liberty/header.h"
 
 namespace acvex {
 
@@ -142,6 +145,87 @@ PinCapacitance largestCapacitance(const std::vector<PinCapacitance> &states)
     largest.fall = std::max(largest.fall, state.fall);
   }
   return largest;
+}
+
+// ---------------------------------------------------------------------------
+// Edges of one cell transient
+
+Thresholds Thresholds::at(const LibertyHeader &header, double vdd)
+{
+  Thresholds thresholds;
+  thresholds.input_rise = vdd * header.input_threshold_rise / 100.0;
+  thresholds.input_fall = vdd * header.input_threshold_fall / 100.0;
+  thresholds.output_rise = vdd * header.output_threshold_rise / 100.0;
+  thresholds.output_fall = vdd * header.output_threshold_fall / 100.0;
+  thresholds.slew_lower_rise = vdd * header.slew_lower_rise / 100.0;
+  thresholds.slew_upper_rise = vdd * header.slew_upper_rise / 100.0;
+  thresholds.slew_lower_fall = vdd * header.slew_lower_fall / 100.0;
+  thresholds.slew_upper_fall = vdd * header.slew_upper_fall / 100.0;
+  thresholds.slew_derate = header.slew_derate;
+  return thresholds;
+}
+
+double rampTime(const LibertyHeader &header, double slew, Edge edge)
+{
+  double span = edge == Edge::rise ? header.slewSpanRise() : header.slewSpanFall();
+  return slew * header.slew_derate / span;
+}
+
+EdgeTiming measureEdge(const std::vector<double> &time, const std::vector<double> &input,
+                       const std::vector<double> &output, const Thresholds &thresholds,
+                       Edge input_edge, Edge output_edge, double after)
+{
+  double t_in = findCrossing(time, input,
+                             input_edge == Edge::rise ? thresholds.input_rise
+                                                      : thresholds.input_fall,
+                             input_edge, after);
+  EdgeTiming timing;
+  if (output_edge == Edge::rise) {
+    double t_out = findCrossing(time, output, thresholds.output_rise, Edge::rise, after);
+    double t_lower = findCrossing(time, output, thresholds.slew_lower_rise, Edge::rise, after);
+    double t_upper = findCrossing(time, output, thresholds.slew_upper_rise, Edge::rise, after);
+    timing.delay = t_out - t_in;
+    timing.slew = (t_upper - t_lower) / thresholds.slew_derate;
+  } else {
+    double t_out = findCrossing(time, output, thresholds.output_fall, Edge::fall, after);
+    double t_upper = findCrossing(time, output, thresholds.slew_upper_fall, Edge::fall, after);
+    double t_lower = findCrossing(time, output, thresholds.slew_lower_fall, Edge::fall, after);
+    timing.delay = t_out - t_in;
+    timing.slew = (t_lower - t_upper) / thresholds.slew_derate;
+  }
+  checkEdgeTiming(timing);
+  return timing;
+}
+
+void checkEdgeTiming(const EdgeTiming &timing)
+{
+  if (!std::isfinite(timing.delay))
+    throw MeasureError("delay is not a finite number");
+  if (!(std::isfinite(timing.slew) && timing.slew > 0.0)) {
+    std::ostringstream message;
+    message << "slew " << timing.slew << " s is not a positive number";
+    throw MeasureError(message.str());
+  }
+}
+
+bool settledAt(double value, double rail, double vdd, double fraction)
+{
+  return std::abs(value - rail) <= fraction * vdd;
+}
+
+double maxStep(double slew, double expected, double scale)
+{
+  return std::min(slew, expected) / 20.0 * scale;
+}
+
+ChargeWindows chargeWindows(double start, double ramp, double stage_delay)
+{
+  double window = ramp + 40 * stage_delay;
+  ChargeWindows windows;
+  windows.start = start;
+  windows.fall_start = start + ramp + window;
+  windows.stop = windows.fall_start + ramp + window;
+  return windows;
 }
 
 } // namespace acvex

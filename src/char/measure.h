@@ -35,6 +35,71 @@ double integrate(const std::vector<double> &time,
 double sampleAt(const std::vector<double> &time,
                 const std::vector<double> &value, double t);
 
+// ---------------------------------------------------------------------------
+// Edges of one cell transient
+
+struct LibertyHeader;
+
+// Header thresholds in volts at one supply, and the slew derate.
+struct Thresholds
+{
+  double input_rise = 0.0;
+  double input_fall = 0.0;
+  double output_rise = 0.0;
+  double output_fall = 0.0;
+  double slew_lower_rise = 0.0;
+  double slew_upper_rise = 0.0;
+  double slew_lower_fall = 0.0;
+  double slew_upper_fall = 0.0;
+  double slew_derate = 1.0;
+
+  static Thresholds at(const LibertyHeader &header, double vdd);
+};
+
+// 0 % to 100 % time of an ideal input ramp whose index slew is `slew`: the
+// slew times the derate over the edge's slew threshold span.
+double rampTime(const LibertyHeader &header, double slew, Edge edge);
+
+struct EdgeTiming
+{
+  double delay = 0.0;
+  double slew = 0.0;
+};
+
+// Delay from the input's threshold crossing to the output's, and the
+// output's slew between its slew thresholds divided by the derate, both
+// after `after`. Throws MeasureError on a missing crossing and through
+// checkEdgeTiming.
+EdgeTiming measureEdge(const std::vector<double> &time, const std::vector<double> &input,
+                       const std::vector<double> &output, const Thresholds &thresholds,
+                       Edge input_edge, Edge output_edge, double after = 0.0);
+
+// Throws MeasureError on a delay that is not finite or a slew that is not
+// positive and finite.
+void checkEdgeTiming(const EdgeTiming &timing);
+
+// True when value lies within fraction * vdd of rail. NaN never settles.
+bool settledAt(double value, double rail, double vdd, double fraction);
+
+// Maximum time step of a cell transient: a twentieth of the smaller of the
+// index slew and the expected delay or output slew, times scale (halved on
+// each retry).
+double maxStep(double slew, double expected, double scale);
+
+// Time windows of a pin charge transient: the input rises at `start`, falls
+// at `fall_start` and the run stops at `stop`. Each edge has its ramp plus
+// 40 chain stage delays to settle.
+struct ChargeWindows
+{
+  double start = 0.0;
+  double fall_start = 0.0;
+  double stop = 0.0;
+};
+ChargeWindows chargeWindows(double start, double ramp, double stage_delay);
+
+// ---------------------------------------------------------------------------
+// Pin capacitance
+
 // Charge over swing of one input under one side state, in F.
 struct PinCapacitance
 {

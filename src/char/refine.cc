@@ -79,10 +79,9 @@ RefinedTables refineTables(std::vector<double> index1, std::vector<double> index
             std::max(result.largest_error_percent, 100.0 * miss.error() / std::abs(direct));
         if (!missesTolerance(miss.interpolated, direct, tolerance))
           continue;
-        std::string name = check.name;
-        if (name == "last1" || name == "centre")
+        if (check.split1)
           split1.insert(check.interval1);
-        if (name == "last2" || name == "centre")
+        if (check.split2)
           split2.insert(check.interval2);
         misses.push_back(miss);
       }

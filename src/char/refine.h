@@ -55,10 +55,9 @@ private:
   TableMiss miss_;
 };
 
-// Samples every grid point, checks the interval centres of
-// intervalCheckPoints against direct samples, and splits the intervals that
-// miss (last1 on axis 1, last2 on axis 2, centre on both) until every check
-// passes. Throws RefineError once an axis would hold more than max_points.
+// Samples every grid point, checks the points of intervalCheckPoints against
+// direct samples, and splits the intervals of each miss on the axes that its
+// check names, until every check passes. Throws RefineError once an axis would hold more than max_points.
 // The sampler is called for every point on every round, so it should cache.
 RefinedTables refineTables(std::vector<double> index1, std::vector<double> index2,
                            const Sampler &sampler, const Tolerance &tolerance,

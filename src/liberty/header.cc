@@ -73,10 +73,6 @@ public:
   const LibertyAttribute &attribute(const char *name) const;
   double number(const char *name) const;
   std::string text(const char *name) const;
-  void percent(const char *name, double value) const;
-  void below(const char *lower, double lower_value, const char *upper,
-             double upper_value) const;
-  void positive(const char *name, double value) const;
   [[noreturn]] void fail(const char *name, const std::string &message) const;
 
 private:
@@ -122,29 +118,6 @@ std::string HeaderReader::text(const char *name) const
   return trim(found.values.front());
 }
 
-void HeaderReader::percent(const char *name, double value) const
-{
-  if (!(value > 0.0 && value < 100.0))
-    fail(name, std::string("attribute ") + name + " value "
-         + std::to_string(value) + " is outside (0, 100)");
-}
-
-void HeaderReader::below(const char *lower, double lower_value,
-                         const char *upper, double upper_value) const
-{
-  if (!(lower_value < upper_value))
-    fail(upper, std::string("attribute ") + upper + " ("
-         + std::to_string(upper_value) + ") must exceed " + lower + " ("
-         + std::to_string(lower_value) + ")");
-}
-
-void HeaderReader::positive(const char *name, double value) const
-{
-  if (!(value > 0.0))
-    fail(name, std::string("attribute ") + name + " value "
-         + std::to_string(value) + " must be positive");
-}
-
 } // namespace
 
 // ----------------------------------------------------------------------------
@@ -188,6 +161,62 @@ double LibertyHeader::slewSpanFall() const
 
 // ----------------------------------------------------------------------------
 
+void validateHeader(const LibertyHeader &header, const HeaderFailure &fail)
+{
+  auto text = [](const char *name, double value, const std::string &rule) {
+    return std::string("attribute ") + name + " value " + std::to_string(value) + " " + rule;
+  };
+
+  // operating point
+  if (!(std::isfinite(header.nom_voltage) && header.nom_voltage > 0.0))
+    fail("nom_voltage", text("nom_voltage", header.nom_voltage, "must be positive"));
+  if (!std::isfinite(header.nom_temperature))
+    fail("nom_temperature", text("nom_temperature", header.nom_temperature,
+                                 "must be a finite number"));
+
+  // measurement thresholds
+  const std::pair<const char *, double> percents[] = {
+    {"input_threshold_pct_rise", header.input_threshold_rise},
+    {"input_threshold_pct_fall", header.input_threshold_fall},
+    {"output_threshold_pct_rise", header.output_threshold_rise},
+    {"output_threshold_pct_fall", header.output_threshold_fall},
+    {"slew_lower_threshold_pct_rise", header.slew_lower_rise},
+    {"slew_upper_threshold_pct_rise", header.slew_upper_rise},
+    {"slew_lower_threshold_pct_fall", header.slew_lower_fall},
+    {"slew_upper_threshold_pct_fall", header.slew_upper_fall},
+  };
+  for (const auto &[name, value] : percents)
+    if (!(value > 0.0 && value < 100.0))
+      fail(name, text(name, value, "is outside (0, 100)"));
+  if (!(header.slew_lower_rise < header.slew_upper_rise))
+    fail("slew_upper_threshold_pct_rise",
+         text("slew_upper_threshold_pct_rise", header.slew_upper_rise,
+              "must exceed slew_lower_threshold_pct_rise (" +
+                std::to_string(header.slew_lower_rise) + ")"));
+  if (!(header.slew_lower_fall < header.slew_upper_fall))
+    fail("slew_upper_threshold_pct_fall",
+         text("slew_upper_threshold_pct_fall", header.slew_upper_fall,
+              "must exceed slew_lower_threshold_pct_fall (" +
+                std::to_string(header.slew_lower_fall) + ")"));
+  if (!(std::isfinite(header.slew_derate) && header.slew_derate > 0.0))
+    fail("slew_derate_from_library",
+         text("slew_derate_from_library", header.slew_derate, "must be positive"));
+
+  // units
+  try {
+    header.timeScale();
+  }
+  catch (const std::invalid_argument &error) {
+    fail("time_unit", error.what());
+  }
+  try {
+    header.capacitanceScale();
+  }
+  catch (const std::invalid_argument &error) {
+    fail("capacitive_load_unit", error.what());
+  }
+}
+
 LibertyHeader readLibertyHeader(const LibertyGroup &library)
 {
   HeaderReader reader(library);
@@ -197,7 +226,6 @@ LibertyHeader readLibertyHeader(const LibertyGroup &library)
   // operating point
   header.nom_voltage = reader.number("nom_voltage");
   header.nom_temperature = reader.number("nom_temperature");
-  reader.positive("nom_voltage", header.nom_voltage);
 
   // measurement thresholds
   header.input_threshold_rise  = reader.number("input_threshold_pct_rise");
@@ -210,19 +238,6 @@ LibertyHeader readLibertyHeader(const LibertyGroup &library)
   header.slew_upper_fall       = reader.number("slew_upper_threshold_pct_fall");
   header.slew_derate           = reader.number("slew_derate_from_library");
 
-  reader.percent("input_threshold_pct_rise", header.input_threshold_rise);
-  reader.percent("input_threshold_pct_fall", header.input_threshold_fall);
-  reader.percent("output_threshold_pct_rise", header.output_threshold_rise);
-  reader.percent("output_threshold_pct_fall", header.output_threshold_fall);
-  reader.percent("slew_lower_threshold_pct_rise", header.slew_lower_rise);
-  reader.percent("slew_upper_threshold_pct_rise", header.slew_upper_rise);
-  reader.percent("slew_lower_threshold_pct_fall", header.slew_lower_fall);
-  reader.percent("slew_upper_threshold_pct_fall", header.slew_upper_fall);
-  reader.below("slew_lower_threshold_pct_rise", header.slew_lower_rise,
-               "slew_upper_threshold_pct_rise", header.slew_upper_rise);
-  reader.below("slew_lower_threshold_pct_fall", header.slew_lower_fall,
-               "slew_upper_threshold_pct_fall", header.slew_upper_fall);
-  reader.positive("slew_derate_from_library", header.slew_derate);
 
   // units
   header.time_unit               = reader.text("time_unit");
@@ -230,12 +245,6 @@ LibertyHeader readLibertyHeader(const LibertyGroup &library)
   header.current_unit            = reader.text("current_unit");
   header.pulling_resistance_unit = reader.text("pulling_resistance_unit");
   header.leakage_power_unit      = reader.text("leakage_power_unit");
-  try {
-    header.timeScale();
-  }
-  catch (const std::invalid_argument &error) {
-    reader.fail("time_unit", error.what());
-  }
 
   const LibertyAttribute &load = reader.attribute("capacitive_load_unit");
   if (!load.complex || load.values.size() != 2)
@@ -245,13 +254,10 @@ LibertyHeader readLibertyHeader(const LibertyGroup &library)
     reader.fail("capacitive_load_unit", "attribute capacitive_load_unit scale '"
                 + load.values[0] + "' is not a number");
   header.capacitive_load_name = trim(load.values[1]);
-  try {
-    header.capacitanceScale();
-  }
-  catch (const std::invalid_argument &error) {
-    reader.fail("capacitive_load_unit", error.what());
-  }
 
+  validateHeader(header, [&](const char *name, const std::string &message) {
+    reader.fail(name, message);
+  });
   return header;
 }
 
@@ -338,6 +344,11 @@ LibertyHeader headerFromJson(const nlohmann::json &json)
                              "must be [scale, name]");
   header.capacitive_load_scale = load[0].get<double>();
   header.capacitive_load_name = load[1].get<std::string>();
+
+  validateHeader(header, [](const char *name, const std::string &message) {
+    throw std::runtime_error(std::string("library header JSON key '") + name + "': " +
+                             message);
+  });
   return header;
 }
 

@@ -4,8 +4,10 @@
 
 #pragma once
 
-#include <nlohmann/json.hpp>
+#include <functional>
 #include <string>
+
+#include <nlohmann/json.hpp>
 
 namespace acvex {
 
@@ -41,6 +43,13 @@ struct LibertyHeader
   double slewSpanRise() const;
   double slewSpanFall() const;
 };
+
+// Range checks shared by the Liberty and JSON paths: a nominal voltage above
+// zero, thresholds inside (0, 100) with each lower slew threshold under its
+// upper one, a derate above zero and known units. NaN fails every check.
+// fail(attribute, message) must throw.
+using HeaderFailure = std::function<void(const char *attribute, const std::string &message)>;
+void validateHeader(const LibertyHeader &header, const HeaderFailure &fail);
 
 // Every value is required; a missing or garbled one throws LibertyError
 // naming the file and the library group's line (or the attribute's line).

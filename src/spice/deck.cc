@@ -4,40 +4,12 @@
 
 #include "spice/deck.h"
 
-#include <cctype>
 #include <fstream>
-#include <set>
 #include <sstream>
 
+#include "util/fields.h"
+
 namespace acvex {
-
-namespace {
-
-bool isFieldChar(char c)
-{
-  return std::islower(static_cast<unsigned char>(c)) || c == '_' ||
-         std::isdigit(static_cast<unsigned char>(c));
-}
-
-// Calls visit(line number, field name) for every {field} of the text.
-template <class Visit>
-void scanFields(const std::string &text, Visit visit)
-{
-  int line = 1;
-  for (size_t i = 0; i < text.size(); i++) {
-    if (text[i] == '\n')
-      line++;
-    if (text[i] != '{')
-      continue;
-    size_t end = i + 1;
-    while (end < text.size() && isFieldChar(text[end]))
-      end++;
-    if (end > i + 1 && end < text.size() && text[end] == '}')
-      visit(line, i, end, text.substr(i + 1, end - i - 1));
-  }
-}
-
-} // namespace
 
 DeckTemplate DeckTemplate::readFile(const std::string &path)
 {
@@ -59,36 +31,18 @@ DeckTemplate::DeckTemplate(std::string text, std::string name) :
 
 std::vector<std::string> DeckTemplate::fieldNames() const
 {
-  std::set<std::string> names;
-  scanFields(text_, [&](int, size_t, size_t, const std::string &field) {
-    names.insert(field);
-  });
-  return {names.begin(), names.end()};
+  return acvex::fieldNames(text_);
 }
 
 std::vector<std::string>
 DeckTemplate::fill(const std::map<std::string, std::string> &fields) const
 {
   std::string text;
-  std::set<std::string> used;
-  size_t copied = 0;
-  scanFields(text_, [&](int line, size_t begin, size_t end, const std::string &field) {
-    auto found = fields.find(field);
-    if (found == fields.end())
-      throw DeckError(name_ + ":" + std::to_string(line) + ": field {" + field +
-                      "} has no value");
-    text += text_.substr(copied, begin - copied);
-    text += found->second;
-    copied = end + 1;
-    used.insert(field);
-  });
-  text += text_.substr(copied);
-
-  for (const auto &[field, value] : fields)
-    if (!used.count(field))
-      throw DeckError(name_ + ": value given for {" + field +
-                      "}, which the template does not hold");
-
+  try {
+    text = fillFields(text_, name_, fields);
+  } catch (const FieldError &error) {
+    throw DeckError(error.what());
+  }
   std::vector<std::string> lines;
   std::istringstream stream(text);
   std::string line;

@@ -11,7 +11,10 @@
 #include <fstream>
 #include <regex>
 #include <sstream>
+#include <utility>
+#include <vector>
 
+#include "char/grid.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 
@@ -30,24 +33,34 @@ const LibertyGroup &child(const LibertyGroup &group, const std::string &type,
   return *found;
 }
 
-// Runs the plain deck at one point and returns its .meas results in s.
-std::map<std::string, double> runPlainDeck(double slew, double load)
+// Runs a plain deck from tests/cases with its .param line and any other
+// lines replaced, and returns its "hand NAME = VALUE" results in SI units.
+std::map<std::string, double>
+runPlainDeck(const std::string &name, const std::string &param_line,
+             const std::vector<std::pair<std::string, std::string>> &replacements = {})
 {
   const char *root = std::getenv("PDK_ROOT");
   std::string pdk_root = root ? root : "/opt/pdk";
-  std::ifstream in(source_dir + "/tests/cases/inv_1_hand.sp");
+  std::ifstream in(source_dir + "/tests/cases/" + name);
   std::stringstream text;
   text << in.rdbuf();
   std::string deck = std::regex_replace(text.str(), std::regex("\\$PDK_ROOT"), pdk_root);
-  char point[128];
-  std::snprintf(point, sizeof point, ".param vdd=1.8 slew=%.9e load=%.9e", slew, load);
-  deck = std::regex_replace(deck, std::regex("\\.param vdd=1\\.8 slew=100p load=10f"),
-                            point);
+  std::vector<std::pair<std::string, std::string>> lines = replacements;
+  size_t param = deck.find("\n.param vdd=");
+  if (param == std::string::npos)
+    throw std::runtime_error(name + " has no .param vdd= line");
+  lines.emplace_back(deck.substr(param + 1, deck.find('\n', param + 1) - param - 1), param_line);
+  for (const auto &[from, to] : lines) {
+    size_t at = deck.find(from);
+    if (at == std::string::npos)
+      throw std::runtime_error(name + " has no line '" + from + "'");
+    deck.replace(at, from.size(), to);
+  }
 
   std::string folder = source_dir + "/build/check/hand";
   std::filesystem::create_directories(folder);
-  std::ofstream(folder + "/inv_1_hand.sp") << deck;
-  std::string command = "cd " + folder + " && ngspice -b inv_1_hand.sp 2>&1";
+  std::ofstream(folder + "/" + name) << deck;
+  std::string command = "cd " + folder + " && ngspice -b " + name + " 2>&1";
   FILE *pipe = popen(command.c_str(), "r");
   if (!pipe)
     throw std::runtime_error("cannot run ngspice");
@@ -57,7 +70,7 @@ std::map<std::string, double> runPlainDeck(double slew, double load)
   while (std::fgets(buffer, sizeof buffer, pipe))
     output += buffer;
   int status = pclose(pipe);
-  std::ofstream(folder + "/ngspice.log") << output;
+  std::ofstream(folder + "/" + name + ".log") << output;
   if (status != 0)
     throw std::runtime_error("ngspice exited with status " + std::to_string(status));
   std::regex line("hand (\\w+) = ([-+0-9.eE]+)");
@@ -65,6 +78,42 @@ std::map<std::string, double> runPlainDeck(double slew, double load)
        match != std::sregex_iterator(); ++match)
     results[(*match)[1]] = std::stod((*match)[2]);
   return results;
+}
+
+std::map<std::string, double> runInverterDeck(double slew, double load)
+{
+  char point[128];
+  std::snprintf(point, sizeof point, ".param vdd=1.8 slew=%.9e load=%.9e", slew, load);
+  return runPlainDeck("inv_1_hand.sp", point);
+}
+
+// One xor2_1 edge: `pin` ramps from in0 to in1 with the other input at side
+std::map<std::string, double> runXorDeck(const std::string &pin, double slew, double load,
+                                         double in0, double in1, double side)
+{
+  char point[192];
+  std::snprintf(point, sizeof point,
+                ".param vdd=1.8 slew=%.9e load=%.9e in0=%g in1=%g side=%g", slew, load, in0,
+                in1, side);
+  std::vector<std::pair<std::string, std::string>> swap;
+  if (pin == "B")
+    swap.emplace_back("x1 in side 0 0 vdd vdd x", "x1 side in 0 0 vdd vdd x");
+  return runPlainDeck("xor2_1_hand.sp", point, swap);
+}
+
+// Table of one timing group of xor2_1's X, by related pin and when
+Table xorTable(const std::string &related_pin, const std::string &when, const char *kind)
+{
+  auto library = readLibertyFile(source_dir + "/build/lib/datapath/tt_025C_1v80.lib");
+  const LibertyGroup &pin = child(child(*library, "cell", "sky130_fd_sc_hd__xor2_1"), "pin", "X");
+  for (const LibertyGroup *timing : pin.groupsOfType("timing")) {
+    const LibertyAttribute *related = timing->findAttribute("related_pin");
+    const LibertyAttribute *condition = timing->findAttribute("when");
+    if (related && related->values.at(0) == related_pin && condition &&
+        condition->values.at(0) == when)
+      return readTable(child(*timing, kind, ""), 1e-9, 1e-12, 1e-9);
+  }
+  throw std::runtime_error("xor2_1 has no timing group " + related_pin + " when " + when);
 }
 
 } // namespace
@@ -82,11 +131,23 @@ TEST(HandCheck, InverterDelayAgainstPlainDeck)
   Table rise = readTable(child(timing, "cell_rise", ""), 1e-9, 1e-12, 1e-9);
   Table fall = readTable(child(timing, "cell_fall", ""), 1e-9, 1e-12, 1e-9);
 
-  // The middle grid point, where the characteriser also takes pin charge
-  size_t slew_point = 3, load_point = 3;
+  // The grid point where the characteriser takes pin charge: the fourth
+  // points of the starting 8-point axes (57.62 ps and 4.40 fF), which
+  // refinement may move to other positions in the index
+  auto nearest = [](const std::vector<double> &index, double value) {
+    size_t best = 0;
+    for (size_t i = 1; i < index.size(); i++)
+      if (std::abs(index[i] - value) < std::abs(index[best] - value))
+        best = i;
+    return best;
+  };
+  size_t slew_point = nearest(rise.index1(), 57.62e-12);
+  size_t load_point = nearest(rise.index2(), 4.40e-15);
+  ASSERT_NEAR(rise.index1().at(slew_point), 57.62e-12, 0.01e-12);
+  ASSERT_NEAR(rise.index2().at(load_point), 4.40e-15, 0.01e-15);
   double slew = rise.index1().at(slew_point);
   double load = rise.index2().at(load_point);
-  std::map<std::string, double> hand = runPlainDeck(slew, load);
+  std::map<std::string, double> hand = runInverterDeck(slew, load);
   ASSERT_EQ(hand.size(), 4u) << "the deck did not print all four measurements";
 
   double written_rise = rise.value(slew_point, load_point);
@@ -115,4 +176,46 @@ TEST(HandCheck, InverterDelayAgainstPlainDeck)
   EXPECT_NEAR(capacitance("fall_capacitance"), hand_fall, 0.02 * hand_fall);
   EXPECT_DOUBLE_EQ(capacitance("capacitance"),
                    std::max(capacitance("rise_capacitance"), capacitance("fall_capacitance")));
+}
+
+// A second simulation of the edge that the two-edge transient once measured
+// 3.4 % fast: B falls with A high and X rises, at the grid point 11.29 ps,
+// 2.13 fF. Both start from the operating point and must agree to 0.5 %.
+TEST(HandCheck, XorEdgeFromOperatingPoint)
+{
+  Table rise = xorTable("B", "A", "cell_rise");
+  size_t slew_point = 1, load_point = 2;
+  double slew = rise.index1().at(slew_point);
+  double load = rise.index2().at(load_point);
+  ASSERT_NEAR(slew, 11.29e-12, 0.01e-12);
+  ASSERT_NEAR(load, 2.132e-15, 0.001e-15);
+  std::map<std::string, double> hand = runXorDeck("B", slew, load, 1.8, 0.0, 1.8);
+  ASSERT_EQ(hand.size(), 2u) << "the deck did not print both measurements";
+  EXPECT_NEAR(hand["start"], 0.0, 0.018);
+
+  double written = rise.value(slew_point, load_point);
+  std::printf("xor2_1 B to X when A, cell_rise at %.2f ps, %.3f fF: %.2f ps (deck %.2f ps)\n",
+              slew * 1e12, load * 1e15, written * 1e12, hand["delay"] * 1e12);
+  EXPECT_NEAR(written, hand["delay"], 0.005 * hand["delay"]);
+}
+
+// The off-grid point that a random draw found 5.2 % off: A rises with B high
+// and X falls, at 997.4 ps and 0.97 fF, held to 5 % or 2 ps like every
+// table point.
+TEST(HandCheck, XorSlowSlewLightLoadPoint)
+{
+  Table fall = xorTable("A", "B", "cell_fall");
+  double slew = 997.4e-12;
+  double load = 0.97e-15;
+  std::map<std::string, double> hand = runXorDeck("A", slew, load, 0.0, 1.8, 1.8);
+  ASSERT_EQ(hand.size(), 2u) << "the deck did not print both measurements";
+  EXPECT_NEAR(hand["start"], 1.8, 0.018);
+
+  double table = fall.lookup(slew, load);
+  double error = table - hand["delay"];
+  std::printf("xor2_1 A to X when B, cell_fall at %.1f ps, %.2f fF: table %.2f ps, deck %.2f ps "
+              "(%+.2f ps, %+.2f %%)\n",
+              slew * 1e12, load * 1e15, table * 1e12, hand["delay"] * 1e12, error * 1e12,
+              100.0 * error / hand["delay"]);
+  EXPECT_FALSE(missesTolerance(table, hand["delay"], Tolerance{}));
 }

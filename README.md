@@ -13,8 +13,14 @@ The characteriser is a C++17 program, `acvex`, linked against libngspice
 through its shared API. Each job loads the sky130A tt models once, derives the
 cell's timing arcs from its Liberty function by the Boolean difference, and
 measures delay, slew and input capacitance tables on index grids that it
-refines until interpolation agrees with direct simulation. The method and the
-measured results are given in doc/datasheet.md.
+refines until interpolation agrees with direct simulation. Each input edge
+is simulated from the cell's DC operating point. A table is checked at the
+centre of every load interval on its slowest slew row, at the centre of every
+slew interval on its lightest load column, at the centres of its last slew
+and last load intervals (the other axis at its middle interval's centre) and
+at its centre, and an interval whose check misses ngspice by more than 5 %
+and 2 ps is split. The method and the measured results are given in the
+acvex Characteriser Datasheet.
 
 ## 1. Set-up and use
 

@@ -8,9 +8,10 @@ tables and each input's capacitance, and writes one Liberty cell group per
 corner. make merges the groups of a library set into one library per corner,
 and `signoff` re-simulates the result.
 
-The figures in Section 7 come from the run `make datapath` on 8 cores of
-2026-12-20 on this repository's sources (the "datasheet run"), and from
-`signoff run signoff/datapath.toml` on its output the same day.
+The figures in Section 7 come from the run `make datapath`, limited to 6
+cores with taskset, of 2026-12-20 on this repository's sources (the
+"datasheet run"), and from `signoff run signoff/datapath.toml` and
+`make map` on its output the same day.
 
 ## 1. Simulation
 
@@ -44,7 +45,7 @@ The simulator settings are given in the table below.
 |--------------------|----------------------------------------------------------|
 | Integration        | gear, `reltol=1e-4`                                      |
 | Maximum step       | 1/20 of the smallest of the index slew, the expected delay and the expected output slew |
-| Settling           | output within 1 % of the rail before the second edge and at the end |
+| Settling           | output within 1 % of its starting rail in the operating point and of the other rail at the end |
 | Window doublings   | at most 6                                                |
 | Retries            | at most 2                                                |
 
@@ -68,10 +69,20 @@ library. On this kit they are as follows.
 
 Inputs are ideal linear ramps whose 0 % to 100 % time is the index slew times
 the derate divided by the slew threshold span (0.6). The output is loaded by
-an ideal capacitor. One transient holds both input edges, the rising edge
-first. Delays run from the input's crossing of its threshold to the output's,
-and slews between the slew thresholds divided by the derate. Every crossing is
-found in C++ by linear interpolation between the simulator's time points.
+an ideal capacitor. Each input edge of a table point has a transient of its
+own, which starts from the DC operating point of the input state before the
+edge, because a Liberty table describes a cell that starts settled. In a
+transient that held both edges, xor2_1's second edge (B to X when A,
+cell_rise) came out 76.34 ps against 79.04 ps from the operating point,
+because the node between its stacked PMOS devices keeps the charge that the
+first edge left. Delays run from the input's crossing of its threshold to the
+output's, and slews between the slew thresholds divided by the derate. Every
+crossing is found in C++ by linear interpolation between the simulator's
+time points. A point fails when a crossing is missing, a slew is not a
+positive number or a delay is not finite.
+
+Pin charge is still measured with both ramps in one transient, each followed
+by 40 chain stage delays to settle.
 
 ## 3. Corners and index grids
 
@@ -98,16 +109,28 @@ Each timing table starts on the grids below.
 | input_net_transition          | 8      | 5 ps to 1.5 ns times k   | geometric |
 | total_output_net_capacitance  | 8      | 0.5 fF to 80 fF          | geometric |
 
-Each table is then checked against direct simulation at three points: the
-centre of the last slew interval (load at the centre of the middle load
-interval), the centre of the last load interval (slew at the centre of the
-middle slew interval), and the table centre. A check misses when the
-bilinear value differs from ngspice by more than 5 % and more than 2 ps. The
-interval that missed is split at its centre (both middle intervals for the
-table centre), the new points are measured and the checks repeat. A table
-that would need more than 16 points on an axis fails its cell at that corner.
-The four tables of one arc share one grid, because one transient gives all
-four.
+Each table is then checked against direct simulation at the points in the
+table below, 17 on a grid of 8 by 8. A check misses when the bilinear value
+differs from ngspice by more than 5 % and more than 2 ps, or when either
+value is not a finite number. The intervals that the check names are split
+at their centres, the new points are measured and the checks repeat. A table
+that would need more than 16 points on an axis fails its cell at that
+corner. The four tables of one arc share one grid, because the two edge
+transients of a point give all four.
+
+| Check        | Slew                                | Load                               | Splits            |
+|--------------|-------------------------------------|------------------------------------|-------------------|
+| slow_row     | last slew index                     | centre of every load interval      | that load interval |
+| light_column | centre of every slew interval       | first load index                   | that slew interval |
+| last1        | centre of the last slew interval    | centre of the middle load interval | the slew interval |
+| last2        | centre of the middle slew interval  | centre of the last load interval   | the load interval |
+| centre       | centre of the middle slew interval  | centre of the middle load interval | both              |
+
+The light load column is checked along its whole length because the delay
+can fall with slew there. xor2_1's cell_fall from A when B at tt_025C_1v80
+fell from 79.8 ps at 664 ps to 58.6 ps at 1.5 ns at 0.5 fF, and a check of
+its last slew interval at the middle load alone had let a point at 997.4 ps
+and 0.97 fF miss by 5.2 %.
 
 Each input pin carries `max_transition` at the last slew index and each
 output `max_capacitance` at the last load index.
@@ -202,19 +225,24 @@ The table below gives each arc's final grid (slew by load points) and the
 largest interval-check errors of that grid, over its four tables, from the
 datasheet run. The two largest errors may come from different checks.
 
-| Cell    | Arc      | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
-|---------|----------|-------------------|---------------------|-------------------|---------------------|
-| inv_1   | A        | 9 by 8            | 6.28 ps, 3.88 %     | 8 by 8            | 28.24 ps, 4.49 %    |
-| buf_1   | A        | 8 by 8            | 5.46 ps, 2.45 %     | 8 by 8            | 17.71 ps, 2.25 %    |
-| nand2_1 | A when B | 9 by 8            | 6.12 ps, 2.95 %     | 8 by 8            | 27.80 ps, 4.24 %    |
-| nand2_1 | B when A | 9 by 8            | 5.24 ps, 2.82 %     | 8 by 8            | 26.38 ps, 3.74 %    |
-| xor2_1  | A when !B | 8 by 8           | 5.81 ps, 2.02 %     | 8 by 8            | 16.81 ps, 1.83 %    |
-| xor2_1  | A when B | 8 by 8            | 10.43 ps, 4.62 %    | 8 by 8            | 20.95 ps, 3.30 %    |
-| xor2_1  | B when !A | 8 by 8           | 6.60 ps, 1.83 %     | 8 by 8            | 19.93 ps, 2.00 %    |
-| xor2_1  | B when A | 8 by 8            | 11.15 ps, 4.71 %    | 8 by 8            | 22.41 ps, 3.71 %    |
+| Cell    | Arc       | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
+|---------|-----------|-------------------|---------------------|-------------------|---------------------|
+| inv_1   | A         | 9 by 9            | 15.39 ps, 12.18 %   | 9 by 8            | 21.87 ps, 6.11 %    |
+| buf_1   | A         | 8 by 8            | 5.46 ps, 4.82 %     | 8 by 8            | 17.71 ps, 3.26 %    |
+| nand2_1 | A when B  | 9 by 8            | 15.24 ps, 6.00 %    | 8 by 8            | 27.76 ps, 4.76 %    |
+| nand2_1 | B when A  | 9 by 8            | 14.48 ps, 16.16 %   | 8 by 8            | 26.35 ps, 5.19 %    |
+| xor2_1  | A when !B | 8 by 8            | 5.97 ps, 3.96 %     | 8 by 8            | 17.99 ps, 2.68 %    |
+| xor2_1  | A when B  | 9 by 8            | 10.22 ps, 3.65 %    | 8 by 8            | 22.19 ps, 3.44 %    |
+| xor2_1  | B when !A | 8 by 8            | 6.59 ps, 4.34 %     | 8 by 8            | 19.93 ps, 2.94 %    |
+| xor2_1  | B when A  | 9 by 8            | 13.96 ps, 3.70 %    | 8 by 8            | 23.58 ps, 4.20 %    |
 
-At tt_025C_1v80, inv_1 and both nand2_1 arcs gained one slew point in their
-last interval.
+Every check of a final grid passed, so a largest percentage above 5 % comes
+from a check within 2 ps. At tt_025C_1v80, inv_1, both nand2_1 arcs and the
+two xor2_1 arcs under a side state of 1 gained a slew point at 1.082 ns in
+their last slew interval, and inv_1 a load point at 3.27 fF. At
+tt_025C_1v40, inv_1 gained a slew point at 1.888 ns. Each arc had 17 checks
+on a grid of 8 by 8 and 35 or 36 over the two rounds where a point was
+added.
 
 ### 7.3 Pin capacitance
 
@@ -238,35 +266,43 @@ differences per corner and kind are given below.
 
 | Corner       | Kind  | On a grid point | Between grid points |
 |--------------|-------|-----------------|---------------------|
-| tt_025C_1v80 | delay | 3.42 %          | 4.87 %              |
-| tt_025C_1v80 | slew  | 0.56 %          | 2.55 %              |
-| tt_025C_1v40 | delay | 2.52 %          | 2.50 %              |
-| tt_025C_1v40 | slew  | 0.92 %          | 3.93 %              |
+| tt_025C_1v80 | delay | 0.31 %          | 4.87 %              |
+| tt_025C_1v80 | slew  | 0.65 %          | 2.34 %              |
+| tt_025C_1v40 | delay | 0.22 %          | 2.78 %              |
+| tt_025C_1v40 | slew  | 0.65 %          | 2.55 %              |
 
-The largest grid-point differences are xor2_1 rise delays under a side
-state of 1 (B to X when A, 76.34 ps against 79.04 ps at 11.3 ps and 2.13 fF).
-These rise edges are the second edge of the characteriser's transient, while
-`signoff` starts each edge from the operating point. A likely cause, not
-simulated separately, is the node between the stacked PMOS devices of xor2_1
-(a_117_297#), which floats with both inputs high and keeps the charge that the
-first edge left on it.
+The largest grid-point delay difference was 3.42 % in the previous
+release, whose xor2_1 rise delays under a side state of 1 came from the
+second edge of a two-edge transient. With each edge from the operating point
+it is 0.31 %. The largest difference between grid points, 4.87 %, is
+nand2_1 B to Y when A, cell_fall at 479 ps and 0.77 fF (47.81 ps against
+50.26 ps), inside the first load interval and within the 5 % bound.
 
 The median distance of the delay and slew tables from the kit's own
-tt_025C_1v80 tables was 10.89 % (kit_median_error_tt_025C_1v80_plain_pct),
+tt_025C_1v80 tables was 10.69 % (kit_median_error_tt_025C_1v80_plain_pct),
 against a limit of 25 % for plain netlists. The kit ships no tt library at
 1.40 V, so tt_025C_1v40 was not compared.
 
-The flow check tests/flow/test_hand.cc runs a plain deck
-(tests/cases/inv_1_hand.sp) that measures inv_1 with `.meas` outside the
-characteriser, at the middle grid point of tt_025C_1v80. Its results in the
-datasheet run are given below. The bound is 2 %.
+The flow checks in tests/flow/test_hand.cc run plain decks outside the
+characteriser, which measure with `.meas` on tt_025C_1v80. The inv_1 deck
+(tests/cases/inv_1_hand.sp) is run at the grid point where the characteriser
+takes pin charge, with a bound of 2 %. The xor2_1 deck (tests/cases/xor2_1_hand.sp)
+simulates one edge from the operating point, at the grid point where the
+two-edge transient had been 3.4 % fast (bound 0.5 %) and at the off-grid
+point of design change D6 (bound 5 % or 2 ps against the bilinear value).
+The results of the datasheet run are given below.
 
-| Figure           | Liberty   | Plain deck |
-|------------------|-----------|------------|
-| cell_rise        | 68.76 ps  | 68.76 ps   |
-| cell_fall        | 40.61 ps  | 40.61 ps   |
-| rise_capacitance | 2.0570 fF | 2.0567 fF  |
-| fall_capacitance | 2.0560 fF | 2.0562 fF  |
+| Figure                                   | Point              | Liberty   | Plain deck |
+|------------------------------------------|--------------------|-----------|------------|
+| inv_1 cell_rise                          | 57.62 ps, 4.40 fF  | 68.76 ps  | 68.76 ps   |
+| inv_1 cell_fall                          | 57.62 ps, 4.40 fF  | 40.61 ps  | 40.61 ps   |
+| inv_1 rise_capacitance                   | 57.62 ps, 4.40 fF  | 2.0570 fF | 2.0567 fF  |
+| inv_1 fall_capacitance                   | 57.62 ps, 4.40 fF  | 2.0560 fF | 2.0562 fF  |
+| xor2_1 B to X when A, cell_rise          | 11.29 ps, 2.13 fF  | 78.99 ps  | 79.00 ps   |
+| xor2_1 A to X when B, cell_fall          | 997.4 ps, 0.97 fF  | 87.51 ps  | 88.53 ps   |
+
+The last row is 1.02 ps (1.15 %) under the direct run, where the previous
+release's table was 4.57 ps (5.2 %) under it.
 
 ### 7.5 Mapping
 
@@ -283,18 +319,21 @@ a buffer cell in the library.
 
 ### 7.6 Cost
 
-The run counts and times of the datasheet run, on 8 cores, are given below.
+The run counts and times of the datasheet run are given below.
 
 | Job           | Cell transients | Chain transients | CPU     | Model loads | Peak memory |
 |---------------|-----------------|------------------|---------|-------------|-------------|
-| inv_1.025C    | 149             | 3                | 42.0 s  | 10.1 s      | 79.2 MB     |
-| buf_1.025C    | 140             | 3                | 55.9 s  | 9.5 s       | 80.2 MB     |
-| nand2_1.025C  | 298             | 3                | 80.8 s  | 9.7 s       | 80.2 MB     |
-| xor2_1.025C   | 568             | 3                | 442.7 s | 13.0 s      | 85.8 MB     |
+| inv_1.025C    | 388             | 3                | 52.6 s  | 9.9 s       | 77.9 MB     |
+| buf_1.025C    | 326             | 3                | 74.4 s  | 10.1 s      | 78.5 MB     |
+| nand2_1.025C  | 692             | 3                | 115.2 s | 10.1 s      | 78.9 MB     |
+| xor2_1.025C   | 1344            | 3                | 529.9 s | 10.3 s      | 80.8 MB     |
 
-These CPU times are about a third above those of the same jobs in the
-previous release, because another characterisation ran on the machine at the
-same time. The transient counts and every table are unchanged.
+A table point now takes two transients, one per edge, each about half as
+long as the two-edge transient that it replaces. On inv_1 with the earlier
+three checks per table, the transient time was 19.9 s for 292 transients
+against 21.3 s for 149 in one transient per point, so the edge split alone
+costs nothing measurable. The cost of the 17 checks per table is given by
+the CI runs below.
 
 `.ci/run` on a clean clone of commit 32440e2, limited to 2 cores with
 taskset on 2026-12-20, took the times below. Its characterisation ran the
