@@ -57,7 +57,9 @@ runPlainDeck(const std::string &name, const std::string &param_line,
     deck.replace(at, from.size(), to);
   }
 
-  std::string folder = source_dir + "/build/check/hand";
+  // One folder a test, because ctest runs the checks side by side
+  std::string folder = source_dir + "/build/check/hand/" +
+                       ::testing::UnitTest::GetInstance()->current_test_info()->name();
   std::filesystem::create_directories(folder);
   std::ofstream(folder + "/" + name) << deck;
   std::string command = "cd " + folder + " && ngspice -b " + name + " 2>&1";
