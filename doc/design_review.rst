@@ -265,7 +265,11 @@ machine.
      - test_measure.cc (MeasureEdge.* with derate 0.5 and unequal thresholds
        from tests/cases/header_good.lib, a flat output, NaN and negative
        slews), test_merge.cc (Writer.TableReadsBackInItsOwnOrientation on a
-       3 by 4 table whose values all differ).
+       3 by 4 table whose values all differ), and test_job.cc, whose jobs on
+       behavioural cells (tests/cases/fake_cells.sp) fail a point on an
+       output that never settles (Job.UnsettledOutputFailsItsPoint) and on
+       one that starts off its rail and never switches
+       (Job.StuckOutputFailsItsPoint).
    * - D9
      - The JSON header skipped the range checks of the Liberty reader (derate
        0, a lower slew threshold above the upper one and an input threshold

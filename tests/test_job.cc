@@ -50,6 +50,22 @@ JobOptions inverterJob(const std::string &name, const std::string &corners)
   return job;
 }
 
+// Job on a behavioural cell of tests/cases/fake_cells.sp, with empty model
+// sections, so that it runs in seconds
+JobOptions behaviouralJob(const std::string &cell)
+{
+  JobOptions job = inverterJob(cell, "tt_025C_1v80");
+  job.cell_template = casePath(cell + ".lib");
+  job.chain_template = casePath("test_inv_1.lib");
+  job.netlist = casePath("fake_cells.sp");
+  job.chain_netlist = casePath("fake_cells.sp");
+  job.lef = casePath("fake_cells.lef");
+  job.models = casePath("fake_models.lib");
+  job.settle_doublings = 2;
+  job.retries = 0;
+  return job;
+}
+
 std::string fileText(const fs::path &path)
 {
   std::stringstream text;
@@ -103,6 +119,39 @@ TEST(Job, DecksSaveOnlyMeasuredVectors)
     ASSERT_EQ(saves.size(), 1u) << deck;
     EXPECT_EQ(saves[0], expected) << deck;
   }
+}
+
+// The harness itself: a cell that settles is written
+TEST(Job, BehaviouralInverterIsWritten)
+{
+  JobOptions job = behaviouralJob("test_inv_1");
+  EXPECT_EQ(runCharacterisation(job), 0);
+  fs::path fragment = fs::path(job.library_folder) / "tt_025C_1v80" / "test_inv_1.lib";
+  ASSERT_TRUE(fs::exists(fragment));
+  EXPECT_NE(fileText(fragment).find("cell_rise"), std::string::npos);
+}
+
+// An output that has not reached its rail after the last window doubling
+// fails its point, and the cell is left out at that corner.
+TEST(Job, UnsettledOutputFailsItsPoint)
+{
+  JobOptions job = behaviouralJob("test_slow_1");
+  EXPECT_EQ(runCharacterisation(job), 1);
+  fs::path folder = fs::path(job.library_folder) / "tt_025C_1v80";
+  EXPECT_FALSE(fs::exists(folder / "test_slow_1.lib"));
+  std::string record = fileText(folder / "test_slow_1.fail");
+  EXPECT_NE(record.find("not settled after 2 window doublings"), std::string::npos) << record;
+}
+
+// An output that does not start at its rail in the operating point, and
+// never switches, fails its point.
+TEST(Job, StuckOutputFailsItsPoint)
+{
+  JobOptions job = behaviouralJob("test_stuck_1");
+  EXPECT_EQ(runCharacterisation(job), 1);
+  fs::path folder = fs::path(job.library_folder) / "tt_025C_1v80";
+  std::string record = fileText(folder / "test_stuck_1.fail");
+  EXPECT_NE(record.find("off its rail, in the operating point"), std::string::npos) << record;
 }
 
 TEST(Job, MixedProcessesRefused)

@@ -285,12 +285,13 @@ against a limit of 25 % for plain netlists. The kit ships no tt library at
 
 The flow checks in tests/flow/test_hand.cc run plain decks outside the
 characteriser, which measure with `.meas` on tt_025C_1v80. The inv_1 deck
-(tests/cases/inv_1_hand.sp) is run at the grid point where the characteriser
-takes pin charge, with a bound of 2 %. The xor2_1 deck (tests/cases/xor2_1_hand.sp)
-simulates one edge from the operating point, at the grid point where the
-two-edge transient had been 3.4 % fast (bound 0.5 %) and at the off-grid
-point of design change D6 (bound 5 % or 2 ps against the bilinear value).
-The results of the datasheet run are given below.
+(tests/cases/inv_1_hand.sp) is run at the grid point where the
+characteriser takes pin charge, with a bound of 2 %. The xor2_1 deck
+(tests/cases/xor2_1_hand.sp) simulates one edge from the operating point. It
+is run at the grid point where the two-edge transient had been 3.4 % fast
+(bound 0.5 %), and at the off-grid point of change D6 of the acvex Design
+Review, Section 2 (bound 5 % or 2 ps against the bilinear value). The
+results of the datasheet run are given below.
 
 | Figure                                   | Point              | Liberty   | Plain deck |
 |------------------------------------------|--------------------|-----------|------------|
