@@ -196,10 +196,10 @@ machine.
      - `yosys-abc -c "read_lib LIB"` ended in a segmentation fault on every
        written library, even one holding inv_1 alone. Its one template,
        acvex_delay, had no index lines and served tables of 9 by 8 and 8 by 8
-       points. With index lines added by hand ABC stopped on an assertion on
-       the index sizes, and with that worked round the mapping crashed after
-       "genlib library reader cannot detect the buffer gate", because the set
-       had no buffer. OpenSTA and Yosys's own reader accepted the library.
+       points. With index lines added to that template, ABC stopped on an
+       assertion on the index sizes, and with that worked round the mapping
+       crashed after "genlib library reader cannot detect the buffer gate",
+       because the set had no buffer. OpenSTA and Yosys's own reader accepted the library.
      - high
      - One template per distinct grid with its index lines (row R15), and
        buf_1 added to the datapath set.

@@ -336,20 +336,28 @@ against 21.3 s for 149 in one transient per point, so the edge split alone
 costs nothing measurable. The cost of the 17 checks per table is given by
 the CI runs below.
 
-`.ci/run` on a clean clone of commit 32440e2, limited to 2 cores with
-taskset on 2026-12-20, took the times below. Its characterisation ran the
-same 1,155 cell transients and 12 chain transients as the datasheet run, in
-606.9 s of job CPU time.
+`.ci/run` on clean clones, limited to 2 cores with taskset on 2026-12-20,
+took the times below. Commit 32440e2 measured each point in one two-edge
+transient with three checks per table, and commit cbc43b2 measures each edge
+from the operating point with 17 checks per table. The characterisation of
+cbc43b2 ran the same 2,750 cell transients and 12 chain transients as the
+datasheet run, in 703.2 s of job CPU time, against 1,155 cell transients in
+606.9 s for 32440e2.
 
-| Step          | Wall    | CPU     | Peak memory |
-|---------------|---------|---------|-------------|
-| build         | 191.5 s | 360.7 s | 605 MB      |
-| characterise  | 481.4 s | 607.6 s | 88 MB       |
-| map           | 1.0 s   | 1.3 s   | 37 MB       |
-| test          | 8.9 s   | 16.4 s  | 82 MB       |
-| signoff       | 7.8 s   | 12.3 s  | 363 MB      |
+| Step          | 32440e2 wall | 32440e2 CPU | cbc43b2 wall | cbc43b2 CPU | Larger peak memory |
+|---------------|--------------|-------------|--------------|-------------|--------------------|
+| build         | 191.5 s      | 360.7 s     | 188.8 s      | 351.0 s     | 636 MB      |
+| characterise  | 481.4 s      | 607.6 s     | 542.2 s      | 703.9 s     | 88 MB       |
+| map           | 1.0 s        | 1.3 s       | 1.3 s        | 1.7 s       | 37 MB       |
+| test          | 8.9 s        | 16.4 s      | 32.1 s       | 62.6 s      | 87 MB       |
+| signoff       | 7.8 s        | 12.3 s      | 9.0 s        | 14.3 s      | 363 MB      |
 
-The xor2_1 job takes 0.58 s per transient against 0.20 s for inv_1. The
-5 ps slew rows need a 0.25 ps step over transients of up to 37 ns at 80 fF,
-and the cell has five times the devices of inv_1. A job's memory stays under
-90 MB, well below the 0.8 GB budgeted for a characterisation job.
+The 17 checks per table and the per-edge transients added 61 s of wall time
+to the characterisation on 2 cores. The test step grew by the job tests on
+behavioural cells and the xor2_1 hand checks.
+
+The xor2_1 job takes 0.38 s per transient against 0.08 s for inv_1 in the
+datasheet run. The 5 ps slew rows need a 0.25 ps step over transients that
+grow with the load, and the cell has five times the devices of inv_1. A
+job's memory stays under 90 MB, well below the 0.8 GB budgeted for a
+characterisation job.
