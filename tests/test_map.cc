@@ -10,6 +10,7 @@
 #include "char/netlist.h"
 #include "map/mapcheck.h"
 #include "map/script.h"
+#include "map_test.h"
 #include "paths.h"
 
 using namespace acvex;
@@ -18,23 +19,7 @@ namespace {
 
 std::string readCase(const std::string &name)
 {
-  std::ifstream stream(casePath(name));
-  std::stringstream buffer;
-  buffer << stream.rdbuf();
-  return buffer.str();
-}
-
-// Message of the MapError that call throws; empty when it throws none.
-template <class Call>
-std::string mapErrorOf(Call call)
-{
-  try {
-    call();
-  }
-  catch (const MapError &error) {
-    return error.what();
-  }
-  return "";
+  return readText(casePath(name));
 }
 
 double lefArea(const std::string &cell)

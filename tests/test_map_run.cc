@@ -10,6 +10,7 @@
 
 #include "map/mapcheck.h"
 #include "map/process.h"
+#include "map_test.h"
 #include "paths.h"
 
 using namespace acvex;
@@ -17,14 +18,6 @@ using namespace acvex;
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string readText(const std::string &path)
-{
-  std::ifstream stream(path);
-  std::stringstream buffer;
-  buffer << stream.rdbuf();
-  return buffer.str();
-}
 
 // A fresh output folder under build/check/map for one test.
 std::string freshFolder(const std::string &name)
@@ -43,18 +36,6 @@ MapOptions optionsFor(const std::string &library, const std::string &folder)
   options.rtl_folder = sourcePath("rtl");
   options.script = sourcePath("synth/map.ys");
   return options;
-}
-
-template <class Call>
-std::string mapErrorOf(Call call)
-{
-  try {
-    call();
-  }
-  catch (const MapError &error) {
-    return error.what();
-  }
-  return "";
 }
 
 bool contains(const std::string &text, const std::string &part)

@@ -83,76 +83,32 @@ intervalCheckPoints(const std::vector<double> &index1,
   const int middle1 = middleInterval(index1.size());
 
   // One-axis table
-  if (index2.empty()) {
-    CheckPoint last;
-    last.x1 = intervalCentre(index1, last1);
-    last.interval1 = last1;
-    last.split1 = true;
-    last.name = "last1";
-
-    CheckPoint centre;
-    centre.x1 = intervalCentre(index1, middle1);
-    centre.interval1 = middle1;
-    centre.split1 = true;
-    centre.name = "centre";
-    return {last, centre};
-  }
+  if (index2.empty())
+    return {{intervalCentre(index1, last1), 0.0, last1, 0, true, false, "last1"},
+            {intervalCentre(index1, middle1), 0.0, middle1, 0, true, false, "centre"}};
 
   const int last2 = lastInterval(index2.size());
   const int middle2 = middleInterval(index2.size());
   std::vector<CheckPoint> points;
 
   // Slowest slew row, along the load axis
-  for (int interval = 0; interval <= last2; interval++) {
-    CheckPoint point;
-    point.x1 = index1.back();
-    point.x2 = intervalCentre(index2, interval);
-    point.interval1 = last1;
-    point.interval2 = interval;
-    point.split2 = true;
-    point.name = "slow_row";
-    points.push_back(point);
-  }
+  for (int interval = 0; interval <= last2; interval++)
+    points.push_back({index1.back(), intervalCentre(index2, interval), last1, interval,
+                      false, true, "slow_row"});
 
   // Lightest load column, along the slew axis
-  for (int interval = 0; interval <= last1; interval++) {
-    CheckPoint point;
-    point.x1 = intervalCentre(index1, interval);
-    point.x2 = index2.front();
-    point.interval1 = interval;
-    point.interval2 = 0;
-    point.split1 = true;
-    point.name = "light_column";
-    points.push_back(point);
-  }
+  for (int interval = 0; interval <= last1; interval++)
+    points.push_back({intervalCentre(index1, interval), index2.front(), interval, 0,
+                      true, false, "light_column"});
 
-  CheckPoint along1;
-  along1.x1 = intervalCentre(index1, last1);
-  along1.x2 = intervalCentre(index2, middle2);
-  along1.interval1 = last1;
-  along1.interval2 = middle2;
-  along1.split1 = true;
-  along1.name = "last1";
-  points.push_back(along1);
-
-  CheckPoint along2;
-  along2.x1 = intervalCentre(index1, middle1);
-  along2.x2 = intervalCentre(index2, last2);
-  along2.interval1 = middle1;
-  along2.interval2 = last2;
-  along2.split2 = true;
-  along2.name = "last2";
-  points.push_back(along2);
-
-  CheckPoint centre;
-  centre.x1 = intervalCentre(index1, middle1);
-  centre.x2 = intervalCentre(index2, middle2);
-  centre.interval1 = middle1;
-  centre.interval2 = middle2;
-  centre.split1 = true;
-  centre.split2 = true;
-  centre.name = "centre";
-  points.push_back(centre);
+  // Last intervals and the centre
+  double centre1 = intervalCentre(index1, middle1);
+  double centre2 = intervalCentre(index2, middle2);
+  points.push_back({intervalCentre(index1, last1), centre2, last1, middle2, true, false,
+                    "last1"});
+  points.push_back({centre1, intervalCentre(index2, last2), middle1, last2, false, true,
+                    "last2"});
+  points.push_back({centre1, centre2, middle1, middle2, true, true, "centre"});
   return points;
 }
 

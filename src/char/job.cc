@@ -168,6 +168,8 @@ private:
   double area_ = 0.0;
   std::vector<CombinationalArc> arcs_;
   std::unique_ptr<SpiceSession> session_;
+  std::vector<std::string> chain_deck_;
+  std::vector<std::string> cell_deck_;
 
   // Corner state
   double vdd_ = 0.0;
@@ -323,7 +325,7 @@ json Characteriser::measureChain()
     try {
       json result;
       session_ = std::make_unique<SpiceSession>(options_.run_folder + "/chain.log");
-      session_->load(chainDeckLines());
+      session_->load(chain_deck_);
       Corner nominal{corners_.front().process, header_.nom_temperature, header_.nom_voltage};
       setCorner(nominal);
       result["nominal_stage_delay_s"] = stageDelay();
@@ -662,8 +664,10 @@ void Characteriser::writeFailure(const Corner &corner, const std::string &reason
 int Characteriser::run()
 {
   prepareFolders();
-  writeDeckCopy(chainDeckLines(), "chain.sp");
-  writeDeckCopy(cellDeckLines(), "cell.sp");
+  chain_deck_ = chainDeckLines();
+  cell_deck_ = cellDeckLines();
+  writeDeckCopy(chain_deck_, "chain.sp");
+  writeDeckCopy(cell_deck_, "cell.sp");
   if (options_.decks_only)
     return 0;
 
@@ -675,7 +679,7 @@ int Characteriser::run()
   summary_["chain"] = chain;
 
   session_ = std::make_unique<SpiceSession>(options_.run_folder + "/ngspice.log");
-  session_->load(cellDeckLines());
+  session_->load(cell_deck_);
   int failed_corners = 0;
   for (const Corner &corner : corners_) {
     json record;

@@ -173,26 +173,24 @@ double rampTime(const LibertyHeader &header, double slew, Edge edge)
 
 EdgeTiming measureEdge(const std::vector<double> &time, const std::vector<double> &input,
                        const std::vector<double> &output, const Thresholds &thresholds,
-                       Edge input_edge, Edge output_edge, double after)
+                       Edge input_edge, Edge output_edge)
 {
+  bool input_rises = input_edge == Edge::rise;
+  bool output_rises = output_edge == Edge::rise;
   double t_in = findCrossing(time, input,
-                             input_edge == Edge::rise ? thresholds.input_rise
-                                                      : thresholds.input_fall,
-                             input_edge, after);
-  EdgeTiming timing;
-  if (output_edge == Edge::rise) {
-    double t_out = findCrossing(time, output, thresholds.output_rise, Edge::rise, after);
-    double t_lower = findCrossing(time, output, thresholds.slew_lower_rise, Edge::rise, after);
-    double t_upper = findCrossing(time, output, thresholds.slew_upper_rise, Edge::rise, after);
-    timing.delay = t_out - t_in;
-    timing.slew = (t_upper - t_lower) / thresholds.slew_derate;
-  } else {
-    double t_out = findCrossing(time, output, thresholds.output_fall, Edge::fall, after);
-    double t_upper = findCrossing(time, output, thresholds.slew_upper_fall, Edge::fall, after);
-    double t_lower = findCrossing(time, output, thresholds.slew_lower_fall, Edge::fall, after);
-    timing.delay = t_out - t_in;
-    timing.slew = (t_lower - t_upper) / thresholds.slew_derate;
-  }
+                             input_rises ? thresholds.input_rise : thresholds.input_fall,
+                             input_edge);
+  double t_out = findCrossing(time, output,
+                              output_rises ? thresholds.output_rise : thresholds.output_fall,
+                              output_edge);
+
+  // Slew thresholds in the order the edge passes them
+  double first = output_rises ? thresholds.slew_lower_rise : thresholds.slew_upper_fall;
+  double second = output_rises ? thresholds.slew_upper_rise : thresholds.slew_lower_fall;
+  double t_first = findCrossing(time, output, first, output_edge);
+  double t_second = findCrossing(time, output, second, output_edge);
+
+  EdgeTiming timing{t_out - t_in, (t_second - t_first) / thresholds.slew_derate};
   checkEdgeTiming(timing);
   return timing;
 }

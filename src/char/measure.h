@@ -67,12 +67,12 @@ struct EdgeTiming
 };
 
 // Delay from the input's threshold crossing to the output's, and the
-// output's slew between its slew thresholds divided by the derate, both
-// after `after`. Throws MeasureError on a missing crossing and through
-// checkEdgeTiming.
+// output's slew between its slew thresholds divided by the derate, on a
+// transient that holds one edge. Throws MeasureError on a missing crossing
+// and through checkEdgeTiming.
 EdgeTiming measureEdge(const std::vector<double> &time, const std::vector<double> &input,
                        const std::vector<double> &output, const Thresholds &thresholds,
-                       Edge input_edge, Edge output_edge, double after = 0.0);
+                       Edge input_edge, Edge output_edge);
 
 // Throws MeasureError on a delay that is not finite or a slew that is not
 // positive and finite.

@@ -238,7 +238,6 @@ LibertyHeader readLibertyHeader(const LibertyGroup &library)
   header.slew_upper_fall       = reader.number("slew_upper_threshold_pct_fall");
   header.slew_derate           = reader.number("slew_derate_from_library");
 
-
   // units
   header.time_unit               = reader.text("time_unit");
   header.voltage_unit            = reader.text("voltage_unit");
