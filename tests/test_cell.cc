@@ -29,7 +29,7 @@ TEST(CellTemplate, Xor2)
 
 TEST(CellTemplate, EveryCommittedTemplateReads)
 {
-  for (const char *name : {"inv_1", "nand2_1", "xor2_1"})
+  for (const char *name : {"inv_1", "buf_1", "nand2_1", "xor2_1", "dfxtp_1"})
     EXPECT_NO_THROW(CellTemplate::readFile(sourcePath(std::string("cells/") + name + ".lib"))) << name;
 }
 
@@ -45,6 +45,117 @@ TEST(CellTemplate, BadTemplatesFail)
       EXPECT_NE(std::string(error.what()).find(name), std::string::npos) << error.what();
     }
   }
+}
+
+TEST(CellTemplate, CombinationalCellIsNoRegister)
+{
+  CellTemplate cell = CellTemplate::readFile(sourcePath("cells/xor2_1.lib"));
+  EXPECT_FALSE(cell.isRegister());
+  EXPECT_TRUE(cell.clocks.empty());
+  EXPECT_TRUE(cell.ff.clocked_on.empty());
+}
+
+TEST(CellTemplate, Dfxtp1)
+{
+  CellTemplate cell = CellTemplate::readFile(sourcePath("cells/dfxtp_1.lib"));
+  EXPECT_EQ(cell.name, "sky130_fd_sc_hd__dfxtp_1");
+  EXPECT_TRUE(cell.isRegister());
+  EXPECT_EQ(cell.inputs, (std::vector<std::string>{"CLK", "D"}));
+  EXPECT_EQ(cell.clocks, std::vector<std::string>{"CLK"});
+  ASSERT_EQ(cell.outputs.size(), 1u);
+  EXPECT_EQ(cell.outputs[0].name, "Q");
+  EXPECT_EQ(cell.outputs[0].function, "IQ");
+  EXPECT_EQ(cell.ff.state, "IQ");
+  EXPECT_EQ(cell.ff.state_inverted, "IQ_N");
+  EXPECT_EQ(cell.ff.clocked_on, "CLK");
+  EXPECT_EQ(cell.ff.next_state, "D");
+  EXPECT_EQ(cell.supply("pwell").name, "VNB");
+}
+
+// clock : "false" is no clock, and an output may name the inverted state
+TEST(CellTemplate, RegisterWithBothOutputs)
+{
+  CellTemplate cell = CellTemplate::readFile(casePath("cell_register.lib"));
+  EXPECT_TRUE(cell.isRegister());
+  EXPECT_EQ(cell.clocks, std::vector<std::string>{"CLK"});
+  ASSERT_EQ(cell.outputs.size(), 2u);
+  EXPECT_EQ(cell.outputs[1].function, "IQ_N");
+}
+
+TEST(CellTemplate, BadRegisterTemplatesFailAtTheirLine)
+{
+  const std::vector<std::pair<const char *, const char *>> cases{
+    {"cell_ff_twice.lib", ":11: "},
+    {"cell_ff_one_name.lib", ":10: "},
+    {"cell_ff_no_clocked_on.lib", ":10: "},
+    {"cell_ff_no_next_state.lib", ":10: "},
+    {"cell_ff_unmarked_clock.lib", ":10: "},
+    {"cell_ff_next_state_output.lib", ":10: "},
+    {"cell_ff_bad_clock.lib", ":11: "},
+  };
+  for (const auto &[name, line] : cases) {
+    std::string path = casePath(name);
+    try {
+      CellTemplate::readFile(path);
+      ADD_FAILURE() << name << " accepted";
+    } catch (const CellError &error) {
+      EXPECT_NE(std::string(error.what()).find(std::string(name) + line), std::string::npos)
+        << error.what();
+    }
+  }
+}
+
+// Without an ff group, IQ is an unknown name
+TEST(CellTemplate, StateWithoutFfFails)
+{
+  try {
+    CellTemplate::readFile(casePath("cell_state_without_ff.lib"));
+    FAIL() << "state without ff accepted";
+  } catch (const CellError &error) {
+    EXPECT_NE(std::string(error.what()).find("names IQ, which is not an input"),
+              std::string::npos) << error.what();
+  }
+}
+
+TEST(CellTemplate, RegisterTextErrors)
+{
+  std::string head = "cell (c_1) { pg_pin (VGND) { pg_type : primary_ground; }\n"
+                     "pg_pin (VNB) { pg_type : pwell; } pg_pin (VPB) { pg_type : nwell; }\n"
+                     "pg_pin (VPWR) { pg_type : primary_power; }\n"
+                     "pin (CLK) { direction : input; clock : true; }\n"
+                     "pin (D) { direction : input; }\n";
+  auto message = [&](const std::string &body) -> std::string {
+    try {
+      CellTemplate::readText(head + body + "}\n", "text.lib");
+    } catch (const CellError &error) {
+      return error.what();
+    }
+    return "";
+  };
+  std::string good = "ff (IQ, IQ_N) { clocked_on : CLK; next_state : D; }\n"
+                     "pin (Q) { direction : output; function : IQ; }\n";
+  EXPECT_EQ(message(good), "");
+  EXPECT_NE(message("ff (IQ, IQ_N, IQ_X) { clocked_on : CLK; next_state : D; }\n"
+                    "pin (Q) { direction : output; function : IQ; }\n")
+              .find("text.lib:6: ff needs two distinct names"), std::string::npos);
+  EXPECT_NE(message("ff (IQ, IQ) { clocked_on : CLK; next_state : D; }\n"
+                    "pin (Q) { direction : output; function : IQ; }\n")
+              .find("text.lib:6: ff needs two distinct names"), std::string::npos);
+  EXPECT_NE(message("ff (D, IQ_N) { clocked_on : CLK; next_state : D; }\n"
+                    "pin (Q) { direction : output; function : D; }\n")
+              .find("ff state D is also an input"), std::string::npos);
+  EXPECT_NE(message("ff (Q, IQ_N) { clocked_on : CLK; next_state : D; }\n"
+                    "pin (Q) { direction : output; function : Q; }\n")
+              .find("ff state Q is also an output"), std::string::npos);
+  EXPECT_NE(message("ff (IQ, IQ_N) { clocked_on : CLK; next_state : \"D&\"; }\n"
+                    "pin (Q) { direction : output; function : IQ; }\n")
+              .find("text.lib:6: ff next_state:"), std::string::npos);
+  EXPECT_NE(message("ff (IQ, IQ_N) { clocked_on : CLK; next_state : D; }\n"
+                    "pin (Q) { direction : output; function : IR; }\n")
+              .find("names IR, which is neither an input nor the ff state"), std::string::npos);
+  EXPECT_NE(message("ff (IQ, IQ_N) { clocked_on : CLK; next_state : D; }\n"
+                    "pin (Q) { direction : output; function : IQ; clock : true; }\n")
+              .find("text.lib:7: pin Q is a clock but no input"), std::string::npos);
 }
 
 TEST(Netlist, SubcktPorts)

@@ -25,8 +25,8 @@ CellTemplate CellTemplate::readFile(const std::string &path)
   return readText(buffer.str(), path);
 }
 
-// A cell template is a Liberty cell group holding pins, pg_pins and
-// functions only.
+// A cell template is a Liberty cell group holding pins, pg_pins,
+// functions and at most one ff group.
 CellTemplate CellTemplate::readText(const std::string &text, const std::string &path)
 {
   std::unique_ptr<LibertyGroup> group;
@@ -65,6 +65,12 @@ CellTemplate CellTemplate::readText(const std::string &text, const std::string &
     if (pin->names.size() != 1)
       throw CellError(where(*pin) + "pin needs one name");
     std::string direction = attribute(*pin, "direction", true);
+    std::string clock = attribute(*pin, "clock", false);
+    if (clock != "" && clock != "true" && clock != "false")
+      throw CellError(where(*pin) + "pin " + pin->names[0] + " has clock '" + clock +
+                      "', neither true nor false");
+    if (clock == "true" && direction != "input")
+      throw CellError(where(*pin) + "pin " + pin->names[0] + " is a clock but no input");
     if (direction == "input")
       cell.inputs.push_back(pin->names[0]);
     else if (direction == "output")
@@ -72,6 +78,22 @@ CellTemplate CellTemplate::readText(const std::string &text, const std::string &
     else
       throw CellError(where(*pin) + "pin " + pin->names[0] + " has direction " +
                       direction);
+    if (clock == "true")
+      cell.clocks.push_back(pin->names[0]);
+  }
+
+  // Register state
+  std::vector<const LibertyGroup *> ff_groups = group->groupsOfType("ff");
+  if (ff_groups.size() > 1)
+    throw CellError(where(*ff_groups[1]) + "cell " + cell.name + " holds a second ff group");
+  const LibertyGroup *ff_group = ff_groups.empty() ? nullptr : ff_groups[0];
+  if (ff_group) {
+    const std::vector<std::string> &states = ff_group->names;
+    if (states.size() != 2 || states[0].empty() || states[1].empty() || states[0] == states[1])
+      throw CellError(where(*ff_group) +
+                      "ff needs two distinct names, the state and its inverse");
+    cell.ff = {states[0], states[1], attribute(*ff_group, "clocked_on", true),
+               attribute(*ff_group, "next_state", true)};
   }
 
   // Consistency
@@ -81,18 +103,46 @@ CellTemplate CellTemplate::readText(const std::string &text, const std::string &
   for (const std::string &input : cell.inputs)
     if (!names.insert(input).second)
       throw CellError(path + ": pin " + input + " is listed twice");
+  auto contains = [](const std::vector<std::string> &list, const std::string &name) {
+    return std::find(list.begin(), list.end(), name) != list.end();
+  };
+  std::vector<std::string> known = cell.inputs;
+  if (ff_group)
+    for (const std::string &state : {cell.ff.state, cell.ff.state_inverted}) {
+      if (contains(cell.inputs, state))
+        throw CellError(where(*ff_group) + "ff state " + state + " is also an input");
+      known.push_back(state);
+    }
+
   for (const OutputPin &output : cell.outputs) {
     if (!names.insert(output.name).second)
       throw CellError(path + ": pin " + output.name + " is listed twice");
+    if (ff_group && (output.name == cell.ff.state || output.name == cell.ff.state_inverted))
+      throw CellError(where(*ff_group) + "ff state " + output.name + " is also an output");
     try {
       BoolFunction function(output.function);
       for (const std::string &variable : function.variables())
-        if (std::find(cell.inputs.begin(), cell.inputs.end(), variable) ==
-            cell.inputs.end())
-          throw CellError(path + ": function of " + output.name + " names " +
-                          variable + ", which is not an input");
+        if (!contains(known, variable))
+          throw CellError(path + ": function of " + output.name + " names " + variable +
+                          (ff_group ? ", which is neither an input nor the ff state"
+                                    : ", which is not an input"));
     } catch (const FunctionError &error) {
       throw CellError(path + ": pin " + output.name + ": " + error.what());
+    }
+  }
+
+  if (ff_group) {
+    if (!contains(cell.clocks, cell.ff.clocked_on))
+      throw CellError(where(*ff_group) + "ff clocked_on " + cell.ff.clocked_on +
+                      " is no input marked clock");
+    try {
+      BoolFunction next_state(cell.ff.next_state);
+      for (const std::string &variable : next_state.variables())
+        if (!contains(cell.inputs, variable))
+          throw CellError(where(*ff_group) + "ff next_state names " + variable +
+                          ", which is not an input");
+    } catch (const FunctionError &error) {
+      throw CellError(where(*ff_group) + "ff next_state: " + error.what());
     }
   }
   for (const char *pg_type : {"primary_power", "primary_ground", "nwell", "pwell"})

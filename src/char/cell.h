@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "liberty/flipflop.h"
+
 namespace acvex {
 
 class CellError : public std::runtime_error
@@ -30,13 +32,18 @@ struct OutputPin
   std::string function;
 };
 
-// Pins and functions of one combinational cell, from cells/NAME.lib.
+// Pins and functions of one cell, from cells/NAME.lib. A register cell
+// also holds an ff group, and its output functions name the ff state.
 struct CellTemplate
 {
   std::string name;  // full kit name
   std::vector<std::string> inputs;
   std::vector<OutputPin> outputs;
   std::vector<SupplyPin> supplies;
+  FlipFlop ff;                      // empty state without an ff group
+  std::vector<std::string> clocks;  // inputs with clock : "true"
+
+  bool isRegister() const { return !ff.state.empty(); }
 
   static CellTemplate readFile(const std::string &path);
   static CellTemplate readText(const std::string &text, const std::string &path);

@@ -1,0 +1,20 @@
+// ============================================================================
+// flipflop.h  Liberty ff group of a register cell
+// ============================================================================
+
+#pragma once
+
+#include <string>
+
+namespace acvex {
+
+// ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }
+struct FlipFlop
+{
+  std::string state;           // IQ
+  std::string state_inverted;  // IQ_N
+  std::string clocked_on;      // CLK
+  std::string next_state;      // D
+};
+
+} // namespace acvex

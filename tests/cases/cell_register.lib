@@ -1,0 +1,18 @@
+/* ============================================================================
+ * cell_register.lib  register template with both outputs
+ * ============================================================================ */
+
+cell ("sky130_fd_sc_hd__dfxbp_1") {
+  pg_pin ("VGND") { pg_type : "primary_ground"; related_bias_pin : "VNB"; }
+  pg_pin ("VNB")  { pg_type : "pwell"; }
+  pg_pin ("VPB")  { pg_type : "nwell"; }
+  pg_pin ("VPWR") { pg_type : "primary_power"; related_bias_pin : "VPB"; }
+  ff ("IQ","IQ_N") {
+    clocked_on : "CLK";
+    next_state : "D";
+  }
+  pin ("CLK") { direction : "input"; clock : "true"; }
+  pin ("D")   { direction : "input"; clock : "false"; }
+  pin ("Q")   { direction : "output"; function : "IQ"; }
+  pin ("Q_N") { direction : "output"; function : "IQ_N"; }
+}

@@ -1,0 +1,13 @@
+/* ============================================================================
+ * cell_state_without_ff.lib  output naming a state with no ff group
+ * ============================================================================ */
+
+cell ("sky130_fd_sc_hd__dfxtp_1") {
+  pg_pin ("VGND") { pg_type : "primary_ground"; related_bias_pin : "VNB"; }
+  pg_pin ("VNB")  { pg_type : "pwell"; }
+  pg_pin ("VPB")  { pg_type : "nwell"; }
+  pg_pin ("VPWR") { pg_type : "primary_power"; related_bias_pin : "VPB"; }
+  pin ("CLK") { direction : "input"; clock : "true"; }
+  pin ("D")   { direction : "input"; }
+  pin ("Q")   { direction : "output"; function : "IQ"; }
+}
