@@ -73,6 +73,72 @@ CellGroup inverter(const std::string &name, const std::vector<double> &slews,
   return cell;
 }
 
+PinGroup inputPin(const std::string &name, double capacitance)
+{
+  PinGroup pin;
+  pin.name = name;
+  pin.direction = "input";
+  pin.related_power_pin = "VPWR";
+  pin.related_ground_pin = "VGND";
+  pin.capacitance = pin.rise_capacitance = pin.fall_capacitance = capacitance;
+  return pin;
+}
+
+// Made-up register numbers with every table kind: CLK to Q delay, setup and
+// hold on D (hold negative), and high and low pulse widths on CLK.
+CellGroup flipFlop(const std::string &name, const std::vector<double> &clock_slews,
+                   const std::vector<double> &data_slews)
+{
+  CellGroup cell;
+  cell.name = name;
+  cell.footprint = "sky130_fd_sc_hd__dfxtp";
+  cell.area = 20.0;
+  cell.ff = {"IQ", "IQ_N", "CLK", "D"};
+  cell.pg_pins = {{"VGND", "primary_ground", "VNB"}, {"VPWR", "primary_power", "VPB"}};
+
+  PinGroup clock = inputPin("CLK", 1.8e-15);
+  clock.clock = true;
+  TimingGroup pulse;
+  pulse.related_pin = "CLK";
+  pulse.timing_type = "min_pulse_width";
+  std::vector<double> high, low;
+  for (size_t i = 0; i < clock_slews.size(); i++) {
+    high.push_back(150e-12 + 20e-12 * i);
+    low.push_back(210e-12 + 25e-12 * i);
+  }
+  pulse.tables.emplace_back("rise_constraint", Table(clock_slews, {}, high));
+  pulse.tables.emplace_back("fall_constraint", Table(clock_slews, {}, low));
+  clock.timings.push_back(pulse);
+
+  PinGroup data = inputPin("D", 1.7e-15);
+  for (const char *type : {"setup_rising", "hold_rising"}) {
+    TimingGroup check;
+    check.related_pin = "CLK";
+    check.timing_type = type;
+    double base = check.timing_type == "setup_rising" ? 90e-12 : -40e-12;
+    check.tables.emplace_back("rise_constraint", table(data_slews, clock_slews, base));
+    check.tables.emplace_back("fall_constraint", table(data_slews, clock_slews, base + 30e-12));
+    data.timings.push_back(check);
+  }
+
+  PinGroup output;
+  output.name = "Q";
+  output.direction = "output";
+  output.function = "IQ";
+  output.related_power_pin = "VPWR";
+  output.related_ground_pin = "VGND";
+  TimingGroup edge;
+  edge.related_pin = "CLK";
+  edge.timing_sense = "non_unate";
+  edge.timing_type = "rising_edge";
+  for (const char *kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+    edge.tables.emplace_back(kind, table(axis(5e-12, 1.5e-9, 8), axis(0.5e-15, 80e-15, 8),
+                                         280e-12));
+  output.timings.push_back(edge);
+  cell.pins = {clock, data, output};
+  return cell;
+}
+
 // A set folder with a header and fragments written by the writer
 class MergeTest : public ::testing::Test
 {
@@ -216,6 +282,289 @@ TEST_F(MergeTest, DefaultMaxTransitionIsTheLeastLastSlew)
   writeFragment(inverter("cell_b_1", axis(5e-12, 1.4e-9, 8), loads));
   EXPECT_EQ(mergeLibrary(input({"cell_a_1", "cell_b_1"})).default_max_transition, "14.000000");
   EXPECT_EQ(mergeLibrary(input({"cell_b_1", "cell_a_1"})).default_max_transition, "14.000000");
+}
+
+// ---------------------------------------------------------------------------
+// registers
+
+std::string between(const std::string &text, const std::string &from, const std::string &to)
+{
+  size_t start = text.find(from);
+  size_t end = text.find(to, start);
+  return start == std::string::npos || end == std::string::npos
+           ? ""
+           : text.substr(start, end - start);
+}
+
+TEST(Writer, RegisterGroups)
+{
+  LibertyHeader header = readLibertyHeaderFile(casePath("header_good.lib"));
+  std::vector<TableTemplate> templates;
+  std::string text = writeCellGroup(flipFlop("cell_r_1", {10e-12, 100e-12, 500e-12},
+                                             {20e-12, 200e-12, 600e-12}),
+                                    header, templates);
+
+  size_t footprint = text.find("cell_footprint");
+  size_t ff = text.find("    ff (\"IQ\",\"IQ_N\") {\n"
+                        "      clocked_on : \"CLK\";\n"
+                        "      next_state : \"D\";\n"
+                        "    }\n");
+  ASSERT_NE(ff, std::string::npos) << text;
+  EXPECT_LT(footprint, ff);
+  EXPECT_LT(ff, text.find("pg_pin ("));
+  EXPECT_NE(between(text, "pin (\"CLK\")", "pin (\"D\")").find("clock : \"true\";"),
+            std::string::npos);
+  EXPECT_EQ(between(text, "pin (\"D\")", "pin (\"Q\")").find("clock"), std::string::npos);
+  EXPECT_EQ(between(text, "pin (\"CLK\")", "pin (\"Q\")").find("timing_sense"),
+            std::string::npos);
+  EXPECT_NE(text.find("timing_sense : \"non_unate\";\n        timing_type : \"rising_edge\";"),
+            std::string::npos);
+
+  ASSERT_EQ(templates.size(), 3u);
+  EXPECT_EQ(templates[0].name, "cell_r_1/pulse_1");
+  EXPECT_EQ(templates[1].name, "cell_r_1/constraint_1");
+  EXPECT_EQ(templates[2].name, "cell_r_1/delay_1");
+  EXPECT_EQ(templates[0].variable_1, "related_pin_transition");
+  EXPECT_EQ(templates[0].variable_2, "");
+  EXPECT_EQ(templates[0].index_1, "0.100000, 1.000000, 5.000000");
+  EXPECT_EQ(templates[0].size2(), 0u);
+  EXPECT_EQ(templates[1].variable_1, "constrained_pin_transition");
+  EXPECT_EQ(templates[1].variable_2, "related_pin_transition");
+  EXPECT_EQ(templates[1].index_1, "0.200000, 2.000000, 6.000000");
+  EXPECT_EQ(templates[1].index_2, "0.100000, 1.000000, 5.000000");
+  EXPECT_EQ(writeTableTemplate(templates[0]),
+            "  lu_table_template (\"cell_r_1/pulse_1\") {\n"
+            "    variable_1 : related_pin_transition;\n"
+            "    index_1 (\"0.100000, 1.000000, 5.000000\");\n"
+            "  }\n");
+
+  EXPECT_NE(text.find("        rise_constraint (\"cell_r_1/pulse_1\") {\n"
+                      "          index_1 (\"0.100000, 1.000000, 5.000000\");\n"
+                      "          values (\"1.500000, 1.700000, 1.900000\");\n"
+                      "        }\n"),
+            std::string::npos) << text;
+  EXPECT_NE(text.find("\"-0.400000, -0.330000, -0.260000\""), std::string::npos) << text;
+}
+
+// Every new group reads back through the Liberty and table readers
+TEST(Writer, RegisterTablesReadBack)
+{
+  LibertyHeader header = readLibertyHeaderFile(casePath("header_good.lib"));
+  std::vector<double> clock_slews{10e-12, 100e-12, 500e-12};
+  std::vector<double> data_slews{20e-12, 200e-12, 600e-12, 900e-12};
+  CellGroup cell = flipFlop("cell_r_1", clock_slews, data_slews);
+  std::vector<TableTemplate> templates;
+  std::string text = "library (l) {\n" + writeCellGroup(cell, header, templates) + "}\n";
+  auto library = readLibertyText(text, "written.lib");
+  const LibertyGroup *group = library->findGroup("cell", "cell_r_1");
+  double time = header.timeScale();
+
+  const LibertyGroup *ff = group->findGroup("ff");
+  ASSERT_NE(ff, nullptr);
+  EXPECT_EQ(ff->names, (std::vector<std::string>{"IQ", "IQ_N"}));
+  EXPECT_EQ(ff->findAttribute("clocked_on")->values[0], "CLK");
+
+  const LibertyGroup *pulse = group->findGroup("pin", "CLK")->findGroup("timing");
+  Table high = readTable(*pulse->findGroup("rise_constraint"), time, time, time);
+  EXPECT_TRUE(high.index2().empty());
+  ASSERT_EQ(high.values().size(), 3u);
+  for (size_t i = 0; i < 3; i++) {
+    EXPECT_NEAR(high.index1()[i], clock_slews[i], 1e-18);
+    EXPECT_NEAR(high.value(i, 0), cell.pins[0].timings[0].tables[0].second.value(i, 0), 1e-18);
+  }
+
+  auto checks = group->findGroup("pin", "D")->groupsOfType("timing");
+  ASSERT_EQ(checks.size(), 2u);
+  EXPECT_EQ(checks[1]->findAttribute("timing_type")->values[0], "hold_rising");
+  const Table &written = cell.pins[1].timings[1].tables[1].second;
+  Table read = readTable(*checks[1]->findGroup("fall_constraint"), time, time, time);
+  ASSERT_EQ(read.index1().size(), 4u);
+  ASSERT_EQ(read.index2().size(), 3u);
+  for (size_t i = 0; i < 4; i++)
+    for (size_t j = 0; j < 3; j++) {
+      EXPECT_NEAR(read.index1()[i], data_slews[i], 1e-18);
+      EXPECT_NEAR(read.index2()[j], clock_slews[j], 1e-18);
+      EXPECT_NEAR(read.value(i, j), written.value(i, j), 1e-18) << i << ", " << j;
+    }
+}
+
+TEST(Writer, BadRegisterGroupsThrow)
+{
+  LibertyHeader header = readLibertyHeaderFile(casePath("header_good.lib"));
+  std::vector<double> slews{10e-12, 100e-12, 500e-12};
+  auto message = [&](const CellGroup &cell) -> std::string {
+    std::vector<TableTemplate> templates;
+    try {
+      writeCellGroup(cell, header, templates);
+    } catch (const std::invalid_argument &error) {
+      return error.what();
+    }
+    return "";
+  };
+  EXPECT_EQ(message(flipFlop("cell_r_1", slews, slews)), "");
+
+  CellGroup cell = flipFlop("cell_r_1", slews, slews);
+  cell.pins[2].clock = true;
+  EXPECT_NE(message(cell).find("pin Q is a clock but no input"), std::string::npos);
+
+  cell = flipFlop("cell_r_1", slews, slews);
+  cell.ff.next_state = "";
+  EXPECT_NE(message(cell).find("ff IQ needs"), std::string::npos);
+
+  cell = flipFlop("cell_r_1", slews, slews);
+  cell.pins[1].timings[0].timing_type = "recovery_rising";
+  EXPECT_NE(message(cell).find("timing_type 'recovery_rising'"), std::string::npos);
+
+  cell = flipFlop("cell_r_1", slews, slews);
+  cell.pins[0].timings[0].tables[0].second = table(slews, slews, 150e-12);
+  EXPECT_NE(message(cell).find("rise_constraint of a pulse table needs one axis"),
+            std::string::npos);
+
+  cell = flipFlop("cell_r_1", slews, slews);
+  cell.pins[1].timings[0].tables[1].second = Table(slews, {}, {1e-10, 2e-10, 3e-10});
+  EXPECT_NE(message(cell).find("fall_constraint of a constraint table needs two axes"),
+            std::string::npos);
+
+  cell = flipFlop("cell_r_1", slews, slews);
+  cell.pins[1].timings[0].tables[0].first = "cell_rise";
+  EXPECT_NE(message(cell).find("setup_rising timing holds no cell_rise"), std::string::npos);
+
+  cell = flipFlop("cell_r_1", slews, slews);
+  cell.pins[2].timings[0].tables[0].first = "rise_constraint";
+  EXPECT_NE(message(cell).find("rising_edge timing holds no rise_constraint"),
+            std::string::npos);
+}
+
+// Constraint and pulse grids end below the delay grid's last slew, and
+// still leave default_max_transition alone in either cell order.
+TEST_F(MergeTest, RegisterFragmentMerges)
+{
+  writeFragment(inverter("cell_a_1", axis(5e-12, 1.5e-9, 8), axis(0.5e-15, 80e-15, 8)));
+  writeFragment(flipFlop("cell_r_1", {10e-12, 100e-12, 500e-12}, {20e-12, 200e-12, 600e-12}));
+  writeFragment(flipFlop("cell_s_1", {10e-12, 100e-12, 400e-12}, {20e-12, 200e-12, 600e-12}));
+
+  MergeResult result = mergeLibrary(input({"cell_a_1", "cell_r_1", "cell_s_1"}));
+  std::vector<std::string> names;
+  for (const TableTemplate &grid : result.templates)
+    names.push_back(grid.name);
+  EXPECT_EQ(names, (std::vector<std::string>{"delay_template_8x8_1", "pulse_template_3_1",
+                                             "constraint_template_3x3_1", "pulse_template_3_2",
+                                             "constraint_template_3x3_2"}));
+  EXPECT_EQ(result.default_max_transition, "15.000000");
+  EXPECT_EQ(mergeLibrary(input({"cell_s_1", "cell_r_1", "cell_a_1"})).default_max_transition,
+            "15.000000");
+
+  auto library = readLibertyText(result.text, "merged.lib");
+  const LibertyGroup *constraint = library->findGroup("lu_table_template",
+                                                      "constraint_template_3x3_1");
+  ASSERT_NE(constraint, nullptr);
+  EXPECT_EQ(constraint->findAttribute("variable_1")->values[0], "constrained_pin_transition");
+  EXPECT_EQ(constraint->findAttribute("variable_2")->values[0], "related_pin_transition");
+  const LibertyGroup *setup =
+    library->findGroup("cell", "cell_s_1")->findGroup("pin", "D")->findGroup("timing");
+  EXPECT_EQ(setup->findGroup("rise_constraint")->names[0], "constraint_template_3x3_2");
+  EXPECT_EQ(result.text.find("cell_r_1/"), std::string::npos);
+}
+
+// A register fragment alone has a delay grid of its own
+TEST_F(MergeTest, RegisterAloneHasItsOwnDefaultMaxTransition)
+{
+  writeFragment(flipFlop("cell_r_1", {10e-12, 100e-12, 500e-12}, {20e-12, 200e-12, 600e-12}));
+  MergeResult result = mergeLibrary(input({"cell_r_1"}));
+  EXPECT_EQ(result.default_max_transition, "15.000000");
+  ASSERT_EQ(result.templates.size(), 3u);
+  EXPECT_EQ(result.templates[2].name, "delay_template_8x8_1");
+}
+
+TEST_F(MergeTest, OneAxisTemplateReadsBack)
+{
+  writeFragment(flipFlop("cell_r_1", {10e-12, 100e-12, 500e-12}, {20e-12, 200e-12, 600e-12}));
+  std::vector<TableTemplate> local =
+    readTemplateFile((folder_ / corner / "cell_r_1.templates").string());
+  ASSERT_EQ(local.size(), 3u);
+  EXPECT_EQ(local[0].name, "cell_r_1/pulse_1");
+  EXPECT_EQ(local[0].kind, "pulse");
+  EXPECT_EQ(local[0].variable_2, "");
+  EXPECT_EQ(local[0].index_2, "");
+  EXPECT_EQ(local[1].kind, "constraint");
+
+  MergeResult result = mergeLibrary(input({"cell_r_1"}));
+  auto library = readLibertyText(result.text, "merged.lib");
+  const LibertyGroup *pulse = library->findGroup("lu_table_template", "pulse_template_3_1");
+  ASSERT_NE(pulse, nullptr);
+  EXPECT_EQ(pulse->findAttribute("variable_1")->values[0], "related_pin_transition");
+  EXPECT_EQ(pulse->findAttribute("variable_2"), nullptr);
+  EXPECT_EQ(pulse->findAttribute("index_2"), nullptr);
+  EXPECT_EQ(pulse->findAttribute("index_1")->values[0], "0.100000, 1.000000, 5.000000");
+  const LibertyGroup *timing =
+    library->findGroup("cell", "cell_r_1")->findGroup("pin", "CLK")->findGroup("timing");
+  for (const char *kind : {"rise_constraint", "fall_constraint"}) {
+    const LibertyGroup *table = timing->findGroup(kind);
+    EXPECT_EQ(table->names[0], "pulse_template_3_1");
+    EXPECT_EQ(table->findAttribute("index_2"), nullptr);
+  }
+}
+
+TEST_F(MergeTest, GarbledOneAxisTemplateFails)
+{
+  writeFragment(flipFlop("cell_r_1", {10e-12, 100e-12, 500e-12}, {20e-12, 200e-12, 600e-12}));
+  std::string path = (folder_ / corner / "cell_r_1.templates").string();
+  std::vector<TableTemplate> good = readTemplateFile(path);
+
+  std::vector<TableTemplate> templates = good;
+  templates[0].variable_2 = "related_pin_transition";
+  writeTemplateFile(path, templates);
+  std::string message = mergeMessage(input({"cell_r_1"}));
+  EXPECT_NE(message.find("cell_r_1/pulse_1 has only one of variable_2 and index_2"),
+            std::string::npos) << message;
+
+  templates = good;
+  templates[1].index_2 = "";
+  writeTemplateFile(path, templates);
+  message = mergeMessage(input({"cell_r_1"}));
+  EXPECT_NE(message.find("cell_r_1/constraint_1 has only one of variable_2 and index_2"),
+            std::string::npos) << message;
+
+  templates = good;
+  templates[0].index_1 = "0.100000, 1.0x, 5.000000";
+  writeTemplateFile(path, templates);
+  message = mergeMessage(input({"cell_r_1"}));
+  EXPECT_NE(message.find("' 1.0x', which is no number"), std::string::npos) << message;
+
+  templates = good;
+  templates[0].variable_1 = "";
+  writeTemplateFile(path, templates);
+  message = mergeMessage(input({"cell_r_1"}));
+  EXPECT_NE(message.find("has an empty field"), std::string::npos) << message;
+}
+
+// A pulse table that gains an index_2 no longer fits its one-axis template,
+// and one whose index_1 moves fails as a two-axis table does.
+TEST_F(MergeTest, TableOffItsOneAxisTemplateFails)
+{
+  writeFragment(flipFlop("cell_r_1", {10e-12, 100e-12, 500e-12}, {20e-12, 200e-12, 600e-12}));
+  fs::path fragment = folder_ / corner / "cell_r_1.lib";
+  std::stringstream text;
+  text << std::ifstream(fragment).rdbuf();
+  std::string pulse_index = "index_1 (\"0.100000, 1.000000, 5.000000\");\n          values";
+  ASSERT_NE(text.str().find(pulse_index), std::string::npos);
+
+  std::string edited = text.str();
+  edited.replace(edited.find(pulse_index), pulse_index.size(),
+                 "index_1 (\"0.100000, 1.000000, 5.000000\");\n"
+                 "          index_2 (\"0.100000\");\n          values");
+  std::ofstream(fragment) << edited;
+  std::string message = mergeMessage(input({"cell_r_1"}));
+  EXPECT_NE(message.find("index_2 differs from template pulse_template_3_1"), std::string::npos)
+    << message;
+
+  edited = text.str();
+  edited.replace(edited.find(pulse_index), pulse_index.size(),
+                 "index_1 (\"0.100000, 1.100000, 5.000000\");\n          values");
+  std::ofstream(fragment) << edited;
+  message = mergeMessage(input({"cell_r_1"}));
+  EXPECT_NE(message.find("index_1 differs from template pulse_template_3_1"), std::string::npos)
+    << message;
 }
 
 // ---------------------------------------------------------------------------

@@ -55,7 +55,8 @@ std::string attributeText(const LibertyGroup &group, const char *name)
 }
 
 // Every table refers to a template of the same grid, and every template is
-// used.
+// used. A template without variable_2 and index_2 has one axis, and its
+// tables must then have no index_2 either.
 void checkTemplates(const LibertyGroup &library, const std::string &where)
 {
   std::map<std::string, const LibertyGroup *> templates;
@@ -66,9 +67,12 @@ void checkTemplates(const LibertyGroup &library, const std::string &where)
     if (!templates.emplace(group->names[0], group).second)
       throw MergeError(where + ":" + std::to_string(group->line) + ": template " +
                        group->names[0] + " is written twice");
-    if (attributeText(*group, "index_1").empty() || attributeText(*group, "index_2").empty())
+    if (attributeText(*group, "index_1").empty())
       throw MergeError(where + ":" + std::to_string(group->line) + ": template " +
-                       group->names[0] + " has no index_1 or index_2");
+                       group->names[0] + " has no index_1");
+    if (attributeText(*group, "variable_2").empty() != attributeText(*group, "index_2").empty())
+      throw MergeError(where + ":" + std::to_string(group->line) + ": template " +
+                       group->names[0] + " has only one of variable_2 and index_2");
   }
 
   std::set<std::string> used;
@@ -143,9 +147,12 @@ std::vector<TableTemplate> readTemplateFile(const std::string &path)
             throw MergeError(path + ": template " + grid.name + " index '" + *index +
                              "' holds '" + word + "', which is no number");
       }
-      if (grid.name.empty() || grid.kind.empty() || grid.index_1.empty() ||
-          grid.index_2.empty())
+      if (grid.name.empty() || grid.kind.empty() || grid.variable_1.empty() ||
+          grid.index_1.empty())
         throw MergeError(path + ": template '" + grid.name + "' has an empty field");
+      if (grid.variable_2.empty() != grid.index_2.empty())
+        throw MergeError(path + ": template " + grid.name +
+                         " has only one of variable_2 and index_2");
       templates.push_back(grid);
     }
   } catch (const json::exception &error) {
@@ -217,8 +224,10 @@ MergeResult mergeLibrary(const MergeInput &input)
       if (!shared) {
         TableTemplate named = local;
         int &count = sizes_seen[{local.kind, {local.size1(), local.size2()}}];
-        named.name = local.kind + "_template_" + std::to_string(local.size1()) + "x" +
-                     std::to_string(local.size2()) + "_" + std::to_string(++count);
+        std::string sizes = std::to_string(local.size1());
+        if (local.size2())
+          sizes += "x" + std::to_string(local.size2());
+        named.name = local.kind + "_template_" + sizes + "_" + std::to_string(++count);
         result.templates.push_back(named);
         shared = &result.templates.back();
       }

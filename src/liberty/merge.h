@@ -46,7 +46,8 @@ struct MergeResult
 };
 
 // Header, default_max_transition, one template per distinct grid of the set,
-// then the fragments in cell order with their templates renamed. A cell with
+// then the fragments in cell order with their templates renamed
+// (delay_template_9x8_1, constraint_template_3x3_1, pulse_template_3_1). A cell with
 // a .fail record is left out only where PENDING lists it; a cell with
 // neither fragment nor record, a garbled template file, a table whose grid
 // differs from its template, or a library with no cell throws MergeError.

@@ -45,40 +45,75 @@ size_t indexCount(const std::string &index)
   return index.empty() ? 0 : 1 + std::count(index.begin(), index.end(), ',');
 }
 
+// Template kind and axes of the tables of each timing type
+struct TableAxes
+{
+  std::string kind;
+  std::string variable_1;
+  std::string variable_2;  // empty for one-axis tables
+  bool load_axis;          // index_2 is a capacitance
+  std::vector<std::string> tables;
+};
+
+TableAxes tableAxes(const std::string &timing_type)
+{
+  const std::vector<std::string> delay{"cell_rise", "rise_transition", "cell_fall",
+                                       "fall_transition"};
+  const std::vector<std::string> constraint{"rise_constraint", "fall_constraint"};
+  if (timing_type == "combinational" || timing_type == "rising_edge")
+    return {"delay", "input_net_transition", "total_output_net_capacitance", true, delay};
+  if (timing_type == "setup_rising" || timing_type == "hold_rising")
+    return {"constraint", "constrained_pin_transition", "related_pin_transition", false,
+            constraint};
+  if (timing_type == "min_pulse_width")
+    return {"pulse", "related_pin_transition", "", false, constraint};
+  throw std::invalid_argument("timing_type '" + timing_type + "' is not written");
+}
+
 // Template of this grid among the cell's own, added when new
-const TableTemplate &gridTemplate(const std::string &cell, const std::string &index_1,
-                                  const std::string &index_2,
+const TableTemplate &gridTemplate(const std::string &cell, const TableTemplate &grid,
                                   std::vector<TableTemplate> &templates)
 {
-  TableTemplate grid{"", "delay", "input_net_transition", "total_output_net_capacitance",
-                     index_1, index_2};
-  for (const TableTemplate &known : templates)
-    if (known.sameGrid(grid) && known.name.rfind(cell + "/", 0) == 0)
-      return known;
+  std::string prefix = cell + "/" + grid.kind + "_";
   int count = 1;
   for (const TableTemplate &known : templates)
-    if (known.name.rfind(cell + "/", 0) == 0)
+    if (known.name.rfind(prefix, 0) == 0) {
+      if (known.sameGrid(grid))
+        return known;
       count++;
-  grid.name = cell + "/delay_" + std::to_string(count);
+    }
   templates.push_back(grid);
+  templates.back().name = prefix + std::to_string(count);
   return templates.back();
 }
 
 void writeTable(std::ostringstream &out, const std::string &kind, const Table &table,
-                const std::string &cell, const LibertyHeader &header,
-                const std::string &indent, std::vector<TableTemplate> &templates)
+                const TableAxes &axes, const std::string &cell,
+                const LibertyHeader &header, const std::string &indent,
+                std::vector<TableTemplate> &templates)
 {
   double time = header.timeScale();
   double capacitance = header.capacitanceScale();
+  bool one_axis = axes.variable_2.empty();
+  if (one_axis != table.index2().empty())
+    throw std::invalid_argument("cell " + cell + " " + kind + " of a " + axes.kind +
+                                " table needs " + (one_axis ? "one axis" : "two axes"));
+
   std::string index_1 = indexList(table.index1(), time, time_digits);
-  std::string index_2 = indexList(table.index2(), capacitance, capacitance_digits);
-  const TableTemplate &grid = gridTemplate(cell, index_1, index_2, templates);
+  std::string index_2 = axes.load_axis
+                          ? indexList(table.index2(), capacitance, capacitance_digits)
+                          : indexList(table.index2(), time, time_digits);
+  const TableTemplate &grid = gridTemplate(
+    cell, {"", axes.kind, axes.variable_1, axes.variable_2, index_1, index_2}, templates);
   out << indent << kind << " (" << quoted(grid.name) << ") {\n";
   out << indent << "  index_1 (" << quoted(index_1) << ");\n";
-  out << indent << "  index_2 (" << quoted(index_2) << ");\n";
+  if (!one_axis)
+    out << indent << "  index_2 (" << quoted(index_2) << ");\n";
   out << indent << "  values (";
+  if (one_axis)
+    out << quoted(indexList(table.values(), time, time_digits));
   size_t columns = table.index2().size();
-  for (size_t row = 0; row < table.index1().size(); row++) {
+  for (size_t row = 0; !one_axis && row < table.index1().size(); row++) {
     std::vector<double> line;
     for (size_t column = 0; column < columns; column++)
       line.push_back(table.value(row, column));
@@ -151,11 +186,13 @@ std::string writeTableTemplate(const TableTemplate &table_template)
 {
   std::ostringstream out;
   out << "  lu_table_template (" << quoted(table_template.name) << ") {\n"
-      << "    variable_1 : " << table_template.variable_1 << ";\n"
-      << "    variable_2 : " << table_template.variable_2 << ";\n"
-      << "    index_1 (" << quoted(table_template.index_1) << ");\n"
-      << "    index_2 (" << quoted(table_template.index_2) << ");\n"
-      << "  }\n";
+      << "    variable_1 : " << table_template.variable_1 << ";\n";
+  if (!table_template.variable_2.empty())
+    out << "    variable_2 : " << table_template.variable_2 << ";\n";
+  out << "    index_1 (" << quoted(table_template.index_1) << ");\n";
+  if (!table_template.index_2.empty())
+    out << "    index_2 (" << quoted(table_template.index_2) << ");\n";
+  out << "  }\n";
   return out.str();
 }
 
@@ -172,6 +209,17 @@ std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header,
   if (!cell.footprint.empty())
     out << "    cell_footprint : " << quoted(cell.footprint) << ";\n";
 
+  const FlipFlop &ff = cell.ff;
+  if (!ff.state.empty()) {
+    if (ff.state_inverted.empty() || ff.clocked_on.empty() || ff.next_state.empty())
+      throw std::invalid_argument("cell " + cell.name + " ff " + ff.state +
+                                  " needs its inverse, clocked_on and next_state");
+    out << "    ff (" << quoted(ff.state) << "," << quoted(ff.state_inverted) << ") {\n"
+        << "      clocked_on : " << quoted(ff.clocked_on) << ";\n"
+        << "      next_state : " << quoted(ff.next_state) << ";\n"
+        << "    }\n";
+  }
+
   for (const PgPinGroup &pg_pin : cell.pg_pins) {
     out << "    pg_pin (" << quoted(pg_pin.name) << ") {\n"
         << "      pg_type : " << quoted(pg_pin.pg_type) << ";\n"
@@ -183,8 +231,13 @@ std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header,
 
   for (const PinGroup &pin : cell.pins) {
     out << "    pin (" << quoted(pin.name) << ") {\n"
-        << "      direction : " << quoted(pin.direction) << ";\n"
-        << "      related_power_pin : " << quoted(pin.related_power_pin) << ";\n"
+        << "      direction : " << quoted(pin.direction) << ";\n";
+    if (pin.clock && pin.direction != "input")
+      throw std::invalid_argument("cell " + cell.name + " pin " + pin.name +
+                                  " is a clock but no input");
+    if (pin.clock)
+      out << "      clock : \"true\";\n";
+    out << "      related_power_pin : " << quoted(pin.related_power_pin) << ";\n"
         << "      related_ground_pin : " << quoted(pin.related_ground_pin) << ";\n";
     if (pin.direction == "input") {
       if (!(pin.capacitance > 0.0))
@@ -207,15 +260,21 @@ std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header,
           << number(pin.max_capacitance / capacitance, capacitance_digits) << ";\n";
 
     for (const TimingGroup &timing : pin.timings) {
+      TableAxes axes = tableAxes(timing.timing_type);
       out << "      timing () {\n"
-          << "        related_pin : " << quoted(timing.related_pin) << ";\n"
-          << "        timing_sense : " << quoted(timing.timing_sense) << ";\n"
-          << "        timing_type : " << quoted(timing.timing_type) << ";\n";
+          << "        related_pin : " << quoted(timing.related_pin) << ";\n";
+      if (!timing.timing_sense.empty())
+        out << "        timing_sense : " << quoted(timing.timing_sense) << ";\n";
+      out << "        timing_type : " << quoted(timing.timing_type) << ";\n";
       if (!timing.when.empty())
         out << "        when : " << quoted(timing.when) << ";\n"
             << "        sdf_cond : " << quoted(timing.sdf_cond) << ";\n";
-      for (const auto &[kind, table] : timing.tables)
-        writeTable(out, kind, table, cell.name, header, "        ", templates);
+      for (const auto &[kind, table] : timing.tables) {
+        if (std::find(axes.tables.begin(), axes.tables.end(), kind) == axes.tables.end())
+          throw std::invalid_argument("cell " + cell.name + " pin " + pin.name + " " +
+                                      timing.timing_type + " timing holds no " + kind);
+        writeTable(out, kind, table, axes, cell.name, header, "        ", templates);
+      }
       out << "      }\n";
     }
     out << "    }\n";

@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "liberty/flipflop.h"
 #include "liberty/table.h"
 
 namespace acvex {
@@ -14,10 +15,15 @@ namespace acvex {
 struct LibertyHeader;
 
 // Values in SI units (s, F); the writer scales them to the library's units.
+// Delay types (combinational, rising_edge) hold cell_rise, rise_transition,
+// cell_fall and fall_transition over input slew and load. setup_rising and
+// hold_rising hold rise_constraint and fall_constraint over data slew and
+// clock slew. min_pulse_width holds rise_constraint (high pulse) and
+// fall_constraint (low pulse) over clock slew alone, one-axis tables.
 struct TimingGroup
 {
   std::string related_pin;
-  std::string timing_sense;
+  std::string timing_sense;  // none written when empty
   std::string timing_type = "combinational";
   std::string when;
   std::string sdf_cond;
@@ -31,6 +37,7 @@ struct PinGroup
   std::string function;
   std::string related_power_pin;
   std::string related_ground_pin;
+  bool clock = false;  // inputs only
   double capacitance = 0.0;
   double rise_capacitance = 0.0;
   double fall_capacitance = 0.0;
@@ -51,6 +58,7 @@ struct CellGroup
   std::string name;
   std::string footprint;
   double area = 0.0;  // um2
+  FlipFlop ff;         // written when state is set
   std::vector<PgPinGroup> pg_pins;
   std::vector<PinGroup> pins;
 };
@@ -67,10 +75,11 @@ std::string writeLibraryHead(const LibertyHeader &header, const LibraryCorner &c
 
 // One lu_table_template per distinct grid. The index lines hold the text
 // written into the tables, in library units, so grids compare as written.
+// A one-axis template has empty variable_2 and index_2.
 struct TableTemplate
 {
   std::string name;
-  std::string kind;  // delay
+  std::string kind;  // delay, constraint or pulse
   std::string variable_1;
   std::string variable_2;
   std::string index_1;
@@ -82,8 +91,11 @@ struct TableTemplate
 std::string writeTableTemplate(const TableTemplate &table_template);
 
 // Cell group whose tables refer to templates local to the cell
-// (CELL/delay_1, ...); `acvex merge` renames them library-wide. The
-// templates are appended to `templates`.
+// (CELL/delay_1, CELL/constraint_1, CELL/pulse_1, ...); `acvex merge`
+// renames them library-wide. The templates are appended to `templates`.
+// Throws std::invalid_argument on an input with no capacitance, a clock
+// that is no input, a partial ff group, an unknown timing_type or a table
+// that does not suit its timing_type.
 std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header,
                            std::vector<TableTemplate> &templates);
 
