@@ -72,6 +72,18 @@ TEST(CellTemplate, Dfxtp1)
   EXPECT_EQ(cell.supply("pwell").name, "VNB");
 }
 
+// The template names exactly the ports of the kit's subckt
+TEST(CellTemplate, Dfxtp1PortsMatchTheKit)
+{
+  CellTemplate cell = CellTemplate::readFile(sourcePath("cells/dfxtp_1.lib"));
+  std::vector<std::string> names = cell.inputs;
+  for (const SupplyPin &supply : cell.supplies)
+    names.push_back(supply.name);
+  for (const OutputPin &output : cell.outputs)
+    names.push_back(output.name);
+  EXPECT_EQ(readSubcktPorts(kitPath("spice", "sky130_fd_sc_hd.spice"), cell.name), names);
+}
+
 // clock : "false" is no clock, and an output may name the inverted state
 TEST(CellTemplate, RegisterWithBothOutputs)
 {

@@ -11,10 +11,13 @@
 
 #include <gtest/gtest.h>
 
+#include "char/cell.h"
 #include "liberty/header.h"
 #include "liberty/merge.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "map/mapcheck.h"
+#include "map/process.h"
 #include "paths.h"
 
 namespace acvex {
@@ -150,7 +153,7 @@ protected:
     fs::remove_all(folder_);
     fs::create_directories(folder_ / corner);
     header_ = readLibertyHeaderFile(casePath("header_good.lib"));
-    LibraryCorner library{corner, 1.8, 25.0, {{"VPWR", 1.8}, {"VGND", 0.0}}};
+    LibraryCorner library{corner, 1.8, 25.0, {{"VPWR", 1.8}, {"VGND", 0.0}, {"VPB", 1.8}, {"VNB", 0.0}}};
     std::ofstream(folder_ / "head.lib") << writeLibraryHead(header_, library);
     std::ofstream(folder_ / "pending") << "datapath:liberty:cell_d_1/tt_025C_1v80/present  "
                                           "failed at one point\n";
@@ -565,6 +568,100 @@ TEST_F(MergeTest, TableOffItsOneAxisTemplateFails)
   message = mergeMessage(input({"cell_r_1"}));
   EXPECT_NE(message.find("index_1 differs from template pulse_template_3_1"), std::string::npos)
     << message;
+}
+
+// Kit names and all four supply pins, so that the tools see a complete
+// library
+CellGroup withKitSupplies(CellGroup cell, const std::string &name)
+{
+  cell.name = name;
+  cell.footprint = cellFootprint(name);
+  cell.pg_pins = {{"VGND", "primary_ground", "VNB"},
+                  {"VNB", "pwell", ""},
+                  {"VPB", "nwell", ""},
+                  {"VPWR", "primary_power", "VPB"}};
+  return cell;
+}
+
+std::string readWhole(const fs::path &path)
+{
+  std::stringstream text;
+  text << std::ifstream(path).rdbuf();
+  return text.str();
+}
+
+// OpenSTA, Yosys and ABC each read a merged library of an inverter, a
+// buffer, a NAND and the register, with made-up numbers under the kit's
+// header, and print no warning. OpenSTA numbers its warnings (Warning 1297:),
+// so its log is searched for the bare word. ABC needs three combinational
+// cell classes, and it skips the register.
+TEST_F(MergeTest, RegisterLibraryReadsInTools)
+{
+  header_ = readLibertyHeaderFile(kitLibertyPath());
+  LibraryCorner library{corner, 1.8, 25.0,
+                        {{"VPWR", 1.8}, {"VGND", 0.0}, {"VPB", 1.8}, {"VNB", 0.0}}};
+  std::ofstream(folder_ / "head.lib") << writeLibraryHead(header_, library);
+
+  std::vector<double> slews = axis(5e-12, 1.5e-9, 8);
+  std::vector<double> loads = axis(0.5e-15, 80e-15, 8);
+  CellGroup inverter_1 = withKitSupplies(inverter("", slews, loads), "sky130_fd_sc_hd__inv_1");
+  writeFragment(inverter_1);
+
+  CellGroup buffer = withKitSupplies(inverter("", slews, loads), "sky130_fd_sc_hd__buf_1");
+  buffer.area = 3.75;
+  buffer.pins[1].name = "X";
+  buffer.pins[1].function = "(A)";
+  buffer.pins[1].timings[0].timing_sense = "positive_unate";
+  writeFragment(buffer);
+
+  CellGroup nand = withKitSupplies(inverter("", slews, loads), "sky130_fd_sc_hd__nand2_1");
+  nand.area = 3.75;
+  nand.pins.insert(nand.pins.begin() + 1, inputPin("B", 2.2e-15));
+  nand.pins[2].function = "(!(A&B))";
+  nand.pins[2].timings.push_back(nand.pins[2].timings[0]);
+  nand.pins[2].timings[1].related_pin = "B";
+  writeFragment(nand);
+
+  writeFragment(withKitSupplies(flipFlop("", {10e-12, 100e-12, 500e-12},
+                                         {20e-12, 200e-12, 600e-12}),
+                                "sky130_fd_sc_hd__dfxtp_1"));
+  MergeResult result = mergeLibrary(
+    input({"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1",
+           "sky130_fd_sc_hd__dfxtp_1"}));
+  std::string path = (folder_ / "register_library.lib").string();
+  std::ofstream(path) << result.text;
+  ASSERT_NE(result.text.find("pulse_template_3_1"), std::string::npos);
+
+  // OpenSTA
+  std::ofstream(folder_ / "read.tcl")
+    << "read_liberty " << path << "\n"
+    << "puts \"cells [llength [get_lib_cells */*]]\"\n";
+  std::string sta_log = (folder_ / "sta.log").string();
+  ChildResult sta = runChild({"sta", "-no_init", "-no_splash", "-exit",
+                              (folder_ / "read.tcl").string()}, {}, sta_log, 60.0);
+  std::string text = readWhole(sta_log);
+  EXPECT_TRUE(sta.passed()) << sta.describe();
+  EXPECT_FALSE(std::regex_search(text, std::regex("warning|error", std::regex::icase)))
+    << text;
+  EXPECT_NE(text.find("cells 4\n"), std::string::npos) << text;
+
+  // Yosys
+  std::string yosys_log = (folder_ / "yosys.log").string();
+  ChildResult yosys = runChild({"yosys", "-p", "read_liberty -lib " + path}, {}, yosys_log,
+                               60.0);
+  text = readWhole(yosys_log);
+  EXPECT_TRUE(yosys.passed()) << yosys.describe();
+  EXPECT_FALSE(findYosysProblem(text, 1)) << text;
+  EXPECT_NE(text.find("Imported 4 cell types"), std::string::npos) << text;
+
+  // ABC
+  std::string abc_log = (folder_ / "abc.log").string();
+  ChildResult abc = runChild({"yosys-abc", "-c", "read_lib " + path}, {}, abc_log, 60.0);
+  text = readWhole(abc_log);
+  EXPECT_TRUE(abc.passed()) << abc.describe();
+  EXPECT_EQ(checkAbcRead(text, path, abc_log, 1), 3) << text;
+  EXPECT_EQ(text.find("cannot"), std::string::npos) << text;
+  EXPECT_NE(text.find("(1 skipped: 1 seq;"), std::string::npos) << text;
 }
 
 // ---------------------------------------------------------------------------
