@@ -144,6 +144,11 @@ which the function depends on that input, one timing group is written with
 that assignment as `when` and `sdf_cond` and the timing_sense that the
 function gives there. The arcs of this release are listed in the table below.
 
+A register template also holds one ff group, and its clock input is marked
+`clock : "true"`. The output functions may then name the ff state variables
+(Q of dfxtp_1 has function `IQ`), next_state may name inputs only, and
+clocked_on must name an input marked as a clock.
+
 | Cell     | Output function      | Timing groups (related pin, when, sense)                      |
 |----------|----------------------|---------------------------------------------------------------|
 | inv_1    | `(!A)`               | A, none, negative_unate                                       |
@@ -181,15 +186,24 @@ templates that its tables refer to (CELL.templates), one per distinct grid of
 the cell. The grids are known only after refinement. `acvex merge` then
 builds the library of a set at one corner from the opening and the set's
 cell groups in the order of its cell list. It gives every distinct grid of
-the set one lu_table_template that carries its index_1 and index_2, named
-after its kind and size (delay_template_9x8_1), points every table at it,
+the set one lu_table_template that carries its index lines, named after its
+kind and size, points every table at it,
 and reads the library back to check that each table's index lines equal its
 template's. ABC's Liberty reader takes the table sizes from the template and
 crashes on a template without index lines. The merge also writes
-default_max_transition, the least last slew index of the set's grids, which
-every table of the corner covers. A cell that failed at the corner is left
+default_max_transition, the least last input_net_transition index of the
+set's grids, which every delay table of the corner covers. A cell that failed at the corner is left
 out only where signoff/pending lists it as
 SET:liberty:CELL/CORNER/present, and the merge stops otherwise.
+
+The template kinds are given below. A pulse table has one axis, so its
+template holds variable_1 and index_1 only.
+
+| Kind       | Timing types                 | variable_1                 | variable_2                   | Merged name                 |
+|------------|------------------------------|----------------------------|------------------------------|-----------------------------|
+| delay      | combinational, rising_edge   | input_net_transition       | total_output_net_capacitance | delay_template_9x8_1        |
+| constraint | setup_rising, hold_rising    | constrained_pin_transition | related_pin_transition       | constraint_template_3x3_1   |
+| pulse      | min_pulse_width              | related_pin_transition     | none                         | pulse_template_3_1          |
 
 The library sets of this release are given below.
 
