@@ -20,8 +20,9 @@ endif
 # ----------------------------------------------------------------------------
 # library sets
 
-DATAPATH_CELLS   := inv_1 buf_1 nand2_1 xor2_1
+DATAPATH_CELLS   := inv_1 buf_1 nand2_1 xor2_1 dfxtp_1
 DATAPATH_CORNERS := tt_025C_1v80 tt_025C_1v40
+REGISTER_CELLS   := dfxtp_1
 
 # Temperature field of a corner name (025C), and the corners at it
 temp_of     = $(word 2,$(subst _, ,$(1)))
@@ -30,6 +31,10 @@ empty       :=
 space       := $(empty) $(empty)
 comma       := ,
 DATAPATH_TEMPS := $(sort $(foreach c,$(DATAPATH_CORNERS),$(call temp_of,$(c))))
+
+# Run folder of a cell at a corner: a register has one job a corner, so
+# that its constraint searches run side by side.
+job_of = $(if $(filter $(1),$(REGISTER_CELLS)),$(1).$(2),$(1).$(call temp_of,$(2)))
 
 .PHONY: all build unit check test datapath samples runstats clean-lib
 all: datapath
@@ -48,6 +53,7 @@ unit: build
 
 # Flow checks on the written libraries
 check: datapath
+	$(MAKE) offgrid
 	cd $(BUILD)/cmake && ctest -L flow --output-on-failure -j $(JOBS)
 
 test: unit check
@@ -88,7 +94,22 @@ $(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/cell.sp decks/chain.sp
 	  --netlist $(BUILD)/netlist/$(KIT)__$(1).spice \
 	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice
 endef
-$(foreach cell,$(DATAPATH_CELLS),$(foreach temp,$(DATAPATH_TEMPS),$(eval $(call job_rule,$(cell),$(temp)))))
+$(foreach cell,$(filter-out $(REGISTER_CELLS),$(DATAPATH_CELLS)),$(foreach temp,$(DATAPATH_TEMPS),$(eval $(call job_rule,$(cell),$(temp)))))
+
+# A register at one corner
+define register_rule
+$(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/register.sp decks/chain.sp \
+    $(BUILD)/kit/header.json $(BUILD)/netlist/$(KIT)__$(1).spice \
+    $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | build
+	rm -rf $(BUILD)/run/$(1).$(2)
+	mkdir -p $(BUILD)/run/$(1).$(2)
+	$(LAUNCH) $(ACVEX) char --cell cells/$(1).lib --deck decks/register.sp \
+	  --chain-cell cells/inv_1.lib --header $(BUILD)/kit/header.json --corners $(2) \
+	  --run $(BUILD)/run/$(1).$(2) --lib $(BUILD)/lib \
+	  --netlist $(BUILD)/netlist/$(KIT)__$(1).spice \
+	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice
+endef
+$(foreach cell,$(REGISTER_CELLS),$(foreach corner,$(DATAPATH_CORNERS),$(eval $(call register_rule,$(cell),$(corner)))))
 
 # ----------------------------------------------------------------------------
 # merge: header, templates, fragments in cell-list order
@@ -97,7 +118,7 @@ $(foreach cell,$(DATAPATH_CELLS),$(foreach temp,$(DATAPATH_TEMPS),$(eval $(call 
 # lists it; acvex merge stops otherwise.
 define merge_rule
 $(BUILD)/lib/$(1)/$(3).lib: $(BUILD)/lib/head/$(3).lib signoff/pending \
-    $(foreach cell,$(2),$(BUILD)/run/$(cell).$(call temp_of,$(3))/summary.json)
+    $(foreach cell,$(2),$(BUILD)/run/$(call job_of,$(cell),$(3))/summary.json)
 	mkdir -p $$(dir $$@)
 	$(ACVEX) merge --set $(1) --corner $(3) --head $$< --fragments $(BUILD)/lib/$(3) \
 	  --cells $(subst $(space),$(comma),$(strip $(addprefix $(KIT)__,$(2)))) \
@@ -119,7 +140,27 @@ runstats:
 	$(ACVEX) runstats $(wildcard $(BUILD)/run/*/summary.json)
 
 clean-lib:
-	rm -rf $(BUILD)/lib $(BUILD)/run $(BUILD)/kit $(BUILD)/netlist
+	rm -rf $(BUILD)/lib $(BUILD)/run $(BUILD)/kit $(BUILD)/netlist $(BUILD)/offgrid
+
+# ----------------------------------------------------------------------------
+# off-grid setup, hold and pulse width check
+
+# Direct searches against the written libraries as they stand: the targets
+# remake nothing, so a changed netlist is checked against unchanged tables.
+OFFGRID_CHECKS := $(foreach cell,$(REGISTER_CELLS),$(foreach corner,$(DATAPATH_CORNERS),offgrid-$(cell).$(corner)))
+
+.PHONY: offgrid $(OFFGRID_CHECKS)
+offgrid: $(OFFGRID_CHECKS)
+
+$(OFFGRID_CHECKS): offgrid-%:
+	rm -rf $(BUILD)/offgrid/$*
+	mkdir -p $(BUILD)/offgrid/$*
+	$(LAUNCH) $(ACVEX) offgrid --cell cells/$(word 1,$(subst ., ,$*)).lib \
+	  --deck decks/register.sp --chain-cell cells/inv_1.lib \
+	  --header $(BUILD)/kit/header.json --corners $(word 2,$(subst ., ,$*)) \
+	  --run $(BUILD)/offgrid/$* --library $(BUILD)/lib/datapath \
+	  --netlist $(BUILD)/netlist/$(KIT)__$(word 1,$(subst ., ,$*)).spice \
+	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice --pending signoff/pending
 
 # ----------------------------------------------------------------------------
 # mapping check

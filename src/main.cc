@@ -38,6 +38,11 @@ const char *const usage_text =
   "       [--chain-deck decks/chain.sp] [--kit KIT] [--decks-only]\n"
   "      characterise one cell at one temperature across its corners;\n"
   "      --decks-only writes the filled decks to the run folder and stops\n"
+  "  offgrid --cell CELL.lib --header HEADER.json --corners C1,C2 --run DIR\n"
+  "          --library DIR --netlist CELL.spice --chain-netlist INV.spice\n"
+  "          [--deck decks/register.sp] [--pending PENDING] [--seed N]\n"
+  "      direct setup, hold and pulse width searches at off-grid points of the\n"
+  "      register's tables in DIR/CORNER.lib, bound 3 ps; exits 1 on a miss\n"
   "  merge --set SET --corner CORNER --head HEAD.lib --fragments DIR\n"
   "        --cells CELL1,CELL2 --pending PENDING --out LIB\n"
   "      one library of a set from its header and the cells' fragments\n"
@@ -154,12 +159,15 @@ int libhead(int argc, char **argv)
   return 0;
 }
 
-int characterise(int argc, char **argv)
+int characterise(int argc, char **argv, bool offgrid)
 {
-  auto options = parseOptions(argc, argv,
-                              {"cell", "chain-cell", "header", "corners", "run", "lib",
-                               "netlist", "chain-netlist", "deck", "chain-deck", "kit"},
-                              {"decks-only"});
+  std::vector<std::string> known{"cell", "chain-cell", "header", "corners", "run",
+                                 "netlist", "chain-netlist", "deck", "chain-deck", "kit"};
+  for (const char *name : offgrid ? std::vector<const char *>{"library", "pending", "seed"}
+                                  : std::vector<const char *>{"lib"})
+    known.push_back(name);
+  auto options = parseOptions(argc, argv, known, offgrid ? std::vector<std::string>{}
+                                                         : std::vector<std::string>{"decks-only"});
   acvex::Kit kit = acvex::Kit::find(options.count("kit") ? options["kit"] : "sky130_fd_sc_hd",
                                     pdkRoot());
   acvex::JobOptions job;
@@ -174,8 +182,24 @@ int characterise(int argc, char **argv)
   job.models = kit.modelLibrary();
   job.corners = splitList(required(options, "corners"));
   job.run_folder = required(options, "run");
-  job.library_folder = required(options, "lib");
   job.decks_only = options.count("decks-only") > 0;
+  if (offgrid) {
+    job.library_folder = job.run_folder;
+    job.offgrid_library = required(options, "library");
+    job.pending = options.count("pending") ? options["pending"] : "";
+    if (options.count("seed")) {
+      char *end = nullptr;
+      job.offgrid_seed = std::strtoull(options["seed"].c_str(), &end, 10);
+      if (options["seed"].empty() || *end)
+        throw UsageError("--seed takes a whole number, not '" + options["seed"] + "'");
+    }
+    int failed = acvex::runCharacterisation(job);
+    if (failed)
+      std::cerr << "acvex offgrid: " << job.cell_template << " missed at " << failed
+                << " corner(s)\n";
+    return failed ? 1 : 0;
+  }
+  job.library_folder = required(options, "lib");
   int failed = acvex::runCharacterisation(job);
   if (failed)
     std::cerr << "acvex char: " << job.cell_template << " failed at " << failed
@@ -263,7 +287,9 @@ int main(int argc, char **argv)
     if (command == "libhead")
       return libhead(argc, argv);
     if (command == "char")
-      return characterise(argc, argv);
+      return characterise(argc, argv, false);
+    if (command == "offgrid")
+      return characterise(argc, argv, true);
     if (command == "merge")
       return merge(argc, argv);
     if (command == "runstats")

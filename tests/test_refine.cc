@@ -162,7 +162,8 @@ TEST(Retries, AtMostTwo)
     withRetries<double>(2, failAlways);
     FAIL() << "a point that always fails was measured";
   } catch (const std::runtime_error &error) {
-    EXPECT_NE(std::string(error.what()).find("no convergence 2"), std::string::npos);
+    EXPECT_NE(std::string(error.what()).find("first: no convergence 0"), std::string::npos);
+    EXPECT_NE(std::string(error.what()).find("last: no convergence 2"), std::string::npos);
   }
   EXPECT_EQ(calls, 3);
 }

@@ -104,3 +104,26 @@ TEST(Session, OneSessionPerProcess)
   SpiceSession session;
   EXPECT_THROW(SpiceSession second, SpiceError);
 }
+
+// A PWL set by alter reaches the circuit, and one too long for ngspice's
+// command line is refused before it is sent, because ngspice would cut or
+// garble it without an error.
+TEST(Session, PwlAlterAndItsLengthLimit)
+{
+  SpiceSession session;
+  session.load({"* pwl", "vp p 0 pwl(0 0 1 0)", "rp p 0 1k", ".end"});
+  session.alterPwl("vp", {{0.0, 0.0}, {100e-12, 0.0}, {200e-12, 1.2}, {2e-9, 1.2}});
+  Waveforms wave = session.transient(1e-12, 400e-12, 1e-12, {"p"});
+  EXPECT_NEAR(sampleAt(wave.time, wave["p"], 150e-12), 0.6, 1e-6);
+  EXPECT_NEAR(wave["p"].back(), 1.2, 1e-6);
+
+  // Forty breakpoint pairs, as a step guard source holds, fit
+  std::vector<std::pair<double, double>> guard{{0.0, 0.0}};
+  for (int i = 1; i <= 40; i++)
+    guard.push_back({1.234567891e-9 + i * 2.000000001e-12, i % 2});
+  EXPECT_NO_THROW(session.alterPwl("vp", guard));
+  for (int i = 41; i <= 60; i++)
+    guard.push_back({1.234567891e-9 + i * 2.000000001e-12, i % 2});
+  EXPECT_THROW(session.alterPwl("vp", guard), SpiceError);
+  EXPECT_THROW(session.alterPwl("vp", {{0.0, 0.0}}), SpiceError);
+}

@@ -27,9 +27,12 @@
 #include "char/grid.h"
 #include "char/measure.h"
 #include "char/netlist.h"
+#include "char/offgrid.h"
 #include "char/refine.h"
+#include "char/sequential.h"
 #include "liberty/header.h"
 #include "liberty/merge.h"
+#include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "spice/deck.h"
 #include "spice/session.h"
@@ -52,6 +55,8 @@ constexpr int index_points = 8;
 constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
 constexpr double start_offset = 10e-12;      // s, before the first edge
 constexpr double settle_fraction = 0.01;     // of the rail
+const std::vector<double> clock_index{20e-12, 50e-12, 150e-12};  // s, every corner
+constexpr int guard_sources = 30;            // register deck, step guard
 
 // A point that could not be measured, kept for the failure record.
 class PointError : public std::runtime_error
@@ -83,6 +88,12 @@ std::string format(double value)
   char buffer[64];
   std::snprintf(buffer, sizeof buffer, "%.6g", value);
   return buffer;
+}
+
+std::string attributeOf(const LibertyGroup &group, const std::string &name)
+{
+  const LibertyAttribute *attribute = group.findAttribute(name);
+  return attribute && attribute->values.size() == 1 ? attribute->values[0] : "";
 }
 
 // Output edges seen after the input's rising and falling ramps.
@@ -149,9 +160,17 @@ private:
                                           double slew, double load);
 
   RefinedTables characteriseArc(const CombinationalArc &arc);
+  SequentialSetup registerSetup();
+  void characteriseRegister(CellGroup &cell, json &record);
+  bool checkRegisterOffgrid(const Corner &corner, json &record);
   std::string arcName(const CombinationalArc &arc) const;
   void writeFragment(const Corner &corner, const CellGroup &cell);
   void writeFailure(const Corner &corner, const std::string &reason);
+
+  std::string dataPin() const
+  {
+    return cell_.inputs[0] == cell_.clocks.at(0) ? cell_.inputs[1] : cell_.inputs[0];
+  }
 
   double longerRamp(double slew) const
   {
@@ -219,6 +238,17 @@ Characteriser::Characteriser(const JobOptions &options) :
   chain_ports_ = readSubcktPorts(options_.chain_netlist, chain_cell_.name);
   area_ = readMacroArea(options_.lef, cell_.name);
 
+  if (!options_.offgrid_library.empty() && !cell_.isRegister())
+    throw std::runtime_error("the off-grid check takes a register; " + cell_.name +
+                             " has no ff group");
+  if (cell_.isRegister()) {
+    if (cell_.clocks.size() != 1 || cell_.inputs.size() != 2 || cell_.outputs.size() != 1 ||
+        cell_.ff.next_state != dataPin() || cell_.outputs[0].function != cell_.ff.state)
+      throw std::runtime_error(options_.cell_template + ": register " + cell_.name +
+                               " is not a D flip-flop with one clock, one data pin and Q; "
+                               "no other register kind is characterised yet");
+    return;
+  }
   for (const OutputPin &output : cell_.outputs) {
     BoolFunction function(output.function);
     for (CombinationalArc &arc : deriveArcs(output.name, function, cell_.inputs))
@@ -270,8 +300,9 @@ void Characteriser::writeDeckCopy(const std::vector<std::string> &lines,
 void Characteriser::prepareFolders()
 {
   std::vector<fs::path> folders{options_.run_folder};
-  for (const Corner &corner : corners_)
-    folders.push_back(fs::path(options_.library_folder) / corner.name());
+  if (options_.offgrid_library.empty())
+    for (const Corner &corner : corners_)
+      folders.push_back(fs::path(options_.library_folder) / corner.name());
   for (const fs::path &folder : folders) {
     std::error_code error;
     fs::create_directories(folder, error);
@@ -366,10 +397,11 @@ std::vector<std::string> Characteriser::cellDeckLines()
   std::map<std::string, std::string> signals;
   std::string sources;
   std::vector<std::string> saves;
+  // Registers take piecewise-linear clock and data waveforms
+  std::string waveform = cell_.isRegister() ? " 0 pwl(0 0 1 0)\n" : " 0 pulse(0 0 1 10p 10p 1 2)\n";
   for (const std::string &input : cell_.inputs) {
     signals[input] = nodeName(input);
-    sources += sourceName(input) + ' ' + nodeName(input) +
-               " 0 pulse(0 0 1 10p 10p 1 2)\n";
+    sources += sourceName(input) + ' ' + nodeName(input) + waveform;
     saves.push_back(nodeName(input));
     saves.push_back(sourceName(input) + "#branch");
   }
@@ -380,8 +412,17 @@ std::vector<std::string> Characteriser::cellDeckLines()
     saves.push_back(nodeName(output.name));
   }
 
+  std::map<std::string, std::string> fields;
+  if (cell_.isRegister()) {
+    std::string guard;
+    for (int i = 1; i <= guard_sources; i++)
+      guard += "vguard" + std::to_string(i) + " guard" + std::to_string(i) +
+               " 0 pwl(0 0 1 0)\nrguard" + std::to_string(i) + " guard" + std::to_string(i) +
+               " 0 1meg\n";
+    fields["step_guard"] = guard;
+  }
   DeckTemplate deck = DeckTemplate::readFile(options_.deck);
-  return deck.fill({
+  fields.insert({
     {"models", options_.models},
     {"process", corners_.front().process},
     {"netlist", fs::absolute(options_.netlist).string()},
@@ -393,6 +434,7 @@ std::vector<std::string> Characteriser::cellDeckLines()
     {"temperature", format(corners_.front().temperature)},
     {"saves", saveLine(saves)},
   });
+  return deck.fill(fields);
 }
 
 void Characteriser::setCorner(const Corner &corner)
@@ -633,12 +675,256 @@ RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc)
 }
 
 // ---------------------------------------------------------------------------
+// Registers
+
+SequentialSetup Characteriser::registerSetup()
+{
+  std::string clock = cell_.clocks.at(0);
+  std::string data = dataPin();
+  const OutputPin &output = cell_.outputs.at(0);
+  SequentialSetup setup;
+  setup.session = session_.get();
+  setup.header = header_;
+  setup.vdd = vdd_;
+  setup.stage_delay = stage_delay_;
+  setup.slew_index = slew_index_;
+  setup.load_index = load_index_;
+  setup.clock_index = clock_index;
+  setup.constraint_load = load_index_[(load_index_.size() - 1) / 2];
+  setup.step_bound = options_.constraint_step;
+  setup.retries = options_.retries;
+  setup.settle_doublings = options_.settle_doublings;
+  setup.max_index_points = options_.max_index_points;
+  setup.clock_source = sourceName(clock);
+  setup.data_source = sourceName(data);
+  for (int i = 1; i <= guard_sources; i++)
+    setup.guard_sources.push_back("vguard" + std::to_string(i));
+  setup.output_load = loadName(output.name);
+  setup.clock_node = nodeName(clock);
+  setup.data_node = nodeName(data);
+  setup.output_node = nodeName(output.name);
+  return setup;
+}
+
+// A constraint arc that misses 3 ps within the point cap, or a job whose
+// noise floor is over 1 ps, leaves its arcs out of the fragment; each is
+// listed in CELL.omitted with its measured error.
+void Characteriser::characteriseRegister(CellGroup &cell, json &record)
+{
+  std::string clock = cell_.clocks.at(0);
+  std::string data = dataPin();
+  const OutputPin &output = cell_.outputs.at(0);
+  std::string power = cell_.supply("primary_power").name;
+  std::string ground = cell_.supply("primary_ground").name;
+
+  SequentialCharacteriser bench(registerSetup());
+  int transients_before = session_->transientCount();
+  auto stage = [&](const char *name) {
+    record["register_transients"][name] = session_->transientCount() - transients_before;
+    transients_before = session_->transientCount();
+  };
+
+  try {
+    cell.ff = cell_.ff;
+
+    // Input pins
+    double middle_slew = slew_index_[(slew_index_.size() - 1) / 2];
+    double middle_load = load_index_[(load_index_.size() - 1) / 2];
+    PinGroup clock_pin, data_pin;
+    for (PinGroup *pin : {&clock_pin, &data_pin}) {
+      pin->name = pin == &clock_pin ? clock : data;
+      pin->direction = "input";
+      pin->clock = pin == &clock_pin;
+      pin->related_power_pin = power;
+      pin->related_ground_pin = ground;
+      pin->max_transition = slew_index_.back();
+      auto [rise, fall] = bench.pinCharge(sourceName(pin->name),
+                                          sourceName(pin->name) + "#branch", middle_slew,
+                                          middle_load);
+      PinCapacitance charge = largestCapacitance({{rise, fall}});
+      pin->rise_capacitance = charge.rise;
+      pin->fall_capacitance = charge.fall;
+      pin->capacitance = charge.larger();
+      record["capacitance_ff"][pin->name] = {rise * 1e15, fall * 1e15};
+    }
+    stage("capacitance");
+
+    // Clock to Q
+    PinGroup q;
+    q.name = output.name;
+    q.direction = "output";
+    q.function = output.function;
+    q.related_power_pin = power;
+    q.related_ground_pin = ground;
+    q.max_capacitance = load_index_.back();
+    RefinedTables delays = bench.clockToOutput();
+    TimingGroup edge;
+    edge.related_pin = clock;
+    edge.timing_sense = "non_unate";
+    edge.timing_type = "rising_edge";
+    for (const char *kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+      edge.tables.emplace_back(kind, delays.tables.at(kind));
+    q.timings.push_back(edge);
+    record["arcs"].push_back({
+      {"related_pin", clock},
+      {"timing_type", "rising_edge"},
+      {"slew_points", delays.index1.size()},
+      {"load_points", delays.index2.size()},
+      {"checks", delays.checks},
+      {"refinements", delays.refinements},
+      {"largest_check_error_ps", delays.largest_error * 1e12},
+      {"largest_check_error_pct", delays.largest_error_percent},
+    });
+    stage("clock_to_output");
+
+    // Setup and hold
+    json omitted = json::array();
+    std::map<std::string, RefinedTables> constraints;
+    for (TrialKind kind : {TrialKind::setup, TrialKind::hold}) {
+      std::string type = kind == TrialKind::setup ? "setup_rising" : "hold_rising";
+      try {
+        constraints.emplace(type, bench.constraintTables(kind));
+      } catch (const RefineError &error) {
+        omitted.push_back({{"arc", type},
+                           {"reason", error.what()},
+                           {"error_ps", error.miss().error() * 1e12}});
+      }
+      stage(type == "setup_rising" ? "setup" : "hold");
+    }
+
+    // Noise floor, at a point of the setup table
+    double guess = constraints.count("setup_rising")
+                     ? constraints.at("setup_rising").tables.at("rise_constraint")
+                         .lookup(bench.noiseDataSlew(), bench.noiseClockSlew())
+                     : 0.0;
+    auto [first, shifted] = bench.noiseFloorSearches(guess);
+    double floor = noiseFloor(first, shifted);
+    record["noise_floor_ps"] = floor * 1e12;
+    stage("noise_floor");
+    if (noiseFloorExceeds(floor)) {
+      for (const auto &[type, tables] : constraints)
+        omitted.push_back({{"arc", type},
+                           {"reason", "noise floor " + format(floor * 1e12) +
+                                        " ps is over 1 ps"},
+                           {"error_ps", floor * 1e12}});
+      constraints.clear();
+    }
+    for (const auto &[type, tables] : constraints) {
+      TimingGroup timing;
+      timing.related_pin = clock;
+      timing.timing_type = type;
+      for (const char *kind : {"rise_constraint", "fall_constraint"})
+        timing.tables.emplace_back(kind, tables.tables.at(kind));
+      data_pin.timings.push_back(timing);
+      record["arcs"].push_back({
+        {"related_pin", clock},
+        {"pin", data},
+        {"timing_type", type},
+        {"data_points", tables.index1.size()},
+        {"clock_points", tables.index2.size()},
+        {"checks", tables.checks},
+        {"refinements", tables.refinements},
+        {"largest_check_error_ps", tables.largest_error * 1e12},
+      });
+    }
+
+    // Pulse widths
+    TimingGroup pulse;
+    pulse.related_pin = clock;
+    pulse.timing_type = "min_pulse_width";
+    for (const auto &[kind, table] : bench.pulseWidthTables())
+      pulse.tables.emplace_back(kind, table);
+    clock_pin.timings.push_back(pulse);
+    stage("pulse_width");
+
+    cell.pins.push_back(clock_pin);
+    cell.pins.push_back(data_pin);
+    cell.pins.push_back(q);
+    record["omitted"] = omitted;
+    record["trials"] = bench.trials();
+    json searches = json::array();
+    for (const SearchRecord &search : bench.searches())
+      searches.push_back({search.kind, search.captured ? 1 : 0, search.data_slew * 1e12,
+                          search.clock_slew * 1e12, search.value * 1e12, search.trials});
+    record["searches"] = searches;
+  } catch (const MeasureError &error) {
+    failed_points_++;
+    throw PointError(error.what());
+  } catch (const SpiceError &error) {
+    failed_points_++;
+    throw PointError(error.what());
+  } catch (const RefineError &error) {
+    failed_points_++;
+    throw PointError("clock to " + output.name + ": " + error.what());
+  } catch (const std::runtime_error &error) {
+    failed_points_++;
+    throw PointError(error.what());
+  }
+}
+
+// Direct searches at off-grid points of the corner's written library,
+// against its interpolated tables. Every point is printed; any miss, a
+// missing table or a failed search fails the corner.
+bool Characteriser::checkRegisterOffgrid(const Corner &corner, json &record)
+{
+  std::string clock = cell_.clocks.at(0);
+  std::string library_path =
+    (fs::path(options_.offgrid_library) / (corner.name() + ".lib")).string();
+  std::string title = cell_.name + " at " + corner.name() + " against " + library_path;
+  std::vector<OffgridPoint> points;
+  try {
+    std::unique_ptr<LibertyGroup> library = readLibertyFile(library_path);
+    if (attributeOf(*library, "time_unit") != header_.time_unit)
+      throw OffgridError(library_path + ": time_unit is not the header's " +
+                         header_.time_unit);
+    std::vector<std::string> omitted;
+    for (const char *arc : {"setup_rising", "hold_rising", "min_pulse_width"})
+      if (!options_.pending.empty() &&
+          pendingHasRow(options_.pending,
+                        "acvex:omitted:" + cell_.name + "/" + corner.name() + "/" + arc))
+        omitted.push_back(arc);
+    std::vector<ConstraintEntry> entries = registerConstraints(
+      *library, cell_.name, clock, dataPin(), header_.timeScale(), omitted);
+
+    SequentialCharacteriser bench(registerSetup());
+    DirectSearch search = [&](TrialKind kind, bool captured, double data_slew,
+                              double clock_slew, double guess) {
+      if (data_slew == 0.0)
+        data_slew = slew_index_.front();
+      return bench.search(kind, captured, data_slew, clock_slew, guess, 4 * constraint_bound);
+    };
+    points = checkOffgrid(entries, search, options_.offgrid_seed);
+    record["trials"] = bench.trials();
+  } catch (const std::runtime_error &error) {
+    std::string text = title + "\nFAIL: " + error.what() + "\n";
+    std::fputs(text.c_str(), stdout);
+    record["status"] = "failed";
+    record["failure"] = error.what();
+    return false;
+  }
+
+  std::string text = offgridReport(title, points);
+  std::fputs(text.c_str(), stdout);
+  std::ofstream(fs::path(options_.run_folder) / ("offgrid." + corner.name() + ".txt")) << text;
+  bool passed = offgridPasses(points);
+  record["status"] = passed ? "passed" : "failed";
+  json listed = json::array();
+  for (const OffgridPoint &point : points)
+    listed.push_back({point.table, point.x1 * 1e12, point.x2 * 1e12,
+                      point.table_value * 1e12, point.direct * 1e12, point.error() * 1e12});
+  record["points"] = listed;
+  record["worst_error_ps"] = points.empty() ? 0.0 : worstPoint(points).error() * 1e12;
+  return passed;
+}
+
+// ---------------------------------------------------------------------------
 // Output
 
 void Characteriser::writeFragment(const Corner &corner, const CellGroup &cell)
 {
   fs::path folder = fs::path(options_.library_folder) / corner.name();
   fs::remove(folder / (cell_.name + ".fail"));
+  fs::remove(folder / (cell_.name + ".omitted"));
   std::vector<TableTemplate> templates;
   std::string group = writeCellGroup(cell, header_, templates);
   writeTemplateFile((folder / (cell_.name + ".templates")).string(), templates);
@@ -655,6 +941,7 @@ void Characteriser::writeFailure(const Corner &corner, const std::string &reason
   fs::path folder = fs::path(options_.library_folder) / corner.name();
   fs::remove(folder / (cell_.name + ".lib"));
   fs::remove(folder / (cell_.name + ".templates"));
+  fs::remove(folder / (cell_.name + ".omitted"));
   std::ofstream out(folder / (cell_.name + ".fail"));
   out << cell_.name << ' ' << corner.name() << ": " << reason << '\n';
 }
@@ -686,7 +973,8 @@ int Characteriser::run()
     record["corner"] = corner.name();
     auto failCorner = [&](const Corner &failed, const std::string &reason) {
       failed_corners++;
-      writeFailure(failed, reason);
+      if (options_.offgrid_library.empty())
+        writeFailure(failed, reason);
       record["status"] = "failed";
       record["failure"] = reason;
     };
@@ -703,6 +991,13 @@ int Characteriser::run()
       slew_index_ = geometricIndex(first_slew, last_slew_nominal * k_, index_points);
       load_index_ = geometricIndex(first_load, last_load, index_points);
       current_loads_.clear();
+      if (!options_.offgrid_library.empty()) {
+        if (!checkRegisterOffgrid(corner, record))
+          failed_corners++;
+        record["transients"] = session_->transientCount() - transients_before;
+        summary_["corners"].push_back(record);
+        continue;
+      }
       expected_delay_ = stage_delay_;
       expected_window_ = 0.0;
 
@@ -714,72 +1009,82 @@ int Characteriser::run()
         cell.pg_pins.push_back({supply.name, supply.pg_type, supply.related_bias_pin});
       std::string power = cell_.supply("primary_power").name;
       std::string ground = cell_.supply("primary_ground").name;
-
-      // Input pins
-      double middle_slew = slew_index_[(slew_index_.size() - 1) / 2];
-      double middle_load = load_index_[(load_index_.size() - 1) / 2];
-      for (const std::string &input : cell_.inputs) {
-        PinGroup pin;
-        pin.name = input;
-        pin.direction = "input";
-        pin.related_power_pin = power;
-        pin.related_ground_pin = ground;
-        pin.max_transition = slew_index_.back();
-        std::vector<std::map<std::string, bool>> states;
-        for (const CombinationalArc &arc : arcs_)
-          if (arc.related_pin == input)
-            states.push_back(arc.side_state);
-        if (states.empty())
-          states.push_back({});
-        std::vector<PinCapacitance> charges;
-        for (const auto &state : states) {
-          auto [rise, fall] = measureCharge(input, state, middle_slew, middle_load);
-          charges.push_back({rise, fall});
+      if (cell_.isRegister()) {
+        characteriseRegister(cell, record);
+      } else {
+        // Input pins
+        double middle_slew = slew_index_[(slew_index_.size() - 1) / 2];
+        double middle_load = load_index_[(load_index_.size() - 1) / 2];
+        for (const std::string &input : cell_.inputs) {
+          PinGroup pin;
+          pin.name = input;
+          pin.direction = "input";
+          pin.related_power_pin = power;
+          pin.related_ground_pin = ground;
+          pin.max_transition = slew_index_.back();
+          std::vector<std::map<std::string, bool>> states;
+          for (const CombinationalArc &arc : arcs_)
+            if (arc.related_pin == input)
+              states.push_back(arc.side_state);
+          if (states.empty())
+            states.push_back({});
+          std::vector<PinCapacitance> charges;
+          for (const auto &state : states) {
+            auto [rise, fall] = measureCharge(input, state, middle_slew, middle_load);
+            charges.push_back({rise, fall});
+          }
+          PinCapacitance largest = largestCapacitance(charges);
+          pin.rise_capacitance = largest.rise;
+          pin.fall_capacitance = largest.fall;
+          pin.capacitance = largest.larger();
+          record["capacitance_ff"][input] = {pin.rise_capacitance * 1e15,
+                                             pin.fall_capacitance * 1e15};
+          cell.pins.push_back(pin);
         }
-        PinCapacitance largest = largestCapacitance(charges);
-        pin.rise_capacitance = largest.rise;
-        pin.fall_capacitance = largest.fall;
-        pin.capacitance = largest.larger();
-        record["capacitance_ff"][input] = {pin.rise_capacitance * 1e15,
-                                           pin.fall_capacitance * 1e15};
-        cell.pins.push_back(pin);
-      }
 
-      // Output pins and their arcs
-      for (const OutputPin &output : cell_.outputs) {
-        PinGroup pin;
-        pin.name = output.name;
-        pin.direction = "output";
-        pin.function = output.function;
-        pin.related_power_pin = power;
-        pin.related_ground_pin = ground;
-        pin.max_capacitance = load_index_.back();
-        for (const CombinationalArc &arc : arcs_) {
-          if (arc.output != output.name)
-            continue;
-          RefinedTables outcome = characteriseArc(arc);
-          TimingGroup timing;
-          timing.related_pin = arc.related_pin;
-          timing.timing_sense = arc.timingSense();
-          timing.when = arc.when();
-          timing.sdf_cond = arc.sdfCond();
-          for (const char *kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
-            timing.tables.emplace_back(kind, outcome.tables.at(kind));
-          pin.timings.push_back(timing);
-          record["arcs"].push_back({
-            {"related_pin", arc.related_pin},
-            {"when", arc.when()},
-            {"slew_points", outcome.index1.size()},
-            {"load_points", outcome.index2.size()},
-            {"checks", outcome.checks},
-            {"refinements", outcome.refinements},
-            {"largest_check_error_ps", outcome.largest_error * 1e12},
-            {"largest_check_error_pct", outcome.largest_error_percent},
-          });
+        // Output pins and their arcs
+        for (const OutputPin &output : cell_.outputs) {
+          PinGroup pin;
+          pin.name = output.name;
+          pin.direction = "output";
+          pin.function = output.function;
+          pin.related_power_pin = power;
+          pin.related_ground_pin = ground;
+          pin.max_capacitance = load_index_.back();
+          for (const CombinationalArc &arc : arcs_) {
+            if (arc.output != output.name)
+              continue;
+            RefinedTables outcome = characteriseArc(arc);
+            TimingGroup timing;
+            timing.related_pin = arc.related_pin;
+            timing.timing_sense = arc.timingSense();
+            timing.when = arc.when();
+            timing.sdf_cond = arc.sdfCond();
+            for (const char *kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+              timing.tables.emplace_back(kind, outcome.tables.at(kind));
+            pin.timings.push_back(timing);
+            record["arcs"].push_back({
+              {"related_pin", arc.related_pin},
+              {"when", arc.when()},
+              {"slew_points", outcome.index1.size()},
+              {"load_points", outcome.index2.size()},
+              {"checks", outcome.checks},
+              {"refinements", outcome.refinements},
+              {"largest_check_error_ps", outcome.largest_error * 1e12},
+              {"largest_check_error_pct", outcome.largest_error_percent},
+            });
+          }
+          cell.pins.push_back(pin);
         }
-        cell.pins.push_back(pin);
       }
       writeFragment(corner, cell);
+      if (record.contains("omitted") && !record["omitted"].empty()) {
+        std::ofstream omitted(fs::path(options_.library_folder) / corner.name() /
+                              (cell_.name + ".omitted"));
+        for (const json &arc : record["omitted"])
+          omitted << arc.at("arc").get<std::string>() << ' '
+                  << arc.at("reason").get<std::string>() << '\n';
+      }
       record["status"] = "written";
     } catch (const PointError &error) {
       failCorner(corner, error.what());

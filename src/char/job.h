@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -26,10 +27,16 @@ struct JobOptions
   int max_index_points = 16;
   int settle_doublings = 6;
   int retries = 2;
+  double constraint_step = 2e-12;  // s, time step bound near register edges
   bool decks_only = false;     // write the filled decks and stop
+  std::string offgrid_library; // build/lib/SET: check its CORNER.lib off the grid
+  std::string pending;         // signoff/pending, for arcs left out
+  std::uint64_t offgrid_seed = 1;
 };
 
-// Runs the job; returns the number of corners at which the cell failed.
+// Runs the job; returns the number of corners at which the cell failed, or
+// with offgrid_library set, at which the register's constraint tables
+// missed the off-grid check.
 // Throws on bad input and on output folders that cannot be written, before
 // any simulation.
 int runCharacterisation(const JobOptions &options);

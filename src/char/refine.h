@@ -67,21 +67,21 @@ RefinedTables refineTables(std::vector<double> index1, std::vector<double> index
 const TableMiss &largestMiss(const std::vector<TableMiss> &misses);
 
 // Calls measure(attempt) for attempt 0 to retries until one returns. Each
-// failure's message is kept; once all attempts fail, the last message is
-// thrown as std::runtime_error with the attempt count.
+// failure's message is kept; once all attempts fail, the first and last
+// messages are thrown as std::runtime_error with the attempt count.
 template <class Result>
 Result withRetries(int retries, const std::function<Result(int attempt)> &measure)
 {
-  std::string last_error;
+  std::string first_error, last_error;
   for (int attempt = 0; attempt <= retries; attempt++) {
     try {
       return measure(attempt);
     } catch (const std::runtime_error &error) {
-      last_error = error.what();
+      (attempt == 0 ? first_error : last_error) = error.what();
     }
   }
-  throw std::runtime_error("failed " + std::to_string(retries + 1) +
-                           " attempts, last: " + last_error);
+  throw std::runtime_error("failed " + std::to_string(retries + 1) + " attempts, first: " +
+                           first_error + (retries > 0 ? "; last: " + last_error : ""));
 }
 
 // Calls run(window) with the window doubled after each result that had not

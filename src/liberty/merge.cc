@@ -169,10 +169,14 @@ std::vector<TableTemplate> readTemplateFile(const std::string &path)
 bool pendingLeavesOut(const std::string &pending, const std::string &set,
                       const std::string &cell, const std::string &corner)
 {
+  return pendingHasRow(pending, set + ":liberty:" + cell + "/" + corner + "/present");
+}
+
+bool pendingHasRow(const std::string &pending, const std::string &key)
+{
   std::ifstream in(pending);
   if (!in)
     throw MergeError(pending + ": cannot read the pending list");
-  std::string key = set + ":liberty:" + cell + "/" + corner + "/present";
   std::string line;
   while (std::getline(in, line)) {
     std::stringstream words(line);
@@ -212,6 +216,23 @@ MergeResult mergeLibrary(const MergeInput &input)
                          cell + "/" + input.corner + "/present");
       result.left_out.push_back(cell);
       continue;
+    }
+
+    // Arcs left out of the fragment, each listed by name
+    fs::path omitted = fs::path(input.fragments) / (cell + ".omitted");
+    if (fs::exists(omitted)) {
+      std::stringstream lines(readText(omitted.string(), "omitted arcs"));
+      std::string line;
+      while (std::getline(lines, line)) {
+        std::string arc = line.substr(0, line.find(' '));
+        if (arc.empty())
+          throw MergeError(omitted.string() + ": a line names no arc");
+        std::string key = "acvex:omitted:" + cell + "/" + input.corner + "/" + arc;
+        if (!pendingHasRow(input.pending, key))
+          throw MergeError(cell + " at " + input.corner + " left out " + line +
+                           ", and signoff/pending has no row " + key);
+        result.omitted.push_back(cell + "/" + arc);
+      }
     }
 
     // Library-wide names for the fragment's own templates

@@ -22,6 +22,10 @@ public:
 void writeTemplateFile(const std::string &path, const std::vector<TableTemplate> &templates);
 std::vector<TableTemplate> readTemplateFile(const std::string &path);
 
+// True when PENDING holds a row whose key is KEY; throws MergeError when
+// the list cannot be read.
+bool pendingHasRow(const std::string &pending, const std::string &key);
+
 // True when PENDING holds the row SET:liberty:CELL/CORNER/present.
 bool pendingLeavesOut(const std::string &pending, const std::string &set,
                       const std::string &cell, const std::string &corner);
@@ -41,6 +45,7 @@ struct MergeResult
   std::string text;
   std::vector<std::string> written;
   std::vector<std::string> left_out;
+  std::vector<std::string> omitted;      // CELL/ARC, from CELL.omitted
   std::vector<TableTemplate> templates;  // library-wide names
   std::string default_max_transition;    // as written, library units
 };
@@ -51,6 +56,8 @@ struct MergeResult
 // a .fail record is left out only where PENDING lists it; a cell with
 // neither fragment nor record, a garbled template file, a table whose grid
 // differs from its template, or a library with no cell throws MergeError.
+// An arc that a job left out (CELL.omitted, a line an arc) needs the row
+// acvex:omitted:CELL/CORNER/ARC.
 MergeResult mergeLibrary(const MergeInput &input);
 
 } // namespace acvex

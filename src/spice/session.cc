@@ -204,6 +204,29 @@ void SpiceSession::alterPulse(const std::string &source, double initial,
   command(text.str());
 }
 
+void SpiceSession::alterPwl(const std::string &source,
+                            const std::vector<std::pair<double, double>> &points)
+{
+  if (points.size() < 2)
+    throw SpiceError("source " + source + " needs two PWL points");
+  std::string text = "alter @" + source + "[pwl] = [";
+  for (const auto &[time, value] : points) {
+    char pair[64];
+    std::snprintf(pair, sizeof pair, " %.10g %.10g", time, value);
+    text += pair;
+  }
+  text += " ]";
+
+  // ngspice cuts or garbles a vector command of over about 1,200 characters
+  // without an error (a PWL of 50 long pairs ran at 4.5 V), so a longer one
+  // is refused here.
+  if (text.size() > longest_vector_command)
+    throw SpiceError("PWL of " + source + " holds " + std::to_string(points.size()) +
+                     " points, " + std::to_string(text.size()) + " characters; ngspice "
+                     "takes at most " + std::to_string(longest_vector_command));
+  command(text);
+}
+
 void SpiceSession::setTemperature(double celsius)
 {
   command("option temp=" + formatNumber(celsius));

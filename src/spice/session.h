@@ -11,6 +11,8 @@
 
 namespace acvex {
 
+constexpr size_t longest_vector_command = 1000;  // characters, alter of a vector
+
 // A simulation that failed: an error line, a failed analysis, a time step
 // too small, non-convergence or an incomplete result.
 class SpiceError : public std::runtime_error
@@ -47,6 +49,9 @@ public:
   void alterPulse(const std::string &source, double initial, double pulsed,
                   double delay, double rise, double fall, double width,
                   double period);
+  // Piecewise-linear source, as time and value pairs; throws SpiceError on a
+  // command longer than longest_vector_command
+  void alterPwl(const std::string &source, const std::vector<std::pair<double, double>> &points);
   void setTemperature(double celsius);
 
   // .tran with the given maximum step; the result must reach stop_time. The

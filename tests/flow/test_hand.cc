@@ -1,5 +1,5 @@
 // ============================================================================
-// test_hand.cc  written inverter delays against a plain deck
+// test_hand.cc  written tables against plain decks
 // ============================================================================
 
 #include <gtest/gtest.h>
@@ -9,6 +9,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <regex>
 #include <sstream>
 #include <utility>
@@ -220,4 +221,73 @@ TEST(HandCheck, XorSlowSlewLightLoadPoint)
               slew * 1e12, load * 1e15, table * 1e12, hand["delay"] * 1e12, error * 1e12,
               100.0 * error / hand["delay"]);
   EXPECT_FALSE(missesTolerance(table, hand["delay"], Tolerance{}));
+}
+
+// ---------------------------------------------------------------------------
+// dfxtp_1 setup against a plain deck
+
+namespace {
+
+// One setup trial of the plain deck: clock-to-output and Q before and after
+std::map<std::string, double> runSetupDeck(double data_slew, double offset, bool rising)
+{
+  char point[192];
+  std::snprintf(point, sizeof point,
+                ".param vdd=1.8 dslew=%.9e cslew=50p offset=%.9e load=4.4f d0=%g d1=%g",
+                data_slew, offset, rising ? 0.0 : 1.8, rising ? 1.8 : 0.0);
+  return runPlainDeck("dfxtp_1_setup_hand.sp", point);
+}
+
+// Pass rule of the plain deck: Q leaves the old value, ends at the new one
+// and takes at most 1.10 times the relaxed clock-to-output
+bool setupPasses(const std::map<std::string, double> &trial, double relaxed, bool rising)
+{
+  double old_value = rising ? 0.0 : 1.8;
+  double new_value = 1.8 - old_value;
+  if (std::abs(trial.at("qbefore") - old_value) > 0.018)
+    throw std::runtime_error("Q did not store the old value before the measured edge");
+  return std::abs(trial.at("qend") - new_value) < 0.018 && trial.at("cq") > 0.0 &&
+         trial.at("cq") <= 1.10 * relaxed;
+}
+
+} // namespace
+
+// The written setup at one grid point (the data transition nearest 57.62 ps,
+// the 50 ps clock) against three plain-deck trials: relaxed, 1 ps over the
+// table, which must pass, and 1 ps under, which must not. Rise and fall
+// setups differ by far more than 2 ps, so a swapped edge fails.
+TEST(HandCheck, RegisterSetupAgainstPlainDeck)
+{
+  auto library = readLibertyFile(source_dir + "/build/lib/datapath/tt_025C_1v80.lib");
+  const LibertyGroup &pin =
+    child(child(*library, "cell", "sky130_fd_sc_hd__dfxtp_1"), "pin", "D");
+  const LibertyGroup *setup = nullptr;
+  for (const LibertyGroup *timing : pin.groupsOfType("timing"))
+    if (timing->findAttribute("timing_type")->values.at(0) == "setup_rising")
+      setup = timing;
+  ASSERT_NE(setup, nullptr) << "dfxtp_1 pin D has no setup_rising group";
+
+  for (bool rising : {true, false}) {
+    Table table = readTable(child(*setup, rising ? "rise_constraint" : "fall_constraint", ""),
+                            1e-9, 1e-9, 1e-9);
+    size_t data_point = 0;
+    for (size_t i = 1; i < table.index1().size(); i++)
+      if (std::abs(table.index1()[i] - 57.62e-12) <
+          std::abs(table.index1()[data_point] - 57.62e-12))
+        data_point = i;
+    size_t clock_point = 1;
+    ASSERT_NEAR(table.index2().at(clock_point), 50e-12, 1e-15);
+    double data_slew = table.index1()[data_point];
+    double written = table.value(data_point, clock_point);
+
+    double relaxed = runSetupDeck(data_slew, 500e-12, rising).at("cq");
+    auto over = runSetupDeck(data_slew, written + 1e-12, rising);
+    auto under = runSetupDeck(data_slew, written - 1e-12, rising);
+    EXPECT_TRUE(setupPasses(over, relaxed, rising))
+      << (rising ? "rise" : "fall") << " setup " << written * 1e12 << " ps + 1 ps: cq "
+      << over.at("cq") * 1e12 << " ps against relaxed " << relaxed * 1e12 << " ps";
+    EXPECT_FALSE(setupPasses(under, relaxed, rising))
+      << (rising ? "rise" : "fall") << " setup " << written * 1e12 << " ps - 1 ps: cq "
+      << under.at("cq") * 1e12 << " ps against relaxed " << relaxed * 1e12 << " ps";
+  }
 }

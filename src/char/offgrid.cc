@@ -1,0 +1,143 @@
+// ============================================================================
+// offgrid.cc  setup, hold and pulse width tables off the grid
+// ============================================================================
+
+#include "char/offgrid.h"
+
+#include <algorithm>
+#include <cstdio>
+
+#include "liberty/reader.h"
+
+namespace acvex {
+
+namespace {
+
+std::string attributeValue(const LibertyGroup &group, const std::string &name)
+{
+  const LibertyAttribute *attribute = group.findAttribute(name);
+  return attribute && attribute->values.size() == 1 ? attribute->values[0] : "";
+}
+
+const LibertyGroup *timingOf(const LibertyGroup &pin, const std::string &type,
+                             const std::string &related)
+{
+  for (const LibertyGroup *timing : pin.groupsOfType("timing"))
+    if (attributeValue(*timing, "timing_type") == type &&
+        attributeValue(*timing, "related_pin") == related)
+      return timing;
+  return nullptr;
+}
+
+} // namespace
+
+std::vector<ConstraintEntry> registerConstraints(const LibertyGroup &library,
+                                                 const std::string &cell,
+                                                 const std::string &clock,
+                                                 const std::string &data, double time_scale,
+                                                 const std::vector<std::string> &omitted)
+{
+  const LibertyGroup *cell_group = library.findGroup("cell", cell);
+  if (!cell_group)
+    throw OffgridError(library.file + ": no cell " + cell);
+
+  struct Wanted
+  {
+    std::string pin, arc, table;
+    TrialKind kind;
+    std::vector<bool> captured;
+  };
+  // A rising D in hold_rising is the edge after the clock, which leaves 0
+  const std::vector<Wanted> wanted{
+    {data, "setup_rising", "rise_constraint", TrialKind::setup, {true}},
+    {data, "setup_rising", "fall_constraint", TrialKind::setup, {false}},
+    {data, "hold_rising", "rise_constraint", TrialKind::hold, {false}},
+    {data, "hold_rising", "fall_constraint", TrialKind::hold, {true}},
+    {clock, "min_pulse_width", "rise_constraint", TrialKind::pulse_high, {true, false}},
+    {clock, "min_pulse_width", "fall_constraint", TrialKind::pulse_low, {true, false}},
+  };
+
+  std::vector<ConstraintEntry> entries;
+  for (const Wanted &item : wanted) {
+    bool left_out = std::find(omitted.begin(), omitted.end(), item.arc) != omitted.end();
+    std::string where = library.file + ": cell " + cell + " pin " + item.pin + " ";
+    const LibertyGroup *pin = cell_group->findGroup("pin", item.pin);
+    if (!pin)
+      throw OffgridError(where + "is missing");
+    const LibertyGroup *timing = timingOf(*pin, item.arc, clock);
+    if (!timing) {
+      if (left_out)
+        continue;
+      throw OffgridError(where + "has no " + item.arc + " timing group against " + clock);
+    }
+    const LibertyGroup *group = timing->findGroup(item.table);
+    if (!group)
+      throw OffgridError(where + item.arc + " has no " + item.table);
+    ConstraintEntry entry;
+    entry.arc = item.arc;
+    entry.table = item.table;
+    entry.kind = item.kind;
+    entry.captured = item.captured;
+    entry.values = readTable(*group, time_scale, time_scale, time_scale);
+    bool one_axis = item.arc == "min_pulse_width";
+    if (one_axis != entry.values.index2().empty())
+      throw OffgridError(where + item.arc + " " + item.table + " has " +
+                         (one_axis ? "two axes, not one" : "one axis, not two"));
+    entries.push_back(entry);
+  }
+  return entries;
+}
+
+std::vector<OffgridPoint> checkOffgrid(const std::vector<ConstraintEntry> &entries,
+                                       const DirectSearch &search, std::uint64_t seed)
+{
+  std::vector<OffgridPoint> points;
+  std::uint64_t number = 0;
+  for (const ConstraintEntry &entry : entries) {
+    bool one_axis = entry.values.index2().empty();
+    for (const auto &[x1, x2] :
+         offgridPoints(entry.values.index1(), entry.values.index2(), seed + number++)) {
+      OffgridPoint point;
+      point.table = entry.name();
+      point.x1 = x1;
+      point.x2 = x2;
+      point.table_value = entry.values.lookup(x1, x2);
+      double data_slew = one_axis ? 0.0 : x1;
+      double clock_slew = one_axis ? x1 : x2;
+      bool first = true;
+      for (bool captured : entry.captured) {
+        double value = search(entry.kind, captured, data_slew, clock_slew, point.table_value);
+        point.direct = first ? value : std::max(point.direct, value);
+        first = false;
+      }
+      points.push_back(point);
+    }
+  }
+  return points;
+}
+
+std::string offgridReport(const std::string &title, const std::vector<OffgridPoint> &points,
+                          double bound)
+{
+  std::string text = title + "\n";
+  char line[256];
+  std::snprintf(line, sizeof line, "%-32s %10s %10s %10s %10s %8s\n", "table", "x1_ps",
+                "x2_ps", "table_ps", "direct_ps", "error_ps");
+  text += line;
+  for (const OffgridPoint &point : points) {
+    std::snprintf(line, sizeof line, "%-32s %10.2f %10.2f %10.2f %10.2f %8.2f%s\n",
+                  point.table.c_str(), point.x1 * 1e12, point.x2 * 1e12,
+                  point.table_value * 1e12, point.direct * 1e12, point.error() * 1e12,
+                  point.error() <= bound ? "" : "  miss");
+    text += line;
+  }
+  if (points.empty())
+    return text + "FAIL: no point was checked\n";
+  const OffgridPoint &worst = worstPoint(points);
+  std::snprintf(line, sizeof line, "%s: worst %s at %.2f ps, %.2f ps, error %.2f ps, bound %.2f ps\n",
+                offgridPasses(points, bound) ? "PASS" : "FAIL", worst.table.c_str(),
+                worst.x1 * 1e12, worst.x2 * 1e12, worst.error() * 1e12, bound * 1e12);
+  return text + line;
+}
+
+} // namespace acvex

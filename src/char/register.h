@@ -1,0 +1,93 @@
+// ============================================================================
+// register.h  stimulus and outcome of one register trial
+// ============================================================================
+
+#pragma once
+
+#include <utility>
+#include <vector>
+
+#include "char/constraint.h"
+#include "char/measure.h"
+
+namespace acvex {
+
+// What a trial times after its preconditioning cycle:
+//   relaxed     D takes the new value while the preconditioning clock is high
+//   setup       D takes the new value `offset` before the clock edge
+//   hold        as relaxed, then D goes back `offset` after the clock edge
+//   pulse_high  as relaxed, with the clock high for `offset` only
+//   pulse_low   as relaxed, with the clock low for `offset` before the edge
+enum class TrialKind { relaxed, setup, hold, pulse_high, pulse_low };
+
+const char *trialKindName(TrialKind kind);
+
+struct TrialTiming
+{
+  double clock_ramp = 0.0;  // s, 0-100 %
+  double data_ramp = 0.0;   // s, 0-100 %
+  double phase = 0.0;       // s, clock phase of the preconditioning cycle
+  double window = 0.0;      // s, after the measured clock edge
+  double shift = 0.0;       // s, added to every time
+  double hold_margin = 0.0; // s, first D ramp after the preconditioning ramp
+};
+
+using Pwl = std::vector<std::pair<double, double>>;
+
+// Q did not hold the stored value before the measured edge
+class StartStateError : public MeasureError
+{
+public:
+  using MeasureError::MeasureError;
+};
+
+// Waveforms and measurement times of one trial. The register first stores
+// the opposite of `captured` on a preconditioning clock edge, because its
+// operating point holds no defined state.
+struct RegisterStimulus
+{
+  Pwl clock;
+  Pwl data;
+  double clock_crossing = 0.0;   // measured edge at the input threshold
+  double check_time = 0.0;       // Q must still hold the old value here
+  double stop = 0.0;
+  std::vector<std::pair<double, double>> edges;  // crossing and ramp time of each
+                                                 // edge near the measured one
+};
+
+// Offsets run between threshold crossings: D's before the clock's for
+// setup, the clock's before D's for hold, and the clock's two crossings for
+// the pulses. Throws MeasureError when the offset does not fit the phase,
+// so that the waveform times would not increase.
+RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
+                                  const TrialTiming &timing, const Thresholds &thresholds,
+                                  double vdd);
+
+// Time windows from `before` ahead of each edge's crossing, and as much
+// again of its ramp at most, to `after` past it.
+std::vector<std::pair<double, double>>
+edgeWindows(const std::vector<std::pair<double, double>> &edges, double before, double after);
+
+// Breakpoints every `step` over the windows, merged where they overlap.
+// ngspice places a time point on every source corner, so these bound the
+// time step near the edges in absolute time without shortening it
+// elsewhere. No corner lies within a step of the stop time, where a
+// breakpoint made the time step collapse.
+Pwl stepGuard(const std::vector<std::pair<double, double>> &windows, double step, double stop);
+
+// Outcome of a trial from its vectors: Q must hold the old value at the
+// check time (throws StartStateError when it does not, as the
+// preconditioning failed or had not settled), then its first crossing after the measured edge gives the
+// clock-to-output, and it must end settled at the new value.
+TrialOutcome trialOutcome(const RegisterStimulus &stimulus, const std::vector<double> &time,
+                          const std::vector<double> &q, bool captured,
+                          const Thresholds &thresholds, double vdd, double settle_fraction);
+
+// Clock-to-output and output slew of a relaxed trial; throws MeasureError
+// when Q did not take the new value.
+EdgeTiming relaxedEdge(const RegisterStimulus &stimulus, const std::vector<double> &time,
+                       const std::vector<double> &clock, const std::vector<double> &q,
+                       bool captured, const Thresholds &thresholds, double vdd,
+                       double settle_fraction);
+
+} // namespace acvex

@@ -1,0 +1,386 @@
+// ============================================================================
+// sequential.cc  register tables of one corner
+// ============================================================================
+
+#include "char/sequential.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <optional>
+
+#include "char/grid.h"
+#include "char/measure.h"
+#include "spice/session.h"
+
+namespace acvex {
+
+namespace {
+
+constexpr double settle_fraction = 0.01;     // of the rail
+constexpr double delay_in_stages = 12.0;     // clock-to-output estimate, chain stages
+constexpr double shift_share = 0.37;         // of the step bound, noise floor
+constexpr double retry_shift = 0.13e-12;     // s, per retry
+constexpr double guard_before = 0.1;         // step guard around each edge, in
+constexpr double guard_after = 0.3;          // clock-to-output estimates
+
+std::string picoseconds(double seconds)
+{
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "%.2f ps", seconds * 1e12);
+  return buffer;
+}
+
+} // namespace
+
+SequentialCharacteriser::SequentialCharacteriser(const SequentialSetup &setup) :
+  setup_(setup),
+  thresholds_(Thresholds::at(setup.header, setup.vdd))
+{
+  if (!setup_.session)
+    throw std::invalid_argument("register characterisation needs a session");
+  if (setup_.header.slewSpanRise() != setup_.header.slewSpanFall())
+    throw MeasureError("register trials use one ramp time per slew, so the rise and fall "
+                       "slew thresholds must span the same share of the supply");
+  if (!(setup_.step_bound > 0.0) || !(setup_.stage_delay > 0.0) ||
+      !(setup_.constraint_load > 0.0) || setup_.clock_index.size() < 2 ||
+      setup_.slew_index.size() < 2)
+    throw std::invalid_argument("register characterisation needs a step bound, a stage "
+                                "delay, a constraint load and two-point indexes");
+  delay_estimate_ = delay_in_stages * setup_.stage_delay;
+}
+
+double SequentialCharacteriser::ramp(double slew) const
+{
+  return rampTime(setup_.header, slew, Edge::rise);
+}
+
+// Preconditioning phase: the clock ramp and three clock-to-output delays,
+// so that the stored value settles, and half the data ramp, so that a setup
+// ramp starts after the preconditioning edge.
+double SequentialCharacteriser::phaseFor(double data_slew, double clock_slew) const
+{
+  return ramp(clock_slew) + 3 * delay_estimate_ + 0.5 * ramp(data_slew);
+}
+
+void SequentialCharacteriser::setLoad(double load)
+{
+  if (load != current_load_) {
+    setup_.session->alterValue(setup_.output_load, load);
+    current_load_ = load;
+  }
+}
+
+// The guard's breakpoints are spread over several sources, because ngspice
+// takes a PWL of a few dozen points at most in one alter command.
+void SequentialCharacteriser::setGuard(const Pwl &guard, double stop)
+{
+  size_t capacity = guard_points_per_source * setup_.guard_sources.size();
+  if (guard.size() > capacity)
+    throw MeasureError("step guard needs " + std::to_string(guard.size()) +
+                       " breakpoints, and the deck's guard sources take " +
+                       std::to_string(capacity));
+  size_t next = 0;
+  for (const std::string &source : setup_.guard_sources) {
+    Pwl points{{0.0, 0.0}};
+    for (size_t count = 0; count < guard_points_per_source && next < guard.size(); next++) {
+      if (guard[next].first <= points.back().first)
+        continue;
+      points.push_back(guard[next]);
+      count++;
+    }
+    if (points.size() < 2)
+      points.push_back({2 * stop, 0.0});
+    setup_.session->alterPwl(source, points);
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Trials
+
+TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, double offset,
+                                               double data_slew, double clock_slew,
+                                               double load, double shift, EdgeTiming *edge)
+{
+  setLoad(load);
+  SpiceSession &session = *setup_.session;
+  double window = ramp(clock_slew) + 3 * delay_estimate_;
+  double output_window = 1.5 * delay_estimate_;
+  if (kind != TrialKind::relaxed) {
+    const EdgeTiming &reference = relaxed(captured, clock_slew, load);
+    window = ramp(clock_slew) + 3 * reference.delay + 2 * reference.slew;
+    output_window = push_out_limit * reference.delay + reference.slew;
+  }
+
+  auto attempt = [&](int retry, double trial_window) -> std::optional<TrialOutcome> {
+    double &phase_scale = phase_scale_.emplace(load, 1.0).first->second;
+    TrialTiming timing{ramp(clock_slew), ramp(data_slew),
+                       phase_scale * phaseFor(data_slew, clock_slew), trial_window,
+                       shift + retry * retry_shift, 0.25 * delay_estimate_};
+    RegisterStimulus stimulus =
+      registerStimulus(kind, captured, offset, timing, thresholds_, setup_.vdd);
+    double step = setup_.step_bound * std::pow(0.5, retry);
+    double far_step = std::max(step, delay_estimate_ / 20);
+    session.alterPwl(setup_.clock_source, stimulus.clock);
+    session.alterPwl(setup_.data_source, stimulus.data);
+    auto windows = edgeWindows(stimulus.edges, guard_before * delay_estimate_,
+                               guard_after * delay_estimate_);
+    windows.push_back({stimulus.clock_crossing,
+                       stimulus.clock_crossing + ramp(clock_slew) + output_window});
+    setGuard(stepGuard(windows, step, stimulus.stop), stimulus.stop);
+    Waveforms wave = session.transient(far_step, stimulus.stop, far_step,
+                                       {setup_.clock_node, setup_.output_node});
+    trials_++;
+    const std::vector<double> &q = wave[setup_.output_node];
+    TrialOutcome outcome = trialOutcome(stimulus, wave.time, q, captured, thresholds_,
+                                        setup_.vdd, settle_fraction);
+    if (kind == TrialKind::relaxed) {
+      if (!outcome.captured)
+        return std::nullopt;
+      *edge = relaxedEdge(stimulus, wave.time, wave[setup_.clock_node], q, captured,
+                          thresholds_, setup_.vdd, settle_fraction);
+    }
+    return outcome;
+  };
+
+  // A failed run is retried with a smaller step, a tighter tolerance and the
+  // waveforms moved by a fraction of a picosecond, which clears a time step
+  // that collapses where two ramps nearly meet.
+  // A heavy load can leave Q short of its rail when the measured edge
+  // comes, so an unsettled start doubles the phase at that load.
+  auto settled = [&](int retry) {
+    for (int doubling = 0;; doubling++) {
+      try {
+        if (kind != TrialKind::relaxed)
+          return *attempt(retry, window);
+        return withDoublings<TrialOutcome>(setup_.settle_doublings, window,
+                                           [&](double trial_window) {
+                                             return attempt(retry, trial_window);
+                                           });
+      } catch (const StartStateError &error) {
+        if (doubling >= setup_.settle_doublings)
+          throw;
+        phase_scale_[load] *= 2;
+      }
+    }
+  };
+  try {
+    TrialOutcome outcome = withRetries<TrialOutcome>(setup_.retries, [&](int retry) {
+      if (retry > 0)
+        session.command("option reltol=" + std::to_string(1e-4 / std::pow(10.0, retry)));
+      return settled(retry);
+    });
+    session.command("option reltol=1e-4");
+    return outcome;
+  } catch (const std::runtime_error &error) {
+    session.command("option reltol=1e-4");
+    throw MeasureError(std::string(trialKindName(kind)) + " trial with Q to " +
+                       (captured ? "1" : "0") + ", offset " + picoseconds(offset) +
+                       ", data transition " + picoseconds(data_slew) + ", clock transition " +
+                       picoseconds(clock_slew) + ", load " + std::to_string(load * 1e15) +
+                       " fF: " + error.what());
+  }
+}
+
+EdgeTiming SequentialCharacteriser::relaxed(bool captured, double clock_slew, double load)
+{
+  auto key = std::make_tuple(captured, clock_slew, load);
+  auto found = relaxed_.find(key);
+  if (found != relaxed_.end())
+    return found->second;
+  EdgeTiming edge;
+  runTrial(TrialKind::relaxed, captured, 0.0, setup_.slew_index.front(), clock_slew, load,
+           0.0, &edge);
+  return relaxed_.emplace(key, edge).first->second;
+}
+
+// ---------------------------------------------------------------------------
+// Searches
+
+double SequentialCharacteriser::search(TrialKind kind, bool captured, double data_slew,
+                                       double clock_slew, double guess, double width,
+                                       double shift)
+{
+  double reference = relaxed(captured, clock_slew, setup_.constraint_load).delay;
+  auto passes = [&](double offset) {
+    return trialPasses(runTrial(kind, captured, offset, data_slew, clock_slew,
+                                setup_.constraint_load, shift),
+                       reference);
+  };
+  SearchResult result;
+  try {
+    result = searchBoundary(passes, guess, width);
+  } catch (const std::runtime_error &error) {
+    throw MeasureError(std::string(trialKindName(kind)) + " search with Q to " +
+                       (captured ? "1" : "0") + " at data transition " +
+                       picoseconds(data_slew) + ", clock transition " +
+                       picoseconds(clock_slew) + ": " + error.what());
+  }
+  searches_.push_back({trialKindName(kind), captured, data_slew, clock_slew, result.boundary,
+                       result.trials});
+  return result.boundary;
+}
+
+RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
+{
+  if (kind != TrialKind::setup && kind != TrialKind::hold)
+    throw std::invalid_argument("constraint tables are setup or hold");
+
+  // Liberty's rise_constraint is a rising D: for hold the D edge after the
+  // clock, which leaves a stored 0.
+  bool rise_captures = kind == TrialKind::setup;
+  std::map<std::tuple<bool, double, double>, double> found;
+  auto value = [&](bool captured, double data_slew, double clock_slew) {
+    auto key = std::make_tuple(captured, data_slew, clock_slew);
+    auto cached = found.find(key);
+    if (cached != found.end())
+      return cached->second;
+
+    // Bracket from the nearest data transitions already searched on this row
+    const std::pair<const std::tuple<bool, double, double>, double> *below = nullptr;
+    const std::pair<const std::tuple<bool, double, double>, double> *above = nullptr;
+    for (const auto &entry : found) {
+      if (std::get<0>(entry.first) != captured || std::get<2>(entry.first) != clock_slew)
+        continue;
+      double slew = std::get<1>(entry.first);
+      if (slew < data_slew && (!below || slew > std::get<1>(below->first)))
+        below = &entry;
+      if (slew > data_slew && (!above || slew < std::get<1>(above->first)))
+        above = &entry;
+    }
+    double guess = kind == TrialKind::setup ? 0.3 * delay_estimate_ : 0.0;
+    double width = delay_estimate_;
+    if (below && above) {
+      double x0 = std::get<1>(below->first);
+      double x1 = std::get<1>(above->first);
+      guess = below->second + (above->second - below->second) * (data_slew - x0) / (x1 - x0);
+      width = 4 * constraint_bound;
+    } else if (below || above) {
+      // Straight on from the two nearest points of the row where there are two
+      const auto *near = below ? below : above;
+      const std::pair<const std::tuple<bool, double, double>, double> *next = nullptr;
+      double near_slew = std::get<1>(near->first);
+      for (const auto &entry : found) {
+        double slew = std::get<1>(entry.first);
+        if (std::get<0>(entry.first) != captured || std::get<2>(entry.first) != clock_slew ||
+            slew == near_slew || (slew < near_slew) != (near == below))
+          continue;
+        if (!next || std::abs(slew - near_slew) < std::abs(std::get<1>(next->first) - near_slew))
+          next = &entry;
+      }
+      guess = near->second;
+      width = delay_estimate_ / 20;
+      if (next) {
+        double next_slew = std::get<1>(next->first);
+        guess += (near->second - next->second) * (data_slew - near_slew) /
+                 (near_slew - next_slew);
+        width = std::max(4 * constraint_bound, 0.5 * std::abs(guess - near->second));
+      }
+    } else {
+      for (const auto &entry : found)
+        if (std::get<0>(entry.first) == captured && std::get<1>(entry.first) == data_slew) {
+          guess = entry.second;
+          width = 32e-12;
+        }
+    }
+    double result = search(kind, captured, data_slew, clock_slew, guess, width);
+    found.emplace(key, result);
+    return result;
+  };
+
+  Sampler sampler = [&](double data_slew, double clock_slew) {
+    return PointValues{
+      {"rise_constraint", value(rise_captures, data_slew, clock_slew)},
+      {"fall_constraint", value(!rise_captures, data_slew, clock_slew)},
+    };
+  };
+  return refineConstraintTables(setup_.slew_index, setup_.clock_index, sampler,
+                                constraint_bound, setup_.max_index_points);
+}
+
+std::map<std::string, Table> SequentialCharacteriser::pulseWidthTables()
+{
+  std::map<std::string, Table> tables;
+  for (TrialKind kind : {TrialKind::pulse_high, TrialKind::pulse_low}) {
+    std::vector<double> values;
+    double guess = 0.5 * delay_estimate_;
+    for (double clock_slew : setup_.clock_index) {
+      double longest = 0.0;
+      for (bool captured : {true, false}) {
+        double width = search(kind, captured, setup_.slew_index.front(), clock_slew, guess,
+                              delay_estimate_ / 4);
+        longest = std::max(longest, width);
+        guess = width;
+      }
+      values.push_back(longest);
+    }
+    tables[kind == TrialKind::pulse_high ? "rise_constraint" : "fall_constraint"] =
+      Table(setup_.clock_index, {}, values);
+  }
+  return tables;
+}
+
+std::pair<double, double> SequentialCharacteriser::noiseFloorSearches(double guess)
+{
+  double data_slew = setup_.slew_index[(setup_.slew_index.size() - 1) / 2];
+  double clock_slew = setup_.clock_index[setup_.clock_index.size() / 2];
+  double first = search(TrialKind::setup, true, data_slew, clock_slew, guess,
+                        4 * constraint_bound);
+  double shifted = search(TrialKind::setup, true, data_slew, clock_slew, first,
+                          4 * constraint_bound, shift_share * setup_.step_bound);
+  return {first, shifted};
+}
+
+// ---------------------------------------------------------------------------
+// Clock to output
+
+RefinedTables SequentialCharacteriser::clockToOutput()
+{
+  Sampler sampler = [&](double clock_slew, double load) {
+    EdgeTiming rise = relaxed(true, clock_slew, load);
+    EdgeTiming fall = relaxed(false, clock_slew, load);
+    return PointValues{
+      {"cell_rise", rise.delay},
+      {"rise_transition", rise.slew},
+      {"cell_fall", fall.delay},
+      {"fall_transition", fall.slew},
+    };
+  };
+  return refineTables(setup_.slew_index, setup_.load_index, sampler, Tolerance{},
+                      setup_.max_index_points);
+}
+
+// ---------------------------------------------------------------------------
+// Pin charge
+
+std::pair<double, double> SequentialCharacteriser::pinCharge(const std::string &source,
+                                                             const std::string &branch,
+                                                             double slew, double load)
+{
+  SpiceSession &session = *setup_.session;
+  setLoad(load);
+  double input_ramp = ramp(slew);
+  ChargeWindows windows = chargeWindows(10e-12, input_ramp, setup_.stage_delay);
+  return withRetries<std::pair<double, double>>(setup_.retries, [&](int retry) {
+    double step = std::max(setup_.step_bound, delay_estimate_ / 20) * std::pow(0.5, retry);
+    Pwl quiet{{0.0, 0.0}, {2 * windows.stop, 0.0}};
+    for (const std::string &other : {setup_.clock_source, setup_.data_source})
+      if (other != source)
+        session.alterPwl(other, quiet);
+    setGuard({}, windows.stop);
+    session.alterPwl(source, {{0.0, 0.0},
+                              {windows.start, 0.0},
+                              {windows.start + input_ramp, setup_.vdd},
+                              {windows.fall_start, setup_.vdd},
+                              {windows.fall_start + input_ramp, 0.0},
+                              {2 * windows.stop, 0.0}});
+    Waveforms wave = session.transient(step, windows.stop, step, {branch});
+    double end = std::min(windows.stop, wave.time.back());
+    double rise = std::abs(integrate(wave.time, wave[branch], 0.0, windows.fall_start));
+    double fall = std::abs(integrate(wave.time, wave[branch], windows.fall_start, end));
+    return std::make_pair(rise / setup_.vdd, fall / setup_.vdd);
+  });
+}
+
+} // namespace acvex

@@ -1,0 +1,110 @@
+// ============================================================================
+// sequential.h  register tables of one corner
+// ============================================================================
+
+#pragma once
+
+#include <map>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "char/constraint.h"
+#include "char/refine.h"
+#include "char/register.h"
+#include "liberty/header.h"
+#include "liberty/table.h"
+
+namespace acvex {
+
+class SpiceSession;
+
+// Sources, nodes and limits of a register deck at one corner
+struct SequentialSetup
+{
+  SpiceSession *session = nullptr;
+  LibertyHeader header;
+  double vdd = 0.0;
+  double stage_delay = 0.0;               // s, inv_1 chain at this corner
+  std::vector<double> slew_index;         // s, delay tables and first data index
+  std::vector<double> load_index;         // F
+  std::vector<double> clock_index;        // s, constraint related-pin index
+  double constraint_load = 0.0;           // F, on Q during constraint searches
+  double step_bound = 0.0;                // s, time step near the edges
+  int retries = 2;
+  int settle_doublings = 6;
+  int max_index_points = 16;
+  std::string clock_source, data_source, output_load;
+  std::vector<std::string> guard_sources;  // each takes guard_points_per_source
+  std::string clock_node, data_node, output_node;
+};
+
+constexpr size_t guard_points_per_source = 40;
+
+struct SearchRecord
+{
+  std::string kind;
+  bool captured = false;
+  double data_slew = 0.0;
+  double clock_slew = 0.0;
+  double value = 0.0;
+  int trials = 0;
+};
+
+class SequentialCharacteriser
+{
+public:
+  explicit SequentialCharacteriser(const SequentialSetup &setup);
+
+  // CLK to Q delay and slew tables, refined like a combinational arc
+  RefinedTables clockToOutput();
+
+  // setup_rising or hold_rising: rise_constraint and fall_constraint over
+  // the data transition (refined) and the clock transition
+  RefinedTables constraintTables(TrialKind kind);
+
+  // min_pulse_width: rise_constraint (high) and fall_constraint (low) over
+  // the clock index, each the longer of the two stored values
+  std::map<std::string, Table> pulseWidthTables();
+
+  // One search: the boundary offset for Liberty's table entry
+  double search(TrialKind kind, bool captured, double data_slew, double clock_slew,
+                double guess, double width, double shift = 0.0);
+
+  // Both ends of the noise-floor measurement: the setup search of Q to 1 at
+  // the middle data transition and the middle clock transition, then the
+  // same with every waveform shifted by a fraction of the step bound
+  std::pair<double, double> noiseFloorSearches(double guess);
+  double noiseDataSlew() const { return setup_.slew_index[(setup_.slew_index.size() - 1) / 2]; }
+  double noiseClockSlew() const { return setup_.clock_index[setup_.clock_index.size() / 2]; }
+
+  // Relaxed clock-to-output and output slew (cached)
+  EdgeTiming relaxed(bool captured, double clock_slew, double load);
+
+  // Charge over swing of an input's rising and falling ramp
+  std::pair<double, double> pinCharge(const std::string &source, const std::string &branch,
+                                      double slew, double load);
+
+  int trials() const { return trials_; }
+  const std::vector<SearchRecord> &searches() const { return searches_; }
+
+private:
+  TrialOutcome runTrial(TrialKind kind, bool captured, double offset, double data_slew,
+                        double clock_slew, double load, double shift,
+                        EdgeTiming *edge = nullptr);
+  void setLoad(double load);
+  void setGuard(const Pwl &guard, double stop);
+  double ramp(double slew) const;
+  double phaseFor(double data_slew, double clock_slew) const;
+
+  SequentialSetup setup_;
+  Thresholds thresholds_;
+  double current_load_ = -1.0;
+  double delay_estimate_ = 0.0;   // relaxed clock-to-output, for windows
+  std::map<std::tuple<bool, double, double>, EdgeTiming> relaxed_;
+  std::map<double, double> phase_scale_;  // by load
+  std::vector<SearchRecord> searches_;
+  int trials_ = 0;
+};
+
+} // namespace acvex
