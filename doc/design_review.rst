@@ -50,8 +50,11 @@ signoff/pending.
      - A fixed clock-slew index holding 50 ps, a data-slew index refined to
        3 ps up to 16 points, absolute time-step bounds and a measured noise
        floor. An arc that misses is left out and listed.
-     - Not built yet (acvex:cells:dfxtp_1). The delay tables already refine
-       by the same scheme, tested in test_grid.cc.
+     - Built with dfxtp_1. The refinement rule is tested just past 3 ps and
+       the noise-floor rule just past 1 ps (test_constraint.cc), and
+       `make offgrid` searches every setup, hold and pulse width table of
+       both CI corners directly at points off the grid in both axes and in
+       the last interval, bound 3 ps, in `make check` and in CI.
    * - R4
      - Whole timed paths were only compared with OpenSTA, which reads the same
        tables, so an error that both share passes.
@@ -137,8 +140,10 @@ signoff/pending.
      - The operating-point rule holds for combinational edges only. Every
        register trial first stores the opposite value with a preconditioning
        clock cycle and checks Q before the measured edge.
-     - Not built yet (acvex:cells:dfxtp_1). A start-state test of each
-       register at every CI corner comes with the first register.
+     - Built with dfxtp_1. Every trial at every corner checks Q against the
+       stored rail (1 %) before its measured edge and fails its point
+       otherwise, a rule tested in test_register.cc; the plain-deck setup
+       check prints Q before the edge as well.
    * - R15
      - One table template for every grid could not be written before the
        grids exist, while refinement sets each table's size (9 by 8 beside

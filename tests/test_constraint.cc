@@ -95,6 +95,25 @@ TEST(SearchBoundary, FailsWhenNotResolvedWithinTheTrials)
   EXPECT_THROW(searchBoundary(std::ref(rule), 0.0, 100 * ps, limits), SearchError);
 }
 
+TEST(SearchBoundary, NeverTriesUnderTheLeastOffset)
+{
+  SearchLimits limits;
+  limits.lowest = 1 * ps;
+  double least = 1.0;
+  auto rule = [&](double offset) {
+    least = std::min(least, offset);
+    return offset >= 30.0 * ps;
+  };
+  SearchResult result = searchBoundary(rule, 20 * ps, 80 * ps, limits);
+  EXPECT_NEAR(result.boundary, 30 * ps, 0.25 * ps);
+  EXPECT_GE(least, 1 * ps);
+
+  // A rule that passes there has no boundary above it
+  EXPECT_THROW(searchBoundary([](double offset) { return offset >= 0.5 * ps; }, 20 * ps,
+                              80 * ps, limits),
+               SearchError);
+}
+
 TEST(SearchBoundary, RefusesABadBracket)
 {
   EXPECT_THROW(searchBoundary([](double) { return true; }, 0.0, 0.0), std::invalid_argument);

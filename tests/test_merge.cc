@@ -683,6 +683,28 @@ TEST_F(MergeTest, FailedCellLeftOutOnlyWhenPending)
     << message;
 }
 
+// An arc that a job left out needs its own row, by exact key
+TEST_F(MergeTest, OmittedArcNeedsItsPendingRow)
+{
+  writeFragment(inverter("cell_a_1", axis(5e-12, 1.5e-9, 8), axis(0.5e-15, 80e-15, 8)));
+  std::ofstream(folder_ / corner / "cell_a_1.omitted")
+    << "hold_rising hold_rising rise_constraint misses by 3.4 ps\n";
+  std::string message = mergeMessage(input({"cell_a_1"}));
+  EXPECT_NE(message.find("acvex:omitted:cell_a_1/tt_025C_1v80/hold_rising"), std::string::npos)
+    << message;
+
+  std::ofstream(folder_ / "pending", std::ios::app)
+    << "acvex:omitted:cell_a_1/tt_025C_1v80/setup_rising  another arc\n";
+  EXPECT_NE(mergeMessage(input({"cell_a_1"})), "");
+  std::ofstream(folder_ / "pending", std::ios::app)
+    << "acvex:omitted:cell_a_1/tt_025C_1v80/hold_rising  misses by 3.4 ps\n";
+  MergeResult result = mergeLibrary(input({"cell_a_1"}));
+  EXPECT_EQ(result.omitted, std::vector<std::string>{"cell_a_1/hold_rising"});
+
+  std::ofstream(folder_ / corner / "cell_a_1.omitted") << "\n";
+  EXPECT_NE(mergeMessage(input({"cell_a_1"})).find("names no arc"), std::string::npos);
+}
+
 TEST_F(MergeTest, MissingFragmentFails)
 {
   writeFragment(inverter("cell_a_1", axis(5e-12, 1.5e-9, 8), axis(0.5e-15, 80e-15, 8)));

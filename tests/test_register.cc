@@ -151,6 +151,26 @@ TEST(RegisterStimulus, PulseWidthsBetweenCrossingsFullAndTurned)
                MeasureError);
 }
 
+TEST(RegisterStimulus, LeastOffsetIsTheLeastThatBuilds)
+{
+  Thresholds thresholds = skewed();
+  for (bool captured : {true, false}) {
+    double least = leastOffset(TrialKind::hold, captured, timing(), thresholds, vdd);
+    EXPECT_NO_THROW(registerStimulus(TrialKind::hold, captured, least, timing(), thresholds, vdd));
+    EXPECT_THROW(registerStimulus(TrialKind::hold, captured, least - 1 * ps, timing(), thresholds,
+                                  vdd),
+                 MeasureError);
+  }
+  for (TrialKind kind : {TrialKind::pulse_high, TrialKind::pulse_low}) {
+    double least = leastOffset(kind, true, timing(250 * ps), halfway(), vdd);
+    EXPECT_NEAR(least, 1 * ps, 1e-18);
+    EXPECT_NO_THROW(registerStimulus(kind, true, least, timing(250 * ps), halfway(), vdd));
+    EXPECT_THROW(registerStimulus(kind, true, -least, timing(250 * ps), halfway(), vdd),
+                 MeasureError);
+  }
+  EXPECT_TRUE(std::isinf(leastOffset(TrialKind::setup, true, timing(), thresholds, vdd)));
+}
+
 TEST(RegisterStimulus, ShiftMovesEveryTime)
 {
   TrialTiming moved = timing();

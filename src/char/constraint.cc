@@ -59,8 +59,8 @@ SearchResult searchBoundary(const std::function<bool(double offset)> &passes, do
   };
 
   // Bracket
-  double high = guess + 0.5 * width;
-  double low = guess - 0.5 * width;
+  double high = std::max(guess + 0.5 * width, limits.lowest + width);
+  double low = std::max(guess - 0.5 * width, limits.lowest);
   double step = width;
   result.failing = low;
   result.boundary = high;
@@ -74,8 +74,11 @@ SearchResult searchBoundary(const std::function<bool(double offset)> &passes, do
     } while (!trial(high));
   } else {
     while (trial(low)) {
+      if (low <= limits.lowest)
+        throw SearchError("the rule passes at the least offset tried, " +
+                          picoseconds(limits.lowest));
       high = low;
-      low -= step;
+      low = std::max(low - step, limits.lowest);
       step *= 2;
       result.failing = low;
       result.boundary = high;

@@ -6,6 +6,7 @@
 
 #include <cstdint>
 #include <functional>
+#include <limits>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -45,6 +46,7 @@ struct SearchLimits
 {
   double resolution = 0.25e-12;  // s
   int max_trials = 40;
+  double lowest = -std::numeric_limits<double>::infinity();  // s, least offset tried
 };
 
 struct SearchResult
@@ -57,8 +59,9 @@ struct SearchResult
 // Least passing offset of a rule that passes at large offsets. The first
 // bracket is guess -/+ width / 2; an end on the wrong side moves the bracket
 // outward by a step that doubles each time. The bracket is then halved until
-// it is no wider than the resolution. Throws SearchError when the boundary
-// is not bracketed, or not resolved, within max_trials.
+// it is no wider than the resolution. No offset under limits.lowest is
+// tried. Throws SearchError when the boundary is not bracketed, or not
+// resolved, within max_trials, or when the rule passes at limits.lowest.
 SearchResult searchBoundary(const std::function<bool(double offset)> &passes, double guess,
                             double width, const SearchLimits &limits = {});
 

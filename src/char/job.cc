@@ -56,7 +56,7 @@ constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
 constexpr double start_offset = 10e-12;      // s, before the first edge
 constexpr double settle_fraction = 0.01;     // of the rail
 const std::vector<double> clock_index{20e-12, 50e-12, 150e-12};  // s, every corner
-constexpr int guard_sources = 30;            // register deck, step guard
+constexpr int guard_sources = 40;            // register deck, step guard
 
 // A point that could not be measured, kept for the failure record.
 class PointError : public std::runtime_error

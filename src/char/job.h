@@ -27,7 +27,7 @@ struct JobOptions
   int max_index_points = 16;
   int settle_doublings = 6;
   int retries = 2;
-  double constraint_step = 2e-12;  // s, time step bound near register edges
+  double constraint_step = 5e-12;  // s, time step bound near register edges
   bool decks_only = false;     // write the filled decks and stop
   std::string offgrid_library; // build/lib/SET: check its CORNER.lib off the grid
   std::string pending;         // signoff/pending, for arcs left out

@@ -199,6 +199,28 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
   return stimulus;
 }
 
+double leastOffset(TrialKind kind, bool captured, const TrialTiming &timing,
+                   const Thresholds &thresholds, double vdd)
+{
+  double rise_level = thresholds.input_rise / vdd;
+  double fall_level = thresholds.input_fall / vdd;
+  switch (kind) {
+  case TrialKind::hold: {
+    double first = timing.shift + start_offset;
+    double clock_crossing = first + 2 * timing.phase + rise_level * timing.clock_ramp;
+    double first_end = first + timing.clock_ramp + timing.hold_margin + timing.data_ramp;
+    double back_share = captured ? fallingShare(thresholds, vdd) : risingShare(thresholds, vdd);
+    return first_end - clock_crossing + back_share * timing.data_ramp + 1e-15;
+  }
+  case TrialKind::pulse_high:
+    return timing.clock_ramp * (rise_level - fall_level) + 1e-12;
+  case TrialKind::pulse_low:
+    return timing.clock_ramp * (fall_level - rise_level) + 1e-12;
+  default:
+    return -std::numeric_limits<double>::infinity();
+  }
+}
+
 std::vector<std::pair<double, double>>
 edgeWindows(const std::vector<std::pair<double, double>> &edges, double before, double after)
 {

@@ -63,6 +63,12 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
                                   const TrialTiming &timing, const Thresholds &thresholds,
                                   double vdd);
 
+// Least offset that a kind's waveform can take: the return of D after its
+// first ramp for hold, one picosecond over a pulse that just reaches the
+// input thresholds for the pulse widths, and no limit otherwise.
+double leastOffset(TrialKind kind, bool captured, const TrialTiming &timing,
+                   const Thresholds &thresholds, double vdd);
+
 // Time windows from `before` ahead of each edge's crossing, and as much
 // again of its ramp at most, to `after` past it.
 std::vector<std::pair<double, double>>

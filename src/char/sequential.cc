@@ -58,10 +58,28 @@ double SequentialCharacteriser::ramp(double slew) const
 
 // Preconditioning phase: the clock ramp and three clock-to-output delays,
 // so that the stored value settles, and half the data ramp, so that a setup
-// ramp starts after the preconditioning edge.
-double SequentialCharacteriser::phaseFor(double data_slew, double clock_slew) const
+// ramp starts after the preconditioning edge. A hold trial takes the whole
+// data ramp, so that D can return up to half its ramp and five estimates
+// ahead of the clock.
+double SequentialCharacteriser::phaseFor(TrialKind kind, double data_slew,
+                                         double clock_slew) const
 {
-  return ramp(clock_slew) + 3 * delay_estimate_ + 0.5 * ramp(data_slew);
+  double data_share = kind == TrialKind::hold ? 1.0 : 0.5;
+  return ramp(clock_slew) + 3 * delay_estimate_ + data_share * ramp(data_slew);
+}
+
+TrialTiming SequentialCharacteriser::timingFor(TrialKind kind, double data_slew,
+                                               double clock_slew, double load,
+                                               double window, double shift) const
+{
+  auto scale = phase_scale_.find(load);
+  return TrialTiming{ramp(clock_slew),
+                     ramp(data_slew),
+                     (scale == phase_scale_.end() ? 1.0 : scale->second) *
+                       phaseFor(kind, data_slew, clock_slew),
+                     window,
+                     shift,
+                     0.25 * delay_estimate_};
 }
 
 void SequentialCharacteriser::setLoad(double load)
@@ -105,19 +123,21 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
 {
   setLoad(load);
   SpiceSession &session = *setup_.session;
+  // Q's edge: over the whole reach of a relaxed edge, and around the pass
+  // limit of a constraint trial
   double window = ramp(clock_slew) + 3 * delay_estimate_;
-  double output_window = 1.5 * delay_estimate_;
+  std::pair<double, double> output_window{0.0, 1.5 * delay_estimate_ + 0.25 * ramp(clock_slew)};
   if (kind != TrialKind::relaxed) {
     const EdgeTiming &reference = relaxed(captured, clock_slew, load);
     window = ramp(clock_slew) + 3 * reference.delay + 2 * reference.slew;
-    output_window = push_out_limit * reference.delay + reference.slew;
+    output_window = {0.9 * reference.delay - reference.slew,
+                     push_out_limit * reference.delay + reference.slew};
   }
 
   auto attempt = [&](int retry, double trial_window) -> std::optional<TrialOutcome> {
-    double &phase_scale = phase_scale_.emplace(load, 1.0).first->second;
-    TrialTiming timing{ramp(clock_slew), ramp(data_slew),
-                       phase_scale * phaseFor(data_slew, clock_slew), trial_window,
-                       shift + retry * retry_shift, 0.25 * delay_estimate_};
+    phase_scale_.emplace(load, 1.0);
+    TrialTiming timing = timingFor(kind, data_slew, clock_slew, load, trial_window,
+                                   shift + retry * retry_shift);
     RegisterStimulus stimulus =
       registerStimulus(kind, captured, offset, timing, thresholds_, setup_.vdd);
     double step = setup_.step_bound * std::pow(0.5, retry);
@@ -126,8 +146,8 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
     session.alterPwl(setup_.data_source, stimulus.data);
     auto windows = edgeWindows(stimulus.edges, guard_before * delay_estimate_,
                                guard_after * delay_estimate_);
-    windows.push_back({stimulus.clock_crossing,
-                       stimulus.clock_crossing + ramp(clock_slew) + output_window});
+    windows.push_back({stimulus.clock_crossing + output_window.first,
+                       stimulus.clock_crossing + output_window.second});
     setGuard(stepGuard(windows, step, stimulus.stop), stimulus.stop);
     Waveforms wave = session.transient(far_step, stimulus.stop, far_step,
                                        {setup_.clock_node, setup_.output_node});
@@ -208,9 +228,16 @@ double SequentialCharacteriser::search(TrialKind kind, bool captured, double dat
                                 setup_.constraint_load, shift),
                        reference);
   };
+  // No offset that the waveform cannot take: a pulse must cross both input
+  // thresholds, and D must return after its first ramp
+  SearchLimits limits;
+  limits.lowest = leastOffset(kind, captured,
+                              timingFor(kind, data_slew, clock_slew, setup_.constraint_load,
+                                        1.0, shift + setup_.retries * retry_shift),
+                              thresholds_, setup_.vdd);
   SearchResult result;
   try {
-    result = searchBoundary(passes, guess, width);
+    result = searchBoundary(passes, guess, width, limits);
   } catch (const std::runtime_error &error) {
     throw MeasureError(std::string(trialKindName(kind)) + " search with Q to " +
                        (captured ? "1" : "0") + " at data transition " +

@@ -95,7 +95,9 @@ private:
   void setLoad(double load);
   void setGuard(const Pwl &guard, double stop);
   double ramp(double slew) const;
-  double phaseFor(double data_slew, double clock_slew) const;
+  double phaseFor(TrialKind kind, double data_slew, double clock_slew) const;
+  TrialTiming timingFor(TrialKind kind, double data_slew, double clock_slew, double load,
+                        double window, double shift) const;
 
   SequentialSetup setup_;
   Thresholds thresholds_;

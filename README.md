@@ -5,9 +5,9 @@ one Liberty library per corner. The libraries are to feed an event-driven
 delay calculator that predicts, bit by bit, which outputs of a small
 registered datapath latch wrong values when Vdd is lowered under a fixed
 clock, after the bit-level history-based error model. This release holds the
-characteriser and its first library set: inv_1, buf_1, nand2_1 and xor2_1 at
-tt_025C_1v80 and tt_025C_1v40. What is not built yet is listed in
-signoff/pending.
+characteriser and its first library set: inv_1, buf_1, nand2_1, xor2_1 and
+the register dfxtp_1 at tt_025C_1v80 and tt_025C_1v40. What is not built yet
+is listed in signoff/pending.
 
 The characteriser is a C++17 program, `acvex`, linked against libngspice
 through its shared API. Each job loads the sky130A tt models once, derives the
@@ -19,8 +19,11 @@ centre of every load interval on its slowest slew row, at the centre of every
 slew interval on its lightest load column, at the centres of its last slew
 and last load intervals (the other axis at its middle interval's centre) and
 at its centre, and an interval whose check misses ngspice by more than 5 %
-and 2 ps is split. The method and the measured results are given in the
-acvex Characteriser Datasheet.
+and 2 ps is split. A register's setup, hold and pulse width are found by
+bisection on the offset, each trial preconditioned with the opposite value,
+and its constraint tables are refined and checked off the grid to 3 ps. The
+method and the measured results are given in the acvex Characteriser
+Datasheet.
 
 ## 1. Set-up and use
 
@@ -30,7 +33,8 @@ program and characterises the default sample into build/lib/datapath/,
 running one job per cell and temperature on every core of the machine. The
 third maps a small design with Yosys and ABC onto every library written. The
 last builds and runs the unit tests and the flow checks on the written
-libraries.
+libraries, among them the off-grid setup, hold and pulse width check
+(`make offgrid`, which can also run alone).
 
 ```
 apt-get install -y cmake g++ make libeigen3-dev libgtest-dev nlohmann-json3-dev
@@ -67,7 +71,8 @@ NGSPICE_ROOT, which defaults to /usr/local, and sets the run path to it.
 
 `signoff run signoff/datapath.toml` re-simulates the written libraries and
 judges their logic, Liberty syntax, arcs, capacitances and distance from the
-kit's own tables. Only a last line of SIGNOFF PASS is signed off. Open items
+kit's own tables. It also plants the fault of tests/faults/master_latch.patch
+in a copy of the project, which `make offgrid` must catch. Only a last line of SIGNOFF PASS is signed off. Open items
 stand in signoff/pending, which CI prints.
 
 ## 4. Layout
@@ -82,7 +87,7 @@ stand in signoff/pending, which CI prints.
 | cells/      | cell templates (Liberty cell groups with pins and functions) |
 | decks/      | SPICE deck templates                                   |
 | signoff/    | signoff configuration and the pending list             |
-| tests/      | unit tests, flow checks, cases/ (own inputs)           |
+| tests/      | unit tests, flow checks, cases/ (own inputs), faults/ (planted faults) |
 | src/map     | mapping check: Yosys and ABC runs and their judgement  |
 | rtl/        | designs of the mapping check                           |
 | synth/      | Yosys script template of the mapping check             |
@@ -128,3 +133,24 @@ short TMPDIR of its own under /tmp, removed afterwards. The abc pass of Yosys
 hangs where TERM is unset or dumb and TMPDIR is long, and Yosys caches every
 library it reads under TMPDIR, where a library rewritten at the same path was
 seen to be mapped from the stale copy.
+
+## 6. Off-grid check
+
+`make offgrid` searches every setup, hold and pulse width table of each
+register directly at points that no table holds, one make target per
+register and corner, and writes to build/offgrid/CELL.CORNER/. Each target
+runs the command below against the library as it stands, and remakes
+nothing.
+
+```
+acvex offgrid --cell cells/dfxtp_1.lib --deck decks/register.sp --header HEADER.json
+              --corners CORNER --run DIR --library build/lib/datapath
+              --netlist CELL.spice --chain-netlist INV.spice [--pending signoff/pending] [--seed N]
+```
+
+Every point is printed with its table value, its direct value and the error,
+then a PASS or FAIL line that names the worst point. The bound is 3 ps. A
+point over it, a failed search or a missing table fails the check (exit
+status 1), unless signoff/pending holds the arc as
+acvex:omitted:CELL/CORNER/ARC. `--seed` draws other points, as a review
+does.

@@ -8,7 +8,7 @@ tables and each input's capacitance, and writes one Liberty cell group per
 corner. make merges the groups of a library set into one library per corner,
 and `signoff` re-simulates the result.
 
-The figures in Section 7 come from the run `make datapath`, limited to 6
+The figures in Section 8 come from the run `make datapath`, limited to 6
 cores with taskset, of 2026-12-20 on this repository's sources (the
 "datasheet run"), and from `signoff run signoff/datapath.toml` and
 `make map` on its output the same day.
@@ -163,7 +163,124 @@ library, so that a resizer can swap drive strengths. Every cell carries the
 pg_pin groups VGND (primary_ground), VNB (pwell), VPB (nwell) and VPWR
 (primary_power).
 
-## 5. Pin capacitance
+## 5. Registers
+
+A register is measured by trials. Each trial is one transient that first
+stores the opposite of the value under test on a preconditioning clock
+edge, because the DC operating point of dfxtp_1 holds no defined state. D
+then takes the new value while the preconditioning clock is still high, so
+the master latch is closed, and the measured clock edge follows two phases
+after the first. Q must lie within 1 % of the stored rail when the measured
+clock ramp starts. A trial whose Q has not settled there doubles the phase at
+that load and runs again, at most six times, and a register that never
+settles fails its corner. Offsets are taken between input threshold
+crossings, and every waveform is piecewise linear.
+
+The trial timing is given below. The estimate is twelve chain stage delays,
+so it scales with k (315 ps at tt_025C_1v80).
+
+| Item                | Value                                                              |
+|---------------------|--------------------------------------------------------------------|
+| Preconditioning edge | 10 ps after the start                                             |
+| Phase               | clock ramp, three estimates and half the data ramp                 |
+| First D ramp        | a quarter estimate after the preconditioning clock ramp            |
+| Run after the edge  | clock ramp, three relaxed clock-to-output delays and two relaxed output slews |
+| Output load         | fourth load index (4.40 fF) in constraint trials                   |
+| Step near edges     | 5 ps between breakpoints                                           |
+| Step elsewhere      | one twentieth of the estimate                                      |
+
+The step near the edges is bounded by breakpoints every 5 ps on isolated
+piecewise-linear sources of the register deck (decks/register.sp). ngspice
+places a time point on every source corner and cuts the next step to a tenth
+of the spacing, so the steps there run from 0.5 ps to 5 ps, and the bound is
+absolute and does not grow with k. The breakpoints cover the windows below.
+
+| Window              | From                                      | To                                   |
+|---------------------|-------------------------------------------|--------------------------------------|
+| Each D and clock edge near the measured one | a tenth of the estimate ahead of its crossing, and as much again of its ramp at most | three tenths of the estimate past it |
+| Q in a relaxed trial | the measured clock crossing              | 1.5 estimates and a quarter of the clock ramp past it |
+| Q in a constraint trial | 0.9 relaxed delays less one relaxed slew past the clock crossing | 1.10 relaxed delays and one relaxed slew past it |
+
+ngspice cuts or garbles an `alter` vector of more than about 1,200 characters
+without an error (a PWL of 50 long pairs ran at 4.5 V), so each of the deck's
+40 guard sources takes at most 40 corners, and a trial that needs more fails
+its point.
+
+### 5.1 Clock to output
+
+In the relaxed trial, D settles while the preconditioning clock is high, more
+than a phase ahead of the measured edge. Its clock-to-output delay and output slew fill the rising_edge
+timing group of Q (timing_sense non_unate), cell_rise and rise_transition
+from a stored 1, cell_fall and fall_transition from a stored 0, over the
+clock transition and the load. These tables start on the grids of Section 3
+and are refined like a combinational arc.
+
+### 5.2 Setup, hold and pulse width
+
+Each constraint value is found by bisection on the offset, with the other
+constraint relaxed. A trial passes when Q reaches the intended value, stays
+there to the end of the run, and its clock-to-output delay is at most 1.10
+times the relaxed delay at the same clock transition. The search limits are
+given below.
+
+| Limit                | Value                                                      |
+|----------------------|------------------------------------------------------------|
+| Resolution           | 0.25 ps; the least passing offset is written               |
+| Trials               | 40 per search, bracket included                            |
+| First bracket        | straight on from the two nearest points of the same row, else the nearest point with 16 ps width for 315 ps of estimate, else one estimate wide |
+| Bracket moves        | outward by a step that doubles each time                   |
+
+The trials behind each table are listed below. A rising D in hold_rising is
+the D edge that follows the clock, which leaves a stored 0.
+
+| Group           | Table           | Trial                                                        |
+|-----------------|-----------------|--------------------------------------------------------------|
+| setup_rising    | rise_constraint | D rises to 1 the offset ahead of the clock                    |
+| setup_rising    | fall_constraint | D falls to 0 the offset ahead of the clock                    |
+| hold_rising     | rise_constraint | D held at 0 through the edge rises again the offset after it  |
+| hold_rising     | fall_constraint | D held at 1 through the edge falls again the offset after it  |
+| min_pulse_width | rise_constraint | clock high for the offset, the longer of storing 1 and 0      |
+| min_pulse_width | fall_constraint | clock low for the offset before the edge, the longer of both  |
+
+A pulse shorter than its two ramps turns before it reaches the rail, with its
+width kept between the two threshold crossings.
+
+The setup and hold tables are indexed by the data (constrained pin)
+transition and the clock (related pin) transition. The clock index holds 20,
+50 and 150 ps at every corner, so the datapath's 50 ps clock lies on it. The
+data index starts as the delay tables' slew index. On every clock row, the
+value at the centre of each data interval is searched directly, and an
+interval whose interpolated value misses by more than 3 ps is split, up to 16
+points. The pulse width tables have the clock index alone and are not
+refined. Each job measures its noise floor by repeating the setup search of a
+stored 1 at the fourth data index and the 50 ps clock with every waveform
+shifted by 1.85 ps (0.37 of the step bound). An arc that misses 3 ps within
+16 points, or every setup and hold arc where the floor exceeds 1 ps, is left
+out of the corner's cell group. The job lists it in CELL.omitted with its
+error, and the merge stops unless signoff/pending holds the row
+acvex:omitted:CELL/CORNER/ARC.
+
+### 5.3 Pin capacitance
+
+CLK and D are ramped in turn with the other input low, and the capacitance is
+taken as in Section 6.
+
+### 5.4 Off-grid check
+
+`make offgrid` runs `acvex offgrid` for each register at each corner of the
+datapath set, against the library as it stands in build/lib/datapath. The
+targets remake nothing, so a changed netlist is checked against unchanged
+tables. Each setup and hold table is searched directly at four points that
+no table holds, from a fixed seed: in the last interval of both axes, in the
+last data interval, in the last clock interval, and in inner intervals of
+both. Each point lies between 15 % and 40 % of its interval from one of its
+ends, away from the grid and from the centres that refinement searched. Each
+pulse width table is searched at one point in its last interval and one
+inside. Every point is printed with the table value, the direct value and
+the error, and one over 3 ps, a failed search or a missing table fails the
+check and `make check`.
+
+## 6. Pin capacitance
 
 The capacitance of an input is the charge drawn from its source over each
 ramp divided by the swing, with the output loaded by the fourth load index
@@ -174,7 +291,7 @@ larger of the two. Note that on a combinational input the rise and fall
 charges are equal within a side state, because the input returns to its
 starting state.
 
-## 6. Libraries
+## 7. Libraries
 
 `acvex libhead` writes each library's opening: the kit's units, thresholds and
 derate, nom_voltage and nom_temperature of the corner, one
@@ -213,7 +330,7 @@ The library sets of this release are given below.
 
 Every library written is read by OpenSTA in `signoff`, and by ABC's
 `read_lib` and mapped by Yosys in `make map`, which fails on any warning
-(Section 7.5).
+(Section 8.5).
 
 The libraries hold no power or leakage groups yet. The characteriser
 measures no supply current, and a figure that no run of its own made is
@@ -222,9 +339,9 @@ never written. Both stand in signoff/pending.
 doc/liberty/datapath/tt_025C_1v80.lib is a copy of the built library, made by
 `make samples`. Every `signoff run` holds it equal to the fresh build.
 
-## 7. Measured results
+## 8. Measured results
 
-### 7.1 Corners
+### 8.1 Corners
 
 The chain stage delays of the datasheet run are given below.
 
@@ -233,7 +350,7 @@ The chain stage delays of the datasheet run are given below.
 | tt_025C_1v80 | 26.28 ps    | 1.0000 | 1.500 ns        |
 | tt_025C_1v40 | 47.01 ps    | 1.7887 | 2.683 ns        |
 
-### 7.2 Grids and interval checks
+### 8.2 Grids and interval checks
 
 The table below gives each arc's final grid (slew by load points) and the
 largest interval-check errors of that grid, over its four tables, from the
@@ -258,7 +375,7 @@ tt_025C_1v40, inv_1 gained a slew point at 1.888 ns. Each arc had 17 checks
 on a grid of 8 by 8 and 35 or 36 over the two rounds where a point was
 added.
 
-### 7.3 Pin capacitance
+### 8.3 Pin capacitance
 
 The capacitances of the datasheet run are given below, rise and fall.
 
@@ -271,7 +388,7 @@ The capacitances of the datasheet run are given below, rise and fall.
 | xor2_1  | A   | 3.847 fF, 3.816 fF   | 3.557 fF, 3.521 fF   |
 | xor2_1  | B   | 3.314 fF, 3.360 fF   | 3.140 fF, 3.139 fF   |
 
-### 7.4 Comparison with signoff and a plain deck
+### 8.4 Comparison with signoff and a plain deck
 
 `signoff run signoff/datapath.toml` on the datasheet run's libraries ended in
 SIGNOFF PASS. Its arcs check compared 128 table values with its own ngspice
@@ -319,7 +436,7 @@ results of the datasheet run are given below.
 The last row is 1.02 ps (1.15 %) under the direct run, where the previous
 release's table was 4.57 ps (5.2 %) under it.
 
-### 7.5 Mapping
+### 8.5 Mapping
 
 `make map` on the datapath run's libraries read each library with
 `yosys-abc` and mapped rtl/alu8.v (an 8-bit add or exclusive-or) onto it
@@ -332,7 +449,7 @@ a buffer cell in the library.
 | tt_025C_1v80 | 81    | 19    | 54      | 8      | 344.08 um2    |
 | tt_025C_1v40 | 81    | 19    | 54      | 8      | 344.08 um2    |
 
-### 7.6 Cost
+### 8.6 Cost
 
 The run counts and times of the datasheet run are given below.
 
