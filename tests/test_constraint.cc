@@ -167,6 +167,21 @@ TEST(ConstraintRefine, SplitsOnlyTheIntervalsThatMiss)
   EXPECT_LE(refined.largest_error, 3 * ps);
 }
 
+TEST(ConstraintRefine, OneAxisTablesWithAnEmptySecondIndex)
+{
+  int calls = 0;
+  std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
+  RefinedTables pulses = refineConstraintTables(clock, {}, curvedSetup(&calls), 3 * ps, 16);
+  // 50-150: 5 ps at the centre on rise, then 1.25 ps on each half
+  std::vector<double> expected{20 * ps, 50 * ps, 100 * ps, 150 * ps};
+  ASSERT_EQ(pulses.index1.size(), expected.size());
+  for (size_t i = 0; i < expected.size(); i++)
+    EXPECT_NEAR(pulses.index1[i], expected[i], 1e-18);
+  EXPECT_TRUE(pulses.tables.at("rise_constraint").index2().empty());
+  EXPECT_NEAR(pulses.tables.at("rise_constraint").lookup(75 * ps, 0.0),
+              0.5 * (0.002 * 50 * 50 + 0.002 * 100 * 100) * ps, 1e-18);
+}
+
 TEST(ConstraintRefine, FailsPastThePointCap)
 {
   int calls = 0;

@@ -112,17 +112,19 @@ RefinedTables refineConstraintTables(std::vector<double> index1,
                                      const std::vector<double> &index2,
                                      const Sampler &sampler, double bound, int max_points)
 {
-  if (index1.size() < 2 || index2.empty())
-    throw std::invalid_argument("refineConstraintTables: index1 needs two points and "
-                                "index2 one");
+  if (index1.size() < 2)
+    throw std::invalid_argument("refineConstraintTables: index1 needs two points");
+  // An empty index2 makes one-axis tables, sampled at x2 = 0
+  bool one_axis = index2.empty();
+  const std::vector<double> rows = one_axis ? std::vector<double>{0.0} : index2;
   RefinedTables result;
   std::set<std::pair<double, double>> passed;  // interval ends already checked
   std::map<std::pair<double, double>, double> interval_error;
   while (true) {
-    // Grid; a one-point index2 makes one-axis tables
+    // Grid
     std::map<std::string, std::vector<double>> values;
     for (double x1 : index1)
-      for (double x2 : index2)
+      for (double x2 : rows)
         for (const auto &[kind, value] : sampler(x1, x2))
           values[kind].push_back(value);
     result.tables.clear();
@@ -138,7 +140,7 @@ RefinedTables refineConstraintTables(std::vector<double> index1,
         continue;
       double centre = 0.5 * (ends.first + ends.second);
       bool missed = false;
-      for (double x2 : index2) {
+      for (double x2 : rows) {
         result.checks++;
         for (const auto &[kind, direct] : sampler(centre, x2)) {
           auto table = result.tables.find(kind);

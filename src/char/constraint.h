@@ -74,7 +74,8 @@ bool missesConstraint(double interpolated, double direct, double bound = constra
 // Refines index1 (the constrained pin's transition) of every table that the
 // sampler gives: each interval's centre is searched on every index2 row and
 // the interval is split where any table misses by more than bound. index2
-// (the clock transitions) stays fixed. Throws RefineError carrying the
+// (the clock transitions) stays fixed; an empty index2 gives one-axis
+// tables over index1, sampled at x2 = 0. Throws RefineError carrying the
 // largest miss once index1 would hold more than max_points.
 RefinedTables refineConstraintTables(std::vector<double> index1,
                                      const std::vector<double> &index2,

@@ -801,7 +801,8 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
     double floor = noiseFloor(first, shifted);
     record["noise_floor_ps"] = floor * 1e12;
     stage("noise_floor");
-    if (noiseFloorExceeds(floor)) {
+    bool noisy = noiseFloorExceeds(floor);
+    if (noisy) {
       for (const auto &[type, tables] : constraints)
         omitted.push_back({{"arc", type},
                            {"reason", "noise floor " + format(floor * 1e12) +
@@ -829,12 +830,31 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
     }
 
     // Pulse widths
-    TimingGroup pulse;
-    pulse.related_pin = clock;
-    pulse.timing_type = "min_pulse_width";
-    for (const auto &[kind, table] : bench.pulseWidthTables())
-      pulse.tables.emplace_back(kind, table);
-    clock_pin.timings.push_back(pulse);
+    try {
+      if (noisy)
+        throw RefineError("noise floor " + format(floor * 1e12) + " ps is over 1 ps",
+                          TableMiss{"min_pulse_width", "noise floor", 0.0, 0.0, 0.0, floor});
+      RefinedTables pulses = bench.pulseWidthTables();
+      TimingGroup pulse;
+      pulse.related_pin = clock;
+      pulse.timing_type = "min_pulse_width";
+      for (const char *kind : {"rise_constraint", "fall_constraint"})
+        pulse.tables.emplace_back(kind, pulses.tables.at(kind));
+      clock_pin.timings.push_back(pulse);
+      record["arcs"].push_back({
+        {"related_pin", clock},
+        {"pin", clock},
+        {"timing_type", "min_pulse_width"},
+        {"clock_points", pulses.index1.size()},
+        {"checks", pulses.checks},
+        {"refinements", pulses.refinements},
+        {"largest_check_error_ps", pulses.largest_error * 1e12},
+      });
+    } catch (const RefineError &error) {
+      omitted.push_back({{"arc", "min_pulse_width"},
+                         {"reason", error.what()},
+                         {"error_ps", error.miss().error() * 1e12}});
+    }
     stage("pulse_width");
 
     cell.pins.push_back(clock_pin);

@@ -326,26 +326,38 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
                                 constraint_bound, setup_.max_index_points);
 }
 
-std::map<std::string, Table> SequentialCharacteriser::pulseWidthTables()
+RefinedTables SequentialCharacteriser::pulseWidthTables()
 {
-  std::map<std::string, Table> tables;
-  for (TrialKind kind : {TrialKind::pulse_high, TrialKind::pulse_low}) {
-    std::vector<double> values;
+  // Each entry is the longer pulse of storing 1 and storing 0
+  std::map<std::pair<TrialKind, double>, double> found;
+  auto value = [&](TrialKind kind, double clock_slew) {
+    auto key = std::make_pair(kind, clock_slew);
+    auto cached = found.find(key);
+    if (cached != found.end())
+      return cached->second;
     double guess = 0.5 * delay_estimate_;
-    for (double clock_slew : setup_.clock_index) {
-      double longest = 0.0;
-      for (bool captured : {true, false}) {
-        double width = search(kind, captured, setup_.slew_index.front(), clock_slew, guess,
-                              delay_estimate_ / 4);
-        longest = std::max(longest, width);
-        guess = width;
+    double width = delay_estimate_ / 4;
+    for (const auto &[other, result] : found)
+      if (other.first == kind) {
+        guess = result;
+        width = delay_estimate_ / 10;
       }
-      values.push_back(longest);
+    double longest = 0.0;
+    for (bool captured : {true, false}) {
+      double pulse = search(kind, captured, setup_.slew_index.front(), clock_slew, guess, width);
+      longest = std::max(longest, pulse);
+      guess = pulse;
     }
-    tables[kind == TrialKind::pulse_high ? "rise_constraint" : "fall_constraint"] =
-      Table(setup_.clock_index, {}, values);
-  }
-  return tables;
+    return found.emplace(key, longest).first->second;
+  };
+  Sampler sampler = [&](double clock_slew, double) {
+    return PointValues{
+      {"rise_constraint", value(TrialKind::pulse_high, clock_slew)},
+      {"fall_constraint", value(TrialKind::pulse_low, clock_slew)},
+    };
+  };
+  return refineConstraintTables(setup_.clock_index, {}, sampler, constraint_bound,
+                                setup_.max_index_points);
 }
 
 std::pair<double, double> SequentialCharacteriser::noiseFloorSearches(double guess)

@@ -64,8 +64,8 @@ public:
   RefinedTables constraintTables(TrialKind kind);
 
   // min_pulse_width: rise_constraint (high) and fall_constraint (low) over
-  // the clock index, each the longer of the two stored values
-  std::map<std::string, Table> pulseWidthTables();
+  // the clock index (refined), each the longer of the two stored values
+  RefinedTables pulseWidthTables();
 
   // One search: the boundary offset for Liberty's table entry
   double search(TrialKind kind, bool captured, double data_slew, double clock_slew,

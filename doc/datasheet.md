@@ -26,7 +26,10 @@ A job runs two libngspice instances, one after the other, each in its own
 process with one thread (`set num_threads=1`). The first loads the inverter
 chain deck (decks/chain.sp) and measures the stage delay of inv_1 at nominal
 and at every corner of the job. The second loads the cell deck
-(decks/cell.sp) once and runs every cell transient of the job. The supply is
+(decks/cell.sp), or for a register the register deck (decks/register.sp),
+once and runs every cell transient of the job. A combinational job covers
+one temperature, and a register job one corner, so that the register's
+searches at the two CI corners run side by side. The supply is
 changed with `alter` and the temperature with `option temp`. Each transient
 saves only the vectors that it measures, and its plot is destroyed once they
 are copied.
@@ -227,8 +230,11 @@ given below.
 |----------------------|------------------------------------------------------------|
 | Resolution           | 0.25 ps; the least passing offset is written               |
 | Trials               | 40 per search, bracket included                            |
-| First bracket        | straight on from the two nearest points of the same row, else the nearest point with 16 ps width for 315 ps of estimate, else one estimate wide |
+| First bracket, table point | straight on from the two nearest points of the same clock row, else the nearest one with a width of a twentieth estimate, else the same data transition on another row (32 ps wide), else 0.3 estimates for setup and 0 for hold, one estimate wide |
+| First bracket, interval centre | the interpolated value, 12 ps wide                 |
+| First bracket, pulse width | the last width of its kind, a tenth estimate wide, else half an estimate, a quarter estimate wide |
 | Bracket moves        | outward by a step that doubles each time                   |
+| Least offset         | hold: D returns after its first ramp ends; pulse: 1 ps over a pulse that just reaches both thresholds; a search that passes there fails its point |
 
 The trials behind each table are listed below. A rising D in hold_rising is
 the D edge that follows the clock, which leaves a stored 0.
@@ -251,12 +257,13 @@ transition and the clock (related pin) transition. The clock index holds 20,
 data index starts as the delay tables' slew index. On every clock row, the
 value at the centre of each data interval is searched directly, and an
 interval whose interpolated value misses by more than 3 ps is split, up to 16
-points. The pulse width tables have the clock index alone and are not
-refined. Each job measures its noise floor by repeating the setup search of a
+points. The pulse width tables have the clock index alone, which is refined
+the same way at the centre of each clock interval. Each job measures its noise floor by repeating the setup search of a
 stored 1 at the fourth data index and the 50 ps clock with every waveform
 shifted by 1.85 ps (0.37 of the step bound). An arc that misses 3 ps within
 16 points, or every setup and hold arc where the floor exceeds 1 ps, is left
-out of the corner's cell group. The job lists it in CELL.omitted with its
+out of the corner's cell group, and the pulse width arc with them where the
+floor is over 1 ps. The job lists it in CELL.omitted with its
 error, and the merge stops unless signoff/pending holds the row
 acvex:omitted:CELL/CORNER/ARC.
 
