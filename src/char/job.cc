@@ -56,6 +56,9 @@ constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
 constexpr double start_offset = 10e-12;      // s, before the first edge
 constexpr double settle_fraction = 0.01;     // of the rail
 const std::vector<double> clock_index{20e-12, 50e-12, 150e-12};  // s, every corner
+// Pulse widths start denser, because the longer of two stored values bends
+// where the two change places
+const std::vector<double> pulse_clock_index{20e-12, 35e-12, 50e-12, 100e-12, 150e-12};
 constexpr int guard_sources = 40;            // register deck, step guard
 
 // A point that could not be measured, kept for the failure record.
@@ -690,6 +693,7 @@ SequentialSetup Characteriser::registerSetup()
   setup.slew_index = slew_index_;
   setup.load_index = load_index_;
   setup.clock_index = clock_index;
+  setup.pulse_clock_index = pulse_clock_index;
   setup.constraint_load = load_index_[(load_index_.size() - 1) / 2];
   setup.step_bound = options_.constraint_step;
   setup.retries = options_.retries;

@@ -45,6 +45,7 @@ SequentialCharacteriser::SequentialCharacteriser(const SequentialSetup &setup) :
                        "slew thresholds must span the same share of the supply");
   if (!(setup_.step_bound > 0.0) || !(setup_.stage_delay > 0.0) ||
       !(setup_.constraint_load > 0.0) || setup_.clock_index.size() < 2 ||
+      setup_.pulse_clock_index.size() < 2 ||
       setup_.slew_index.size() < 2)
     throw std::invalid_argument("register characterisation needs a step bound, a stage "
                                 "delay, a constraint load and two-point indexes");
@@ -356,7 +357,7 @@ RefinedTables SequentialCharacteriser::pulseWidthTables()
       {"fall_constraint", value(TrialKind::pulse_low, clock_slew)},
     };
   };
-  return refineConstraintTables(setup_.clock_index, {}, sampler, constraint_bound,
+  return refineConstraintTables(setup_.pulse_clock_index, {}, sampler, constraint_bound,
                                 setup_.max_index_points);
 }
 

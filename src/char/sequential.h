@@ -29,6 +29,7 @@ struct SequentialSetup
   std::vector<double> slew_index;         // s, delay tables and first data index
   std::vector<double> load_index;         // F
   std::vector<double> clock_index;        // s, constraint related-pin index
+  std::vector<double> pulse_clock_index;  // s, first index of the pulse widths
   double constraint_load = 0.0;           // F, on Q during constraint searches
   double step_bound = 0.0;                // s, time step near the edges
   int retries = 2;

@@ -240,7 +240,7 @@ std::map<std::string, double> runSetupDeck(double data_slew, double offset, bool
 
 // Pass rule of the plain deck: Q leaves the old value, ends at the new one
 // and takes at most 1.10 times the relaxed clock-to-output
-bool setupPasses(const std::map<std::string, double> &trial, double relaxed, bool rising)
+bool plainTrialPasses(const std::map<std::string, double> &trial, double relaxed, bool rising)
 {
   double old_value = rising ? 0.0 : 1.8;
   double new_value = 1.8 - old_value;
@@ -283,11 +283,109 @@ TEST(HandCheck, RegisterSetupAgainstPlainDeck)
     double relaxed = runSetupDeck(data_slew, 500e-12, rising).at("cq");
     auto over = runSetupDeck(data_slew, written + 1e-12, rising);
     auto under = runSetupDeck(data_slew, written - 1e-12, rising);
-    EXPECT_TRUE(setupPasses(over, relaxed, rising))
+    EXPECT_TRUE(plainTrialPasses(over, relaxed, rising))
       << (rising ? "rise" : "fall") << " setup " << written * 1e12 << " ps + 1 ps: cq "
       << over.at("cq") * 1e12 << " ps against relaxed " << relaxed * 1e12 << " ps";
-    EXPECT_FALSE(setupPasses(under, relaxed, rising))
+    EXPECT_FALSE(plainTrialPasses(under, relaxed, rising))
       << (rising ? "rise" : "fall") << " setup " << written * 1e12 << " ps - 1 ps: cq "
       << under.at("cq") * 1e12 << " ps against relaxed " << relaxed * 1e12 << " ps";
+  }
+}
+
+// ---------------------------------------------------------------------------
+// dfxtp_1 pulse widths and pin capacitance against plain decks
+
+namespace {
+
+const LibertyGroup &registerPin(const LibertyGroup &library, const std::string &name)
+{
+  return child(child(library, "cell", "sky130_fd_sc_hd__dfxtp_1"), "pin", name);
+}
+
+// Clock of one pulse trial at a 20 ps clock transition: a high pulse that
+// starts at 2 ns, or a low pulse that ends there
+std::string pulseClock(bool high, double width)
+{
+  double ramp = 20e-12 / 0.6;
+  std::vector<std::pair<double, double>> points{{0, 0}, {100e-12, 0}, {100e-12 + ramp, 1.8}};
+  if (high) {
+    points.insert(points.end(), {{1e-9, 1.8}, {1e-9 + ramp, 0}, {2e-9 - ramp / 2, 0},
+                                 {2e-9 + ramp / 2, 1.8}, {2e-9 + width - ramp / 2, 1.8},
+                                 {2e-9 + width + ramp / 2, 0}});
+  } else {
+    points.insert(points.end(), {{2e-9 - width - ramp / 2, 1.8}, {2e-9 - width + ramp / 2, 0},
+                                 {2e-9 - ramp / 2, 0}, {2e-9 + ramp / 2, 1.8}});
+  }
+  std::string line = "vclk clk 0 pwl(";
+  for (const auto &[time, level] : points) {
+    char pair[64];
+    std::snprintf(pair, sizeof pair, " %.9e %g", time, level);
+    line += pair;
+  }
+  return line + ")";
+}
+
+std::map<std::string, double> runPulseDeck(bool high, double width, bool stores_one)
+{
+  char point[128];
+  std::snprintf(point, sizeof point, ".param vdd=1.8 load=4.4f d0=%g d1=%g",
+                stores_one ? 0.0 : 1.8, stores_one ? 1.8 : 0.0);
+  return runPlainDeck("dfxtp_1_pulse_hand.sp", point,
+                      {{"vclk clk 0 pwl(0 0 1 0)", pulseClock(high, width)}});
+}
+
+} // namespace
+
+// The written pulse widths at the 20 ps clock transition: 1 ps over the
+// table both stored values must pass, and 1 ps under it one of them must
+// fail. High and low pulses differ by far more than 2 ps, so a swapped pair
+// of tables fails.
+TEST(HandCheck, RegisterPulseWidthsAgainstPlainDeck)
+{
+  auto library = readLibertyFile(source_dir + "/build/lib/datapath/tt_025C_1v80.lib");
+  const LibertyGroup &clock = registerPin(*library, "CLK");
+  const LibertyGroup &pulse = child(clock, "timing", "");
+  ASSERT_EQ(pulse.findAttribute("timing_type")->values.at(0), "min_pulse_width");
+
+  for (bool high : {true, false}) {
+    Table table = readTable(child(pulse, high ? "rise_constraint" : "fall_constraint", ""),
+                            1e-9, 1e-9, 1e-9);
+    ASSERT_NEAR(table.index1().at(0), 20e-12, 1e-15);
+    double written = table.value(0, 0);
+    bool over_passes = true;
+    bool under_passes = true;
+    for (bool stores_one : {true, false}) {
+      double relaxed = runPulseDeck(high, 800e-12, stores_one).at("cq");
+      over_passes = over_passes &&
+                    plainTrialPasses(runPulseDeck(high, written + 1e-12, stores_one), relaxed,
+                                stores_one);
+      under_passes = under_passes &&
+                     plainTrialPasses(runPulseDeck(high, written - 1e-12, stores_one), relaxed,
+                                 stores_one);
+    }
+    EXPECT_TRUE(over_passes) << (high ? "high" : "low") << " pulse " << written * 1e12
+                             << " ps + 1 ps";
+    EXPECT_FALSE(under_passes) << (high ? "high" : "low") << " pulse " << written * 1e12
+                               << " ps - 1 ps";
+  }
+}
+
+// CLK and D charge over swing at the characteriser's point (57.62 ps,
+// 4.40 fF), bound 2 %; the two pins differ by about 20 %, so a swap fails.
+TEST(HandCheck, RegisterCapacitanceAgainstPlainDeck)
+{
+  auto library = readLibertyFile(source_dir + "/build/lib/datapath/tt_025C_1v80.lib");
+  for (const char *name : {"CLK", "D"}) {
+    const LibertyGroup &pin = registerPin(*library, name);
+    std::vector<std::pair<std::string, std::string>> swap;
+    if (std::string(name) == "D")
+      swap.emplace_back("x1 in other 0 0 vdd vdd q", "x1 other in 0 0 vdd vdd q");
+    auto hand = runPlainDeck("dfxtp_1_charge_hand.sp",
+                             ".param vdd=1.8 slew=57.62p load=4.40142f", swap);
+    ASSERT_EQ(hand.size(), 2u) << "the deck did not print both charges";
+    for (const char *kind : {"rise_capacitance", "fall_capacitance"}) {
+      double written = std::stod(pin.findAttribute(kind)->values.at(0)) * 1e-12;
+      EXPECT_NEAR(written, hand[kind], 0.02 * hand[kind]) << name << " " << kind;
+    }
   }
 }

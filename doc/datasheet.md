@@ -158,6 +158,7 @@ clocked_on must name an input marked as a clock.
 | buf_1    | `(A)`                | A, none, positive_unate                                       |
 | nand2_1  | `(!(A&B))`           | A, B, negative_unate; B, A, negative_unate                    |
 | xor2_1   | `(A&!B) \| (!A&B)`   | A, !B, positive; A, B, negative; B, !A, positive; B, A, negative |
+| dfxtp_1  | Q: `IQ`; ff next_state `D`, clocked_on `CLK` | Q: CLK rising_edge, non_unate; D: CLK setup_rising and hold_rising; CLK: min_pulse_width |
 
 The area is read from the SIZE of the cell's macro in the kit LEF. The
 cell_footprint is the cell's name less its drive suffix
@@ -257,8 +258,12 @@ transition and the clock (related pin) transition. The clock index holds 20,
 data index starts as the delay tables' slew index. On every clock row, the
 value at the centre of each data interval is searched directly, and an
 interval whose interpolated value misses by more than 3 ps is split, up to 16
-points. The pulse width tables have the clock index alone, which is refined
-the same way at the centre of each clock interval. Each job measures its noise floor by repeating the setup search of a
+points. The pulse width tables have a clock index alone, which starts at 20,
+35, 50, 100 and 150 ps and is refined the same way at the centre of each
+clock interval. It starts denser because each entry is the longer of two
+stored values, and the curve bends where the two change places: on
+tt_025C_1v80 the low pulse at 84.4 ps missed the interpolation between 50 ps
+and 150 ps by 3.94 ps while the centre at 100 ps missed by 2.46 ps. Each job measures its noise floor by repeating the setup search of a
 stored 1 at the fourth data index and the 50 ps clock with every waveform
 shifted by 1.85 ps (0.37 of the step bound). An arc that misses 3 ps within
 16 points, or every setup and hold arc where the floor exceeds 1 ps, is left
@@ -333,7 +338,7 @@ The library sets of this release are given below.
 
 | Set      | Cells                         | Corners                      | signoff configuration |
 |----------|-------------------------------|------------------------------|-----------------------|
-| datapath | inv_1, buf_1, nand2_1, xor2_1 | tt_025C_1v80, tt_025C_1v40   | signoff/datapath.toml |
+| datapath | inv_1, buf_1, nand2_1, xor2_1, dfxtp_1 | tt_025C_1v80, tt_025C_1v40 | signoff/datapath.toml |
 
 Every library written is read by OpenSTA in `signoff`, and by ABC's
 `read_lib` and mapped by Yosys in `make map`, which fails on any warning
