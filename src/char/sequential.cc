@@ -165,9 +165,6 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
     return outcome;
   };
 
-  // A failed run is retried with a smaller step, a tighter tolerance and the
-  // waveforms moved by a fraction of a picosecond, which clears a time step
-  // that collapses where two ramps nearly meet.
   // A heavy load can leave Q short of its rail when the measured edge
   // comes, so an unsettled start doubles the phase at that load.
   auto settled = [&](int retry) {
@@ -179,13 +176,17 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
                                            [&](double trial_window) {
                                              return attempt(retry, trial_window);
                                            });
-      } catch (const StartStateError &error) {
+      } catch (const StartStateError &) {
         if (doubling >= setup_.settle_doublings)
           throw;
         phase_scale_[load] *= 2;
       }
     }
   };
+
+  // A failed run is retried with a smaller step, a tighter tolerance and the
+  // waveforms moved by a fraction of a picosecond, which clears a time step
+  // that collapses where two ramps nearly meet.
   try {
     TrialOutcome outcome = withRetries<TrialOutcome>(setup_.retries, [&](int retry) {
       if (retry > 0)
