@@ -296,6 +296,37 @@ machine.
        change.
      - test_job.cc (Job.DecksSaveOnlyMeasuredVectors), test_session.cc
        (Session.SupplyAndTemperatureReachTheCircuit).
+   * - D11
+     - ngspice took only the first 86 points of a PWL set by `alter` when the
+       line was short numbers, and ran a PWL of 50 long pairs at 4.5 V, both
+       without an error. A step guard of 1,000 breakpoints in one source
+       would have bounded the step over 170 ps only.
+     - high
+     - `alterPwl` refuses a command over 1,000 characters, and the register
+       deck spreads its step guard over 40 sources of at most 40 corners
+       each. A trial that needs more fails its point.
+     - test_session.cc (Session.PwlAlterAndItsLengthLimit).
+   * - D12
+     - With Q's breakpoints only three tenths of an estimate past the clock
+       crossing, the Q edge of a relaxed trial at 0.5 fF and a slow clock
+       ramp fell outside them at tt_025C_1v40, and the rise_transition table
+       could not meet 5 % or 2 ps within 16 points (34.27 ps against 31.78
+       ps at 1012 ps).
+     - medium
+     - Q has its own breakpoint window: 1.5 estimates and a quarter of the
+       clock ramp in a relaxed trial, and 0.9 to 1.10 relaxed delays, widened
+       by one relaxed slew, in a constraint trial.
+     - The datasheet run at both corners; signoff arcs.
+   * - D13
+     - The low pulse width of tt_025C_1v80, indexed at 20, 50 and 150 ps,
+       passed its centre search at 100 ps (2.46 ps) but missed the off-grid
+       point at 84.4 ps by 3.94 ps, because each entry is the longer of two
+       stored values and bends where the two change places.
+     - medium
+     - The pulse width index starts at 20, 35, 50, 100 and 150 ps and is
+       refined at interval centres to 3 ps like the setup and hold data
+       index.
+     - `make offgrid` at both CI corners.
 
 3. Cases from the second review
 ===============================

@@ -37,7 +37,7 @@ libraries, among them the off-grid setup, hold and pulse width check
 (`make offgrid`, which can also run alone).
 
 ```
-apt-get install -y cmake g++ make libeigen3-dev libgtest-dev nlohmann-json3-dev
+apt-get install -y cmake g++ make patch libeigen3-dev libgtest-dev nlohmann-json3-dev
 make datapath
 make map
 make test
@@ -59,7 +59,7 @@ into this repository.
 |-----------|--------------------------------------------------------------|
 | libngspice | ngspice 45 shared library in /usr/local (NGSPICE_ROOT in CMake), the build that `signoff` also runs |
 | ngspice   | batch runs of the plain decks in the flow checks              |
-| yosys, yosys-abc | mapping check of every written library                 |
+| patch     | applies the planted fault of tests/faults/ in signoff's copy  |
 | sky130A   | device models (libs.tech/combined) and sky130_fd_sc_hd views under PDK_ROOT (default /opt/pdk) |
 | signoff   | the project's sign-off of the written Liberty                 |
 | yosys, yosys-abc | mapping check of the written libraries (`make map`)     |
@@ -81,9 +81,7 @@ stand in signoff/pending, which CI prints.
 |-------------|--------------------------------------------------------|
 | src/spice   | libngspice session and deck templates                  |
 | src/liberty | Liberty reader, header, tables, writer and merge       |
-| src/char    | functions, arcs, measurement, grids, cell jobs         |
-| src/map     | Yosys mapping check                                    |
-| rtl/, synth/ | designs and the Yosys script of the mapping check     |
+| src/char    | functions, arcs, measurement, grids, register trials and searches, off-grid check, jobs |
 | cells/      | cell templates (Liberty cell groups with pins and functions) |
 | decks/      | SPICE deck templates                                   |
 | signoff/    | signoff configuration and the pending list             |

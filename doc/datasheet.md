@@ -10,8 +10,11 @@ and `signoff` re-simulates the result.
 
 The figures in Section 8 come from the run `make datapath`, limited to 6
 cores with taskset, of 2026-12-20 on this repository's sources (the
-"datasheet run"), and from `signoff run signoff/datapath.toml` and
-`make map` on its output the same day.
+"datasheet run"), and from `signoff run signoff/datapath.toml`, `make
+offgrid`, `make map` and the flow checks on its output the same day. The two
+dfxtp_1 jobs of that run were run again with the same commands after the
+pulse width index gained its 35 ps and 100 ps points, and the libraries were
+merged again from their fragments.
 
 ## 1. Simulation
 
@@ -342,7 +345,7 @@ The library sets of this release are given below.
 
 Every library written is read by OpenSTA in `signoff`, and by ABC's
 `read_lib` and mapped by Yosys in `make map`, which fails on any warning
-(Section 8.5).
+(Section 8.6).
 
 The libraries hold no power or leakage groups yet. The characteriser
 measures no supply current, and a figure that no run of its own made is
@@ -378,9 +381,11 @@ datasheet run. The two largest errors may come from different checks.
 | xor2_1  | A when B  | 9 by 8            | 10.22 ps, 3.65 %    | 8 by 8            | 22.19 ps, 3.44 %    |
 | xor2_1  | B when !A | 8 by 8            | 6.59 ps, 4.34 %     | 8 by 8            | 19.93 ps, 2.94 %    |
 | xor2_1  | B when A  | 9 by 8            | 13.96 ps, 3.70 %    | 8 by 8            | 23.58 ps, 4.20 %    |
+| dfxtp_1 | CLK to Q  | 8 by 8            | 5.49 ps, 2.05 %     | 8 by 8            | 14.51 ps, 1.92 %    |
 
-Every check of a final grid passed, so a largest percentage above 5 % comes
-from a check within 2 ps. At tt_025C_1v80, inv_1, both nand2_1 arcs and the
+The grid of dfxtp_1 is the clock transition by the load. Every check of a
+final grid passed, so a largest percentage above 5 % comes from a check
+within 2 ps. At tt_025C_1v80, inv_1, both nand2_1 arcs and the
 two xor2_1 arcs under a side state of 1 gained a slew point at 1.082 ns in
 their last slew interval, and inv_1 a load point at 3.27 fF. At
 tt_025C_1v40, inv_1 gained a slew point at 1.888 ns. Each arc had 17 checks
@@ -399,19 +404,24 @@ The capacitances of the datasheet run are given below, rise and fall.
 | nand2_1 | B   | 2.022 fF, 1.998 fF   | 1.874 fF, 1.846 fF   |
 | xor2_1  | A   | 3.847 fF, 3.816 fF   | 3.557 fF, 3.521 fF   |
 | xor2_1  | B   | 3.314 fF, 3.360 fF   | 3.140 fF, 3.139 fF   |
+| dfxtp_1 | CLK | 1.323 fF, 1.329 fF   | 1.233 fF, 1.236 fF   |
+| dfxtp_1 | D   | 1.102 fF, 1.090 fF   | 1.023 fF, 1.019 fF   |
 
 ### 8.4 Comparison with signoff and a plain deck
 
 `signoff run signoff/datapath.toml` on the datasheet run's libraries ended in
-SIGNOFF PASS. Its arcs check compared 128 table values with its own ngspice
-runs and every pin capacitance with its charge over swing. The largest
-differences per corner and kind are given below.
+SIGNOFF PASS. Its arcs check compared 144 table values with its own ngspice
+runs and every pin capacitance with its charge over swing. It also ran
+dfxtp_1 at one point of each setup, hold and pulse width table, where the
+cell worked at 1.05 times the table value and was disturbed 30 % short of
+it in every case. The largest delay and slew differences per corner and kind
+are given below.
 
 | Corner       | Kind  | On a grid point | Between grid points |
 |--------------|-------|-----------------|---------------------|
 | tt_025C_1v80 | delay | 0.31 %          | 4.87 %              |
 | tt_025C_1v80 | slew  | 0.65 %          | 2.34 %              |
-| tt_025C_1v40 | delay | 0.22 %          | 2.78 %              |
+| tt_025C_1v40 | delay | 0.23 %          | 2.78 %              |
 | tt_025C_1v40 | slew  | 0.65 %          | 2.55 %              |
 
 The largest grid-point delay difference was 3.42 % in the previous
@@ -422,8 +432,11 @@ nand2_1 B to Y when A, cell_fall at 479 ps and 0.77 fF (47.81 ps against
 50.26 ps), inside the first load interval and within the 5 % bound.
 
 The median distance of the delay and slew tables from the kit's own
-tt_025C_1v80 tables was 10.69 % (kit_median_error_tt_025C_1v80_plain_pct),
-against a limit of 25 % for plain netlists. The kit ships no tt library at
+tt_025C_1v80 tables was 11.49 % (kit_median_error_tt_025C_1v80_plain_pct),
+against a limit of 25 % for plain netlists, with dfxtp_1's clock-to-output
+tables now among them (10.69 % without). The constraint tables were 22.40 %
+from the kit's at the median, which `signoff` prints and does not judge,
+because the definitions of setup and hold vary between characterisers. The kit ships no tt library at
 1.40 V, so tt_025C_1v40 was not compared.
 
 The flow checks in tests/flow/test_hand.cc run plain decks outside the
@@ -448,20 +461,88 @@ results of the datasheet run are given below.
 The last row is 1.02 ps (1.15 %) under the direct run, where the previous
 release's table was 4.57 ps (5.2 %) under it.
 
-### 8.5 Mapping
+### 8.5 Register constraints
 
-`make map` on the datapath run's libraries read each library with
+The constraint tables of dfxtp_1 from the datasheet run are given below,
+with the largest interval-centre error of the final grid and the noise floor
+of the job. Each setup and hold table is the data transition by the clock
+transition, and each pulse width table has the clock transition alone.
+
+| Corner       | Table           | Grid    | Refinements | Centre searches | Largest centre error | Noise floor |
+|--------------|-----------------|---------|-------------|-----------------|----------------------|-------------|
+| tt_025C_1v80 | setup_rising    | 10 by 3 | 1           | 33              | 2.81 ps              | 0.00 ps     |
+| tt_025C_1v80 | hold_rising     | 10 by 3 | 1           | 33              | 2.44 ps              |             |
+| tt_025C_1v80 | min_pulse_width | 5       | 0           | 4               | 2.96 ps              |             |
+| tt_025C_1v40 | setup_rising    | 13 by 3 | 2           | 51              | 2.44 ps              | 0.00 ps     |
+| tt_025C_1v40 | hold_rising     | 14 by 3 | 2           | 57              | 2.25 ps              |             |
+| tt_025C_1v40 | min_pulse_width | 5       | 0           | 4               | 2.75 ps              |             |
+
+Each centre search gives both tables of its group (rise_constraint and
+fall_constraint), and the largest error is over both. The noise floors are
+zero because the shifted search found the same boundary at the 0.25 ps
+resolution.
+
+`make offgrid` on the datasheet run's libraries passed at both corners. The
+worst point of each table is given below.
+
+| Corner       | Table                           | Point (data, clock)  | Table      | Direct     | Error   |
+|--------------|---------------------------------|----------------------|------------|------------|---------|
+| tt_025C_1v80 | setup_rising rise_constraint    | 1423.32 ps, 123.72 ps | 110.22 ps | 108.72 ps  | 1.50 ps |
+| tt_025C_1v80 | setup_rising fall_constraint    | 1410.88 ps, 44.75 ps | 513.26 ps  | 514.20 ps  | 0.94 ps |
+| tt_025C_1v80 | hold_rising rise_constraint     | 13.83 ps, 79.20 ps   | -11.89 ps  | -10.95 ps  | 0.94 ps |
+| tt_025C_1v80 | hold_rising fall_constraint     | 947.47 ps, 31.33 ps  | -340.03 ps | -342.09 ps | 2.06 ps |
+| tt_025C_1v80 | min_pulse_width rise_constraint | clock 134.09 ps      | 118.91 ps  | 118.91 ps  | 0.00 ps |
+| tt_025C_1v80 | min_pulse_width fall_constraint | clock 82.41 ps       | 148.32 ps  | 145.89 ps  | 2.44 ps |
+| tt_025C_1v40 | setup_rising rise_constraint    | 2610.15 ps, 123.72 ps | 601.82 ps | 600.51 ps  | 1.31 ps |
+| tt_025C_1v40 | setup_rising fall_constraint    | 2598.32 ps, 44.75 ps | 1387.10 ps | 1387.67 ps | 0.56 ps |
+| tt_025C_1v40 | hold_rising rise_constraint     | 15.45 ps, 79.20 ps   | -10.31 ps  | -9.18 ps   | 1.12 ps |
+| tt_025C_1v40 | hold_rising fall_constraint     | 1363.96 ps, 123.21 ps | -664.20 ps | -667.01 ps | 2.81 ps |
+| tt_025C_1v40 | min_pulse_width rise_constraint | clock 134.09 ps      | 209.59 ps  | 208.47 ps  | 1.12 ps |
+| tt_025C_1v40 | min_pulse_width fall_constraint | clock 117.20 ps      | 286.68 ps  | 284.25 ps  | 2.44 ps |
+
+Before the pulse width index gained its 35 ps and 100 ps points, the same
+check failed at tt_025C_1v80 on the low pulse at 84.40 ps (151.02 ps against
+147.08 ps, 3.94 ps).
+
+The flow checks in tests/flow/test_hand.cc run three plain decks of dfxtp_1
+outside the characteriser on tt_025C_1v80. The setup deck
+(tests/cases/dfxtp_1_setup_hand.sp) is run at the data transition of 57.62
+ps and the 50 ps clock, 1 ps over and 1 ps under the written setup of each D
+edge (39.81 ps rising and 88.50 ps falling), and must pass over and fail
+under by the pass rule of Section 5.2. The pulse deck
+(tests/cases/dfxtp_1_pulse_hand.sp) does the same for the high and low
+pulse widths at the 20 ps clock (99.33 ps and 127.35 ps), storing both
+values. The charge deck (tests/cases/dfxtp_1_charge_hand.sp) holds the
+rise and fall capacitances of CLK and D to 2 %. All three passed.
+
+The planted fault of tests/faults/master_latch.patch doubles the length of
+X7, the NMOS of the master latch's forward inverter, in the run-time netlist
+only. Against the unchanged libraries, `make offgrid` failed with every
+setup and hold point of tt_025C_1v80 off by 4.12 ps to 36.19 ps and the low
+pulse width by up to 11.81 ps, and `signoff`'s own arcs check failed too, on
+setup_rising rise_constraint at the 50 ps clock and 664.1 ps data
+transition, where the cell still failed at 118.8 ps against a table value of
+113.1 ps. Both are `[[fault]]` entries of signoff/datapath.toml, and both
+were caught in the datasheet run's `signoff run`.
+
+### 8.6 Mapping
+
+`acvex map` on the datapath run's libraries read each library with
 `yosys-abc` and mapped rtl/alu8.v (an 8-bit add or exclusive-or) onto it
-with Yosys, with no warning from either tool. The mapped cells are given
-below. No mapping used buf_1, which the set holds because ABC's mapper needs
-a buffer cell in the library.
+with Yosys, and, because the libraries now hold dfxtp_1, rtl/alu8_reg.v (the
+same unit with registered operands and result) through dfflibmap and ABC,
+with no warning from either tool. ABC's read skips dfxtp_1 as sequential.
+The mapped cells are given below. No mapping used buf_1, which the set holds
+because ABC's mapper needs a buffer cell in the library.
 
-| Library      | Cells | inv_1 | nand2_1 | xor2_1 | Area          |
-|--------------|-------|-------|---------|--------|---------------|
-| tt_025C_1v80 | 81    | 19    | 54      | 8      | 344.08 um2    |
-| tt_025C_1v40 | 81    | 19    | 54      | 8      | 344.08 um2    |
+| Library      | Design   | Cells | dfxtp_1 | inv_1 | nand2_1 | xor2_1 | Area       |
+|--------------|----------|-------|---------|-------|---------|--------|------------|
+| tt_025C_1v80 | alu8     | 81    | 0       | 19    | 54      | 8      | 344.08 um2 |
+| tt_025C_1v80 | alu8_reg | 108   | 26      | 18    | 56      | 8      | 868.33 um2 |
+| tt_025C_1v40 | alu8     | 81    | 0       | 19    | 54      | 8      | 344.08 um2 |
+| tt_025C_1v40 | alu8_reg | 108   | 26      | 18    | 56      | 8      | 868.33 um2 |
 
-### 8.6 Cost
+### 8.7 Cost
 
 The run counts and times of the datasheet run are given below.
 
