@@ -126,7 +126,16 @@ $(BUILD)/lib/$(1)/$(3).lib: $(BUILD)/lib/head/$(3).lib signoff/pending \
 endef
 $(foreach corner,$(DATAPATH_CORNERS),$(eval $(call merge_rule,datapath,$(DATAPATH_CELLS),$(corner))))
 
-datapath: $(foreach c,$(DATAPATH_CORNERS),$(BUILD)/lib/datapath/$(c).lib) \
+# Longest jobs first, so that few cores are not left with one long job at
+# the end: registers from the last corner (the lowest supply), then the
+# other cells from the end of the list
+reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
+DATAPATH_JOBS := \
+  $(foreach corner,$(call reverse,$(DATAPATH_CORNERS)),$(foreach cell,$(REGISTER_CELLS),$(BUILD)/run/$(cell).$(corner)/summary.json)) \
+  $(foreach cell,$(call reverse,$(filter-out $(REGISTER_CELLS),$(DATAPATH_CELLS))),$(foreach temp,$(DATAPATH_TEMPS),$(BUILD)/run/$(cell).$(temp)/summary.json))
+
+datapath: $(DATAPATH_JOBS) \
+          $(foreach c,$(DATAPATH_CORNERS),$(BUILD)/lib/datapath/$(c).lib) \
           $(foreach c,$(DATAPATH_CELLS),$(BUILD)/netlist/$(KIT)__$(c).spice)
 
 # Committed Liberty samples, held equal to the fresh build by signoff's
