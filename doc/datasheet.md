@@ -546,42 +546,52 @@ because ABC's mapper needs a buffer cell in the library.
 
 The run counts and times of the datasheet run are given below.
 
-| Job           | Cell transients | Chain transients | CPU     | Model loads | Peak memory |
-|---------------|-----------------|------------------|---------|-------------|-------------|
-| inv_1.025C    | 388             | 3                | 52.6 s  | 9.9 s       | 77.9 MB     |
-| buf_1.025C    | 326             | 3                | 74.4 s  | 10.1 s      | 78.5 MB     |
-| nand2_1.025C  | 692             | 3                | 115.2 s | 10.1 s      | 78.9 MB     |
-| xor2_1.025C   | 1344            | 3                | 529.9 s | 10.3 s      | 80.8 MB     |
+| Job                  | Cell transients | Chain transients | CPU     | Model loads | Peak memory |
+|----------------------|-----------------|------------------|---------|-------------|-------------|
+| inv_1.025C           | 388             | 3                | 48.7 s  | 9.9 s       | 78.0 MB     |
+| buf_1.025C           | 326             | 3                | 75.5 s  | 10.3 s      | 78.7 MB     |
+| nand2_1.025C         | 692             | 3                | 109.6 s | 9.8 s       | 79.1 MB     |
+| xor2_1.025C          | 1344            | 3                | 566.8 s | 10.0 s      | 80.9 MB     |
+| dfxtp_1.tt_025C_1v80 | 2540            | 2                | 419.7 s | 10.0 s      | 131.4 MB    |
+| dfxtp_1.tt_025C_1v40 | 3343            | 2                | 736.0 s | 9.3 s       | 187.2 MB    |
 
-A table point now takes two transients, one per edge, each about half as
-long as the two-edge transient that it replaces. On inv_1 with the earlier
-three checks per table, the transient time was 19.9 s for 292 transients
-against 21.3 s for 149 in one transient per point, so the edge split alone
-costs nothing measurable. The cost of the 17 checks per table is given by
-the CI runs below.
+The transients of the two dfxtp_1 jobs are split by stage below. Every
+constraint transient is one trial, and the 616 searches of the two jobs took
+8 to 14 trials, 8.9 on average.
+
+| Stage            | tt_025C_1v80 | tt_025C_1v40 |
+|------------------|--------------|--------------|
+| Pin charge       | 2            | 2            |
+| Clock to output  | 183          | 180          |
+| Setup            | 994          | 1314         |
+| Hold             | 976          | 1408         |
+| Noise floor      | 16           | 16           |
+| Pulse width      | 369          | 423          |
 
 `.ci/run` on clean clones, limited to 2 cores with taskset on 2026-12-20,
-took the times below. Commit 32440e2 measured each point in one two-edge
-transient with three checks per table, and commit cbc43b2 measures each edge
-from the operating point with 17 checks per table. The characterisation of
-cbc43b2 ran the same 2,750 cell transients and 12 chain transients as the
-datasheet run, in 703.2 s of job CPU time, against 1,155 cell transients in
-606.9 s for 32440e2.
+took the times below. Commit cbc43b2 is the last without a register, and
+commit c4dc377 adds dfxtp_1. The characterisation of c4dc377 ran 8,633 cell
+transients and 16 chain transients in 2,015.3 s of job CPU time, against
+2,750 and 12 in 703.2 s for cbc43b2. Its test step runs `make offgrid`, 224
+and 238 trials in 53.6 s and 67.0 s at the two corners, and the three
+dfxtp_1 plain-deck checks (128.1 s), and its `signoff run` plants the fault
+twice (168 s).
 
-| Step          | 32440e2 wall | 32440e2 CPU | cbc43b2 wall | cbc43b2 CPU | Larger peak memory |
-|---------------|--------------|-------------|--------------|-------------|--------------------|
-| build         | 191.5 s      | 360.7 s     | 188.8 s      | 351.0 s     | 636 MB      |
-| characterise  | 481.4 s      | 607.6 s     | 542.2 s      | 703.9 s     | 88 MB       |
-| map           | 1.0 s        | 1.3 s       | 1.3 s        | 1.7 s       | 37 MB       |
-| test          | 8.9 s        | 16.4 s      | 32.1 s       | 62.6 s      | 87 MB       |
-| signoff       | 7.8 s        | 12.3 s      | 9.0 s        | 14.3 s      | 363 MB      |
+| Step          | cbc43b2 wall | cbc43b2 CPU | c4dc377 wall | c4dc377 CPU | c4dc377 peak memory |
+|---------------|--------------|-------------|--------------|-------------|---------------------|
+| build         | 188.8 s      | 351.0 s     | 205.5 s      | 398.6 s     | 636 MB              |
+| characterise  | 542.2 s      | 703.9 s     | 1367.8 s     | 2016.1 s    | 192 MB              |
+| map           | 1.3 s        | 1.7 s       | 1.2 s        | 1.8 s       | 38 MB               |
+| test          | 32.1 s       | 62.6 s      | 189.7 s      | 307.1 s     | 87 MB               |
+| signoff       | 9.0 s        | 14.3 s      | 179.2 s      | 199.5 s     | 363 MB              |
 
-The 17 checks per table and the per-edge transients added 61 s of wall time
-to the characterisation on 2 cores. The test step grew by the job tests on
-behavioural cells and the xor2_1 hand checks.
+The whole `.ci/run` of c4dc377 took 32 min 28 s. In that run make started
+the dfxtp_1 job of tt_025C_1v40, the longest (759.3 s), after the four
+combinational jobs and the other dfxtp_1 job, so one core worked alone at
+the end. make now starts the register jobs first, from the lowest supply,
+then the combinational cells from the end of the list.
 
-The xor2_1 job takes 0.38 s per transient against 0.08 s for inv_1 in the
-datasheet run. The 5 ps slew rows need a 0.25 ps step over transients that
-grow with the load, and the cell has five times the devices of inv_1. A
-job's memory stays under 90 MB, well below the 0.8 GB budgeted for a
-characterisation job.
+The xor2_1 job takes 0.42 s per transient against 0.13 s for inv_1 in the
+datasheet run, and a dfxtp_1 trial 0.17 s at tt_025C_1v80 and 0.22 s at
+tt_025C_1v40. A job's memory stays under 190 MB, well below the 0.8 GB
+budgeted for a characterisation job.
