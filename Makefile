@@ -186,3 +186,40 @@ $(foreach set,$(MAP_SETS),$(foreach corner,$(MAP_CORNERS_$(set)),$(eval $(call m
 
 .PHONY: map
 map: $(foreach set,$(MAP_SETS),$(foreach corner,$(MAP_CORNERS_$(set)),$(BUILD)/map/$(set)/$(corner)/summary.json))
+
+# ----------------------------------------------------------------------------
+# operand traces
+
+# Fixed seeds: the tiled trace of a set, and each correlated trace from its
+# unit (2 adder, 3 XOR) and keep share (25 is the adder at c = 0.5)
+TRACE_SEED       := 101
+TRACE_UNITS      := adder xor
+TRACE_SEED_adder := 2
+TRACE_SEED_xor   := 3
+
+define tiled_rule
+$(BUILD)/trace/$(1)/tiled.trace: | build
+	$(ACVEX) trace --kind tiled --tiles $(2) --permutations $(3) --seed $(TRACE_SEED) \
+	  --out $(BUILD)/trace/$(1)
+endef
+
+define correlated_rule
+$(BUILD)/trace/$(1)/$(2)_c0$(3).trace: | build
+	$(ACVEX) trace --kind correlated --unit $(2) --keep 0.$(3) --operations $(4) \
+	  --seed $(TRACE_SEED_$(2))$(3) --out $$@
+endef
+
+# Full set: 45 by 45 tiles, ten permutations, c = 0.5 to 0.9; CI set: 22 by
+# 22, five permutations, c = 0.8
+TRACE_KEEPS_full := 5 6 7 8 9
+TRACE_KEEPS_ci   := 8
+$(eval $(call tiled_rule,full,45,10))
+$(eval $(call tiled_rule,ci,22,5))
+$(foreach unit,$(TRACE_UNITS),$(foreach keep,$(TRACE_KEEPS_full),$(eval $(call correlated_rule,full,$(unit),$(keep),2025))))
+$(foreach unit,$(TRACE_UNITS),$(foreach keep,$(TRACE_KEEPS_ci),$(eval $(call correlated_rule,ci,$(unit),$(keep),484))))
+
+.PHONY: traces-ci traces-full
+traces-ci: $(BUILD)/trace/ci/tiled.trace \
+           $(foreach unit,$(TRACE_UNITS),$(foreach keep,$(TRACE_KEEPS_ci),$(BUILD)/trace/ci/$(unit)_c0$(keep).trace))
+traces-full: $(BUILD)/trace/full/tiled.trace \
+             $(foreach unit,$(TRACE_UNITS),$(foreach keep,$(TRACE_KEEPS_full),$(BUILD)/trace/full/$(unit)_c0$(keep).trace))

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
@@ -22,6 +23,7 @@
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "map/mapcheck.h"
+#include "trace/trace.h"
 
 namespace {
 
@@ -47,6 +49,12 @@ const char *const usage_text =
   "        --cells CELL1,CELL2 --pending PENDING --out LIB\n"
   "      one library of a set from its header and the cells' fragments\n"
   "\n"
+  "  trace --kind tiled --out DIR [--width 8] [--tiles 22] [--permutations P]\n"
+  "        [--seed S]\n"
+  "      tiled operand trace and its permutations (the last held out) in DIR\n"
+  "  trace --kind correlated --unit adder|xor --keep C --out FILE [--width 8]\n"
+  "        [--operations N] [--seed S]\n"
+  "      trace whose result bits keep their value with probability C\n"
   "  runstats SUMMARY.json...\n"
   "      jobs, transients, CPU time and peak memory of characterisation jobs\n"
   "  map --lib LIB --out DIR [--logic-lib LIB2] [--rtl-dir rtl]\n"
@@ -236,6 +244,110 @@ int merge(int argc, char **argv)
 }
 
 // Totals over job summaries; a summary that cannot be read is an error.
+// Whole number option, refusing anything else
+long long wholeNumber(const std::map<std::string, std::string> &options, const std::string &name,
+                      long long fallback)
+{
+  auto found = options.find(name);
+  if (found == options.end())
+    return fallback;
+  char *end = nullptr;
+  long long value = std::strtoll(found->second.c_str(), &end, 10);
+  if (found->second.empty() || *end || value < 0)
+    throw UsageError("--" + name + " takes a whole number, not '" + found->second + "'");
+  return value;
+}
+
+std::string fixed(double value, int digits)
+{
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
+  return buffer;
+}
+
+// Operand traces, written whole or not at all
+int trace(int argc, char **argv)
+{
+  auto options = parseOptions(argc, argv, {"kind", "width", "tiles", "permutations", "unit",
+                                           "operations", "keep", "seed", "out"});
+  std::string kind = required(options, "kind");
+  int width = static_cast<int>(wholeNumber(options, "width", 8));
+  std::uint64_t seed = static_cast<std::uint64_t>(wholeNumber(options, "seed", 1));
+  std::string out = required(options, "out");
+
+  if (kind == "tiled") {
+    int tiles = static_cast<int>(wholeNumber(options, "tiles", 22));
+    int permutations = static_cast<int>(wholeNumber(options, "permutations", 0));
+    std::vector<acvex::Operation> tiled = acvex::tiledTrace(width, tiles, seed);
+    std::string covered = std::to_string(acvex::tilesHoldingOnePoint(tiled, width, tiles)) +
+                          " of " + std::to_string(tiles * tiles);
+    std::filesystem::create_directories(out);
+    acvex::TraceFile file;
+    file.width = width;
+    file.operations = tiled;
+    file.header = {{"generator", "tiled"},
+                   {"width", std::to_string(width)},
+                   {"tiles", std::to_string(tiles) + " by " + std::to_string(tiles)},
+                   {"seed", std::to_string(seed)},
+                   {"operations", std::to_string(tiled.size())},
+                   {"tiles_with_one_point", covered}};
+    acvex::writeTraceFile(out + "/tiled.trace", file);
+    for (int k = 1; k <= permutations; k++) {
+      file.operations = acvex::permutedTrace(tiled, seed + k);
+      file.header = {{"generator", "permutation"},
+                     {"width", std::to_string(width)},
+                     {"tiles", std::to_string(tiles) + " by " + std::to_string(tiles)},
+                     {"tiled_seed", std::to_string(seed)},
+                     {"seed", std::to_string(seed + k)},
+                     {"permutation", std::to_string(k) + " of " + std::to_string(permutations)},
+                     {"held_out", k == permutations ? "yes" : "no"},
+                     {"operations", std::to_string(file.operations.size())},
+                     {"tiles_with_one_point", covered}};
+      acvex::writeTraceFile(out + "/permutation_" + std::to_string(k) + ".trace", file);
+    }
+    std::cout << "trace: " << out << ": tiled, " << tiled.size() << " operations, " << covered
+              << " tiles with one point, " << permutations << " permutations\n";
+    return 0;
+  }
+  if (kind == "correlated") {
+    acvex::Unit unit = acvex::unitFromName(required(options, "unit"));
+    int count = static_cast<int>(wholeNumber(options, "operations", 484));
+    double keep = 0.0;
+    if (!acvex::parseLibertyNumber(required(options, "keep"), keep))
+      throw UsageError("--keep takes a number, not '" + options["keep"] + "'");
+    acvex::CorrelatedTrace trace = acvex::correlatedTrace(unit, width, count, keep, seed);
+    int bits = acvex::resultWidth(unit, width);
+    acvex::TraceFile file;
+    file.width = width;
+    file.operations = trace.operations;
+    file.header = {{"generator", "correlated"},
+                   {"unit", acvex::unitName(unit)},
+                   {"width", std::to_string(width)},
+                   {"keep", fixed(keep, 3)},
+                   {"seed", std::to_string(seed)},
+                   {"operations", std::to_string(count)},
+                   {"redraws", std::to_string(trace.redraws)}};
+    if (count > 1)
+      file.header.push_back({"kept_share", fixed(acvex::keptShare(trace.results, bits), 4)});
+    if (unit == acvex::Unit::adder)
+      file.header.push_back(
+        {"bias", "the result " + std::to_string((1ull << bits) - 1) +
+                   " has no operand pair and is drawn again, so bit " +
+                   std::to_string(bits - 1) +
+                   " is 1 slightly less often than the keep share alone gives"});
+    std::filesystem::path path(out);
+    if (path.has_parent_path())
+      std::filesystem::create_directories(path.parent_path());
+    acvex::writeTraceFile(out, file);
+    std::cout << "trace: " << out << ": " << acvex::unitName(unit) << ", " << count
+              << " operations, keep " << fixed(keep, 3) << ", kept share "
+              << (count > 1 ? fixed(acvex::keptShare(trace.results, bits), 4) : "none")
+              << ", " << trace.redraws << " redraws\n";
+    return 0;
+  }
+  throw UsageError("--kind is tiled or correlated, not '" + kind + "'");
+}
+
 int runstats(int argc, char **argv)
 {
   if (argc < 3)
@@ -294,6 +406,8 @@ int main(int argc, char **argv)
       return merge(argc, argv);
     if (command == "runstats")
       return runstats(argc, argv);
+    if (command == "trace")
+      return trace(argc, argv);
     if (command == "map")
       return mapCheck(argc, argv);
     if (command == "help" || command == "--help" || command == "-h") {

@@ -6,8 +6,8 @@ delay calculator that predicts, bit by bit, which outputs of a small
 registered datapath latch wrong values when Vdd is lowered under a fixed
 clock, after the bit-level history-based error model. This release holds the
 characteriser and its first library set: inv_1, buf_1, nand2_1, xor2_1 and
-the register dfxtp_1 at tt_025C_1v80 and tt_025C_1v40. What is not built yet
-is listed in signoff/pending.
+the register dfxtp_1 at tt_025C_1v80 and tt_025C_1v40, and the operand trace
+generators. What is not built yet is listed in signoff/pending.
 
 The characteriser is a C++17 program, `acvex`, linked against libngspice
 through its shared API. Each job loads the sky130A tt models once, derives the
@@ -82,6 +82,7 @@ stand in signoff/pending, which CI prints.
 | src/spice   | libngspice session and deck templates                  |
 | src/liberty | Liberty reader, header, tables, writer and merge       |
 | src/char    | functions, arcs, measurement, grids, register trials and searches, off-grid check, jobs |
+| src/trace   | operand trace generators, writer and reader            |
 | cells/      | cell templates (Liberty cell groups with pins and functions) |
 | decks/      | SPICE deck templates                                   |
 | signoff/    | signoff configuration and the pending list             |
@@ -152,3 +153,21 @@ point over it, a failed search or a missing table fails the check (exit
 status 1), unless signoff/pending holds the arc as
 acvex:omitted:CELL/CORNER/ARC. `--seed` draws other points, as a review
 does.
+
+## 7. Operand traces
+
+`make traces-ci` writes the CI trace set to build/trace/ci/ and `make
+traces-full` the full set to build/trace/full/, each through the commands
+below. The generators and the measured files are given in Section 9 of the
+datasheet.
+
+```
+acvex trace --kind tiled --out DIR [--width 8] [--tiles 22] [--permutations P] [--seed S]
+acvex trace --kind correlated --unit adder|xor --keep C --out FILE [--width 8]
+            [--operations N] [--seed S]
+```
+
+The first writes DIR/tiled.trace and DIR/permutation_1.trace to
+DIR/permutation_P.trace, the last held out. The second writes one trace whose
+result bits keep their value with probability C. The same arguments give the
+same file byte for byte.

@@ -1,7 +1,7 @@
 # acvex Characteriser Datasheet
 
 acvex writes NLDM Liberty libraries for sky130_fd_sc_hd cells from its own
-ngspice runs. One job characterises one cell at one temperature across that
+ngspice runs, and the operand traces of Section 9. One job characterises one cell at one temperature across that
 temperature's supply corners. The job reads the cell's template, derives its
 timing arcs from the Liberty function, measures each arc's delay and slew
 tables and each input's capacitance, and writes one Liberty cell group per
@@ -595,3 +595,60 @@ The xor2_1 job takes 0.42 s per transient against 0.13 s for inv_1 in the
 datasheet run, and a dfxtp_1 trial 0.17 s at tt_025C_1v80 and 0.22 s at
 tt_025C_1v40. A job's memory stays under 190 MB, well below the 0.8 GB
 budgeted for a characterisation job.
+
+## 9. Operand traces
+
+`acvex trace` writes the operand traces that the calculator and the
+transistor-level reference are to replay. A trace is text: a header of
+comment lines (`# key: value`) that names the generator, its arguments, the
+seed and the counts, then one operation a line with both operands in
+hexadecimal. The reader refuses a file without the `# acvex trace` line or
+without generator, width, seed or operations in its header, a line that is
+not two hexadecimal operands, an operand out of range for the width and an
+operation count that differs from the header's, each with the file and line.
+Every draw comes from std::mt19937_64 with a fixed seed, and bounded draws
+use rejection, so the same arguments give the same file byte for byte.
+
+The generators are given below.
+
+| Kind         | Construction                                                                 |
+|--------------|------------------------------------------------------------------------------|
+| Tiled        | The plane [0, 2^w) by [0, 2^w) is cut into n by n tiles with edges at floor(i 2^w / n), and one uniform point is drawn in each tile, row by row (N = n^2). n above 2^w is refused. |
+| Permutation  | A Fisher-Yates shuffle of the tiled trace, with the seed of the tiled trace plus the permutation's number. The last permutation's header says `held_out: yes`. |
+| Correlated   | Each result bit keeps its previous value with probability c, else flips, so c = 0.5 is uncorrelated. The operands are then drawn: for the adder (w + 1 result bits) a is uniform over the range that gives the result and b is the result less a, and for the XOR unit a is uniform and b = a ^ result. The first result is uniform over the results that some operand pair gives. |
+
+The adder's result 2^(w+1) - 1 (511 for w = 8) has no operand pair. It is
+drawn again from the same previous result, the header counts the redraws,
+and it states that the top bit is then 1 slightly less often than the keep
+share alone gives.
+
+The trace sets are made by make, with the arguments below and w = 8.
+
+| Target        | Tiles    | Permutations | Correlated traces              | Seeds                           |
+|---------------|----------|--------------|--------------------------------|---------------------------------|
+| `traces-ci`   | 22 by 22 | 5            | adder and XOR at c = 0.8, 484 operations | 101 (tiles), 28 (adder), 38 (XOR) |
+| `traces-full` | 45 by 45 | 10           | adder and XOR at c = 0.5 to 0.9, 2,025 operations | 101 (tiles), 25 to 29 (adder), 35 to 39 (XOR) |
+
+The files of `make traces-ci traces-full`, run on 2026-12-20 on this
+repository's sources, are measured below. Every tile of both tiled traces
+held exactly one point (484 of 484 and 2,025 of 2,025). The kept share is
+the share of result bits equal to the bit of the result before.
+
+| Set  | Unit  | c   | Kept share | Redraws |
+|------|-------|-----|------------|---------|
+| ci   | adder | 0.8 | 0.7941     | 0       |
+| ci   | XOR   | 0.8 | 0.7961     | 0       |
+| full | adder | 0.5 | 0.5029     | 7       |
+| full | adder | 0.6 | 0.6031     | 5       |
+| full | adder | 0.7 | 0.6974     | 0       |
+| full | adder | 0.8 | 0.8042     | 2       |
+| full | adder | 0.9 | 0.8987     | 0       |
+| full | XOR   | 0.5 | 0.4969     | 0       |
+| full | XOR   | 0.6 | 0.6012     | 0       |
+| full | XOR   | 0.7 | 0.7083     | 0       |
+| full | XOR   | 0.8 | 0.8011     | 0       |
+| full | XOR   | 0.9 | 0.8993     | 0       |
+
+The standard error of a kept share is sqrt(c (1 - c) / ((N - 1) b)) for N
+operations of b result bits, 0.0022 to 0.0039 on the full set. Every share
+above lies within three standard errors of its c.
