@@ -1,11 +1,12 @@
 # acvex Characteriser Datasheet
 
 acvex writes NLDM Liberty libraries for sky130_fd_sc_hd cells from its own
-ngspice runs, and the operand traces of Section 9. One job characterises one cell at one temperature across that
-temperature's supply corners. The job reads the cell's template, derives its
-timing arcs from the Liberty function, measures each arc's delay and slew
-tables and each input's capacitance, and writes one Liberty cell group per
-corner. make merges the groups of a library set into one library per corner,
+ngspice runs, and the operand traces of Section 9. One job characterises one
+combinational cell at one temperature across that temperature's supply
+corners, or one register at one corner. The job reads the cell's template,
+derives its timing arcs from the Liberty function or its ff group, measures
+each arc's tables and each input's capacitance, and writes one Liberty cell
+group per corner. make merges the groups of a library set into one library per corner,
 and `signoff` re-simulates the result.
 
 The figures in Section 8 come from the run `make datapath`, limited to 6
