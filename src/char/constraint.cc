@@ -115,21 +115,12 @@ RefinedTables refineConstraintTables(std::vector<double> index1,
   if (index1.size() < 2)
     throw std::invalid_argument("refineConstraintTables: index1 needs two points");
   // An empty index2 makes one-axis tables, sampled at x2 = 0
-  bool one_axis = index2.empty();
-  const std::vector<double> rows = one_axis ? std::vector<double>{0.0} : index2;
+  const std::vector<double> rows = index2.empty() ? std::vector<double>{0.0} : index2;
   RefinedTables result;
   std::set<std::pair<double, double>> passed;  // interval ends already checked
   std::map<std::pair<double, double>, double> interval_error;
   while (true) {
-    // Grid
-    std::map<std::string, std::vector<double>> values;
-    for (double x1 : index1)
-      for (double x2 : rows)
-        for (const auto &[kind, value] : sampler(x1, x2))
-          values[kind].push_back(value);
-    result.tables.clear();
-    for (const auto &[kind, table_values] : values)
-      result.tables[kind] = Table(index1, index2, table_values);
+    result.tables = sampleTables(index1, index2, sampler);
 
     // Interval centres on every row
     std::vector<int> split;

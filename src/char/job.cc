@@ -93,10 +93,16 @@ std::string format(double value)
   return buffer;
 }
 
-std::string attributeOf(const LibertyGroup &group, const std::string &name)
+// Grid and check figures of one refined arc, for the job summary
+json tableRecord(const RefinedTables &tables, const char *axis1, const char *axis2)
 {
-  const LibertyAttribute *attribute = group.findAttribute(name);
-  return attribute && attribute->values.size() == 1 ? attribute->values[0] : "";
+  json record{{axis1, tables.index1.size()},
+              {"checks", tables.checks},
+              {"refinements", tables.refinements},
+              {"largest_check_error_ps", tables.largest_error * 1e12}};
+  if (axis2)
+    record[axis2] = tables.index2.size();
+  return record;
 }
 
 // Output edges seen after the input's rising and falling ramps.
@@ -769,16 +775,11 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
     for (const char *kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
       edge.tables.emplace_back(kind, delays.tables.at(kind));
     q.timings.push_back(edge);
-    record["arcs"].push_back({
-      {"related_pin", clock},
-      {"timing_type", "rising_edge"},
-      {"slew_points", delays.index1.size()},
-      {"load_points", delays.index2.size()},
-      {"checks", delays.checks},
-      {"refinements", delays.refinements},
-      {"largest_check_error_ps", delays.largest_error * 1e12},
-      {"largest_check_error_pct", delays.largest_error_percent},
-    });
+    json delay_record = tableRecord(delays, "slew_points", "load_points");
+    delay_record["related_pin"] = clock;
+    delay_record["timing_type"] = "rising_edge";
+    delay_record["largest_check_error_pct"] = delays.largest_error_percent;
+    record["arcs"].push_back(delay_record);
     stage("clock_to_output");
 
     // Setup and hold
@@ -821,43 +822,37 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
       for (const char *kind : {"rise_constraint", "fall_constraint"})
         timing.tables.emplace_back(kind, tables.tables.at(kind));
       data_pin.timings.push_back(timing);
-      record["arcs"].push_back({
-        {"related_pin", clock},
-        {"pin", data},
-        {"timing_type", type},
-        {"data_points", tables.index1.size()},
-        {"clock_points", tables.index2.size()},
-        {"checks", tables.checks},
-        {"refinements", tables.refinements},
-        {"largest_check_error_ps", tables.largest_error * 1e12},
-      });
+      json constraint_record = tableRecord(tables, "data_points", "clock_points");
+      constraint_record["related_pin"] = clock;
+      constraint_record["pin"] = data;
+      constraint_record["timing_type"] = type;
+      record["arcs"].push_back(constraint_record);
     }
 
     // Pulse widths
-    try {
-      if (noisy)
-        throw RefineError("noise floor " + format(floor * 1e12) + " ps is over 1 ps",
-                          TableMiss{"min_pulse_width", "noise floor", 0.0, 0.0, 0.0, floor});
-      RefinedTables pulses = bench.pulseWidthTables();
-      TimingGroup pulse;
-      pulse.related_pin = clock;
-      pulse.timing_type = "min_pulse_width";
-      for (const char *kind : {"rise_constraint", "fall_constraint"})
-        pulse.tables.emplace_back(kind, pulses.tables.at(kind));
-      clock_pin.timings.push_back(pulse);
-      record["arcs"].push_back({
-        {"related_pin", clock},
-        {"pin", clock},
-        {"timing_type", "min_pulse_width"},
-        {"clock_points", pulses.index1.size()},
-        {"checks", pulses.checks},
-        {"refinements", pulses.refinements},
-        {"largest_check_error_ps", pulses.largest_error * 1e12},
-      });
-    } catch (const RefineError &error) {
+    if (noisy) {
       omitted.push_back({{"arc", "min_pulse_width"},
-                         {"reason", error.what()},
-                         {"error_ps", error.miss().error() * 1e12}});
+                         {"reason", "noise floor " + format(floor * 1e12) + " ps is over 1 ps"},
+                         {"error_ps", floor * 1e12}});
+    } else {
+      try {
+        RefinedTables pulses = bench.pulseWidthTables();
+        TimingGroup pulse;
+        pulse.related_pin = clock;
+        pulse.timing_type = "min_pulse_width";
+        for (const char *kind : {"rise_constraint", "fall_constraint"})
+          pulse.tables.emplace_back(kind, pulses.tables.at(kind));
+        clock_pin.timings.push_back(pulse);
+        json pulse_record = tableRecord(pulses, "clock_points", nullptr);
+        pulse_record["related_pin"] = clock;
+        pulse_record["pin"] = clock;
+        pulse_record["timing_type"] = "min_pulse_width";
+        record["arcs"].push_back(pulse_record);
+      } catch (const RefineError &error) {
+        omitted.push_back({{"arc", "min_pulse_width"},
+                           {"reason", error.what()},
+                           {"error_ps", error.miss().error() * 1e12}});
+      }
     }
     stage("pulse_width");
 
@@ -871,12 +866,6 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
       searches.push_back({search.kind, search.captured ? 1 : 0, search.data_slew * 1e12,
                           search.clock_slew * 1e12, search.value * 1e12, search.trials});
     record["searches"] = searches;
-  } catch (const MeasureError &error) {
-    failed_points_++;
-    throw PointError(error.what());
-  } catch (const SpiceError &error) {
-    failed_points_++;
-    throw PointError(error.what());
   } catch (const RefineError &error) {
     failed_points_++;
     throw PointError("clock to " + output.name + ": " + error.what());
@@ -898,7 +887,7 @@ bool Characteriser::checkRegisterOffgrid(const Corner &corner, json &record)
   std::vector<OffgridPoint> points;
   try {
     std::unique_ptr<LibertyGroup> library = readLibertyFile(library_path);
-    if (attributeOf(*library, "time_unit") != header_.time_unit)
+    if (library->value("time_unit") != header_.time_unit)
       throw OffgridError(library_path + ": time_unit is not the header's " +
                          header_.time_unit);
     std::vector<std::string> omitted;
@@ -913,8 +902,8 @@ bool Characteriser::checkRegisterOffgrid(const Corner &corner, json &record)
     SequentialCharacteriser bench(registerSetup());
     DirectSearch search = [&](TrialKind kind, bool captured, double data_slew,
                               double clock_slew, double guess) {
-      if (data_slew == 0.0)
-        data_slew = slew_index_.front();
+      if (kind == TrialKind::pulse_high || kind == TrialKind::pulse_low)
+        return bench.pulseSearch(kind, captured, clock_slew, guess, 4 * constraint_bound);
       return bench.search(kind, captured, data_slew, clock_slew, guess, 4 * constraint_bound);
     };
     points = checkOffgrid(entries, search, options_.offgrid_seed);

@@ -13,18 +13,12 @@ namespace acvex {
 
 namespace {
 
-std::string attributeValue(const LibertyGroup &group, const std::string &name)
-{
-  const LibertyAttribute *attribute = group.findAttribute(name);
-  return attribute && attribute->values.size() == 1 ? attribute->values[0] : "";
-}
-
 const LibertyGroup *timingOf(const LibertyGroup &pin, const std::string &type,
                              const std::string &related)
 {
   for (const LibertyGroup *timing : pin.groupsOfType("timing"))
-    if (attributeValue(*timing, "timing_type") == type &&
-        attributeValue(*timing, "related_pin") == related)
+    if (timing->value("timing_type") == type &&
+        timing->value("related_pin") == related)
       return timing;
   return nullptr;
 }

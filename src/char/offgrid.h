@@ -45,7 +45,8 @@ std::vector<ConstraintEntry> registerConstraints(const LibertyGroup &library,
                                                  const std::string &data, double time_scale,
                                                  const std::vector<std::string> &omitted = {});
 
-// Direct value of an entry at one point, from the given search
+// Direct value of an entry at one point, from the given search; data_slew
+// is 0 for a pulse width, which has no data axis
 using DirectSearch = std::function<double(TrialKind kind, bool captured, double data_slew,
                                           double clock_slew, double guess)>;
 

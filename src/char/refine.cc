@@ -43,21 +43,29 @@ const TableMiss &largestMiss(const std::vector<TableMiss> &misses)
   return *largest;
 }
 
+std::map<std::string, Table> sampleTables(const std::vector<double> &index1,
+                                          const std::vector<double> &index2,
+                                          const Sampler &sampler)
+{
+  const std::vector<double> rows = index2.empty() ? std::vector<double>{0.0} : index2;
+  std::map<std::string, std::vector<double>> values;
+  for (double x1 : index1)
+    for (double x2 : rows)
+      for (const auto &[kind, value] : sampler(x1, x2))
+        values[kind].push_back(value);
+  std::map<std::string, Table> tables;
+  for (const auto &[kind, table_values] : values)
+    tables[kind] = Table(index1, index2, table_values);
+  return tables;
+}
+
 RefinedTables refineTables(std::vector<double> index1, std::vector<double> index2,
                            const Sampler &sampler, const Tolerance &tolerance,
                            int max_points)
 {
   RefinedTables result;
   while (true) {
-    // Grid
-    std::map<std::string, std::vector<double>> values;
-    for (double x1 : index1)
-      for (double x2 : index2)
-        for (const auto &[kind, value] : sampler(x1, x2))
-          values[kind].push_back(value);
-    result.tables.clear();
-    for (const auto &[kind, table_values] : values)
-      result.tables[kind] = Table(index1, index2, table_values);
+    result.tables = sampleTables(index1, index2, sampler);
 
     // Interval checks
     std::set<int> split1, split2;

@@ -63,6 +63,12 @@ RefinedTables refineTables(std::vector<double> index1, std::vector<double> index
                            const Sampler &sampler, const Tolerance &tolerance,
                            int max_points);
 
+// Every table kind of the sampler over the grid. An empty index2 gives
+// one-axis tables, sampled at x2 = 0.
+std::map<std::string, Table> sampleTables(const std::vector<double> &index1,
+                                          const std::vector<double> &index2,
+                                          const Sampler &sampler);
+
 // The miss with the largest error; throws std::invalid_argument on none.
 const TableMiss &largestMiss(const std::vector<TableMiss> &misses);
 

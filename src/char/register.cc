@@ -34,32 +34,37 @@ double fallingShare(const Thresholds &thresholds, double vdd)
   return (vdd - thresholds.input_fall) / vdd;
 }
 
-// Piecewise-linear waveform built ramp by ramp
+// Piecewise-linear waveform whose times must increase
 class PwlBuilder
 {
 public:
   PwlBuilder(double level, const char *name) :
-    level_(level),
     name_(name)
   {
     points_.push_back({0.0, level});
   }
 
-  void ramp(double start, double duration, double to)
+  // A repeated last point is dropped
+  void to(double time, double level)
   {
-    if (!(start > points_.back().first) || !(duration > 0.0))
-      throw MeasureError(std::string(name_) + " ramp at " + picoseconds(start) +
-                         " does not follow the one before, which ends at " +
-                         picoseconds(points_.back().first));
-    points_.push_back({start, level_});
-    points_.push_back({start + duration, to});
-    level_ = to;
+    if (time == points_.back().first && level == points_.back().second)
+      return;
+    if (!(time > points_.back().first))
+      throw MeasureError(std::string(name_) + " waveform at " + picoseconds(time) +
+                         " does not follow its point at " + picoseconds(points_.back().first));
+    points_.push_back({time, level});
   }
 
-  Pwl points() const { return points_; }
+  void ramp(double start, double duration, double level)
+  {
+    to(start, points_.back().second);
+    to(start + duration, level);
+  }
+
+  double end() const { return points_.back().first; }
+  const Pwl &points() const { return points_; }
 
 private:
-  double level_;
   const char *name_;
   Pwl points_;
 };
@@ -110,62 +115,50 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
 
   // A pulse shorter than its two ramps turns before it reaches the rail, with
   // the pulse width kept between the two threshold crossings.
-  double rise_level = thresholds.input_rise / vdd;
   double fall_level = thresholds.input_fall / vdd;
-  Pwl clock{{0.0, 0.0}, {first, 0.0}, {first + clock_ramp, vdd}};
-  auto follow = [&](double time, double level) {
-    if (time == clock.back().first && level == clock.back().second)
-      return;
-    if (!(time > clock.back().first))
-      throw MeasureError("clock waveform at " + picoseconds(time) + " does not follow " +
-                         picoseconds(clock.back().first) + " for a pulse of " +
-                         picoseconds(offset));
-    clock.push_back({time, level});
-  };
+  PwlBuilder clock(0.0, "clock");
+  clock.ramp(first, clock_ramp, vdd);
   if (kind == TrialKind::pulse_low) {
-    double turn = 0.5 * (offset + clock_ramp * (2 - rise_level - fall_level));
+    double turn = 0.5 * (offset + clock_ramp * (2 - rise_share - fall_level));
     if (turn < clock_ramp * (1 - fall_level))
       throw MeasureError("low pulse of " + picoseconds(offset) + " never crosses the "
                          "input thresholds");
     turn = std::min(turn, clock_ramp);
     double fall = turn < clock_ramp
-                    ? stimulus.clock_crossing - 2 * turn + clock_ramp * (1 - rise_level)
+                    ? stimulus.clock_crossing - 2 * turn + clock_ramp * (1 - rise_share)
                     : stimulus.clock_crossing - offset - fall_share * clock_ramp;
     if (fall < first + phase)
       throw MeasureError("low pulse of " + picoseconds(offset) + " leaves the "
                          "preconditioning phase too short");
-    follow(fall, vdd);
-    follow(fall + turn, vdd * (1 - turn / clock_ramp));
+    clock.to(fall, vdd);
+    clock.to(fall + turn, vdd * (1 - turn / clock_ramp));
     if (turn == clock_ramp)
-      follow(measured, 0.0);
-    follow(measured + clock_ramp, vdd);
+      clock.to(measured, 0.0);
+    clock.to(measured + clock_ramp, vdd);
     stimulus.check_time = fall;
     stimulus.edges.push_back({stimulus.clock_crossing - offset, clock_ramp});
   } else {
-    follow(first + phase, vdd);
-    follow(first + phase + clock_ramp, 0.0);
-    follow(measured, 0.0);
+    clock.ramp(first + phase, clock_ramp, 0.0);
+    clock.to(measured, 0.0);
     if (kind == TrialKind::pulse_high) {
-      double turn = 0.5 * (offset + clock_ramp * (fall_level + rise_level));
-      if (turn < clock_ramp * rise_level)
+      double turn = 0.5 * (offset + clock_ramp * (fall_level + rise_share));
+      if (turn < clock_ramp * rise_share)
         throw MeasureError("high pulse of " + picoseconds(offset) + " never crosses the "
                            "input thresholds");
       if (turn < clock_ramp) {
-        follow(measured + turn, vdd * turn / clock_ramp);
-        follow(measured + 2 * turn, 0.0);
+        clock.to(measured + turn, vdd * turn / clock_ramp);
+        clock.to(measured + 2 * turn, 0.0);
       } else {
-        double fall = stimulus.clock_crossing + offset - fall_share * clock_ramp;
-        follow(measured + clock_ramp, vdd);
-        follow(fall, vdd);
-        follow(fall + clock_ramp, 0.0);
+        clock.to(measured + clock_ramp, vdd);
+        clock.ramp(stimulus.clock_crossing + offset - fall_share * clock_ramp, clock_ramp, 0.0);
       }
       stimulus.edges.push_back({stimulus.clock_crossing + offset, clock_ramp});
-      stimulus.stop = std::max(stimulus.stop, clock.back().first + timing.window);
+      stimulus.stop = std::max(stimulus.stop, clock.end() + timing.window);
     } else {
-      follow(measured + clock_ramp, vdd);
+      clock.to(measured + clock_ramp, vdd);
     }
   }
-  stimulus.clock = clock;
+  stimulus.clock = clock.points();
 
   // Data: the new value soon after the preconditioning edge, while the
   // master is still closed

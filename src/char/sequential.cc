@@ -251,6 +251,15 @@ double SequentialCharacteriser::search(TrialKind kind, bool captured, double dat
   return result.boundary;
 }
 
+// Pulse trials take D at the first data transition, settled long before
+double SequentialCharacteriser::pulseSearch(TrialKind kind, bool captured, double clock_slew,
+                                            double guess, double width)
+{
+  if (kind != TrialKind::pulse_high && kind != TrialKind::pulse_low)
+    throw std::invalid_argument("pulse searches are pulse_high or pulse_low");
+  return search(kind, captured, setup_.slew_index.front(), clock_slew, guess, width);
+}
+
 RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
 {
   if (kind != TrialKind::setup && kind != TrialKind::hold)
@@ -259,63 +268,51 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
   // Liberty's rise_constraint is a rising D: for hold the D edge after the
   // clock, which leaves a stored 0.
   bool rise_captures = kind == TrialKind::setup;
-  std::map<std::tuple<bool, double, double>, double> found;
+  // Values found so far, by stored value and clock transition, then by data
+  // transition
+  std::map<std::pair<bool, double>, std::map<double, double>> rows;
   auto value = [&](bool captured, double data_slew, double clock_slew) {
-    auto key = std::make_tuple(captured, data_slew, clock_slew);
-    auto cached = found.find(key);
-    if (cached != found.end())
+    std::map<double, double> &row = rows[{captured, clock_slew}];
+    auto cached = row.find(data_slew);
+    if (cached != row.end())
       return cached->second;
 
     // Bracket from the nearest data transitions already searched on this row
-    const std::pair<const std::tuple<bool, double, double>, double> *below = nullptr;
-    const std::pair<const std::tuple<bool, double, double>, double> *above = nullptr;
-    for (const auto &entry : found) {
-      if (std::get<0>(entry.first) != captured || std::get<2>(entry.first) != clock_slew)
-        continue;
-      double slew = std::get<1>(entry.first);
-      if (slew < data_slew && (!below || slew > std::get<1>(below->first)))
-        below = &entry;
-      if (slew > data_slew && (!above || slew < std::get<1>(above->first)))
-        above = &entry;
-    }
     double guess = kind == TrialKind::setup ? 0.3 * delay_estimate_ : 0.0;
     double width = delay_estimate_;
-    if (below && above) {
-      double x0 = std::get<1>(below->first);
-      double x1 = std::get<1>(above->first);
-      guess = below->second + (above->second - below->second) * (data_slew - x0) / (x1 - x0);
+    auto above = row.upper_bound(data_slew);
+    bool has_above = above != row.end();
+    bool has_below = above != row.begin();
+    if (has_below && has_above) {
+      auto below = std::prev(above);
+      guess = below->second + (above->second - below->second) * (data_slew - below->first) /
+                                (above->first - below->first);
       width = 4 * constraint_bound;
-    } else if (below || above) {
+    } else if (has_below || has_above) {
       // Straight on from the two nearest points of the row where there are two
-      const auto *near = below ? below : above;
-      const std::pair<const std::tuple<bool, double, double>, double> *next = nullptr;
-      double near_slew = std::get<1>(near->first);
-      for (const auto &entry : found) {
-        double slew = std::get<1>(entry.first);
-        if (std::get<0>(entry.first) != captured || std::get<2>(entry.first) != clock_slew ||
-            slew == near_slew || (slew < near_slew) != (near == below))
-          continue;
-        if (!next || std::abs(slew - near_slew) < std::abs(std::get<1>(next->first) - near_slew))
-          next = &entry;
-      }
+      auto near = has_below ? std::prev(above) : above;
+      auto next = row.end();
+      if (has_below && near != row.begin())
+        next = std::prev(near);
+      if (has_above && std::next(near) != row.end())
+        next = std::next(near);
       guess = near->second;
       width = delay_estimate_ / 20;
-      if (next) {
-        double next_slew = std::get<1>(next->first);
-        guess += (near->second - next->second) * (data_slew - near_slew) /
-                 (near_slew - next_slew);
+      if (next != row.end()) {
+        guess += (near->second - next->second) * (data_slew - near->first) /
+                 (near->first - next->first);
         width = std::max(4 * constraint_bound, 0.5 * std::abs(guess - near->second));
       }
     } else {
-      for (const auto &entry : found)
-        if (std::get<0>(entry.first) == captured && std::get<1>(entry.first) == data_slew) {
-          guess = entry.second;
+      // The same data transition on the slowest-clock row that has it
+      for (const auto &[key, other] : rows)
+        if (key.first == captured && other.count(data_slew)) {
+          guess = other.at(data_slew);
           width = 32e-12;
         }
     }
-    double result = search(kind, captured, data_slew, clock_slew, guess, width);
-    found.emplace(key, result);
-    return result;
+    return row.emplace(data_slew, search(kind, captured, data_slew, clock_slew, guess, width))
+      .first->second;
   };
 
   Sampler sampler = [&](double data_slew, double clock_slew) {
@@ -346,7 +343,7 @@ RefinedTables SequentialCharacteriser::pulseWidthTables()
       }
     double longest = 0.0;
     for (bool captured : {true, false}) {
-      double pulse = search(kind, captured, setup_.slew_index.front(), clock_slew, guess, width);
+      double pulse = pulseSearch(kind, captured, clock_slew, guess, width);
       longest = std::max(longest, pulse);
       guess = pulse;
     }

@@ -72,6 +72,10 @@ public:
   double search(TrialKind kind, bool captured, double data_slew, double clock_slew,
                 double guess, double width, double shift = 0.0);
 
+  // One pulse width search, D settled at the first data transition
+  double pulseSearch(TrialKind kind, bool captured, double clock_slew, double guess,
+                     double width);
+
   // Both ends of the noise-floor measurement: the setup search of Q to 1 at
   // the middle data transition and the middle clock transition, then the
   // same with every waveform shifted by a fraction of the step bound

@@ -46,14 +46,6 @@ std::string lastEntry(const std::string &index)
   return first == std::string::npos ? "" : entry.substr(first);
 }
 
-std::string attributeText(const LibertyGroup &group, const char *name)
-{
-  const LibertyAttribute *found = group.findAttribute(name);
-  if (!found || found->values.size() != 1)
-    return "";
-  return found->values[0];
-}
-
 // Every table refers to a template of the same grid, and every template is
 // used. A template without variable_2 and index_2 has one axis, and its
 // tables must then have no index_2 either.
@@ -67,10 +59,10 @@ void checkTemplates(const LibertyGroup &library, const std::string &where)
     if (!templates.emplace(group->names[0], group).second)
       throw MergeError(where + ":" + std::to_string(group->line) + ": template " +
                        group->names[0] + " is written twice");
-    if (attributeText(*group, "index_1").empty())
+    if (group->value("index_1").empty())
       throw MergeError(where + ":" + std::to_string(group->line) + ": template " +
                        group->names[0] + " has no index_1");
-    if (attributeText(*group, "variable_2").empty() != attributeText(*group, "index_2").empty())
+    if (group->value("variable_2").empty() != group->value("index_2").empty())
       throw MergeError(where + ":" + std::to_string(group->line) + ": template " +
                        group->names[0] + " has only one of variable_2 and index_2");
   }
@@ -88,7 +80,7 @@ void checkTemplates(const LibertyGroup &library, const std::string &where)
           throw MergeError(line + child->type + " refers to template '" + name +
                            "', which the library does not hold");
         for (const char *index : {"index_1", "index_2"})
-          if (attributeText(*child, index) != attributeText(*found->second, index))
+          if (child->value(index) != found->second->value(index))
             throw MergeError(line + child->type + " " + index +
                              " differs from template " + name);
         used.insert(name);

@@ -67,6 +67,12 @@ LibertyGroup::findAttribute(const std::string &name) const
   return nullptr;
 }
 
+std::string LibertyGroup::value(const std::string &name) const
+{
+  const LibertyAttribute *found = findAttribute(name);
+  return found && found->values.size() == 1 ? found->values[0] : "";
+}
+
 const LibertyGroup *
 LibertyGroup::findGroup(const std::string &type, const std::string &name) const
 {

@@ -45,6 +45,8 @@ public:
   int line = 0;
 
   const LibertyAttribute *findAttribute(const std::string &name) const;
+  // The single value of a simple attribute; empty when it is absent or a list
+  std::string value(const std::string &name) const;
   const LibertyGroup *findGroup(const std::string &type,
                                 const std::string &name = "") const;
   std::vector<const LibertyGroup *> groupsOfType(const std::string &type) const;
