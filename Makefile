@@ -20,7 +20,7 @@ endif
 # ----------------------------------------------------------------------------
 # library sets
 
-DATAPATH_CELLS   := inv_1 buf_1 nand2_1 xor2_1 dfxtp_1
+DATAPATH_CELLS   := inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1 maj3_1 a21oi_1 o21ai_0 dfxtp_1
 DATAPATH_CORNERS := tt_025C_1v80 tt_025C_1v40
 REGISTER_CELLS   := dfxtp_1
 
@@ -172,20 +172,29 @@ $(OFFGRID_CHECKS): offgrid-%:
 	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice --pending signoff/pending
 
 # ----------------------------------------------------------------------------
-# mapping check
+# mapping: the registered designs on every written library
 
+MAP_DESIGNS          := adder8 xor8
 MAP_SETS             := datapath
 MAP_CORNERS_datapath := $(DATAPATH_CORNERS)
+NOMINAL_CORNER       := tt_025C_1v80
 
 define map_rule
-$(BUILD)/map/$(1)/$(2)/summary.json: $(BUILD)/lib/$(1)/$(2).lib rtl/alu8.v rtl/alu8_reg.v \
-    synth/map.ys | build
-	$(ACVEX) map --lib $$< --out $(BUILD)/map/$(1)/$(2)
+$(BUILD)/map/$(1)/$(2)/summary.json: $(BUILD)/lib/$(1)/$(2).lib $(foreach d,$(MAP_DESIGNS),rtl/$(d).v) \
+    synth/map.ys synth/equiv.ys | build
+	$(ACVEX) map --lib $$< --out $(BUILD)/map/$(1)/$(2) --designs $(subst $(space),$(comma),$(MAP_DESIGNS))
 endef
 $(foreach set,$(MAP_SETS),$(foreach corner,$(MAP_CORNERS_$(set)),$(eval $(call map_rule,$(set),$(corner)))))
 
+# Netlists for OpenSTA and the calculator: the designs mapped onto the
+# nominal datapath library
+$(BUILD)/map/%.v $(BUILD)/map/%.json: $(BUILD)/map/datapath/$(NOMINAL_CORNER)/summary.json
+	cp $(BUILD)/map/datapath/$(NOMINAL_CORNER)/$*.v $(BUILD)/map/$*.v
+	cp $(BUILD)/map/datapath/$(NOMINAL_CORNER)/$*.json $(BUILD)/map/$*.json
+
 .PHONY: map
-map: $(foreach set,$(MAP_SETS),$(foreach corner,$(MAP_CORNERS_$(set)),$(BUILD)/map/$(set)/$(corner)/summary.json))
+map: $(foreach set,$(MAP_SETS),$(foreach corner,$(MAP_CORNERS_$(set)),$(BUILD)/map/$(set)/$(corner)/summary.json)) \
+     $(foreach d,$(MAP_DESIGNS),$(BUILD)/map/$(d).v $(BUILD)/map/$(d).json)
 
 # ----------------------------------------------------------------------------
 # operand traces

@@ -57,10 +57,11 @@ const char *const usage_text =
   "      trace whose result bits keep their value with probability C\n"
   "  runstats SUMMARY.json...\n"
   "      jobs, transients, CPU time and peak memory of characterisation jobs\n"
-  "  map --lib LIB --out DIR [--logic-lib LIB2] [--rtl-dir rtl]\n"
-  "      [--script synth/map.ys]\n"
-  "      map rtl/alu8.v, and rtl/alu8_reg.v for a library with flip-flops,\n"
-  "      with Yosys and ABC; LIB2 gives the logic of a registers-only LIB\n"
+  "  map --lib LIB --out DIR [--logic-lib LIB2] [--designs adder8,xor8]\n"
+  "      [--rtl-dir rtl] [--script synth/map.ys] [--equiv-script synth/equiv.ys]\n"
+  "      map the registered designs with Yosys and ABC into DIR/DESIGN.v and\n"
+  "      DIR/DESIGN.json and prove each equal to its RTL; LIB2 gives the logic\n"
+  "      of a registers-only LIB\n"
   "\n"
   "PDK_ROOT locates the kit.\n";
 
@@ -362,7 +363,8 @@ int runstats(int argc, char **argv)
 // Mapping check; a failed check is a runtime error, exit status 1.
 int mapCheck(int argc, char **argv)
 {
-  auto options = parseOptions(argc, argv, {"lib", "out", "logic-lib", "rtl-dir", "script"});
+  auto options = parseOptions(argc, argv, {"lib", "out", "logic-lib", "designs", "rtl-dir",
+                                          "script", "equiv-script"});
   acvex::MapOptions check;
   check.library = required(options, "lib");
   check.out_folder = required(options, "out");
@@ -370,8 +372,12 @@ int mapCheck(int argc, char **argv)
     check.logic_library = options["logic-lib"];
   if (options.count("rtl-dir"))
     check.rtl_folder = options["rtl-dir"];
+  if (options.count("designs"))
+    check.designs = splitList(options["designs"]);
   if (options.count("script"))
     check.script = options["script"];
+  if (options.count("equiv-script"))
+    check.equiv_script = options["equiv-script"];
 
   acvex::MapResult result;
   try {

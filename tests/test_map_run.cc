@@ -35,6 +35,7 @@ MapOptions optionsFor(const std::string &library, const std::string &folder)
   options.out_folder = folder;
   options.rtl_folder = sourcePath("rtl");
   options.script = sourcePath("synth/map.ys");
+  options.equiv_script = sourcePath("synth/equiv.ys");
   return options;
 }
 
@@ -82,7 +83,7 @@ TEST(MapRun, LibraryWithoutBufferFailsAbcRead)
 {
   std::string folder = freshFolder("no_buffer");
   std::string library = folder + "/no_buffer.lib";
-  std::ofstream(library) << withoutCell(readText(casePath("map_logic_untimed.lib")),
+  std::ofstream(library) << withoutCell(readText(casePath("map_logic_registers.lib")),
                                         "sky130_fd_sc_hd__buf_1");
   std::string message = mapErrorOf([&] { runMapCheck(optionsFor(library, folder)); });
   EXPECT_EQ(message, library + ": ABC read_lib: " + folder + "/abc.log:3: Warnings: genlib "
@@ -95,7 +96,7 @@ TEST(MapRun, AbcCrashInsideYosysFails)
 {
   std::string folder = freshFolder("abc_crash");
   std::string library = folder + "/no_buffer.lib";
-  std::ofstream(library) << withoutCell(readText(casePath("map_logic_untimed.lib")),
+  std::ofstream(library) << withoutCell(readText(casePath("map_logic_registers.lib")),
                                         "sky130_fd_sc_hd__buf_1");
   std::string stand_in = folder + "/abc_read.sh";
   std::ofstream(stand_in) << "#!/bin/sh\necho 'Library \"x\" from \"x.lib\" has 3 cells'\n";
@@ -104,7 +105,7 @@ TEST(MapRun, AbcCrashInsideYosysFails)
   MapOptions options = optionsFor(library, folder);
   options.yosys_abc = stand_in;
   std::string message = mapErrorOf([&] { runMapCheck(options); });
-  std::string prefix = library + ": yosys mapping alu8 exit status 1, " + folder + "/yosys.log:";
+  std::string prefix = library + ": yosys mapping adder8 exit status 1, " + folder + "/yosys.log:";
   EXPECT_EQ(message.rfind(prefix, 0), 0u) << message;
   EXPECT_TRUE(contains(message, ": ERROR: ABC failed with status B")) << message;
 }
@@ -112,7 +113,7 @@ TEST(MapRun, AbcCrashInsideYosysFails)
 TEST(MapRun, MissingToolFails)
 {
   std::string folder = freshFolder("missing_tool");
-  MapOptions options = optionsFor(casePath("map_logic_untimed.lib"), folder);
+  MapOptions options = optionsFor(casePath("map_logic_registers.lib"), folder);
   options.yosys_abc = "acvex-absent-tool";
   std::string message = mapErrorOf([&] { runMapCheck(options); });
   EXPECT_EQ(message, options.library + ": yosys-abc read_lib could not be started "
@@ -123,10 +124,10 @@ TEST(MapRun, MissingToolFails)
 TEST(MapRun, MissingDesignFails)
 {
   std::string folder = freshFolder("missing_design");
-  MapOptions options = optionsFor(casePath("map_logic_untimed.lib"), folder);
+  MapOptions options = optionsFor(casePath("map_logic_registers.lib"), folder);
   options.rtl_folder = folder;
   std::string message = mapErrorOf([&] { runMapCheck(options); });
-  EXPECT_EQ(message, folder + "/alu8.v: cannot read the design");
+  EXPECT_EQ(message, folder + "/adder8.v: cannot read the design");
 }
 
 // An implicitly declared wire draws a warning from the Verilog frontend.
@@ -134,17 +135,17 @@ TEST(MapRun, YosysWarningFails)
 {
   std::string folder = freshFolder("yosys_warning");
   std::string rtl = freshFolder("yosys_warning_rtl");
-  std::ofstream(rtl + "/alu8.v") <<
-    "module alu8 (input [7:0] a, input [7:0] b, input select_xor, output [8:0] result);\n"
-    "  assign sum = a[0] ^ b[0];\n"
-    "  assign result = select_xor ? {8'd0, sum} : a + b;\n"
+  std::ofstream(rtl + "/adder8.v") <<
+    "module adder8 (input clock, input [7:0] a, input [7:0] b, output reg [8:0] sum);\n"
+    "  assign carry = a[0] & b[0];\n"
+    "  always @(posedge clock) sum <= a + b + carry;\n"
     "endmodule\n";
-  MapOptions options = optionsFor(casePath("map_logic_untimed.lib"), folder);
+  MapOptions options = optionsFor(casePath("map_logic_registers.lib"), folder);
   options.rtl_folder = rtl;
   std::string message = mapErrorOf([&] { runMapCheck(options); });
-  std::string prefix = options.library + ": yosys mapping alu8: " + folder + "/yosys.log:";
+  std::string prefix = options.library + ": yosys mapping adder8: " + folder + "/yosys.log:";
   EXPECT_EQ(message.rfind(prefix, 0), 0u) << message;
-  EXPECT_TRUE(contains(message, ": Warning: Identifier `\\sum' is implicitly declared."))
+  EXPECT_TRUE(contains(message, ": Warning: Identifier `\\carry' is implicitly declared."))
     << message;
   EXPECT_FALSE(fs::exists(folder + "/summary.json"));
 }
@@ -154,7 +155,7 @@ TEST(MapRun, UndecidedRunFails)
 {
   std::string folder = freshFolder("undecided");
   std::string script = readText(sourcePath("synth/map.ys"));
-  std::string library = casePath("map_logic_untimed.lib");
+  std::string library = casePath("map_logic_registers.lib");
 
   std::string no_json = script;
   no_json.replace(no_json.find("write_json {json}"), 17, "# {json}");
@@ -162,8 +163,8 @@ TEST(MapRun, UndecidedRunFails)
   MapOptions options = optionsFor(library, folder);
   options.script = folder + "/no_json.ys";
   EXPECT_EQ(mapErrorOf([&] { runMapCheck(options); }),
-            library + ": yosys mapping alu8: Yosys wrote no netlist " + folder +
-            "/alu8_mapped.json");
+            library + ": yosys mapping adder8: Yosys wrote no netlist " + folder +
+            "/adder8.json");
 
   std::string no_stat = script;
   std::string stat = "stat -liberty {logic_lib} -liberty {register_lib}";
@@ -171,7 +172,7 @@ TEST(MapRun, UndecidedRunFails)
   std::ofstream(folder + "/no_stat.ys") << no_stat;
   options.script = folder + "/no_stat.ys";
   std::string message = mapErrorOf([&] { runMapCheck(options); });
-  EXPECT_EQ(message.rfind(folder + "/yosys.log: no stat chip area for module alu8 after line ", 0),
+  EXPECT_EQ(message.rfind(folder + "/yosys.log: no stat chip area for module adder8 after line ", 0),
             0u) << message;
   EXPECT_FALSE(fs::exists(folder + "/summary.json"));
 }
@@ -179,26 +180,127 @@ TEST(MapRun, UndecidedRunFails)
 // ----------------------------------------------------------------------------
 // passing libraries
 
-TEST(MapRun, LogicLibraryMapsTheDatapath)
+TEST(MapRun, LogicAndFlipFlopLibraryMapsBothDesigns)
 {
-  std::string folder = freshFolder("logic");
-  std::string library = casePath("map_logic_untimed.lib");
+  std::string folder = freshFolder("logic_and_registers");
+  std::string library = casePath("map_logic_registers.lib");
   MapResult result = runMapCheck(optionsFor(library, folder));
-  ASSERT_EQ(result.designs.size(), 1u);
-  const DesignCount &design = result.designs[0];
-  EXPECT_EQ(design.design, "alu8");
-  EXPECT_GT(design.total, 20);
-  EXPECT_GT(design.cells.at("sky130_fd_sc_hd__nand2_1"), 0);
+  ASSERT_EQ(result.designs.size(), 2u);
   EXPECT_TRUE(result.notes.empty());
+
+  // a, b and the 9-bit sum; a, b and the 8-bit result
+  const DesignCount &adder = result.designs[0];
+  EXPECT_EQ(adder.design, "adder8");
+  EXPECT_EQ(adder.cells.at("sky130_fd_sc_hd__dfxtp_1"), 25);
+  EXPECT_GT(adder.total, 40);
+  const DesignCount &unit = result.designs[1];
+  EXPECT_EQ(unit.design, "xor8");
+  EXPECT_EQ(unit.cells.at("sky130_fd_sc_hd__dfxtp_1"), 24);
+  EXPECT_EQ(unit.cells.at("sky130_fd_sc_hd__xor2_1"), 8);
 
   nlohmann::json summary = nlohmann::json::parse(readText(folder + "/summary.json"));
   EXPECT_EQ(summary["library"], library);
-  EXPECT_EQ(summary["designs"][0]["cell_count"], design.total);
-  EXPECT_TRUE(fs::exists(folder + "/alu8_mapped.v"));
-  EXPECT_FALSE(contains(readText(folder + "/alu8.ys"), "{"));
-  EXPECT_EQ(formatMapLine(result, design).rfind("map: " + library + " alu8 " +
-                                                std::to_string(design.total) + " cells (", 0),
+  EXPECT_EQ(summary["designs"][0]["cell_count"], adder.total);
+  EXPECT_TRUE(fs::exists(folder + "/adder8.v"));
+  EXPECT_TRUE(fs::exists(folder + "/xor8.json"));
+  EXPECT_FALSE(contains(readText(folder + "/adder8.ys"), "{"));
+  EXPECT_FALSE(contains(readText(folder + "/xor8_equiv.ys"), "{"));
+  EXPECT_TRUE(contains(readText(folder + "/equiv.log"), "Induction step proven: SUCCESS!"));
+  EXPECT_EQ(formatMapLine(result, adder).rfind("map: " + library + " adder8 " +
+                                               std::to_string(adder.total) + " cells (", 0),
             0u);
+}
+
+TEST(MapRun, LogicOnlyLibraryFails)
+{
+  std::string folder = freshFolder("logic_only");
+  std::string library = casePath("map_logic_untimed.lib");
+  std::string message = mapErrorOf([&] { runMapCheck(optionsFor(library, folder)); });
+  EXPECT_EQ(message, library + ": holds no flip-flop, so the registered designs cannot be "
+                     "mapped onto it");
+  EXPECT_FALSE(fs::exists(folder + "/summary.json"));
+}
+
+// A design that places a kit cell outside the library by hand
+TEST(MapRun, CellOutsideTheSetFails)
+{
+  std::string folder = freshFolder("outside_cell");
+  MapOptions options = optionsFor(casePath("map_logic_registers.lib"), folder);
+  options.rtl_folder = sourcePath("tests/cases");
+  options.designs = {"map_outside_cell"};
+  std::string message = mapErrorOf([&] { runMapCheck(options); });
+  std::string prefix = options.library + ": yosys mapping map_outside_cell exit status 1, " +
+                       folder + "/yosys.log:";
+  EXPECT_EQ(message.rfind(prefix, 0), 0u) << message;
+  EXPECT_TRUE(contains(message, "ERROR: Module `\\sky130_fd_sc_hd__and2_1' referenced in "
+                                "module `\\map_outside_cell' in cell `\\gate' is not part of "
+                                "the design.")) << message;
+  EXPECT_FALSE(fs::exists(folder + "/summary.json"));
+}
+
+// ----------------------------------------------------------------------------
+// equivalence
+
+// A design whose first operand register takes a[1] instead of a[0], mapped
+// and then proved against the right RTL
+TEST(MapEquivalence, MiswiredRegisterFails)
+{
+  std::string folder = freshFolder("equiv_miswired");
+  MapOptions options = optionsFor(casePath("map_logic_registers.lib"), folder);
+  options.designs = {"xor8"};
+  std::string script = readText(sourcePath("synth/map.ys"));
+  std::string read = "read_verilog {rtl}";
+  script.replace(script.find(read), read.size(),
+                 "# {rtl}\nread_verilog " + casePath("xor8_miswired.v"));
+  options.script = folder + "/miswired.ys";
+  std::ofstream(options.script) << script;
+  std::string message = mapErrorOf([&] { runMapCheck(options); });
+  EXPECT_TRUE(contains(message, "xor8")) << message;
+  EXPECT_TRUE(contains(message, folder + "/equiv.log:")) << message;
+  EXPECT_FALSE(fs::exists(folder + "/summary.json"));
+}
+
+TEST(MapEquivalence, InductionLimitFails)
+{
+  std::string folder = freshFolder("equiv_limit");
+  std::string script = readText(sourcePath("synth/equiv.ys"));
+  std::string limit = "-maxsteps 8";
+  script.replace(script.find(limit), limit.size(), "-maxsteps 1");
+  std::ofstream(folder + "/equiv_one.ys") << script;
+  MapOptions options = optionsFor(casePath("map_logic_registers.lib"), folder);
+  options.designs = {"xor8"};
+  options.equiv_script = folder + "/equiv_one.ys";
+  std::string message = mapErrorOf([&] { runMapCheck(options); });
+  EXPECT_EQ(message.rfind(options.library + ": equivalence of xor8 exit status 1, " + folder +
+                          "/equiv.log:", 0), 0u) << message;
+  EXPECT_TRUE(contains(message, "ERROR: Called with -verify and proof did fail!")) << message;
+}
+
+TEST(MapEquivalence, LogJudgement)
+{
+  EXPECT_NO_THROW(checkEquivalenceLog("Base case for induction length 2 proven.\n"
+                                      "Induction step proven: SUCCESS!\n", "adder8", "e.log", 1));
+  EXPECT_EQ(mapErrorOf([] {
+              checkEquivalenceLog("SAT temporal induction proof finished - model found for "
+                                  "base case: FAIL!\nInduction step proven: SUCCESS!\n",
+                                  "adder8", "e.log", 10);
+            }),
+            "e.log:10: adder8 differs from its RTL: SAT temporal induction proof finished - "
+            "model found for base case: FAIL!");
+  EXPECT_EQ(mapErrorOf([] {
+              checkEquivalenceLog("Induction step failed. Incrementing induction length.\n",
+                                  "xor8", "e.log", 4);
+            }),
+            "e.log: xor8: no induction proof after line 4, so its equivalence with the RTL "
+            "is undecided");
+  EXPECT_EQ(mapErrorOf([] { checkEquivalenceLog("", "xor8", "e.log", 1); }),
+            "e.log: xor8: no induction proof after line 1, so its equivalence with the RTL "
+            "is undecided");
+  EXPECT_EQ(mapErrorOf([] {
+              checkEquivalenceLog("Warning: x\nInduction step proven: SUCCESS!\n", "xor8",
+                                  "e.log", 3);
+            }),
+            "e.log:3: xor8: Warning: x");
 }
 
 TEST(MapRun, RegistersOnlyLibraryNeedsLogicLibrary)
@@ -223,16 +325,15 @@ TEST(MapRun, RegistersOnlyLibraryMapsThroughDfflibmap)
   options.logic_library = casePath("map_logic_untimed.lib");
   MapResult result = runMapCheck(options);
 
-  ASSERT_EQ(result.designs.size(), 1u);
-  const DesignCount &design = result.designs[0];
-  EXPECT_EQ(design.design, "alu8_reg");
-  // a, b, select_xor and the 9-bit result
-  EXPECT_EQ(design.cells.at("sky130_fd_sc_hd__dfxtp_1"), 26);
+  ASSERT_EQ(result.designs.size(), 2u);
+  EXPECT_EQ(result.designs[0].design, "adder8");
+  EXPECT_EQ(result.designs[0].cells.at("sky130_fd_sc_hd__dfxtp_1"), 25);
+  EXPECT_EQ(result.designs[1].cells.at("sky130_fd_sc_hd__dfxtp_1"), 24);
   ASSERT_EQ(result.notes.size(), 1u);
   EXPECT_EQ(result.notes[0], library + ": ABC read skipped, the library holds no "
                              "combinational cell");
 
-  std::string script = readText(folder + "/alu8_reg.ys");
+  std::string script = readText(folder + "/adder8.ys");
   EXPECT_TRUE(contains(script, "dfflibmap -liberty " + library + "\n"));
   EXPECT_TRUE(contains(script, "abc -liberty " + options.logic_library + " -script "));
   EXPECT_TRUE(contains(readText(folder + "/yosys.log"),
@@ -240,29 +341,10 @@ TEST(MapRun, RegistersOnlyLibraryMapsThroughDfflibmap)
                        "match for cell type $_DFF_P_."));
 }
 
-TEST(MapRun, LogicAndFlipFlopLibraryMapsBothDesigns)
-{
-  std::string folder = freshFolder("logic_and_registers");
-  std::string registers = readText(casePath("map_registers_only.lib"));
-  size_t begin = registers.find("  cell (");
-  size_t end = registers.rfind("}");
-  std::string logic = readText(casePath("map_logic_untimed.lib"));
-  logic.insert(logic.rfind("}"), registers.substr(begin, end - begin));
-  std::string library = folder + "/both.lib";
-  std::ofstream(library) << logic;
-
-  MapResult result = runMapCheck(optionsFor(library, folder));
-  ASSERT_EQ(result.designs.size(), 2u);
-  EXPECT_EQ(result.designs[0].design, "alu8");
-  EXPECT_EQ(result.designs[1].design, "alu8_reg");
-  EXPECT_EQ(result.designs[1].cells.at("sky130_fd_sc_hd__dfxtp_1"), 26);
-  EXPECT_EQ(result.designs[0].cells.count("sky130_fd_sc_hd__dfxtp_1"), 0u);
-}
-
 TEST(MapRun, LogicLibraryOptionRefusedForLogicLibrary)
 {
   std::string folder = freshFolder("logic_twice");
-  MapOptions options = optionsFor(casePath("map_logic_untimed.lib"), folder);
+  MapOptions options = optionsFor(casePath("map_logic_registers.lib"), folder);
   options.logic_library = casePath("map_logic_untimed.lib");
   std::string message = mapErrorOf([&] { runMapCheck(options); });
   EXPECT_EQ(message, "--logic-lib is only for a library without combinational cells, and " +
@@ -320,7 +402,8 @@ TEST(MapCommand, ExitStatusFollowsTheCheck)
     return runChild(arguments, {}, folder + "/" + log, 300.0);
   };
   std::vector<std::string> paths = {"--rtl-dir", sourcePath("rtl"), "--script",
-                                    sourcePath("synth/map.ys")};
+                                    sourcePath("synth/map.ys"), "--equiv-script",
+                                    sourcePath("synth/equiv.ys")};
   auto with = [&](std::vector<std::string> arguments) {
     arguments.insert(arguments.end(), paths.begin(), paths.end());
     return arguments;
@@ -341,26 +424,25 @@ TEST(MapCommand, ExitStatusFollowsTheCheck)
   EXPECT_EQ(readText(folder + "/missing.txt"),
             "acvex map: " + casePath("map_absent.lib") + ": cannot open file\n");
 
-  ChildResult good = run(with({"--lib", casePath("map_logic_untimed.lib"), "--out",
-                               folder + "/good"}), "good.txt");
+  ChildResult good = run(with({"--lib", casePath("map_logic_registers.lib"), "--out",
+                               folder + "/good", "--designs", "xor8"}), "good.txt");
+  // 24 registers of 20.0192 um2 and 8 XOR gates of 8.7584 um2
   EXPECT_EQ(good.exit_status, 0);
-  EXPECT_EQ(readText(folder + "/good.txt").rfind("map: " + casePath("map_logic_untimed.lib") +
-                                                 " alu8 ", 0), 0u);
+  EXPECT_EQ(readText(folder + "/good.txt"), "map: " + casePath("map_logic_registers.lib") +
+                                                " xor8 32 cells (dfxtp_1 24, xor2_1 8), area "
+                                                "550.53 um2\n");
 }// Yosys caches libraries under TMPDIR. A library rewritten at the same path
 // must be mapped as it now stands, not from that cache.
 TEST(MapRun, RewrittenLibraryIsReadAgain)
 {
   std::string folder = freshFolder("rewritten");
   std::string library = folder + "/logic.lib";
-  std::string text = readText(casePath("map_logic_untimed.lib"));
+  std::string text = readText(casePath("map_logic_registers.lib"));
   std::ofstream(library) << text;
   MapResult first = runMapCheck(optionsFor(library, folder + "/first"));
   ASSERT_GT(first.designs.at(0).cells.count("sky130_fd_sc_hd__xor2_1"), 0u);
 
-  size_t start = text.find("  cell (\"sky130_fd_sc_hd__xor2_1\")");
-  size_t end = text.rfind("}");
-  ASSERT_NE(start, std::string::npos);
-  std::ofstream(library) << text.substr(0, start) + text.substr(end);
+  std::ofstream(library) << withoutCell(text, "sky130_fd_sc_hd__xor2_1");
   MapResult second = runMapCheck(optionsFor(library, folder + "/second"));
   EXPECT_EQ(second.designs.at(0).cells.count("sky130_fd_sc_hd__xor2_1"), 0u);
 }

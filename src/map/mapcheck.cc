@@ -338,6 +338,26 @@ double findStatArea(const std::string &text, const std::string &top,
   return area;
 }
 
+void checkEquivalenceLog(const std::string &text, const std::string &design,
+                         const std::string &log_name, int first_line)
+{
+  if (std::optional<LogLine> problem = findYosysProblem(text, first_line))
+    throw MapError(locate(log_name, problem->number) + ": " + design + ": " + problem->text);
+  int number = first_line;
+  for (const std::string &line : splitLines(text)) {
+    if (line.find("FAIL") != std::string::npos)
+      throw MapError(locate(log_name, number) + ": " + design + " differs from its RTL: " +
+                     line);
+    number++;
+  }
+  for (const std::string &line : splitLines(text)) {
+    if (line.find("Induction step proven: SUCCESS!") != std::string::npos)
+      return;
+  }
+  throw MapError(log_name + ": " + design + ": no induction proof after line " +
+                 std::to_string(first_line) + ", so its equivalence with the RTL is undecided");
+}
+
 // ----------------------------------------------------------------------------
 // whole check
 
@@ -367,29 +387,33 @@ void readWithAbc(const MappingLibrary &library, const MapOptions &options,
   checkAbcRead(text, library.path(), log_path, first_line);
 }
 
-DesignCount mapDesign(const DesignPlan &plan, const ScriptTemplate &script,
-                      const std::vector<const MappingLibrary *> &libraries,
-                      const MapOptions &options, const ScratchFolder &scratch)
+ScriptTemplate readScript(const std::string &path)
 {
-  const std::string &out = options.out_folder;
-  std::string rtl = options.rtl_folder + "/" + plan.top + ".v";
-  std::string json_path = out + "/" + plan.top + "_mapped.json";
-  std::string verilog_path = out + "/" + plan.top + "_mapped.v";
-  std::string script_path = out + "/" + plan.top + ".ys";
-  std::string log_path = out + "/yosys.log";
-  if (!fs::is_regular_file(rtl))
-    throw MapError(rtl + ": cannot read the design");
-  requirePlainPath(rtl, "design");
-  fs::remove(json_path);
+  try {
+    return ScriptTemplate::readFile(path);
+  }
+  catch (const ScriptError &error) {
+    throw MapError(error.what());
+  }
+}
 
+struct ScriptRun
+{
+  std::string text;
+  int first_line = 0;
+};
+
+// Fills a script template, runs it through Yosys and returns what the run
+// added to the log. A failed run or a warning or error line throws.
+ScriptRun runYosysScript(const ScriptTemplate &script,
+                         const std::map<std::string, std::string> &fields,
+                         const std::string &script_path, const std::string &log_path,
+                         const std::string &subject, const MapOptions &options,
+                         const ScratchFolder &scratch)
+{
   std::string filled;
   try {
-    filled = script.fill({{"logic_lib", plan.logic_library},
-                          {"register_lib", plan.register_library},
-                          {"rtl", rtl},
-                          {"top", plan.top},
-                          {"json", json_path},
-                          {"verilog", verilog_path}});
+    filled = script.fill(fields);
   }
   catch (const ScriptError &error) {
     throw MapError(error.what());
@@ -400,14 +424,11 @@ DesignCount mapDesign(const DesignPlan &plan, const ScriptTemplate &script,
   if (!script_file)
     throw MapError(script_path + ": cannot write");
 
-  // run
   std::string before = readText(log_path);
   ChildResult run = runChild({options.yosys, "-s", script_path}, scratch.environment(), log_path,
                              options.time_limit);
-  std::string text = appendedText(log_path, before);
-  int first_line = countLines(before) + 1;
-  std::optional<LogLine> problem = findYosysProblem(text, first_line);
-  std::string subject = options.library + ": yosys mapping " + plan.top;
+  ScriptRun result{appendedText(log_path, before), countLines(before) + 1};
+  std::optional<LogLine> problem = findYosysProblem(result.text, result.first_line);
   if (!run.passed()) {
     std::string message = subject + " " + run.describe();
     if (problem)
@@ -418,6 +439,35 @@ DesignCount mapDesign(const DesignPlan &plan, const ScriptTemplate &script,
   }
   if (problem)
     throw MapError(subject + ": " + locate(log_path, problem->number) + ": " + problem->text);
+  return result;
+}
+
+DesignCount mapDesign(const DesignPlan &plan, const ScriptTemplate &script,
+                      const ScriptTemplate &equiv_script,
+                      const std::vector<const MappingLibrary *> &libraries,
+                      const MapOptions &options, const ScratchFolder &scratch)
+{
+  const std::string &out = options.out_folder;
+  std::string rtl = options.rtl_folder + "/" + plan.top + ".v";
+  std::string json_path = out + "/" + plan.top + ".json";
+  std::string verilog_path = out + "/" + plan.top + ".v";
+  if (!fs::is_regular_file(rtl))
+    throw MapError(rtl + ": cannot read the design");
+  requirePlainPath(rtl, "design");
+  fs::remove(json_path);
+  fs::remove(verilog_path);
+
+  // mapping
+  std::string subject = options.library + ": yosys mapping " + plan.top;
+  ScriptRun run = runYosysScript(script,
+                                 {{"logic_lib", plan.logic_library},
+                                  {"register_lib", plan.register_library},
+                                  {"rtl", rtl},
+                                  {"top", plan.top},
+                                  {"json", json_path},
+                                  {"verilog", verilog_path}},
+                                 out + "/" + plan.top + ".ys", out + "/yosys.log", subject,
+                                 options, scratch);
 
   // netlist
   if (!fs::is_regular_file(json_path))
@@ -431,12 +481,26 @@ DesignCount mapDesign(const DesignPlan &plan, const ScriptTemplate &script,
   }
   DesignCount count = countNetlistCells(netlist, plan.top, libraries, json_path);
 
-  double stat_area = findStatArea(text, plan.top, log_path, first_line);
+  double stat_area = findStatArea(run.text, plan.top, out + "/yosys.log", run.first_line);
   if (std::abs(stat_area - count.area) > 1e-4 * std::max(1.0, count.area))
     throw MapError(subject + ": stat reports " + formatArea(stat_area) +
                    " um2, but the Liberty areas of the netlist's cells add up to " +
                    formatArea(count.area) + " um2");
 
+  // equivalence
+  if (!fs::is_regular_file(verilog_path))
+    throw MapError(subject + ": Yosys wrote no netlist " + verilog_path);
+  std::string equiv_log = out + "/equiv.log";
+  ScriptRun proof = runYosysScript(equiv_script,
+                                   {{"logic_lib", plan.logic_library},
+                                    {"register_lib", plan.register_library},
+                                    {"rtl", rtl},
+                                    {"top", plan.top},
+                                    {"verilog", verilog_path}},
+                                   out + "/" + plan.top + "_equiv.ys", equiv_log,
+                                   options.library + ": equivalence of " + plan.top, options,
+                                   scratch);
+  checkEquivalenceLog(proof.text, plan.top, equiv_log, proof.first_line);
   return count;
 }
 
@@ -461,9 +525,12 @@ MapResult runMapCheck(const MapOptions &options)
   catch (const fs::filesystem_error &error) {
     throw MapError(out + ": " + error.what());
   }
+  std::string equiv_log = out + "/equiv.log";
   std::ofstream(yosys_log, std::ios::trunc).close();
   std::ofstream(abc_log, std::ios::trunc).close();
-  if (!fs::is_regular_file(yosys_log) || !fs::is_regular_file(abc_log))
+  std::ofstream(equiv_log, std::ios::trunc).close();
+  if (!fs::is_regular_file(yosys_log) || !fs::is_regular_file(abc_log) ||
+      !fs::is_regular_file(equiv_log))
     throw MapError(out + ": cannot write the logs");
 
   // libraries and designs
@@ -472,21 +539,19 @@ MapResult runMapCheck(const MapOptions &options)
   if (library.cells().empty())
     throw MapError(options.library + ": holds no cell");
 
+  // logic library
+  // A registers-only library takes its logic from --logic-lib.
+  if (options.designs.empty())
+    throw MapUsageError("no design to map");
   std::optional<MappingLibrary> logic;
-  std::vector<DesignPlan> plans;
+  std::string logic_library = options.library;
   if (library.combinationalCount() > 0) {
     if (!options.logic_library.empty())
       throw MapUsageError("--logic-lib is only for a library without combinational cells, "
                           "and " + options.library + " holds " +
                           std::to_string(library.combinationalCount()));
-    plans.push_back({"alu8", options.library, options.library});
-    if (library.hasFlipFlop())
-      plans.push_back({"alu8_reg", options.library, options.library});
   }
   else {
-    if (!library.hasFlipFlop())
-      throw MapError(options.library + ": holds no combinational cell and no flip-flop, "
-                     "so neither design can be mapped onto it");
     if (options.logic_library.empty())
       throw MapUsageError(options.library + " holds only registers, so its mapping needs "
                           "--logic-lib with the logic library of the same corner");
@@ -494,7 +559,7 @@ MapResult runMapCheck(const MapOptions &options)
     requirePlainPath(options.logic_library, "logic library");
     if (logic->combinationalCount() == 0)
       throw MapError(options.logic_library + ": the logic library holds no combinational cell");
-    plans.push_back({"alu8_reg", options.logic_library, options.library});
+    logic_library = options.logic_library;
   }
   std::vector<const MappingLibrary *> libraries = {&library};
   if (logic)
@@ -513,16 +578,17 @@ MapResult runMapCheck(const MapOptions &options)
     readWithAbc(*logic, options, scratch, abc_log);
 
   // Yosys mapping
-  ScriptTemplate script = [&] {
-    try {
-      return ScriptTemplate::readFile(options.script);
-    }
-    catch (const ScriptError &error) {
-      throw MapError(error.what());
-    }
-  }();
+  // Every design holds registers, so the library must hold a flip-flop.
+  if (!library.hasFlipFlop())
+    throw MapError(options.library + ": holds no flip-flop, so the registered designs "
+                   "cannot be mapped onto it");
+  std::vector<DesignPlan> plans;
+  for (const std::string &design : options.designs)
+    plans.push_back({design, logic_library, options.library});
+  ScriptTemplate script = readScript(options.script);
+  ScriptTemplate equiv_script = readScript(options.equiv_script);
   for (const DesignPlan &plan : plans)
-    result.designs.push_back(mapDesign(plan, script, libraries, options, scratch));
+    result.designs.push_back(mapDesign(plan, script, equiv_script, libraries, options, scratch));
 
   // summary
   std::string part = summary_path + ".part";

@@ -95,8 +95,10 @@ struct MapOptions
   std::string library;
   std::string logic_library;
   std::string out_folder;
+  std::vector<std::string> designs = {"adder8", "xor8"};
   std::string rtl_folder = "rtl";
   std::string script = "synth/map.ys";
+  std::string equiv_script = "synth/equiv.ys";
   std::string yosys = "yosys";
   std::string yosys_abc = "yosys-abc";
   double time_limit = 600.0;
@@ -110,8 +112,15 @@ struct MapResult
   std::vector<DesignCount> designs;
 };
 
-// Reads the library, has ABC read it and Yosys map the designs, and judges
-// the netlists. Writes OUT/summary.json only when every step passed.
+// Judges the log of the equivalence script: the proof must have passed.
+// Throws MapError naming the design otherwise.
+void checkEquivalenceLog(const std::string &text, const std::string &design,
+                         const std::string &log_name, int first_line);
+
+// Reads the library, has ABC read it and Yosys map the registered designs,
+// judges the netlists and proves each equal to its RTL. Writes
+// OUT/DESIGN.v and OUT/DESIGN.json per design, and OUT/summary.json only
+// when every step passed.
 MapResult runMapCheck(const MapOptions &options);
 
 nlohmann::json mapSummary(const MapResult &result);

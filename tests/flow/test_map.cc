@@ -61,6 +61,7 @@ TEST(MapFlow, EveryWrittenLibraryMaps)
                          library.stem().string();
     options.rtl_folder = source_dir + "/rtl";
     options.script = source_dir + "/synth/map.ys";
+    options.equiv_script = source_dir + "/synth/equiv.ys";
     try {
       MapResult result = runMapCheck(options);
       ASSERT_FALSE(result.designs.empty()) << library;

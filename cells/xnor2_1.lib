@@ -1,0 +1,16 @@
+/* ============================================================================
+ * xnor2_1.lib  two-input XNOR template
+ * ============================================================================ */
+
+cell ("sky130_fd_sc_hd__xnor2_1") {
+  pg_pin ("VGND") { pg_type : "primary_ground"; related_bias_pin : "VNB"; }
+  pg_pin ("VNB")  { pg_type : "pwell"; }
+  pg_pin ("VPB")  { pg_type : "nwell"; }
+  pg_pin ("VPWR") { pg_type : "primary_power"; related_bias_pin : "VPB"; }
+  pin ("A")  { direction : "input"; }
+  pin ("B")  { direction : "input"; }
+  pin ("Y") {
+    direction : "output";
+    function : "(!A&!B) | (A&B)";
+  }
+}

@@ -31,7 +31,8 @@ The commands below do all the set-up on a fresh machine of this kind. The
 first installs the Debian packages that the build uses. The second builds the
 program and characterises the default sample into build/lib/datapath/,
 running one job per cell and temperature on every core of the machine. The
-third maps a small design with Yosys and ABC onto every library written. The
+third maps the registered adder and XOR unit with Yosys and ABC onto every
+library written and proves each netlist equal to its RTL. The
 last builds and runs the unit tests and the flow checks on the written
 libraries, among them the off-grid setup, hold and pulse width check
 (`make offgrid`, which can also run alone).
@@ -62,7 +63,7 @@ into this repository.
 | patch     | applies the planted fault of tests/faults/ in signoff's copy  |
 | sky130A   | device models (libs.tech/combined) and sky130_fd_sc_hd views under PDK_ROOT (default /opt/pdk) |
 | signoff   | the project's sign-off of the written Liberty                 |
-| yosys, yosys-abc | mapping check of the written libraries (`make map`)     |
+| yosys, yosys-abc | mapping onto the written libraries and its equivalence proof (`make map`) |
 
 CMake finds libngspice as ngspice/sharedspice.h and libngspice.so under
 NGSPICE_ROOT, which defaults to /usr/local, and sets the run path to it.
@@ -87,29 +88,41 @@ stand in signoff/pending, which CI prints.
 | decks/      | SPICE deck templates                                   |
 | signoff/    | signoff configuration and the pending list             |
 | tests/      | unit tests, flow checks, cases/ (own inputs), faults/ (planted faults) |
-| src/map     | mapping check: Yosys and ABC runs and their judgement  |
-| rtl/        | designs of the mapping check                           |
-| synth/      | Yosys script template of the mapping check             |
+| src/map     | mapping: Yosys and ABC runs and their judgement        |
+| rtl/        | registered datapaths (adder8, xor8)                     |
+| synth/      | Yosys script templates of the mapping and its equivalence proof |
 | doc/        | datasheet, design review table, Liberty sample          |
 
-## 5. Mapping check
+## 5. Mapping
 
-`make map` has Yosys map a small datapath onto every written library, with
-one make target per library, and writes to build/map/SET/CORNER/. Each target
-runs the command below.
+`make map` maps the registered designs rtl/adder8.v (8-bit adder, 9-bit sum)
+and rtl/xor8.v (8-bit exclusive-or) onto every written library, one make
+target per library, and writes to build/map/SET/CORNER/. Both designs
+register their operands and their result, so an operation launched at one
+clock edge is captured at the next. The designs mapped onto the nominal
+datapath library (tt_025C_1v80) are copied to build/map/DESIGN.v for
+OpenSTA and build/map/DESIGN.json for the calculator. Each target runs the
+command below.
 
 ```
-acvex map --lib LIB --out DIR [--logic-lib LIB2] [--rtl-dir rtl] [--script synth/map.ys]
+acvex map --lib LIB --out DIR [--logic-lib LIB2] [--designs adder8,xor8]
+          [--rtl-dir rtl] [--script synth/map.ys] [--equiv-script synth/equiv.ys]
 ```
 
 LIB is read with the project's Liberty reader, then by `yosys-abc -c
-"read_lib LIB"`, and then mapped by Yosys with synth/map.ys, whose `{name}`
-fields are filled as in the deck templates. A library with combinational
-cells maps rtl/alu8.v through `abc -liberty`, and rtl/alu8_reg.v as well when
-it holds a flip-flop. A library of registers alone maps rtl/alu8_reg.v through
-`dfflibmap` and needs LIB2, the logic library of the same corner, for the
-logic. ABC refuses a library without combinational cells, so the ABC read is
-skipped for such a library and the output says so.
+"read_lib LIB"`, and then each design is mapped by Yosys with synth/map.ys,
+whose `{name}` fields are filled as in the deck templates. The script runs
+synth, dfflibmap and abc, and writes DIR/DESIGN.v and DIR/DESIGN.json. A
+library of registers alone maps the registers through `dfflibmap` and
+needs LIB2, the logic library of the same corner, for the logic. ABC refuses
+a library without combinational cells, so the ABC read is skipped for such a
+library and the output says so.
+
+Each mapped netlist is then proved equal to its RTL by synth/equiv.ys. The
+script reads the cells with their Liberty functions, builds a miter of RTL
+and netlist, and runs a SAT temporal induction from all registers at zero,
+so every operand pair at every cycle is covered. The induction is held to
+8 steps.
 
 The check fails on any condition in the table below. The exit status is 0
 on a pass, 1 on a failed check and 2 on a usage error, which includes a
@@ -117,11 +130,15 @@ registers-only library given without `--logic-lib`.
 
 | Step         | Fails on                                                          |
 |--------------|-------------------------------------------------------------------|
-| Liberty read | a missing or unreadable file, a library without cells            |
+| Liberty read | a missing or unreadable file, a library without cells, a library without a flip-flop |
 | ABC read     | a line with an error or warning, a non-zero exit, a signal, no `Library ... has N cells` line |
 | Yosys run    | a line holding `Warning:`, `ERROR` or `Error:`, a non-zero exit, a signal, a run longer than 600 s |
 | Netlist      | no JSON netlist, one that cannot be parsed, a top module without cells, a cell type that is not in the libraries given (Yosys internal cells included) |
 | Statistics   | no `stat` chip area for the top module, or one that differs from the sum of the Liberty areas |
+| Equivalence  | a warning or error line, a non-zero exit, a failed base case or induction, no line that reports the induction proven |
+
+A design that instantiates a cell which the library lacks stops at Yosys's
+hierarchy check, whose error names the cell.
 
 synth/map.ys leaves the gate mapping to the abc pass and gives it Yosys's
 default ABC script less scorr and dretime. Those two steps work on

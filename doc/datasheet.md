@@ -9,13 +9,11 @@ each arc's tables and each input's capacitance, and writes one Liberty cell
 group per corner. make merges the groups of a library set into one library per corner,
 and `signoff` re-simulates the result.
 
-The figures in Section 8 come from the run `make datapath`, limited to 6
-cores with taskset, of 2026-12-20 on this repository's sources (the
-"datasheet run"), and from `signoff run signoff/datapath.toml`, `make
-offgrid`, `make map` and the flow checks on its output the same day. The two
-dfxtp_1 jobs of that run were run again with the same commands after the
-pulse width index gained its 35 ps and 100 ps points, and the libraries were
-merged again from their fragments.
+The figures in Section 8 come from the run `make datapath` on the 8 cores of
+this machine, of 2026-12-20, on this repository's sources with the ten cells
+of the datapath set (the "datasheet run"), and from `signoff run
+signoff/datapath.toml`, `make offgrid`, `make map` and the flow checks on its
+output the same day.
 
 ## 1. Simulation
 
@@ -161,7 +159,12 @@ clocked_on must name an input marked as a clock.
 | inv_1    | `(!A)`               | A, none, negative_unate                                       |
 | buf_1    | `(A)`                | A, none, positive_unate                                       |
 | nand2_1  | `(!(A&B))`           | A, B, negative_unate; B, A, negative_unate                    |
+| nor2_1   | `(!A&!B)`            | A, !B, negative_unate; B, !A, negative_unate                  |
 | xor2_1   | `(A&!B) \| (!A&B)`   | A, !B, positive; A, B, negative; B, !A, positive; B, A, negative |
+| xnor2_1  | `(!A&!B) \| (A&B)`   | A, !B, negative; A, B, positive; B, !A, negative; B, A, positive |
+| maj3_1   | X: `(A&B) \| (A&C) \| (B&C)` | A, !B&C and B&!C; B, !A&C and A&!C; C, !A&B and A&!B; all positive_unate |
+| a21oi_1  | `(!A1&!B1) \| (!A2&!B1)` | A1, A2&!B1; A2, A1&!B1; B1, !A1&!A2, !A1&A2 and A1&!A2; all negative_unate |
+| o21ai_0  | `(!A1&!A2) \| (!B1)` | A1, !A2&B1; A2, !A1&B1; B1, !A1&A2, A1&!A2 and A1&A2; all negative_unate |
 | dfxtp_1  | Q: `IQ`; ff next_state `D`, clocked_on `CLK` | Q: CLK rising_edge, non_unate; D: CLK setup_rising and hold_rising; CLK: min_pulse_width |
 
 The area is read from the SIZE of the cell's macro in the kit LEF. The
@@ -342,7 +345,7 @@ The library sets of this release are given below.
 
 | Set      | Cells                         | Corners                      | signoff configuration |
 |----------|-------------------------------|------------------------------|-----------------------|
-| datapath | inv_1, buf_1, nand2_1, xor2_1, dfxtp_1 | tt_025C_1v80, tt_025C_1v40 | signoff/datapath.toml |
+| datapath | inv_1, buf_1, nand2_1, nor2_1, xor2_1, xnor2_1, maj3_1, a21oi_1, o21ai_0, dfxtp_1 | tt_025C_1v80, tt_025C_1v40 | signoff/datapath.toml |
 
 Every library written is read by OpenSTA in `signoff`, and by ABC's
 `read_lib` and mapped by Yosys in `make map`, which fails on any warning
@@ -372,26 +375,48 @@ The table below gives each arc's final grid (slew by load points) and the
 largest interval-check errors of that grid, over its four tables, from the
 datasheet run. The two largest errors may come from different checks.
 
-| Cell    | Arc       | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
-|---------|-----------|-------------------|---------------------|-------------------|---------------------|
-| inv_1   | A         | 9 by 9            | 15.39 ps, 12.18 %   | 9 by 8            | 21.87 ps, 6.11 %    |
-| buf_1   | A         | 8 by 8            | 5.46 ps, 4.82 %     | 8 by 8            | 17.71 ps, 3.26 %    |
-| nand2_1 | A when B  | 9 by 8            | 15.24 ps, 6.00 %    | 8 by 8            | 27.76 ps, 4.76 %    |
-| nand2_1 | B when A  | 9 by 8            | 14.48 ps, 16.16 %   | 8 by 8            | 26.35 ps, 5.19 %    |
-| xor2_1  | A when !B | 8 by 8            | 5.97 ps, 3.96 %     | 8 by 8            | 17.99 ps, 2.68 %    |
-| xor2_1  | A when B  | 9 by 8            | 10.22 ps, 3.65 %    | 8 by 8            | 22.19 ps, 3.44 %    |
-| xor2_1  | B when !A | 8 by 8            | 6.59 ps, 4.34 %     | 8 by 8            | 19.93 ps, 2.94 %    |
-| xor2_1  | B when A  | 9 by 8            | 13.96 ps, 3.70 %    | 8 by 8            | 23.58 ps, 4.20 %    |
-| dfxtp_1 | CLK to Q  | 8 by 8            | 5.49 ps, 2.05 %     | 8 by 8            | 14.51 ps, 1.92 %    |
+| Cell    | Arc              | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
+|---------|------------------|-------------------|---------------------|-------------------|---------------------|
+| inv_1   | A                | 9 by 9            | 15.39 ps, 12.18 %   | 9 by 8            | 21.87 ps, 6.11 %    |
+| buf_1   | A                | 8 by 8            | 5.46 ps, 4.82 %     | 8 by 8            | 17.71 ps, 3.26 %    |
+| nand2_1 | A when B         | 9 by 8            | 15.24 ps, 6.00 %    | 8 by 8            | 27.76 ps, 4.76 %    |
+| nand2_1 | B when A         | 9 by 8            | 14.48 ps, 16.16 %   | 8 by 8            | 26.35 ps, 5.19 %    |
+| nor2_1  | A when !B        | 9 by 8            | 11.89 ps, 4.58 %    | 8 by 8            | 23.84 ps, 3.90 %    |
+| nor2_1  | B when !A        | 9 by 9            | 14.70 ps, 15.50 %   | 9 by 8            | 22.90 ps, 4.79 %    |
+| xor2_1  | A when !B        | 8 by 8            | 5.97 ps, 3.96 %     | 8 by 8            | 17.99 ps, 2.68 %    |
+| xor2_1  | A when B         | 9 by 8            | 10.22 ps, 3.65 %    | 8 by 8            | 22.19 ps, 3.44 %    |
+| xor2_1  | B when !A        | 8 by 8            | 6.59 ps, 4.34 %     | 8 by 8            | 19.93 ps, 2.94 %    |
+| xor2_1  | B when A         | 9 by 8            | 13.96 ps, 3.70 %    | 8 by 8            | 23.58 ps, 4.20 %    |
+| xnor2_1 | A when !B        | 9 by 8            | 10.21 ps, 3.63 %    | 8 by 8            | 22.16 ps, 3.41 %    |
+| xnor2_1 | A when B         | 8 by 8            | 6.40 ps, 3.83 %     | 8 by 8            | 17.81 ps, 3.18 %    |
+| xnor2_1 | B when !A        | 9 by 8            | 13.96 ps, 10.09 %   | 8 by 8            | 30.89 ps, 3.97 %    |
+| xnor2_1 | B when A         | 8 by 8            | 5.42 ps, 3.89 %     | 8 by 8            | 17.22 ps, 3.11 %    |
+| maj3_1  | A when !B&C      | 8 by 8            | 8.32 ps, 3.25 %     | 8 by 8            | 18.66 ps, 2.37 %    |
+| maj3_1  | A when B&!C      | 8 by 8            | 8.53 ps, 3.29 %     | 8 by 8            | 18.61 ps, 2.42 %    |
+| maj3_1  | B when !A&C      | 8 by 8            | 11.05 ps, 3.33 %    | 8 by 8            | 24.73 ps, 2.63 %    |
+| maj3_1  | B when A&!C      | 8 by 8            | 10.46 ps, 3.31 %    | 9 by 8            | 23.80 ps, 2.58 %    |
+| maj3_1  | C when !A&B      | 8 by 8            | 12.57 ps, 5.83 %    | 8 by 8            | 25.01 ps, 2.47 %    |
+| maj3_1  | C when A&!B      | 8 by 8            | 7.63 ps, 3.18 %     | 8 by 8            | 17.04 ps, 4.08 %    |
+| a21oi_1 | A1 when A2&!B1   | 9 by 8            | 13.96 ps, 3.69 %    | 8 by 8            | 23.64 ps, 3.94 %    |
+| a21oi_1 | A2 when A1&!B1   | 9 by 8            | 10.22 ps, 3.64 %    | 8 by 8            | 22.22 ps, 3.51 %    |
+| a21oi_1 | B1 when !A1&!A2  | 9 by 9            | 13.54 ps, 18.46 %   | 9 by 8            | 23.83 ps, 4.75 %    |
+| a21oi_1 | B1 when !A1&A2   | 9 by 9            | 14.69 ps, 15.49 %   | 9 by 8            | 22.86 ps, 4.76 %    |
+| a21oi_1 | B1 when A1&!A2   | 9 by 8            | 14.00 ps, 35.06 %   | 9 by 8            | 21.24 ps, 3.78 %    |
+| o21ai_0 | A1 when !A2&B1   | 8 by 8            | 11.99 ps, 4.69 %    | 8 by 8            | 23.26 ps, 3.14 %    |
+| o21ai_0 | A2 when !A1&B1   | 9 by 8            | 13.67 ps, 4.02 %    | 8 by 8            | 33.18 ps, 4.15 %    |
+| o21ai_0 | B1 when !A1&A2   | 9 by 8            | 17.97 ps, 4.27 %    | 8 by 8            | 32.46 ps, 4.77 %    |
+| o21ai_0 | B1 when A1&!A2   | 8 by 8            | 17.44 ps, 4.70 %    | 8 by 8            | 32.41 ps, 4.01 %    |
+| o21ai_0 | B1 when A1&A2    | 9 by 8            | 16.65 ps, 20.12 %   | 8 by 8            | 32.44 ps, 4.21 %    |
+| dfxtp_1 | CLK to Q         | 8 by 8            | 5.49 ps, 2.05 %     | 8 by 8            | 14.51 ps, 1.92 %    |
 
 The grid of dfxtp_1 is the clock transition by the load. Every check of a
 final grid passed, so a largest percentage above 5 % comes from a check
-within 2 ps. At tt_025C_1v80, inv_1, both nand2_1 arcs and the
-two xor2_1 arcs under a side state of 1 gained a slew point at 1.082 ns in
-their last slew interval, and inv_1 a load point at 3.27 fF. At
-tt_025C_1v40, inv_1 gained a slew point at 1.888 ns. Each arc had 17 checks
-on a grid of 8 by 8 and 35 or 36 over the two rounds where a point was
-added.
+within 2 ps. Every slew point added at tt_025C_1v80 lies at 1.082 ns, in the
+last slew interval, and every load point at 3.27 fF (inv_1 A, nor2_1 B when
+!A, and a21oi_1 B1 when !A1&!A2 and when !A1&A2). At tt_025C_1v40 the added
+slew points lie at 1.888 ns, in the last interval, except for maj3_1 B when
+A&!C, which gained one at 0.769 ns. Each arc had 17 checks on a grid of 8 by
+8 and 35 or 36 over the two rounds where a point was added.
 
 ### 8.3 Pin capacitance
 
@@ -403,16 +428,30 @@ The capacitances of the datasheet run are given below, rise and fall.
 | buf_1   | A   | 1.641 fF, 1.640 fF   | 1.529 fF, 1.529 fF   |
 | nand2_1 | A   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.914 fF   |
 | nand2_1 | B   | 2.022 fF, 1.998 fF   | 1.874 fF, 1.846 fF   |
+| nor2_1  | A   | 2.025 fF, 2.024 fF   | 1.878 fF, 1.876 fF   |
+| nor2_1  | B   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.915 fF   |
 | xor2_1  | A   | 3.847 fF, 3.816 fF   | 3.557 fF, 3.521 fF   |
 | xor2_1  | B   | 3.314 fF, 3.360 fF   | 3.140 fF, 3.139 fF   |
+| xnor2_1 | A   | 3.818 fF, 3.794 fF   | 3.525 fF, 3.496 fF   |
+| xnor2_1 | B   | 3.437 fF, 3.461 fF   | 3.214 fF, 3.224 fF   |
+| maj3_1  | A   | 1.997 fF, 1.963 fF   | 1.851 fF, 1.811 fF   |
+| maj3_1  | B   | 2.168 fF, 2.145 fF   | 2.029 fF, 2.002 fF   |
+| maj3_1  | C   | 2.114 fF, 2.077 fF   | 1.971 fF, 1.927 fF   |
+| a21oi_1 | A1  | 2.024 fF, 2.023 fF   | 1.877 fF, 1.875 fF   |
+| a21oi_1 | A2  | 1.989 fF, 1.965 fF   | 1.836 fF, 1.806 fF   |
+| a21oi_1 | B1  | 2.057 fF, 2.056 fF   | 1.915 fF, 1.915 fF   |
+| o21ai_0 | A1  | 1.286 fF, 1.271 fF   | 1.189 fF, 1.171 fF   |
+| o21ai_0 | A2  | 1.306 fF, 1.291 fF   | 1.213 fF, 1.195 fF   |
+| o21ai_0 | B1  | 1.332 fF, 1.331 fF   | 1.243 fF, 1.242 fF   |
 | dfxtp_1 | CLK | 1.323 fF, 1.329 fF   | 1.233 fF, 1.236 fF   |
 | dfxtp_1 | D   | 1.102 fF, 1.090 fF   | 1.023 fF, 1.019 fF   |
 
 ### 8.4 Comparison with signoff and a plain deck
 
 `signoff run signoff/datapath.toml` on the datasheet run's libraries ended in
-SIGNOFF PASS. Its arcs check compared 144 table values with its own ngspice
-runs and every pin capacitance with its charge over swing. It also ran
+SIGNOFF PASS once the committed sample had been written again with `make
+samples`. Its arcs check compared 496 delay and slew table values with its
+own ngspice runs and every pin capacitance with its charge over swing. It also ran
 dfxtp_1 at one point of each setup, hold and pulse width table, where the
 cell worked at 1.05 times the table value and was disturbed 30 % short of
 it in every case. The largest delay and slew differences per corner and kind
@@ -421,21 +460,24 @@ are given below.
 | Corner       | Kind  | On a grid point | Between grid points |
 |--------------|-------|-----------------|---------------------|
 | tt_025C_1v80 | delay | 0.31 %          | 4.87 %              |
-| tt_025C_1v80 | slew  | 0.65 %          | 2.34 %              |
-| tt_025C_1v40 | delay | 0.23 %          | 2.78 %              |
-| tt_025C_1v40 | slew  | 0.65 %          | 2.55 %              |
+| tt_025C_1v80 | slew  | 0.74 %          | 3.12 %              |
+| tt_025C_1v40 | delay | 0.34 %          | 4.37 %              |
+| tt_025C_1v40 | slew  | 0.76 %          | 3.01 %              |
 
 The largest grid-point delay difference was 3.42 % in the previous
 release, whose xor2_1 rise delays under a side state of 1 came from the
 second edge of a two-edge transient. With each edge from the operating point
 it is 0.31 %. The largest difference between grid points, 4.87 %, is
 nand2_1 B to Y when A, cell_fall at 479 ps and 0.77 fF (47.81 ps against
-50.26 ps), inside the first load interval and within the 5 % bound.
+50.26 ps), inside the first load interval and within the 5 % bound. At
+tt_025C_1v40 it is o21ai_0 B1 to Y when A1&A2, cell_fall at 1.888 ns and
+0.77 fF (274.7 ps against 287.2 ps, 4.37 %).
 
 The median distance of the delay and slew tables from the kit's own
-tt_025C_1v80 tables was 11.49 % (kit_median_error_tt_025C_1v80_plain_pct),
-against a limit of 25 % for plain netlists, with dfxtp_1's clock-to-output
-tables now among them (10.69 % without). The constraint tables were 22.40 %
+tt_025C_1v80 tables was 12.74 % (kit_median_error_tt_025C_1v80_plain_pct,
+over 7,064 entries), against a limit of 25 % for plain netlists. It was
+11.49 % with the five cells of the previous release, and `signoff` names
+dfxtp_1 as the furthest cell, at 27.7 %. The constraint tables were 22.40 %
 from the kit's at the median, which `signoff` prints and does not judge,
 because the definitions of setup and hold vary between characterisers. The kit ships no tt library at
 1.40 V, so tt_025C_1v40 was not compared.
@@ -528,20 +570,22 @@ were caught in the datasheet run's `signoff run`.
 
 ### 8.6 Mapping
 
-`acvex map` on the datapath run's libraries read each library with
-`yosys-abc` and mapped rtl/alu8.v (an 8-bit add or exclusive-or) onto it
-with Yosys, and, because the libraries now hold dfxtp_1, rtl/alu8_reg.v (the
-same unit with registered operands and result) through dfflibmap and ABC,
-with no warning from either tool. ABC's read skips dfxtp_1 as sequential.
-The mapped cells are given below. No mapping used buf_1, which the set holds
-because ABC's mapper needs a buffer cell in the library.
+`make map` on the datasheet run's libraries read each library with
+`yosys-abc`, which skipped dfxtp_1 as sequential, and mapped rtl/adder8.v
+and rtl/xor8.v onto it through dfflibmap and ABC with no warning from either
+tool. Each netlist was then proved equal to its RTL by SAT induction, at
+length 2 for both designs. The mapped cells are given below. ABC picked the
+same cells from both corners' libraries, so the two corners are one row per
+design.
 
-| Library      | Design   | Cells | dfxtp_1 | inv_1 | nand2_1 | xor2_1 | Area       |
-|--------------|----------|-------|---------|-------|---------|--------|------------|
-| tt_025C_1v80 | alu8     | 81    | 0       | 19    | 54      | 8      | 344.08 um2 |
-| tt_025C_1v80 | alu8_reg | 108   | 26      | 18    | 56      | 8      | 868.33 um2 |
-| tt_025C_1v40 | alu8     | 81    | 0       | 19    | 54      | 8      | 344.08 um2 |
-| tt_025C_1v40 | alu8_reg | 108   | 26      | 18    | 56      | 8      | 868.33 um2 |
+| Design | Cells | dfxtp_1 | maj3_1 | nand2_1 | nor2_1 | o21ai_0 | xnor2_1 | xor2_1 | Area       |
+|--------|-------|---------|--------|---------|--------|---------|---------|--------|------------|
+| adder8 | 50    | 25      | 6      | 2       | 1      | 1       | 13      | 2      | 708.18 um2 |
+| xor8   | 32    | 24      | 0      | 0       | 0      | 0       | 0       | 8      | 550.53 um2 |
+
+Neither design uses inv_1, buf_1 or a21oi_1. The set holds buf_1 because
+ABC's mapper needs a buffer cell in the library, and inv_1 because every job
+measures its corner's k on an inv_1 chain. The netlists stay in build/map.
 
 ### 8.7 Cost
 
