@@ -152,6 +152,32 @@ clean-lib:
 	rm -rf $(BUILD)/lib $(BUILD)/run $(BUILD)/kit $(BUILD)/netlist $(BUILD)/offgrid
 
 # ----------------------------------------------------------------------------
+# low-supply method run: time step and grid at falling supply
+
+# Outside CI and outside every library set: one job a cell over the corners
+# in falling order, each chain window from the corner before it, with the
+# first and last slew rows run again at half the step
+LOWVDD_CELLS   := inv_1 xor2_1
+LOWVDD_CORNERS := tt_025C_1v80,tt_025C_0v90,tt_025C_0v70,tt_025C_0v60
+
+define lowvdd_rule
+$(BUILD)/lowvdd/$(1)/summary.json: cells/$(1).lib decks/cell.sp decks/chain.sp $(BUILD)/kit/header.json \
+    $(BUILD)/netlist/$(KIT)__$(1).spice $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | build
+	rm -rf $(BUILD)/lowvdd/$(1)
+	mkdir -p $(BUILD)/lowvdd/$(1)
+	$(LAUNCH) $(ACVEX) char --cell cells/$(1).lib --chain-cell cells/inv_1.lib \
+	  --header $(BUILD)/kit/header.json --corners $(LOWVDD_CORNERS) --step-check \
+	  --run $(BUILD)/lowvdd/$(1) --lib $(BUILD)/lowvdd/lib \
+	  --netlist $(BUILD)/netlist/$(KIT)__$(1).spice \
+	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice
+endef
+$(foreach cell,$(LOWVDD_CELLS),$(eval $(call lowvdd_rule,$(cell))))
+
+.PHONY: lowvdd
+lowvdd: $(foreach cell,$(LOWVDD_CELLS),$(BUILD)/lowvdd/$(cell)/summary.json)
+	$(ACVEX) runstats $^
+
+# ----------------------------------------------------------------------------
 # off-grid setup, hold and pulse width check
 
 # Direct searches against the written libraries as they stand: the targets

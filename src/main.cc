@@ -37,9 +37,12 @@ const char *const usage_text =
   "  char --cell CELL.lib --header HEADER.json --corners C1,C2 --run DIR\n"
   "       --lib DIR --netlist CELL.spice --chain-netlist INV.spice\n"
   "       [--chain-cell inv_1.lib] [--deck decks/cell.sp]\n"
-  "       [--chain-deck decks/chain.sp] [--kit KIT] [--decks-only]\n"
+  "       [--chain-deck decks/chain.sp] [--kit KIT] [--k-estimates K.csv]\n"
+  "       [--decks-only] [--chain-only] [--step-check]\n"
   "      characterise one cell at one temperature across its corners;\n"
-  "      --decks-only writes the filled decks to the run folder and stops\n"
+  "      --decks-only writes the filled decks to the run folder and stops,\n"
+  "      --chain-only measures k and stops, --step-check runs the first and\n"
+  "      last slew rows again at half the step\n"
   "  offgrid --cell CELL.lib --header HEADER.json --corners C1,C2 --run DIR\n"
   "          --library DIR --netlist CELL.spice --chain-netlist INV.spice\n"
   "          [--deck decks/register.sp] [--pending PENDING] [--seed N]\n"
@@ -171,12 +174,15 @@ int libhead(int argc, char **argv)
 int characterise(int argc, char **argv, bool offgrid)
 {
   std::vector<std::string> known{"cell", "chain-cell", "header", "corners", "run",
-                                 "netlist", "chain-netlist", "deck", "chain-deck", "kit"};
+                                 "netlist", "chain-netlist", "deck", "chain-deck", "kit",
+                                 "k-estimates"};
   for (const char *name : offgrid ? std::vector<const char *>{"library", "pending", "seed"}
                                   : std::vector<const char *>{"lib"})
     known.push_back(name);
-  auto options = parseOptions(argc, argv, known, offgrid ? std::vector<std::string>{}
-                                                         : std::vector<std::string>{"decks-only"});
+  auto options = parseOptions(argc, argv, known,
+                              offgrid ? std::vector<std::string>{}
+                                      : std::vector<std::string>{"decks-only", "chain-only",
+                                                                 "step-check"});
   acvex::Kit kit = acvex::Kit::find(options.count("kit") ? options["kit"] : "sky130_fd_sc_hd",
                                     pdkRoot());
   acvex::JobOptions job;
@@ -192,6 +198,10 @@ int characterise(int argc, char **argv, bool offgrid)
   job.corners = splitList(required(options, "corners"));
   job.run_folder = required(options, "run");
   job.decks_only = options.count("decks-only") > 0;
+  job.chain_only = options.count("chain-only") > 0;
+  job.step_check = options.count("step-check") > 0;
+  if (options.count("k-estimates"))
+    job.k_estimates = options["k-estimates"];
   if (offgrid) {
     job.library_folder = job.run_folder;
     job.offgrid_library = required(options, "library");

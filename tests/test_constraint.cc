@@ -147,7 +147,7 @@ TEST(ConstraintRefine, SplitsOnlyTheIntervalsThatMiss)
   int calls = 0;
   std::vector<double> data{5 * ps, 20 * ps, 40 * ps, 80 * ps};
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
-  RefinedTables tables = refineConstraintTables(data, clock, curvedSetup(&calls), 3 * ps, 16);
+  RefinedTables tables = refineConstraintTables(data, clock, curvedSetup(&calls), 3 * ps, 8);
 
   // Centre error of an interval [a, b] is 0.002 (b - a)^2 / 4 ps on the
   // rise table (half on fall): 0.11 ps at 5-20, 0.2 ps at 20-40 and 0.8 ps
@@ -157,7 +157,7 @@ TEST(ConstraintRefine, SplitsOnlyTheIntervalsThatMiss)
   EXPECT_EQ(tables.tables.at("rise_constraint").index2(), clock);
 
   std::vector<double> wide{5 * ps, 20 * ps, 40 * ps, 160 * ps};
-  RefinedTables refined = refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 16);
+  RefinedTables refined = refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 8);
   // 40-160: 7.2 ps at the centre, then 1.8 ps on each half
   std::vector<double> expected{5 * ps, 20 * ps, 40 * ps, 100 * ps, 160 * ps};
   ASSERT_EQ(refined.index1.size(), expected.size());
@@ -171,7 +171,7 @@ TEST(ConstraintRefine, OneAxisTablesWithAnEmptySecondIndex)
 {
   int calls = 0;
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
-  RefinedTables pulses = refineConstraintTables(clock, {}, curvedSetup(&calls), 3 * ps, 16);
+  RefinedTables pulses = refineConstraintTables(clock, {}, curvedSetup(&calls), 3 * ps, 8);
   // 50-150: 5 ps at the centre on rise, then 1.25 ps on each half
   std::vector<double> expected{20 * ps, 50 * ps, 100 * ps, 150 * ps};
   ASSERT_EQ(pulses.index1.size(), expected.size());
@@ -188,7 +188,7 @@ TEST(ConstraintRefine, FailsPastThePointCap)
   std::vector<double> wide{5 * ps, 20 * ps, 40 * ps, 1000 * ps};
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
   try {
-    refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 5);
+    refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 1);
     FAIL() << "no RefineError";
   } catch (const RefineError &error) {
     EXPECT_GT(error.miss().error(), 3 * ps);

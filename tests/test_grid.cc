@@ -30,6 +30,74 @@ TEST(Grid, GeometricIndexBadArguments)
   EXPECT_THROW(geometricIndex(1e-9, 1e-9, 8), std::invalid_argument);
 }
 
+// ----------------------------------------------------------------------------
+// slew index of a corner
+
+bool holdsPoint(const std::vector<double> &index, double value)
+{
+  for (double point : index)
+    if (std::abs(point - value) <= 1e-9 * value)
+      return true;
+  return false;
+}
+
+TEST(SlewIndex, NominalHoldsFiftyPicoseconds)
+{
+  auto index = slewIndex(1.0);
+  // 5 to 50 ps in three ratios of 2.154, 50 ps to 1.5 ns in five of 1.974
+  ASSERT_EQ(index.size(), 9u);
+  EXPECT_EQ(index.front(), 5e-12);
+  EXPECT_EQ(index.back(), 1.5e-9);
+  EXPECT_EQ(index[3], 50e-12);
+  EXPECT_NEAR(index[1], 5e-12 * std::cbrt(10.0), 1e-24);
+  EXPECT_NEAR(index[4], 50e-12 * std::pow(30.0, 0.2), 1e-24);
+  EXPECT_LE(largestRatio(index), slew_ratio);
+}
+
+// The eight geometric points of the previous grid gave 3.6 at k = 26 and
+// 5.4 at k = 449.
+TEST(SlewIndex, RatioHeldAtEveryFactor)
+{
+  const std::vector<std::pair<double, size_t>> cases = {
+    {1.0, 9}, {26.0, 13}, {449.0, 16}, {2000.0, 18}, {0.5, 8}};
+  for (const auto &[k, points] : cases) {
+    auto index = slewIndex(k);
+    EXPECT_EQ(index.size(), points) << "k " << k;
+    EXPECT_LE(largestRatio(index), slew_ratio) << "k " << k;
+    EXPECT_TRUE(holdsPoint(index, 50e-12)) << "k " << k;
+    EXPECT_EQ(index.front(), 5e-12);
+    EXPECT_NEAR(index.back(), 1.5e-9 * k, 1e-21 * k);
+    for (size_t i = 1; i < index.size(); ++i)
+      EXPECT_GT(index[i], index[i - 1]);
+  }
+}
+
+// A span of exactly 2.26 squared takes two intervals, one just over it three.
+TEST(SlewIndex, IntervalCountJustPastTheRatio)
+{
+  EXPECT_EQ(ratioIndex({1.0, slew_ratio * slew_ratio}, slew_ratio).size(), 3u);
+  EXPECT_EQ(ratioIndex({1.0, slew_ratio * slew_ratio * 1.001}, slew_ratio).size(), 4u);
+  EXPECT_EQ(ratioIndex({1.0, 1.5}, slew_ratio).size(), 2u);
+}
+
+TEST(SlewIndex, BadFactorOrAnchorsFail)
+{
+  EXPECT_THROW(slewIndex(1.0 / 30.0), std::invalid_argument);
+  EXPECT_THROW(slewIndex(0.0), std::invalid_argument);
+  EXPECT_THROW(slewIndex(-2.0), std::invalid_argument);
+  EXPECT_THROW(slewIndex(std::nan("")), std::invalid_argument);
+  EXPECT_THROW(slewIndex(INFINITY), std::invalid_argument);
+  EXPECT_THROW(ratioIndex({5e-12}, slew_ratio), std::invalid_argument);
+  EXPECT_THROW(ratioIndex({5e-12, 50e-12, 40e-12}, slew_ratio), std::invalid_argument);
+  EXPECT_THROW(ratioIndex({5e-12, 50e-12}, 1.0), std::invalid_argument);
+}
+
+TEST(SlewIndex, LargestRatioEitherOrder)
+{
+  EXPECT_DOUBLE_EQ(largestRatio({1.0, 3.0, 4.0}), 3.0);
+  EXPECT_DOUBLE_EQ(largestRatio({1.0, 1.5, 4.5}), 3.0);
+}
+
 TEST(Grid, ToleranceRelativeBound)
 {
   Tolerance tolerance;

@@ -218,11 +218,74 @@ TEST(MeasureEdge, SettledJustInsideAndPastTheBound)
   EXPECT_FALSE(settledAt(std::nan(""), 0.0, 1.8, 0.01));
 }
 
-TEST(MeasureEdge, MaxStepTakesTheSmaller)
+// A twentieth of the smaller of the output slew and the delay, in both
+// orders and just past each limit
+TEST(MeasureEdge, MaxStepTakesTheSmallerOfSlewAndDelay)
 {
-  EXPECT_NEAR(maxStep(100e-12, 40e-12, 1.0), 2e-12, 1e-20);
-  EXPECT_NEAR(maxStep(40e-12, 100e-12, 1.0), 2e-12, 1e-20);
-  EXPECT_NEAR(maxStep(40e-12, 100e-12, 0.5), 1e-12, 1e-20);
+  const double floor = 13e-12;
+  EXPECT_NEAR(maxStep(100e-12, 40e-12, floor, 1.0), 2e-12, 1e-20);
+  EXPECT_NEAR(maxStep(40e-12, 100e-12, floor, 1.0), 2e-12, 1e-20);
+  EXPECT_NEAR(maxStep(40e-12, 100e-12, floor, 0.5), 1e-12, 1e-20);
+
+  // just either side of slew = delay
+  EXPECT_NEAR(maxStep(40.2e-12, 40e-12, floor, 1.0), 2.0e-12, 1e-20);
+  EXPECT_NEAR(maxStep(40e-12, 40.2e-12, floor, 1.0), 2.0e-12, 1e-20);
+
+  // a negative delay counts by its magnitude
+  EXPECT_NEAR(maxStep(100e-12, -40e-12, floor, 1.0), 2e-12, 1e-20);
+}
+
+// inv_1 at 25.5 ps and 0.5 fF: a 7.3 ps output slew bounds the step to
+// 0.365 ps, the delay floor does not raise it.
+TEST(MeasureEdge, DelayFloorLeavesTheSlewBound)
+{
+  const double floor = 0.5 * 26.28e-12;
+  EXPECT_NEAR(maxStep(7.3e-12, 20e-12, floor, 1.0), 0.365e-12, 1e-20);
+  EXPECT_NEAR(maxStep(7.3e-12, 2e-12, floor, 1.0), 0.365e-12, 1e-20);
+
+  // a delay under the floor gives way to it, one just over it bounds
+  EXPECT_NEAR(maxStep(100e-12, 2e-12, floor, 1.0), floor / 20, 1e-20);
+  EXPECT_NEAR(maxStep(100e-12, 1.01 * floor, floor, 1.0), 1.01 * floor / 20, 1e-20);
+  EXPECT_NEAR(maxStep(100e-12, 0.99 * floor, floor, 1.0), floor / 20, 1e-20);
+}
+
+TEST(MeasureEdge, MaxStepRefusesBadEdges)
+{
+  EXPECT_THROW(maxStep(0.0, 40e-12, 13e-12, 1.0), MeasureError);
+  EXPECT_THROW(maxStep(-5e-12, 40e-12, 13e-12, 1.0), MeasureError);
+  EXPECT_THROW(maxStep(std::nan(""), 40e-12, 13e-12, 1.0), MeasureError);
+  EXPECT_THROW(maxStep(40e-12, INFINITY, 13e-12, 1.0), MeasureError);
+  EXPECT_THROW(maxStep(40e-12, 40e-12, 0.0, 1.0), MeasureError);
+}
+
+// The point's bound is the smaller of its two edges', whichever edge it is.
+TEST(MeasureEdge, PointStepTakesTheFasterEdge)
+{
+  EdgeTiming slow{50e-12, 80e-12};
+  EdgeTiming fast{30e-12, 20e-12};
+  EXPECT_NEAR(pointStep(slow, fast, 10e-12, 1.0), 1e-12, 1e-20);
+  EXPECT_NEAR(pointStep(fast, slow, 10e-12, 1.0), 1e-12, 1e-20);
+}
+
+// 0.5 % of 100 ps is 0.5 ps, over the 0.1 ps floor; 0.5 % of 10 ps is
+// 0.05 ps, under it.
+TEST(MeasureEdge, StepChangeJustPastEachLimit)
+{
+  EXPECT_FALSE(stepChangeMisses(100.49e-12, 100e-12));
+  EXPECT_TRUE(stepChangeMisses(100.51e-12, 100e-12));
+  EXPECT_TRUE(stepChangeMisses(99.49e-12, 100e-12));
+  EXPECT_FALSE(stepChangeMisses(10.099e-12, 10e-12));
+  EXPECT_TRUE(stepChangeMisses(10.101e-12, 10e-12));
+  EXPECT_TRUE(stepChangeMisses(9.899e-12, 10e-12));
+  EXPECT_TRUE(stepChangeMisses(std::nan(""), 10e-12));
+  EXPECT_TRUE(stepChangeMisses(10e-12, INFINITY));
+}
+
+TEST(MeasureEdge, StepResolvesJustPastTheSlack)
+{
+  EXPECT_TRUE(stepResolves(1.0e-12, 1.0e-12));
+  EXPECT_TRUE(stepResolves(1.0499e-12, 1.0e-12));
+  EXPECT_FALSE(stepResolves(1.0501e-12, 1.0e-12));
 }
 
 // Window of 100 ps ramp plus 40 stages of 25 ps

@@ -53,7 +53,7 @@ bool holds(const std::vector<double> &index, double value)
 
 TEST(Refine, BilinearNeedsNoPoints)
 {
-  RefinedTables result = refineTables(axis1, axis2, bilinear(), loose(), 16);
+  RefinedTables result = refineTables(axis1, axis2, bilinear(), loose(), 8);
   EXPECT_EQ(result.refinements, 0);
   EXPECT_EQ(result.checks, 17);
   EXPECT_EQ(result.index1, axis1);
@@ -63,7 +63,7 @@ TEST(Refine, BilinearNeedsNoPoints)
 
 TEST(Refine, CurvedAxisGainsPointsOnlyThere)
 {
-  RefinedTables result = refineTables(axis1, axis2, curvedInAxis1(), loose(), 16);
+  RefinedTables result = refineTables(axis1, axis2, curvedInAxis1(), loose(), 8);
   EXPECT_GT(result.refinements, 0);
   EXPECT_GT(result.index1.size(), axis1.size());
   EXPECT_EQ(result.index2, axis2);
@@ -77,7 +77,7 @@ TEST(Refine, BumpInFirstSlewIntervalForcesRefinement)
   Sampler sampler = [](double x1, double x2) {
     return PointValues{{"cell_rise", 100.0 + x1 + x2 + bump(x1, 1.5, 0.5)}};
   };
-  RefinedTables result = refineTables(axis1, axis2, sampler, loose(), 16);
+  RefinedTables result = refineTables(axis1, axis2, sampler, loose(), 8);
   EXPECT_GT(result.refinements, 0);
   EXPECT_TRUE(holds(result.index1, 1.5));
   EXPECT_EQ(result.index2, axis2);
@@ -88,7 +88,7 @@ TEST(Refine, BumpInFirstLoadIntervalForcesRefinement)
   Sampler sampler = [](double x1, double x2) {
     return PointValues{{"cell_rise", 100.0 + x1 + x2 + bump(x2, 1.5, 0.5)}};
   };
-  RefinedTables result = refineTables(axis1, axis2, sampler, loose(), 16);
+  RefinedTables result = refineTables(axis1, axis2, sampler, loose(), 8);
   EXPECT_GT(result.refinements, 0);
   EXPECT_TRUE(holds(result.index2, 1.5));
   EXPECT_EQ(result.index1, axis1);
@@ -102,7 +102,7 @@ TEST(Refine, FallAtSlowSlewLightLoadForcesRefinement)
     double fall = x1 > 64.0 ? 400.0 * std::pow((x1 - 64.0) / 64.0, 2) : 0.0;
     return PointValues{{"cell_rise", 1000.0 + x1 + x2 - fall * std::max(0.0, 2.0 - x2)}};
   };
-  RefinedTables result = refineTables(axis1, axis2, sampler, loose(), 16);
+  RefinedTables result = refineTables(axis1, axis2, sampler, loose(), 8);
   EXPECT_GT(result.refinements, 0);
   EXPECT_TRUE(holds(result.index1, 96.0));
 }
@@ -111,12 +111,13 @@ TEST(Refine, FallAtSlowSlewLightLoadForcesRefinement)
 // less fails with the largest miss.
 TEST(Refine, PointCapJustPast)
 {
-  RefinedTables result = refineTables(axis1, axis2, curvedInAxis1(), loose(), 16);
-  int needed = static_cast<int>(result.index1.size());
+  RefinedTables result = refineTables(axis1, axis2, curvedInAxis1(), loose(), 8);
+  int needed = static_cast<int>(result.index1.size() - axis1.size());
+  ASSERT_GT(needed, 0);
   EXPECT_NO_THROW(refineTables(axis1, axis2, curvedInAxis1(), loose(), needed));
   try {
     refineTables(axis1, axis2, curvedInAxis1(), loose(), needed - 1);
-    FAIL() << "refinement passed with " << needed - 1 << " points";
+    FAIL() << "refinement passed with " << needed - 1 << " points added";
   } catch (const RefineError &error) {
     EXPECT_EQ(error.miss().table, "cell_rise");
     EXPECT_GT(error.miss().error(), 0.1);
@@ -137,7 +138,7 @@ TEST(Refine, SamplerFailureStops)
   Sampler failing = [](double, double) -> PointValues {
     throw std::runtime_error("time step too small");
   };
-  EXPECT_THROW(refineTables(axis1, axis2, failing, loose(), 16), std::runtime_error);
+  EXPECT_THROW(refineTables(axis1, axis2, failing, loose(), 8), std::runtime_error);
 }
 
 // Two retries: a point that fails twice is measured, three times is not.

@@ -127,3 +127,37 @@ TEST(Session, PwlAlterAndItsLengthLimit)
   EXPECT_THROW(session.alterPwl("vp", guard), SpiceError);
   EXPECT_THROW(session.alterPwl("vp", {{0.0, 0.0}}), SpiceError);
 }
+
+// Just past the point limit the run is refused before it starts.
+TEST(Session, TransientPointLimit)
+{
+  SpiceSession session;
+  session.load(readDeck("rc.sp"));
+  session.alterPulse("vin", 0.0, 1.0, 10e-12, 1e-12, 1e-12, 1.0, 2.0);
+  EXPECT_NO_THROW(session.transient(1e-9, 2e-3, 1e-9, {"out"}));
+  EXPECT_THROW(session.transient(1e-9, 2.001e-3, 1e-9, {"out"}), SpiceError);
+  EXPECT_THROW(session.transient(1e-12, 1e-9, 0.0, {"out"}), SpiceError);
+  EXPECT_EQ(session.transientCount(), 1);
+}
+
+// The corners of a pulse are breakpoints: with a step bound twenty times the
+// ramp, the run still lands on both ends of the 5 ps ramp, so the input
+// crossing is exact on the straight ramp.
+TEST(Session, PulseCornersAreTimePoints)
+{
+  SpiceSession session;
+  session.load(readDeck("rc.sp"));
+  session.alterPulse("vin", 0.0, 1.0, 200e-12, 5e-12, 5e-12, 1e-9, 4e-9);
+  Waveforms wave = session.transient(100e-12, 2e-9, 100e-12, {"in", "out"});
+  auto lands = [&](double time) {
+    for (double point : wave.time)
+      if (std::abs(point - time) < 1e-18)
+        return true;
+    return false;
+  };
+  EXPECT_TRUE(lands(200e-12));
+  EXPECT_TRUE(lands(205e-12));
+  EXPECT_TRUE(lands(1205e-12));
+  EXPECT_TRUE(lands(1210e-12));
+  EXPECT_NEAR(findCrossing(wave.time, wave["in"], 0.5, Edge::rise), 202.5e-12, 1e-18);
+}

@@ -110,10 +110,11 @@ bool missesConstraint(double interpolated, double direct, double bound)
 
 RefinedTables refineConstraintTables(std::vector<double> index1,
                                      const std::vector<double> &index2,
-                                     const Sampler &sampler, double bound, int max_points)
+                                     const Sampler &sampler, double bound, int max_added)
 {
   if (index1.size() < 2)
     throw std::invalid_argument("refineConstraintTables: index1 needs two points");
+  const size_t max_points = index1.size() + max_added;
   // An empty index2 makes one-axis tables, sampled at x2 = 0
   const std::vector<double> rows = index2.empty() ? std::vector<double>{0.0} : index2;
   RefinedTables result;
@@ -165,13 +166,13 @@ RefinedTables refineConstraintTables(std::vector<double> index1,
     for (auto interval = split.rbegin(); interval != split.rend(); ++interval)
       index1 = splitInterval(index1, *interval);
     result.refinements++;
-    if (static_cast<int>(index1.size()) > max_points) {
+    if (index1.size() > max_points) {
       const TableMiss &miss = largestMiss(misses);
       throw RefineError(miss.table + " at " + picoseconds(miss.x1) + " data transition, " +
                         picoseconds(miss.x2) + " clock transition interpolates to " +
                         picoseconds(miss.interpolated) + " against " +
                         picoseconds(miss.direct) + " direct, over " + picoseconds(bound) +
-                        " with " + std::to_string(max_points) + " index points", miss);
+                        " with " + std::to_string(max_added) + " points added", miss);
     }
   }
 }

@@ -76,10 +76,11 @@ bool missesConstraint(double interpolated, double direct, double bound = constra
 // the interval is split where any table misses by more than bound. index2
 // (the clock transitions) stays fixed; an empty index2 gives one-axis
 // tables over index1, sampled at x2 = 0. Throws RefineError carrying the
-// largest miss once index1 would hold more than max_points.
+// largest miss once index1 would hold more than max_added points over its
+// starting index.
 RefinedTables refineConstraintTables(std::vector<double> index1,
                                      const std::vector<double> &index2,
-                                     const Sampler &sampler, double bound, int max_points);
+                                     const Sampler &sampler, double bound, int max_added);
 
 // Noise floor of a job: the change of one search when the whole stimulus is
 // shifted by a fraction of a time step.

@@ -6,9 +6,64 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <fstream>
 #include <regex>
 
 namespace acvex {
+
+std::map<std::string, double> readKEstimates(const std::string &path)
+{
+  std::ifstream in(path);
+  if (!in)
+    throw CornerError(path + ": cannot read the k estimates");
+  std::map<std::string, double> estimates;
+  std::string line;
+  int number = 0;
+  bool header = false;
+  while (std::getline(in, line)) {
+    number++;
+    if (!line.empty() && line.back() == '\r')
+      line.pop_back();
+    if (line.empty() || line[0] == '#')
+      continue;
+    std::string where = path + ":" + std::to_string(number);
+    if (!header) {
+      if (line != "corner,k")
+        throw CornerError(where + ": header '" + line + "' is not 'corner,k'");
+      header = true;
+      continue;
+    }
+    size_t comma = line.find(',');
+    if (comma == std::string::npos || line.find(',', comma + 1) != std::string::npos)
+      throw CornerError(where + ": '" + line + "' is not 'corner,k'");
+    std::string name = line.substr(0, comma);
+    std::string value = line.substr(comma + 1);
+    try {
+      Corner::parse(name);
+    } catch (const CornerError &error) {
+      throw CornerError(where + ": " + error.what());
+    }
+    char *end = nullptr;
+    double k = std::strtod(value.c_str(), &end);
+    if (value.empty() || *end != '\0' || !std::isfinite(k) || !(k > 0.0))
+      throw CornerError(where + ": k '" + value + "' of " + name +
+                        " is not a positive number");
+    if (!estimates.emplace(name, k).second)
+      throw CornerError(where + ": " + name + " is given twice");
+  }
+  if (!header)
+    throw CornerError(path + ": no 'corner,k' header");
+  return estimates;
+}
+
+double chainFirstWindow(double k_estimate)
+{
+  if (!std::isfinite(k_estimate) || !(k_estimate > 0.0))
+    throw CornerError("k estimate " + std::to_string(k_estimate) +
+                      " is not a positive number");
+  return chain_nominal_window * k_estimate;
+}
 
 std::string Corner::name() const
 {

@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <map>
 #include <stdexcept>
 #include <string>
 
@@ -32,6 +33,21 @@ struct Corner
   std::string name() const;
   static Corner parse(const std::string &name);
 };
+
+// Estimates of the corner factor k by corner name, from a file whose first
+// line is "corner,k" and whose other lines are "tt_025C_0v90,26.1" (the
+// previous ladder step's measured k, for example). Blank lines and lines
+// starting with # are skipped. Throws CornerError naming the file and line
+// on a missing file, a bad header, a garbled line, a bad corner name, a k
+// that is not positive and finite, or a corner given twice.
+std::map<std::string, double> readKEstimates(const std::string &path);
+
+// First window of the inverter chain at a corner: 1 ns at nominal, times
+// the estimate of k, so that the window doublings are not spent on the
+// supply alone. Throws CornerError on an estimate that is not positive and
+// finite.
+constexpr double chain_nominal_window = 1e-9;  // s
+double chainFirstWindow(double k_estimate);
 
 // Where a kit's views lie under PDK_ROOT. Only kits installed on this
 // machine are known; any other name is an error.

@@ -4,6 +4,7 @@
 
 #include "char/grid.h"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 #include <stdexcept>
@@ -30,6 +31,55 @@ geometricIndex(double first, double last, int count)
   index.front() = first;
   index.back() = last;
   return index;
+}
+
+std::vector<double>
+ratioIndex(const std::vector<double> &anchors, double max_ratio)
+{
+  bool ordered = anchors.size() >= 2 && anchors.front() > 0.0 && max_ratio > 1.0;
+  for (size_t i = 1; ordered && i < anchors.size(); ++i)
+    ordered = anchors[i] > anchors[i - 1] && std::isfinite(anchors[i]);
+  if (!ordered) {
+    std::ostringstream message;
+    message << "ratioIndex: anchors must be positive and increasing, ratio over 1 ("
+            << max_ratio << ")";
+    throw std::invalid_argument(message.str());
+  }
+
+  std::vector<double> index{anchors.front()};
+  for (size_t i = 1; i < anchors.size(); ++i) {
+    // Fewest intervals whose ratio is at most max_ratio; the small margin
+    // keeps a span of exactly max_ratio^n at n intervals.
+    double span = anchors[i] / anchors[i - 1];
+    int intervals = std::max(1, static_cast<int>(std::ceil(std::log(span) /
+                                                           std::log(max_ratio) - 1e-9)));
+    std::vector<double> part = geometricIndex(anchors[i - 1], anchors[i], intervals + 1);
+    index.insert(index.end(), part.begin() + 1, part.end());
+  }
+  return index;
+}
+
+std::vector<double>
+slewIndex(double k)
+{
+  constexpr double first = 5e-12;
+  constexpr double datapath = 50e-12;
+  constexpr double last_nominal = 1.5e-9;
+  if (!(last_nominal * k > datapath) || !std::isfinite(k)) {
+    std::ostringstream message;
+    message << "slewIndex: corner factor " << k << " puts the last slew at or under 50 ps";
+    throw std::invalid_argument(message.str());
+  }
+  return ratioIndex({first, datapath, last_nominal * k}, slew_ratio);
+}
+
+double
+largestRatio(const std::vector<double> &index)
+{
+  double largest = 1.0;
+  for (size_t i = 1; i < index.size(); ++i)
+    largest = std::max(largest, index[i] / index[i - 1]);
+  return largest;
 }
 
 bool

@@ -12,6 +12,23 @@ namespace acvex {
 // first <= 0 or last <= first.
 std::vector<double> geometricIndex(double first, double last, int count);
 
+// Index through every anchor, each span between anchors cut into the fewest
+// equal ratios of at most max_ratio; throws on fewer than two anchors,
+// anchors that are not positive and increasing, or max_ratio <= 1.
+std::vector<double> ratioIndex(const std::vector<double> &anchors, double max_ratio);
+
+// Neighbour ratio of the nominal slew grid, eight geometric points from 5 ps
+// to 1.5 ns
+constexpr double slew_ratio = 2.26;
+
+// Slew index of a corner of factor k: 5 ps, 50 ps and 1.5 ns times k as
+// grid points, every neighbour ratio at most slew_ratio. Throws when 1.5 ns
+// times k is not above 50 ps.
+std::vector<double> slewIndex(double k);
+
+// Largest ratio of neighbouring points
+double largestRatio(const std::vector<double> &index);
+
 // Refinement tolerance of the delay and slew tables: a check point misses
 // when |interpolated - direct| is more than both percent of |direct| and
 // absolute (same unit as the values). A value that is not finite misses.

@@ -47,11 +47,10 @@ namespace {
 // ---------------------------------------------------------------------------
 // Grid and stimulus constants
 
-constexpr double first_slew = 5e-12;         // s, fixed at every corner
-constexpr double last_slew_nominal = 1.5e-9; // s, times k
 constexpr double first_load = 0.5e-15;       // F
 constexpr double last_load = 80e-15;         // F
-constexpr int index_points = 8;
+constexpr int load_points = 8;
+constexpr double charge_slew = 50e-12;       // s, the datapath's slew, on every grid
 constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
 constexpr double start_offset = 10e-12;      // s, before the first edge
 constexpr double settle_fraction = 0.01;     // of the rail
@@ -110,6 +109,7 @@ struct PointResult
 {
   EdgeTiming after_input_rise;
   EdgeTiming after_input_fall;
+  double step = 0.0;  // s, maximum step of both transients
 };
 
 // This process and its finished chain child
@@ -123,6 +123,36 @@ double cpuSeconds()
                usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
   }
   return seconds;
+}
+
+// This process alone
+double processSeconds()
+{
+  rusage usage{};
+  getrusage(RUSAGE_SELF, &usage);
+  return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+         usage.ru_stime.tv_usec * 1e-6;
+}
+
+// Peak resident memory of this process since the last reset, from
+// /proc/self/status; -1 where it cannot be read.
+long peakSinceReset()
+{
+  std::ifstream status("/proc/self/status");
+  std::string line;
+  while (std::getline(status, line))
+    if (line.rfind("VmHWM:", 0) == 0)
+      return std::strtol(line.c_str() + 6, nullptr, 10);
+  return -1;
+}
+
+// Resets the peak that peakSinceReset reads (Linux 4.0 and later).
+bool resetPeak()
+{
+  std::ofstream clear("/proc/self/clear_refs");
+  clear << "5";
+  clear.close();
+  return static_cast<bool>(clear);
 }
 
 long peakKilobytes()
@@ -156,25 +186,28 @@ private:
   json measureChain();
   void setCorner(const Corner &corner);
   void holdInputs(const std::map<std::string, bool> &levels);
-  double stageDelay();
+  double stageDelay(double first_window);
 
   PointResult measurePoint(const CombinationalArc &arc, double slew, double load,
                            const PointResult *neighbour, double load_ratio);
   PointResult measurePointOnce(const CombinationalArc &arc, double slew,
-                               double load, double max_step_scale);
+                               double load, double max_step);
   EdgeTiming measureEdgeOnce(const CombinationalArc &arc, double slew, Edge input_edge,
                              double max_step);
   std::pair<double, double> measureCharge(const std::string &pin,
                                           const std::map<std::string, bool> &side,
                                           double slew, double load);
 
-  RefinedTables characteriseArc(const CombinationalArc &arc);
+  RefinedTables characteriseArc(const CombinationalArc &arc, json &record);
   SequentialSetup registerSetup();
   void characteriseRegister(CellGroup &cell, json &record);
   bool checkRegisterOffgrid(const Corner &corner, json &record);
   std::string arcName(const CombinationalArc &arc) const;
   void writeFragment(const Corner &corner, const CellGroup &cell);
   void writeFailure(const Corner &corner, const std::string &reason);
+  void writeSummary(std::chrono::steady_clock::time_point wall_start);
+  json stepCheck(const CombinationalArc &arc, const RefinedTables &outcome,
+                 const std::map<std::pair<double, double>, PointResult> &points);
 
   std::string dataPin() const
   {
@@ -198,6 +231,7 @@ private:
   std::unique_ptr<SpiceSession> session_;
   std::vector<std::string> chain_deck_;
   std::vector<std::string> cell_deck_;
+  std::map<std::string, double> k_estimates_;
 
   // Corner state
   double vdd_ = 0.0;
@@ -206,12 +240,15 @@ private:
   std::vector<double> slew_index_;
   std::vector<double> load_index_;
   double expected_delay_ = 0.0;
+  double expected_slew_ = 0.0;
   double expected_window_ = 0.0;
   std::map<std::string, double> current_loads_;
 
   json summary_;
   int failed_points_ = 0;
   int retried_points_ = 0;
+  int remeasured_points_ = 0;  // run again with the step their edges bound
+  int step_check_misses_ = 0;
 };
 
 Characteriser::Characteriser(const JobOptions &options) :
@@ -241,6 +278,14 @@ Characteriser::Characteriser(const JobOptions &options) :
       throw std::runtime_error("corners of one job must share a process, because the "
                                "models are loaded once: " + corners_.front().name() +
                                " and " + name);
+  }
+
+  if (!options_.k_estimates.empty()) {
+    k_estimates_ = readKEstimates(options_.k_estimates);
+    for (const Corner &corner : corners_)
+      if (!k_estimates_.count(corner.name()))
+        throw std::runtime_error(options_.k_estimates + ": no k estimate for " +
+                                 corner.name());
   }
 
   dut_ports_ = readSubcktPorts(options_.netlist, cell_.name);
@@ -368,15 +413,29 @@ json Characteriser::measureChain()
       session_->load(chain_deck_);
       Corner nominal{corners_.front().process, header_.nom_temperature, header_.nom_voltage};
       setCorner(nominal);
-      result["nominal_stage_delay_s"] = stageDelay();
+      double nominal_stage = stageDelay(chainFirstWindow(1.0));
+      result["nominal_stage_delay_s"] = nominal_stage;
+
+      // Each corner's first window comes from its estimate of k, else from
+      // the k of the corner before it in the job.
+      double estimate = 1.0;
       for (const Corner &corner : corners_) {
         json stage;
+        auto given = k_estimates_.find(corner.name());
+        if (given != k_estimates_.end())
+          estimate = given->second;
+        stage["k_estimate"] = estimate;
+        stage["first_window_s"] = chainFirstWindow(estimate);
+        double cpu_before = processSeconds();
         try {
           setCorner(corner);
-          stage["stage_delay_s"] = stageDelay();
+          double stage_delay = stageDelay(chainFirstWindow(estimate));
+          stage["stage_delay_s"] = stage_delay;
+          estimate = stage_delay / nominal_stage;
         } catch (const PointError &error) {
-          stage["failure"] = std::string("inverter chain: ") + error.what();
+          stage["failure"] = error.what();
         }
+        stage["cpu_s"] = processSeconds() - cpu_before;
         result["corners"][corner.name()] = stage;
       }
       result["transients"] = session_->transientCount();
@@ -463,10 +522,10 @@ void Characteriser::holdInputs(const std::map<std::string, bool> &levels)
 }
 
 // Stage delay of inv_1 in a chain, mean of both edges over four stages.
-double Characteriser::stageDelay()
+double Characteriser::stageDelay(double first_window)
 {
   try {
-    return withDoublings<double>(options_.settle_doublings, 1e-9, [&](double window)
+    return withDoublings<double>(options_.settle_doublings, first_window, [&](double window)
                                    -> std::optional<double> {
       double start = start_offset;
       double fall_edge = start + chain_ramp + window;
@@ -530,7 +589,7 @@ EdgeTiming Characteriser::measureEdgeOnce(const CombinationalArc &arc, double sl
 }
 
 PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double slew,
-                                            double load, double max_step_scale)
+                                            double load, double max_step)
 {
   holdInputs(arc.side_state);
   for (const OutputPin &output : cell_.outputs) {
@@ -541,7 +600,6 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
     }
   }
 
-  double max_step = maxStep(slew, expected_delay_, max_step_scale);
   PointResult result;
   result.after_input_rise = measureEdgeOnce(arc, slew, Edge::rise, max_step);
   result.after_input_fall = measureEdgeOnce(arc, slew, Edge::fall, max_step);
@@ -554,20 +612,21 @@ PointResult Characteriser::measurePoint(const CombinationalArc &arc, double slew
                                         double load_ratio)
 {
   // Step and window from a measured neighbour. The output slew bounds the
-  // step too, because a fast output under a slow input ramp was measured 2.6 %
+  // step, because a fast output under a slow input ramp was measured 2.6 %
   // slow with the step that the delay alone allows.
   expected_delay_ = stage_delay_;
+  expected_slew_ = stage_delay_;
   expected_window_ = 0.0;
   if (neighbour) {
     const EdgeTiming &rise = neighbour->after_input_rise;
     const EdgeTiming &fall = neighbour->after_input_fall;
-    double shortest = std::min({std::abs(rise.delay), std::abs(fall.delay), rise.slew,
-                                fall.slew});
-    expected_delay_ = std::max(shortest, 0.5 * stage_delay_);
+    expected_delay_ = std::min(std::abs(rise.delay), std::abs(fall.delay));
+    expected_slew_ = std::min(rise.slew, fall.slew);
     expected_window_ = longerRamp(slew) + 3 * load_ratio *
                                           std::max(rise.delay + rise.slew,
                                                    fall.delay + fall.slew);
   }
+  const double delay_floor = 0.5 * stage_delay_;
 
   try {
     PointResult result = withRetries<PointResult>(options_.retries, [&](int attempt) {
@@ -575,7 +634,25 @@ PointResult Characteriser::measurePoint(const CombinationalArc &arc, double slew
         retried_points_++;
         session_->command("option reltol=" + format(1e-4 / std::pow(10.0, attempt)));
       }
-      return measurePointOnce(arc, slew, load, std::pow(0.5, attempt));
+      // A point whose own edges bound the step below the estimate's is run
+      // again with their bound, at most twice.
+      double scale = std::pow(0.5, attempt);
+      double step = maxStep(expected_slew_, expected_delay_, delay_floor, scale);
+      for (int run = 1;; run++) {
+        PointResult result = measurePointOnce(arc, slew, load, step);
+        double bound = pointStep(result.after_input_rise, result.after_input_fall,
+                                 delay_floor, scale);
+        if (stepResolves(step, bound)) {
+          result.step = step;
+          return result;
+        }
+        if (run == 3)
+          throw MeasureError("step " + format(step * 1e12) + " ps is over the " +
+                             format(bound * 1e12) + " ps that its edges bound after " +
+                             std::to_string(run) + " runs");
+        remeasured_points_++;
+        step = bound;
+      }
     });
     session_->command("option reltol=1e-4");
     return result;
@@ -608,7 +685,9 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
         }
       double rise_ramp = rampTime(header_, slew, Edge::rise);
       ChargeWindows windows = chargeWindows(start_offset, longerRamp(slew), stage_delay_);
-      double max_step = maxStep(slew, stage_delay_, std::pow(0.5, attempt));
+      // The charge flows while the input ramps, whose corners are
+      // breakpoints, and settles with the cell's own stage delay.
+      double max_step = stage_delay_ / 20.0 * std::pow(0.5, attempt);
       session_->alterPulse(sourceName(pin), 0, vdd_, windows.start, rise_ramp,
                            rampTime(header_, slew, Edge::fall),
                            windows.fall_start - windows.start - rise_ramp, 2 * windows.stop);
@@ -629,7 +708,42 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
 // ---------------------------------------------------------------------------
 // Tables and refinement
 
-RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc)
+// Step convergence on the first and last slew rows: every load of the
+// final grid is run again at half the step that its point took.
+json Characteriser::stepCheck(const CombinationalArc &arc, const RefinedTables &outcome,
+                              const std::map<std::pair<double, double>, PointResult> &points)
+{
+  json check{{"points", 0}, {"misses", 0}, {"largest_change_ps", 0.0},
+             {"largest_change_pct", 0.0}};
+  for (double slew : {outcome.index1.front(), outcome.index1.back()}) {
+    for (double load : outcome.index2) {
+      const PointResult &coarse = points.at({slew, load});
+      PointResult fine = measurePointOnce(arc, slew, load, 0.5 * coarse.step);
+      bool missed = false;
+      for (auto [before, after] : {std::make_pair(coarse.after_input_rise, fine.after_input_rise),
+                                   std::make_pair(coarse.after_input_fall, fine.after_input_fall)}) {
+        for (auto [value, finer] : {std::make_pair(before.delay, after.delay),
+                                    std::make_pair(before.slew, after.slew)}) {
+          double change = std::abs(value - finer);
+          check["largest_change_ps"] = std::max(check["largest_change_ps"].get<double>(),
+                                                change * 1e12);
+          if (finer != 0.0)
+            check["largest_change_pct"] = std::max(check["largest_change_pct"].get<double>(),
+                                                   100.0 * change / std::abs(finer));
+          missed = missed || stepChangeMisses(value, finer);
+        }
+      }
+      check["points"] = check["points"].get<int>() + 1;
+      if (missed) {
+        check["misses"] = check["misses"].get<int>() + 1;
+        step_check_misses_++;
+      }
+    }
+  }
+  return check;
+}
+
+RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc, json &record)
 {
   std::map<std::pair<double, double>, PointResult> points;
   auto point = [&](double slew, double load) -> const PointResult & {
@@ -670,8 +784,11 @@ RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc)
   };
 
   try {
-    return refineTables(slew_index_, load_index_, sampler, Tolerance{},
-                        options_.max_index_points);
+    RefinedTables outcome = refineTables(slew_index_, load_index_, sampler, Tolerance{},
+                                         options_.max_added_points);
+    if (options_.step_check)
+      record["step_check"] = stepCheck(arc, outcome, points);
+    return outcome;
   } catch (const RefineError &error) {
     const TableMiss &miss = error.miss();
     throw PointError(arcName(arc) + ": " + miss.table + " at slew " +
@@ -679,7 +796,7 @@ RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc)
                      " fF interpolates to " + format(miss.interpolated * 1e12) +
                      " ps against " + format(miss.direct * 1e12) +
                      " ps in ngspice, over 5 % and 2 ps with " +
-                     std::to_string(options_.max_index_points) + " index points");
+                     std::to_string(options_.max_added_points) + " points added to an axis");
   }
 }
 
@@ -704,7 +821,7 @@ SequentialSetup Characteriser::registerSetup()
   setup.step_bound = options_.constraint_step;
   setup.retries = options_.retries;
   setup.settle_doublings = options_.settle_doublings;
-  setup.max_index_points = options_.max_index_points;
+  setup.max_added_points = options_.max_added_points;
   setup.clock_source = sourceName(clock);
   setup.data_source = sourceName(data);
   for (int i = 1; i <= guard_sources; i++)
@@ -738,7 +855,6 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
     cell.ff = cell_.ff;
 
     // Input pins
-    double middle_slew = slew_index_[(slew_index_.size() - 1) / 2];
     double middle_load = load_index_[(load_index_.size() - 1) / 2];
     PinGroup clock_pin, data_pin;
     for (PinGroup *pin : {&clock_pin, &data_pin}) {
@@ -749,7 +865,7 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
       pin->related_ground_pin = ground;
       pin->max_transition = slew_index_.back();
       auto [rise, fall] = bench.pinCharge(sourceName(pin->name),
-                                          sourceName(pin->name) + "#branch", middle_slew,
+                                          sourceName(pin->name) + "#branch", charge_slew,
                                           middle_load);
       PinCapacitance charge = largestCapacitance({{rise, fall}});
       pin->rise_capacitance = charge.rise;
@@ -978,6 +1094,28 @@ int Characteriser::run()
   summary_["nominal_stage_delay_ps"] = nominal_stage * 1e12;
   summary_["chain"] = chain;
 
+  // Chain alone: k per corner, for the next ladder step's estimates
+  if (options_.chain_only) {
+    int failed_corners = 0;
+    for (const Corner &corner : corners_) {
+      const json &stage = chain.at("corners").at(corner.name());
+      json record{{"corner", corner.name()}};
+      if (stage.contains("failure")) {
+        failed_corners++;
+        record["status"] = "failed";
+        record["failure"] = stage.at("failure");
+      } else {
+        record["status"] = "measured";
+        record["stage_delay_ps"] = stage.at("stage_delay_s").get<double>() * 1e12;
+        record["k"] = stage.at("stage_delay_s").get<double>() / nominal_stage;
+      }
+      summary_["corners"].push_back(record);
+    }
+    summary_["transients"] = 0;
+    writeSummary(wall_start);
+    return failed_corners;
+  }
+
   session_ = std::make_unique<SpiceSession>(options_.run_folder + "/ngspice.log");
   session_->load(cell_deck_);
   int failed_corners = 0;
@@ -992,6 +1130,8 @@ int Characteriser::run()
       record["failure"] = reason;
     };
     int transients_before = session_->transientCount();
+    double cpu_before = processSeconds();
+    bool peak_reset = resetPeak();
     try {
       const json &stage = chain.at("corners").at(corner.name());
       if (stage.contains("failure"))
@@ -1001,8 +1141,8 @@ int Characteriser::run()
       k_ = stage_delay_ / nominal_stage;
       record["stage_delay_ps"] = stage_delay_ * 1e12;
       record["k"] = k_;
-      slew_index_ = geometricIndex(first_slew, last_slew_nominal * k_, index_points);
-      load_index_ = geometricIndex(first_load, last_load, index_points);
+      slew_index_ = slewIndex(k_);
+      load_index_ = geometricIndex(first_load, last_load, load_points);
       current_loads_.clear();
       if (!options_.offgrid_library.empty()) {
         if (!checkRegisterOffgrid(corner, record))
@@ -1012,6 +1152,7 @@ int Characteriser::run()
         continue;
       }
       expected_delay_ = stage_delay_;
+      expected_slew_ = stage_delay_;
       expected_window_ = 0.0;
 
       CellGroup cell;
@@ -1026,7 +1167,6 @@ int Characteriser::run()
         characteriseRegister(cell, record);
       } else {
         // Input pins
-        double middle_slew = slew_index_[(slew_index_.size() - 1) / 2];
         double middle_load = load_index_[(load_index_.size() - 1) / 2];
         for (const std::string &input : cell_.inputs) {
           PinGroup pin;
@@ -1043,7 +1183,7 @@ int Characteriser::run()
             states.push_back({});
           std::vector<PinCapacitance> charges;
           for (const auto &state : states) {
-            auto [rise, fall] = measureCharge(input, state, middle_slew, middle_load);
+            auto [rise, fall] = measureCharge(input, state, charge_slew, middle_load);
             charges.push_back({rise, fall});
           }
           PinCapacitance largest = largestCapacitance(charges);
@@ -1067,7 +1207,8 @@ int Characteriser::run()
           for (const CombinationalArc &arc : arcs_) {
             if (arc.output != output.name)
               continue;
-            RefinedTables outcome = characteriseArc(arc);
+            json arc_record;
+            RefinedTables outcome = characteriseArc(arc, arc_record);
             TimingGroup timing;
             timing.related_pin = arc.related_pin;
             timing.timing_sense = arc.timingSense();
@@ -1086,6 +1227,8 @@ int Characteriser::run()
               {"largest_check_error_ps", outcome.largest_error * 1e12},
               {"largest_check_error_pct", outcome.largest_error_percent},
             });
+            if (arc_record.contains("step_check"))
+              record["arcs"].back()["step_check"] = arc_record["step_check"];
           }
           cell.pins.push_back(pin);
         }
@@ -1105,21 +1248,39 @@ int Characteriser::run()
       failCorner(corner, error.what());
     }
     record["transients"] = session_->transientCount() - transients_before;
+    record["cpu_s"] = processSeconds() - cpu_before;
+    if (peak_reset && peakSinceReset() > 0)
+      record["peak_rss_mb"] = peakSinceReset() / 1024.0;
+    record["slew_points"] = slew_index_.size();
     summary_["corners"].push_back(record);
   }
 
   summary_["transients"] = session_->transientCount();
   summary_["transient_s"] = session_->transientSeconds();
   summary_["load_s"] = session_->loadSeconds();
+  writeSummary(wall_start);
+  if (step_check_misses_ > 0)
+    throw std::runtime_error("step check: " + std::to_string(step_check_misses_) +
+                             " points moved by more than 0.5 % and 0.1 ps at half the "
+                             "step; see " + options_.run_folder + "/summary.json");
+  return failed_corners;
+}
+
+void Characteriser::writeSummary(std::chrono::steady_clock::time_point wall_start)
+{
   summary_["retried_points"] = retried_points_;
+  summary_["remeasured_points"] = remeasured_points_;
   summary_["failed_points"] = failed_points_;
+  if (options_.step_check)
+    summary_["step_check_misses"] = step_check_misses_;
   summary_["cpu_s"] = cpuSeconds();
   summary_["wall_s"] = std::chrono::duration<double>(
                          std::chrono::steady_clock::now() - wall_start).count();
   summary_["peak_rss_mb"] = peakKilobytes() / 1024.0;
   std::ofstream out(fs::path(options_.run_folder) / "summary.json");
   out << summary_.dump(2) << '\n';
-  return failed_corners;
+  if (!out)
+    throw std::runtime_error("cannot write " + options_.run_folder + "/summary.json");
 }
 
 } // namespace

@@ -24,11 +24,14 @@ struct JobOptions
   std::vector<std::string> corners;  // one temperature
   std::string run_folder;      // build/run/CELL.TEMP
   std::string library_folder;  // build/lib; fragments go to CORNER/CELL.lib
-  int max_index_points = 16;
+  int max_added_points = 8;       // per axis, over the starting grid
   int settle_doublings = 6;
   int retries = 2;
   double constraint_step = 5e-12;  // s, time step bound near register edges
   bool decks_only = false;     // write the filled decks and stop
+  bool chain_only = false;     // measure the inverter chain's k and stop
+  std::string k_estimates;     // corner,k file for the chain's first windows
+  bool step_check = false;     // rerun the first and last slew rows at half the step
   std::string offgrid_library; // build/lib/SET: check its CORNER.lib off the grid
   std::string pending;         // signoff/pending, for arcs left out
   std::uint64_t offgrid_seed = 1;

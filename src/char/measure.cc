@@ -211,9 +211,37 @@ bool settledAt(double value, double rail, double vdd, double fraction)
   return std::abs(value - rail) <= fraction * vdd;
 }
 
-double maxStep(double slew, double expected, double scale)
+double maxStep(double output_slew, double delay, double delay_floor, double scale)
 {
-  return std::min(slew, expected) / 20.0 * scale;
+  if (!(output_slew > 0.0) || !std::isfinite(output_slew) || !(delay_floor > 0.0) ||
+      !std::isfinite(delay_floor) || !std::isfinite(delay) || !(scale > 0.0)) {
+    std::ostringstream message;
+    message << "step bound from output slew " << output_slew << " s, delay " << delay
+            << " s, floor " << delay_floor << " s";
+    throw MeasureError(message.str());
+  }
+  return std::min(output_slew, std::max(std::abs(delay), delay_floor)) / 20.0 * scale;
+}
+
+double pointStep(const EdgeTiming &rise, const EdgeTiming &fall, double delay_floor,
+                 double scale)
+{
+  return std::min(maxStep(rise.slew, rise.delay, delay_floor, scale),
+                  maxStep(fall.slew, fall.delay, delay_floor, scale));
+}
+
+bool stepResolves(double step, double bound)
+{
+  return step <= step_slack * bound;
+}
+
+bool stepChangeMisses(double coarse, double fine)
+{
+  if (!std::isfinite(coarse) || !std::isfinite(fine))
+    return true;
+  double change = std::abs(coarse - fine);
+  return change > step_change_percent / 100.0 * std::abs(fine) &&
+         change > step_change_absolute;
 }
 
 ChargeWindows chargeWindows(double start, double ramp, double stage_delay)

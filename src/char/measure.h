@@ -82,9 +82,30 @@ void checkEdgeTiming(const EdgeTiming &timing);
 bool settledAt(double value, double rail, double vdd, double fraction);
 
 // Maximum time step of a cell transient: a twentieth of the smaller of the
-// index slew and the expected delay or output slew, times scale (halved on
-// each retry).
-double maxStep(double slew, double expected, double scale);
+// output slew and the delay, times scale (halved on each retry). The input
+// ramp does not bound it, because the ramp's corners are breakpoints and
+// the input crossing is exact on a straight ramp. The delay counts by its
+// magnitude, floored at delay_floor, because a delay near zero would
+// otherwise shrink the step without limit while the crossings depend on the
+// output edge alone. Throws MeasureError on a slew or floor that is not
+// positive and finite, or a delay that is not finite.
+double maxStep(double output_slew, double delay, double delay_floor, double scale);
+
+// Step bound of a point from both of its measured edges.
+double pointStep(const EdgeTiming &rise, const EdgeTiming &fall, double delay_floor,
+                 double scale);
+
+// A transient's step resolves its edges when it is at most 5 % over the
+// bound that they give.
+constexpr double step_slack = 1.05;
+bool stepResolves(double step, double bound);
+
+// Step convergence: a delay or slew that moves by more than 0.5 % and more
+// than 0.1 ps when the step is halved misses. A value that is not finite
+// misses.
+constexpr double step_change_percent = 0.5;
+constexpr double step_change_absolute = 0.1e-12;  // s
+bool stepChangeMisses(double coarse, double fine);
 
 // Time windows of a pin charge transient: the input rises at `start`, falls
 // at `fall_start` and the run stops at `stop`. Each edge has its ramp plus

@@ -61,8 +61,10 @@ std::map<std::string, Table> sampleTables(const std::vector<double> &index1,
 
 RefinedTables refineTables(std::vector<double> index1, std::vector<double> index2,
                            const Sampler &sampler, const Tolerance &tolerance,
-                           int max_points)
+                           int max_added)
 {
+  const size_t max1 = index1.size() + max_added;
+  const size_t max2 = index2.size() + max_added;
   RefinedTables result;
   while (true) {
     result.tables = sampleTables(index1, index2, sampler);
@@ -106,13 +108,12 @@ RefinedTables refineTables(std::vector<double> index1, std::vector<double> index
     for (auto interval = split2.rbegin(); interval != split2.rend(); ++interval)
       index2 = splitInterval(index2, *interval);
     result.refinements++;
-    if (static_cast<int>(index1.size()) > max_points ||
-        static_cast<int>(index2.size()) > max_points) {
+    if (index1.size() > max1 || index2.size() > max2) {
       const TableMiss &miss = largestMiss(misses);
       throw RefineError(miss.table + " at (" + number(miss.x1) + ", " + number(miss.x2) +
                         ") interpolates to " + number(miss.interpolated) + " against " +
                         number(miss.direct) + " direct, still over the tolerance with " +
-                        std::to_string(max_points) + " index points", miss);
+                        std::to_string(max_added) + " points added to an axis", miss);
     }
   }
 }

@@ -57,11 +57,12 @@ private:
 
 // Samples every grid point, checks the points of intervalCheckPoints against
 // direct samples, and splits the intervals of each miss on the axes that its
-// check names, until every check passes. Throws RefineError once an axis would hold more than max_points.
+// check names, until every check passes. Throws RefineError once an axis
+// would hold more than max_added points over its starting index.
 // The sampler is called for every point on every round, so it should cache.
 RefinedTables refineTables(std::vector<double> index1, std::vector<double> index2,
                            const Sampler &sampler, const Tolerance &tolerance,
-                           int max_points);
+                           int max_added);
 
 // Every table kind of the sampler over the grid. An empty index2 gives
 // one-axis tables, sampled at x2 = 0.

@@ -322,7 +322,7 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
     };
   };
   return refineConstraintTables(setup_.slew_index, setup_.clock_index, sampler,
-                                constraint_bound, setup_.max_index_points);
+                                constraint_bound, setup_.max_added_points);
 }
 
 RefinedTables SequentialCharacteriser::pulseWidthTables()
@@ -356,7 +356,7 @@ RefinedTables SequentialCharacteriser::pulseWidthTables()
     };
   };
   return refineConstraintTables(setup_.pulse_clock_index, {}, sampler, constraint_bound,
-                                setup_.max_index_points);
+                                setup_.max_added_points);
 }
 
 std::pair<double, double> SequentialCharacteriser::noiseFloorSearches(double guess)
@@ -386,7 +386,7 @@ RefinedTables SequentialCharacteriser::clockToOutput()
     };
   };
   return refineTables(setup_.slew_index, setup_.load_index, sampler, Tolerance{},
-                      setup_.max_index_points);
+                      setup_.max_added_points);
 }
 
 // ---------------------------------------------------------------------------

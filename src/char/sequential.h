@@ -34,7 +34,7 @@ struct SequentialSetup
   double step_bound = 0.0;                // s, time step near the edges
   int retries = 2;
   int settle_doublings = 6;
-  int max_index_points = 16;
+  int max_added_points = 8;
   std::string clock_source, data_source, output_load;
   std::vector<std::string> guard_sources;  // each takes guard_points_per_source
   std::string clock_node, data_node, output_node;

@@ -236,6 +236,10 @@ Waveforms SpiceSession::transient(double step, double stop_time,
                                   double max_step,
                                   const std::vector<std::string> &names)
 {
+  if (!(max_step > 0.0) || !(stop_time / max_step <= max_transient_points))
+    throw SpiceError("transient to " + formatNumber(stop_time) + " s with a step bound of " +
+                     formatNumber(max_step) + " s would take over " +
+                     formatNumber(max_transient_points) + " time points");
   auto start = std::chrono::steady_clock::now();
   command("tran " + formatNumber(step) + ' ' + formatNumber(stop_time) + " 0 " +
           formatNumber(max_step));

@@ -32,6 +32,11 @@ struct Waveforms
 
 // The one libngspice instance of this process. ngspice keeps global state,
 // so a second session in the same process is refused.
+// Every saved vector costs about 56 bytes a time point between ngspice's
+// plot and the copies made here, and ngspice grows its vectors by
+// reallocation. Two million points keep a transient near 250 MB.
+constexpr double max_transient_points = 2e6;
+
 class SpiceSession
 {
 public:
@@ -55,7 +60,9 @@ public:
   void setTemperature(double celsius);
 
   // .tran with the given maximum step; the result must reach stop_time. The
-  // plot is destroyed once its vectors are copied.
+  // plot is destroyed once its vectors are copied. A run whose stop time
+  // over its step bound exceeds max_transient_points is refused before it
+  // starts.
   Waveforms transient(double step, double stop_time, double max_step,
                       const std::vector<std::string> &names);
 

@@ -5,7 +5,7 @@
 
 * point, set by the test: the input under test is node in, the other input
 * is held low; the test swaps the two in the instance line for D
-.param vdd=1.8 slew=57.62p load=4.4f
+.param vdd=1.8 slew=50p load=4.4f
 .param ramp={slew/0.6}
 
 * models

@@ -5,7 +5,7 @@
 
 * trial, set by the test: D ramps from d0 to d1, crossing offset before the
 * measured clock edge at 2 ns; the first clock edge at 100 ps stores d0
-.param vdd=1.8 dslew=57.62p cslew=50p offset=500p load=4.4f d0=0 d1=1.8
+.param vdd=1.8 dslew=50p cslew=50p offset=500p load=4.4f d0=0 d1=1.8
 .param dramp={dslew/0.6} cramp={cslew/0.6}
 
 * models

@@ -22,3 +22,11 @@ rout n Y 1g
 cin A VGND 2f
 rout VGND Y 2k
 .ends
+
+* an inverter whose drive weakens 2000 times from 1.8 V to 0.9 V, so that
+* its chain gives a synthetic corner factor of about 2000 at 0.9 V
+.subckt test_supply_inv_1 A VGND VNB VPB VPWR Y
+cin A VGND 2f
+bdrive n VGND v = v(VPWR,VGND) / (1 + exp(40 * (v(A,VGND) - 0.5 * v(VPWR,VGND))))
+bout n Y i = v(n,Y) / (13e3 * exp(7.6009 * (1.8 - v(VPWR,VGND)) / 0.9))
+.ends

@@ -134,9 +134,9 @@ TEST(HandCheck, InverterDelayAgainstPlainDeck)
   Table rise = readTable(child(timing, "cell_rise", ""), 1e-9, 1e-12, 1e-9);
   Table fall = readTable(child(timing, "cell_fall", ""), 1e-9, 1e-12, 1e-9);
 
-  // The grid point where the characteriser takes pin charge: the fourth
-  // points of the starting 8-point axes (57.62 ps and 4.40 fF), which
-  // refinement may move to other positions in the index
+  // The grid point where the characteriser takes pin charge: 50 ps, a point
+  // of every slew index, and the fourth point of the starting load axis
+  // (4.40 fF); refinement may move both to other positions in the index
   auto nearest = [](const std::vector<double> &index, double value) {
     size_t best = 0;
     for (size_t i = 1; i < index.size(); i++)
@@ -144,9 +144,9 @@ TEST(HandCheck, InverterDelayAgainstPlainDeck)
         best = i;
     return best;
   };
-  size_t slew_point = nearest(rise.index1(), 57.62e-12);
+  size_t slew_point = nearest(rise.index1(), 50e-12);
   size_t load_point = nearest(rise.index2(), 4.40e-15);
-  ASSERT_NEAR(rise.index1().at(slew_point), 57.62e-12, 0.01e-12);
+  ASSERT_NEAR(rise.index1().at(slew_point), 50e-12, 0.01e-12);
   ASSERT_NEAR(rise.index2().at(load_point), 4.40e-15, 0.01e-15);
   double slew = rise.index1().at(slew_point);
   double load = rise.index2().at(load_point);
@@ -182,15 +182,16 @@ TEST(HandCheck, InverterDelayAgainstPlainDeck)
 }
 
 // A second simulation of the edge that the two-edge transient once measured
-// 3.4 % fast: B falls with A high and X rises, at the grid point 11.29 ps,
-// 2.13 fF. Both start from the operating point and must agree to 0.5 %.
+// 3.4 % fast at 11.29 ps: B falls with A high and X rises, at the second
+// slew and third load point of the grid (10.77 ps, 2.13 fF). Both start from
+// the operating point and must agree to 0.5 %.
 TEST(HandCheck, XorEdgeFromOperatingPoint)
 {
   Table rise = xorTable("B", "A", "cell_rise");
   size_t slew_point = 1, load_point = 2;
   double slew = rise.index1().at(slew_point);
   double load = rise.index2().at(load_point);
-  ASSERT_NEAR(slew, 11.29e-12, 0.01e-12);
+  ASSERT_NEAR(slew, 10.77e-12, 0.01e-12);
   ASSERT_NEAR(load, 2.132e-15, 0.001e-15);
   std::map<std::string, double> hand = runXorDeck("B", slew, load, 1.8, 0.0, 1.8);
   ASSERT_EQ(hand.size(), 2u) << "the deck did not print both measurements";
@@ -252,8 +253,8 @@ bool plainTrialPasses(const std::map<std::string, double> &trial, double relaxed
 
 } // namespace
 
-// The written setup at one grid point (the data transition nearest 57.62 ps,
-// the 50 ps clock) against three plain-deck trials: relaxed, 1 ps over the
+// The written setup at one grid point (the 50 ps data transition and the
+// 50 ps clock) against three plain-deck trials: relaxed, 1 ps over the
 // table, which must pass, and 1 ps under, which must not. Rise and fall
 // setups differ by far more than 2 ps, so a swapped edge fails.
 TEST(HandCheck, RegisterSetupAgainstPlainDeck)
@@ -272,8 +273,8 @@ TEST(HandCheck, RegisterSetupAgainstPlainDeck)
                             1e-9, 1e-9, 1e-9);
     size_t data_point = 0;
     for (size_t i = 1; i < table.index1().size(); i++)
-      if (std::abs(table.index1()[i] - 57.62e-12) <
-          std::abs(table.index1()[data_point] - 57.62e-12))
+      if (std::abs(table.index1()[i] - 50e-12) <
+          std::abs(table.index1()[data_point] - 50e-12))
         data_point = i;
     size_t clock_point = 1;
     ASSERT_NEAR(table.index2().at(clock_point), 50e-12, 1e-15);
@@ -370,8 +371,8 @@ TEST(HandCheck, RegisterPulseWidthsAgainstPlainDeck)
   }
 }
 
-// CLK and D charge over swing at the characteriser's point (57.62 ps,
-// 4.40 fF), bound 2 %; the two pins differ by about 20 %, so a swap fails.
+// CLK and D charge over swing at the characteriser's point (50 ps, 4.40 fF),
+// bound 2 %; the two pins differ by about 20 %, so a swap fails.
 TEST(HandCheck, RegisterCapacitanceAgainstPlainDeck)
 {
   auto library = readLibertyFile(source_dir + "/build/lib/datapath/tt_025C_1v80.lib");
@@ -381,7 +382,7 @@ TEST(HandCheck, RegisterCapacitanceAgainstPlainDeck)
     if (std::string(name) == "D")
       swap.emplace_back("x1 in other 0 0 vdd vdd q", "x1 other in 0 0 vdd vdd q");
     auto hand = runPlainDeck("dfxtp_1_charge_hand.sp",
-                             ".param vdd=1.8 slew=57.62p load=4.40142f", swap);
+                             ".param vdd=1.8 slew=50p load=4.40142f", swap);
     ASSERT_EQ(hand.size(), 2u) << "the deck did not print both charges";
     for (const char *kind : {"rise_capacitance", "fall_capacitance"}) {
       double written = std::stod(pin.findAttribute(kind)->values.at(0)) * 1e-12;
