@@ -12,6 +12,12 @@ xdut {dut_ports} {cell}
 {input_sources}
 {output_loads}
 
+* ramp guard
+* Its corners are breakpoints across each input ramp, which hold the time
+* step there; the node drives nothing.
+vramp_guard ramp_guard 0 pwl(0 0 1 0)
+rramp_guard ramp_guard 0 1meg
+
 * supply
 vvdd vdd 0 {vdd}
 

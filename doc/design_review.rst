@@ -48,7 +48,7 @@ signoff/pending.
        to 28 ps in the last interval of dfxtp_1 setup.
      - high
      - A fixed clock-slew index holding 50 ps, a data-slew index refined to
-       3 ps up to 16 points, absolute time-step bounds and a measured noise
+       3 ps up to 8 added points, absolute time-step bounds and a measured noise
        floor. An arc that misses is left out and listed.
      - Built with dfxtp_1. The refinement rule is tested just past 3 ps and
        the noise-floor rule just past 1 ps (test_constraint.cc), and
@@ -158,6 +158,28 @@ signoff/pending.
      - test_merge.cc (MergeTest.MixedGridsGetOneTemplateEach merges 9 by 8
        and 8 by 8 tables, MergeTest.TableOffItsTemplateGridFails); ABC's
        `read_lib` in the mapping step.
+   * - R14
+     - Registers of 24 to 34 devices run about 0.6 s a transient, so the
+       plan's CI sample alone would take about 60 min on 2 cores.
+     - high
+     - The CI sample is a fixed list of cells at two corners, named in the
+       datasheet, recounted from each landing's step times and cut by whole
+       cells at a corner when CI would pass 45 minutes.
+     - The step times of `.ci/run` on a clean clone, 2 cores, in the
+       datasheet's cost section.
+   * - R16
+     - Eight geometric slew points from 5 ps to 1.5 ns times k have a
+       neighbour ratio of 2.26 at 1.8 V, 3.6 at 0.9 V and 5.4 at 0.7 V, and
+       the refinement checks only the slowest row, the lightest column and
+       the centre.
+     - medium
+     - The slew index holds 5 ps, 50 ps and 1.5 ns times k and cuts each
+       span into the fewest ratios of at most 2.26, so it grows from 9
+       points at k = 1 to 18 at k = 2000; refinement adds at most 8 points
+       to an axis.
+     - test_grid.cc (SlewIndex.RatioHeldAtEveryFactor at k of 1, 26, 449
+       and 2,000). Random off-grid points at the lowest ladder corner come
+       with the ladder (acvex:corners:ladder).
 
 2. Changes made while building
 ==============================

@@ -281,6 +281,35 @@ TEST(MeasureEdge, StepChangeJustPastEachLimit)
   EXPECT_TRUE(stepChangeMisses(10e-12, INFINITY));
 }
 
+// 19 inner corners across a 10 ps ramp at 100 ps, alternating from 1
+TEST(MeasureEdge, RampGuardCorners)
+{
+  auto corners = rampGuard({{100e-12, 10e-12}}, 20);
+  ASSERT_EQ(corners.size(), 20u);
+  EXPECT_EQ(corners[0], std::make_pair(0.0, 0.0));
+  EXPECT_NEAR(corners[1].first, 100.5e-12, 1e-20);
+  EXPECT_EQ(corners[1].second, 1.0);
+  EXPECT_EQ(corners[2].second, 0.0);
+  EXPECT_NEAR(corners.back().first, 109.5e-12, 1e-20);
+
+  auto two = rampGuard({{10e-12, 80e-12}, {500e-12, 40e-12}}, 10);
+  ASSERT_EQ(two.size(), 19u);
+  EXPECT_NEAR(two[9].first, 82e-12, 1e-20);
+  EXPECT_NEAR(two[10].first, 504e-12, 1e-20);
+  for (size_t i = 1; i < two.size(); i++)
+    EXPECT_GT(two[i].first, two[i - 1].first);
+}
+
+TEST(MeasureEdge, RampGuardRefusesOverlapAndBadRamps)
+{
+  EXPECT_THROW(rampGuard({{10e-12, 80e-12}, {89e-12, 40e-12}}, 10), MeasureError);
+  EXPECT_NO_THROW(rampGuard({{10e-12, 80e-12}, {90e-12, 40e-12}}, 10));
+  EXPECT_THROW(rampGuard({{0.0, 10e-12}}, 20), MeasureError);
+  EXPECT_THROW(rampGuard({{10e-12, 0.0}}, 20), MeasureError);
+  EXPECT_THROW(rampGuard({{10e-12, std::nan("")}}, 20), MeasureError);
+  EXPECT_THROW(rampGuard({{10e-12, 10e-12}}, 1), MeasureError);
+}
+
 TEST(MeasureEdge, StepResolvesJustPastTheSlack)
 {
   EXPECT_TRUE(stepResolves(1.0e-12, 1.0e-12));

@@ -51,6 +51,11 @@ constexpr double first_load = 0.5e-15;       // F
 constexpr double last_load = 80e-15;         // F
 constexpr int load_points = 8;
 constexpr double charge_slew = 50e-12;       // s, the datapath's slew, on every grid
+// Breakpoints across each ramp of the cell deck; two ramps of the pin charge
+// transient share the guard's command-line length
+const std::string ramp_guard = "vramp_guard";
+constexpr int edge_guard_divisions = 20;
+constexpr int charge_guard_divisions = 10;
 constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
 constexpr double start_offset = 10e-12;      // s, before the first edge
 constexpr double settle_fraction = 0.01;     // of the rail
@@ -577,6 +582,7 @@ EdgeTiming Characteriser::measureEdgeOnce(const CombinationalArc &arc, double sl
     double stop = start_offset + ramp + window;
     session_->alterPulse(sourceName(arc.related_pin), from, vdd_ - from, start_offset, ramp,
                          ramp, 2 * stop, 4 * stop);
+    session_->alterPwl(ramp_guard, rampGuard({{start_offset, ramp}}, edge_guard_divisions));
     Waveforms wave = session_->transient(max_step, stop, max_step, {in, out});
     const std::vector<double> &output = wave[out];
     if (!settledAt(output.front(), first_rail, vdd_, settle_fraction))
@@ -688,9 +694,12 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
       // The charge flows while the input ramps, whose corners are
       // breakpoints, and settles with the cell's own stage delay.
       double max_step = stage_delay_ / 20.0 * std::pow(0.5, attempt);
-      session_->alterPulse(sourceName(pin), 0, vdd_, windows.start, rise_ramp,
-                           rampTime(header_, slew, Edge::fall),
+      double fall_ramp = rampTime(header_, slew, Edge::fall);
+      session_->alterPulse(sourceName(pin), 0, vdd_, windows.start, rise_ramp, fall_ramp,
                            windows.fall_start - windows.start - rise_ramp, 2 * windows.stop);
+      session_->alterPwl(ramp_guard, rampGuard({{windows.start, rise_ramp},
+                                                {windows.fall_start, fall_ramp}},
+                                               charge_guard_divisions));
       std::string branch = sourceName(pin) + "#branch";
       Waveforms wave = session_->transient(max_step, windows.stop, max_step, {branch});
       double end = std::min(windows.stop, wave.time.back());
@@ -720,18 +729,25 @@ json Characteriser::stepCheck(const CombinationalArc &arc, const RefinedTables &
       const PointResult &coarse = points.at({slew, load});
       PointResult fine = measurePointOnce(arc, slew, load, 0.5 * coarse.step);
       bool missed = false;
-      for (auto [before, after] : {std::make_pair(coarse.after_input_rise, fine.after_input_rise),
-                                   std::make_pair(coarse.after_input_fall, fine.after_input_fall)}) {
-        for (auto [value, finer] : {std::make_pair(before.delay, after.delay),
-                                    std::make_pair(before.slew, after.slew)}) {
-          double change = std::abs(value - finer);
-          check["largest_change_ps"] = std::max(check["largest_change_ps"].get<double>(),
-                                                change * 1e12);
-          if (finer != 0.0)
-            check["largest_change_pct"] = std::max(check["largest_change_pct"].get<double>(),
-                                                   100.0 * change / std::abs(finer));
-          missed = missed || stepChangeMisses(value, finer);
+      const std::pair<const char *, std::pair<double, double>> values[] = {
+        {"delay after input rise", {coarse.after_input_rise.delay, fine.after_input_rise.delay}},
+        {"slew after input rise", {coarse.after_input_rise.slew, fine.after_input_rise.slew}},
+        {"delay after input fall", {coarse.after_input_fall.delay, fine.after_input_fall.delay}},
+        {"slew after input fall", {coarse.after_input_fall.slew, fine.after_input_fall.slew}},
+      };
+      for (const auto &[name, pair] : values) {
+        auto [value, finer] = pair;
+        double change = std::abs(value - finer);
+        double percent = finer != 0.0 ? 100.0 * change / std::abs(finer) : 0.0;
+        check["largest_change_ps"] = std::max(check["largest_change_ps"].get<double>(),
+                                              change * 1e12);
+        if (percent > check["largest_change_pct"].get<double>()) {
+          check["largest_change_pct"] = percent;
+          check["largest_change_at"] = {{"figure", name}, {"slew_ps", slew * 1e12},
+                                        {"load_ff", load * 1e15}, {"step_ps", coarse.step * 1e12},
+                                        {"value_ps", value * 1e12}, {"half_step_ps", finer * 1e12}};
         }
+        missed = missed || stepChangeMisses(value, finer);
       }
       check["points"] = check["points"].get<int>() + 1;
       if (missed) {

@@ -235,6 +235,29 @@ bool stepResolves(double step, double bound)
   return step <= step_slack * bound;
 }
 
+std::vector<std::pair<double, double>> rampGuard(
+  const std::vector<std::pair<double, double>> &ramps, int divisions)
+{
+  std::vector<std::pair<double, double>> corners{{0.0, 0.0}};
+  double level = 0.0;
+  double previous_end = 0.0;
+  for (const auto &[start, length] : ramps) {
+    if (!(start > 0.0) || start < previous_end || !(length > 0.0) ||
+        !std::isfinite(start + length) || divisions < 2) {
+      std::ostringstream message;
+      message << "ramp guard: ramp at " << start << " s of " << length
+              << " s does not follow the one before it";
+      throw MeasureError(message.str());
+    }
+    for (int i = 1; i < divisions; i++) {
+      level = 1.0 - level;
+      corners.push_back({start + length * i / divisions, level});
+    }
+    previous_end = start + length;
+  }
+  return corners;
+}
+
 bool stepChangeMisses(double coarse, double fine)
 {
   if (!std::isfinite(coarse) || !std::isfinite(fine))

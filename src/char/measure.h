@@ -100,6 +100,15 @@ double pointStep(const EdgeTiming &rise, const EdgeTiming &fall, double delay_fl
 constexpr double step_slack = 1.05;
 bool stepResolves(double step, double bound);
 
+// Corners of a ramp guard source: divisions - 1 breakpoints evenly inside
+// each ramp, given as start and length, alternating 1 and 0 after a first
+// corner at time 0. A step bound from the output edge alone left a 5 ps
+// ramp under-resolved: inv_1 at 0.9 V and 0.5 fF gave a delay 0.42 ps
+// short with a 1.8 ps step, and 0.002 ps short with these breakpoints.
+// Throws MeasureError on ramps that are not positive or overlap.
+std::vector<std::pair<double, double>> rampGuard(
+  const std::vector<std::pair<double, double>> &ramps, int divisions);
+
 // Step convergence: a delay or slew that moves by more than 0.5 % and more
 // than 0.1 ps when the step is halved misses. A value that is not finite
 // misses.

@@ -5,9 +5,10 @@ one Liberty library per corner. The libraries are to feed an event-driven
 delay calculator that predicts, bit by bit, which outputs of a small
 registered datapath latch wrong values when Vdd is lowered under a fixed
 clock, after the bit-level history-based error model. This release holds the
-characteriser and its first library set: inv_1, buf_1, nand2_1, xor2_1 and
-the register dfxtp_1 at tt_025C_1v80 and tt_025C_1v40, and the operand trace
-generators. What is not built yet is listed in signoff/pending.
+characteriser and its first library set, the cells of the datapath list
+(inv_1, buf_1, nand2_1, nor2_1, xor2_1, xnor2_1, maj3_1, a21oi_1, o21ai_0
+and the register dfxtp_1) at tt_025C_1v80 and tt_025C_1v40, the registered
+adder and XOR unit mapped onto it, and the operand trace generators. What is not built yet is listed in signoff/pending.
 
 The characteriser is a C++17 program, `acvex`, linked against libngspice
 through its shared API. Each job loads the sky130A tt models once, derives the
@@ -188,3 +189,25 @@ The first writes DIR/tiled.trace and DIR/permutation_1.trace to
 DIR/permutation_P.trace, the last held out. The second writes one trace whose
 result bits keep their value with probability C. The same arguments give the
 same file byte for byte.
+
+## 8. Low-supply method run
+
+`make lowvdd` characterises inv_1 and xor2_1 at tt_025C_1v80, tt_025C_0v90,
+tt_025C_0v70 and tt_025C_0v60 into build/lowvdd/, outside every library set,
+with the first and last slew rows of every grid run again at half the step
+(`--step-check`). It shows the time step and the slew index at falling
+supply, and its report is doc/results/low_vdd_method.md. The jobs run the
+command below, whose other options are these.
+
+```
+acvex char --cell CELL.lib --header HEADER.json --corners C1,C2 --run DIR --lib DIR
+           --netlist CELL.spice --chain-netlist INV.spice [--k-estimates K.csv]
+           [--decks-only] [--chain-only] [--step-check]
+```
+
+| Option          | Effect                                                        |
+|-----------------|---------------------------------------------------------------|
+| `--k-estimates` | first chain window of each corner from its k in a `corner,k` file |
+| `--chain-only`  | measures k at every corner and stops                          |
+| `--step-check`  | runs the first and last slew rows again at half the step; a move over 0.5 % and 0.1 ps fails |
+| `--decks-only`  | writes the filled decks and stops                             |

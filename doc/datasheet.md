@@ -31,14 +31,17 @@ and at every corner of the job. The second loads the cell deck
 (decks/cell.sp), or for a register the register deck (decks/register.sp),
 once and runs every cell transient of the job. A combinational job covers
 one temperature, and a register job one corner, so that the register's
-searches at the two CI corners run side by side. The supply is
+searches at the two CI corners run side by side. `acvex char --chain-only`
+runs the first instance alone and records k per corner. The supply is
 changed with `alter` and the temperature with `option temp`. Each transient
 saves only the vectors that it measures, and its plot is destroyed once they
 are copied.
 
 Any ngspice line that reports an error, a failed analysis, non-convergence or
 a time step too small fails the point, and so does a transient that stops
-before its stop time. A failed point is retried at most twice, with `reltol`
+before its stop time. A transient whose stop time over its step bound
+exceeds 2,000,000 is refused before it starts, which holds its vectors near
+250 MB. A failed point is retried at most twice, with `reltol`
 divided by 10 and the maximum step halved on each retry. A point that still
 fails fails its cell at that corner. The cell is then left out of that
 corner's library, a .fail record holds the failing point, and the merge stops
@@ -49,15 +52,32 @@ The simulator settings are given in the table below.
 | Setting            | Value                                                    |
 |--------------------|----------------------------------------------------------|
 | Integration        | gear, `reltol=1e-4`                                      |
-| Maximum step       | 1/20 of the smallest of the index slew, the expected delay and the expected output slew |
+| Maximum step       | 1/20 of the smaller of the output slew and the delay, the delay floored at half the chain stage delay |
 | Settling           | output within 1 % of its starting rail in the operating point and of the other rail at the end |
 | Window doublings   | at most 6                                                |
 | Retries            | at most 2                                                |
 
+The step is bound by the output edge and the delay, not by the input ramp.
+A pulse source's corners are breakpoints, so ngspice lands on both ends of
+the ramp and the input crossing is exact on the straight ramp. The delay
+counts by its magnitude and is floored at half the chain stage delay,
+because a delay near zero, where a slow ramp's crossing meets the output's,
+would otherwise shrink the step without limit while the crossings depend on
+the output edge alone. The floor never raises the step over a twentieth of
+the output slew. Both figures scale with k, so a transient holds about the
+same number of time points at every supply.
+
 The expected delay and output slew are taken from the nearest point already
 measured in the same table, at the same slew and the next lower load, or else
 at the same load and the next lower slew. Before any point is measured, the
-corner's chain stage delay stands in.
+corner's chain stage delay stands in for both. A point whose own edges bound
+the step more than 5 % below the step it ran with is run again with their
+bound, at most twice, and fails if the bound still moves.
+
+`acvex char --step-check` runs the first and the last slew row of every
+final grid again at half the step that each point took. A delay or slew that
+moves by more than 0.5 % and more than 0.1 ps fails the job, and the largest
+move of each arc is recorded in its summary.
 
 ## 2. Thresholds and stimulus
 
@@ -87,7 +107,9 @@ time points. A point fails when a crossing is missing, a slew is not a
 positive number or a delay is not finite.
 
 Pin charge is still measured with both ramps in one transient, each followed
-by 40 chain stage delays to settle.
+by 40 chain stage delays to settle, with a step bound of a twentieth of the
+chain stage delay. The charge flows while the input ramps, whose corners are
+breakpoints.
 
 ## 3. Corners and index grids
 
@@ -105,21 +127,30 @@ the temperature, because a job loads the models once. The corner names that
 The corner factor k is the inv_1 chain's stage delay at the corner divided by
 its stage delay at nominal (1.80 V, 25 C) in the same process, both measured
 by each job. The stage delay is the mean of both edges over four stages of a
-seven-stage chain driven by a 50 ps ramp.
+seven-stage chain driven by a 50 ps ramp. The chain's first window is 1 ns
+times an estimate of k and is doubled at most six times. The estimate comes
+from `--k-estimates FILE` (lines of `corner,k` under that header, the
+previous ladder step's k for example), or else from the corner before it in
+the job, starting at 1 after nominal. A file that lacks a corner of the job,
+or a garbled line, stops the job before any run.
 
-Each timing table starts on the grids below.
+Each timing table starts on the grids below. The slew index holds 5 ps,
+50 ps (the datapath's operand and clock slew) and 1.5 ns times k as points,
+and cuts each span between them into the fewest equal ratios of at most
+2.26, the neighbour ratio of eight geometric points from 5 ps to 1.5 ns. The
+span from 5 ps to 50 ps always takes three ratios of 2.154.
 
 | Axis                          | Points | Range                    | Spacing   |
 |-------------------------------|--------|--------------------------|-----------|
-| input_net_transition          | 8      | 5 ps to 1.5 ns times k   | geometric |
+| input_net_transition          | 9 at k = 1, 13 at k = 26, 16 at k = 449, 18 at k = 2000 | 5 ps to 1.5 ns times k | geometric through 50 ps, ratio at most 2.26 |
 | total_output_net_capacitance  | 8      | 0.5 fF to 80 fF          | geometric |
 
 Each table is then checked against direct simulation at the points in the
-table below, 17 on a grid of 8 by 8. A check misses when the bilinear value
+table below, 18 on a grid of 9 by 8. A check misses when the bilinear value
 differs from ngspice by more than 5 % and more than 2 ps, or when either
 value is not a finite number. The intervals that the check names are split
 at their centres, the new points are measured and the checks repeat. A table
-that would need more than 16 points on an axis fails its cell at that
+that would need more than 8 points added to an axis fails its cell at that
 corner. The four tables of one arc share one grid, because the two edge
 transients of a point give all four.
 
@@ -264,8 +295,8 @@ transition and the clock (related pin) transition. The clock index holds 20,
 50 and 150 ps at every corner, so the datapath's 50 ps clock lies on it. The
 data index starts as the delay tables' slew index. On every clock row, the
 value at the centre of each data interval is searched directly, and an
-interval whose interpolated value misses by more than 3 ps is split, up to 16
-points. The pulse width tables have a clock index alone, which starts at 20,
+interval whose interpolated value misses by more than 3 ps is split, up to 8
+added points. The pulse width tables have a clock index alone, which starts at 20,
 35, 50, 100 and 150 ps and is refined the same way at the centre of each
 clock interval. It starts denser because each entry is the longer of two
 stored values, and the curve bends where the two change places: on
@@ -273,7 +304,7 @@ tt_025C_1v80 the low pulse at 84.4 ps missed the interpolation between 50 ps
 and 150 ps by 3.94 ps while the centre at 100 ps missed by 2.46 ps. Each job measures its noise floor by repeating the setup search of a
 stored 1 at the fourth data index and the 50 ps clock with every waveform
 shifted by 1.85 ps (0.37 of the step bound). An arc that misses 3 ps within
-16 points, or every setup and hold arc where the floor exceeds 1 ps, is left
+8 added points, or every setup and hold arc where the floor exceeds 1 ps, is left
 out of the corner's cell group, and the pulse width arc with them where the
 floor is over 1 ps. The job lists it in CELL.omitted with its
 error, and the merge stops unless signoff/pending holds the row
@@ -303,7 +334,7 @@ check and `make check`.
 
 The capacitance of an input is the charge drawn from its source over each
 ramp divided by the swing, with the output loaded by the fourth load index
-(4.40 fF) and the input ramped at the fourth slew index. It is measured under
+(4.40 fF) and the input ramped at 50 ps, a point of every slew index. It is measured under
 every side state that sensitises the pin, and rise_capacitance and
 fall_capacitance are each the largest over those states. `capacitance` is the
 larger of the two. Note that on a combinational input the rise and fall
