@@ -13,10 +13,16 @@ xdut {dut_ports} {cell}
 {output_loads}
 
 * ramp guard
-* Its corners are breakpoints across each input ramp, which hold the time
-* step there; the node drives nothing.
-vramp_guard ramp_guard 0 pwl(0 0 1 0)
-rramp_guard ramp_guard 0 1meg
+* Their corners are breakpoints across each input ramp and the switching
+* after it, which hold the time step there; the nodes drive nothing.
+vramp_guard1 ramp_guard1 0 pwl(0 0 1 0)
+rramp_guard1 ramp_guard1 0 1meg
+vramp_guard2 ramp_guard2 0 pwl(0 0 1 0)
+rramp_guard2 ramp_guard2 0 1meg
+vramp_guard3 ramp_guard3 0 pwl(0 0 1 0)
+rramp_guard3 ramp_guard3 0 1meg
+vramp_guard4 ramp_guard4 0 pwl(0 0 1 0)
+rramp_guard4 ramp_guard4 0 1meg
 
 * supply
 vvdd vdd 0 {vdd}

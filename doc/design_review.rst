@@ -349,6 +349,26 @@ machine.
        refined at interval centres to 3 ps like the setup and hold data
        index.
      - `make offgrid` at both CI corners.
+   * - D14
+     - A maximum step of a twentieth of the index slew gave 0.25 ps steps on
+       the 5 ps rows over transients that grow with k. inv_1 alone at
+       tt_025C_0v70 took 1,161 s of CPU and peaked at 651.5 MB, because one
+       5 ps-row transient ran 1.33 us at 0.25 ps (5.3 million time points),
+       and the chain stopped at tt_025C_0v60 after six doublings of a 1 ns
+       window. With the step bound by the output edge alone, the delay of
+       inv_1 at 0.9 V, 5 ps and 0.5 fF came out 0.42 ps (0.9 %) short,
+       because the 8.3 ps input ramp was crossed in a few steps.
+     - high
+     - The step is a twentieth of the smaller of the output slew and the
+       delay, the delay floored at half the chain stage delay. A guard
+       source puts 19 breakpoints across each input ramp. A point whose own
+       edges bound the step below the one it ran with is run again. A
+       transient of over 2,000,000 step bounds is refused. The chain's first
+       window is 1 ns times an estimate of k.
+     - test_measure.cc (MaxStep, RampGuard and StepChange cases just past
+       each limit), Session.PulseCornersAreTimePoints,
+       Session.TransientPointLimit, JobChain.SyntheticFactorOf2000NeedsItsEstimate;
+       `make lowvdd` with its step check, reported in doc/results.
 
 3. Cases from the second review
 ===============================

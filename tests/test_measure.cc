@@ -284,7 +284,7 @@ TEST(MeasureEdge, StepChangeJustPastEachLimit)
 // 19 inner corners across a 10 ps ramp at 100 ps, alternating from 1
 TEST(MeasureEdge, RampGuardCorners)
 {
-  auto corners = rampGuard({{100e-12, 10e-12}}, 20);
+  auto corners = rampGuard({{100e-12, 10e-12}}, 20, 0.0, 0);
   ASSERT_EQ(corners.size(), 20u);
   EXPECT_EQ(corners[0], std::make_pair(0.0, 0.0));
   EXPECT_NEAR(corners[1].first, 100.5e-12, 1e-20);
@@ -292,22 +292,32 @@ TEST(MeasureEdge, RampGuardCorners)
   EXPECT_EQ(corners[2].second, 0.0);
   EXPECT_NEAR(corners.back().first, 109.5e-12, 1e-20);
 
-  auto two = rampGuard({{10e-12, 80e-12}, {500e-12, 40e-12}}, 10);
+  auto two = rampGuard({{10e-12, 80e-12}, {500e-12, 40e-12}}, 10, 0.0, 0);
   ASSERT_EQ(two.size(), 19u);
   EXPECT_NEAR(two[9].first, 82e-12, 1e-20);
   EXPECT_NEAR(two[10].first, 504e-12, 1e-20);
   for (size_t i = 1; i < two.size(); i++)
     EXPECT_GT(two[i].first, two[i - 1].first);
+
+  // then 30 more over 90 ps after the ramp's end, 3 ps apart
+  auto after = rampGuard({{100e-12, 10e-12}}, 20, 90e-12, 30);
+  ASSERT_EQ(after.size(), 50u);
+  EXPECT_NEAR(after[20].first, 113e-12, 1e-20);
+  EXPECT_NEAR(after.back().first, 200e-12, 1e-20);
+  EXPECT_NE(after[20].second, after[19].second);
 }
 
 TEST(MeasureEdge, RampGuardRefusesOverlapAndBadRamps)
 {
-  EXPECT_THROW(rampGuard({{10e-12, 80e-12}, {89e-12, 40e-12}}, 10), MeasureError);
-  EXPECT_NO_THROW(rampGuard({{10e-12, 80e-12}, {90e-12, 40e-12}}, 10));
-  EXPECT_THROW(rampGuard({{0.0, 10e-12}}, 20), MeasureError);
-  EXPECT_THROW(rampGuard({{10e-12, 0.0}}, 20), MeasureError);
-  EXPECT_THROW(rampGuard({{10e-12, std::nan("")}}, 20), MeasureError);
-  EXPECT_THROW(rampGuard({{10e-12, 10e-12}}, 1), MeasureError);
+  EXPECT_THROW(rampGuard({{10e-12, 80e-12}, {89e-12, 40e-12}}, 10, 0.0, 0), MeasureError);
+  EXPECT_NO_THROW(rampGuard({{10e-12, 80e-12}, {90e-12, 40e-12}}, 10, 0.0, 0));
+  EXPECT_THROW(rampGuard({{10e-12, 80e-12}, {139e-12, 40e-12}}, 10, 50e-12, 5), MeasureError);
+  EXPECT_NO_THROW(rampGuard({{10e-12, 80e-12}, {140e-12, 40e-12}}, 10, 50e-12, 5));
+  EXPECT_THROW(rampGuard({{0.0, 10e-12}}, 20, 0.0, 0), MeasureError);
+  EXPECT_THROW(rampGuard({{10e-12, 0.0}}, 20, 0.0, 0), MeasureError);
+  EXPECT_THROW(rampGuard({{10e-12, std::nan("")}}, 20, 0.0, 0), MeasureError);
+  EXPECT_THROW(rampGuard({{10e-12, 10e-12}}, 1, 0.0, 0), MeasureError);
+  EXPECT_THROW(rampGuard({{10e-12, 10e-12}}, 20, -1e-12, 5), MeasureError);
 }
 
 TEST(MeasureEdge, StepResolvesJustPastTheSlack)

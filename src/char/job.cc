@@ -51,11 +51,14 @@ constexpr double first_load = 0.5e-15;       // F
 constexpr double last_load = 80e-15;         // F
 constexpr int load_points = 8;
 constexpr double charge_slew = 50e-12;       // s, the datapath's slew, on every grid
-// Breakpoints across each ramp of the cell deck; two ramps of the pin charge
-// transient share the guard's command-line length
-const std::string ramp_guard = "vramp_guard";
-constexpr int edge_guard_divisions = 20;
-constexpr int charge_guard_divisions = 10;
+// Breakpoints across each input ramp of the cell deck, and after it over
+// three of the chain's faster single stages, where the nodes that the input
+// drives switch. The step check halves their spacing too.
+const std::vector<std::string> ramp_guards{"vramp_guard1", "vramp_guard2", "vramp_guard3",
+                                           "vramp_guard4"};
+constexpr int ramp_divisions = 20;
+constexpr double switching_stages = 3.0;
+constexpr int switching_points = 30;
 constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
 constexpr double start_offset = 10e-12;      // s, before the first edge
 constexpr double settle_fraction = 0.01;     // of the rail
@@ -110,6 +113,14 @@ json tableRecord(const RefinedTables &tables, const char *axis1, const char *axi
 }
 
 // Output edges seen after the input's rising and falling ramps.
+// Stage delay of the chain, mean of both edges over four stages, and the
+// faster of its two single-stage edges (the pull-down at low supply)
+struct ChainStage
+{
+  double mean = 0.0;
+  double fast = 0.0;
+};
+
 struct PointResult
 {
   EdgeTiming after_input_rise;
@@ -191,14 +202,15 @@ private:
   json measureChain();
   void setCorner(const Corner &corner);
   void holdInputs(const std::map<std::string, bool> &levels);
-  double stageDelay(double first_window);
+  ChainStage stageDelay(double first_window);
 
   PointResult measurePoint(const CombinationalArc &arc, double slew, double load,
                            const PointResult *neighbour, double load_ratio);
+  // guard_density 2 puts twice the guard's breakpoints in, for the step check
   PointResult measurePointOnce(const CombinationalArc &arc, double slew,
-                               double load, double max_step);
+                               double load, double max_step, int guard_density = 1);
   EdgeTiming measureEdgeOnce(const CombinationalArc &arc, double slew, Edge input_edge,
-                             double max_step);
+                             double max_step, int guard_density);
   std::pair<double, double> measureCharge(const std::string &pin,
                                           const std::map<std::string, bool> &side,
                                           double slew, double load);
@@ -241,6 +253,7 @@ private:
   // Corner state
   double vdd_ = 0.0;
   double stage_delay_ = 0.0;
+  double fast_stage_ = 0.0;  // s, faster single-stage edge of the chain
   double k_ = 1.0;
   std::vector<double> slew_index_;
   std::vector<double> load_index_;
@@ -418,8 +431,10 @@ json Characteriser::measureChain()
       session_->load(chain_deck_);
       Corner nominal{corners_.front().process, header_.nom_temperature, header_.nom_voltage};
       setCorner(nominal);
-      double nominal_stage = stageDelay(chainFirstWindow(1.0));
+      ChainStage nominal_chain = stageDelay(chainFirstWindow(1.0));
+      double nominal_stage = nominal_chain.mean;
       result["nominal_stage_delay_s"] = nominal_stage;
+      result["nominal_fast_stage_s"] = nominal_chain.fast;
 
       // Each corner's first window comes from its estimate of k, else from
       // the k of the corner before it in the job.
@@ -434,9 +449,10 @@ json Characteriser::measureChain()
         double cpu_before = processSeconds();
         try {
           setCorner(corner);
-          double stage_delay = stageDelay(chainFirstWindow(estimate));
-          stage["stage_delay_s"] = stage_delay;
-          estimate = stage_delay / nominal_stage;
+          ChainStage measured = stageDelay(chainFirstWindow(estimate));
+          stage["stage_delay_s"] = measured.mean;
+          stage["fast_stage_s"] = measured.fast;
+          estimate = measured.mean / nominal_stage;
         } catch (const PointError &error) {
           stage["failure"] = error.what();
         }
@@ -526,27 +542,31 @@ void Characteriser::holdInputs(const std::map<std::string, bool> &levels)
   }
 }
 
-// Stage delay of inv_1 in a chain, mean of both edges over four stages.
-double Characteriser::stageDelay(double first_window)
+// Stage delay of inv_1 in a chain, mean of both edges over four stages, and
+// the faster single stage from c1 to c2.
+ChainStage Characteriser::stageDelay(double first_window)
 {
   try {
-    return withDoublings<double>(options_.settle_doublings, first_window, [&](double window)
-                                   -> std::optional<double> {
+    return withDoublings<ChainStage>(options_.settle_doublings, first_window, [&](double window)
+                                   -> std::optional<ChainStage> {
       double start = start_offset;
       double fall_edge = start + chain_ramp + window;
       double stop = fall_edge + chain_ramp + window;
       session_->alterPulse("vchain", 0, vdd_, start, chain_ramp, chain_ramp, window,
                            2 * stop);
       Waveforms wave = session_->transient(window / 2000, stop, window / 2000,
-                                           {"c1", "c5"});
+                                           {"c1", "c2", "c5"});
       double level = vdd_ * header_.input_threshold_rise / 100.0;
       try {
         double rise_c1 = findCrossing(wave.time, wave["c1"], level, Edge::fall, start);
+        double rise_c2 = findCrossing(wave.time, wave["c2"], level, Edge::rise, start);
         double rise_c5 = findCrossing(wave.time, wave["c5"], level, Edge::fall, start);
         double fall_c1 = findCrossing(wave.time, wave["c1"], level, Edge::rise, fall_edge);
+        double fall_c2 = findCrossing(wave.time, wave["c2"], level, Edge::fall, fall_edge);
         double fall_c5 = findCrossing(wave.time, wave["c5"], level, Edge::rise, fall_edge);
         if (rise_c5 < fall_edge)
-          return ((rise_c5 - rise_c1) + (fall_c5 - fall_c1)) / 8.0;
+          return ChainStage{((rise_c5 - rise_c1) + (fall_c5 - fall_c1)) / 8.0,
+                            std::min(rise_c2 - rise_c1, fall_c2 - fall_c1)};
       } catch (const MeasureError &) {
       }
       return std::nullopt;
@@ -565,7 +585,7 @@ double Characteriser::stageDelay(double first_window)
 // 3.4 % fast, because the node between its stacked PMOS devices keeps the
 // charge of the first edge.
 EdgeTiming Characteriser::measureEdgeOnce(const CombinationalArc &arc, double slew,
-                                          Edge input_edge, double max_step)
+                                          Edge input_edge, double max_step, int guard_density)
 {
   Edge output_edge = (input_edge == Edge::rise) == arc.positive_unate ? Edge::rise
                                                                       : Edge::fall;
@@ -582,7 +602,11 @@ EdgeTiming Characteriser::measureEdgeOnce(const CombinationalArc &arc, double sl
     double stop = start_offset + ramp + window;
     session_->alterPulse(sourceName(arc.related_pin), from, vdd_ - from, start_offset, ramp,
                          ramp, 2 * stop, 4 * stop);
-    session_->alterPwl(ramp_guard, rampGuard({{start_offset, ramp}}, edge_guard_divisions));
+    session_->alterGuard(ramp_guards,
+                         rampGuard({{start_offset, ramp}}, ramp_divisions * guard_density,
+                                   switching_stages * fast_stage_,
+                                   switching_points * guard_density),
+                         stop);
     Waveforms wave = session_->transient(max_step, stop, max_step, {in, out});
     const std::vector<double> &output = wave[out];
     if (!settledAt(output.front(), first_rail, vdd_, settle_fraction))
@@ -595,7 +619,8 @@ EdgeTiming Characteriser::measureEdgeOnce(const CombinationalArc &arc, double sl
 }
 
 PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double slew,
-                                            double load, double max_step)
+                                            double load, double max_step,
+                                            int guard_density)
 {
   holdInputs(arc.side_state);
   for (const OutputPin &output : cell_.outputs) {
@@ -607,8 +632,8 @@ PointResult Characteriser::measurePointOnce(const CombinationalArc &arc, double 
   }
 
   PointResult result;
-  result.after_input_rise = measureEdgeOnce(arc, slew, Edge::rise, max_step);
-  result.after_input_fall = measureEdgeOnce(arc, slew, Edge::fall, max_step);
+  result.after_input_rise = measureEdgeOnce(arc, slew, Edge::rise, max_step, guard_density);
+  result.after_input_fall = measureEdgeOnce(arc, slew, Edge::fall, max_step, guard_density);
   return result;
 }
 
@@ -697,9 +722,11 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
       double fall_ramp = rampTime(header_, slew, Edge::fall);
       session_->alterPulse(sourceName(pin), 0, vdd_, windows.start, rise_ramp, fall_ramp,
                            windows.fall_start - windows.start - rise_ramp, 2 * windows.stop);
-      session_->alterPwl(ramp_guard, rampGuard({{windows.start, rise_ramp},
-                                                {windows.fall_start, fall_ramp}},
-                                               charge_guard_divisions));
+      session_->alterGuard(ramp_guards,
+                           rampGuard({{windows.start, rise_ramp}, {windows.fall_start, fall_ramp}},
+                                     ramp_divisions / 2, switching_stages * fast_stage_,
+                                     switching_points / 2),
+                           windows.stop);
       std::string branch = sourceName(pin) + "#branch";
       Waveforms wave = session_->transient(max_step, windows.stop, max_step, {branch});
       double end = std::min(windows.stop, wave.time.back());
@@ -727,7 +754,7 @@ json Characteriser::stepCheck(const CombinationalArc &arc, const RefinedTables &
   for (double slew : {outcome.index1.front(), outcome.index1.back()}) {
     for (double load : outcome.index2) {
       const PointResult &coarse = points.at({slew, load});
-      PointResult fine = measurePointOnce(arc, slew, load, 0.5 * coarse.step);
+      PointResult fine = measurePointOnce(arc, slew, load, 0.5 * coarse.step, 2);
       bool missed = false;
       const std::pair<const char *, std::pair<double, double>> values[] = {
         {"delay after input rise", {coarse.after_input_rise.delay, fine.after_input_rise.delay}},
@@ -1154,8 +1181,10 @@ int Characteriser::run()
         throw PointError(stage.at("failure").get<std::string>());
       setCorner(corner);
       stage_delay_ = stage.at("stage_delay_s").get<double>();
+      fast_stage_ = stage.at("fast_stage_s").get<double>();
       k_ = stage_delay_ / nominal_stage;
       record["stage_delay_ps"] = stage_delay_ * 1e12;
+      record["fast_stage_ps"] = fast_stage_ * 1e12;
       record["k"] = k_;
       slew_index_ = slewIndex(k_);
       load_index_ = geometricIndex(first_load, last_load, load_points);

@@ -236,14 +236,16 @@ bool stepResolves(double step, double bound)
 }
 
 std::vector<std::pair<double, double>> rampGuard(
-  const std::vector<std::pair<double, double>> &ramps, int divisions)
+  const std::vector<std::pair<double, double>> &ramps, int divisions, double window,
+  int window_points)
 {
   std::vector<std::pair<double, double>> corners{{0.0, 0.0}};
   double level = 0.0;
   double previous_end = 0.0;
   for (const auto &[start, length] : ramps) {
     if (!(start > 0.0) || start < previous_end || !(length > 0.0) ||
-        !std::isfinite(start + length) || divisions < 2) {
+        !std::isfinite(start + length) || divisions < 2 || !(window >= 0.0) ||
+        !std::isfinite(window) || window_points < 0) {
       std::ostringstream message;
       message << "ramp guard: ramp at " << start << " s of " << length
               << " s does not follow the one before it";
@@ -253,7 +255,11 @@ std::vector<std::pair<double, double>> rampGuard(
       level = 1.0 - level;
       corners.push_back({start + length * i / divisions, level});
     }
-    previous_end = start + length;
+    for (int i = 1; i <= window_points; i++) {
+      level = 1.0 - level;
+      corners.push_back({start + length + window * i / window_points, level});
+    }
+    previous_end = start + length + window;
   }
   return corners;
 }

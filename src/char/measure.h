@@ -100,14 +100,19 @@ double pointStep(const EdgeTiming &rise, const EdgeTiming &fall, double delay_fl
 constexpr double step_slack = 1.05;
 bool stepResolves(double step, double bound);
 
-// Corners of a ramp guard source: divisions - 1 breakpoints evenly inside
-// each ramp, given as start and length, alternating 1 and 0 after a first
-// corner at time 0. A step bound from the output edge alone left a 5 ps
-// ramp under-resolved: inv_1 at 0.9 V and 0.5 fF gave a delay 0.42 ps
-// short with a 1.8 ps step, and 0.002 ps short with these breakpoints.
-// Throws MeasureError on ramps that are not positive or overlap.
+// Corners of a step guard for input ramps, alternating 1 and 0 after a first
+// corner at time 0: divisions - 1 evenly inside each ramp, given as start
+// and length, then window_points more at a spacing of window / window_points
+// after its end, where the nodes that the input drives switch. A step bound
+// from the output edge alone left both under-resolved: inv_1 at 0.9 V, 5 ps
+// and 0.5 fF gave a delay 0.42 ps short, and xor2_1 B to X when !A there,
+// whose inner node falls in about 115 ps while X rises in 2 ns, 69 ps
+// (4 %) short with a 21 ps step and 0.1 ps short with breakpoints every
+// 5 ps over the first 300 ps. Throws MeasureError on ramps that are not
+// positive or that start inside the window before them.
 std::vector<std::pair<double, double>> rampGuard(
-  const std::vector<std::pair<double, double>> &ramps, int divisions);
+  const std::vector<std::pair<double, double>> &ramps, int divisions, double window,
+  int window_points);
 
 // Step convergence: a delay or slew that moves by more than 0.5 % and more
 // than 0.1 ps when the step is halved misses. A value that is not finite

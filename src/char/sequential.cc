@@ -100,19 +100,7 @@ void SequentialCharacteriser::setGuard(const Pwl &guard, double stop)
     throw MeasureError("step guard needs " + std::to_string(guard.size()) +
                        " breakpoints, and the deck's guard sources take " +
                        std::to_string(capacity));
-  size_t next = 0;
-  for (const std::string &source : setup_.guard_sources) {
-    Pwl points{{0.0, 0.0}};
-    for (size_t count = 0; count < guard_points_per_source && next < guard.size(); next++) {
-      if (guard[next].first <= points.back().first)
-        continue;
-      points.push_back(guard[next]);
-      count++;
-    }
-    if (points.size() < 2)
-      points.push_back({2 * stop, 0.0});
-    setup_.session->alterPwl(source, points);
-  }
+  setup_.session->alterGuard(setup_.guard_sources, guard, stop);
 }
 
 // ---------------------------------------------------------------------------

@@ -40,7 +40,7 @@ struct SequentialSetup
   std::string clock_node, data_node, output_node;
 };
 
-constexpr size_t guard_points_per_source = 40;
+
 
 struct SearchRecord
 {

@@ -227,6 +227,29 @@ void SpiceSession::alterPwl(const std::string &source,
   command(text);
 }
 
+void SpiceSession::alterGuard(const std::vector<std::string> &sources,
+                              const std::vector<std::pair<double, double>> &corners,
+                              double stop)
+{
+  size_t capacity = guard_points_per_source * sources.size();
+  if (corners.size() > capacity + 1)
+    throw SpiceError("step guard needs " + std::to_string(corners.size()) +
+                     " breakpoints, and its sources take " + std::to_string(capacity));
+  size_t next = 0;
+  for (const std::string &source : sources) {
+    std::vector<std::pair<double, double>> points{{0.0, 0.0}};
+    for (size_t count = 0; count < guard_points_per_source && next < corners.size(); next++) {
+      if (corners[next].first <= points.back().first)
+        continue;
+      points.push_back(corners[next]);
+      count++;
+    }
+    if (points.size() < 2)
+      points.push_back({2 * stop, 0.0});
+    alterPwl(source, points);
+  }
+}
+
 void SpiceSession::setTemperature(double celsius)
 {
   command("option temp=" + formatNumber(celsius));

@@ -37,6 +37,9 @@ struct Waveforms
 // reallocation. Two million points keep a transient near 250 MB.
 constexpr double max_transient_points = 2e6;
 
+// Corners of one guard source, which stay within ngspice's command length
+constexpr size_t guard_points_per_source = 40;
+
 class SpiceSession
 {
 public:
@@ -57,6 +60,11 @@ public:
   // Piecewise-linear source, as time and value pairs; throws SpiceError on a
   // command longer than longest_vector_command
   void alterPwl(const std::string &source, const std::vector<std::pair<double, double>> &points);
+  // Spreads a step guard's corners (after a first one at time 0) over the
+  // sources in order, at most guard_points_per_source each, and leaves the
+  // others flat to 2 stop. Throws SpiceError when they do not fit.
+  void alterGuard(const std::vector<std::string> &sources,
+                  const std::vector<std::pair<double, double>> &corners, double stop);
   void setTemperature(double celsius);
 
   // .tran with the given maximum step; the result must reach stop_time. The

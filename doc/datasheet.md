@@ -395,10 +395,10 @@ doc/liberty/datapath/tt_025C_1v80.lib is a copy of the built library, made by
 
 The chain stage delays of the datasheet run are given below.
 
-| Corner       | Stage delay | k      | Last slew index |
-|--------------|-------------|--------|-----------------|
-| tt_025C_1v80 | 26.28 ps    | 1.0000 | 1.500 ns        |
-| tt_025C_1v40 | 47.01 ps    | 1.7887 | 2.683 ns        |
+| Corner       | Stage delay | k      | Slew points | Last slew index |
+|--------------|-------------|--------|-------------|-----------------|
+| tt_025C_1v80 | 26.28 ps    | 1.0000 | 9           | 1.500 ns        |
+| tt_025C_1v40 | 47.01 ps    | 1.7887 | 9           | 2.683 ns        |
 
 ### 8.2 Grids and interval checks
 
@@ -408,46 +408,45 @@ datasheet run. The two largest errors may come from different checks.
 
 | Cell    | Arc              | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
 |---------|------------------|-------------------|---------------------|-------------------|---------------------|
-| inv_1   | A                | 9 by 9            | 15.39 ps, 12.18 %   | 9 by 8            | 21.87 ps, 6.11 %    |
-| buf_1   | A                | 8 by 8            | 5.46 ps, 4.82 %     | 8 by 8            | 17.71 ps, 3.26 %    |
-| nand2_1 | A when B         | 9 by 8            | 15.24 ps, 6.00 %    | 8 by 8            | 27.76 ps, 4.76 %    |
-| nand2_1 | B when A         | 9 by 8            | 14.48 ps, 16.16 %   | 8 by 8            | 26.35 ps, 5.19 %    |
-| nor2_1  | A when !B        | 9 by 8            | 11.89 ps, 4.58 %    | 8 by 8            | 23.84 ps, 3.90 %    |
-| nor2_1  | B when !A        | 9 by 9            | 14.70 ps, 15.50 %   | 9 by 8            | 22.90 ps, 4.79 %    |
-| xor2_1  | A when !B        | 8 by 8            | 5.97 ps, 3.96 %     | 8 by 8            | 17.99 ps, 2.68 %    |
-| xor2_1  | A when B         | 9 by 8            | 10.22 ps, 3.65 %    | 8 by 8            | 22.19 ps, 3.44 %    |
-| xor2_1  | B when !A        | 8 by 8            | 6.59 ps, 4.34 %     | 8 by 8            | 19.93 ps, 2.94 %    |
-| xor2_1  | B when A         | 9 by 8            | 13.96 ps, 3.70 %    | 8 by 8            | 23.58 ps, 4.20 %    |
-| xnor2_1 | A when !B        | 9 by 8            | 10.21 ps, 3.63 %    | 8 by 8            | 22.16 ps, 3.41 %    |
-| xnor2_1 | A when B         | 8 by 8            | 6.40 ps, 3.83 %     | 8 by 8            | 17.81 ps, 3.18 %    |
-| xnor2_1 | B when !A        | 9 by 8            | 13.96 ps, 10.09 %   | 8 by 8            | 30.89 ps, 3.97 %    |
-| xnor2_1 | B when A         | 8 by 8            | 5.42 ps, 3.89 %     | 8 by 8            | 17.22 ps, 3.11 %    |
-| maj3_1  | A when !B&C      | 8 by 8            | 8.32 ps, 3.25 %     | 8 by 8            | 18.66 ps, 2.37 %    |
-| maj3_1  | A when B&!C      | 8 by 8            | 8.53 ps, 3.29 %     | 8 by 8            | 18.61 ps, 2.42 %    |
-| maj3_1  | B when !A&C      | 8 by 8            | 11.05 ps, 3.33 %    | 8 by 8            | 24.73 ps, 2.63 %    |
-| maj3_1  | B when A&!C      | 8 by 8            | 10.46 ps, 3.31 %    | 9 by 8            | 23.80 ps, 2.58 %    |
-| maj3_1  | C when !A&B      | 8 by 8            | 12.57 ps, 5.83 %    | 8 by 8            | 25.01 ps, 2.47 %    |
-| maj3_1  | C when A&!B      | 8 by 8            | 7.63 ps, 3.18 %     | 8 by 8            | 17.04 ps, 4.08 %    |
-| a21oi_1 | A1 when A2&!B1   | 9 by 8            | 13.96 ps, 3.69 %    | 8 by 8            | 23.64 ps, 3.94 %    |
-| a21oi_1 | A2 when A1&!B1   | 9 by 8            | 10.22 ps, 3.64 %    | 8 by 8            | 22.22 ps, 3.51 %    |
-| a21oi_1 | B1 when !A1&!A2  | 9 by 9            | 13.54 ps, 18.46 %   | 9 by 8            | 23.83 ps, 4.75 %    |
-| a21oi_1 | B1 when !A1&A2   | 9 by 9            | 14.69 ps, 15.49 %   | 9 by 8            | 22.86 ps, 4.76 %    |
-| a21oi_1 | B1 when A1&!A2   | 9 by 8            | 14.00 ps, 35.06 %   | 9 by 8            | 21.24 ps, 3.78 %    |
-| o21ai_0 | A1 when !A2&B1   | 8 by 8            | 11.99 ps, 4.69 %    | 8 by 8            | 23.26 ps, 3.14 %    |
-| o21ai_0 | A2 when !A1&B1   | 9 by 8            | 13.67 ps, 4.02 %    | 8 by 8            | 33.18 ps, 4.15 %    |
-| o21ai_0 | B1 when !A1&A2   | 9 by 8            | 17.97 ps, 4.27 %    | 8 by 8            | 32.46 ps, 4.77 %    |
-| o21ai_0 | B1 when A1&!A2   | 8 by 8            | 17.44 ps, 4.70 %    | 8 by 8            | 32.41 ps, 4.01 %    |
-| o21ai_0 | B1 when A1&A2    | 9 by 8            | 16.65 ps, 20.12 %   | 8 by 8            | 32.44 ps, 4.21 %    |
-| dfxtp_1 | CLK to Q         | 8 by 8            | 5.49 ps, 2.05 %     | 8 by 8            | 14.51 ps, 1.92 %    |
+| inv_1   | A                | 10 by 9           | 15.39 ps, 17.48 %   | 9 by 8            | 25.19 ps, 4.65 %    |
+| buf_1   | A                | 9 by 8            | 4.22 ps, 3.54 %     | 9 by 8            | 14.84 ps, 3.19 %    |
+| nand2_1 | A when B         | 9 by 8            | 15.23 ps, 64.94 %   | 9 by 8            | 24.69 ps, 4.10 %    |
+| nand2_1 | B when A         | 9 by 8            | 14.49 ps, 16.26 %   | 9 by 8            | 23.13 ps, 3.24 %    |
+| nor2_1  | A when !B        | 10 by 8           | 11.83 ps, 3.82 %    | 9 by 8            | 21.18 ps, 4.11 %    |
+| nor2_1  | B when !A        | 10 by 9           | 14.70 ps, 15.49 %   | 9 by 8            | 28.84 ps, 4.16 %    |
+| xor2_1  | A when !B        | 9 by 8            | 4.52 ps, 2.90 %     | 9 by 8            | 15.12 ps, 3.07 %    |
+| xor2_1  | A when B         | 9 by 8            | 10.20 ps, 4.16 %    | 9 by 8            | 19.44 ps, 2.82 %    |
+| xor2_1  | B when !A        | 9 by 8            | 5.05 ps, 3.22 %     | 9 by 8            | 16.68 ps, 4.79 %    |
+| xor2_1  | B when A         | 9 by 8            | 14.01 ps, 4.68 %    | 9 by 8            | 23.06 ps, 3.22 %    |
+| xnor2_1 | A when !B        | 9 by 8            | 10.22 ps, 4.23 %    | 9 by 8            | 19.42 ps, 2.81 %    |
+| xnor2_1 | A when B         | 9 by 8            | 4.83 ps, 2.76 %     | 9 by 8            | 14.82 ps, 2.33 %    |
+| xnor2_1 | B when !A        | 10 by 8           | 13.96 ps, 10.10 %   | 9 by 8            | 27.04 ps, 3.17 %    |
+| xnor2_1 | B when A         | 9 by 8            | 4.13 ps, 2.83 %     | 9 by 8            | 14.39 ps, 2.52 %    |
+| maj3_1  | A when !B&C      | 9 by 8            | 6.46 ps, 2.35 %     | 9 by 8            | 15.73 ps, 3.08 %    |
+| maj3_1  | A when B&!C      | 9 by 8            | 6.62 ps, 2.37 %     | 9 by 8            | 15.94 ps, 1.96 %    |
+| maj3_1  | B when !A&C      | 9 by 8            | 8.52 ps, 2.63 %     | 9 by 8            | 20.43 ps, 4.21 %    |
+| maj3_1  | B when A&!C      | 9 by 8            | 8.03 ps, 4.30 %     | 10 by 8           | 19.78 ps, 2.09 %    |
+| maj3_1  | C when !A&B      | 9 by 8            | 9.60 ps, 2.50 %     | 9 by 8            | 21.72 ps, 2.00 %    |
+| maj3_1  | C when A&!B      | 9 by 8            | 5.97 ps, 2.29 %     | 9 by 8            | 14.34 ps, 2.73 %    |
+| a21oi_1 | A1 when A2&!B1   | 9 by 8            | 14.01 ps, 4.68 %    | 9 by 8            | 23.06 ps, 3.19 %    |
+| a21oi_1 | A2 when A1&!B1   | 9 by 8            | 10.21 ps, 4.16 %    | 9 by 8            | 19.46 ps, 2.82 %    |
+| a21oi_1 | B1 when !A1&!A2  | 10 by 9           | 13.52 ps, 18.45 %   | 9 by 8            | 26.96 ps, 4.17 %    |
+| a21oi_1 | B1 when !A1&A2   | 10 by 9           | 14.69 ps, 15.50 %   | 9 by 8            | 28.85 ps, 4.16 %    |
+| a21oi_1 | B1 when A1&!A2   | 10 by 8           | 14.01 ps, 29.71 %   | 9 by 8            | 27.29 ps, 4.55 %    |
+| o21ai_0 | A1 when !A2&B1   | 9 by 8            | 10.13 ps, 3.47 %    | 9 by 8            | 21.15 ps, 2.72 %    |
+| o21ai_0 | A2 when !A1&B1   | 10 by 8           | 13.61 ps, 3.17 %    | 9 by 8            | 30.48 ps, 3.00 %    |
+| o21ai_0 | B1 when !A1&A2   | 9 by 8            | 18.01 ps, 8.34 %    | 9 by 8            | 28.99 ps, 3.83 %    |
+| o21ai_0 | B1 when A1&!A2   | 9 by 8            | 17.38 ps, 3.54 %    | 9 by 8            | 28.93 ps, 4.02 %    |
+| o21ai_0 | B1 when A1&A2    | 9 by 8            | 16.64 ps, 15.96 %   | 9 by 8            | 28.98 ps, 3.77 %    |
+| dfxtp_1 | CLK to Q         | 9 by 8            | 4.08 ps, 1.65 %     | 9 by 8            | 12.01 ps, 1.56 %    |
 
 The grid of dfxtp_1 is the clock transition by the load. Every check of a
 final grid passed, so a largest percentage above 5 % comes from a check
-within 2 ps. Every slew point added at tt_025C_1v80 lies at 1.082 ns, in the
+within 2 ps. Every slew point added at tt_025C_1v80 lies at 1.130 ns, in the
 last slew interval, and every load point at 3.27 fF (inv_1 A, nor2_1 B when
-!A, and a21oi_1 B1 when !A1&!A2 and when !A1&A2). At tt_025C_1v40 the added
-slew points lie at 1.888 ns, in the last interval, except for maj3_1 B when
-A&!C, which gained one at 0.769 ns. Each arc had 17 checks on a grid of 8 by
-8 and 35 or 36 over the two rounds where a point was added.
+!A, and a21oi_1 B1 when !A1&!A2 and when !A1&A2). At tt_025C_1v40 only
+maj3_1 B when A&!C gained a point, at 0.878 ns. Each arc had 18 checks on a
+grid of 9 by 8 and 37 or 38 over the two rounds where a point was added.
 
 ### 8.3 Pin capacitance
 
@@ -456,32 +455,31 @@ The capacitances of the datasheet run are given below, rise and fall.
 | Cell    | Pin | tt_025C_1v80         | tt_025C_1v40         |
 |---------|-----|----------------------|----------------------|
 | inv_1   | A   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.914 fF   |
-| buf_1   | A   | 1.641 fF, 1.640 fF   | 1.529 fF, 1.529 fF   |
-| nand2_1 | A   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.914 fF   |
+| buf_1   | A   | 1.641 fF, 1.640 fF   | 1.530 fF, 1.529 fF   |
+| nand2_1 | A   | 2.057 fF, 2.056 fF   | 1.916 fF, 1.914 fF   |
 | nand2_1 | B   | 2.022 fF, 1.998 fF   | 1.874 fF, 1.846 fF   |
 | nor2_1  | A   | 2.025 fF, 2.024 fF   | 1.878 fF, 1.876 fF   |
 | nor2_1  | B   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.915 fF   |
-| xor2_1  | A   | 3.847 fF, 3.816 fF   | 3.557 fF, 3.521 fF   |
+| xor2_1  | A   | 3.846 fF, 3.815 fF   | 3.557 fF, 3.519 fF   |
 | xor2_1  | B   | 3.314 fF, 3.360 fF   | 3.140 fF, 3.139 fF   |
-| xnor2_1 | A   | 3.818 fF, 3.794 fF   | 3.525 fF, 3.496 fF   |
-| xnor2_1 | B   | 3.437 fF, 3.461 fF   | 3.214 fF, 3.224 fF   |
-| maj3_1  | A   | 1.997 fF, 1.963 fF   | 1.851 fF, 1.811 fF   |
-| maj3_1  | B   | 2.168 fF, 2.145 fF   | 2.029 fF, 2.002 fF   |
-| maj3_1  | C   | 2.114 fF, 2.077 fF   | 1.971 fF, 1.927 fF   |
-| a21oi_1 | A1  | 2.024 fF, 2.023 fF   | 1.877 fF, 1.875 fF   |
+| xnor2_1 | A   | 3.817 fF, 3.793 fF   | 3.522 fF, 3.493 fF   |
+| xnor2_1 | B   | 3.438 fF, 3.461 fF   | 3.214 fF, 3.224 fF   |
+| maj3_1  | A   | 1.996 fF, 1.963 fF   | 1.850 fF, 1.809 fF   |
+| maj3_1  | B   | 2.168 fF, 2.145 fF   | 2.029 fF, 2.001 fF   |
+| maj3_1  | C   | 2.114 fF, 2.077 fF   | 1.970 fF, 1.925 fF   |
+| a21oi_1 | A1  | 2.024 fF, 2.023 fF   | 1.877 fF, 1.876 fF   |
 | a21oi_1 | A2  | 1.989 fF, 1.965 fF   | 1.836 fF, 1.806 fF   |
 | a21oi_1 | B1  | 2.057 fF, 2.056 fF   | 1.915 fF, 1.915 fF   |
 | o21ai_0 | A1  | 1.286 fF, 1.271 fF   | 1.189 fF, 1.171 fF   |
 | o21ai_0 | A2  | 1.306 fF, 1.291 fF   | 1.213 fF, 1.195 fF   |
 | o21ai_0 | B1  | 1.332 fF, 1.331 fF   | 1.243 fF, 1.242 fF   |
-| dfxtp_1 | CLK | 1.323 fF, 1.329 fF   | 1.233 fF, 1.236 fF   |
-| dfxtp_1 | D   | 1.102 fF, 1.090 fF   | 1.023 fF, 1.019 fF   |
+| dfxtp_1 | CLK | 1.321 fF, 1.330 fF   | 1.240 fF, 1.235 fF   |
+| dfxtp_1 | D   | 1.100 fF, 1.091 fF   | 1.015 fF, 1.019 fF   |
 
 ### 8.4 Comparison with signoff and a plain deck
 
 `signoff run signoff/datapath.toml` on the datasheet run's libraries ended in
-SIGNOFF PASS once the committed sample had been written again with `make
-samples`. Its arcs check compared 496 delay and slew table values with its
+SIGNOFF PASS. Its arcs check compared 496 delay and slew table values with its
 own ngspice runs and every pin capacitance with its charge over swing. It also ran
 dfxtp_1 at one point of each setup, hold and pulse width table, where the
 cell worked at 1.05 times the table value and was disturbed 30 % short of
@@ -490,25 +488,23 @@ are given below.
 
 | Corner       | Kind  | On a grid point | Between grid points |
 |--------------|-------|-----------------|---------------------|
-| tt_025C_1v80 | delay | 0.31 %          | 4.87 %              |
-| tt_025C_1v80 | slew  | 0.74 %          | 3.12 %              |
-| tt_025C_1v40 | delay | 0.34 %          | 4.37 %              |
-| tt_025C_1v40 | slew  | 0.76 %          | 3.01 %              |
+| tt_025C_1v80 | delay | 0.26 %          | 3.76 %              |
+| tt_025C_1v80 | slew  | 0.66 %          | 2.84 %              |
+| tt_025C_1v40 | delay | 0.43 %          | 3.12 %              |
+| tt_025C_1v40 | slew  | 0.80 %          | 3.31 %              |
 
-The largest grid-point delay difference was 3.42 % in the previous
-release, whose xor2_1 rise delays under a side state of 1 came from the
-second edge of a two-edge transient. With each edge from the operating point
-it is 0.31 %. The largest difference between grid points, 4.87 %, is
-nand2_1 B to Y when A, cell_fall at 479 ps and 0.77 fF (47.81 ps against
-50.26 ps), inside the first load interval and within the 5 % bound. At
-tt_025C_1v40 it is o21ai_0 B1 to Y when A1&A2, cell_fall at 1.888 ns and
-0.77 fF (274.7 ps against 287.2 ps, 4.37 %).
+The largest difference between grid points, 3.76 %, is xnor2_1 B to Y when
+!A, cell_fall at 572.3 ps and 1.58 fF (69.78 ps against 72.50 ps). At
+tt_025C_1v40 it is a21oi_1 B1 to Y when A1&!A2, cell_fall at 877.6 ps and
+3.27 fF (239.4 ps against 247.1 ps, 3.12 %). In the previous release, with
+eight slew points and the step bound by the index slew, the largest was
+4.87 % (nand2_1 B to Y when A at tt_025C_1v80).
 
 The median distance of the delay and slew tables from the kit's own
-tt_025C_1v80 tables was 12.74 % (kit_median_error_tt_025C_1v80_plain_pct,
-over 7,064 entries), against a limit of 25 % for plain netlists. It was
-11.49 % with the five cells of the previous release, and `signoff` names
-dfxtp_1 as the furthest cell, at 27.7 %. The constraint tables were 22.40 %
+tt_025C_1v80 tables was 12.78 % (kit_median_error_tt_025C_1v80_plain_pct,
+over 7,740 entries), against a limit of 25 % for plain netlists. It was
+11.49 % with the five cells of the release before the datapath list, and
+`signoff` names dfxtp_1 as the furthest cell, at 27.7 %. The constraint tables were 22.40 %
 from the kit's at the median, which `signoff` prints and does not judge,
 because the definitions of setup and hold vary between characterisers. The kit ships no tt library at
 1.40 V, so tt_025C_1v40 was not compared.
@@ -518,22 +514,24 @@ characteriser, which measure with `.meas` on tt_025C_1v80. The inv_1 deck
 (tests/cases/inv_1_hand.sp) is run at the grid point where the
 characteriser takes pin charge, with a bound of 2 %. The xor2_1 deck
 (tests/cases/xor2_1_hand.sp) simulates one edge from the operating point. It
-is run at the grid point where the two-edge transient had been 3.4 % fast
-(bound 0.5 %), and at the off-grid point of change D6 of the acvex Design
+is run at the grid point nearest the one where the two-edge transient had
+been 3.4 % fast (11.29 ps then, 10.77 ps on this grid; bound 0.5 %), and at the off-grid point of change D6 of the acvex Design
 Review, Section 2 (bound 5 % or 2 ps against the bilinear value). The
 results of the datasheet run are given below.
 
 | Figure                                   | Point              | Liberty   | Plain deck |
 |------------------------------------------|--------------------|-----------|------------|
-| inv_1 cell_rise                          | 57.62 ps, 4.40 fF  | 68.76 ps  | 68.76 ps   |
-| inv_1 cell_fall                          | 57.62 ps, 4.40 fF  | 40.61 ps  | 40.61 ps   |
-| inv_1 rise_capacitance                   | 57.62 ps, 4.40 fF  | 2.0570 fF | 2.0567 fF  |
-| inv_1 fall_capacitance                   | 57.62 ps, 4.40 fF  | 2.0560 fF | 2.0562 fF  |
-| xor2_1 B to X when A, cell_rise          | 11.29 ps, 2.13 fF  | 78.99 ps  | 79.00 ps   |
-| xor2_1 A to X when B, cell_fall          | 997.4 ps, 0.97 fF  | 87.51 ps  | 88.53 ps   |
+| inv_1 cell_rise                          | 50.00 ps, 4.40 fF  | 65.29 ps  | 65.29 ps   |
+| inv_1 cell_fall                          | 50.00 ps, 4.40 fF  | 38.23 ps  | 38.24 ps   |
+| inv_1 rise_capacitance                   | 50.00 ps, 4.40 fF  | 2.0572 fF | 2.0568 fF  |
+| inv_1 fall_capacitance                   | 50.00 ps, 4.40 fF  | 2.0559 fF | 2.0563 fF  |
+| xor2_1 B to X when A, cell_rise          | 10.77 ps, 2.13 fF  | 78.84 ps  | 78.85 ps   |
+| xor2_1 A to X when B, cell_fall          | 997.4 ps, 0.97 fF  | 85.42 ps  | 88.53 ps   |
 
-The last row is 1.02 ps (1.15 %) under the direct run, where the previous
-release's table was 4.57 ps (5.2 %) under it.
+The last row is 3.11 ps (3.52 %) under the direct run. The point lies in the
+last slew interval, 759.7 ps to 1.5 ns, which passed its checks unsplit; in
+the previous release that interval had been split at 1.082 ns and the row was
+1.15 % under. It is within the 5 % bound.
 
 ### 8.5 Register constraints
 
@@ -544,33 +542,35 @@ transition, and each pulse width table has the clock transition alone.
 
 | Corner       | Table           | Grid    | Refinements | Centre searches | Largest centre error | Noise floor |
 |--------------|-----------------|---------|-------------|-----------------|----------------------|-------------|
-| tt_025C_1v80 | setup_rising    | 10 by 3 | 1           | 33              | 2.81 ps              | 0.00 ps     |
-| tt_025C_1v80 | hold_rising     | 10 by 3 | 1           | 33              | 2.44 ps              |             |
+| tt_025C_1v80 | setup_rising    | 11 by 3 | 1           | 36              | 2.25 ps              | 0.00 ps     |
+| tt_025C_1v80 | hold_rising     | 11 by 3 | 1           | 36              | 2.63 ps              |             |
 | tt_025C_1v80 | min_pulse_width | 5       | 0           | 4               | 2.96 ps              |             |
-| tt_025C_1v40 | setup_rising    | 13 by 3 | 2           | 51              | 2.44 ps              | 0.00 ps     |
-| tt_025C_1v40 | hold_rising     | 14 by 3 | 2           | 57              | 2.25 ps              |             |
+| tt_025C_1v40 | setup_rising    | 13 by 3 | 2           | 48              | 2.81 ps              | 0.00 ps     |
+| tt_025C_1v40 | hold_rising     | 14 by 3 | 2           | 54              | 3.00 ps              |             |
 | tt_025C_1v40 | min_pulse_width | 5       | 0           | 4               | 2.75 ps              |             |
 
 Each centre search gives both tables of its group (rise_constraint and
 fall_constraint), and the largest error is over both. The noise floors are
 zero because the shifted search found the same boundary at the 0.25 ps
-resolution.
+resolution. The 3.00 ps of hold_rising at tt_025C_1v40 is a centre that
+missed its interpolation by exactly the bound, twelve steps of 0.25 ps, which
+passes because only an error over 3 ps misses.
 
 `make offgrid` on the datasheet run's libraries passed at both corners. The
 worst point of each table is given below.
 
 | Corner       | Table                           | Point (data, clock)  | Table      | Direct     | Error   |
 |--------------|---------------------------------|----------------------|------------|------------|---------|
-| tt_025C_1v80 | setup_rising rise_constraint    | 1423.32 ps, 123.72 ps | 110.22 ps | 108.72 ps  | 1.50 ps |
-| tt_025C_1v80 | setup_rising fall_constraint    | 1410.88 ps, 44.75 ps | 513.26 ps  | 514.20 ps  | 0.94 ps |
-| tt_025C_1v80 | hold_rising rise_constraint     | 13.83 ps, 79.20 ps   | -11.89 ps  | -10.95 ps  | 0.94 ps |
-| tt_025C_1v80 | hold_rising fall_constraint     | 947.47 ps, 31.33 ps  | -340.03 ps | -342.09 ps | 2.06 ps |
+| tt_025C_1v80 | setup_rising rise_constraint    | 1432.09 ps, 123.72 ps | 110.30 ps | 108.61 ps  | 1.69 ps |
+| tt_025C_1v80 | setup_rising fall_constraint    | 1269.00 ps, 84.60 ps | 472.05 ps  | 471.11 ps  | 0.94 ps |
+| tt_025C_1v80 | hold_rising rise_constraint     | 12.99 ps, 79.20 ps   | -11.54 ps  | -10.60 ps  | 0.94 ps |
+| tt_025C_1v80 | hold_rising fall_constraint     | 1010.70 ps, 31.33 ps | -354.90 ps | -356.40 ps | 1.50 ps |
 | tt_025C_1v80 | min_pulse_width rise_constraint | clock 134.09 ps      | 118.91 ps  | 118.91 ps  | 0.00 ps |
 | tt_025C_1v80 | min_pulse_width fall_constraint | clock 82.41 ps       | 148.32 ps  | 145.89 ps  | 2.44 ps |
-| tt_025C_1v40 | setup_rising rise_constraint    | 2610.15 ps, 123.72 ps | 601.82 ps | 600.51 ps  | 1.31 ps |
-| tt_025C_1v40 | setup_rising fall_constraint    | 2598.32 ps, 44.75 ps | 1387.10 ps | 1387.67 ps | 0.56 ps |
-| tt_025C_1v40 | hold_rising rise_constraint     | 15.45 ps, 79.20 ps   | -10.31 ps  | -9.18 ps   | 1.12 ps |
-| tt_025C_1v40 | hold_rising fall_constraint     | 1363.96 ps, 123.21 ps | -664.20 ps | -667.01 ps | 2.81 ps |
+| tt_025C_1v40 | setup_rising rise_constraint    | 2615.49 ps, 123.72 ps | 602.61 ps | 601.30 ps  | 1.31 ps |
+| tt_025C_1v40 | setup_rising fall_constraint    | 2604.53 ps, 44.75 ps | 1389.55 ps | 1389.92 ps | 0.38 ps |
+| tt_025C_1v40 | hold_rising rise_constraint     | 12.99 ps, 79.20 ps   | -9.05 ps   | -7.92 ps   | 1.12 ps |
+| tt_025C_1v40 | hold_rising fall_constraint     | 1460.70 ps, 123.21 ps | -701.15 ps | -703.78 ps | 2.62 ps |
 | tt_025C_1v40 | min_pulse_width rise_constraint | clock 134.09 ps      | 209.59 ps  | 208.47 ps  | 1.12 ps |
 | tt_025C_1v40 | min_pulse_width fall_constraint | clock 117.20 ps      | 286.68 ps  | 284.25 ps  | 2.44 ps |
 
@@ -580,9 +580,9 @@ check failed at tt_025C_1v80 on the low pulse at 84.40 ps (151.02 ps against
 
 The flow checks in tests/flow/test_hand.cc run three plain decks of dfxtp_1
 outside the characteriser on tt_025C_1v80. The setup deck
-(tests/cases/dfxtp_1_setup_hand.sp) is run at the data transition of 57.62
-ps and the 50 ps clock, 1 ps over and 1 ps under the written setup of each D
-edge (39.81 ps rising and 88.50 ps falling), and must pass over and fail
+(tests/cases/dfxtp_1_setup_hand.sp) is run at the data transition of 50 ps
+and the 50 ps clock, 1 ps over and 1 ps under the written setup of each D
+edge (37.34 ps rising and 85.01 ps falling), and must pass over and fail
 under by the pass rule of Section 5.2. The pulse deck
 (tests/cases/dfxtp_1_pulse_hand.sp) does the same for the high and low
 pulse widths at the 20 ps clock (99.33 ps and 127.35 ps), storing both
@@ -592,11 +592,11 @@ rise and fall capacitances of CLK and D to 2 %. All three passed.
 The planted fault of tests/faults/master_latch.patch doubles the length of
 X7, the NMOS of the master latch's forward inverter, in the run-time netlist
 only. Against the unchanged libraries, `make offgrid` failed with every
-setup and hold point of tt_025C_1v80 off by 4.12 ps to 36.19 ps and the low
+setup and hold point of tt_025C_1v80 off by 3.94 ps to 36.00 ps and the low
 pulse width by up to 11.81 ps, and `signoff`'s own arcs check failed too, on
-setup_rising rise_constraint at the 50 ps clock and 664.1 ps data
-transition, where the cell still failed at 118.8 ps against a table value of
-113.1 ps. Both are `[[fault]]` entries of signoff/datapath.toml, and both
+setup_rising rise_constraint at the 50 ps clock and 572.3 ps data
+transition, where the cell still failed at 113.5 ps against a table value of
+108.1 ps. Both are `[[fault]]` entries of signoff/datapath.toml, and both
 were caught in the datasheet run's `signoff run`.
 
 ### 8.6 Mapping
