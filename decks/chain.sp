@@ -26,6 +26,6 @@ vvdd vdd 0 {vdd}
 * options
 .options method=gear reltol=1e-4
 .temp {temperature}
-.save c1 c2 c5
+.save c1 c5
 
 .end

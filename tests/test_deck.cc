@@ -16,7 +16,7 @@ const std::string source_dir = ACVEX_SOURCE_DIR;
 
 } // namespace
 
-TEST(Deck, ChainDeckSavesThreeNodes)
+TEST(Deck, ChainDeckSavesTwoNodes)
 {
   DeckTemplate deck = DeckTemplate::readFile(source_dir + "/decks/chain.sp");
   std::vector<std::string> lines = deck.fill({
@@ -27,7 +27,7 @@ TEST(Deck, ChainDeckSavesThreeNodes)
   for (const std::string &line : lines)
     if (line.rfind(".save", 0) == 0) {
       saves++;
-      EXPECT_EQ(line, ".save c1 c2 c5");
+      EXPECT_EQ(line, ".save c1 c5");
     }
   EXPECT_EQ(saves, 1);
 }

@@ -111,7 +111,7 @@ TEST(Job, DecksSaveOnlyMeasuredVectors)
   runCharacterisation(job);
   for (const auto &[deck, expected] :
        {std::pair<const char *, const char *>{"cell.sp", ".save p_a vp_a#branch p_y"},
-        std::pair<const char *, const char *>{"chain.sp", ".save c1 c2 c5"}}) {
+        std::pair<const char *, const char *>{"chain.sp", ".save c1 c5"}}) {
     std::stringstream text(fileText(fs::path(job.run_folder) / deck));
     std::vector<std::string> saves;
     for (std::string line; std::getline(text, line);) {

@@ -51,14 +51,14 @@ constexpr double first_load = 0.5e-15;       // F
 constexpr double last_load = 80e-15;         // F
 constexpr int load_points = 8;
 constexpr double charge_slew = 50e-12;       // s, the datapath's slew, on every grid
-// Breakpoints across each input ramp of the cell deck, and after it over
-// three of the chain's faster single stages, where the nodes that the input
-// drives switch. The step check halves their spacing too.
+// Breakpoints across each input ramp of the cell deck, and after it over half
+// a chain stage delay, where the nodes that the input drives switch. The
+// step check halves their spacing too.
 const std::vector<std::string> ramp_guards{"vramp_guard1", "vramp_guard2", "vramp_guard3",
                                            "vramp_guard4"};
 constexpr int ramp_divisions = 20;
-constexpr double switching_stages = 3.0;
-constexpr int switching_points = 30;
+constexpr double switching_stages = 0.5;
+constexpr int switching_points = 50;
 constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
 constexpr double start_offset = 10e-12;      // s, before the first edge
 constexpr double settle_fraction = 0.01;     // of the rail
@@ -113,14 +113,6 @@ json tableRecord(const RefinedTables &tables, const char *axis1, const char *axi
 }
 
 // Output edges seen after the input's rising and falling ramps.
-// Stage delay of the chain, mean of both edges over four stages, and the
-// faster of its two single-stage edges (the pull-down at low supply)
-struct ChainStage
-{
-  double mean = 0.0;
-  double fast = 0.0;
-};
-
 struct PointResult
 {
   EdgeTiming after_input_rise;
@@ -202,7 +194,7 @@ private:
   json measureChain();
   void setCorner(const Corner &corner);
   void holdInputs(const std::map<std::string, bool> &levels);
-  ChainStage stageDelay(double first_window);
+  double stageDelay(double first_window);
 
   PointResult measurePoint(const CombinationalArc &arc, double slew, double load,
                            const PointResult *neighbour, double load_ratio);
@@ -253,7 +245,6 @@ private:
   // Corner state
   double vdd_ = 0.0;
   double stage_delay_ = 0.0;
-  double fast_stage_ = 0.0;  // s, faster single-stage edge of the chain
   double k_ = 1.0;
   std::vector<double> slew_index_;
   std::vector<double> load_index_;
@@ -431,10 +422,8 @@ json Characteriser::measureChain()
       session_->load(chain_deck_);
       Corner nominal{corners_.front().process, header_.nom_temperature, header_.nom_voltage};
       setCorner(nominal);
-      ChainStage nominal_chain = stageDelay(chainFirstWindow(1.0));
-      double nominal_stage = nominal_chain.mean;
+      double nominal_stage = stageDelay(chainFirstWindow(1.0));
       result["nominal_stage_delay_s"] = nominal_stage;
-      result["nominal_fast_stage_s"] = nominal_chain.fast;
 
       // Each corner's first window comes from its estimate of k, else from
       // the k of the corner before it in the job.
@@ -449,10 +438,9 @@ json Characteriser::measureChain()
         double cpu_before = processSeconds();
         try {
           setCorner(corner);
-          ChainStage measured = stageDelay(chainFirstWindow(estimate));
-          stage["stage_delay_s"] = measured.mean;
-          stage["fast_stage_s"] = measured.fast;
-          estimate = measured.mean / nominal_stage;
+          double stage_delay = stageDelay(chainFirstWindow(estimate));
+          stage["stage_delay_s"] = stage_delay;
+          estimate = stage_delay / nominal_stage;
         } catch (const PointError &error) {
           stage["failure"] = error.what();
         }
@@ -542,31 +530,27 @@ void Characteriser::holdInputs(const std::map<std::string, bool> &levels)
   }
 }
 
-// Stage delay of inv_1 in a chain, mean of both edges over four stages, and
-// the faster single stage from c1 to c2.
-ChainStage Characteriser::stageDelay(double first_window)
+// Stage delay of inv_1 in a chain, mean of both edges over four stages.
+double Characteriser::stageDelay(double first_window)
 {
   try {
-    return withDoublings<ChainStage>(options_.settle_doublings, first_window, [&](double window)
-                                   -> std::optional<ChainStage> {
+    return withDoublings<double>(options_.settle_doublings, first_window, [&](double window)
+                                   -> std::optional<double> {
       double start = start_offset;
       double fall_edge = start + chain_ramp + window;
       double stop = fall_edge + chain_ramp + window;
       session_->alterPulse("vchain", 0, vdd_, start, chain_ramp, chain_ramp, window,
                            2 * stop);
       Waveforms wave = session_->transient(window / 2000, stop, window / 2000,
-                                           {"c1", "c2", "c5"});
+                                           {"c1", "c5"});
       double level = vdd_ * header_.input_threshold_rise / 100.0;
       try {
         double rise_c1 = findCrossing(wave.time, wave["c1"], level, Edge::fall, start);
-        double rise_c2 = findCrossing(wave.time, wave["c2"], level, Edge::rise, start);
         double rise_c5 = findCrossing(wave.time, wave["c5"], level, Edge::fall, start);
         double fall_c1 = findCrossing(wave.time, wave["c1"], level, Edge::rise, fall_edge);
-        double fall_c2 = findCrossing(wave.time, wave["c2"], level, Edge::fall, fall_edge);
         double fall_c5 = findCrossing(wave.time, wave["c5"], level, Edge::rise, fall_edge);
         if (rise_c5 < fall_edge)
-          return ChainStage{((rise_c5 - rise_c1) + (fall_c5 - fall_c1)) / 8.0,
-                            std::min(rise_c2 - rise_c1, fall_c2 - fall_c1)};
+          return ((rise_c5 - rise_c1) + (fall_c5 - fall_c1)) / 8.0;
       } catch (const MeasureError &) {
       }
       return std::nullopt;
@@ -604,7 +588,7 @@ EdgeTiming Characteriser::measureEdgeOnce(const CombinationalArc &arc, double sl
                          ramp, 2 * stop, 4 * stop);
     session_->alterGuard(ramp_guards,
                          rampGuard({{start_offset, ramp}}, ramp_divisions * guard_density,
-                                   switching_stages * fast_stage_,
+                                   switching_stages * stage_delay_,
                                    switching_points * guard_density),
                          stop);
     Waveforms wave = session_->transient(max_step, stop, max_step, {in, out});
@@ -724,7 +708,7 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
                            windows.fall_start - windows.start - rise_ramp, 2 * windows.stop);
       session_->alterGuard(ramp_guards,
                            rampGuard({{windows.start, rise_ramp}, {windows.fall_start, fall_ramp}},
-                                     ramp_divisions / 2, switching_stages * fast_stage_,
+                                     ramp_divisions / 2, switching_stages * stage_delay_,
                                      switching_points / 2),
                            windows.stop);
       std::string branch = sourceName(pin) + "#branch";
@@ -1181,10 +1165,8 @@ int Characteriser::run()
         throw PointError(stage.at("failure").get<std::string>());
       setCorner(corner);
       stage_delay_ = stage.at("stage_delay_s").get<double>();
-      fast_stage_ = stage.at("fast_stage_s").get<double>();
       k_ = stage_delay_ / nominal_stage;
       record["stage_delay_ps"] = stage_delay_ * 1e12;
-      record["fast_stage_ps"] = fast_stage_ * 1e12;
       record["k"] = k_;
       slew_index_ = slewIndex(k_);
       load_index_ = geometricIndex(first_load, last_load, load_points);
