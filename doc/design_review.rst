@@ -357,11 +357,14 @@ machine.
        and the chain stopped at tt_025C_0v60 after six doublings of a 1 ns
        window. With the step bound by the output edge alone, the delay of
        inv_1 at 0.9 V, 5 ps and 0.5 fF came out 0.42 ps (0.9 %) short,
-       because the 8.3 ps input ramp was crossed in a few steps.
+       because the 8.3 ps input ramp was crossed in a few steps, and that of
+       xor2_1 B to X when !A there 69 ps (4 %) short, because its inner node
+       falls in about 115 ps while X rises over 2 ns.
      - high
      - The step is a twentieth of the smaller of the output slew and the
-       delay, the delay floored at half the chain stage delay. A guard
-       source puts 19 breakpoints across each input ramp. A point whose own
+       delay, the delay floored at half the chain stage delay. Guard
+       sources put 19 breakpoints inside each input ramp and 50 over half a
+       chain stage delay after it. A point whose own
        edges bound the step below the one it ran with is run again. A
        transient of over 2,000,000 step bounds is refused. The chain's first
        window is 1 ns times an estimate of k.

@@ -67,6 +67,16 @@ the output edge alone. The floor never raises the step over a twentieth of
 the output slew. Both figures scale with k, so a transient holds about the
 same number of time points at every supply.
 
+The input ramp and the switching that it starts inside the cell are held by
+breakpoints instead. Four guard sources of the cell deck, whose nodes drive
+nothing, put 19 breakpoints evenly inside the input ramp and 50 more evenly
+over half a chain stage delay after its end. Without them the step that the
+output allows left both under-resolved at 0.9 V: the delay of inv_1 at 5 ps
+and 0.5 fF came out 0.42 ps (0.9 %) short, and that of xor2_1 B to X when
+!A 69 ps (4 %) short, because its inner node falls in about 115 ps while X
+rises over 2 ns. The pin charge transient takes 9 and 25 breakpoints at
+each of its two ramps.
+
 The expected delay and output slew are taken from the nearest point already
 measured in the same table, at the same slew and the next lower load, or else
 at the same load and the next lower slew. Before any point is measured, the
@@ -75,7 +85,8 @@ the step more than 5 % below the step it ran with is run again with their
 bound, at most twice, and fails if the bound still moves.
 
 `acvex char --step-check` runs the first and the last slew row of every
-final grid again at half the step that each point took. A delay or slew that
+final grid again at half the step that each point took, with twice the
+guard's breakpoints. A delay or slew that
 moves by more than 0.5 % and more than 0.1 ps fails the job, and the largest
 move of each arc is recorded in its summary.
 
@@ -408,36 +419,36 @@ datasheet run. The two largest errors may come from different checks.
 
 | Cell    | Arc              | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
 |---------|------------------|-------------------|---------------------|-------------------|---------------------|
-| inv_1   | A                | 10 by 9           | 15.39 ps, 17.48 %   | 9 by 8            | 25.19 ps, 4.65 %    |
-| buf_1   | A                | 9 by 8            | 4.22 ps, 3.54 %     | 9 by 8            | 14.84 ps, 3.19 %    |
-| nand2_1 | A when B         | 9 by 8            | 15.23 ps, 64.94 %   | 9 by 8            | 24.69 ps, 4.10 %    |
-| nand2_1 | B when A         | 9 by 8            | 14.49 ps, 16.26 %   | 9 by 8            | 23.13 ps, 3.24 %    |
-| nor2_1  | A when !B        | 10 by 8           | 11.83 ps, 3.82 %    | 9 by 8            | 21.18 ps, 4.11 %    |
+| inv_1   | A                | 10 by 9           | 15.38 ps, 17.48 %   | 9 by 8            | 25.19 ps, 4.65 %    |
+| buf_1   | A                | 9 by 8            | 4.22 ps, 3.54 %     | 9 by 8            | 14.84 ps, 3.21 %    |
+| nand2_1 | A when B         | 9 by 8            | 15.24 ps, 64.94 %   | 9 by 8            | 24.69 ps, 4.12 %    |
+| nand2_1 | B when A         | 9 by 8            | 14.50 ps, 16.26 %   | 9 by 8            | 23.13 ps, 3.24 %    |
+| nor2_1  | A when !B        | 10 by 8           | 11.83 ps, 3.84 %    | 9 by 8            | 21.18 ps, 4.15 %    |
 | nor2_1  | B when !A        | 10 by 9           | 14.70 ps, 15.49 %   | 9 by 8            | 28.84 ps, 4.16 %    |
-| xor2_1  | A when !B        | 9 by 8            | 4.52 ps, 2.90 %     | 9 by 8            | 15.12 ps, 3.07 %    |
+| xor2_1  | A when !B        | 9 by 8            | 4.52 ps, 2.90 %     | 9 by 8            | 15.12 ps, 3.06 %    |
 | xor2_1  | A when B         | 9 by 8            | 10.20 ps, 4.16 %    | 9 by 8            | 19.44 ps, 2.82 %    |
-| xor2_1  | B when !A        | 9 by 8            | 5.05 ps, 3.22 %     | 9 by 8            | 16.68 ps, 4.79 %    |
-| xor2_1  | B when A         | 9 by 8            | 14.01 ps, 4.68 %    | 9 by 8            | 23.06 ps, 3.22 %    |
+| xor2_1  | B when !A        | 9 by 8            | 5.05 ps, 3.22 %     | 9 by 8            | 16.68 ps, 4.81 %    |
+| xor2_1  | B when A         | 9 by 8            | 14.01 ps, 4.68 %    | 9 by 8            | 23.06 ps, 3.21 %    |
 | xnor2_1 | A when !B        | 9 by 8            | 10.22 ps, 4.23 %    | 9 by 8            | 19.42 ps, 2.81 %    |
 | xnor2_1 | A when B         | 9 by 8            | 4.83 ps, 2.76 %     | 9 by 8            | 14.82 ps, 2.33 %    |
-| xnor2_1 | B when !A        | 10 by 8           | 13.96 ps, 10.10 %   | 9 by 8            | 27.04 ps, 3.17 %    |
+| xnor2_1 | B when !A        | 10 by 8           | 13.95 ps, 10.10 %   | 9 by 8            | 27.04 ps, 3.17 %    |
 | xnor2_1 | B when A         | 9 by 8            | 4.13 ps, 2.83 %     | 9 by 8            | 14.39 ps, 2.52 %    |
 | maj3_1  | A when !B&C      | 9 by 8            | 6.46 ps, 2.35 %     | 9 by 8            | 15.73 ps, 3.08 %    |
 | maj3_1  | A when B&!C      | 9 by 8            | 6.62 ps, 2.37 %     | 9 by 8            | 15.94 ps, 1.96 %    |
-| maj3_1  | B when !A&C      | 9 by 8            | 8.52 ps, 2.63 %     | 9 by 8            | 20.43 ps, 4.21 %    |
-| maj3_1  | B when A&!C      | 9 by 8            | 8.03 ps, 4.30 %     | 10 by 8           | 19.78 ps, 2.09 %    |
+| maj3_1  | B when !A&C      | 9 by 8            | 8.52 ps, 2.58 %     | 9 by 8            | 20.44 ps, 4.21 %    |
+| maj3_1  | B when A&!C      | 9 by 8            | 8.03 ps, 4.29 %     | 10 by 8           | 19.78 ps, 2.09 %    |
 | maj3_1  | C when !A&B      | 9 by 8            | 9.60 ps, 2.50 %     | 9 by 8            | 21.72 ps, 2.00 %    |
-| maj3_1  | C when A&!B      | 9 by 8            | 5.97 ps, 2.29 %     | 9 by 8            | 14.34 ps, 2.73 %    |
+| maj3_1  | C when A&!B      | 9 by 8            | 5.97 ps, 2.29 %     | 9 by 8            | 14.34 ps, 2.74 %    |
 | a21oi_1 | A1 when A2&!B1   | 9 by 8            | 14.01 ps, 4.68 %    | 9 by 8            | 23.06 ps, 3.19 %    |
 | a21oi_1 | A2 when A1&!B1   | 9 by 8            | 10.21 ps, 4.16 %    | 9 by 8            | 19.46 ps, 2.82 %    |
 | a21oi_1 | B1 when !A1&!A2  | 10 by 9           | 13.52 ps, 18.45 %   | 9 by 8            | 26.96 ps, 4.17 %    |
 | a21oi_1 | B1 when !A1&A2   | 10 by 9           | 14.69 ps, 15.50 %   | 9 by 8            | 28.85 ps, 4.16 %    |
-| a21oi_1 | B1 when A1&!A2   | 10 by 8           | 14.01 ps, 29.71 %   | 9 by 8            | 27.29 ps, 4.55 %    |
+| a21oi_1 | B1 when A1&!A2   | 10 by 8           | 13.95 ps, 29.71 %   | 9 by 8            | 27.29 ps, 4.57 %    |
 | o21ai_0 | A1 when !A2&B1   | 9 by 8            | 10.13 ps, 3.47 %    | 9 by 8            | 21.15 ps, 2.72 %    |
 | o21ai_0 | A2 when !A1&B1   | 10 by 8           | 13.61 ps, 3.17 %    | 9 by 8            | 30.48 ps, 3.00 %    |
-| o21ai_0 | B1 when !A1&A2   | 9 by 8            | 18.01 ps, 8.34 %    | 9 by 8            | 28.99 ps, 3.83 %    |
-| o21ai_0 | B1 when A1&!A2   | 9 by 8            | 17.38 ps, 3.54 %    | 9 by 8            | 28.93 ps, 4.02 %    |
-| o21ai_0 | B1 when A1&A2    | 9 by 8            | 16.64 ps, 15.96 %   | 9 by 8            | 28.98 ps, 3.77 %    |
+| o21ai_0 | B1 when !A1&A2   | 9 by 8            | 18.01 ps, 8.34 %    | 9 by 8            | 28.99 ps, 3.82 %    |
+| o21ai_0 | B1 when A1&!A2   | 9 by 8            | 17.38 ps, 3.54 %    | 9 by 8            | 28.93 ps, 4.07 %    |
+| o21ai_0 | B1 when A1&A2    | 9 by 8            | 16.64 ps, 15.96 %   | 9 by 8            | 28.98 ps, 3.76 %    |
 | dfxtp_1 | CLK to Q         | 9 by 8            | 4.08 ps, 1.65 %     | 9 by 8            | 12.01 ps, 1.56 %    |
 
 The grid of dfxtp_1 is the clock transition by the load. Every check of a
@@ -454,22 +465,22 @@ The capacitances of the datasheet run are given below, rise and fall.
 
 | Cell    | Pin | tt_025C_1v80         | tt_025C_1v40         |
 |---------|-----|----------------------|----------------------|
-| inv_1   | A   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.914 fF   |
-| buf_1   | A   | 1.641 fF, 1.640 fF   | 1.530 fF, 1.529 fF   |
-| nand2_1 | A   | 2.057 fF, 2.056 fF   | 1.916 fF, 1.914 fF   |
-| nand2_1 | B   | 2.022 fF, 1.998 fF   | 1.874 fF, 1.846 fF   |
-| nor2_1  | A   | 2.025 fF, 2.024 fF   | 1.878 fF, 1.876 fF   |
-| nor2_1  | B   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.915 fF   |
-| xor2_1  | A   | 3.846 fF, 3.815 fF   | 3.557 fF, 3.519 fF   |
-| xor2_1  | B   | 3.314 fF, 3.360 fF   | 3.140 fF, 3.139 fF   |
-| xnor2_1 | A   | 3.817 fF, 3.793 fF   | 3.522 fF, 3.493 fF   |
-| xnor2_1 | B   | 3.438 fF, 3.461 fF   | 3.214 fF, 3.224 fF   |
+| inv_1   | A   | 2.057 fF, 2.056 fF   | 1.914 fF, 1.914 fF   |
+| buf_1   | A   | 1.641 fF, 1.641 fF   | 1.529 fF, 1.529 fF   |
+| nand2_1 | A   | 2.057 fF, 2.056 fF   | 1.915 fF, 1.914 fF   |
+| nand2_1 | B   | 2.022 fF, 1.998 fF   | 1.874 fF, 1.845 fF   |
+| nor2_1  | A   | 2.025 fF, 2.024 fF   | 1.877 fF, 1.876 fF   |
+| nor2_1  | B   | 2.057 fF, 2.056 fF   | 1.914 fF, 1.914 fF   |
+| xor2_1  | A   | 3.847 fF, 3.816 fF   | 3.556 fF, 3.518 fF   |
+| xor2_1  | B   | 3.314 fF, 3.360 fF   | 3.138 fF, 3.138 fF   |
+| xnor2_1 | A   | 3.817 fF, 3.793 fF   | 3.522 fF, 3.492 fF   |
+| xnor2_1 | B   | 3.437 fF, 3.461 fF   | 3.213 fF, 3.223 fF   |
 | maj3_1  | A   | 1.996 fF, 1.963 fF   | 1.850 fF, 1.809 fF   |
-| maj3_1  | B   | 2.168 fF, 2.145 fF   | 2.029 fF, 2.001 fF   |
-| maj3_1  | C   | 2.114 fF, 2.077 fF   | 1.970 fF, 1.925 fF   |
-| a21oi_1 | A1  | 2.024 fF, 2.023 fF   | 1.877 fF, 1.876 fF   |
+| maj3_1  | B   | 2.168 fF, 2.145 fF   | 2.028 fF, 2.000 fF   |
+| maj3_1  | C   | 2.114 fF, 2.077 fF   | 1.969 fF, 1.925 fF   |
+| a21oi_1 | A1  | 2.024 fF, 2.024 fF   | 1.876 fF, 1.875 fF   |
 | a21oi_1 | A2  | 1.989 fF, 1.965 fF   | 1.836 fF, 1.806 fF   |
-| a21oi_1 | B1  | 2.057 fF, 2.056 fF   | 1.915 fF, 1.915 fF   |
+| a21oi_1 | B1  | 2.057 fF, 2.056 fF   | 1.914 fF, 1.914 fF   |
 | o21ai_0 | A1  | 1.286 fF, 1.271 fF   | 1.189 fF, 1.171 fF   |
 | o21ai_0 | A2  | 1.306 fF, 1.291 fF   | 1.213 fF, 1.195 fF   |
 | o21ai_0 | B1  | 1.332 fF, 1.331 fF   | 1.243 fF, 1.242 fF   |
@@ -491,7 +502,7 @@ are given below.
 | tt_025C_1v80 | delay | 0.26 %          | 3.76 %              |
 | tt_025C_1v80 | slew  | 0.66 %          | 2.84 %              |
 | tt_025C_1v40 | delay | 0.43 %          | 3.12 %              |
-| tt_025C_1v40 | slew  | 0.80 %          | 3.31 %              |
+| tt_025C_1v40 | slew  | 0.80 %          | 3.30 %              |
 
 The largest difference between grid points, 3.76 %, is xnor2_1 B to Y when
 !A, cell_fall at 572.3 ps and 1.58 fF (69.78 ps against 72.50 ps). At
@@ -523,8 +534,8 @@ results of the datasheet run are given below.
 |------------------------------------------|--------------------|-----------|------------|
 | inv_1 cell_rise                          | 50.00 ps, 4.40 fF  | 65.29 ps  | 65.29 ps   |
 | inv_1 cell_fall                          | 50.00 ps, 4.40 fF  | 38.23 ps  | 38.24 ps   |
-| inv_1 rise_capacitance                   | 50.00 ps, 4.40 fF  | 2.0572 fF | 2.0568 fF  |
-| inv_1 fall_capacitance                   | 50.00 ps, 4.40 fF  | 2.0559 fF | 2.0563 fF  |
+| inv_1 rise_capacitance                   | 50.00 ps, 4.40 fF  | 2.0566 fF | 2.0568 fF  |
+| inv_1 fall_capacitance                   | 50.00 ps, 4.40 fF  | 2.0561 fF | 2.0563 fF  |
 | xor2_1 B to X when A, cell_rise          | 10.77 ps, 2.13 fF  | 78.84 ps  | 78.85 ps   |
 | xor2_1 A to X when B, cell_fall          | 997.4 ps, 0.97 fF  | 85.42 ps  | 88.53 ps   |
 
@@ -620,57 +631,54 @@ measures its corner's k on an inv_1 chain. The netlists stay in build/map.
 
 ### 8.7 Cost
 
-The run counts and times of the datasheet run are given below.
+The run counts and times of the datasheet run are given below. Its jobs ran
+six at a time on eight cores, beside two other single-thread runs.
 
-| Job                  | Cell transients | Chain transients | CPU     | Model loads | Peak memory |
-|----------------------|-----------------|------------------|---------|-------------|-------------|
-| inv_1.025C           | 388             | 3                | 48.7 s  | 9.9 s       | 78.0 MB     |
-| buf_1.025C           | 326             | 3                | 75.5 s  | 10.3 s      | 78.7 MB     |
-| nand2_1.025C         | 692             | 3                | 109.6 s | 9.8 s       | 79.1 MB     |
-| xor2_1.025C          | 1344            | 3                | 566.8 s | 10.0 s      | 80.9 MB     |
-| dfxtp_1.tt_025C_1v80 | 2540            | 2                | 419.7 s | 10.0 s      | 131.4 MB    |
-| dfxtp_1.tt_025C_1v40 | 3343            | 2                | 736.0 s | 9.3 s       | 187.2 MB    |
+| Job                  | Cell transients | Chain transients | CPU      | Model loads | Peak memory |
+|----------------------|-----------------|------------------|----------|-------------|-------------|
+| inv_1.025C           | 430             | 3                | 45.5 s   | 7.0 s      | 78.6 MB |
+| buf_1.025C           | 366             | 3                | 54.0 s   | 6.8 s      | 80.4 MB |
+| nand2_1.025C         | 750             | 3                | 77.5 s   | 6.9 s      | 79.4 MB |
+| nor2_1.025C          | 830             | 3                | 104.2 s  | 6.3 s      | 82.2 MB |
+| xor2_1.025C          | 1472            | 3                | 303.5 s  | 6.3 s      | 81.6 MB |
+| xnor2_1.025C         | 1502            | 3                | 354.9 s  | 9.3 s      | 82.2 MB |
+| maj3_1.025C          | 2218            | 3                | 832.3 s  | 9.6 s      | 86.7 MB |
+| a21oi_1.025C         | 2004            | 3                | 341.5 s  | 9.5 s      | 82.7 MB |
+| o21ai_0.025C         | 1884            | 3                | 255.5 s  | 9.6 s      | 83.1 MB |
+| dfxtp_1.tt_025C_1v80 | 2734            | 2                | 499.7 s  | 9.4 s      | 138.8 MB |
+| dfxtp_1.tt_025C_1v40 | 3350            | 2                | 797.0 s  | 9.2 s      | 187.7 MB |
 
 The transients of the two dfxtp_1 jobs are split by stage below. Every
-constraint transient is one trial, and the 616 searches of the two jobs took
-8 to 14 trials, 8.9 on average.
+constraint transient is one trial, and the 640 searches of the two jobs took
+8 to 14 trials, 8.8 on average.
 
 | Stage            | tt_025C_1v80 | tt_025C_1v40 |
 |------------------|--------------|--------------|
 | Pin charge       | 2            | 2            |
-| Clock to output  | 183          | 180          |
-| Setup            | 994          | 1314         |
-| Hold             | 976          | 1408         |
+| Clock to output  | 203          | 200          |
+| Setup            | 1083         | 1308         |
+| Hold             | 1061         | 1401         |
 | Noise floor      | 16           | 16           |
 | Pulse width      | 369          | 423          |
 
-`.ci/run` on clean clones, limited to 2 cores with taskset on 2026-12-20,
-took the times below. Commit cbc43b2 is the last without a register, and
-commit c4dc377 adds dfxtp_1. The characterisation of c4dc377 ran 8,633 cell
-transients and 16 chain transients in 2,015.3 s of job CPU time, against
-2,750 and 12 in 703.2 s for cbc43b2. Its test step runs `make offgrid`, 224
-and 238 trials in 53.6 s and 67.0 s at the two corners, and the three
-dfxtp_1 plain-deck checks (128.1 s), and its `signoff run` plants the fault
-twice (168 s).
+The CI sample is the datapath set, ten cells at tt_025C_1v80 and
+tt_025C_1v40 (Section 7). `.ci/run` on clean clones, limited to 2 cores with
+taskset on 2026-12-20, took the times below. Commit bb2275f holds the five
+cells of the previous release, and commit 42b82c4 adds nor2_1, xnor2_1,
+maj3_1, a21oi_1 and o21ai_0 and the registered designs.
 
-| Step          | cbc43b2 wall | cbc43b2 CPU | c4dc377 wall | c4dc377 CPU | c4dc377 peak memory |
-|---------------|--------------|-------------|--------------|-------------|---------------------|
-| build         | 188.8 s      | 351.0 s     | 205.5 s      | 398.6 s     | 636 MB              |
-| characterise  | 542.2 s      | 703.9 s     | 1367.8 s     | 2016.1 s    | 192 MB              |
-| map           | 1.3 s        | 1.7 s       | 1.2 s        | 1.8 s       | 38 MB               |
-| test          | 32.1 s       | 62.6 s      | 189.7 s      | 307.1 s     | 87 MB               |
-| signoff       | 9.0 s        | 14.3 s      | 179.2 s      | 199.5 s     | 363 MB              |
+| Step          | bb2275f wall | 42b82c4 wall | 42b82c4 CPU |
+|---------------|--------------|--------------|-------------|
+| build         | 205 s        | 187.9 s      | 358.2 s     |
+| characterise  | 892 s        | 1825.1 s     | 3628.1 s    |
+| map           | 1 s          | 1.4 s        | 2.1 s       |
+| traces        | 0.6 s        | 0.4 s        | 0.5 s       |
+| test          | 175 s        | 206.8 s      | 335.9 s     |
+| signoff       | 174 s        | 218.4 s      | 262.5 s     |
+| whole run     | 24 min 12 s  | 40 min 45 s  |             |
 
-The whole `.ci/run` of c4dc377 took 32 min 28 s. In that run make started
-the dfxtp_1 job of tt_025C_1v40, the longest (759.3 s), after the four
-combinational jobs and the other dfxtp_1 job, so one core worked alone at
-the end. make now starts the register jobs first, from the lowest supply,
-then the combinational cells from the end of the list.
-
-The xor2_1 job takes 0.42 s per transient against 0.13 s for inv_1 in the
-datasheet run, and a dfxtp_1 trial 0.17 s at tt_025C_1v80 and 0.22 s at
-tt_025C_1v40. A job's memory stays under 190 MB, well below the 0.8 GB
-budgeted for a characterisation job.
+A job's memory stays under 190 MB, well below the 0.8 GB budgeted for a
+characterisation job.
 
 ## 9. Operand traces
 
