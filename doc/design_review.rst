@@ -371,7 +371,8 @@ machine.
      - test_measure.cc (MaxStep, RampGuard and StepChange cases just past
        each limit), Session.PulseCornersAreTimePoints,
        Session.TransientPointLimit, JobChain.SyntheticFactorOf2000NeedsItsEstimate;
-       `make lowvdd` with its step check, reported in doc/results.
+       `make lowvdd` with its step check, reported in Time Step and Slew
+       Grid at Falling Supply.
 
 3. Cases from the second review
 ===============================

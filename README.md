@@ -92,7 +92,7 @@ stand in signoff/pending, which CI prints.
 | src/map     | mapping: Yosys and ABC runs and their judgement        |
 | rtl/        | registered datapaths (adder8, xor8)                     |
 | synth/      | Yosys script templates of the mapping and its equivalence proof |
-| doc/        | datasheet, design review table, Liberty sample          |
+| doc/        | datasheet, design review table, Liberty sample, reports of runs outside CI (results/) |
 
 ## 5. Mapping
 
@@ -196,7 +196,8 @@ same file byte for byte.
 tt_025C_0v70 and tt_025C_0v60 into build/lowvdd/, outside every library set,
 with the first and last slew rows of every grid run again at half the step
 (`--step-check`). It shows the time step and the slew index at falling
-supply, and its report is doc/results/low_vdd_method.md. The jobs run the
+supply, and its report is Time Step and Slew Grid at Falling Supply, in
+doc/results. The jobs run the
 command below, whose other options are these.
 
 ```

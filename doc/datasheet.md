@@ -9,9 +9,9 @@ each arc's tables and each input's capacitance, and writes one Liberty cell
 group per corner. make merges the groups of a library set into one library per corner,
 and `signoff` re-simulates the result.
 
-The figures in Section 8 come from the run `make datapath` on the 8 cores of
-this machine, of 2026-12-20, on this repository's sources with the ten cells
-of the datapath set (the "datasheet run"), and from `signoff run
+The figures in Section 8 come from the run `make datapath` on 6 of the 8
+cores of this machine, of 2026-12-20, on the sources of commit 177536e with
+the ten cells of the datapath set (the "datasheet run"), and from `signoff run
 signoff/datapath.toml`, `make offgrid`, `make map` and the flow checks on its
 output the same day.
 
@@ -86,7 +86,8 @@ bound, at most twice, and fails if the bound still moves.
 
 `acvex char --step-check` runs the first and the last slew row of every
 final grid again at half the step that each point took, with twice the
-guard's breakpoints. A delay or slew that
+guard's breakpoints. The report Time Step and Slew Grid at Falling Supply
+gives its results for inv_1 and xor2_1 down to 0.6 V. A delay or slew that
 moves by more than 0.5 % and more than 0.1 ps fails the job, and the largest
 move of each arc is recorded in its summary.
 
