@@ -665,18 +665,24 @@ constraint transient is one trial, and the 640 searches of the two jobs took
 The CI sample is the datapath set, ten cells at tt_025C_1v80 and
 tt_025C_1v40 (Section 7). `.ci/run` on clean clones, limited to 2 cores with
 taskset on 2026-12-20, took the times below. Commit bb2275f holds the five
-cells of the previous release, and commit 42b82c4 adds nor2_1, xnor2_1,
-maj3_1, a21oi_1 and o21ai_0 and the registered designs.
+cells of the previous release, commit 42b82c4 adds nor2_1, xnor2_1, maj3_1,
+a21oi_1 and o21ai_0 and the registered designs, and commit 9d484a9 adds the
+step rule, the slew index and the guard of Sections 1 and 3. Its test step
+also holds the equivalence proofs of both designs on both libraries.
 
-| Step          | bb2275f wall | 42b82c4 wall | 42b82c4 CPU |
-|---------------|--------------|--------------|-------------|
-| build         | 205 s        | 187.9 s      | 358.2 s     |
-| characterise  | 892 s        | 1825.1 s     | 3628.1 s    |
-| map           | 1 s          | 1.4 s        | 2.1 s       |
-| traces        | 0.6 s        | 0.4 s        | 0.5 s       |
-| test          | 175 s        | 206.8 s      | 335.9 s     |
-| signoff       | 174 s        | 218.4 s      | 262.5 s     |
-| whole run     | 24 min 12 s  | 40 min 45 s  |             |
+| Step          | bb2275f wall | 42b82c4 wall | 42b82c4 CPU | 9d484a9 wall | 9d484a9 CPU |
+|---------------|--------------|--------------|-------------|--------------|-------------|
+| build         | 205 s        | 187.9 s      | 358.2 s     | 204.1 s      | 392.4 s     |
+| characterise  | 892 s        | 1825.1 s     | 3628.1 s    | 1917.0 s     | 3830.6 s    |
+| map           | 1 s          | 1.4 s        | 2.1 s       | 1.6 s        | 2.1 s       |
+| traces        | 0.6 s        | 0.4 s        | 0.5 s       | 0.5 s        | 0.6 s       |
+| test          | 175 s        | 206.8 s      | 335.9 s     | 264.7 s      | 419.6 s     |
+| signoff       | 174 s        | 218.4 s      | 262.5 s     | 216.1 s      | 258.2 s     |
+| whole run     | 24 min 12 s  | 40 min 45 s  |             | 43 min 28 s  |             |
+
+The whole run of 9d484a9 stays under the 45 minutes of the CI budget by
+1.5 minutes, so the next cell added to the sample has to come with a cut of
+whole cells at a corner.
 
 A job's memory stays under 190 MB, well below the 0.8 GB budgeted for a
 characterisation job.
