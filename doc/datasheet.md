@@ -680,9 +680,11 @@ also holds the equivalence proofs of both designs on both libraries.
 | signoff       | 174 s        | 218.4 s      | 262.5 s     | 216.1 s      | 258.2 s     |
 | whole run     | 24 min 12 s  | 40 min 45 s  |             | 43 min 28 s  |             |
 
-The whole run of 9d484a9 stays under the 45 minutes of the CI budget by
-1.5 minutes, so the next cell added to the sample has to come with a cut of
-whole cells at a corner.
+A second `.ci/run` of the same sources (commit ffca728, which changes only
+this section) took 49 min 5 s, with 2153.4 s of characterisation and
+4259.5 s of its CPU, 11 % more CPU than the first for the same work. The
+45 minutes of the CI budget are therefore not held, and the sample is to be
+cut by whole cells at a corner. That cut stands in signoff/pending.
 
 A job's memory stays under 190 MB, well below the 0.8 GB budgeted for a
 characterisation job.
