@@ -221,7 +221,7 @@ TEST(MapRun, LogicOnlyLibraryFails)
   EXPECT_FALSE(fs::exists(folder + "/summary.json"));
 }
 
-// A design that places a kit cell outside the library by hand
+// A design whose RTL instantiates a kit cell that the library lacks
 TEST(MapRun, CellOutsideTheSetFails)
 {
   std::string folder = freshFolder("outside_cell");
@@ -248,10 +248,15 @@ TEST(MapEquivalence, MiswiredRegisterFails)
   std::string folder = freshFolder("equiv_miswired");
   MapOptions options = optionsFor(casePath("map_logic_registers.lib"), folder);
   options.designs = {"xor8"};
+  std::string design = readText(sourcePath("rtl/xor8.v"));
+  std::string wiring = "a_q    <= a;";
+  ASSERT_NE(design.find(wiring), std::string::npos);
+  design.replace(design.find(wiring), wiring.size(), "a_q    <= {a[7:1], a[1]};");
+  std::ofstream(folder + "/xor8_miswired.v") << design;
   std::string script = readText(sourcePath("synth/map.ys"));
   std::string read = "read_verilog {rtl}";
   script.replace(script.find(read), read.size(),
-                 "# {rtl}\nread_verilog " + casePath("xor8_miswired.v"));
+                 "# {rtl}\nread_verilog " + folder + "/xor8_miswired.v");
   options.script = folder + "/miswired.ys";
   std::ofstream(options.script) << script;
   std::string message = mapErrorOf([&] { runMapCheck(options); });

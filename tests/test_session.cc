@@ -128,6 +128,29 @@ TEST(Session, PwlAlterAndItsLengthLimit)
   EXPECT_THROW(session.alterPwl("vp", {{0.0, 0.0}}), SpiceError);
 }
 
+// Two sources take 80 corners after the one at time 0, in order; one more
+// corner is refused. A source left without corners stays flat.
+TEST(Session, GuardSpreadOverSourcesAndItsCapacity)
+{
+  SpiceSession session;
+  session.load({"* guard", "vg1 g1 0 pwl(0 0 1 0)", "rg1 g1 0 1meg", "vg2 g2 0 pwl(0 0 1 0)",
+                "rg2 g2 0 1meg", "vg3 g3 0 pwl(0 0 1 0)", "rg3 g3 0 1meg", ".end"});
+  std::vector<std::pair<double, double>> corners{{0.0, 0.0}};
+  for (int i = 1; i <= 80; i++)
+    corners.push_back({i * 10e-12, i % 2});
+  EXPECT_NO_THROW(session.alterGuard({"vg1", "vg2"}, corners, 1e-9));
+  corners.push_back({810e-12, 1.0});
+  EXPECT_THROW(session.alterGuard({"vg1", "vg2"}, corners, 1e-9), SpiceError);
+
+  corners.resize(41);
+  session.alterGuard({"vg1", "vg2", "vg3"}, corners, 1e-9);
+  Waveforms wave = session.transient(1e-12, 1e-9, 1e-12, {"g1", "g2", "g3"});
+  EXPECT_NEAR(sampleAt(wave.time, wave["g1"], 10e-12), 1.0, 1e-9);
+  EXPECT_NEAR(sampleAt(wave.time, wave["g1"], 400e-12), 0.0, 1e-9);
+  EXPECT_NEAR(sampleAt(wave.time, wave["g2"], 400e-12), 0.0, 1e-9);
+  EXPECT_NEAR(sampleAt(wave.time, wave["g3"], 400e-12), 0.0, 1e-9);
+}
+
 // Just past the point limit the run is refused before it starts.
 TEST(Session, TransientPointLimit)
 {

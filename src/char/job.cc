@@ -121,25 +121,23 @@ struct PointResult
 };
 
 // This process and its finished chain child
-double cpuSeconds()
-{
-  double seconds = 0.0;
-  for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-    rusage usage{};
-    getrusage(who, &usage);
-    seconds += usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 +
-               usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
-  }
-  return seconds;
-}
-
-// This process alone
-double processSeconds()
+// CPU of this process alone (RUSAGE_SELF) or of its finished children
+double usageSeconds(int who)
 {
   rusage usage{};
-  getrusage(RUSAGE_SELF, &usage);
+  getrusage(who, &usage);
   return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
          usage.ru_stime.tv_usec * 1e-6;
+}
+
+double cpuSeconds()
+{
+  return usageSeconds(RUSAGE_SELF) + usageSeconds(RUSAGE_CHILDREN);
+}
+
+double processSeconds()
+{
+  return usageSeconds(RUSAGE_SELF);
 }
 
 // Peak resident memory of this process since the last reset, from

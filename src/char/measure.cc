@@ -247,8 +247,9 @@ std::vector<std::pair<double, double>> rampGuard(
         !std::isfinite(start + length) || divisions < 2 || !(window >= 0.0) ||
         !std::isfinite(window) || window_points < 0) {
       std::ostringstream message;
-      message << "ramp guard: ramp at " << start << " s of " << length
-              << " s does not follow the one before it";
+      message << "ramp guard: ramp at " << start << " s of " << length << " s after "
+              << previous_end << " s, " << divisions << " divisions, window " << window
+              << " s of " << window_points << " points";
       throw MeasureError(message.str());
     }
     for (int i = 1; i < divisions; i++) {

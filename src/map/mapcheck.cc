@@ -344,16 +344,16 @@ void checkEquivalenceLog(const std::string &text, const std::string &design,
   if (std::optional<LogLine> problem = findYosysProblem(text, first_line))
     throw MapError(locate(log_name, problem->number) + ": " + design + ": " + problem->text);
   int number = first_line;
+  bool proven = false;
   for (const std::string &line : splitLines(text)) {
     if (line.find("FAIL") != std::string::npos)
       throw MapError(locate(log_name, number) + ": " + design + " differs from its RTL: " +
                      line);
+    proven = proven || line.find("Induction step proven: SUCCESS!") != std::string::npos;
     number++;
   }
-  for (const std::string &line : splitLines(text)) {
-    if (line.find("Induction step proven: SUCCESS!") != std::string::npos)
-      return;
-  }
+  if (proven)
+    return;
   throw MapError(log_name + ": " + design + ": no induction proof after line " +
                  std::to_string(first_line) + ", so its equivalence with the RTL is undecided");
 }
