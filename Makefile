@@ -20,8 +20,11 @@ endif
 # ----------------------------------------------------------------------------
 # library sets
 
+# The default corner list is the CI sample. The datapath set's other corner
+# is built outside CI with DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40" and
+# signed off by signoff/datapath_1v40.toml.
 DATAPATH_CELLS   := inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1 maj3_1 a21oi_1 o21ai_0 dfxtp_1
-DATAPATH_CORNERS := tt_025C_1v80 tt_025C_1v40
+DATAPATH_CORNERS ?= tt_025C_1v80
 REGISTER_CELLS   := dfxtp_1
 
 # Temperature field of a corner name (025C), and the corners at it
@@ -195,7 +198,8 @@ $(OFFGRID_CHECKS): offgrid-%:
 	  --header $(BUILD)/kit/header.json --corners $(word 2,$(subst ., ,$*)) \
 	  --run $(BUILD)/offgrid/$* --library $(BUILD)/lib/datapath \
 	  --netlist $(BUILD)/netlist/$(KIT)__$(word 1,$(subst ., ,$*)).spice \
-	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice --pending signoff/pending
+	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice --pending signoff/pending \
+	  --points tests/cases/review_points.txt
 
 # ----------------------------------------------------------------------------
 # mapping: the registered designs on every written library

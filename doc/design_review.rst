@@ -9,11 +9,16 @@ acvex Design Review
 1. Findings on the plan
 =======================
 
-The findings below come from the review of the plan held before any design
-work, which looked for failures in ordinary operation, limits and errors, and
-budgets. Each finding states the failing case, the change made to the design
-and the test or run that covers it. Where the part is not built yet, the
-column names the part that will carry the test, and the part stands in
+The findings below come from the reviews of the plan. R1 to R10 come from
+the review held before any design work, which looked for failures in ordinary
+operation, limits and errors, and budgets, and R11 from a measurement taken
+again after it. R12 to R16 come from the review of the second turn's changes
+to the characteriser, and R17 to R21 from the review of the calculator's
+changes after the feasibility trial. R22 to R24 come from measurements of the
+landed characteriser in the third turn and the review of the plan changed by
+them. Each finding states the failing case, the change made to the design and
+the test or run that covers it. Where the part is not built yet, the column
+names the part that will carry the test, and the part stands in
 signoff/pending.
 
 .. list-table::
@@ -47,9 +52,11 @@ signoff/pending.
      - Constraint tables of 3 by 3 points miss linear interpolation by 23 ps
        to 28 ps in the last interval of dfxtp_1 setup.
      - high
-     - A fixed clock-slew index holding 50 ps, a data-slew index refined to
-       3 ps up to 8 added points, absolute time-step bounds and a measured noise
-       floor. An arc that misses is left out and listed.
+     - A clock-slew index holding 50 ps, a data-slew index refined to 3 ps
+       up to 8 added points, absolute time-step bounds and a measured noise
+       floor. An arc that misses is left out and listed. The clock index was
+       later extended and refined as well (R22), and the noise floor taken
+       at half the step (R24).
      - Built with dfxtp_1. The refinement rule is tested just past 3 ps and
        the noise-floor rule just past 1 ps (test_constraint.cc), and
        `make offgrid` searches every setup, hold and pulse width table of
@@ -181,6 +188,114 @@ signoff/pending.
        and 2,000). Random off-grid points at the lowest ladder corner come
        with the ladder (acvex:corners:ladder).
 
+   * - R17
+     - The replay settled the trial's period 4 % to 8 % short of ngspice
+       (0.909 ns to 0.956 ns against 0.99 ns), so a reference check at
+       nominal would fail on every run. The period search also used the
+       held-out permutation, which only the gates may see.
+     - high
+     - The replay's period comes from the training and correlated traces
+       only. It is then confirmed at transistor level on the operations
+       with the least replay slack, each run with its predecessor, and
+       raised by bisection in ngspice until no bit is wrong.
+     - Not built yet (acvex:calc, acvex:ref). The nominal reference run on
+       the least-slack operations at the held period must give no errors.
+   * - R18
+     - A capture window of twice the relaxed clock-to-output ignores when Q
+       is read. At 1.2 V (k = 3.18) a Q arriving at 1.36 ns passes while it
+       is read at about 1.0 ns, so the replay reports a new value that the
+       transistor level still shows as old.
+     - high
+     - The capture table holds the flip offset and the clock-to-output
+       against the data offset, and the replay compares Q's arrival with
+       the observation time. This replaces the stale-Q rule of R10.
+     - Not built yet (acvex:capture, acvex:calc). Missed and false
+       captures are counted against the D and Q that the reference saves
+       (acvex:ref).
+   * - R19
+     - Once the replay captures through its own table, a wrong-Vdd fault on
+       that lookup meets no check (dropping the whole setup moved the
+       trial's AAERD only from 3.2 to 5.2 points), and the reference saved
+       Q but not D.
+     - high
+     - The capture tables are held off the grid to 3 ps, and the reference
+       saves the D of every output register. The wrong-Vdd patch is planted
+       on the capture lookup as a second fault entry, caught by the flip
+       offset at the worst endpoint against a direct search.
+     - Not built yet (acvex:faults:wrong_vdd_capture,
+       acvex:faults:wrong_vdd_setup, acvex:capture). Both wrong-Vdd fault
+       entries must be caught in `signoff run`.
+   * - R20
+     - The XOR unit's held period is close to twice dfxtp_1's pulse width
+       (0.17 ns high and 0.21 ns low in the kit's own library). A freeze
+       rule on min_pulse_width (10 % push-out) freezes every register one
+       ladder step below nominal and gives about 50 % errors on every bit,
+       while a slightly shorter phase still captures at transistor level.
+     - high
+     - The freeze rule of R10 uses the shortest capturing pulse from the
+       capture table instead of min_pulse_width.
+     - Not built yet (acvex:calc, acvex:capture). The XOR unit's error
+       rates one step below nominal are compared with the reference
+       (acvex:ref).
+   * - R21
+     - The plan's budget left out the capture tables (about 48 searches and
+       480 runs per register and corner) and a period check on every CI
+       trace (about 2,900 operations, 97 min of CPU), which would take CI
+       past 60 minutes.
+     - medium
+     - The capture tables are counted, and CI confirms the period on the
+       least-slack operations only.
+     - Not built yet (acvex:capture, acvex:calc). The step times of
+       `.ci/run` on a clean clone will show the cost, and CI already stands
+       over its budget (acvex:ci:budget).
+
+   * - R22
+     - The constraint clock index stopped at 150 ps, while CLK's
+       max_transition is the CLK-to-Q table's last slew (1.5 ns at
+       nominal). At a 500 ps clock OpenSTA read a setup 28.5 ps optimistic
+       for a rising D and 43 ps for a falling D, with no warning. The fixed
+       clock axis also missed by 3.26 ps at 1.4 V (hold, 142 ps clock,
+       278 ps data).
+     - high
+     - The clock index reaches the CLK-to-Q table's last slew at each corner
+       and keeps 50 ps, as case S2 asked. The clock axis is refined at
+       interval centres to 3 ps like the data axis, and the writer refuses
+       a clock whose max_transition lies past its tables.
+     - test_constraint.cc (ConstraintClockIndex.ReachesTheLastClockTransitionAndKeeps50ps
+       at a last slew of 2.68 ns, ConstraintRefine.ClockAxisRefinedLikeTheDataAxis,
+       ConstraintRefine.ClockMissOnOneDataColumnSplits), test_merge.cc
+       (Writer.ClockMaxTransitionWithinItsConstraintTables), the flow check
+       HandCheck.RegisterSetupAtSlowClock (a plain deck at a 500 ps clock,
+       with a bound that the 28.5 ps found would fail), and `make offgrid`
+       in the new clock intervals and at the review point of
+       tests/cases/review_points.txt.
+   * - R23
+     - The refinement checked the last slew interval on the lightest load
+       column only. o21ai_0 B1 to Y when A1&A2 cell_fall missed by 5.9 % at
+       1,239 ps and 1.09 fF on the second column, where the delay falls with
+       the slew.
+     - medium
+     - The centre of the last slew interval is checked on every load
+       column, beside the checks of row D6.
+     - test_grid.cc (Grid.FallOnSecondColumnMissesOnlyThere,
+       Grid.FallOnSecondColumnSplitsLastSlewInterval,
+       Grid.FallOnSecondColumnJustPastTolerance), on a synthetic table whose
+       delay falls with the slew on the second load column only, and the
+       review point as the flow check
+       ReviewPoints.O21aiB1FallAtSlowSlewSecondColumn against a plain deck.
+   * - R24
+     - The noise floor shifted the whole stimulus and the step guard moved
+       with it, so the check moved a result by 0.0005 ps at most and could
+       not fail, while halving the guard moved a clock-to-output by
+       1.69 ps.
+     - medium
+     - The noise floor is the change of one setup search when the step
+       guard's spacing and the outer step are both halved.
+     - test_constraint.cc (NoiseFloor.MeasuresTheStepNotAShift), on a
+       search whose result moves by 1.69 ps when the step is halved, which
+       must fail the floor, and on one that moves only when shifted, which
+       must not.
+
 2. Changes made while building
 ==============================
 
@@ -264,7 +379,7 @@ machine.
      - Each table is checked at the centre of every load interval on the
        slowest slew row and of every slew interval on the lightest load
        column, beside the last-interval and centre checks, 17 checks on a
-       grid of 8 by 8.
+       grid of 8 by 8 (23 since R23).
      - test_grid.cc (Grid.CheckPointsEightByEight), test_refine.cc
        (Refine.BumpInFirstSlewIntervalForcesRefinement,
        Refine.BumpInFirstLoadIntervalForcesRefinement,
@@ -401,7 +516,7 @@ the plan as written.
      - The related-pin index reaches the largest clock slew of the CLK-to-Q
        table at each corner and keeps 50 ps, and the off-grid check covers the
        new intervals.
-     - Not built yet (acvex:constraints:clock_slew).
+     - Built (R22).
    * - S3
      - The starting register state is undefined, and below about 1.0 V it
        decides every observed bit.

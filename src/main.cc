@@ -46,8 +46,10 @@ const char *const usage_text =
   "  offgrid --cell CELL.lib --header HEADER.json --corners C1,C2 --run DIR\n"
   "          --library DIR --netlist CELL.spice --chain-netlist INV.spice\n"
   "          [--deck decks/register.sp] [--pending PENDING] [--seed N]\n"
+  "          [--points POINTS]\n"
   "      direct setup, hold and pulse width searches at off-grid points of the\n"
-  "      register's tables in DIR/CORNER.lib, bound 3 ps; exits 1 on a miss\n"
+  "      register's tables in DIR/CORNER.lib, and at the review points of\n"
+  "      POINTS, bound 3 ps; exits 1 on a miss\n"
   "  merge --set SET --corner CORNER --head HEAD.lib --fragments DIR\n"
   "        --cells CELL1,CELL2 --pending PENDING --out LIB\n"
   "      one library of a set from its header and the cells' fragments\n"
@@ -176,7 +178,7 @@ int characterise(int argc, char **argv, bool offgrid)
   std::vector<std::string> known{"cell", "chain-cell", "header", "corners", "run",
                                  "netlist", "chain-netlist", "deck", "chain-deck", "kit",
                                  "k-estimates"};
-  for (const char *name : offgrid ? std::vector<const char *>{"library", "pending", "seed"}
+  for (const char *name : offgrid ? std::vector<const char *>{"library", "pending", "seed", "points"}
                                   : std::vector<const char *>{"lib"})
     known.push_back(name);
   auto options = parseOptions(argc, argv, known,
@@ -206,6 +208,7 @@ int characterise(int argc, char **argv, bool offgrid)
     job.library_folder = job.run_folder;
     job.offgrid_library = required(options, "library");
     job.pending = options.count("pending") ? options["pending"] : "";
+    job.review_points = options.count("points") ? options["points"] : "";
     if (options.count("seed")) {
       char *end = nullptr;
       job.offgrid_seed = std::strtoull(options["seed"].c_str(), &end, 10);

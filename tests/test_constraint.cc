@@ -4,7 +4,9 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <functional>
 #include <limits>
 
 #include "char/constraint.h"
@@ -114,6 +116,135 @@ TEST(SearchBoundary, NeverTriesUnderTheLeastOffset)
                SearchError);
 }
 
+// Interpolating search on synthetic clock-to-output curves
+
+// Clock-to-output against the offset: Q does not flip under `flip`, and the
+// trial passes where it is at most 1.10 times `relaxed`
+struct Curve
+{
+  std::function<double(double offset)> clock_to_output;
+  double relaxed;
+  double flip;
+  int calls = 0;
+  TrialScore operator()(double offset)
+  {
+    calls++;
+    TrialOutcome outcome;
+    outcome.captured = offset > flip;
+    outcome.clock_to_output = outcome.captured ? clock_to_output(offset) : 0.0;
+    return scoreTrial(outcome, relaxed);
+  }
+  bool passes(double offset)
+  {
+    calls++;
+    return offset > flip && clock_to_output(offset) <= push_out_limit * relaxed;
+  }
+};
+
+// tcq(x) = 300 ps (1 + 5 ps / (x - 50 ps)): 1.10 times 300 ps at 100 ps
+Curve convex()
+{
+  return {[](double x) { return 300 * ps * (1 + 5 * ps / (x - 50 * ps)); }, 300 * ps,
+          50 * ps};
+}
+
+SearchResult bySearch(Curve &curve, double low, double high, SearchLimits limits = {})
+{
+  return searchBoundary(std::ref(curve), scoreTarget(curve.relaxed), 0.5 * (low + high),
+                        high - low, limits);
+}
+
+SearchResult byBisection(Curve &curve, double low, double high)
+{
+  return searchBoundary([&](double x) { return curve.passes(x); }, 0.5 * (low + high),
+                        high - low);
+}
+
+TEST(InterpolatingSearch, ConvexCurveNoMoreTrialsThanBisection)
+{
+  Curve interpolated = convex();
+  SearchResult found = bySearch(interpolated, 60 * ps, 200 * ps);
+  Curve bisected = convex();
+  SearchResult halved = byBisection(bisected, 60 * ps, 200 * ps);
+  EXPECT_EQ(halved.trials, 12);
+  EXPECT_LE(found.trials, halved.trials);
+  EXPECT_LE(found.trials, 5);
+  EXPECT_GE(found.boundary, 100 * ps - 1e-18);
+  EXPECT_LE(found.boundary - found.failing, 0.25 * ps + 1e-18);
+  EXPECT_NEAR(found.boundary, halved.boundary, 0.25 * ps);
+}
+
+// A register-like curve, tcq = relaxed + 200 ps / (x - flip)^0.7 (x in ps),
+// whose boundary lies 25 ps past the flip: fewer trials
+// than bisection and the same boundary to the resolution, from either side
+TEST(InterpolatingSearch, FewerTrialsThanBisectionOnTheSameCurve)
+{
+  for (double flip : {12.0 * ps, 23.0 * ps}) {
+    auto shape = [flip](double x) {
+      return 210 * ps + 200 * ps * std::pow((x - flip) / ps, -0.7);
+    };
+    Curve interpolated{shape, 210 * ps, flip};
+    Curve bisected{shape, 210 * ps, flip};
+    SearchResult found = bySearch(interpolated, 0.0, 200 * ps);
+    SearchResult halved = byBisection(bisected, 0.0, 200 * ps);
+    EXPECT_LT(found.trials, halved.trials) << flip / ps;
+    EXPECT_NEAR(found.boundary, halved.boundary, 0.25 * ps);
+    EXPECT_LE(found.boundary - found.failing, 0.25 * ps + 1e-18);
+    Curve check{shape, 210 * ps, flip};
+    EXPECT_TRUE(check.passes(found.boundary));
+    EXPECT_FALSE(check.passes(found.failing));
+  }
+}
+
+// Flat at the relaxed delay, then steep over the last picosecond before Q
+// stops flipping: the scores mislead the interpolation, and the bisection
+// steps still close the bracket within bisection's count and a half
+TEST(InterpolatingSearch, FlatThenSteepCurve)
+{
+  auto shape = [](double x) {
+    return x > 41 * ps ? 250 * ps + 1e-3 * ps : 250 * ps + 40 * ps * (41 * ps - x) / ps + 1e-3 * ps;
+  };
+  Curve interpolated{shape, 250 * ps, 40 * ps};
+  Curve bisected{shape, 250 * ps, 40 * ps};
+  SearchResult found = bySearch(interpolated, 0.0, 160 * ps);
+  SearchResult halved = byBisection(bisected, 0.0, 160 * ps);
+  EXPECT_NEAR(found.boundary, halved.boundary, 0.25 * ps);
+  EXPECT_LE(found.boundary - found.failing, 0.25 * ps + 1e-18);
+  EXPECT_LE(found.trials, halved.trials + halved.trials / 2);
+}
+
+TEST(InterpolatingSearch, TrialCapAndUnbracketedBoundaryFail)
+{
+  // The convex curve needs 4 trials from 60 to 200 ps: a cap of 3 is just
+  // past it
+  Curve needed = convex();
+  int trials = bySearch(needed, 60 * ps, 200 * ps).trials;
+  SearchLimits short_cap;
+  short_cap.max_trials = trials - 1;
+  Curve capped = convex();
+  EXPECT_THROW(bySearch(capped, 60 * ps, 200 * ps, short_cap), SearchError);
+  short_cap.max_trials = trials;
+  Curve enough = convex();
+  EXPECT_NO_THROW(bySearch(enough, 60 * ps, 200 * ps, short_cap));
+
+  // Q never settles within 1.10 times the relaxed delay
+  Curve never{[](double) { return 400 * ps; }, 300 * ps, 50 * ps};
+  EXPECT_THROW(bySearch(never, 60 * ps, 200 * ps), SearchError);
+  EXPECT_EQ(never.calls, 40);
+}
+
+TEST(InterpolatingSearch, ScoreOfATrial)
+{
+  TrialOutcome late{true, 330 * ps};
+  EXPECT_NEAR(scoreTrial(late, 300 * ps).score, 1 / (30 * ps), 1e-3 / ps);
+  EXPECT_TRUE(scoreTrial(late, 300 * ps).passes);
+  EXPECT_NEAR(scoreTarget(300 * ps), 1 / (30 * ps), 1e-3 / ps);
+  EXPECT_EQ(scoreTrial(TrialOutcome{false, 0.0}, 300 * ps).score, 0.0);
+  EXPECT_FALSE(scoreTrial(TrialOutcome{false, 0.0}, 300 * ps).passes);
+  EXPECT_TRUE(std::isinf(scoreTrial(TrialOutcome{true, 299 * ps}, 300 * ps).score));
+  EXPECT_FALSE(scoreTrial(TrialOutcome{true, 330.1 * ps}, 300 * ps).passes);
+}
+
 TEST(SearchBoundary, RefusesABadBracket)
 {
   EXPECT_THROW(searchBoundary([](double) { return true; }, 0.0, 0.0), std::invalid_argument);
@@ -132,6 +263,9 @@ TEST(ConstraintRule, JustPastThreePicosecondsMisses)
   EXPECT_TRUE(missesConstraint(not_a_number, 100.0 * ps));
 }
 
+const ConstraintAxes setup_axes{"constrained_pin_transition", "related_pin_transition"};
+const ConstraintAxes pulse_axes{"related_pin_transition", ""};
+
 // Square in the data transition, in ps: 0.002 x^2 + clock
 Sampler curvedSetup(int *calls)
 {
@@ -147,7 +281,7 @@ TEST(ConstraintRefine, SplitsOnlyTheIntervalsThatMiss)
   int calls = 0;
   std::vector<double> data{5 * ps, 20 * ps, 40 * ps, 80 * ps};
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
-  RefinedTables tables = refineConstraintTables(data, clock, curvedSetup(&calls), 3 * ps, 8);
+  RefinedTables tables = refineConstraintTables(data, clock, curvedSetup(&calls), 3 * ps, 8, setup_axes);
 
   // Centre error of an interval [a, b] is 0.002 (b - a)^2 / 4 ps on the
   // rise table (half on fall): 0.11 ps at 5-20, 0.2 ps at 20-40 and 0.8 ps
@@ -157,7 +291,7 @@ TEST(ConstraintRefine, SplitsOnlyTheIntervalsThatMiss)
   EXPECT_EQ(tables.tables.at("rise_constraint").index2(), clock);
 
   std::vector<double> wide{5 * ps, 20 * ps, 40 * ps, 160 * ps};
-  RefinedTables refined = refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 8);
+  RefinedTables refined = refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 8, setup_axes);
   // 40-160: 7.2 ps at the centre, then 1.8 ps on each half
   std::vector<double> expected{5 * ps, 20 * ps, 40 * ps, 100 * ps, 160 * ps};
   ASSERT_EQ(refined.index1.size(), expected.size());
@@ -171,7 +305,7 @@ TEST(ConstraintRefine, OneAxisTablesWithAnEmptySecondIndex)
 {
   int calls = 0;
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
-  RefinedTables pulses = refineConstraintTables(clock, {}, curvedSetup(&calls), 3 * ps, 8);
+  RefinedTables pulses = refineConstraintTables(clock, {}, curvedSetup(&calls), 3 * ps, 8, pulse_axes);
   // 50-150: 5 ps at the centre on rise, then 1.25 ps on each half
   std::vector<double> expected{20 * ps, 50 * ps, 100 * ps, 150 * ps};
   ASSERT_EQ(pulses.index1.size(), expected.size());
@@ -188,22 +322,149 @@ TEST(ConstraintRefine, FailsPastThePointCap)
   std::vector<double> wide{5 * ps, 20 * ps, 40 * ps, 1000 * ps};
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
   try {
-    refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 1);
+    refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 1, setup_axes);
     FAIL() << "no RefineError";
   } catch (const RefineError &error) {
     EXPECT_GT(error.miss().error(), 3 * ps);
     EXPECT_EQ(error.miss().table, "rise_constraint");
+    std::string message = error.what();
+    EXPECT_NE(message.find("constrained_pin_transition"), std::string::npos) << message;
   }
+}
+
+// Square in the clock transition, in ps: 0.002 y^2 + data
+Sampler curvedInClock(int *calls)
+{
+  return [calls](double x1, double x2) {
+    (*calls)++;
+    double value = (x1 / ps + 0.002 * (x2 / ps) * (x2 / ps)) * ps;
+    return PointValues{{"rise_constraint", value}, {"fall_constraint", -value}};
+  };
+}
+
+TEST(ConstraintRefine, ClockAxisRefinedLikeTheDataAxis)
+{
+  int calls = 0;
+  std::vector<double> data{5 * ps, 20 * ps, 40 * ps};
+  std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
+  RefinedTables tables =
+    refineConstraintTables(data, clock, curvedInClock(&calls), 3 * ps, 8, setup_axes);
+  // 50-150: 5 ps at the centre, then 1.25 ps on each half; the data axis is
+  // straight and stays
+  std::vector<double> expected{20 * ps, 50 * ps, 100 * ps, 150 * ps};
+  EXPECT_EQ(tables.index1, data);
+  ASSERT_EQ(tables.index2.size(), expected.size());
+  for (size_t i = 0; i < expected.size(); i++)
+    EXPECT_NEAR(tables.index2[i], expected[i], 1e-18);
+  EXPECT_EQ(tables.tables.at("fall_constraint").index2().size(), expected.size());
+  EXPECT_LE(tables.largest_error, 3 * ps);
+  EXPECT_GT(tables.largest_error, 1.2 * ps);
+}
+
+// Each check on the clock axis sits on a data column: a miss on the last
+// column alone (5 ps, against 2.5 ps and 0.63 ps on the others) still
+// splits the clock interval
+TEST(ConstraintRefine, ClockMissOnOneDataColumnSplits)
+{
+  int calls = 0;
+  Sampler sampler = [&calls](double x1, double x2) {
+    calls++;
+    double bend = x1 / (40 * ps) * 0.002 * (x2 / ps) * (x2 / ps) * ps;
+    return PointValues{{"rise_constraint", x2 + bend}, {"fall_constraint", x2}};
+  };
+  std::vector<double> data{5 * ps, 20 * ps, 40 * ps};
+  std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
+  RefinedTables tables = refineConstraintTables(data, clock, sampler, 3 * ps, 8, setup_axes);
+  EXPECT_EQ(tables.index1, data);
+  ASSERT_EQ(tables.index2.size(), 4u);
+  EXPECT_NEAR(tables.index2[2], 100 * ps, 1e-18);
+}
+
+// The miss message names each axis by its template variable
+TEST(ConstraintRefine, MissNamesTheTableAxes)
+{
+  int calls = 0;
+  std::vector<double> clock{20 * ps, 50 * ps, 1000 * ps};
+  try {
+    refineConstraintTables(clock, {}, curvedSetup(&calls), 3 * ps, 1, pulse_axes);
+    FAIL() << "no RefineError";
+  } catch (const RefineError &error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("ps related_pin_transition"), std::string::npos) << message;
+    EXPECT_EQ(message.find("data"), std::string::npos) << message;
+    EXPECT_EQ(message.find("constrained_pin_transition"), std::string::npos) << message;
+  }
+  std::vector<double> data{5 * ps, 20 * ps};
+  std::vector<double> wide_clock{20 * ps, 1000 * ps};
+  try {
+    refineConstraintTables(data, wide_clock, curvedInClock(&calls), 3 * ps, 1, setup_axes);
+    FAIL() << "no RefineError";
+  } catch (const RefineError &error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("ps constrained_pin_transition, "), std::string::npos) << message;
+    EXPECT_NE(message.find("ps related_pin_transition"), std::string::npos) << message;
+  }
+}
+
+// Clock index
+
+TEST(ConstraintClockIndex, ReachesTheLastClockTransitionAndKeeps50ps)
+{
+  // tt_025C_1v40: the CLK-to-Q table ends at 2.68 ns
+  std::vector<double> index = constraintClockIndex(2.68e-9);
+  EXPECT_EQ(index.front(), 20 * ps);
+  EXPECT_NE(std::find(index.begin(), index.end(), 50 * ps), index.end());
+  EXPECT_NEAR(index.back(), 2.68e-9, 1e-18);
+  EXPECT_TRUE(std::is_sorted(index.begin(), index.end()));
+
+  std::vector<double> pulses = pulseClockIndex(2.68e-9);
+  EXPECT_NE(std::find(pulses.begin(), pulses.end(), 50 * ps), pulses.end());
+  EXPECT_NEAR(pulses.back(), 2.68e-9, 1e-18);
+  EXPECT_TRUE(std::is_sorted(pulses.begin(), pulses.end()));
+  EXPECT_EQ(std::adjacent_find(pulses.begin(), pulses.end()), pulses.end());
+
+  // Nominal: 1.5 ns
+  EXPECT_NEAR(constraintClockIndex(1.5e-9).back(), 1.5e-9, 1e-18);
+  EXPECT_THROW(constraintClockIndex(150 * ps), std::invalid_argument);
+  EXPECT_THROW(constraintClockIndex(not_a_number), std::invalid_argument);
+  EXPECT_NO_THROW(constraintClockIndex(150.01 * ps));
 }
 
 // Noise floor
 
 TEST(NoiseFloor, JustPastOnePicosecondExceeds)
 {
-  EXPECT_FALSE(noiseFloorExceeds(noiseFloor(40.0 * ps, 40.99 * ps)));
-  EXPECT_TRUE(noiseFloorExceeds(noiseFloor(40.0 * ps, 41.01 * ps)));
-  EXPECT_TRUE(noiseFloorExceeds(noiseFloor(41.01 * ps, 40.0 * ps)));
-  EXPECT_TRUE(noiseFloorExceeds(noiseFloor(not_a_number, 40.0 * ps)));
+  EXPECT_FALSE(noiseFloorExceeds(NoiseFloor{40.0 * ps, 40.99 * ps}.floor()));
+  EXPECT_TRUE(noiseFloorExceeds(NoiseFloor{40.0 * ps, 41.01 * ps}.floor()));
+  EXPECT_TRUE(noiseFloorExceeds(NoiseFloor{41.01 * ps, 40.0 * ps}.floor()));
+  EXPECT_TRUE(noiseFloorExceeds(NoiseFloor{not_a_number, 40.0 * ps}.floor()));
+}
+
+// A search whose result moves by 1.69 ps when the step is halved, as
+// clock-to-output did when the guard spacing was halved, must fail the
+// floor; one that moves only when its stimulus is shifted must not, because
+// the floor halves the step and shifts nothing.
+TEST(NoiseFloor, MeasuresTheStepNotAShift)
+{
+  std::vector<double> scales;
+  auto step_bound = [&scales](double step_scale) {
+    scales.push_back(step_scale);
+    return (35.0 + (step_scale < 1.0 ? 1.69 : 0.0)) * ps;
+  };
+  NoiseFloor moved = measureNoiseFloor(step_bound);
+  EXPECT_EQ(scales, (std::vector<double>{1.0, 0.5}));
+  EXPECT_NEAR(moved.floor(), 1.69 * ps, 1e-18);
+  EXPECT_TRUE(noiseFloorExceeds(moved.floor()));
+
+  auto step_free = [](double) { return 35.0 * ps; };
+  EXPECT_FALSE(noiseFloorExceeds(measureNoiseFloor(step_free).floor()));
+
+  auto failing = [](double step_scale) -> double {
+    if (step_scale < 1.0)
+      throw SearchError("boundary not found within 40 trials");
+    return 35.0 * ps;
+  };
+  EXPECT_THROW(measureNoiseFloor(failing), SearchError);
 }
 
 // Off-grid points and verdict

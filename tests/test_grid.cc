@@ -2,11 +2,14 @@
 // test_grid.cc  unit tests of index grids and refinement
 // ============================================================================
 
+#include <algorithm>
 #include <cmath>
+#include <string>
 
 #include <gtest/gtest.h>
 
 #include "char/grid.h"
+#include "char/refine.h"
 
 using namespace acvex;
 
@@ -128,7 +131,7 @@ TEST(Grid, CheckPointsEightByEight)
   std::vector<double> index1 = {1, 2, 4, 8, 16, 32, 64, 128};
   std::vector<double> index2 = {0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0};
   auto points = intervalCheckPoints(index1, index2);
-  ASSERT_EQ(points.size(), 17u);
+  ASSERT_EQ(points.size(), 23u);
 
   // Slowest slew row: slew 128 at every load interval's centre
   for (int i = 0; i < 7; i++) {
@@ -151,27 +154,39 @@ TEST(Grid, CheckPointsEightByEight)
     EXPECT_FALSE(point.split2);
   }
 
-  // Intervals 6 (last) and 3 (middle): 96 and 12 on axis 1, 1.5 and 0.15 on 2
-  EXPECT_STREQ(points[14].name, "last1");
-  EXPECT_DOUBLE_EQ(points[14].x1, 96.0);
-  EXPECT_DOUBLE_EQ(points[14].x2, 0.15);
-  EXPECT_TRUE(points[14].split1 && !points[14].split2);
+  // Last slew interval's centre, 96, on every load column but 0.01
+  for (int column = 1; column < 8; column++) {
+    const CheckPoint &point = points[13 + column];
+    EXPECT_STREQ(point.name, "last1");
+    EXPECT_DOUBLE_EQ(point.x1, 96.0);
+    EXPECT_DOUBLE_EQ(point.x2, index2[column]);
+    EXPECT_EQ(point.interval1, 6);
+    EXPECT_EQ(point.interval2, column < 7 ? column : 6);
+    EXPECT_TRUE(point.split1 && !point.split2);
+  }
 
-  EXPECT_STREQ(points[15].name, "last2");
-  EXPECT_DOUBLE_EQ(points[15].x1, 12.0);
-  EXPECT_DOUBLE_EQ(points[15].x2, 1.5);
-  EXPECT_TRUE(!points[15].split1 && points[15].split2);
+  // Intervals 6 (last) and 3 (middle): 1.5 and 0.15 on axis 2, 12 on axis 1
+  EXPECT_STREQ(points[21].name, "last2");
+  EXPECT_DOUBLE_EQ(points[21].x1, 12.0);
+  EXPECT_DOUBLE_EQ(points[21].x2, 1.5);
+  EXPECT_TRUE(!points[21].split1 && points[21].split2);
 
-  EXPECT_STREQ(points[16].name, "centre");
-  EXPECT_DOUBLE_EQ(points[16].x1, 12.0);
-  EXPECT_DOUBLE_EQ(points[16].x2, 0.15);
-  EXPECT_TRUE(points[16].split1 && points[16].split2);
+  EXPECT_STREQ(points[22].name, "centre");
+  EXPECT_DOUBLE_EQ(points[22].x1, 12.0);
+  EXPECT_DOUBLE_EQ(points[22].x2, 0.15);
+  EXPECT_TRUE(points[22].split1 && points[22].split2);
+
+  // No point twice
+  for (size_t i = 0; i < points.size(); i++)
+    for (size_t j = i + 1; j < points.size(); j++)
+      EXPECT_FALSE(points[i].x1 == points[j].x1 && points[i].x2 == points[j].x2)
+        << points[i].name << " " << i << " and " << points[j].name << " " << j;
 }
 
 TEST(Grid, CheckPointsTwoPointAxis)
 {
   auto points = intervalCheckPoints({1.0, 3.0}, {10.0, 20.0, 30.0});
-  ASSERT_EQ(points.size(), 6u);
+  ASSERT_EQ(points.size(), 7u);
   EXPECT_DOUBLE_EQ(points[0].x1, 3.0);
   EXPECT_DOUBLE_EQ(points[0].x2, 15.0);
   EXPECT_DOUBLE_EQ(points[1].x2, 25.0);
@@ -181,8 +196,30 @@ TEST(Grid, CheckPointsTwoPointAxis)
     EXPECT_DOUBLE_EQ(points[i].x1, 2.0);
     EXPECT_EQ(points[i].interval1, 0);
   }
-  EXPECT_DOUBLE_EQ(points[4].x2, 25.0);
-  EXPECT_DOUBLE_EQ(points[5].x2, 15.0);
+  EXPECT_STREQ(points[3].name, "last1");
+  EXPECT_DOUBLE_EQ(points[3].x2, 20.0);
+  EXPECT_EQ(points[3].interval2, 1);
+  EXPECT_STREQ(points[4].name, "last1");
+  EXPECT_DOUBLE_EQ(points[4].x2, 30.0);
+  EXPECT_EQ(points[4].interval2, 1);
+  EXPECT_DOUBLE_EQ(points[5].x2, 25.0);
+  EXPECT_DOUBLE_EQ(points[6].x2, 15.0);
+}
+
+// Two load points, the fewest: last1 on the second column only
+TEST(Grid, CheckPointsTwoLoadPoints)
+{
+  auto points = intervalCheckPoints({1.0, 2.0, 4.0}, {10.0, 20.0});
+  ASSERT_EQ(points.size(), 6u);
+  EXPECT_STREQ(points[3].name, "last1");
+  EXPECT_DOUBLE_EQ(points[3].x1, 3.0);
+  EXPECT_DOUBLE_EQ(points[3].x2, 20.0);
+  EXPECT_EQ(points[3].interval1, 1);
+  EXPECT_EQ(points[3].interval2, 0);
+  EXPECT_STREQ(points[4].name, "last2");
+  EXPECT_STREQ(points[5].name, "centre");
+
+  EXPECT_THROW(intervalCheckPoints({1.0, 2.0, 4.0}, {10.0}), std::invalid_argument);
 }
 
 TEST(Grid, CheckPointsOneAxis)
@@ -198,6 +235,82 @@ TEST(Grid, CheckPointsOneAxis)
   EXPECT_EQ(points[1].interval2, 0);
 
   EXPECT_THROW(intervalCheckPoints({1.0}, {}), std::invalid_argument);
+}
+
+// ----------------------------------------------------------------------------
+// delay falling with slew on one load column
+
+namespace {
+
+const std::vector<double> slews = {1.0, 2.0, 4.0, 8.0};
+const std::vector<double> loads = {1.0, 2.0, 3.0, 4.0};
+
+// Delay in ps that falls by up to `depth` across the last slew interval on
+// load column 2 only, tapering to nothing at columns 1 and 3. Linear
+// interpolation at slew 6 is depth / 4 high there and exact on every other
+// column, and half that at the middle load interval's centre, 2.5.
+Sampler fallOnSecondColumn(double depth)
+{
+  return [depth](double x1, double x2) {
+    double fall = x1 > 4.0 ? depth * std::pow((x1 - 4.0) / 4.0, 2) : 0.0;
+    double taper = std::max(0.0, 1.0 - std::abs(x2 - 2.0));
+    return PointValues{{"cell_fall", (100.0 + x1 + x2 - fall * taper) * 1e-12}};
+  };
+}
+
+} // namespace
+
+TEST(Grid, FallOnSecondColumnMissesOnlyThere)
+{
+  Sampler sampler = fallOnSecondColumn(40.0);
+  const Table table = sampleTables(slews, loads, sampler).at("cell_fall");
+  std::vector<CheckPoint> misses;
+  int last1_columns = 0;
+  for (const CheckPoint &point : intervalCheckPoints(slews, loads)) {
+    if (std::string(point.name) == "last1" && point.x1 == 6.0)
+      last1_columns++;
+    double direct = sampler(point.x1, point.x2).at("cell_fall");
+    if (missesTolerance(table.lookup(point.x1, point.x2), direct, Tolerance{}))
+      misses.push_back(point);
+  }
+
+  // Columns 2 to 4 here, column 1 in light_column
+  EXPECT_EQ(last1_columns, 3);
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_STREQ(misses[0].name, "last1");
+  EXPECT_DOUBLE_EQ(misses[0].x1, 6.0);
+  EXPECT_DOUBLE_EQ(misses[0].x2, 2.0);
+  EXPECT_EQ(misses[0].interval1, 2);
+  EXPECT_TRUE(misses[0].split1 && !misses[0].split2);
+
+  // 10 ps on 98 ps at the column, 5 ps on 103.5 ps between the columns
+  double between = sampler(6.0, 2.5).at("cell_fall");
+  EXPECT_FALSE(missesTolerance(table.lookup(6.0, 2.5), between, Tolerance{}));
+}
+
+TEST(Grid, FallOnSecondColumnSplitsLastSlewInterval)
+{
+  RefinedTables result = refineTables(slews, loads, fallOnSecondColumn(40.0),
+                                      Tolerance{}, 4);
+  EXPECT_EQ(result.refinements, 1);
+  EXPECT_EQ(result.index1, (std::vector<double>{1.0, 2.0, 4.0, 6.0, 8.0}));
+  EXPECT_EQ(result.index2, loads);
+}
+
+// The miss at the column is depth / 4 on 108 - depth / 4 ps, so 5 % is
+// passed at a depth of 20.57 ps.
+TEST(Grid, FallOnSecondColumnJustPastTolerance)
+{
+  RefinedTables under = refineTables(slews, loads, fallOnSecondColumn(20.5),
+                                     Tolerance{}, 4);
+  EXPECT_EQ(under.refinements, 0);
+  EXPECT_EQ(under.index1, slews);
+
+  RefinedTables over = refineTables(slews, loads, fallOnSecondColumn(20.6),
+                                    Tolerance{}, 4);
+  EXPECT_EQ(over.refinements, 1);
+  EXPECT_EQ(over.index1, (std::vector<double>{1.0, 2.0, 4.0, 6.0, 8.0}));
+  EXPECT_EQ(over.index2, loads);
 }
 
 TEST(Grid, SplitInterval)

@@ -87,6 +87,18 @@ PinGroup inputPin(const std::string &name, double capacitance)
   return pin;
 }
 
+// The writer's refusal of a cell, or empty when it is written
+std::string writerError(const CellGroup &cell, const LibertyHeader &header)
+{
+  std::vector<TableTemplate> templates;
+  try {
+    writeCellGroup(cell, header, templates);
+  } catch (const std::invalid_argument &error) {
+    return error.what();
+  }
+  return "";
+}
+
 // Made-up register numbers with every table kind: CLK to Q delay, setup and
 // hold on D (hold negative), and high and low pulse widths on CLK.
 CellGroup flipFlop(const std::string &name, const std::vector<double> &clock_slews,
@@ -395,15 +407,7 @@ TEST(Writer, BadRegisterGroupsThrow)
 {
   LibertyHeader header = readLibertyHeaderFile(casePath("header_good.lib"));
   std::vector<double> slews{10e-12, 100e-12, 500e-12};
-  auto message = [&](const CellGroup &cell) -> std::string {
-    std::vector<TableTemplate> templates;
-    try {
-      writeCellGroup(cell, header, templates);
-    } catch (const std::invalid_argument &error) {
-      return error.what();
-    }
-    return "";
-  };
+  auto message = [&](const CellGroup &cell) { return writerError(cell, header); };
   EXPECT_EQ(message(flipFlop("cell_r_1", slews, slews)), "");
 
   CellGroup cell = flipFlop("cell_r_1", slews, slews);
@@ -436,6 +440,40 @@ TEST(Writer, BadRegisterGroupsThrow)
   cell.pins[2].timings[0].tables[0].first = "rise_constraint";
   EXPECT_NE(message(cell).find("rising_edge timing holds no rise_constraint"),
             std::string::npos);
+}
+
+// A clock that claims a slower transition than its constraint and pulse
+// tables reach is refused, just past the last point; at the last point it
+// is written.
+TEST(Writer, ClockMaxTransitionWithinItsConstraintTables)
+{
+  LibertyHeader header = readLibertyHeaderFile(casePath("header_good.lib"));
+  std::vector<double> clock{20e-12, 50e-12, 150e-12, 2.68e-9};
+  std::vector<double> data{5e-12, 50e-12, 2.68e-9};
+  auto message = [&](const CellGroup &cell) { return writerError(cell, header); };
+  CellGroup cell = flipFlop("cell_r_1", clock, data);
+  cell.pins[0].max_transition = 2.68e-9;
+  cell.pins[1].max_transition = 2.68e-9;
+  EXPECT_EQ(message(cell), "");
+
+  cell.pins[0].max_transition = 2.6801e-9;
+  std::string refused = message(cell);
+  EXPECT_NE(refused.find("min_pulse_width rise_constraint ends at a related_pin_transition "
+                         "of 2680.00 ps, short of CLK's max_transition"),
+            std::string::npos)
+    << refused;
+
+  // Setup and hold alone short of it: the pulse table reaches, they do not
+  cell = flipFlop("cell_r_1", clock, data);
+  cell.pins[0].max_transition = 1.5e-9;
+  for (TimingGroup &check : cell.pins[1].timings)
+    for (auto &[kind, values] : check.tables)
+      values = table(data, {20e-12, 50e-12, 150e-12}, 90e-12);
+  refused = message(cell);
+  EXPECT_NE(refused.find("pin D setup_rising rise_constraint ends at a "
+                         "related_pin_transition of 150.00 ps"),
+            std::string::npos)
+    << refused;
 }
 
 // Constraint and pulse grids end below the delay grid's last slew, and

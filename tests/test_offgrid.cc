@@ -118,3 +118,154 @@ TEST(OffgridCheck, PulseWidthTakesTheLongerStoredValue)
 }
 
 } // namespace
+
+namespace {
+
+// Setup of a rising D in ns, bilinear so that the table holds it exactly
+// between its points; every corner differs
+double bilinearSetup(double data_ns, double clock_ns)
+{
+  return 0.01 + 0.5 * data_ns + 0.2 * clock_ns + 3.0 * data_ns * clock_ns;
+}
+
+// The case with its setup_rising rise_constraint written clock first
+std::string clockFirstText(const std::string &variable_1, const std::string &variable_2)
+{
+  const std::vector<double> clock{0.02, 0.05, 0.15, 0.6};
+  const std::vector<double> data{0.005, 0.02, 0.1};
+  std::ostringstream table;
+  table << "rise_constraint (\"clock_first_4x3\") {\n"
+        << "          index_1 (\"0.02, 0.05, 0.15, 0.6\");\n"
+        << "          index_2 (\"0.005, 0.02, 0.1\");\n"
+        << "          values (";
+  for (size_t i = 0; i < clock.size(); i++) {
+    table << (i ? ", \\\n                  \"" : "\"");
+    for (size_t j = 0; j < data.size(); j++)
+      table << (j ? ", " : "") << bilinearSetup(data[j], clock[i]);
+    table << "\"";
+  }
+  table << ");\n        }";
+  std::string text = caseText();
+  size_t start = text.find("rise_constraint (\"constraint_template_3x3_1\")");
+  size_t end = text.find('}', start);
+  text.replace(start, end - start + 1, table.str());
+  std::string grid = "  lu_table_template (\"clock_first_4x3\") {\n    variable_1 : " +
+                     variable_1 + ";\n    variable_2 : " + variable_2 +
+                     ";\n    index_1 (\"0.02, 0.05, 0.15, 0.6\");\n"
+                     "    index_2 (\"0.005, 0.02, 0.1\");\n  }\n";
+  text.insert(text.find("  lu_table_template"), grid);
+  return text;
+}
+
+} // namespace
+
+TEST(OffgridTables, ClockFirstTableReadTheRightWayRound)
+{
+  std::vector<ConstraintEntry> entries =
+    entriesOf(clockFirstText("related_pin_transition", "constrained_pin_transition"));
+  ASSERT_EQ(entries[0].name(), "setup_rising rise_constraint");
+  EXPECT_TRUE(entries[0].clock_first);
+  EXPECT_FALSE(entries[1].clock_first);
+  EXPECT_TRUE(entries[4].clock_first);
+
+  std::vector<ConstraintEntry> setup{entries[0]};
+  DirectSearch exact = [](TrialKind, bool, double data_slew, double clock_slew, double) {
+    return bilinearSetup(data_slew / 1e-9, clock_slew / 1e-9) * 1e-9;
+  };
+  std::vector<OffgridPoint> points = checkOffgrid(setup, exact, 11);
+  ASSERT_EQ(points.size(), 4u);
+  for (const OffgridPoint &point : points)
+    EXPECT_LT(point.error(), 1e-15) << point.x1 * 1e12 << " ps, " << point.x2 * 1e12 << " ps";
+  EXPECT_TRUE(offgridPasses(points));
+
+  // The same values under a data-first template are read transposed, and
+  // the exact search then misses
+  std::vector<ConstraintEntry> transposed =
+    entriesOf(clockFirstText("constrained_pin_transition", "related_pin_transition"));
+  EXPECT_FALSE(transposed[0].clock_first);
+  EXPECT_FALSE(offgridPasses(checkOffgrid({transposed[0]}, exact, 11)));
+}
+
+TEST(OffgridTables, TemplateWithOtherVariablesOrNoneFails)
+{
+  EXPECT_THROW(entriesOf(clockFirstText("input_net_transition", "related_pin_transition")),
+               OffgridError);
+  EXPECT_THROW(entriesOf(clockFirstText("related_pin_transition", "related_pin_transition")),
+               OffgridError);
+  std::string no_template =
+    std::regex_replace(caseText(), std::regex("lu_table_template \\(\"pulse_template_3_1\"\\)"),
+                       "lu_table_template (\"other_template\")");
+  EXPECT_THROW(entriesOf(no_template), OffgridError);
+}
+
+// Review points
+
+namespace {
+
+std::string writeCase(const std::string &name, const std::string &text)
+{
+  std::string path = ::testing::TempDir() + name;
+  std::ofstream(path) << text;
+  return path;
+}
+
+} // namespace
+
+TEST(ReviewPoints, ReadAndCheckedAtTheirOwnCornerOnly)
+{
+  std::string path = writeCase("review_good.txt",
+                               "# cell corner arc table data clock\n"
+                               "sky130_fd_sc_hd__dfxtp_1 tt_025C_1v40 hold_rising "
+                               "fall_constraint 77.8 142.2\n"
+                               "sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80 min_pulse_width "
+                               "rise_constraint - 30  # drawn at 1.8 V\n");
+  std::vector<ReviewPoint> points = readReviewPoints(path);
+  ASSERT_EQ(points.size(), 2u);
+  EXPECT_EQ(points[0].name(), "hold_rising fall_constraint");
+  EXPECT_NEAR(points[0].data_slew, 77.8e-12, 1e-20);
+  EXPECT_NEAR(points[0].clock_slew, 142.2e-12, 1e-20);
+  EXPECT_EQ(points[1].data_slew, 0.0);
+
+  std::vector<ConstraintEntry> entries = entriesOf(caseText());
+  int calls = 0;
+  std::vector<OffgridPoint> checked = checkReviewPoints(
+    entries, points, cell, "tt_025C_1v40", offsetBy(3.5e-12, "hold1", &calls));
+  ASSERT_EQ(checked.size(), 1u);
+  EXPECT_EQ(calls, 1);
+  EXPECT_EQ(checked[0].table, "hold_rising fall_constraint (review)");
+  EXPECT_NEAR(checked[0].x1, 77.8e-12, 1e-20);
+  EXPECT_NEAR(checked[0].x2, 142.2e-12, 1e-20);
+  EXPECT_FALSE(offgridPasses(checked));
+  EXPECT_TRUE(checkReviewPoints(entries, points, cell, "tt_025C_0v90", offsetBy(0.0)).empty());
+
+  // Pulse width: the clock transition is the only axis
+  std::vector<OffgridPoint> pulse =
+    checkReviewPoints(entries, points, cell, "tt_025C_1v80", offsetBy(1e-12));
+  ASSERT_EQ(pulse.size(), 1u);
+  EXPECT_NEAR(pulse[0].x1, 30e-12, 1e-20);
+  EXPECT_TRUE(offgridPasses(pulse));
+}
+
+TEST(ReviewPoints, GarbledOrMissingFails)
+{
+  EXPECT_THROW(readReviewPoints(::testing::TempDir() + "no_such_review_points.txt"),
+               OffgridError);
+  for (const char *line :
+       {"sky130_fd_sc_hd__dfxtp_1 tt_025C_1v40 hold_rising fall_constraint 77.8\n",
+        "sky130_fd_sc_hd__dfxtp_1 tt_025C_1v40 hold_rising fall_constraint 77.8ps 142.2\n",
+        "sky130_fd_sc_hd__dfxtp_1 tt_025C_1v40 hold_rising fall_constraint -5 142.2\n",
+        "sky130_fd_sc_hd__dfxtp_1 tt_025C_1v40 hold_falling fall_constraint 77.8 142.2\n",
+        "sky130_fd_sc_hd__dfxtp_1 tt_025C_1v40 hold_rising cell_fall 77.8 142.2\n",
+        "sky130_fd_sc_hd__dfxtp_1 tt_025C_1v40 min_pulse_width rise_constraint 5 142.2\n"}) {
+    std::string path = writeCase("review_garbled.txt", line);
+    EXPECT_THROW(readReviewPoints(path), OffgridError) << line;
+  }
+  std::string path = writeCase("review_omitted.txt",
+                               "sky130_fd_sc_hd__dfxtp_1 tt_025C_1v40 hold_rising "
+                               "fall_constraint 77.8 142.2\n");
+  std::vector<ConstraintEntry> entries = entriesOf(
+    std::regex_replace(caseText(), std::regex("hold_rising"), "hold_falling"), {"hold_rising"});
+  EXPECT_THROW(
+    checkReviewPoints(entries, readReviewPoints(path), cell, "tt_025C_1v40", offsetBy(0.0)),
+    OffgridError);
+}

@@ -4,12 +4,14 @@
 
 #include "char/constraint.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <limits>
 #include <map>
 #include <random>
 #include <set>
+#include <tuple>
 
 #include "char/measure.h"
 
@@ -38,24 +40,43 @@ bool trialPasses(const TrialOutcome &trial, double relaxed)
          trial.clock_to_output <= push_out_limit * relaxed;
 }
 
-// ---------------------------------------------------------------------------
-// Bisection
+TrialScore scoreTrial(const TrialOutcome &trial, double relaxed)
+{
+  TrialScore result;
+  result.passes = trialPasses(trial, relaxed);
+  if (!trial.captured || !std::isfinite(trial.clock_to_output))
+    result.score = 0.0;
+  else if (trial.clock_to_output <= relaxed)
+    result.score = std::numeric_limits<double>::infinity();
+  else
+    result.score = 1.0 / (trial.clock_to_output - relaxed);
+  return result;
+}
 
-SearchResult searchBoundary(const std::function<bool(double offset)> &passes, double guess,
-                            double width, const SearchLimits &limits)
+double scoreTarget(double relaxed)
+{
+  return 1.0 / ((push_out_limit - 1.0) * relaxed);
+}
+
+// ---------------------------------------------------------------------------
+// Bracketing search
+
+SearchResult searchBoundary(const std::function<TrialScore(double offset)> &trial,
+                            double target, double guess, double width,
+                            const SearchLimits &limits)
 {
   if (!(width > 0.0) || !(limits.resolution > 0.0) || !std::isfinite(guess))
     throw std::invalid_argument("searchBoundary: guess " + picoseconds(guess) +
                                 ", width " + picoseconds(width) + ", resolution " +
                                 picoseconds(limits.resolution));
   SearchResult result;
-  auto trial = [&](double offset) {
+  auto run = [&](double offset) {
     if (result.trials >= limits.max_trials)
       throw SearchError("boundary not found within " + std::to_string(limits.max_trials) +
                         " trials (last bracket " + picoseconds(result.failing) + " to " +
                         picoseconds(result.boundary) + ")");
     result.trials++;
-    return passes(offset);
+    return trial(offset);
   };
 
   // Bracket
@@ -64,20 +85,24 @@ SearchResult searchBoundary(const std::function<bool(double offset)> &passes, do
   double step = width;
   result.failing = low;
   result.boundary = high;
-  if (!trial(high)) {
+  TrialScore at_high = run(high);
+  TrialScore at_low;
+  if (!at_high.passes) {
     do {
       low = high;
+      at_low = at_high;
       high += step;
       step *= 2;
       result.failing = low;
       result.boundary = high;
-    } while (!trial(high));
+    } while (!(at_high = run(high)).passes);
   } else {
-    while (trial(low)) {
+    while ((at_low = run(low)).passes) {
       if (low <= limits.lowest)
         throw SearchError("the rule passes at the least offset tried, " +
                           picoseconds(limits.lowest));
       high = low;
+      at_high = at_low;
       low = std::max(low - step, limits.lowest);
       step *= 2;
       result.failing = low;
@@ -85,17 +110,43 @@ SearchResult searchBoundary(const std::function<bool(double offset)> &passes, do
     }
   }
 
-  // Bisection
+  // Close the bracket
+  bool bisect = false;
   while (high - low > limits.resolution) {
-    double middle = 0.5 * (low + high);
-    if (trial(middle))
-      high = middle;
-    else
-      low = middle;
+    double before = high - low;
+    double offset = 0.5 * (low + high);
+    bool finite = std::isfinite(at_low.score) && std::isfinite(at_high.score) &&
+                  std::isfinite(target) && at_high.score > at_low.score;
+    if (!bisect && finite) {
+      double share = (target - at_low.score) / (at_high.score - at_low.score);
+      double margin = 0.5 * limits.resolution;
+      offset = std::clamp(low + share * (high - low), low + margin, high - margin);
+    }
+    bool interpolated = !bisect && finite;
+    TrialScore at = run(offset);
+    if (at.passes) {
+      high = offset;
+      at_high = at;
+    } else {
+      low = offset;
+      at_low = at;
+    }
+    bisect = interpolated && high - low > 0.5 * before;
     result.failing = low;
     result.boundary = high;
   }
   return result;
+}
+
+SearchResult searchBoundary(const std::function<bool(double offset)> &passes, double guess,
+                            double width, const SearchLimits &limits)
+{
+  auto trial = [&](double offset) {
+    TrialScore score;
+    score.passes = passes(offset);
+    return score;
+  };
+  return searchBoundary(trial, std::numeric_limits<double>::quiet_NaN(), guess, width, limits);
 }
 
 // ---------------------------------------------------------------------------
@@ -108,68 +159,102 @@ bool missesConstraint(double interpolated, double direct, double bound)
   return std::fabs(interpolated - direct) > bound;
 }
 
-RefinedTables refineConstraintTables(std::vector<double> index1,
-                                     const std::vector<double> &index2,
-                                     const Sampler &sampler, double bound, int max_added)
+std::vector<double> constraintClockIndex(double last_clock_slew)
 {
-  if (index1.size() < 2)
-    throw std::invalid_argument("refineConstraintTables: index1 needs two points");
-  const size_t max_points = index1.size() + max_added;
-  // An empty index2 makes one-axis tables, sampled at x2 = 0
-  const std::vector<double> rows = index2.empty() ? std::vector<double>{0.0} : index2;
+  if (!(last_clock_slew > 150e-12) || !std::isfinite(last_clock_slew))
+    throw std::invalid_argument("constraint clock index: the last clock transition " +
+                                picoseconds(last_clock_slew) + " is not above 150 ps");
+  return {20e-12, 50e-12, 150e-12, last_clock_slew};
+}
+
+std::vector<double> pulseClockIndex(double last_clock_slew)
+{
+  double last = constraintClockIndex(last_clock_slew).back();
+  return {20e-12, 35e-12, 50e-12, 100e-12, 150e-12, last};
+}
+
+RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<double> index2,
+                                     const Sampler &sampler, double bound, int max_added,
+                                     const ConstraintAxes &axes)
+{
+  if (index1.size() < 2 || index2.size() == 1)
+    throw std::invalid_argument("refineConstraintTables: an axis needs two points");
+  const size_t max1 = index1.size() + max_added;
+  const size_t max2 = index2.size() + max_added;
+  const bool two_axes = !index2.empty();
   RefinedTables result;
-  std::set<std::pair<double, double>> passed;  // interval ends already checked
-  std::map<std::pair<double, double>, double> interval_error;
+  // Checks already counted, and the largest error of each, by axis,
+  // interval ends and the point on the other axis
+  std::map<std::tuple<int, double, double, double>, double> checked;
   while (true) {
     result.tables = sampleTables(index1, index2, sampler);
+    const std::vector<double> rows = two_axes ? index2 : std::vector<double>{0.0};
 
-    // Interval centres on every row
-    std::vector<int> split;
+    // Interval centres of one axis along every point of the other
+    std::set<int> split1, split2;
     std::vector<TableMiss> misses;
-    for (size_t interval = 0; interval + 1 < index1.size(); interval++) {
-      auto ends = std::make_pair(index1[interval], index1[interval + 1]);
-      if (passed.count(ends))
-        continue;
-      double centre = 0.5 * (ends.first + ends.second);
-      bool missed = false;
-      for (double x2 : rows) {
+    auto check = [&](int axis, const std::vector<double> &index, size_t interval,
+                     double other) {
+      double low = index[interval], high = index[interval + 1];
+      double centre = 0.5 * (low + high);
+      double x1 = axis == 1 ? centre : other;
+      double x2 = axis == 1 ? other : centre;
+      auto key = std::make_tuple(axis, low, high, other);
+      if (!checked.count(key))
         result.checks++;
-        for (const auto &[kind, direct] : sampler(centre, x2)) {
-          auto table = result.tables.find(kind);
-          if (table == result.tables.end())
-            throw std::runtime_error("check point gave table kind " + kind +
-                                     ", which the grid did not");
-          TableMiss miss{kind, "interval centre", centre, x2,
-                         table->second.lookup(centre, x2), direct};
-          double &largest = interval_error[ends];
-          largest = std::max(largest, miss.error());
-          if (missesConstraint(miss.interpolated, direct, bound)) {
-            misses.push_back(miss);
-            missed = true;
-          }
+      double &largest = checked[key];
+      largest = 0.0;
+      for (const auto &[kind, direct] : sampler(x1, x2)) {
+        auto table = result.tables.find(kind);
+        if (table == result.tables.end())
+          throw std::runtime_error("check point gave table kind " + kind +
+                                   ", which the grid did not");
+        TableMiss miss{kind, "interval centre", x1, x2, table->second.lookup(x1, x2), direct};
+        largest = std::max(largest, miss.error());
+        if (missesConstraint(miss.interpolated, direct, bound)) {
+          misses.push_back(miss);
+          (axis == 1 ? split1 : split2).insert(static_cast<int>(interval));
         }
       }
-      if (missed)
-        split.push_back(static_cast<int>(interval));
-      else
-        passed.insert(ends);
-    }
+    };
+    for (size_t interval = 0; interval + 1 < index1.size(); interval++)
+      for (double x2 : rows)
+        check(1, index1, interval, x2);
+    if (two_axes)
+      for (size_t interval = 0; interval + 1 < index2.size(); interval++)
+        for (double x1 : index1)
+          check(2, index2, interval, x1);
+
     if (misses.empty()) {
       result.index1 = index1;
       result.index2 = index2;
+      result.largest_error = 0.0;
       for (size_t interval = 0; interval + 1 < index1.size(); interval++)
-        result.largest_error = std::max(
-          result.largest_error, interval_error[{index1[interval], index1[interval + 1]}]);
+        for (double x2 : rows)
+          result.largest_error = std::max(
+            result.largest_error,
+            checked.at(std::make_tuple(1, index1[interval], index1[interval + 1], x2)));
+      if (two_axes)
+        for (size_t interval = 0; interval + 1 < index2.size(); interval++)
+          for (double x1 : index1)
+            result.largest_error = std::max(
+              result.largest_error,
+              checked.at(std::make_tuple(2, index2[interval], index2[interval + 1], x1)));
       return result;
     }
 
-    for (auto interval = split.rbegin(); interval != split.rend(); ++interval)
+    // Split from the top so earlier interval numbers stay valid
+    for (auto interval = split1.rbegin(); interval != split1.rend(); ++interval)
       index1 = splitInterval(index1, *interval);
+    for (auto interval = split2.rbegin(); interval != split2.rend(); ++interval)
+      index2 = splitInterval(index2, *interval);
     result.refinements++;
-    if (index1.size() > max_points) {
+    if (index1.size() > max1 || index2.size() > max2) {
       const TableMiss &miss = largestMiss(misses);
-      throw RefineError(miss.table + " at " + picoseconds(miss.x1) + " data transition, " +
-                        picoseconds(miss.x2) + " clock transition interpolates to " +
+      std::string where = picoseconds(miss.x1) + " " + axes.variable_1;
+      if (two_axes)
+        where += ", " + picoseconds(miss.x2) + " " + axes.variable_2;
+      throw RefineError(miss.table + " at " + where + " interpolates to " +
                         picoseconds(miss.interpolated) + " against " +
                         picoseconds(miss.direct) + " direct, over " + picoseconds(bound) +
                         " with " + std::to_string(max_added) + " points added", miss);
@@ -177,9 +262,17 @@ RefinedTables refineConstraintTables(std::vector<double> index1,
   }
 }
 
-double noiseFloor(double first, double shifted)
+double NoiseFloor::floor() const
 {
-  return std::fabs(first - shifted);
+  return std::fabs(first - halved);
+}
+
+NoiseFloor measureNoiseFloor(const std::function<double(double step_scale)> &search)
+{
+  NoiseFloor result;
+  result.first = search(1.0);
+  result.halved = search(0.5);
+  return result;
 }
 
 bool noiseFloorExceeds(double floor, double limit)

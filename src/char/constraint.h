@@ -33,8 +33,20 @@ struct TrialOutcome
 // delay that is not positive and finite.
 bool trialPasses(const TrialOutcome &trial, double relaxed);
 
+// Score of a trial for the interpolating search: 1 / (clock-to-output less
+// the relaxed one), which is close to linear in the offset near the
+// boundary and zero where Q does not flip. The trial passes from
+// score_target up; a Q at or under the relaxed delay scores infinity.
+struct TrialScore
+{
+  bool passes = false;
+  double score = std::numeric_limits<double>::quiet_NaN();  // NaN: bisection only
+};
+TrialScore scoreTrial(const TrialOutcome &trial, double relaxed);
+double scoreTarget(double relaxed);
+
 // ---------------------------------------------------------------------------
-// Bisection
+// Bracketing search
 
 class SearchError : public std::runtime_error
 {
@@ -58,10 +70,20 @@ struct SearchResult
 
 // Least passing offset of a rule that passes at large offsets. The first
 // bracket is guess -/+ width / 2; an end on the wrong side moves the bracket
-// outward by a step that doubles each time. The bracket is then halved until
-// it is no wider than the resolution. No offset under limits.lowest is
-// tried. Throws SearchError when the boundary is not bracketed, or not
-// resolved, within max_trials, or when the rule passes at limits.lowest.
+// outward by a step that doubles each time. The bracket is then closed to
+// the resolution by steps that interpolate the score linearly to the target
+// between the bracket's ends, each held half a resolution inside them, so
+// that an accurate estimate closes the bracket on the next trial. A step
+// that fails to halve the bracket is followed by a bisection step, and a
+// score that is not finite gives a bisection step. No offset under
+// limits.lowest is tried. Throws SearchError when the boundary is not
+// bracketed, or not resolved, within max_trials, or when the rule passes
+// at limits.lowest.
+SearchResult searchBoundary(const std::function<TrialScore(double offset)> &trial,
+                            double target, double guess, double width,
+                            const SearchLimits &limits = {});
+
+// The same by bisection alone, on a rule that gives no score
 SearchResult searchBoundary(const std::function<bool(double offset)> &passes, double guess,
                             double width, const SearchLimits &limits = {});
 
@@ -71,20 +93,46 @@ SearchResult searchBoundary(const std::function<bool(double offset)> &passes, do
 // True when |interpolated - direct| exceeds bound, or either is not finite.
 bool missesConstraint(double interpolated, double direct, double bound = constraint_bound);
 
-// Refines index1 (the constrained pin's transition) of every table that the
-// sampler gives: each interval's centre is searched on every index2 row and
-// the interval is split where any table misses by more than bound. index2
-// (the clock transitions) stays fixed; an empty index2 gives one-axis
-// tables over index1, sampled at x2 = 0. Throws RefineError carrying the
-// largest miss once index1 would hold more than max_added points over its
-// starting index.
-RefinedTables refineConstraintTables(std::vector<double> index1,
-                                     const std::vector<double> &index2,
-                                     const Sampler &sampler, double bound, int max_added);
+// Related-pin (clock) index of the setup and hold tables: 20, 50 and
+// 150 ps, then the last clock transition of the CLK-to-Q table, which is
+// CLK's max_transition. Throws std::invalid_argument when that is not
+// above 150 ps.
+std::vector<double> constraintClockIndex(double last_clock_slew);
 
-// Noise floor of a job: the change of one search when the whole stimulus is
-// shifted by a fraction of a time step.
-double noiseFloor(double first, double shifted);
+// Clock index of the pulse width tables: denser at the start, because the
+// longer of the two stored values bends where the two change places, and
+// ending at the same last clock transition.
+std::vector<double> pulseClockIndex(double last_clock_slew);
+
+// Names of a constraint table's axes, as the template's variable_1 and
+// variable_2; variable_2 is empty on a one-axis table.
+struct ConstraintAxes
+{
+  std::string variable_1;
+  std::string variable_2;
+};
+
+// Refines both axes of every table that the sampler gives. The centre of
+// every index1 interval is searched on every index2 row, and the centre of
+// every index2 interval on every index1 column, and an interval is split
+// where any table misses by more than bound. An empty index2 gives one-axis
+// tables over index1, sampled at x2 = 0. Throws RefineError carrying the
+// largest miss, named by the axes' variables, once an axis would hold more
+// than max_added points over its starting index.
+RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<double> index2,
+                                     const Sampler &sampler, double bound, int max_added,
+                                     const ConstraintAxes &axes);
+
+// Noise floor of a job: the change of one search when the step guard's
+// spacing and the outer step are both halved.
+struct NoiseFloor
+{
+  double first = 0.0;   // s, at the job's step
+  double halved = 0.0;  // s, at half of it
+  double floor() const;
+};
+// Runs search(1) and search(0.5); the argument scales both steps.
+NoiseFloor measureNoiseFloor(const std::function<double(double step_scale)> &search);
 // True when the floor is over the limit or not finite.
 bool noiseFloorExceeds(double floor, double limit = noise_floor_limit);
 

@@ -151,11 +151,14 @@ intervalCheckPoints(const std::vector<double> &index1,
     points.push_back({intervalCentre(index1, interval), index2.front(), interval, 0,
                       true, false, "light_column"});
 
-  // Last intervals and the centre
+  // Last slew interval on every other load column
+  for (int column = 1; column <= last2 + 1; column++)
+    points.push_back({intervalCentre(index1, last1), index2[column], last1,
+                      std::min(column, last2), true, false, "last1"});
+
+  // Last load interval and the centre
   double centre1 = intervalCentre(index1, middle1);
   double centre2 = intervalCentre(index2, middle2);
-  points.push_back({intervalCentre(index1, last1), centre2, last1, middle2, true, false,
-                    "last1"});
   points.push_back({centre1, intervalCentre(index2, last2), middle1, last2, false, true,
                     "last2"});
   points.push_back({centre1, centre2, middle1, middle2, true, true, "centre"});

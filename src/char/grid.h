@@ -47,11 +47,16 @@ bool missesTolerance(double interpolated, double direct,
 //   light_column  the first load index at the centre of every slew interval
 //                 (splits that slew interval), where the delay can fall with
 //                 slew
-//   last1         the last slew interval's centre at the middle load
-//                 interval's centre (splits the slew interval)
+//   last1         the last slew interval's centre at every load index but
+//                 the first, which light_column holds (splits the slew
+//                 interval)
 //   last2         the middle slew interval's centre at the last load
 //                 interval's centre (splits the load interval)
 //   centre        both middle intervals' centres (splits both)
+// The delay can fall with slew on any load column, so last1 checks each of
+// them. No last1 point is placed between two columns, because its bilinear
+// value blends the two column values. What remains there is load-axis
+// error, which slow_row checks and no slew split can repair.
 // A one-axis table is checked at the centres of its last and middle
 // intervals.
 struct CheckPoint

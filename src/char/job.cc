@@ -62,10 +62,6 @@ constexpr int switching_points = 50;
 constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
 constexpr double start_offset = 10e-12;      // s, before the first edge
 constexpr double settle_fraction = 0.01;     // of the rail
-const std::vector<double> clock_index{20e-12, 50e-12, 150e-12};  // s, every corner
-// Pulse widths start denser, because the longer of two stored values bends
-// where the two change places
-const std::vector<double> pulse_clock_index{20e-12, 35e-12, 50e-12, 100e-12, 150e-12};
 constexpr int guard_sources = 40;            // register deck, step guard
 
 // A point that could not be measured, kept for the failure record.
@@ -840,8 +836,8 @@ SequentialSetup Characteriser::registerSetup()
   setup.stage_delay = stage_delay_;
   setup.slew_index = slew_index_;
   setup.load_index = load_index_;
-  setup.clock_index = clock_index;
-  setup.pulse_clock_index = pulse_clock_index;
+  setup.clock_index = constraintClockIndex(slew_index_.back());
+  setup.pulse_clock_index = pulseClockIndex(slew_index_.back());
   setup.constraint_load = load_index_[(load_index_.size() - 1) / 2];
   setup.step_bound = options_.constraint_step;
   setup.retries = options_.retries;
@@ -943,9 +939,10 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
                      ? constraints.at("setup_rising").tables.at("rise_constraint")
                          .lookup(bench.noiseDataSlew(), bench.noiseClockSlew())
                      : 0.0;
-    auto [first, shifted] = bench.noiseFloorSearches(guess);
-    double floor = noiseFloor(first, shifted);
+    NoiseFloor noise = bench.noiseFloorSearches(guess);
+    double floor = noise.floor();
     record["noise_floor_ps"] = floor * 1e12;
+    record["noise_floor_searches_ps"] = {noise.first * 1e12, noise.halved * 1e12};
     stage("noise_floor");
     bool noisy = noiseFloorExceeds(floor);
     if (noisy) {
@@ -1047,7 +1044,13 @@ bool Characteriser::checkRegisterOffgrid(const Corner &corner, json &record)
         return bench.pulseSearch(kind, captured, clock_slew, guess, 4 * constraint_bound);
       return bench.search(kind, captured, data_slew, clock_slew, guess, 4 * constraint_bound);
     };
+    std::vector<ReviewPoint> reviews;
+    if (!options_.review_points.empty())
+      reviews = readReviewPoints(options_.review_points);
     points = checkOffgrid(entries, search, options_.offgrid_seed);
+    for (const OffgridPoint &point :
+         checkReviewPoints(entries, reviews, cell_.name, corner.name(), search))
+      points.push_back(point);
     record["trials"] = bench.trials();
   } catch (const std::runtime_error &error) {
     std::string text = title + "\nFAIL: " + error.what() + "\n";

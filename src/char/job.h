@@ -35,6 +35,7 @@ struct JobOptions
   std::string offgrid_library; // build/lib/SET: check its CORNER.lib off the grid
   std::string pending;         // signoff/pending, for arcs left out
   std::uint64_t offgrid_seed = 1;
+  std::string review_points;   // review draws, checked again beside the seeded points
 };
 
 // Runs the job; returns the number of corners at which the cell failed, or

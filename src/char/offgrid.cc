@@ -6,6 +6,8 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <fstream>
+#include <sstream>
 
 #include "liberty/reader.h"
 
@@ -77,6 +79,28 @@ std::vector<ConstraintEntry> registerConstraints(const LibertyGroup &library,
     if (one_axis != entry.values.index2().empty())
       throw OffgridError(where + item.arc + " " + item.table + " has " +
                          (one_axis ? "two axes, not one" : "one axis, not two"));
+
+    // Axes from the template's variables
+    std::string template_name = group->names.empty() ? "" : group->names[0];
+    const LibertyGroup *grid =
+      template_name.empty() ? nullptr : library.findGroup("lu_table_template", template_name);
+    if (!grid)
+      throw OffgridError(where + item.arc + " " + item.table + " refers to template '" +
+                         template_name + "', which the library does not hold");
+    std::string variable_1 = grid->value("variable_1");
+    std::string variable_2 = grid->value("variable_2");
+    const std::string data_axis = "constrained_pin_transition";
+    const std::string clock_axis = "related_pin_transition";
+    if (one_axis && variable_1 == clock_axis && variable_2.empty())
+      entry.clock_first = true;
+    else if (!one_axis && variable_1 == data_axis && variable_2 == clock_axis)
+      entry.clock_first = false;
+    else if (!one_axis && variable_1 == clock_axis && variable_2 == data_axis)
+      entry.clock_first = true;
+    else
+      throw OffgridError(where + item.arc + " " + item.table + ": template " + template_name +
+                         " has variable_1 '" + variable_1 + "' and variable_2 '" + variable_2 +
+                         "', not the constrained and related pin transitions");
     entries.push_back(entry);
   }
   return entries;
@@ -96,8 +120,8 @@ std::vector<OffgridPoint> checkOffgrid(const std::vector<ConstraintEntry> &entri
       point.x1 = x1;
       point.x2 = x2;
       point.table_value = entry.values.lookup(x1, x2);
-      double data_slew = one_axis ? 0.0 : x1;
-      double clock_slew = one_axis ? x1 : x2;
+      double data_slew = one_axis ? 0.0 : (entry.clock_first ? x2 : x1);
+      double clock_slew = entry.clock_first ? x1 : x2;
       bool first = true;
       for (bool captured : entry.captured) {
         double value = search(entry.kind, captured, data_slew, clock_slew, point.table_value);
@@ -108,6 +132,87 @@ std::vector<OffgridPoint> checkOffgrid(const std::vector<ConstraintEntry> &entri
     }
   }
   return points;
+}
+
+std::vector<ReviewPoint> readReviewPoints(const std::string &path)
+{
+  std::ifstream in(path);
+  if (!in)
+    throw OffgridError(path + ": cannot read the review points");
+  std::vector<ReviewPoint> points;
+  std::string text;
+  int number = 0;
+  while (std::getline(in, text)) {
+    number++;
+    std::string content = text.substr(0, text.find('#'));
+    std::istringstream words(content);
+    std::vector<std::string> fields;
+    for (std::string word; words >> word;)
+      fields.push_back(word);
+    if (fields.empty())
+      continue;
+    std::string where = path + ":" + std::to_string(number) + ": ";
+    if (fields.size() != 6)
+      throw OffgridError(where + "a review point is cell, corner, arc, table, data and "
+                                 "clock transition in ps");
+    ReviewPoint point;
+    point.cell = fields[0];
+    point.corner = fields[1];
+    point.arc = fields[2];
+    point.table = fields[3];
+    point.line = number;
+    bool pulse = point.arc == "min_pulse_width";
+    if (!pulse && point.arc != "setup_rising" && point.arc != "hold_rising")
+      throw OffgridError(where + "arc '" + point.arc + "' is not checked off the grid");
+    if (point.table != "rise_constraint" && point.table != "fall_constraint")
+      throw OffgridError(where + "table '" + point.table + "' is no constraint table");
+    auto picoseconds = [&](const std::string &word, const char *what) {
+      double value = 0.0;
+      if (!parseLibertyNumber(word, value) || !(value > 0.0))
+        throw OffgridError(where + what + " '" + word + "' is not a transition in ps");
+      return value * 1e-12;
+    };
+    if (pulse && fields[4] != "-")
+      throw OffgridError(where + "a pulse width has no data transition, so it is '-'");
+    point.data_slew = pulse ? 0.0 : picoseconds(fields[4], "data transition");
+    point.clock_slew = picoseconds(fields[5], "clock transition");
+    points.push_back(point);
+  }
+  return points;
+}
+
+std::vector<OffgridPoint> checkReviewPoints(const std::vector<ConstraintEntry> &entries,
+                                            const std::vector<ReviewPoint> &points,
+                                            const std::string &cell, const std::string &corner,
+                                            const DirectSearch &search)
+{
+  std::vector<OffgridPoint> checked;
+  for (const ReviewPoint &review : points) {
+    if (review.cell != cell || review.corner != corner)
+      continue;
+    const ConstraintEntry *entry = nullptr;
+    for (const ConstraintEntry &candidate : entries)
+      if (candidate.name() == review.name())
+        entry = &candidate;
+    if (!entry)
+      throw OffgridError("review point on line " + std::to_string(review.line) + ": " + cell +
+                         " at " + corner + " has no " + review.name() + " table");
+    bool one_axis = entry->values.index2().empty();
+    OffgridPoint point;
+    point.table = review.name() + " (review)";
+    point.x1 = one_axis || entry->clock_first ? review.clock_slew : review.data_slew;
+    point.x2 = one_axis ? 0.0 : (entry->clock_first ? review.data_slew : review.clock_slew);
+    point.table_value = entry->values.lookup(point.x1, point.x2);
+    bool first = true;
+    for (bool captured : entry->captured) {
+      double value =
+        search(entry->kind, captured, review.data_slew, review.clock_slew, point.table_value);
+      point.direct = first ? value : std::max(point.direct, value);
+      first = false;
+    }
+    checked.push_back(point);
+  }
+  return checked;
 }
 
 std::string offgridReport(const std::string &title, const std::vector<OffgridPoint> &points,

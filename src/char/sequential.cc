@@ -12,6 +12,7 @@
 
 #include "char/grid.h"
 #include "char/measure.h"
+#include "liberty/writer.h"
 #include "spice/session.h"
 
 namespace acvex {
@@ -20,7 +21,6 @@ namespace {
 
 constexpr double settle_fraction = 0.01;     // of the rail
 constexpr double delay_in_stages = 12.0;     // clock-to-output estimate, chain stages
-constexpr double shift_share = 0.37;         // of the step bound, noise floor
 constexpr double retry_shift = 0.13e-12;     // s, per retry
 constexpr double guard_before = 0.1;         // step guard around each edge, in
 constexpr double guard_after = 0.3;          // clock-to-output estimates
@@ -108,7 +108,8 @@ void SequentialCharacteriser::setGuard(const Pwl &guard, double stop)
 
 TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, double offset,
                                                double data_slew, double clock_slew,
-                                               double load, double shift, EdgeTiming *edge)
+                                               double load, double step_scale,
+                                               EdgeTiming *edge)
 {
   setLoad(load);
   SpiceSession &session = *setup_.session;
@@ -117,7 +118,7 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
   double window = ramp(clock_slew) + 3 * delay_estimate_;
   std::pair<double, double> output_window{0.0, 1.5 * delay_estimate_ + 0.25 * ramp(clock_slew)};
   if (kind != TrialKind::relaxed) {
-    const EdgeTiming &reference = relaxed(captured, clock_slew, load);
+    const EdgeTiming &reference = relaxed(captured, clock_slew, load, step_scale);
     window = ramp(clock_slew) + 3 * reference.delay + 2 * reference.slew;
     output_window = {0.9 * reference.delay - reference.slew,
                      push_out_limit * reference.delay + reference.slew};
@@ -126,11 +127,11 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
   auto attempt = [&](int retry, double trial_window) -> std::optional<TrialOutcome> {
     phase_scale_.emplace(load, 1.0);
     TrialTiming timing = timingFor(kind, data_slew, clock_slew, load, trial_window,
-                                   shift + retry * retry_shift);
+                                   retry * retry_shift);
     RegisterStimulus stimulus =
       registerStimulus(kind, captured, offset, timing, thresholds_, setup_.vdd);
-    double step = setup_.step_bound * std::pow(0.5, retry);
-    double far_step = std::max(step, delay_estimate_ / 20);
+    double step = step_scale * setup_.step_bound * std::pow(0.5, retry);
+    double far_step = std::max(step, step_scale * delay_estimate_ / 20);
     session.alterPwl(setup_.clock_source, stimulus.clock);
     session.alterPwl(setup_.data_source, stimulus.data);
     auto windows = edgeWindows(stimulus.edges, guard_before * delay_estimate_,
@@ -193,15 +194,16 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
   }
 }
 
-EdgeTiming SequentialCharacteriser::relaxed(bool captured, double clock_slew, double load)
+EdgeTiming SequentialCharacteriser::relaxed(bool captured, double clock_slew, double load,
+                                            double step_scale)
 {
-  auto key = std::make_tuple(captured, clock_slew, load);
+  auto key = std::make_tuple(captured, clock_slew, load, step_scale);
   auto found = relaxed_.find(key);
   if (found != relaxed_.end())
     return found->second;
   EdgeTiming edge;
   runTrial(TrialKind::relaxed, captured, 0.0, setup_.slew_index.front(), clock_slew, load,
-           0.0, &edge);
+           step_scale, &edge);
   return relaxed_.emplace(key, edge).first->second;
 }
 
@@ -210,24 +212,24 @@ EdgeTiming SequentialCharacteriser::relaxed(bool captured, double clock_slew, do
 
 double SequentialCharacteriser::search(TrialKind kind, bool captured, double data_slew,
                                        double clock_slew, double guess, double width,
-                                       double shift)
+                                       double step_scale)
 {
-  double reference = relaxed(captured, clock_slew, setup_.constraint_load).delay;
-  auto passes = [&](double offset) {
-    return trialPasses(runTrial(kind, captured, offset, data_slew, clock_slew,
-                                setup_.constraint_load, shift),
-                       reference);
+  double reference = relaxed(captured, clock_slew, setup_.constraint_load, step_scale).delay;
+  std::function<TrialScore(double)> trial = [&](double offset) {
+    return scoreTrial(runTrial(kind, captured, offset, data_slew, clock_slew,
+                               setup_.constraint_load, step_scale),
+                      reference);
   };
   // No offset that the waveform cannot take: a pulse must cross both input
   // thresholds, and D must return after its first ramp
   SearchLimits limits;
   limits.lowest = leastOffset(kind, captured,
                               timingFor(kind, data_slew, clock_slew, setup_.constraint_load,
-                                        1.0, shift + setup_.retries * retry_shift),
+                                        1.0, setup_.retries * retry_shift),
                               thresholds_, setup_.vdd);
   SearchResult result;
   try {
-    result = searchBoundary(passes, guess, width, limits);
+    result = searchBoundary(trial, scoreTarget(reference), guess, width, limits);
   } catch (const std::runtime_error &error) {
     throw MeasureError(std::string(trialKindName(kind)) + " search with Q to " +
                        (captured ? "1" : "0") + " at data transition " +
@@ -292,12 +294,30 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
         width = std::max(4 * constraint_bound, 0.5 * std::abs(guess - near->second));
       }
     } else {
-      // The same data transition on the slowest-clock row that has it
-      for (const auto &[key, other] : rows)
-        if (key.first == captured && other.count(data_slew)) {
-          guess = other.at(data_slew);
-          width = 32e-12;
+      // The same data transition on the nearest clock rows that have it,
+      // straight between the two that enclose this clock transition
+      const std::map<double, double> *lower = nullptr, *upper = nullptr;
+      double lower_clock = 0.0, upper_clock = 0.0;
+      for (const auto &[key, other] : rows) {
+        if (key.first != captured || !other.count(data_slew))
+          continue;
+        if (key.second < clock_slew && (!lower || key.second > lower_clock)) {
+          lower = &other;
+          lower_clock = key.second;
         }
+        if (key.second > clock_slew && (!upper || key.second < upper_clock)) {
+          upper = &other;
+          upper_clock = key.second;
+        }
+      }
+      if (lower && upper) {
+        double low = lower->at(data_slew), high = upper->at(data_slew);
+        guess = low + (high - low) * (clock_slew - lower_clock) / (upper_clock - lower_clock);
+        width = std::max(4 * constraint_bound, 0.5 * std::abs(high - low));
+      } else if (lower || upper) {
+        guess = (lower ? lower : upper)->at(data_slew);
+        width = 32e-12;
+      }
     }
     return row.emplace(data_slew, search(kind, captured, data_slew, clock_slew, guess, width))
       .first->second;
@@ -309,8 +329,10 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
       {"fall_constraint", value(!rise_captures, data_slew, clock_slew)},
     };
   };
+  TableAxes axes = tableAxes(kind == TrialKind::setup ? "setup_rising" : "hold_rising");
   return refineConstraintTables(setup_.slew_index, setup_.clock_index, sampler,
-                                constraint_bound, setup_.max_added_points);
+                                constraint_bound, setup_.max_added_points,
+                                {axes.variable_1, axes.variable_2});
 }
 
 RefinedTables SequentialCharacteriser::pulseWidthTables()
@@ -343,19 +365,21 @@ RefinedTables SequentialCharacteriser::pulseWidthTables()
       {"fall_constraint", value(TrialKind::pulse_low, clock_slew)},
     };
   };
+  TableAxes axes = tableAxes("min_pulse_width");
   return refineConstraintTables(setup_.pulse_clock_index, {}, sampler, constraint_bound,
-                                setup_.max_added_points);
+                                setup_.max_added_points, {axes.variable_1, axes.variable_2});
 }
 
-std::pair<double, double> SequentialCharacteriser::noiseFloorSearches(double guess)
+NoiseFloor SequentialCharacteriser::noiseFloorSearches(double guess)
 {
-  double data_slew = setup_.slew_index[(setup_.slew_index.size() - 1) / 2];
-  double clock_slew = setup_.clock_index[setup_.clock_index.size() / 2];
-  double first = search(TrialKind::setup, true, data_slew, clock_slew, guess,
-                        4 * constraint_bound);
-  double shifted = search(TrialKind::setup, true, data_slew, clock_slew, first,
-                          4 * constraint_bound, shift_share * setup_.step_bound);
-  return {first, shifted};
+  double data_slew = noiseDataSlew();
+  double clock_slew = noiseClockSlew();
+  return measureNoiseFloor([&](double step_scale) {
+    double found = search(TrialKind::setup, true, data_slew, clock_slew, guess,
+                          4 * constraint_bound, step_scale);
+    guess = found;
+    return found;
+  });
 }
 
 // ---------------------------------------------------------------------------

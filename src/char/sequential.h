@@ -68,23 +68,23 @@ public:
   // the clock index (refined), each the longer of the two stored values
   RefinedTables pulseWidthTables();
 
-  // One search: the boundary offset for Liberty's table entry
+  // One search: the boundary offset for Liberty's table entry. step_scale
+  // scales the step guard's spacing and the outer step.
   double search(TrialKind kind, bool captured, double data_slew, double clock_slew,
-                double guess, double width, double shift = 0.0);
+                double guess, double width, double step_scale = 1.0);
 
   // One pulse width search, D settled at the first data transition
   double pulseSearch(TrialKind kind, bool captured, double clock_slew, double guess,
                      double width);
 
-  // Both ends of the noise-floor measurement: the setup search of Q to 1 at
-  // the middle data transition and the middle clock transition, then the
-  // same with every waveform shifted by a fraction of the step bound
-  std::pair<double, double> noiseFloorSearches(double guess);
+  // The setup search of Q to 1 at the middle data transition and the middle
+  // clock transition, at the job's step and at half of it
+  NoiseFloor noiseFloorSearches(double guess);
   double noiseDataSlew() const { return setup_.slew_index[(setup_.slew_index.size() - 1) / 2]; }
   double noiseClockSlew() const { return setup_.clock_index[setup_.clock_index.size() / 2]; }
 
   // Relaxed clock-to-output and output slew (cached)
-  EdgeTiming relaxed(bool captured, double clock_slew, double load);
+  EdgeTiming relaxed(bool captured, double clock_slew, double load, double step_scale = 1.0);
 
   // Charge over swing of an input's rising and falling ramp
   std::pair<double, double> pinCharge(const std::string &source, const std::string &branch,
@@ -95,7 +95,7 @@ public:
 
 private:
   TrialOutcome runTrial(TrialKind kind, bool captured, double offset, double data_slew,
-                        double clock_slew, double load, double shift,
+                        double clock_slew, double load, double step_scale,
                         EdgeTiming *edge = nullptr);
   void setLoad(double load);
   void setGuard(const Pwl &guard, double stop);
@@ -108,7 +108,7 @@ private:
   Thresholds thresholds_;
   double current_load_ = -1.0;
   double delay_estimate_ = 0.0;   // relaxed clock-to-output, for windows
-  std::map<std::tuple<bool, double, double>, EdgeTiming> relaxed_;
+  std::map<std::tuple<bool, double, double, double>, EdgeTiming> relaxed_;
   std::map<double, double> phase_scale_;  // by load
   std::vector<SearchRecord> searches_;
   int trials_ = 0;

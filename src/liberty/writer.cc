@@ -45,31 +45,6 @@ size_t indexCount(const std::string &index)
   return index.empty() ? 0 : 1 + std::count(index.begin(), index.end(), ',');
 }
 
-// Template kind and axes of the tables of each timing type
-struct TableAxes
-{
-  std::string kind;
-  std::string variable_1;
-  std::string variable_2;  // empty for one-axis tables
-  bool load_axis;          // index_2 is a capacitance
-  std::vector<std::string> tables;
-};
-
-TableAxes tableAxes(const std::string &timing_type)
-{
-  const std::vector<std::string> delay{"cell_rise", "rise_transition", "cell_fall",
-                                       "fall_transition"};
-  const std::vector<std::string> constraint{"rise_constraint", "fall_constraint"};
-  if (timing_type == "combinational" || timing_type == "rising_edge")
-    return {"delay", "input_net_transition", "total_output_net_capacitance", true, delay};
-  if (timing_type == "setup_rising" || timing_type == "hold_rising")
-    return {"constraint", "constrained_pin_transition", "related_pin_transition", false,
-            constraint};
-  if (timing_type == "min_pulse_width")
-    return {"pulse", "related_pin_transition", "", false, constraint};
-  throw std::invalid_argument("timing_type '" + timing_type + "' is not written");
-}
-
 // Template of this grid among the cell's own, added when new
 const TableTemplate &gridTemplate(const std::string &cell, const TableTemplate &grid,
                                   std::vector<TableTemplate> &templates)
@@ -198,6 +173,30 @@ std::string writeTableTemplate(const TableTemplate &table_template)
 
 // ---------------------------------------------------------------------------
 
+TableAxes tableAxes(const std::string &timing_type)
+{
+  const std::vector<std::string> delay{"cell_rise", "rise_transition", "cell_fall",
+                                       "fall_transition"};
+  const std::vector<std::string> constraint{"rise_constraint", "fall_constraint"};
+  if (timing_type == "combinational" || timing_type == "rising_edge")
+    return {"delay", "input_net_transition", "total_output_net_capacitance", true, delay};
+  if (timing_type == "setup_rising" || timing_type == "hold_rising")
+    return {"constraint", "constrained_pin_transition", "related_pin_transition", false,
+            constraint};
+  if (timing_type == "min_pulse_width")
+    return {"pulse", "related_pin_transition", "", false, constraint};
+  throw std::invalid_argument("timing_type '" + timing_type + "' is not written");
+}
+
+double lastRelatedTransition(const TableAxes &axes, const Table &table)
+{
+  if (axes.variable_1 == "related_pin_transition" && !table.index1().empty())
+    return table.index1().back();
+  if (axes.variable_2 == "related_pin_transition" && !table.index2().empty())
+    return table.index2().back();
+  return 0.0;
+}
+
 std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header,
                            std::vector<TableTemplate> &templates)
 {
@@ -228,6 +227,28 @@ std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header,
       out << "      related_bias_pin : " << quoted(pg_pin.related_bias_pin) << ";\n";
     out << "    }\n";
   }
+
+  // OpenSTA reads a constraint table past its last clock point without a
+  // warning, so no related pin may claim a slower transition.
+  for (const PinGroup &pin : cell.pins)
+    for (const TimingGroup &timing : pin.timings) {
+      TableAxes axes = tableAxes(timing.timing_type);
+      const PinGroup *related = nullptr;
+      for (const PinGroup &other : cell.pins)
+        if (other.name == timing.related_pin)
+          related = &other;
+      if (!related || !(related->max_transition > 0.0))
+        continue;
+      for (const auto &[kind, table] : timing.tables) {
+        double last = lastRelatedTransition(axes, table);
+        if (last > 0.0 && related->max_transition > last * (1 + 1e-9))
+          throw std::invalid_argument(
+            "cell " + cell.name + " pin " + pin.name + " " + timing.timing_type + " " + kind +
+            " ends at a related_pin_transition of " + number(last * 1e12, 2) +
+            " ps, short of " + related->name + "'s max_transition of " +
+            number(related->max_transition * 1e12, 2) + " ps");
+      }
+    }
 
   for (const PinGroup &pin : cell.pins) {
     out << "    pin (" << quoted(pin.name) << ") {\n"

@@ -90,12 +90,30 @@ struct TableTemplate
 };
 std::string writeTableTemplate(const TableTemplate &table_template);
 
+// Template kind and axes of the tables of each timing type
+struct TableAxes
+{
+  std::string kind;
+  std::string variable_1;
+  std::string variable_2;  // empty for one-axis tables
+  bool load_axis = false;  // index_2 is a capacitance
+  std::vector<std::string> tables;
+};
+// Throws std::invalid_argument on a timing_type that is not written.
+TableAxes tableAxes(const std::string &timing_type);
+
+// Last related_pin_transition point of a table of these axes, or 0 when
+// the table has no such axis.
+double lastRelatedTransition(const TableAxes &axes, const Table &table);
+
 // Cell group whose tables refer to templates local to the cell
 // (CELL/delay_1, CELL/constraint_1, CELL/pulse_1, ...); `acvex merge`
 // renames them library-wide. The templates are appended to `templates`.
 // Throws std::invalid_argument on an input with no capacitance, a clock
-// that is no input, a partial ff group, an unknown timing_type or a table
-// that does not suit its timing_type.
+// that is no input, a partial ff group, an unknown timing_type, a table
+// that does not suit its timing_type, or a related pin whose
+// max_transition lies past the last related_pin_transition point of a
+// table against it.
 std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header,
                            std::vector<TableTemplate> &templates);
 

@@ -4,6 +4,16 @@
 
 library ("offgrid_test") {
   time_unit : "1ns";
+  lu_table_template ("pulse_template_3_1") {
+    variable_1 : related_pin_transition;
+    index_1 ("0.02, 0.05, 0.15");
+  }
+  lu_table_template ("constraint_template_3x3_1") {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.005, 0.02, 0.1");
+    index_2 ("0.02, 0.05, 0.15");
+  }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     pin ("CLK") {
       direction : "input";

@@ -17,71 +17,15 @@
 
 #include "char/grid.h"
 #include "liberty/reader.h"
+#include "plain_deck.h"
 #include "liberty/table.h"
 
 using namespace acvex;
 
 namespace {
 
-const std::string source_dir = ACVEX_SOURCE_DIR;
+const std::string source_dir = sourceDir();
 
-const LibertyGroup &child(const LibertyGroup &group, const std::string &type,
-                          const std::string &name)
-{
-  const LibertyGroup *found = group.findGroup(type, name);
-  if (!found)
-    throw std::runtime_error(group.type + " has no " + type + " " + name);
-  return *found;
-}
-
-// Runs a plain deck from tests/cases with its .param line and any other
-// lines replaced, and returns its "hand NAME = VALUE" results in SI units.
-std::map<std::string, double>
-runPlainDeck(const std::string &name, const std::string &param_line,
-             const std::vector<std::pair<std::string, std::string>> &replacements = {})
-{
-  const char *root = std::getenv("PDK_ROOT");
-  std::string pdk_root = root ? root : "/opt/pdk";
-  std::ifstream in(source_dir + "/tests/cases/" + name);
-  std::stringstream text;
-  text << in.rdbuf();
-  std::string deck = std::regex_replace(text.str(), std::regex("\\$PDK_ROOT"), pdk_root);
-  std::vector<std::pair<std::string, std::string>> lines = replacements;
-  size_t param = deck.find("\n.param vdd=");
-  if (param == std::string::npos)
-    throw std::runtime_error(name + " has no .param vdd= line");
-  lines.emplace_back(deck.substr(param + 1, deck.find('\n', param + 1) - param - 1), param_line);
-  for (const auto &[from, to] : lines) {
-    size_t at = deck.find(from);
-    if (at == std::string::npos)
-      throw std::runtime_error(name + " has no line '" + from + "'");
-    deck.replace(at, from.size(), to);
-  }
-
-  // One folder a test, because ctest runs the checks side by side
-  std::string folder = source_dir + "/build/check/hand/" +
-                       ::testing::UnitTest::GetInstance()->current_test_info()->name();
-  std::filesystem::create_directories(folder);
-  std::ofstream(folder + "/" + name) << deck;
-  std::string command = "cd " + folder + " && ngspice -b " + name + " 2>&1";
-  FILE *pipe = popen(command.c_str(), "r");
-  if (!pipe)
-    throw std::runtime_error("cannot run ngspice");
-  std::map<std::string, double> results;
-  std::string output;
-  char buffer[4096];
-  while (std::fgets(buffer, sizeof buffer, pipe))
-    output += buffer;
-  int status = pclose(pipe);
-  std::ofstream(folder + "/" + name + ".log") << output;
-  if (status != 0)
-    throw std::runtime_error("ngspice exited with status " + std::to_string(status));
-  std::regex line("hand (\\w+) = ([-+0-9.eE]+)");
-  for (auto match = std::sregex_iterator(output.begin(), output.end(), line);
-       match != std::sregex_iterator(); ++match)
-    results[(*match)[1]] = std::stod((*match)[2]);
-  return results;
-}
 
 std::map<std::string, double> runInverterDeck(double slew, double load)
 {
@@ -229,14 +173,27 @@ TEST(HandCheck, XorSlowSlewLightLoadPoint)
 
 namespace {
 
+// Clock transition of a setup trial and the deck's timing line for it. The
+// 833 ps ramps of a 500 ps clock need the fall and the measured edge later.
+struct ClockTiming
+{
+  double slew;
+  std::string timing;
+};
+
+const ClockTiming fast_clock{50e-12, ".param tfall=1n tedge=2n"};
+const ClockTiming slow_clock{500e-12, ".param tfall=1.2n tedge=3n"};
+
 // One setup trial of the plain deck: clock-to-output and Q before and after
-std::map<std::string, double> runSetupDeck(double data_slew, double offset, bool rising)
+std::map<std::string, double> runSetupDeck(double data_slew, double offset, bool rising,
+                                           const ClockTiming &clock = fast_clock)
 {
   char point[192];
   std::snprintf(point, sizeof point,
-                ".param vdd=1.8 dslew=%.9e cslew=50p offset=%.9e load=4.4f d0=%g d1=%g",
-                data_slew, offset, rising ? 0.0 : 1.8, rising ? 1.8 : 0.0);
-  return runPlainDeck("dfxtp_1_setup_hand.sp", point);
+                ".param vdd=1.8 dslew=%.9e cslew=%gp offset=%.9e load=4.4f d0=%g d1=%g",
+                data_slew, clock.slew * 1e12, offset, rising ? 0.0 : 1.8, rising ? 1.8 : 0.0);
+  return runPlainDeck("dfxtp_1_setup_hand.sp", point,
+                      {{fast_clock.timing, clock.timing}});
 }
 
 // Pass rule of the plain deck: Q leaves the old value, ends at the new one
@@ -289,6 +246,61 @@ TEST(HandCheck, RegisterSetupAgainstPlainDeck)
       << over.at("cq") * 1e12 << " ps against relaxed " << relaxed * 1e12 << " ps";
     EXPECT_FALSE(plainTrialPasses(under, relaxed, rising))
       << (rising ? "rise" : "fall") << " setup " << written * 1e12 << " ps - 1 ps: cq "
+      << under.at("cq") * 1e12 << " ps against relaxed " << relaxed * 1e12 << " ps";
+  }
+}
+
+// The written setup at a 500 ps clock transition, past the 150 ps where the
+// clock index once stopped. OpenSTA then extrapolated to -6.9 ps (rise) and
+// -10.6 ps (fall), where the deck needs 22 ps and 33 ps.
+TEST(HandCheck, RegisterSetupAtSlowClock)
+{
+  auto library = readLibertyFile(source_dir + "/build/lib/datapath/tt_025C_1v80.lib");
+  const LibertyGroup &cell = child(*library, "cell", "sky130_fd_sc_hd__dfxtp_1");
+  const LibertyGroup *setup = nullptr;
+  for (const LibertyGroup *timing : child(cell, "pin", "D").groupsOfType("timing"))
+    if (timing->value("timing_type") == "setup_rising")
+      setup = timing;
+  ASSERT_NE(setup, nullptr) << "dfxtp_1 pin D has no setup_rising group";
+  const LibertyAttribute *clock_limit = child(cell, "pin", "CLK").findAttribute("max_transition");
+  ASSERT_NE(clock_limit, nullptr) << "dfxtp_1 pin CLK has no max_transition";
+  double max_transition = std::stod(clock_limit->values.at(0)) * 1e-9;
+
+  const double data_slew = 50e-12;
+  const double relaxed_offset = 800e-12;
+  // 5 ps: a table within 3 ps still clears the deck by 2 ps; 28.5 and 43 ps errors fail
+  const double margin = 5e-12;
+
+  for (bool rising : {true, false}) {
+    const char *edge = rising ? "rise" : "fall";
+    const LibertyGroup &group = child(*setup, rising ? "rise_constraint" : "fall_constraint", "");
+    ASSERT_FALSE(group.names.empty()) << edge << "_constraint names no template";
+    const LibertyGroup &shape = child(*library, "lu_table_template", group.names.front());
+    ASSERT_EQ(shape.value("variable_1"), "constrained_pin_transition");
+    ASSERT_EQ(shape.value("variable_2"), "related_pin_transition");
+    Table table = readTable(group, 1e-9, 1e-9, 1e-9);
+
+    double last_clock = table.index2().back();
+    EXPECT_LE(max_transition, last_clock * (1 + 1e-9))
+      << "CLK max_transition " << max_transition * 1e12 << " ps lies past the last "
+      << edge << " setup clock point, " << last_clock * 1e12 << " ps";
+
+    double written = table.lookup(data_slew, slow_clock.slew);
+    auto relaxed_trial = runSetupDeck(data_slew, relaxed_offset, rising, slow_clock);
+    double relaxed = relaxed_trial.at("cq");
+    ASSERT_TRUE(plainTrialPasses(relaxed_trial, relaxed, rising))
+      << edge << " trial at " << relaxed_offset * 1e12 << " ps did not store D";
+    auto over = runSetupDeck(data_slew, written + margin, rising, slow_clock);
+    auto under = runSetupDeck(data_slew, written - margin, rising, slow_clock);
+    std::printf("dfxtp_1 %s setup at %.0f ps D, %.0f ps CLK: table %.2f ps, relaxed cq %.2f ps, "
+                "cq %.2f ps at +%.0f ps, %.2f ps at -%.0f ps\n",
+                edge, data_slew * 1e12, slow_clock.slew * 1e12, written * 1e12, relaxed * 1e12,
+                over.at("cq") * 1e12, margin * 1e12, under.at("cq") * 1e12, margin * 1e12);
+    EXPECT_TRUE(plainTrialPasses(over, relaxed, rising))
+      << edge << " setup " << written * 1e12 << " ps + " << margin * 1e12 << " ps: cq "
+      << over.at("cq") * 1e12 << " ps against relaxed " << relaxed * 1e12 << " ps";
+    EXPECT_FALSE(plainTrialPasses(under, relaxed, rising))
+      << edge << " setup " << written * 1e12 << " ps - " << margin * 1e12 << " ps: cq "
       << under.at("cq") * 1e12 << " ps against relaxed " << relaxed * 1e12 << " ps";
   }
 }

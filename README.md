@@ -17,11 +17,12 @@ measures delay, slew and input capacitance tables on index grids that it
 refines until interpolation agrees with direct simulation. Each input edge
 is simulated from the cell's DC operating point. A table is checked at the
 centre of every load interval on its slowest slew row, at the centre of every
-slew interval on its lightest load column, at the centres of its last slew
-and last load intervals (the other axis at its middle interval's centre) and
-at its centre, and an interval whose check misses ngspice by more than 5 %
-and 2 ps is split. A register's setup, hold and pulse width are found by
-bisection on the offset, each trial preconditioned with the opposite value,
+slew interval on its lightest load column, at the centre of its last slew
+interval on every other load column, at the centre of its last load interval
+(the slew at its middle interval's centre) and at its centre, and an
+interval whose check misses ngspice by more than 5 % and 2 ps is split. A
+register's setup, hold and pulse width are found by
+a bracketing search on the offset, each trial preconditioned with the opposite value,
 and its constraint tables are refined and checked off the grid to 3 ps. The
 method and the measured results are given in the acvex Characteriser
 Datasheet.
@@ -74,8 +75,19 @@ NGSPICE_ROOT, which defaults to /usr/local, and sets the run path to it.
 `signoff run signoff/datapath.toml` re-simulates the written libraries and
 judges their logic, Liberty syntax, arcs, capacitances and distance from the
 kit's own tables. It also plants the fault of tests/faults/master_latch.patch
-in a copy of the project, which `make offgrid` must catch. Only a last line of SIGNOFF PASS is signed off. Open items
-stand in signoff/pending, which CI prints.
+in a copy of the project, which `make offgrid` must catch. Only a last line
+of SIGNOFF PASS is signed off. Open items stand in signoff/pending, which CI
+prints.
+
+The default corner list of the make file is the CI sample, the datapath set
+at tt_025C_1v80. The set's second corner is built, checked and signed off
+outside CI by the commands below, and its report is kept in doc/results.
+
+```
+make datapath DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40"
+make test DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40"
+signoff run signoff/datapath_1v40.toml
+```
 
 ## 4. Layout
 

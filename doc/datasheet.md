@@ -158,7 +158,7 @@ span from 5 ps to 50 ps always takes three ratios of 2.154.
 | total_output_net_capacitance  | 8      | 0.5 fF to 80 fF          | geometric |
 
 Each table is then checked against direct simulation at the points in the
-table below, 18 on a grid of 9 by 8. A check misses when the bilinear value
+table below, 24 on a grid of 9 by 8. A check misses when the bilinear value
 differs from ngspice by more than 5 % and more than 2 ps, or when either
 value is not a finite number. The intervals that the check names are split
 at their centres, the new points are measured and the checks repeat. A table
@@ -170,7 +170,7 @@ transients of a point give all four.
 |--------------|-------------------------------------|------------------------------------|-------------------|
 | slow_row     | last slew index                     | centre of every load interval      | that load interval |
 | light_column | centre of every slew interval       | first load index                   | that slew interval |
-| last1        | centre of the last slew interval    | centre of the middle load interval | the slew interval |
+| last1        | centre of the last slew interval    | every load index but the first     | the slew interval |
 | last2        | centre of the middle slew interval  | centre of the last load interval   | the load interval |
 | centre       | centre of the middle slew interval  | centre of the middle load interval | both              |
 
@@ -178,7 +178,12 @@ The light load column is checked along its whole length because the delay
 can fall with slew there. xor2_1's cell_fall from A when B at tt_025C_1v80
 fell from 79.8 ps at 664 ps to 58.6 ps at 1.5 ns at 0.5 fF, and a check of
 its last slew interval at the middle load alone had let a point at 997.4 ps
-and 0.97 fF miss by 5.2 %.
+and 0.97 fF miss by 5.2 %. The delay can fall with slew on a heavier column
+as well, so the last slew interval is checked on every load column.
+o21ai_0's cell_fall from B1 when A1&A2 did so on the second load column,
+where a point at 1238.9 ps and 1.09 fF had missed by 5.9 %. No point is
+checked between two columns, because its bilinear value is a blend of the
+values at the columns.
 
 Each input pin carries `max_transition` at the last slew index and each
 output `max_capacitance` at the last load index.
@@ -271,17 +276,24 @@ and are refined like a combinational arc.
 
 ### 5.2 Setup, hold and pulse width
 
-Each constraint value is found by bisection on the offset, with the other
-constraint relaxed. A trial passes when Q reaches the intended value, stays
-there to the end of the run, and its clock-to-output delay is at most 1.10
-times the relaxed delay at the same clock transition. The search limits are
-given below.
+Each constraint value is found by a bracketing search on the offset, with
+the other constraint relaxed. A trial passes when Q reaches the intended
+value, stays there to the end of the run, and its clock-to-output delay is
+at most 1.10 times the relaxed delay at the same clock transition. Once the
+boundary is bracketed, each step interpolates 1/(clock-to-output less the
+relaxed delay) linearly to its value at the pass limit between the
+bracket's ends. That score is close to linear in the offset near the
+boundary and zero where Q does not flip, where a plain secant step on the
+clock-to-output stalls on its convex curve. Each step is held half a
+resolution inside the bracket, so an accurate estimate closes the bracket
+on the next trial, and a step that fails to halve the bracket is followed
+by a bisection step. The search limits are given below.
 
 | Limit                | Value                                                      |
 |----------------------|------------------------------------------------------------|
 | Resolution           | 0.25 ps; the least passing offset is written               |
 | Trials               | 40 per search, bracket included                            |
-| First bracket, table point | straight on from the two nearest points of the same clock row, else the nearest one with a width of a twentieth estimate, else the same data transition on another row (32 ps wide), else 0.3 estimates for setup and 0 for hold, one estimate wide |
+| First bracket, table point | straight on from the two nearest points of the same clock row, else the nearest one with a width of a twentieth estimate, else straight between the clock rows above and below at the same data transition (half their difference wide, at least 12 ps), else the nearest such row (32 ps wide), else 0.3 estimates for setup and 0 for hold, one estimate wide |
 | First bracket, interval centre | the interpolated value, 12 ps wide                 |
 | First bracket, pulse width | the last width of its kind, a tenth estimate wide, else half an estimate, a quarter estimate wide |
 | Bracket moves        | outward by a step that doubles each time                   |
@@ -303,24 +315,38 @@ A pulse shorter than its two ramps turns before it reaches the rail, with its
 width kept between the two threshold crossings.
 
 The setup and hold tables are indexed by the data (constrained pin)
-transition and the clock (related pin) transition. The clock index holds 20,
-50 and 150 ps at every corner, so the datapath's 50 ps clock lies on it. The
-data index starts as the delay tables' slew index. On every clock row, the
-value at the centre of each data interval is searched directly, and an
-interval whose interpolated value misses by more than 3 ps is split, up to 8
-added points. The pulse width tables have a clock index alone, which starts at 20,
-35, 50, 100 and 150 ps and is refined the same way at the centre of each
-clock interval. It starts denser because each entry is the longer of two
-stored values, and the curve bends where the two change places: on
-tt_025C_1v80 the low pulse at 84.4 ps missed the interpolation between 50 ps
-and 150 ps by 3.94 ps while the centre at 100 ps missed by 2.46 ps. Each job measures its noise floor by repeating the setup search of a
-stored 1 at the fourth data index and the 50 ps clock with every waveform
-shifted by 1.85 ps (0.37 of the step bound). An arc that misses 3 ps within
-8 added points, or every setup and hold arc where the floor exceeds 1 ps, is left
-out of the corner's cell group, and the pulse width arc with them where the
-floor is over 1 ps. The job lists it in CELL.omitted with its
-error, and the merge stops unless signoff/pending holds the row
-acvex:omitted:CELL/CORNER/ARC.
+transition and the clock (related pin) transition. The clock index starts at
+20, 50 and 150 ps and the last clock transition of the CLK-to-Q table, which
+is CLK's max_transition (1.5 ns times k), so the datapath's 50 ps clock lies
+on it and no clock that the library allows is read past its last point. The
+writer refuses a cell whose related pin claims a max_transition beyond the
+last related_pin_transition point of a table against it. The data index
+starts as the delay tables' slew index. Both axes are refined alike. The
+value at the centre of each data interval is searched directly on every
+clock row, and the value at the centre of each clock interval on every data
+column, and an interval whose interpolated value misses by more than 3 ps
+is split, up to 8 added points on each axis. A search on a new clock row
+takes its first bracket from the rows above and below it at the same data
+transition. The pulse width tables have a clock index alone, which starts at
+20, 35, 50, 100 and 150 ps and the same last clock transition, and is refined
+the same way at the centre of each clock interval. It starts denser because
+each entry is the longer of two stored values, and the curve bends where the
+two change places: on tt_025C_1v80 the low pulse at 84.4 ps missed the
+interpolation between 50 ps and 150 ps by 3.94 ps while the centre at 100 ps
+missed by 2.46 ps. A table that misses 3 ps within the cap is reported with
+its point named by the template's own variables (constrained_pin_transition,
+related_pin_transition).
+
+Each job measures its noise floor as the change of one setup search (a
+stored 1 at the middle data index and the 150 ps clock) when the step guard's
+spacing and the outer step are both halved, the relaxed clock-to-output
+included. Shifting the whole stimulus by a fraction of the step, as an
+earlier floor did, moves the guard with the edges and leaves the result
+unchanged. An arc that misses 3 ps within 8 added points, or every setup and
+hold arc where the floor exceeds 1 ps, is left out of the corner's cell
+group, and the pulse width arc with them where the floor is over 1 ps. The
+job lists it in CELL.omitted with its error, and the merge stops unless
+signoff/pending holds the row acvex:omitted:CELL/CORNER/ARC.
 
 ### 5.3 Pin capacitance
 
@@ -338,9 +364,13 @@ last data interval, in the last clock interval, and in inner intervals of
 both. Each point lies between 15 % and 40 % of its interval from one of its
 ends, away from the grid and from the centres that refinement searched. Each
 pulse width table is searched at one point in its last interval and one
-inside. Every point is printed with the table value, the direct value and
-the error, and one over 3 ps, a failed search or a missing table fails the
-check and `make check`.
+inside. The axes of each table are taken from the variable_1 and variable_2
+of its template, so a table written clock first is searched the right way
+round, and a template with other variables fails the check. The points that
+a review drew are listed in tests/cases/review_points.txt and are searched
+again on every run beside the seeded ones. Every point is printed with the
+table value, the direct value and the error, and one over 3 ps, a failed
+search or a missing table fails the check and `make check`.
 
 ## 6. Pin capacitance
 
@@ -662,8 +692,13 @@ constraint transient is one trial, and the 640 searches of the two jobs took
 | Noise floor      | 16           | 16           |
 | Pulse width      | 369          | 423          |
 
-The CI sample is the datapath set, ten cells at tt_025C_1v80 and
-tt_025C_1v40 (Section 7). `.ci/run` on clean clones, limited to 2 cores with
+The CI sample was the datapath set, ten cells at tt_025C_1v80 and
+tt_025C_1v40 (Section 7), in the runs below. Since the constraint clock
+index reaches the last clock transition of the CLK-to-Q table (Section 5.2),
+the CI sample is the datapath set at tt_025C_1v80 alone, and the set at
+tt_025C_1v40 is built and signed off outside CI by
+signoff/datapath_1v40.toml, with its report Datapath Set at tt_025C_1v40 in
+doc/results. The cut stands in signoff/pending as acvex:ci:sample. `.ci/run` on clean clones, limited to 2 cores with
 taskset on 2026-12-20, took the times below. Commit bb2275f holds the five
 cells of the previous release, commit 42b82c4 adds nor2_1, xnor2_1, maj3_1,
 a21oi_1 and o21ai_0 and the registered designs, and commit 9d484a9 adds the
