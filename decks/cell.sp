@@ -23,6 +23,10 @@ vramp_guard3 ramp_guard3 0 pwl(0 0 1 0)
 rramp_guard3 ramp_guard3 0 1meg
 vramp_guard4 ramp_guard4 0 pwl(0 0 1 0)
 rramp_guard4 ramp_guard4 0 1meg
+vramp_guard5 ramp_guard5 0 pwl(0 0 1 0)
+rramp_guard5 ramp_guard5 0 1meg
+vramp_guard6 ramp_guard6 0 pwl(0 0 1 0)
+rramp_guard6 ramp_guard6 0 1meg
 
 * supply
 vvdd vdd 0 {vdd}

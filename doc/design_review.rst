@@ -295,6 +295,33 @@ signoff/pending.
        search whose result moves by 1.69 ps when the step is halved, which
        must fail the floor, and on one that moves only when shifted, which
        must not.
+   * - R27
+     - A secant step on the convex clock-to-output curve stalls. On
+       tcq(x) = 300 ps (1 + 5 ps / (x - 50 ps)), with the boundary at 100 ps
+       and a bracket of 60 ps to 200 ps, it keeps the 60 ps end and still
+       brackets 60 ps to 100.02 ps after 40 trials, where bisection ends in
+       12.
+     - medium
+     - The search interpolates on 1/(clock-to-output less the relaxed
+       clock-to-output), which is linear on that curve, holds each step half
+       a resolution inside the bracket, and takes a bisection step whenever
+       an interpolation step fails to halve the bracket.
+     - test_constraint.cc
+       (InterpolatingSearch.ConvexCurveNoMoreTrialsThanBisection,
+       InterpolatingSearch.FewerTrialsThanBisectionOnTheSameCurve,
+       InterpolatingSearch.FlatThenSteepCurve,
+       InterpolatingSearch.TrialCapAndUnbracketedBoundaryFail).
+   * - R29
+     - CI was budgeted on a quiet run (29 min), but the same sources took
+       43 min to 49 min on busier runners, so a 45 min budget meets 60 min
+       on the slowest.
+     - medium
+     - CI is held to 25 min on quiet cores before the calculator's runs and
+       35 min after. The CI sample is the datapath set at tt_025C_1v80, and
+       the set at tt_025C_1v40 is built and signed off outside CI.
+     - The step times of `.ci/run` on a clean clone, limited to 2 cores,
+       in each closing note and in the datasheet's cost section.
+
 
 2. Changes made while building
 ==============================

@@ -370,6 +370,8 @@ int runstats(int argc, char **argv)
   for (int i = 2; i < argc; i++)
     summaries.emplace_back(argv[i], readJson(argv[i]));
   std::fputs(acvex::formatTotals(acvex::totalRuns(summaries)).c_str(), stdout);
+  std::fputs("\n", stdout);
+  std::fputs(acvex::formatCostTable(summaries).c_str(), stdout);
   return 0;
 }
 

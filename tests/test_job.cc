@@ -146,6 +146,28 @@ TEST(Job, UnsettledOutputFailsItsPoint)
   EXPECT_NE(record.find("not settled after 2 window doublings"), std::string::npos) << record;
 }
 
+// Each edge runs until its output has settled, in a window from its measured
+// neighbour. At the first point, which has no neighbour, test_late_1 settles
+// just past the first window (its 30 kOhm output is 5 kOhm past the least
+// that doubles, and 60 kOhm doubles twice), so both of its edges double
+// their window once and every other edge takes one transient; test_inv_1
+// doubles none.
+TEST(Job, WindowDoublesOnceJustPastTheFirstWindow)
+{
+  for (const char *cell : {"test_inv_1", "test_late_1"}) {
+    JobOptions job = behaviouralJob(cell, std::string(cell) + "_window");
+    EXPECT_EQ(runCharacterisation(job), 0) << cell;
+    nlohmann::json summary =
+      nlohmann::json::parse(fileText(fs::path(job.run_folder) / "summary.json"));
+    const nlohmann::json &corner = summary.at("corners").at(0);
+    int points = corner.at("arcs").at(0).at("points").get<int>();
+    int transients = corner.at("cost").at("grid").at("transients").get<int>() +
+                     corner.at("cost").at("check").at("transients").get<int>();
+    int doublings = std::string(cell) == "test_late_1" ? 2 : 0;
+    EXPECT_EQ(transients, 2 * points + doublings) << cell << ": " << points << " points";
+  }
+}
+
 // An output that does not start at its rail in the operating point, and
 // never switches, fails its point.
 TEST(Job, StuckOutputFailsItsPoint)

@@ -4,6 +4,8 @@
 
 #include <gtest/gtest.h>
 
+#include <sstream>
+
 #include "char/runstats.h"
 
 using namespace acvex;
@@ -55,4 +57,41 @@ TEST(RunStats, MissingOrGarbledSummaryFails)
   EXPECT_THROW(totalRuns({{"inv_1", missing}}), std::runtime_error);
   EXPECT_THROW(totalRuns({{"inv_1", garbled}}), std::runtime_error);
   EXPECT_THROW(totalRuns({}), std::runtime_error);
+}
+
+// 1,000 time points in 0.058 s are 58 us a point, as xor2_1 ran
+TEST(RunStats, CostTableRowsAndMicrosecondsAPoint)
+{
+  json job{
+    {"chain", {{"transients", 3}, {"time_points", 3000}, {"transient_s", 0.051}}},
+    {"corners",
+     json::array({{{"corner", "tt_025C_1v80"},
+                   {"status", "written"},
+                   {"cost", {{"grid", {{"transients", 10}, {"time_points", 1000},
+                                       {"transient_s", 0.058}}},
+                             {"check", {{"transients", 4}, {"time_points", 500},
+                                        {"transient_s", 0.0085}}}}}},
+                  {{"corner", "tt_025C_1v40"}, {"status", "failed"}}})},
+  };
+  std::string table = formatCostTable({{"xor2_1.025C", job}});
+  EXPECT_NE(table.find("all"), std::string::npos);
+  EXPECT_NE(table.find("chain"), std::string::npos);
+  std::istringstream lines(table);
+  std::string line;
+  int rows = 0;
+  while (std::getline(lines, line))
+    if (line.find("xor2_1.025C") == 0) {
+      rows++;
+      if (line.find(" grid ") != std::string::npos) {
+        EXPECT_NE(line.find("58.0"), std::string::npos) << line;
+      }
+      if (line.find(" check ") != std::string::npos) {
+        EXPECT_NE(line.find("17.0"), std::string::npos) << line;
+      }
+    }
+  EXPECT_EQ(rows, 3);
+
+  // A written corner without its cost record fails
+  job["corners"][0].erase("cost");
+  EXPECT_THROW(formatCostTable({{"xor2_1.025C", job}}), std::runtime_error);
 }

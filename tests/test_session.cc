@@ -184,3 +184,30 @@ TEST(Session, PulseCornersAreTimePoints)
   EXPECT_TRUE(lands(1210e-12));
   EXPECT_NEAR(findCrossing(wave.time, wave["in"], 0.5, Edge::rise), 202.5e-12, 1e-18);
 }
+
+// The RC output passes 0.99 V at about 470 ps, past the 300 ps the condition
+// waits for; the next run without it must reach its stop time again.
+TEST(Session, StopWhenSettledThenFullRun)
+{
+  SpiceSession session;
+  session.load(readDeck("rc.sp"));
+  StopCondition settled{"out", true, 0.99, 0.3e-9};
+  session.setRunKind("grid");
+  Waveforms early = session.transient(1e-12, 2e-9, 1e-12, {"in", "out"}, &settled);
+  EXPECT_LT(early.time.back(), 0.5e-9);
+  EXPECT_GT(early.time.back(), 0.45e-9);
+  EXPECT_GT(early["out"].back(), 0.99);
+
+  session.setRunKind("check");
+  Waveforms full = session.transient(1e-12, 2e-9, 1e-12, {"in", "out"});
+  EXPECT_NEAR(full.time.back(), 2e-9, 1e-15);
+  EXPECT_EQ(session.costByKind().at("grid").transients, 1);
+  EXPECT_EQ(session.costByKind().at("check").points, static_cast<long>(full.time.size()));
+  EXPECT_EQ(session.timePoints(), static_cast<long>(early.time.size() + full.time.size()));
+
+  // A level never reached runs to the end; a node not saved is refused
+  StopCondition never{"out", true, 1.5, 0.3e-9};
+  EXPECT_NEAR(session.transient(1e-12, 2e-9, 1e-12, {"out"}, &never).time.back(), 2e-9, 1e-15);
+  StopCondition unsaved{"in", true, 0.5, 0.0};
+  EXPECT_THROW(session.transient(1e-12, 2e-9, 1e-12, {"out"}, &unsaved), SpiceError);
+}

@@ -55,10 +55,10 @@ constexpr double charge_slew = 50e-12;       // s, the datapath's slew, on every
 // a chain stage delay, where the nodes that the input drives switch. The
 // step check halves their spacing too.
 const std::vector<std::string> ramp_guards{"vramp_guard1", "vramp_guard2", "vramp_guard3",
-                                           "vramp_guard4"};
+                                           "vramp_guard4", "vramp_guard5", "vramp_guard6"};
 constexpr int ramp_divisions = 20;
 constexpr double switching_stages = 0.5;
-constexpr int switching_points = 50;
+constexpr int switching_points = 100;
 constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
 constexpr double start_offset = 10e-12;      // s, before the first edge
 constexpr double settle_fraction = 0.01;     // of the rail
@@ -241,6 +241,9 @@ private:
   double stage_delay_ = 0.0;
   double k_ = 1.0;
   std::vector<double> slew_index_;
+  // Cost of each point of the arc being refined, then grid and check sums
+  std::map<std::pair<double, double>, RunCost> point_cost_;
+  std::map<std::string, RunCost> split_cost_;
   std::vector<double> load_index_;
   double expected_delay_ = 0.0;
   double expected_slew_ = 0.0;
@@ -442,6 +445,8 @@ json Characteriser::measureChain()
         result["corners"][corner.name()] = stage;
       }
       result["transients"] = session_->transientCount();
+      result["time_points"] = session_->timePoints();
+      result["transient_s"] = session_->transientSeconds();
       std::ofstream out(record);
       out << result.dump(2) << '\n';
       if (!out)
@@ -585,7 +590,13 @@ EdgeTiming Characteriser::measureEdgeOnce(const CombinationalArc &arc, double sl
                                    switching_stages * stage_delay_,
                                    switching_points * guard_density),
                          stop);
-    Waveforms wave = session_->transient(max_step, stop, max_step, {in, out});
+    // The run ends once the output lies within half the settle share of its
+    // new rail after the input ramp, so its tail costs no time points.
+    StopCondition settled{out, output_edge == Edge::rise,
+                          output_edge == Edge::rise ? vdd_ * (1 - 0.5 * settle_fraction)
+                                                    : vdd_ * 0.5 * settle_fraction,
+                          start_offset + ramp};
+    Waveforms wave = session_->transient(max_step, stop, max_step, {in, out}, &settled);
     const std::vector<double> &output = wave[out];
     if (!settledAt(output.front(), first_rail, vdd_, settle_fraction))
       throw MeasureError("output " + arc.output + " starts at " + format(output.front()) +
@@ -639,8 +650,10 @@ PointResult Characteriser::measurePoint(const CombinationalArc &arc, double slew
 
   try {
     PointResult result = withRetries<PointResult>(options_.retries, [&](int attempt) {
+      session_->setRunKind("point");
       if (attempt > 0) {
         retried_points_++;
+        session_->setRunKind("retry");
         session_->command("option reltol=" + format(1e-4 / std::pow(10.0, attempt)));
       }
       // A point whose own edges bound the step below the estimate's is run
@@ -660,6 +673,7 @@ PointResult Characteriser::measurePoint(const CombinationalArc &arc, double slew
                              format(bound * 1e12) + " ps that its edges bound after " +
                              std::to_string(run) + " runs");
         remeasured_points_++;
+        session_->setRunKind("step_rerun");
         step = bound;
       }
     });
@@ -684,6 +698,7 @@ std::pair<double, double> Characteriser::measureCharge(const std::string &pin,
                                                        const std::map<std::string, bool> &side,
                                                        double slew, double load)
 {
+  session_->setRunKind("pin_charge");
   try {
     return withRetries<std::pair<double, double>>(options_.retries, [&](int attempt) {
       holdInputs(side);
@@ -785,8 +800,14 @@ RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc, json &
         nearest_load = other.second;
       }
     double ratio = nearest_load > 0.0 ? load / nearest_load : 1.0;
-    return points.emplace(key, measurePoint(arc, slew, load, neighbour, ratio))
-      .first->second;
+    RunCost before = session_->costByKind().count("point") ? session_->costByKind().at("point")
+                                                           : RunCost{};
+    const PointResult &result =
+      points.emplace(key, measurePoint(arc, slew, load, neighbour, ratio)).first->second;
+    RunCost after = session_->costByKind().at("point");
+    point_cost_[key] = {after.transients - before.transients, after.points - before.points,
+                        after.seconds - before.seconds};
+    return result;
   };
 
   // Liberty table kinds from the output edge each input edge gives
@@ -807,8 +828,22 @@ RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc, json &
   try {
     RefinedTables outcome = refineTables(slew_index_, load_index_, sampler, Tolerance{},
                                          options_.max_added_points);
-    if (options_.step_check)
+    // Grid points and interval checks, by the final grid
+    for (const auto &[key, cost] : point_cost_) {
+      bool on_grid =
+        std::find(outcome.index1.begin(), outcome.index1.end(), key.first) != outcome.index1.end() &&
+        std::find(outcome.index2.begin(), outcome.index2.end(), key.second) != outcome.index2.end();
+      RunCost &sum = split_cost_[on_grid ? "grid" : "check"];
+      sum.transients += cost.transients;
+      sum.points += cost.points;
+      sum.seconds += cost.seconds;
+    }
+    point_cost_.clear();
+    record["points"] = points.size();
+    if (options_.step_check) {
+      session_->setRunKind("step_check");
       record["step_check"] = stepCheck(arc, outcome, points);
+    }
     return outcome;
   } catch (const RefineError &error) {
     const TableMiss &miss = error.miss();
@@ -871,6 +906,8 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
     record["register_transients"][name] = session_->transientCount() - transients_before;
     transients_before = session_->transientCount();
   };
+  auto next = [&](const char *name) { session_->setRunKind(name); };
+  next("pin_charge");
 
   try {
     cell.ff = cell_.ff;
@@ -895,6 +932,7 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
       record["capacitance_ff"][pin->name] = {rise * 1e15, fall * 1e15};
     }
     stage("capacitance");
+    next("clock_to_output");
 
     // Clock to Q
     PinGroup q;
@@ -924,6 +962,7 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
     std::map<std::string, RefinedTables> constraints;
     for (TrialKind kind : {TrialKind::setup, TrialKind::hold}) {
       std::string type = kind == TrialKind::setup ? "setup_rising" : "hold_rising";
+      next(kind == TrialKind::setup ? "setup" : "hold");
       try {
         constraints.emplace(type, bench.constraintTables(kind));
       } catch (const RefineError &error) {
@@ -939,6 +978,7 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
                      ? constraints.at("setup_rising").tables.at("rise_constraint")
                          .lookup(bench.noiseDataSlew(), bench.noiseClockSlew())
                      : 0.0;
+    next("noise_floor");
     NoiseFloor noise = bench.noiseFloorSearches(guess);
     double floor = noise.floor();
     record["noise_floor_ps"] = floor * 1e12;
@@ -968,6 +1008,7 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
     }
 
     // Pulse widths
+    next("pulse_width");
     if (noisy) {
       omitted.push_back({{"arc", "min_pulse_width"},
                          {"reason", "noise floor " + format(floor * 1e12) + " ps is over 1 ps"},
@@ -1160,6 +1201,8 @@ int Characteriser::run()
     int transients_before = session_->transientCount();
     double cpu_before = processSeconds();
     bool peak_reset = resetPeak();
+    std::map<std::string, RunCost> cost_before = session_->costByKind();
+    split_cost_.clear();
     try {
       const json &stage = chain.at("corners").at(corner.name());
       if (stage.contains("failure"))
@@ -1255,6 +1298,7 @@ int Characteriser::run()
               {"largest_check_error_ps", outcome.largest_error * 1e12},
               {"largest_check_error_pct", outcome.largest_error_percent},
             });
+            record["arcs"].back()["points"] = arc_record["points"];
             if (arc_record.contains("step_check"))
               record["arcs"].back()["step_check"] = arc_record["step_check"];
           }
@@ -1277,6 +1321,19 @@ int Characteriser::run()
     }
     record["transients"] = session_->transientCount() - transients_before;
     record["cpu_s"] = processSeconds() - cpu_before;
+    std::map<std::string, RunCost> cost = split_cost_;
+    for (const auto &[kind, total] : session_->costByKind()) {
+      if (kind == "point")
+        continue;
+      RunCost before = cost_before.count(kind) ? cost_before.at(kind) : RunCost{};
+      if (total.transients > before.transients)
+        cost[kind] = {total.transients - before.transients, total.points - before.points,
+                      total.seconds - before.seconds};
+    }
+    for (const auto &[kind, sum] : cost)
+      record["cost"][kind] = {{"transients", sum.transients},
+                              {"time_points", sum.points},
+                              {"transient_s", sum.seconds}};
     if (peak_reset && peakSinceReset() > 0)
       record["peak_rss_mb"] = peakSinceReset() / 1024.0;
     record["slew_points"] = slew_index_.size();
@@ -1284,6 +1341,7 @@ int Characteriser::run()
   }
 
   summary_["transients"] = session_->transientCount();
+  summary_["time_points"] = session_->timePoints();
   summary_["transient_s"] = session_->transientSeconds();
   summary_["load_s"] = session_->loadSeconds();
   writeSummary(wall_start);

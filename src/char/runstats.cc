@@ -56,4 +56,40 @@ std::string formatTotals(const RunTotals &totals)
   return text;
 }
 
+std::string formatCostTable(const std::vector<std::pair<std::string, nlohmann::json>> &summaries)
+{
+  std::string text;
+  char line[256];
+  std::snprintf(line, sizeof line, "%-44s %-13s %-16s %11s %12s %12s %9s\n", "job", "corner",
+                "kind", "transients", "time points", "transient s", "us/point");
+  text += line;
+  auto row = [&](const std::string &job, const std::string &corner, const std::string &kind,
+                 const nlohmann::json &cost) {
+    long points = cost.at("time_points").get<long>();
+    double seconds = cost.at("transient_s").get<double>();
+    std::snprintf(line, sizeof line, "%-44s %-13s %-16s %11d %12ld %12.1f %9.1f\n",
+                  job.c_str(), corner.c_str(), kind.c_str(), cost.at("transients").get<int>(),
+                  points, seconds, points > 0 ? 1e6 * seconds / points : 0.0);
+    text += line;
+  };
+  for (const auto &[job, summary] : summaries) {
+    try {
+      const nlohmann::json &chain = summary.at("chain");
+      if (chain.contains("time_points"))
+        row(job, "all", "chain", {{"transients", chain.at("transients")},
+                                  {"time_points", chain.at("time_points")},
+                                  {"transient_s", chain.at("transient_s")}});
+      for (const auto &corner : summary.at("corners")) {
+        if (corner.at("status").get<std::string>() != "written")
+          continue;
+        for (const auto &[kind, cost] : corner.at("cost").items())
+          row(job, corner.at("corner").get<std::string>(), kind, cost);
+      }
+    } catch (const nlohmann::json::exception &error) {
+      throw std::runtime_error(job + ": " + error.what());
+    }
+  }
+  return text;
+}
+
 } // namespace acvex

@@ -30,4 +30,11 @@ RunTotals totalRuns(const std::vector<std::pair<std::string, nlohmann::json>> &s
 
 std::string formatTotals(const RunTotals &totals);
 
+// One row a job, corner and kind of run (grid, check, step_rerun, retry,
+// pin_charge, step_check, clock_to_output, setup, hold, noise_floor,
+// pulse_width, and chain a job): transients, time points, seconds in
+// transients and microseconds a time point. A summary without a cost record
+// in a written corner throws std::runtime_error naming the job.
+std::string formatCostTable(const std::vector<std::pair<std::string, nlohmann::json>> &summaries);
+
 } // namespace acvex

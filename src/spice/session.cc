@@ -257,17 +257,32 @@ void SpiceSession::setTemperature(double celsius)
 
 Waveforms SpiceSession::transient(double step, double stop_time,
                                   double max_step,
-                                  const std::vector<std::string> &names)
+                                  const std::vector<std::string> &names,
+                                  const StopCondition *until)
 {
   if (!(max_step > 0.0) || !(stop_time / max_step <= max_transient_points))
     throw SpiceError("transient to " + formatNumber(stop_time) + " s with a step bound of " +
                      formatNumber(max_step) + " s would take over " +
                      formatNumber(max_transient_points) + " time points");
+  if (until && std::find(names.begin(), names.end(), until->node) == names.end())
+    throw SpiceError("stop condition on " + until->node + ", which the run does not save");
+  if (until)
+    command("stop when time > " + formatNumber(until->after) + " when v(" + until->node +
+            ") " + (until->rising ? "> " : "< ") + formatNumber(until->level));
   auto start = std::chrono::steady_clock::now();
-  command("tran " + formatNumber(step) + ' ' + formatNumber(stop_time) + " 0 " +
-          formatNumber(max_step));
-  transient_seconds_ += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  try {
+    command("tran " + formatNumber(step) + ' ' + formatNumber(stop_time) + " 0 " +
+            formatNumber(max_step));
+  } catch (const SpiceError &) {
+    if (until)
+      command("delete all");
+    throw;
+  }
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  transient_seconds_ += seconds;
   transient_count_++;
+  if (until)
+    command("delete all");
 
   Waveforms result;
   std::string plot = ngSpice_CurPlot() ? ngSpice_CurPlot() : "";
@@ -284,12 +299,26 @@ Waveforms SpiceSession::transient(double step, double stop_time,
       throw SpiceError("vector " + name + " is not the length of time");
   }
   command("destroy all");
+  RunCost &cost = cost_[run_kind_];
+  cost.transients++;
+  cost.points += static_cast<long>(result.time.size());
+  cost.seconds += seconds;
+  time_points_ += static_cast<long>(result.time.size());
 
-  // A run that stopped early can print nothing at all.
+  // A run that stopped early can print nothing at all, so an early end
+  // counts only where the stop condition holds.
   double reached = result.time.back();
-  if (reached < stop_time * (1.0 - 1e-9))
-    throw SpiceError("transient stopped at " + formatNumber(reached) +
-                     " s of " + formatNumber(stop_time) + " s");
+  if (reached < stop_time * (1.0 - 1e-9)) {
+    bool stopped = false;
+    if (until) {
+      double last = result.vectors[until->node].back();
+      stopped = reached >= until->after * (1.0 - 1e-9) && (until->rising ? last > until->level
+                                                         : last < until->level);
+    }
+    if (!stopped)
+      throw SpiceError("transient stopped at " + formatNumber(reached) + " s of " +
+                       formatNumber(stop_time) + " s");
+  }
   return result;
 }
 

@@ -40,6 +40,24 @@ constexpr double max_transient_points = 2e6;
 // Corners of one guard source, which stay within ngspice's command length
 constexpr size_t guard_points_per_source = 40;
 
+// Ends a transient early once time is past `after` and the node lies
+// beyond `level` (above it when `rising`), through ngspice's `stop when`.
+struct StopCondition
+{
+  std::string node;
+  bool rising = false;
+  double level = 0.0;  // V
+  double after = 0.0;  // s
+};
+
+// Transients, time points and seconds of one kind of run
+struct RunCost
+{
+  int transients = 0;
+  long points = 0;
+  double seconds = 0.0;
+};
+
 class SpiceSession
 {
 public:
@@ -67,12 +85,21 @@ public:
                   const std::vector<std::pair<double, double>> &corners, double stop);
   void setTemperature(double celsius);
 
-  // .tran with the given maximum step; the result must reach stop_time. The
-  // plot is destroyed once its vectors are copied. A run whose stop time
-  // over its step bound exceeds max_transient_points is refused before it
-  // starts.
+  // .tran with the given maximum step; the result must reach stop_time, or
+  // with `until` stop early where its condition holds at the last point.
+  // The plot is destroyed once its vectors are copied, and the stop
+  // condition deleted. A run whose stop time over its step bound exceeds
+  // max_transient_points is refused before it starts.
   Waveforms transient(double step, double stop_time, double max_step,
-                      const std::vector<std::string> &names);
+                      const std::vector<std::string> &names,
+                      const StopCondition *until = nullptr);
+
+  // Kind of the runs that follow (grid, check, constraint, ...), for the
+  // cost by kind
+  void setRunKind(const std::string &kind) { run_kind_ = kind; }
+  const std::string &runKind() const { return run_kind_; }
+  const std::map<std::string, RunCost> &costByKind() const { return cost_; }
+  long timePoints() const { return time_points_; }
 
   // Text of the last command, for failure records.
   const std::vector<std::string> &lastOutput() const { return output_; }
@@ -92,6 +119,9 @@ private:
   FILE *log_ = nullptr;
   bool exited_ = false;
   int transient_count_ = 0;
+  long time_points_ = 0;
+  std::string run_kind_ = "other";
+  std::map<std::string, RunCost> cost_;
   double transient_seconds_ = 0.0;
   double load_seconds_ = 0.0;
 };

@@ -17,6 +17,14 @@ bdrive n VGND v = v(VPWR,VGND) / (1 + exp(40 * (v(A,VGND) - 0.5 * v(VPWR,VGND)))
 rout n Y 1g
 .ends
 
+* the same through 30 kOhm, so that at the first point its output settles
+* just past the first window
+.subckt test_late_1 A VGND VNB VPB VPWR Y
+cin A VGND 2f
+bdrive n VGND v = v(VPWR,VGND) / (1 + exp(40 * (v(A,VGND) - 0.5 * v(VPWR,VGND))))
+rout n Y 30k
+.ends
+
 * an output held low whatever the input
 .subckt test_stuck_1 A VGND VNB VPB VPWR Y
 cin A VGND 2f

@@ -39,7 +39,7 @@ are copied.
 
 Any ngspice line that reports an error, a failed analysis, non-convergence or
 a time step too small fails the point, and so does a transient that stops
-before its stop time. A transient whose stop time over its step bound
+before its stop time, unless its own stop condition ended it. A transient whose stop time over its step bound
 exceeds 2,000,000 is refused before it starts, which holds its vectors near
 250 MB. A failed point is retried at most twice, with `reltol`
 divided by 10 and the maximum step halved on each retry. A point that still
@@ -54,6 +54,7 @@ The simulator settings are given in the table below.
 | Integration        | gear, `reltol=1e-4`                                      |
 | Maximum step       | 1/20 of the smaller of the output slew and the delay, the delay floored at half the chain stage delay |
 | Settling           | output within 1 % of its starting rail in the operating point and of the other rail at the end |
+| Stop condition     | a combinational edge ends once the input ramp is over and the output lies within 0.5 % of its new rail |
 | Window doublings   | at most 6                                                |
 | Retries            | at most 2                                                |
 
@@ -68,14 +69,30 @@ the output slew. Both figures scale with k, so a transient holds about the
 same number of time points at every supply.
 
 The input ramp and the switching that it starts inside the cell are held by
-breakpoints instead. Four guard sources of the cell deck, whose nodes drive
-nothing, put 19 breakpoints evenly inside the input ramp and 50 more evenly
+breakpoints instead. Six guard sources of the cell deck, whose nodes drive
+nothing, put 19 breakpoints evenly inside the input ramp and 100 more evenly
 over half a chain stage delay after its end. Without them the step that the
 output allows left both under-resolved at 0.9 V: the delay of inv_1 at 5 ps
 and 0.5 fF came out 0.42 ps (0.9 %) short, and that of xor2_1 B to X when
 !A 69 ps (4 %) short, because its inner node falls in about 115 ps while X
-rises over 2 ns. The pin charge transient takes 9 and 25 breakpoints at
-each of its two ramps.
+rises over 2 ns. With 50 breakpoints after the ramp, which lay 118 ps apart
+at tt_025C_0v70, the delay of xor2_1 B to X when !A at 5 ps and 0.5 fF
+moved by 0.83 % (25.45 ns to 25.24 ns) when the step was halved; with 100 it
+moved by 0.23 % (25.25 ns to 25.19 ns), in single-corner runs of that cell
+with `--step-check` on 2026-12-20. The pin charge transient takes 9 and 50
+breakpoints at each of its two ramps.
+
+A combinational edge runs only until its output has settled. Before each
+transient the job sets ngspice's `stop when time > T when v(OUT) < L` (or
+`> L` for a rising output), with T the end of the input ramp and L half the
+settle share from the new rail, and deletes it once the run is over. The
+window, from the neighbour below or else the input ramp and 20 stage
+delays, is then only the limit at which the output counts as unsettled and
+the window doubles. The time points before the stop are those of a whole
+run, so the tables move only where the slew's interpolation meets the stop
+(Section 8.7 gives the change and the cost). A register trial has no stop
+condition, because its pass rule asks that Q stays at its value to the end
+of the run.
 
 The expected delay and output slew are taken from the nearest point already
 measured in the same table, at the same slew and the next lower load, or else
