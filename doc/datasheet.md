@@ -641,6 +641,47 @@ transition, where the cell still failed at 113.5 ps against a table value of
 108.1 ps. Both are `[[fault]]` entries of signoff/datapath.toml, and both
 were caught in the datasheet run's `signoff run`.
 
+### 8.5.1 Constraint tables over the whole clock range
+
+The tables above stop at a 150 ps clock. The run `make datapath
+DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40"` of 2026-12-20 on the sources
+of commit 51b9373, on 8 cores (the "clock-axis run"), wrote the tables of
+Section 5.2, whose clock index reaches the last clock transition of the
+CLK-to-Q table. Its tables at tt_025C_1v80 are given below. The figures at
+tt_025C_1v40 are in the report Datapath Set at tt_025C_1v40.
+
+| Table           | Grid    | Clock index, ps                                        | Refinements | Centre searches | Largest centre error |
+|-----------------|---------|--------------------------------------------------------|-------------|-----------------|----------------------|
+| setup_rising    | 11 by 7 | 20, 50, 150, 318.75, 487.5, 825, 1500                  | 3           | 175             | 2.90 ps              |
+| hold_rising     | 11 by 7 | 20, 50, 150, 318.75, 487.5, 825, 1500                  | 3           | 175             | 2.67 ps              |
+| min_pulse_width | 10      | 20, 35, 50, 100, 150, 318.75, 487.5, 825, 1162.5, 1500 | 3           | 13              | 2.92 ps              |
+
+The 930 searches of the job took 7.8 trials on average (7,254 trials) with
+the interpolating search. A run of the same job the same day, on the same
+sources with bisection alone in the search, took 8.7 (8,068 trials). The noise floor was 0.006 ps (40.152 ps at the job's
+step against 40.158 ps at half of it). At a 500 ps clock, a 50 ps D and
+1.8 V, the setup table now gives 21.38 ps for a rising D and 32.66 ps for a
+falling D, where a plain deck fails at 21.5 ps and passes at 22.0 ps, and
+fails at 32 ps and passes at 33 ps. HandCheck.RegisterSetupAtSlowClock
+holds both to 5 ps.
+
+`make offgrid` on the run's library passed at tt_025C_1v80 with a worst
+error of 2.37 ps. The worst point of each table in the new clock intervals
+(over 150 ps) is given below.
+
+| Table                           | Point (data, clock)     | Table      | Direct     | Error   |
+|---------------------------------|-------------------------|------------|------------|---------|
+| setup_rising rise_constraint    | 1432.09 ps, 1322.61 ps  | 107.35 ps  | 106.42 ps  | 0.93 ps |
+| setup_rising fall_constraint    | 443.58 ps, 1263.19 ps   | 184.28 ps  | 182.67 ps  | 1.61 ps |
+| hold_rising rise_constraint     | 12.99 ps, 1022.12 ps    | -22.62 ps  | -21.40 ps  | 1.22 ps |
+| hold_rising fall_constraint     | 512.53 ps, 1319.15 ps   | -164.32 ps | -163.03 ps | 1.29 ps |
+| min_pulse_width rise_constraint | clock 1392.59 ps        | 210.27 ps  | 211.15 ps  | 0.88 ps |
+| min_pulse_width fall_constraint | clock 706.27 ps         | 419.54 ps  | 421.92 ps  | 2.37 ps |
+
+The review point of o21ai_0 (B1 to Y when A1&A2, cell_fall at 1238.9 ps and
+1.09 fF), which missed by 5.9 % before the last slew interval was checked on
+every load column, gives 38.79 ps against 39.55 ps from a plain deck, 1.9 %.
+
 ### 8.6 Mapping
 
 `make map` on the datasheet run's libraries read each library with
