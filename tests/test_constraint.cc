@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cmath>
 #include <functional>
+#include <map>
 #include <limits>
 
 #include "char/constraint.h"
@@ -527,3 +528,32 @@ TEST(OffgridVerdict, JustPastTheBoundFails)
 }
 
 } // namespace
+
+// First brackets from values found along an axis
+
+TEST(NeighbourBracket, NearestValuesNotTheLastFound)
+{
+  const Bracket fallback{100 * ps, 50 * ps};
+  EXPECT_EQ(neighbourBracket({}, 30 * ps, fallback, 20 * ps, 12 * ps).guess, 100 * ps);
+
+  // Low pulse widths at tt_025C_1v40: the 2.68 ns clock's must not lead a
+  // search at 27.5 ps
+  std::map<double, double> found{{20 * ps, 290 * ps}, {35 * ps, 300 * ps}, {2680 * ps, 1500 * ps}};
+  Bracket between = neighbourBracket(found, 27.5 * ps, fallback, 20 * ps, 12 * ps);
+  EXPECT_NEAR(between.guess, 295 * ps, 1e-18);
+  EXPECT_NEAR(between.width, 12 * ps, 1e-18);
+
+  // Straight on from the two nearest, above and below
+  std::map<double, double> row{{20 * ps, 100 * ps}, {50 * ps, 130 * ps}};
+  Bracket past = neighbourBracket(row, 80 * ps, fallback, 20 * ps, 12 * ps);
+  EXPECT_NEAR(past.guess, 160 * ps, 1e-18);
+  EXPECT_NEAR(past.width, 15 * ps, 1e-18);
+  Bracket before = neighbourBracket(row, 5 * ps, fallback, 20 * ps, 12 * ps);
+  EXPECT_NEAR(before.guess, 85 * ps, 1e-18);
+  EXPECT_NEAR(before.width, 12 * ps, 1e-18);
+
+  // One value alone
+  Bracket single = neighbourBracket({{50 * ps, 130 * ps}}, 20 * ps, fallback, 20 * ps, 12 * ps);
+  EXPECT_NEAR(single.guess, 130 * ps, 1e-18);
+  EXPECT_NEAR(single.width, 20 * ps, 1e-18);
+}

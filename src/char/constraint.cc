@@ -173,6 +173,33 @@ std::vector<double> pulseClockIndex(double last_clock_slew)
   return {20e-12, 35e-12, 50e-12, 100e-12, 150e-12, last};
 }
 
+Bracket neighbourBracket(const std::map<double, double> &found, double x, Bracket fallback,
+                         double near, double narrow)
+{
+  if (found.empty())
+    return fallback;
+  auto above = found.upper_bound(x);
+  bool has_above = above != found.end();
+  bool has_below = above != found.begin();
+  if (has_below && has_above) {
+    auto below = std::prev(above);
+    double guess = below->second + (above->second - below->second) * (x - below->first) /
+                                     (above->first - below->first);
+    return {guess, std::max(narrow, 0.5 * std::abs(above->second - below->second))};
+  }
+  auto nearest = has_below ? std::prev(above) : above;
+  auto next = found.end();
+  if (has_below && nearest != found.begin())
+    next = std::prev(nearest);
+  if (has_above && std::next(nearest) != found.end())
+    next = std::next(nearest);
+  if (next == found.end())
+    return {nearest->second, near};
+  double guess = nearest->second + (nearest->second - next->second) * (x - nearest->first) /
+                                     (nearest->first - next->first);
+  return {guess, std::max(narrow, 0.5 * std::abs(guess - nearest->second))};
+}
+
 RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<double> index2,
                                      const Sampler &sampler, double bound, int max_added,
                                      const ConstraintAxes &axes)

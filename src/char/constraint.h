@@ -7,6 +7,7 @@
 #include <cstdint>
 #include <functional>
 #include <limits>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -103,6 +104,19 @@ std::vector<double> constraintClockIndex(double last_clock_slew);
 // longer of the two stored values bends where the two change places, and
 // ending at the same last clock transition.
 std::vector<double> pulseClockIndex(double last_clock_slew);
+
+// First bracket of a search at x from the values already found along one
+// axis: straight between the neighbours below and above (half their
+// difference wide, at least `narrow`), else straight on from the two
+// nearest on one side, else the nearest alone `near` wide, else `fallback`
+// with `fallback_width`.
+struct Bracket
+{
+  double guess = 0.0;
+  double width = 0.0;
+};
+Bracket neighbourBracket(const std::map<double, double> &found, double x, Bracket fallback,
+                         double near, double narrow);
 
 // Names of a constraint table's axes, as the template's variable_1 and
 // variable_2; variable_2 is empty on a one-axis table.

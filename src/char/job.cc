@@ -591,11 +591,14 @@ EdgeTiming Characteriser::measureEdgeOnce(const CombinationalArc &arc, double sl
                                    switching_points * guard_density),
                          stop);
     // The run ends once the output lies within half the settle share of its
-    // new rail after the input ramp, so its tail costs no time points.
+    // new rail after the input ramp, so its tail costs no time points. The
+    // condition waits half a guard interval past the ramp's end, because a
+    // stop time on the ramp's corner collapsed the time step there (a21oi_1
+    // B1 when !A1&!A2 at 5 ps and 0.5 fF).
     StopCondition settled{out, output_edge == Edge::rise,
                           output_edge == Edge::rise ? vdd_ * (1 - 0.5 * settle_fraction)
                                                     : vdd_ * 0.5 * settle_fraction,
-                          start_offset + ramp};
+                          start_offset + ramp * (1 + 0.5 / ramp_divisions)};
     Waveforms wave = session_->transient(max_step, stop, max_step, {in, out}, &settled);
     const std::vector<double> &output = wave[out];
     if (!settledAt(output.front(), first_rail, vdd_, settle_fraction))

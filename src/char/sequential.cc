@@ -337,27 +337,28 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
 
 RefinedTables SequentialCharacteriser::pulseWidthTables()
 {
-  // Each entry is the longer pulse of storing 1 and storing 0
-  std::map<std::pair<TrialKind, double>, double> found;
+  // Each entry is the longer pulse of storing 1 and storing 0. The bracket
+  // comes from the clock transitions nearest this one, because the widths
+  // at the slowest clock (657 ps low at tt_025C_1v80) are several times
+  // those at 20 ps.
+  std::map<TrialKind, std::map<double, double>> found;
   auto value = [&](TrialKind kind, double clock_slew) {
-    auto key = std::make_pair(kind, clock_slew);
-    auto cached = found.find(key);
-    if (cached != found.end())
+    std::map<double, double> &row = found[kind];
+    auto cached = row.find(clock_slew);
+    if (cached != row.end())
       return cached->second;
-    double guess = 0.5 * delay_estimate_;
-    double width = delay_estimate_ / 4;
-    for (const auto &[other, result] : found)
-      if (other.first == kind) {
-        guess = result;
-        width = delay_estimate_ / 10;
-      }
+    Bracket bracket = neighbourBracket(row, clock_slew,
+                                       {0.5 * delay_estimate_, delay_estimate_ / 4},
+                                       delay_estimate_ / 10, 4 * constraint_bound);
+    double guess = bracket.guess;
+    double width = bracket.width;
     double longest = 0.0;
     for (bool captured : {true, false}) {
       double pulse = pulseSearch(kind, captured, clock_slew, guess, width);
       longest = std::max(longest, pulse);
       guess = pulse;
     }
-    return found.emplace(key, longest).first->second;
+    return row.emplace(clock_slew, longest).first->second;
   };
   Sampler sampler = [&](double clock_slew, double) {
     return PointValues{
