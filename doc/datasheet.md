@@ -788,31 +788,30 @@ characterisation job.
 transients of every job, corner and kind of run. The kinds are grid points
 and interval checks (told apart by the final grid), step reruns, retries,
 pin charge, the chain, the step check, and the register's stages. The run
-`make datapath` of 2026-12-20 on the sources of commit 279a8df with the
-stop condition moved past the ramp's end (the CI sample, six jobs at a time
-on 6 of the 8 cores beside other runs) gave the table below. Each entry is
+`make datapath` of 2026-12-20 on the sources of commit b4f0a43 (the CI
+sample, six jobs at a time on 6 of the 8 cores beside other runs) gave the table below. Each entry is
 transients / time points, and the microseconds a point are the seconds in
 transients over the job's time points.
 
 | Job | Corner | Grid | Checks | Step reruns | Pin charge | Chain | Constraint trials | Time points | us a point | CPU | Peak memory |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1.025C | tt_025C_1v80 | 180 / 187,919 | 58 / 82,152 | 24 / 57,373 | 1 / 2,356 | 2 / 8,480 | 0 | 338,280 | 37 | 31.6 s | 80.3 MB |
-| buf_1.025C | tt_025C_1v80 | 144 / 135,421 | 48 / 65,736 | 2 / 1,356 | 1 / 2,356 | 2 / 8,480 | 0 | 213,349 | 54 | 27.7 s | 83.3 MB |
-| nand2_1.025C | tt_025C_1v80 | 320 / 290,934 | 108 / 158,618 | 28 / 70,836 | 2 / 4,712 | 2 / 8,480 | 0 | 533,580 | 53 | 48.4 s | 82.5 MB |
-| nor2_1.025C | tt_025C_1v80 | 340 / 349,483 | 112 / 162,293 | 34 / 79,096 | 2 / 4,712 | 2 / 8,480 | 0 | 604,064 | 56 | 52.9 s | 83.1 MB |
-| xor2_1.025C | tt_025C_1v80 | 576 / 506,537 | 192 / 216,847 | 16 / 16,311 | 4 / 9,424 | 2 / 8,480 | 0 | 757,599 | 103 | 92.5 s | 86.6 MB |
-| xnor2_1.025C | tt_025C_1v80 | 592 / 514,435 | 198 / 245,702 | 22 / 38,460 | 4 / 9,424 | 2 / 8,480 | 0 | 816,501 | 91 | 89.9 s | 86.7 MB |
-| maj3_1.025C | tt_025C_1v80 | 864 / 744,393 | 288 / 331,322 | 12 / 8,762 | 6 / 14,136 | 2 / 8,480 | 0 | 1,107,093 | 141 | 175.0 s | 89.6 MB |
-| a21oi_1.025C | tt_025C_1v80 | 808 / 790,739 | 266 / 346,585 | 74 / 171,767 | 5 / 11,780 | 2 / 8,480 | 0 | 1,329,351 | 70 | 111.3 s | 84.3 MB |
-| o21ai_0.025C | tt_025C_1v80 | 752 / 610,524 | 252 / 287,291 | 42 / 73,060 | 5 / 11,780 | 2 / 8,480 | 0 | 991,135 | 65 | 80.3 s | 83.6 MB |
-| dfxtp_1.tt_025C_1v80 | tt_025C_1v80 | 0 | 0 | 0 | 2 / 367 | 2 / 8,480 | 7504 / 5,863,779 | 5,872,626 | 249 | 1486.7 s | 320.0 MB |
+| inv_1.025C | tt_025C_1v80 | 180 / 187,919 | 58 / 82,152 | 24 / 57,373 | 1 / 2,356 | 2 / 8,480 | 0 | 338,280 | 36 | 29.0 s | 80.1 MB |
+| buf_1.025C | tt_025C_1v80 | 144 / 135,421 | 48 / 65,736 | 2 / 1,356 | 1 / 2,356 | 2 / 8,480 | 0 | 213,349 | 52 | 28.9 s | 83.1 MB |
+| nand2_1.025C | tt_025C_1v80 | 320 / 290,934 | 108 / 158,618 | 28 / 70,836 | 2 / 4,712 | 2 / 8,480 | 0 | 533,580 | 53 | 47.9 s | 82.3 MB |
+| nor2_1.025C | tt_025C_1v80 | 340 / 349,483 | 112 / 162,293 | 34 / 79,096 | 2 / 4,712 | 2 / 8,480 | 0 | 604,064 | 59 | 44.1 s | 83.2 MB |
+| xor2_1.025C | tt_025C_1v80 | 576 / 506,537 | 192 / 216,847 | 16 / 16,311 | 4 / 9,424 | 2 / 8,480 | 0 | 757,599 | 94 | 89.8 s | 86.3 MB |
+| xnor2_1.025C | tt_025C_1v80 | 592 / 514,435 | 198 / 245,702 | 22 / 38,460 | 4 / 9,424 | 2 / 8,480 | 0 | 816,501 | 112 | 101.5 s | 86.3 MB |
+| maj3_1.025C | tt_025C_1v80 | 864 / 744,393 | 288 / 331,322 | 12 / 8,762 | 6 / 14,136 | 2 / 8,480 | 0 | 1,107,093 | 166 | 177.4 s | 89.3 MB |
+| a21oi_1.025C | tt_025C_1v80 | 808 / 790,739 | 266 / 346,585 | 74 / 171,767 | 5 / 11,780 | 2 / 8,480 | 0 | 1,329,351 | 76 | 107.9 s | 83.9 MB |
+| o21ai_0.025C | tt_025C_1v80 | 752 / 610,524 | 252 / 287,291 | 42 / 73,060 | 5 / 11,780 | 2 / 8,480 | 0 | 991,135 | 73 | 87.7 s | 83.8 MB |
+| dfxtp_1.tt_025C_1v80 | tt_025C_1v80 | 0 | 0 | 0 | 2 / 367 | 2 / 8,480 | 7407 / 5,797,968 | 5,806,815 | 248 | 1465.5 s | 315.8 MB |
 
 A combinational edge now ends where its output has settled (Section 1).
 xor2_1 at tt_025C_1v80 ran 757,599 time points, where the same job of
 commit ea66c7c, run alone on one core, ran 1,640,889, and three paired runs of
 the xor2_1 job alone (farm-bench, one core, the same day) took 91.8 s of
 CPU against 160.3 s for commit ea66c7c, a median ratio of 0.57. dfxtp_1
-took 1486.7 s against 596.0 s in a run of `make datapath` on commit
+took 1465.5 s against 596.0 s in a run of `make datapath` on commit
 ea66c7c the same day, four jobs at a time, because its constraint tables grew from
 11 by 3 and 5 points to 11 by 7 and 10 points (Section 8.5.1), and a
 register trial still runs its whole window, about 780 time points. Both
