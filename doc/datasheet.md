@@ -756,7 +756,15 @@ index reaches the last clock transition of the CLK-to-Q table (Section 5.2),
 the CI sample is the datapath set at tt_025C_1v80 alone, and the set at
 tt_025C_1v40 is built and signed off outside CI by
 signoff/datapath_1v40.toml, with its report Datapath Set at tt_025C_1v40 in
-doc/results. The cut stands in signoff/pending as acvex:ci:sample. `.ci/run` on clean clones, limited to 2 cores with
+doc/results. The cut stands in signoff/pending as acvex:ci:sample.
+`.ci/run` on clean clones limited to 2 cores took 33 min 41 s on commit
+51b9373, which brought the wider clock index and the cut, beside other runs
+on the machine, and 33 min 36 s on commit 045058e, which adds the stop
+condition of Section 1, with no other load. The steps of the second run
+took 225 s (build), 1460 s (characterise), 194 s (test) and 130 s
+(signoff). The dfxtp_1 job holds the characterise step, so the 25 minutes
+of the CI budget are not met, and acvex:ci:budget stays in
+signoff/pending. `.ci/run` on clean clones, limited to 2 cores with
 taskset on 2026-12-20, took the times below. Commit bb2275f holds the five
 cells of the previous release, commit 42b82c4 adds nor2_1, xnor2_1, maj3_1,
 a21oi_1 and o21ai_0 and the registered designs, and commit 9d484a9 adds the
@@ -777,10 +785,12 @@ A second `.ci/run` of the same sources (commit ffca728, which changes only
 this section) took 49 min 5 s, with 2153.4 s of characterisation and
 4259.5 s of its CPU, 11 % more CPU than the first for the same work. The
 45 minutes of the CI budget are therefore not held, and the sample is to be
-cut by whole cells at a corner. That cut stands in signoff/pending.
+cut by whole cells at a corner, which the paragraph on the CI sample above
+describes.
 
-In the runs above a job's memory stayed under 190 MB, well below the 0.8 GB budgeted for a
-characterisation job.
+In the runs above a job's memory stayed under 190 MB, well below the 0.8 GB
+budgeted for a characterisation job. The dfxtp_1 job of the table below
+peaked at 315.8 MB with its longer trials.
 
 ### 8.7.1 Cost by kind of run
 
