@@ -25,6 +25,20 @@ const LibertyGroup *timingOf(const LibertyGroup &pin, const std::string &type,
   return nullptr;
 }
 
+// The entry's value searched directly: the larger over its stored values
+double directValue(const ConstraintEntry &entry, const DirectSearch &search, double data_slew,
+                   double clock_slew, double guess)
+{
+  double value = 0.0;
+  bool first = true;
+  for (bool captured : entry.captured) {
+    double found = search(entry.kind, captured, data_slew, clock_slew, guess);
+    value = first ? found : std::max(value, found);
+    first = false;
+  }
+  return value;
+}
+
 } // namespace
 
 std::vector<ConstraintEntry> registerConstraints(const LibertyGroup &library,
@@ -122,12 +136,7 @@ std::vector<OffgridPoint> checkOffgrid(const std::vector<ConstraintEntry> &entri
       point.table_value = entry.values.lookup(x1, x2);
       double data_slew = one_axis ? 0.0 : (entry.clock_first ? x2 : x1);
       double clock_slew = entry.clock_first ? x1 : x2;
-      bool first = true;
-      for (bool captured : entry.captured) {
-        double value = search(entry.kind, captured, data_slew, clock_slew, point.table_value);
-        point.direct = first ? value : std::max(point.direct, value);
-        first = false;
-      }
+      point.direct = directValue(entry, search, data_slew, clock_slew, point.table_value);
       points.push_back(point);
     }
   }
@@ -203,13 +212,8 @@ std::vector<OffgridPoint> checkReviewPoints(const std::vector<ConstraintEntry> &
     point.x1 = one_axis || entry->clock_first ? review.clock_slew : review.data_slew;
     point.x2 = one_axis ? 0.0 : (entry->clock_first ? review.data_slew : review.clock_slew);
     point.table_value = entry->values.lookup(point.x1, point.x2);
-    bool first = true;
-    for (bool captured : entry->captured) {
-      double value =
-        search(entry->kind, captured, review.data_slew, review.clock_slew, point.table_value);
-      point.direct = first ? value : std::max(point.direct, value);
-      first = false;
-    }
+    point.direct =
+      directValue(*entry, search, review.data_slew, review.clock_slew, point.table_value);
     checked.push_back(point);
   }
   return checked;
