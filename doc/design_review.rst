@@ -289,12 +289,15 @@ signoff/pending.
        not fail, while halving the guard moved a clock-to-output by
        1.69 ps.
      - medium
-     - The noise floor is the change of one setup search when the step
-       guard's spacing and the outer step are both halved.
+     - The noise floor is the larger change of two searches when the step
+       guard's spacing and the outer step are both halved: setup at the
+       middle data transition and the 150 ps clock, and hold of a stored 1
+       at the last data and clock transitions, where the outer step
+       matters most.
      - test_constraint.cc (NoiseFloor.MeasuresTheStepNotAShift), on a
        search whose result moves by 1.69 ps when the step is halved, which
        must fail the floor, and on one that moves only when shifted, which
-       must not.
+       must not, and NoiseFloor.LargestOfTheRepeatedSearchesInEitherOrder.
    * - R27
      - A secant step on the convex clock-to-output curve stalls. On
        tcq(x) = 300 ps (1 + 5 ps / (x - 50 ps)), with the boundary at 100 ps

@@ -557,3 +557,141 @@ TEST(NeighbourBracket, NearestValuesNotTheLastFound)
   EXPECT_NEAR(single.guess, 130 * ps, 1e-18);
   EXPECT_NEAR(single.width, 20 * ps, 1e-18);
 }
+
+// Decided centres
+
+// Pass rule of a boundary at `boundary`, with nothing under `lowest`
+std::function<std::optional<bool>(double)> ruleAt(double boundary, int *trials,
+                                                  double lowest = -1.0)
+{
+  return [=](double offset) -> std::optional<bool> {
+    if (offset < lowest)
+      return std::nullopt;
+    (*trials)++;
+    return offset >= boundary;
+  };
+}
+
+TEST(CentreDecision, JustInsideAndJustPastTheBoundOnEitherSide)
+{
+  int trials = 0;
+  auto rule = ruleAt(50 * ps, &trials);
+  EXPECT_EQ(boundaryWithin(rule, 52.99 * ps), std::optional<bool>(true));
+  EXPECT_EQ(boundaryWithin(rule, 47.01 * ps), std::optional<bool>(true));
+  EXPECT_EQ(boundaryWithin(rule, 53.01 * ps), std::optional<bool>(false));
+  EXPECT_EQ(boundaryWithin(rule, 46.99 * ps), std::optional<bool>(false));
+  EXPECT_EQ(boundaryWithin(rule, not_a_number), std::optional<bool>(false));
+  // Two trials a centre that holds, one where the upper trial fails
+  EXPECT_EQ(trials, 2 + 2 + 2 + 1);
+  // An offset that the waveform cannot take leaves it undecided
+  auto limited = ruleAt(50 * ps, &trials, 48 * ps);
+  EXPECT_FALSE(boundaryWithin(limited, 50 * ps).has_value());
+}
+
+TEST(CentreDecision, LargerOfTwoBoundariesInEitherOrder)
+{
+  int trials = 0;
+  for (bool swapped : {false, true}) {
+    auto low = ruleAt(30 * ps, &trials), high = ruleAt(45 * ps, &trials);
+    auto &first = swapped ? high : low;
+    auto &second = swapped ? low : high;
+    EXPECT_EQ(largerBoundaryWithin(first, second, 43 * ps), std::optional<bool>(true));
+    EXPECT_EQ(largerBoundaryWithin(first, second, 47.99 * ps), std::optional<bool>(true));
+    // Near the smaller boundary only
+    EXPECT_EQ(largerBoundaryWithin(first, second, 31 * ps), std::optional<bool>(false));
+    EXPECT_EQ(largerBoundaryWithin(first, second, 48.01 * ps), std::optional<bool>(false));
+    EXPECT_EQ(largerBoundaryWithin(first, second, 41.99 * ps), std::optional<bool>(false));
+  }
+  auto limited = ruleAt(45 * ps, &trials, 44 * ps);
+  EXPECT_FALSE(largerBoundaryWithin(ruleAt(30 * ps, &trials), limited, 46 * ps).has_value());
+}
+
+// The sampler's curve, decided at every centre that holds
+CentreChecker decidedCurve(const Sampler &sampler, int *decisions)
+{
+  return [=](double x1, double x2, const PointValues &interpolated) {
+    PointValues direct = sampler(x1, x2);
+    CentreChecks checks;
+    for (const auto &[kind, at] : interpolated) {
+      double boundary = direct.at(kind);
+      int trials = 0;
+      std::optional<bool> within = boundaryWithin(ruleAt(boundary, &trials), at);
+      (*decisions)++;
+      if (within && *within)
+        checks[kind].decided_within = true;
+      else
+        checks[kind].direct = boundary;
+    }
+    return checks;
+  };
+}
+
+TEST(ConstraintRefine, DecidedCentresSplitWhereSearchedCentresDo)
+{
+  int calls = 0, decisions = 0;
+  std::vector<double> wide{5 * ps, 20 * ps, 40 * ps, 160 * ps};
+  std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
+  RefinedTables searched =
+    refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 8, setup_axes);
+  RefinedTables decided = refineConstraintTables(
+    wide, clock, curvedSetup(&calls), decidedCurve(curvedSetup(&calls), &decisions), 3 * ps, 8,
+    setup_axes);
+  EXPECT_EQ(decided.index1, searched.index1);
+  EXPECT_EQ(decided.index2, searched.index2);
+  EXPECT_EQ(decided.checks, searched.checks);
+  // A centre is decided once; its interpolated values stay unchanged
+  // while other intervals split
+  EXPECT_EQ(decisions, 2 * decided.checks);
+  // Every table of the final grid's centres held and was decided, so no
+  // error was measured there
+  size_t n1 = decided.index1.size(), n2 = decided.index2.size();
+  EXPECT_EQ(static_cast<size_t>(decided.decided), 2 * ((n1 - 1) * n2 + (n2 - 1) * n1));
+  EXPECT_EQ(decided.largest_error, 0.0);
+  EXPECT_EQ(searched.decided, 0);
+  EXPECT_GT(searched.largest_error, 0.0);
+}
+
+TEST(ConstraintRefine, CheckerMustGiveEveryTable)
+{
+  int calls = 0;
+  std::vector<double> data{5 * ps, 20 * ps};
+  std::vector<double> clock{20 * ps, 50 * ps};
+  CentreChecker partial = [](double, double, const PointValues &) {
+    CentreChecks checks;
+    checks["rise_constraint"].decided_within = true;
+    return checks;
+  };
+  EXPECT_THROW(refineConstraintTables(data, clock, curvedSetup(&calls), partial, 3 * ps, 8,
+                                      setup_axes),
+               std::runtime_error);
+  CentreChecker extra = [](double, double, const PointValues &) {
+    CentreChecks checks;
+    for (const char *kind : {"rise_constraint", "fall_constraint", "hold_constraint"})
+      checks[kind].decided_within = true;
+    return checks;
+  };
+  EXPECT_THROW(refineConstraintTables(data, clock, curvedSetup(&calls), extra, 3 * ps, 8,
+                                      setup_axes),
+               std::runtime_error);
+  // A table that is neither decided nor given a direct value misses
+  CentreChecker empty = [](double, double, const PointValues &interpolated) {
+    CentreChecks checks;
+    for (const auto &[kind, at] : interpolated)
+      checks[kind];
+    return checks;
+  };
+  EXPECT_THROW(refineConstraintTables(data, clock, curvedSetup(&calls), empty, 3 * ps, 1,
+                                      setup_axes),
+               RefineError);
+}
+
+TEST(NoiseFloor, LargestOfTheRepeatedSearchesInEitherOrder)
+{
+  NoiseFloor small{40.0 * ps, 40.2 * ps}, large{-410.0 * ps, -411.5 * ps};
+  EXPECT_NEAR(largestFloor({small, large}).floor(), 1.5 * ps, 1e-18);
+  EXPECT_NEAR(largestFloor({large, small}).floor(), 1.5 * ps, 1e-18);
+  NoiseFloor broken{not_a_number, 40.0 * ps};
+  EXPECT_TRUE(noiseFloorExceeds(largestFloor({small, broken}).floor()));
+  EXPECT_TRUE(noiseFloorExceeds(largestFloor({broken, small}).floor()));
+  EXPECT_THROW(largestFloor({}), std::invalid_argument);
+}

@@ -34,9 +34,10 @@ Thresholds skewed()
   return thresholds;
 }
 
-TrialTiming timing(double clock_ramp = 50 * ps, double data_ramp = 80 * ps)
+TrialTiming timing(double clock_ramp = 50 * ps, double data_ramp = 80 * ps,
+                   double store_ramp = 30 * ps)
 {
-  return TrialTiming{clock_ramp, data_ramp, 900 * ps, 600 * ps, 0.0, 100 * ps};
+  return TrialTiming{clock_ramp, data_ramp, store_ramp, 900 * ps, 600 * ps, 0.0, 100 * ps};
 }
 
 std::vector<double> times(const Pwl &pwl)
@@ -66,7 +67,49 @@ void expectIncreasing(const Pwl &pwl)
     EXPECT_GT(pwl[i].first, pwl[i - 1].first) << "point " << i;
 }
 
+// Duration of the clock segment that crosses `level` after `after`
+double segmentAt(const Pwl &pwl, double level, Edge edge, double after)
+{
+  double at = crossing(pwl, level, edge, after);
+  for (size_t i = 1; i < pwl.size(); i++)
+    if (pwl[i - 1].first <= at && at <= pwl[i].first)
+      return pwl[i].first - pwl[i - 1].first;
+  return -1.0;
+}
+
 // Waveforms
+
+TEST(RegisterStimulus, StoringEdgesTakeTheStoreRamp)
+{
+  // A 1 ns measured clock ramp behind 30 ps storing edges; the low pulse's
+  // fall is part of the measured pulse and keeps the clock ramp
+  Thresholds thresholds = halfway();
+  TrialTiming slow = timing(1000 * ps, 80 * ps, 30 * ps);
+  slow.phase = 2000 * ps;
+  for (TrialKind kind : {TrialKind::setup, TrialKind::hold, TrialKind::pulse_high}) {
+    double offset = kind == TrialKind::pulse_high ? 1200 * ps : 60 * ps;
+    RegisterStimulus stimulus = registerStimulus(kind, true, offset, slow, thresholds, vdd);
+    EXPECT_NEAR(segmentAt(stimulus.clock, 0.9, Edge::rise, 0.0), 30 * ps, 1e-18);
+    EXPECT_NEAR(segmentAt(stimulus.clock, 0.9, Edge::fall, 0.0), 30 * ps, 1e-18);
+    EXPECT_NEAR(segmentAt(stimulus.clock, 0.9, Edge::rise, stimulus.check_time),
+                1000 * ps, 1e-18);
+    EXPECT_NEAR(stimulus.inputs_settled,
+                std::max(stimulus.clock.back().first, stimulus.data.back().first), 1e-18);
+  }
+  RegisterStimulus low =
+    registerStimulus(TrialKind::pulse_low, true, 1200 * ps, slow, thresholds, vdd);
+  EXPECT_NEAR(segmentAt(low.clock, 0.9, Edge::rise, 0.0), 30 * ps, 1e-18);
+  EXPECT_NEAR(segmentAt(low.clock, 0.9, Edge::fall, 0.0), 1000 * ps, 1e-18);
+  // Hold: D's first ramp waits for the storing edge, not the measured one
+  double least = leastOffset(TrialKind::hold, true, slow, thresholds, vdd);
+  TrialTiming stored_slowly = slow;
+  stored_slowly.store_ramp = 1000 * ps;
+  EXPECT_NEAR(leastOffset(TrialKind::hold, true, stored_slowly, thresholds, vdd) - least,
+              970 * ps, 1e-15);
+  slow.store_ramp = 0.0;
+  EXPECT_THROW(registerStimulus(TrialKind::setup, true, 60 * ps, slow, thresholds, vdd),
+               MeasureError);
+}
 
 TEST(RegisterStimulus, PreconditionsWithTheOppositeValue)
 {

@@ -204,15 +204,76 @@ RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<dou
                                      const Sampler &sampler, double bound, int max_added,
                                      const ConstraintAxes &axes)
 {
+  CentreChecker searched = [&](double x1, double x2, const PointValues &) {
+    CentreChecks checks;
+    for (const auto &[kind, direct] : sampler(x1, x2))
+      checks[kind].direct = direct;
+    return checks;
+  };
+  return refineConstraintTables(std::move(index1), std::move(index2), sampler, searched, bound,
+                                max_added, axes);
+}
+
+std::optional<bool> boundaryWithin(const std::function<std::optional<bool>(double offset)> &passes,
+                                   double interpolated, double bound)
+{
+  if (!std::isfinite(interpolated))
+    return false;
+  std::optional<bool> above = passes(interpolated + bound);
+  if (!above)
+    return std::nullopt;
+  if (!*above)
+    return false;
+  std::optional<bool> below = passes(interpolated - bound);
+  if (!below)
+    return std::nullopt;
+  return !*below;
+}
+
+std::optional<bool>
+largerBoundaryWithin(const std::function<std::optional<bool>(double offset)> &first,
+                     const std::function<std::optional<bool>(double offset)> &second,
+                     double interpolated, double bound)
+{
+  if (!std::isfinite(interpolated))
+    return false;
+  for (const auto *passes : {&first, &second}) {
+    std::optional<bool> above = (*passes)(interpolated + bound);
+    if (!above)
+      return std::nullopt;
+    if (!*above)
+      return false;
+  }
+  for (const auto *passes : {&first, &second}) {
+    std::optional<bool> below = (*passes)(interpolated - bound);
+    if (!below)
+      return std::nullopt;
+    if (!*below)
+      return true;
+  }
+  return false;
+}
+
+RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<double> index2,
+                                     const Sampler &sampler, const CentreChecker &checker,
+                                     double bound, int max_added, const ConstraintAxes &axes)
+{
   if (index1.size() < 2 || index2.size() == 1)
     throw std::invalid_argument("refineConstraintTables: an axis needs two points");
   const size_t max1 = index1.size() + max_added;
   const size_t max2 = index2.size() + max_added;
   const bool two_axes = !index2.empty();
   RefinedTables result;
-  // Checks already counted, and the largest error of each, by axis,
-  // interval ends and the point on the other axis
-  std::map<std::tuple<int, double, double, double>, double> checked;
+  // Checks already counted, and the largest measured error and the tables
+  // decided of each, by axis, interval ends and the point on the other axis
+  struct Checked
+  {
+    double largest = 0.0;
+    int decided = 0;
+    PointValues interpolated;  // of the last check, which is kept
+    CentreChecks outcome;
+  };
+  std::map<std::tuple<int, double, double, double>, Checked> checked;
   while (true) {
     result.tables = sampleTables(index1, index2, sampler);
     const std::vector<double> rows = two_axes ? index2 : std::vector<double>{0.0};
@@ -227,18 +288,34 @@ RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<dou
       double x1 = axis == 1 ? centre : other;
       double x2 = axis == 1 ? other : centre;
       auto key = std::make_tuple(axis, low, high, other);
-      if (!checked.count(key))
+      PointValues interpolated;
+      for (const auto &[kind, table] : result.tables)
+        interpolated[kind] = table.lookup(x1, x2);
+      // A centre whose interpolated values are unchanged keeps its outcome
+      auto earlier = checked.find(key);
+      if (earlier == checked.end())
         result.checks++;
-      double &largest = checked[key];
-      largest = 0.0;
-      for (const auto &[kind, direct] : sampler(x1, x2)) {
-        auto table = result.tables.find(kind);
-        if (table == result.tables.end())
+      CentreChecks outcome = earlier != checked.end() &&
+                                 earlier->second.interpolated == interpolated
+                               ? earlier->second.outcome
+                               : checker(x1, x2, interpolated);
+      Checked &record = checked[key];
+      record = Checked{0.0, 0, interpolated, outcome};
+      for (const auto &[kind, check] : outcome)
+        if (!interpolated.count(kind))
           throw std::runtime_error("check point gave table kind " + kind +
                                    ", which the grid did not");
-        TableMiss miss{kind, "interval centre", x1, x2, table->second.lookup(x1, x2), direct};
-        largest = std::max(largest, miss.error());
-        if (missesConstraint(miss.interpolated, direct, bound)) {
+      for (const auto &[kind, value] : interpolated) {
+        auto found = outcome.find(kind);
+        if (found == outcome.end())
+          throw std::runtime_error("check point gave no result for table kind " + kind);
+        if (found->second.decided_within) {
+          record.decided++;
+          continue;
+        }
+        TableMiss miss{kind, "interval centre", x1, x2, value, found->second.direct};
+        record.largest = std::max(record.largest, miss.error());
+        if (missesConstraint(miss.interpolated, miss.direct, bound)) {
           misses.push_back(miss);
           (axis == 1 ? split1 : split2).insert(static_cast<int>(interval));
         }
@@ -256,17 +333,18 @@ RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<dou
       result.index1 = index1;
       result.index2 = index2;
       result.largest_error = 0.0;
+      result.decided = 0;
+      auto count = [&](const Checked &record) {
+        result.largest_error = std::max(result.largest_error, record.largest);
+        result.decided += record.decided;
+      };
       for (size_t interval = 0; interval + 1 < index1.size(); interval++)
         for (double x2 : rows)
-          result.largest_error = std::max(
-            result.largest_error,
-            checked.at(std::make_tuple(1, index1[interval], index1[interval + 1], x2)));
+          count(checked.at(std::make_tuple(1, index1[interval], index1[interval + 1], x2)));
       if (two_axes)
         for (size_t interval = 0; interval + 1 < index2.size(); interval++)
           for (double x1 : index1)
-            result.largest_error = std::max(
-              result.largest_error,
-              checked.at(std::make_tuple(2, index2[interval], index2[interval + 1], x1)));
+            count(checked.at(std::make_tuple(2, index2[interval], index2[interval + 1], x1)));
       return result;
     }
 
@@ -300,6 +378,20 @@ NoiseFloor measureNoiseFloor(const std::function<double(double step_scale)> &sea
   result.first = search(1.0);
   result.halved = search(0.5);
   return result;
+}
+
+const NoiseFloor &largestFloor(const std::vector<NoiseFloor> &floors)
+{
+  if (floors.empty())
+    throw std::invalid_argument("no noise floor search to choose from");
+  const NoiseFloor *largest = &floors.front();
+  for (const NoiseFloor &floor : floors) {
+    if (!std::isfinite(floor.floor()))
+      return floor;
+    if (floor.floor() > largest->floor())
+      largest = &floor;
+  }
+  return *largest;
 }
 
 bool noiseFloorExceeds(double floor, double limit)

@@ -8,6 +8,7 @@
 #include <functional>
 #include <limits>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -126,16 +127,50 @@ struct ConstraintAxes
   std::string variable_2;
 };
 
+// One table at an interval centre: decided within the bound by a trial
+// either side of the interpolated value, or the direct value where it was
+// searched.
+struct CentreCheck
+{
+  bool decided_within = false;
+  double direct = std::numeric_limits<double>::quiet_NaN();  // s
+};
+using CentreChecks = std::map<std::string, CentreCheck>;
+using CentreChecker =
+  std::function<CentreChecks(double x1, double x2, const PointValues &interpolated)>;
+
 // Refines both axes of every table that the sampler gives. The centre of
-// every index1 interval is searched on every index2 row, and the centre of
+// every index1 interval is checked on every index2 row, and the centre of
 // every index2 interval on every index1 column, and an interval is split
-// where any table misses by more than bound. An empty index2 gives one-axis
-// tables over index1, sampled at x2 = 0. Throws RefineError carrying the
-// largest miss, named by the axes' variables, once an axis would hold more
-// than max_added points over its starting index.
+// where any table misses by more than bound. The checker gives each table
+// at a centre, from the interpolated values; a table that it does not give
+// fails. An empty index2 gives one-axis tables over index1, sampled at
+// x2 = 0. Throws RefineError carrying the largest miss, named by the axes'
+// variables, once an axis would hold more than max_added points over its
+// starting index.
+RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<double> index2,
+                                     const Sampler &sampler, const CentreChecker &checker,
+                                     double bound, int max_added, const ConstraintAxes &axes);
+
+// The same with every centre searched by the sampler
 RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<double> index2,
                                      const Sampler &sampler, double bound, int max_added,
                                      const ConstraintAxes &axes);
+
+// Whether a search's boundary lies within bound of `interpolated`, from a
+// rule that gives nothing where an offset cannot be tried: a pass at
+// interpolated + bound and a failure at interpolated - bound. Unknown where
+// either offset cannot be tried.
+std::optional<bool> boundaryWithin(const std::function<std::optional<bool>(double offset)> &passes,
+                                   double interpolated, double bound = constraint_bound);
+
+// The same for the larger of two boundaries (the longer pulse of storing
+// 1 and storing 0): both pass at interpolated + bound and one fails at
+// interpolated - bound.
+std::optional<bool>
+largerBoundaryWithin(const std::function<std::optional<bool>(double offset)> &first,
+                     const std::function<std::optional<bool>(double offset)> &second,
+                     double interpolated, double bound = constraint_bound);
 
 // Noise floor of a job: the change of one search when the step guard's
 // spacing and the outer step are both halved.
@@ -147,6 +182,8 @@ struct NoiseFloor
 };
 // Runs search(1) and search(0.5); the argument scales both steps.
 NoiseFloor measureNoiseFloor(const std::function<double(double step_scale)> &search);
+// The repeated search that moved most; throws std::invalid_argument on none.
+const NoiseFloor &largestFloor(const std::vector<NoiseFloor> &floors);
 // True when the floor is over the limit or not finite.
 bool noiseFloorExceeds(double floor, double limit = noise_floor_limit);
 

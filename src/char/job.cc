@@ -101,6 +101,7 @@ json tableRecord(const RefinedTables &tables, const char *axis1, const char *axi
 {
   json record{{axis1, tables.index1.size()},
               {"checks", tables.checks},
+              {"tables_decided_within", tables.decided},
               {"refinements", tables.refinements},
               {"largest_check_error_ps", tables.largest_error * 1e12}};
   if (axis2)
@@ -976,16 +977,23 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
       stage(type == "setup_rising" ? "setup" : "hold");
     }
 
-    // Noise floor, at a point of the setup table
-    double guess = constraints.count("setup_rising")
-                     ? constraints.at("setup_rising").tables.at("rise_constraint")
-                         .lookup(bench.noiseDataSlew(), bench.noiseClockSlew())
-                     : 0.0;
+    // Noise floor, at a point of the setup table and at the slowest point
+    // of the hold table (Q to 1 is its fall_constraint)
+    auto guess = [&](const char *type, const char *table, double data_slew,
+                     double clock_slew) {
+      return constraints.count(type)
+               ? constraints.at(type).tables.at(table).lookup(data_slew, clock_slew)
+               : 0.0;
+    };
     next("noise_floor");
-    NoiseFloor noise = bench.noiseFloorSearches(guess);
-    double floor = noise.floor();
+    std::vector<NoiseFloor> noises = bench.noiseFloorSearches(
+      guess("setup_rising", "rise_constraint", bench.noiseDataSlew(), bench.noiseClockSlew()),
+      guess("hold_rising", "fall_constraint", bench.slowDataSlew(), bench.slowClockSlew()));
+    double floor = largestFloor(noises).floor();
     record["noise_floor_ps"] = floor * 1e12;
-    record["noise_floor_searches_ps"] = {noise.first * 1e12, noise.halved * 1e12};
+    record["noise_floor_searches_ps"] = json::array();
+    for (const NoiseFloor &noise : noises)
+      record["noise_floor_searches_ps"].push_back({noise.first * 1e12, noise.halved * 1e12});
     stage("noise_floor");
     bool noisy = noiseFloorExceeds(floor);
     if (noisy) {

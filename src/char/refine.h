@@ -38,7 +38,11 @@ struct RefinedTables
   std::map<std::string, Table> tables;
   int checks = 0;
   int refinements = 0;
+  // Tables of the final grid's centres decided within the bound by trials
+  // either side, whose error is not measured (constraint tables)
+  int decided = 0;
   // Largest interval-check errors of the final grid, each over all tables
+  // whose centre value was measured
   double largest_error = 0.0;          // same unit as the values
   double largest_error_percent = 0.0;
 };

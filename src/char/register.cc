@@ -90,11 +90,13 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
                                   const TrialTiming &timing, const Thresholds &thresholds,
                                   double vdd)
 {
-  if (!(timing.clock_ramp > 0.0) || !(timing.data_ramp > 0.0) || !(timing.phase > 0.0) ||
-      !(timing.window > 0.0) || timing.hold_margin < 0.0 || !std::isfinite(offset))
+  if (!(timing.clock_ramp > 0.0) || !(timing.data_ramp > 0.0) || !(timing.store_ramp > 0.0) ||
+      !(timing.phase > 0.0) || !(timing.window > 0.0) || timing.hold_margin < 0.0 ||
+      !std::isfinite(offset))
     throw MeasureError("register trial needs positive ramps, phase and window and a "
                        "finite offset");
   double clock_ramp = timing.clock_ramp;
+  double store_ramp = timing.store_ramp;
   double data_ramp = timing.data_ramp;
   double phase = timing.phase;
   double rise_share = risingShare(thresholds, vdd);
@@ -117,7 +119,7 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
   // the pulse width kept between the two threshold crossings.
   double fall_level = thresholds.input_fall / vdd;
   PwlBuilder clock(0.0, "clock");
-  clock.ramp(first, clock_ramp, vdd);
+  clock.ramp(first, store_ramp, vdd);
   if (kind == TrialKind::pulse_low) {
     double turn = 0.5 * (offset + clock_ramp * (2 - rise_share - fall_level));
     if (turn < clock_ramp * (1 - fall_level))
@@ -138,7 +140,7 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
     stimulus.check_time = fall;
     stimulus.edges.push_back({stimulus.clock_crossing - offset, clock_ramp});
   } else {
-    clock.ramp(first + phase, clock_ramp, 0.0);
+    clock.ramp(first + phase, store_ramp, 0.0);
     clock.to(measured, 0.0);
     if (kind == TrialKind::pulse_high) {
       double turn = 0.5 * (offset + clock_ramp * (fall_level + rise_share));
@@ -163,7 +165,7 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
   // Data: the new value soon after the preconditioning edge, while the
   // master is still closed
   PwlBuilder data(old_level, "data");
-  double early_start = first + clock_ramp + timing.hold_margin;
+  double early_start = first + store_ramp + timing.hold_margin;
   switch (kind) {
   case TrialKind::relaxed:
   case TrialKind::pulse_high:
@@ -189,6 +191,7 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
   }
   }
   stimulus.data = data.points();
+  stimulus.inputs_settled = std::max(clock.end(), data.end());
   return stimulus;
 }
 
@@ -201,7 +204,7 @@ double leastOffset(TrialKind kind, bool captured, const TrialTiming &timing,
   case TrialKind::hold: {
     double first = timing.shift + start_offset;
     double clock_crossing = first + 2 * timing.phase + rise_level * timing.clock_ramp;
-    double first_end = first + timing.clock_ramp + timing.hold_margin + timing.data_ramp;
+    double first_end = first + timing.store_ramp + timing.hold_margin + timing.data_ramp;
     double back_share = captured ? fallingShare(thresholds, vdd) : risingShare(thresholds, vdd);
     return first_end - clock_crossing + back_share * timing.data_ramp + 1e-15;
   }

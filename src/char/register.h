@@ -24,8 +24,9 @@ const char *trialKindName(TrialKind kind);
 
 struct TrialTiming
 {
-  double clock_ramp = 0.0;  // s, 0-100 %
+  double clock_ramp = 0.0;  // s, 0-100 %, of the measured edges
   double data_ramp = 0.0;   // s, 0-100 %
+  double store_ramp = 0.0;  // s, 0-100 %, of the preconditioning edges
   double phase = 0.0;       // s, clock phase of the preconditioning cycle
   double window = 0.0;      // s, after the measured clock edge
   double shift = 0.0;       // s, added to every time
@@ -43,7 +44,9 @@ public:
 
 // Waveforms and measurement times of one trial. The register first stores
 // the opposite of `captured` on a preconditioning clock edge, because its
-// operating point holds no defined state.
+// operating point holds no defined state. That edge and the fall after it
+// take store_ramp; the low pulse's fall and every edge after it take
+// clock_ramp.
 struct RegisterStimulus
 {
   Pwl clock;
@@ -51,6 +54,7 @@ struct RegisterStimulus
   double clock_crossing = 0.0;   // measured edge at the input threshold
   double check_time = 0.0;       // Q must still hold the old value here
   double stop = 0.0;
+  double inputs_settled = 0.0;   // end of the last input ramp
   std::vector<std::pair<double, double>> edges;  // crossing and ramp time of each
                                                  // edge near the measured one
 };

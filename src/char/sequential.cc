@@ -24,6 +24,8 @@ constexpr double delay_in_stages = 12.0;     // clock-to-output estimate, chain 
 constexpr double retry_shift = 0.13e-12;     // s, per retry
 constexpr double guard_before = 0.1;         // step guard around each edge, in
 constexpr double guard_after = 0.3;          // clock-to-output estimates
+constexpr double far_steps = 40.0;           // outer step: estimates over this
+constexpr double settled_margin = 0.3;       // estimates past the last input ramp
 
 std::string picoseconds(double seconds)
 {
@@ -57,27 +59,52 @@ double SequentialCharacteriser::ramp(double slew) const
   return rampTime(setup_.header, slew, Edge::rise);
 }
 
-// Preconditioning phase: the clock ramp and three clock-to-output delays,
-// so that the stored value settles, and half the data ramp, so that a setup
-// ramp starts after the preconditioning edge. A hold trial takes the whole
-// data ramp, so that D can return up to half its ramp and five estimates
-// ahead of the clock.
-double SequentialCharacteriser::phaseFor(TrialKind kind, double data_slew,
-                                         double clock_slew) const
+// The storing edges take the first clock transition of the constraint
+// index, whatever the measured one, so that a slow clock does not stretch
+// the preconditioning cycle.
+double SequentialCharacteriser::storeRamp() const
 {
-  double data_share = kind == TrialKind::hold ? 1.0 : 0.5;
-  return ramp(clock_slew) + 3 * delay_estimate_ + data_share * ramp(data_slew);
+  return ramp(setup_.clock_index.front());
+}
+
+// Preconditioning phase. Q must settle at the stored value within the two
+// phases, which three estimates after the storing ramp hold. A setup trial
+// takes its D ramp, the offset and an estimate and a quarter after the
+// storing ramp; a hold trial takes D's first ramp, then two estimates to
+// the clock or D's return ramp and an estimate ahead of the offset, so
+// that the waveform fits every offset with little idle time. The other
+// trials take three estimates and half the data ramp each phase; a low
+// pulse falls within the phase, so it takes the measured clock ramp.
+double SequentialCharacteriser::phaseFor(TrialKind kind, double data_slew,
+                                         double clock_slew, double offset) const
+{
+  double store = storeRamp();
+  double data_ramp = ramp(data_slew);
+  double settle = 0.5 * (store + 3 * delay_estimate_);
+  switch (kind) {
+  case TrialKind::setup:
+    return std::max(settle, 0.5 * (offset + data_ramp + store + 1.25 * delay_estimate_));
+  case TrialKind::hold:
+    return std::max(settle, 0.5 * (store + 0.25 * delay_estimate_ + data_ramp +
+                                   std::max(2 * delay_estimate_,
+                                            delay_estimate_ - offset + data_ramp)));
+  case TrialKind::pulse_low:
+    return ramp(clock_slew) + 3 * delay_estimate_ + 0.5 * data_ramp;
+  default:
+    return store + 3 * delay_estimate_ + 0.5 * data_ramp;
+  }
 }
 
 TrialTiming SequentialCharacteriser::timingFor(TrialKind kind, double data_slew,
-                                               double clock_slew, double load,
+                                               double clock_slew, double load, double offset,
                                                double window, double shift) const
 {
   auto scale = phase_scale_.find(load);
   return TrialTiming{ramp(clock_slew),
                      ramp(data_slew),
+                     storeRamp(),
                      (scale == phase_scale_.end() ? 1.0 : scale->second) *
-                       phaseFor(kind, data_slew, clock_slew),
+                       phaseFor(kind, data_slew, clock_slew, offset),
                      window,
                      shift,
                      0.25 * delay_estimate_};
@@ -113,25 +140,27 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
 {
   setLoad(load);
   SpiceSession &session = *setup_.session;
-  // Q's edge: over the whole reach of a relaxed edge, and around the pass
-  // limit of a constraint trial
+  // Q's edge: over the whole reach of a relaxed edge, and from the relaxed
+  // delay to the pass limit of a constraint trial. A constraint trial runs
+  // until two relaxed delays after its last edge, where Q has long failed
+  // the pass rule, or ends once Q has settled after every input ramp.
   double window = ramp(clock_slew) + 3 * delay_estimate_;
   std::pair<double, double> output_window{0.0, 1.5 * delay_estimate_ + 0.25 * ramp(clock_slew)};
   if (kind != TrialKind::relaxed) {
     const EdgeTiming &reference = relaxed(captured, clock_slew, load, step_scale);
-    window = ramp(clock_slew) + 3 * reference.delay + 2 * reference.slew;
-    output_window = {0.9 * reference.delay - reference.slew,
-                     push_out_limit * reference.delay + reference.slew};
+    window = 2 * reference.delay + 2 * reference.slew;
+    output_window = {reference.delay - 0.5 * reference.slew,
+                     push_out_limit * reference.delay + 0.5 * reference.slew};
   }
 
   auto attempt = [&](int retry, double trial_window) -> std::optional<TrialOutcome> {
     phase_scale_.emplace(load, 1.0);
-    TrialTiming timing = timingFor(kind, data_slew, clock_slew, load, trial_window,
+    TrialTiming timing = timingFor(kind, data_slew, clock_slew, load, offset, trial_window,
                                    retry * retry_shift);
     RegisterStimulus stimulus =
       registerStimulus(kind, captured, offset, timing, thresholds_, setup_.vdd);
     double step = step_scale * setup_.step_bound * std::pow(0.5, retry);
-    double far_step = std::max(step, step_scale * delay_estimate_ / 20);
+    double far_step = std::max(step, step_scale * delay_estimate_ / far_steps);
     session.alterPwl(setup_.clock_source, stimulus.clock);
     session.alterPwl(setup_.data_source, stimulus.data);
     auto windows = edgeWindows(stimulus.edges, guard_before * delay_estimate_,
@@ -139,8 +168,16 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
     windows.push_back({stimulus.clock_crossing + output_window.first,
                        stimulus.clock_crossing + output_window.second});
     setGuard(stepGuard(windows, step, stimulus.stop), stimulus.stop);
+    StopCondition until{setup_.output_node, captured,
+                        captured ? (1 - settle_fraction) * setup_.vdd
+                                 : settle_fraction * setup_.vdd,
+                        std::max(stimulus.inputs_settled,
+                                 stimulus.clock_crossing + output_window.second) +
+                          settled_margin * delay_estimate_};
+    bool may_stop = kind != TrialKind::relaxed && until.after < stimulus.stop;
     Waveforms wave = session.transient(far_step, stimulus.stop, far_step,
-                                       {setup_.clock_node, setup_.output_node});
+                                       {setup_.clock_node, setup_.output_node},
+                                       may_stop ? &until : nullptr);
     trials_++;
     const std::vector<double> &q = wave[setup_.output_node];
     TrialOutcome outcome = trialOutcome(stimulus, wave.time, q, captured, thresholds_,
@@ -210,6 +247,20 @@ EdgeTiming SequentialCharacteriser::relaxed(bool captured, double clock_slew, do
 // ---------------------------------------------------------------------------
 // Searches
 
+// No offset that the waveform cannot take: a pulse must cross both input
+// thresholds. A hold trial's phase grows with the offset, so that D always
+// returns after its first ramp.
+double SequentialCharacteriser::lowestOffset(TrialKind kind, bool captured, double data_slew,
+                                             double clock_slew) const
+{
+  if (kind == TrialKind::hold)
+    return -std::numeric_limits<double>::infinity();
+  return leastOffset(kind, captured,
+                     timingFor(kind, data_slew, clock_slew, setup_.constraint_load, 0.0, 1.0,
+                               setup_.retries * retry_shift),
+                     thresholds_, setup_.vdd);
+}
+
 double SequentialCharacteriser::search(TrialKind kind, bool captured, double data_slew,
                                        double clock_slew, double guess, double width,
                                        double step_scale)
@@ -220,13 +271,8 @@ double SequentialCharacteriser::search(TrialKind kind, bool captured, double dat
                                setup_.constraint_load, step_scale),
                       reference);
   };
-  // No offset that the waveform cannot take: a pulse must cross both input
-  // thresholds, and D must return after its first ramp
   SearchLimits limits;
-  limits.lowest = leastOffset(kind, captured,
-                              timingFor(kind, data_slew, clock_slew, setup_.constraint_load,
-                                        1.0, setup_.retries * retry_shift),
-                              thresholds_, setup_.vdd);
+  limits.lowest = lowestOffset(kind, captured, data_slew, clock_slew);
   SearchResult result;
   try {
     result = searchBoundary(trial, scoreTarget(reference), guess, width, limits);
@@ -239,6 +285,18 @@ double SequentialCharacteriser::search(TrialKind kind, bool captured, double dat
   searches_.push_back({trialKindName(kind), captured, data_slew, clock_slew, result.boundary,
                        result.trials});
   return result.boundary;
+}
+
+std::optional<bool> SequentialCharacteriser::passesAt(TrialKind kind, bool captured,
+                                                     double data_slew, double clock_slew,
+                                                     double offset)
+{
+  if (offset < lowestOffset(kind, captured, data_slew, clock_slew))
+    return std::nullopt;
+  double reference = relaxed(captured, clock_slew, setup_.constraint_load).delay;
+  return trialPasses(runTrial(kind, captured, offset, data_slew, clock_slew,
+                              setup_.constraint_load, 1.0),
+                     reference);
 }
 
 // Pulse trials take D at the first data transition, settled long before
@@ -329,8 +387,25 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
       {"fall_constraint", value(!rise_captures, data_slew, clock_slew)},
     };
   };
+  // A centre takes two trials where the table holds; a miss, or an offset
+  // that the waveform cannot take, is searched.
+  CentreChecker checker = [&](double data_slew, double clock_slew,
+                              const PointValues &interpolated) {
+    CentreChecks checks;
+    for (const auto &[table, at] : interpolated) {
+      bool captured = table == "rise_constraint" ? rise_captures : !rise_captures;
+      std::optional<bool> within = boundaryWithin(
+        [&](double offset) { return passesAt(kind, captured, data_slew, clock_slew, offset); },
+        at);
+      if (within && *within)
+        checks[table].decided_within = true;
+      else
+        checks[table].direct = value(captured, data_slew, clock_slew);
+    }
+    return checks;
+  };
   TableAxes axes = tableAxes(kind == TrialKind::setup ? "setup_rising" : "hold_rising");
-  return refineConstraintTables(setup_.slew_index, setup_.clock_index, sampler,
+  return refineConstraintTables(setup_.slew_index, setup_.clock_index, sampler, checker,
                                 constraint_bound, setup_.max_added_points,
                                 {axes.variable_1, axes.variable_2});
 }
@@ -366,21 +441,43 @@ RefinedTables SequentialCharacteriser::pulseWidthTables()
       {"fall_constraint", value(TrialKind::pulse_low, clock_slew)},
     };
   };
+  CentreChecker checker = [&](double clock_slew, double, const PointValues &interpolated) {
+    CentreChecks checks;
+    double data_slew = setup_.slew_index.front();
+    for (const auto &[table, at] : interpolated) {
+      TrialKind kind = table == "rise_constraint" ? TrialKind::pulse_high : TrialKind::pulse_low;
+      auto storing = [&](bool captured) {
+        return [&, captured](double offset) {
+          return passesAt(kind, captured, data_slew, clock_slew, offset);
+        };
+      };
+      std::optional<bool> within = largerBoundaryWithin(storing(true), storing(false), at);
+      if (within && *within)
+        checks[table].decided_within = true;
+      else
+        checks[table].direct = value(kind, clock_slew);
+    }
+    return checks;
+  };
   TableAxes axes = tableAxes("min_pulse_width");
-  return refineConstraintTables(setup_.pulse_clock_index, {}, sampler, constraint_bound,
-                                setup_.max_added_points, {axes.variable_1, axes.variable_2});
+  return refineConstraintTables(setup_.pulse_clock_index, {}, sampler, checker,
+                                constraint_bound, setup_.max_added_points,
+                                {axes.variable_1, axes.variable_2});
 }
 
-NoiseFloor SequentialCharacteriser::noiseFloorSearches(double guess)
+std::vector<NoiseFloor> SequentialCharacteriser::noiseFloorSearches(double setup_guess,
+                                                                   double hold_guess)
 {
-  double data_slew = noiseDataSlew();
-  double clock_slew = noiseClockSlew();
-  return measureNoiseFloor([&](double step_scale) {
-    double found = search(TrialKind::setup, true, data_slew, clock_slew, guess,
-                          4 * constraint_bound, step_scale);
-    guess = found;
-    return found;
-  });
+  auto repeated = [&](TrialKind kind, double data_slew, double clock_slew, double guess) {
+    return measureNoiseFloor([&](double step_scale) {
+      double found = search(kind, true, data_slew, clock_slew, guess, 4 * constraint_bound,
+                            step_scale);
+      guess = found;
+      return found;
+    });
+  };
+  return {repeated(TrialKind::setup, noiseDataSlew(), noiseClockSlew(), setup_guess),
+          repeated(TrialKind::hold, slowDataSlew(), slowClockSlew(), hold_guess)};
 }
 
 // ---------------------------------------------------------------------------

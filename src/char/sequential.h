@@ -5,6 +5,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -77,11 +78,20 @@ public:
   double pulseSearch(TrialKind kind, bool captured, double clock_slew, double guess,
                      double width);
 
-  // The setup search of Q to 1 at the middle data transition and the middle
-  // clock transition, at the job's step and at half of it
-  NoiseFloor noiseFloorSearches(double guess);
+  // Whether one trial passes at an offset; nothing where the waveform
+  // cannot take the offset
+  std::optional<bool> passesAt(TrialKind kind, bool captured, double data_slew,
+                               double clock_slew, double offset);
+
+  // Two searches, each at the job's step and at half of it: the setup
+  // search of Q to 1 at the middle data transition and the middle clock
+  // transition, and the hold search of Q to 1 at the last of each, where
+  // both ramps are slowest
+  std::vector<NoiseFloor> noiseFloorSearches(double setup_guess, double hold_guess);
   double noiseDataSlew() const { return setup_.slew_index[(setup_.slew_index.size() - 1) / 2]; }
   double noiseClockSlew() const { return setup_.clock_index[setup_.clock_index.size() / 2]; }
+  double slowDataSlew() const { return setup_.slew_index.back(); }
+  double slowClockSlew() const { return setup_.clock_index.back(); }
 
   // Relaxed clock-to-output and output slew (cached)
   EdgeTiming relaxed(bool captured, double clock_slew, double load, double step_scale = 1.0);
@@ -100,9 +110,11 @@ private:
   void setLoad(double load);
   void setGuard(const Pwl &guard, double stop);
   double ramp(double slew) const;
-  double phaseFor(TrialKind kind, double data_slew, double clock_slew) const;
+  double storeRamp() const;
+  double phaseFor(TrialKind kind, double data_slew, double clock_slew, double offset) const;
   TrialTiming timingFor(TrialKind kind, double data_slew, double clock_slew, double load,
-                        double window, double shift) const;
+                        double offset, double window, double shift) const;
+  double lowestOffset(TrialKind kind, bool captured, double data_slew, double clock_slew) const;
 
   SequentialSetup setup_;
   Thresholds thresholds_;

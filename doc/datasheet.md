@@ -246,7 +246,11 @@ stores the opposite of the value under test on a preconditioning clock
 edge, because the DC operating point of dfxtp_1 holds no defined state. D
 then takes the new value while the preconditioning clock is still high, so
 the master latch is closed, and the measured clock edge follows two phases
-after the first. Q must lie within 1 % of the stored rail when the measured
+after the first. The preconditioning edge and the clock fall after it take
+the ramp of the first clock transition of the constraint index (20 ps),
+whatever the measured clock transition, so a slow measured clock does not
+stretch the preconditioning cycle; in a low pulse trial the fall is part of
+the measured pulse and takes the measured ramp. Q must lie within 1 % of the stored rail when the measured
 clock ramp starts. A trial whose Q has not settled there doubles the phase at
 that load and runs again, at most six times, and a register that never
 settles fails its corner. Offsets are taken between input threshold
@@ -258,12 +262,26 @@ so it scales with k (315 ps at tt_025C_1v80).
 | Item                | Value                                                              |
 |---------------------|--------------------------------------------------------------------|
 | Preconditioning edge | 10 ps after the start                                             |
-| Phase               | clock ramp, three estimates and half the data ramp                 |
+| Phase               | preconditioning ramp (the measured clock ramp in a low pulse trial), three estimates and half the data ramp (the whole data ramp in a hold trial) |
 | First D ramp        | a quarter estimate after the preconditioning clock ramp            |
-| Run after the edge  | clock ramp, three relaxed clock-to-output delays and two relaxed output slews |
+| Run after the edge  | three relaxed clock-to-output delays and two relaxed output slews past the last edge |
+| Early end           | once Q lies within 1 % of the new rail, from three tenths of an estimate past the last input ramp's end and the end of Q's window on |
 | Output load         | fourth load index (4.40 fF) in constraint trials                   |
 | Step near edges     | 5 ps between breakpoints                                           |
-| Step elsewhere      | one twentieth of the estimate                                      |
+| Step elsewhere      | one fortieth of the estimate (7.9 ps at tt_025C_1v80)              |
+
+A trial ends early through ngspice's `stop when` once every input ramp has
+ended and Q has settled at the new value, because nothing after that can
+change its outcome; a trial whose Q has not settled runs to its end. A Q
+that flips later than three relaxed delays after its edge counts as not
+flipped, where it has long failed the pass rule. The outer step was one
+twentieth of the estimate until commit 7569f9a. At the slowest data and
+clock transitions (1.5 ns) the inputs' switching lies outside the guarded
+windows, and there halving that step moved the hold search of a stored 1
+by 2.4 ps (-412.5 ps against -410.1 ps, scratch runs of 2026-12-21 on the
+sources of commit 7569f9a), while the noise floor, then measured at the
+150 ps clock alone, showed 0.006 ps. At a fortieth the same halving moved it
+by 0.92 ps, and the noise floor is now also measured there (Section 5.2).
 
 The step near the edges is bounded by breakpoints every 5 ps on isolated
 piecewise-linear sources of the register deck (decks/register.sp). ngspice
@@ -311,7 +329,7 @@ by a bisection step. The search limits are given below.
 | Resolution           | 0.25 ps; the least passing offset is written               |
 | Trials               | 40 per search, bracket included                            |
 | First bracket, table point | straight on from the two nearest points of the same clock row, else the nearest one with a width of a twentieth estimate, else straight between the clock rows above and below at the same data transition (half their difference wide, at least 12 ps), else the nearest such row (32 ps wide), else 0.3 estimates for setup and 0 for hold, one estimate wide |
-| First bracket, interval centre | the interpolated value, 12 ps wide                 |
+| Interval centre      | two trials, at the interpolated value plus and less 3 ps; a centre where the first passes and the second fails is within 3 ps, and any other is searched from the interpolated value, 12 ps wide |
 | First bracket, pulse width | the last width of its kind, a tenth estimate wide, else half an estimate, a quarter estimate wide |
 | Bracket moves        | outward by a step that doubles each time                   |
 | Least offset         | hold: D returns after its first ramp ends; pulse: 1 ps over a pulse that just reaches both thresholds; a search that passes there fails its point |
@@ -342,7 +360,16 @@ starts as the delay tables' slew index. Both axes are refined alike. The
 value at the centre of each data interval is searched directly on every
 clock row, and the value at the centre of each clock interval on every data
 column, and an interval whose interpolated value misses by more than 3 ps
-is split, up to 8 added points on each axis. A search on a new clock row
+is split, up to 8 added points on each axis. A centre is decided by two
+trials, because the pass rule is monotonic in the offset: a trial that
+passes 3 ps above the interpolated value and one that fails 3 ps below it
+put the boundary within 3 ps, with no search. A pulse width centre takes
+both stored values at the upper offset and one that fails at the lower. A
+centre that is not decided so, or whose offsets the waveform cannot take,
+is searched, and its error is measured. The job summary gives, for every
+table, the centres decided within 3 ps (tables_decided_within) and the
+largest error of the centres searched; the errors between grid points are
+measured by the off-grid check (Section 5.4). A search on a new clock row
 takes its first bracket from the rows above and below it at the same data
 transition. The pulse width tables have a clock index alone, which starts at
 20, 35, 50, 100 and 150 ps and the same last clock transition, and is refined
@@ -354,10 +381,12 @@ missed by 2.46 ps. A table that misses 3 ps within the cap is reported with
 its point named by the template's own variables (constrained_pin_transition,
 related_pin_transition).
 
-Each job measures its noise floor as the change of one setup search (a
-stored 1 at the middle data index and the 150 ps clock) when the step guard's
-spacing and the outer step are both halved, the relaxed clock-to-output
-included. Shifting the whole stimulus by a fraction of the step, as an
+Each job measures its noise floor as the larger change of two searches when
+the step guard's spacing and the outer step are both halved, the relaxed
+clock-to-output included: the setup search of a stored 1 at the middle data
+index and the 150 ps clock, and the hold search of a stored 1 at the last
+data index and the last clock index, where both ramps are slowest and the
+outer step matters most (Section 5). Shifting the whole stimulus by a fraction of the step, as an
 earlier floor did, moves the guard with the edges and leaves the result
 unchanged. An arc that misses 3 ps within 8 added points, or every setup and
 hold arc where the floor exceeds 1 ps, is left out of the corner's cell
@@ -698,6 +727,35 @@ error of 2.37 ps. The worst point of each table in the new clock intervals
 The review point of o21ai_0 (B1 to Y when A1&A2, cell_fall at 1238.9 ps and
 1.09 fF), which missed by 5.9 % before the last slew interval was checked on
 every load column, gives 38.79 ps against 39.55 ps from a plain deck, 1.9 %.
+
+### 8.5.2 Decided centres and the shorter trial
+
+A run of the dfxtp_1 job alone at tt_025C_1v80 on 2026-12-21, on the
+sources of the commit that brought the decided centres, the storing ramp,
+the early end and the outer step of a fortieth (Sections 5 and 5.2), wrote
+the same grids as the clock-axis run. It ran on the 8-core machine beside
+builds and unit tests of other work. Its figures are
+given below against those of the clock-axis run.
+
+| Figure                                   | Clock-axis run (51b9373) | This run        |
+|------------------------------------------|--------------------------|-----------------|
+| setup_rising and hold_rising grid        | 11 by 7                  | 11 by 7         |
+| min_pulse_width grid                     | 10                       | 10              |
+| Searches (setup, hold, pulse)            | 930                      | 352             |
+| Centres decided by two trials            | none                     | 272, 272 and 18 tables |
+| Transients                               | 7,409                    | 4,503           |
+| Time points                              | 5,797,968                | 3,082,767       |
+| Time points a constraint trial           | 783                      | 597 (setup), 676 (hold), 820 (pulse) |
+| CPU of the job                           | 1,465.5 s                | 1,022.0 s       |
+| Noise floor                              | 0.006 ps (setup, middle) | 0.006 ps (setup, middle), 0.898 ps (hold, slowest) |
+
+Every centre of the final grids was decided within 3 ps by its two trials,
+so no centre error is measured there, and the misses that split intervals
+were searched on the way. The hold search of a stored 1 at the last data and
+clock transitions gave -409.92 ps at the job's step and -409.03 ps at half of
+it, 0.898 ps, under the 1 ps limit. A time point costs more than it did
+(332 us against 248 us on average), because the points removed were those of
+the quiet phases, where Newton's iterations are fewest.
 
 ### 8.6 Mapping
 
