@@ -40,7 +40,8 @@ DATAPATH_TEMPS := $(sort $(foreach c,$(DATAPATH_CORNERS),$(call temp_of,$(c))))
 job_of = $(if $(filter $(1),$(REGISTER_CELLS)),$(1).$(2),$(1).$(call temp_of,$(2)))
 
 .PHONY: all build unit check test datapath samples runstats clean-lib
-all: datapath
+# Main job of the default sample: build, characterise, merge, map and traces
+all: datapath map traces-ci
 
 # ----------------------------------------------------------------------------
 # program and unit tests

@@ -3,6 +3,7 @@
 // ============================================================================
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -257,18 +258,19 @@ int merge(int argc, char **argv)
   return 0;
 }
 
-// Totals over job summaries; a summary that cannot be read is an error.
-// Whole number option, refusing anything else
-long long wholeNumber(const std::map<std::string, std::string> &options, const std::string &name,
-                      long long fallback)
+// Whole number option from `least` to `largest`, parsed whole; anything
+// else is a usage error.
+std::uint64_t wholeNumber(const std::map<std::string, std::string> &options,
+                          const std::string &name, std::uint64_t fallback,
+                          std::uint64_t least, std::uint64_t largest)
 {
   auto found = options.find(name);
   if (found == options.end())
     return fallback;
-  char *end = nullptr;
-  long long value = std::strtoll(found->second.c_str(), &end, 10);
-  if (found->second.empty() || *end || value < 0)
-    throw UsageError("--" + name + " takes a whole number, not '" + found->second + "'");
+  std::uint64_t value = 0;
+  if (!acvex::parseWhole(found->second, largest, value) || value < least)
+    throw UsageError("--" + name + " takes a whole number from " + std::to_string(least) +
+                     " to " + std::to_string(largest) + ", not '" + found->second + "'");
   return value;
 }
 
@@ -279,82 +281,121 @@ std::string fixed(double value, int digits)
   return buffer;
 }
 
+constexpr std::uint64_t largest_operations = 10000000;  // a trace, and tiles squared
+constexpr int largest_permutations = 1000;
+constexpr int extra_permutation_draws = 1000;  // seeds passed over for a repeat
+
 // Operand traces, written whole or not at all
 int trace(int argc, char **argv)
 {
   auto options = parseOptions(argc, argv, {"kind", "width", "tiles", "permutations", "unit",
                                            "operations", "keep", "seed", "out"});
   std::string kind = required(options, "kind");
-  int width = static_cast<int>(wholeNumber(options, "width", 8));
-  std::uint64_t seed = static_cast<std::uint64_t>(wholeNumber(options, "seed", 1));
   std::string out = required(options, "out");
-
+  int width = static_cast<int>(wholeNumber(options, "width", 8, 1, 32));
+  std::uint64_t seed = wholeNumber(options, "seed", 1, 0,
+                                   ~std::uint64_t{0} - largest_permutations -
+                                     extra_permutation_draws);
   if (kind == "tiled") {
-    int tiles = static_cast<int>(wholeNumber(options, "tiles", 22));
-    int permutations = static_cast<int>(wholeNumber(options, "permutations", 0));
+    for (const char *other : {"unit", "operations", "keep"})
+      if (options.count(other))
+        throw UsageError(std::string("--") + other + " is not an option of --kind tiled");
+    std::uint64_t side = std::min<std::uint64_t>(std::uint64_t{1} << width, 3162);
+    int tiles = static_cast<int>(wholeNumber(options, "tiles", 22, 1, side));
+    int permutations =
+      static_cast<int>(wholeNumber(options, "permutations", 0, 0, largest_permutations));
     std::vector<acvex::Operation> tiled = acvex::tiledTrace(width, tiles, seed);
+    std::vector<acvex::Permutation> shuffles = acvex::distinctPermutations(
+      tiled, permutations, seed, permutations + extra_permutation_draws);
     std::string covered = std::to_string(acvex::tilesHoldingOnePoint(tiled, width, tiles)) +
                           " of " + std::to_string(tiles * tiles);
-    std::filesystem::create_directories(out);
+    std::string tile_text = std::to_string(tiles) + " by " + std::to_string(tiles);
+    std::vector<std::pair<std::string, acvex::TraceFile>> set;
     acvex::TraceFile file;
     file.width = width;
     file.operations = tiled;
     file.header = {{"generator", "tiled"},
                    {"width", std::to_string(width)},
-                   {"tiles", std::to_string(tiles) + " by " + std::to_string(tiles)},
+                   {"tiles", tile_text},
                    {"seed", std::to_string(seed)},
                    {"operations", std::to_string(tiled.size())},
                    {"tiles_with_one_point", covered}};
-    acvex::writeTraceFile(out + "/tiled.trace", file);
+    set.push_back({"tiled.trace", file});
     for (int k = 1; k <= permutations; k++) {
-      file.operations = acvex::permutedTrace(tiled, seed + k);
+      const acvex::Permutation &shuffle = shuffles[static_cast<size_t>(k - 1)];
+      file.operations = shuffle.operations;
       file.header = {{"generator", "permutation"},
                      {"width", std::to_string(width)},
-                     {"tiles", std::to_string(tiles) + " by " + std::to_string(tiles)},
+                     {"tiles", tile_text},
                      {"tiled_seed", std::to_string(seed)},
-                     {"seed", std::to_string(seed + k)},
+                     {"seed", std::to_string(shuffle.seed)},
                      {"permutation", std::to_string(k) + " of " + std::to_string(permutations)},
                      {"held_out", k == permutations ? "yes" : "no"},
                      {"operations", std::to_string(file.operations.size())},
                      {"tiles_with_one_point", covered}};
-      acvex::writeTraceFile(out + "/permutation_" + std::to_string(k) + ".trace", file);
+      set.push_back({"permutation_" + std::to_string(k) + ".trace", file});
     }
+    acvex::writeTraceSet(out, set);
     std::cout << "trace: " << out << ": tiled, " << tiled.size() << " operations, " << covered
-              << " tiles with one point, " << permutations << " permutations\n";
+              << " tiles with one point, " << permutations << " distinct permutations\n";
     return 0;
   }
   if (kind == "correlated") {
+    for (const char *other : {"tiles", "permutations"})
+      if (options.count(other))
+        throw UsageError(std::string("--") + other + " is not an option of --kind correlated");
     acvex::Unit unit = acvex::unitFromName(required(options, "unit"));
-    int count = static_cast<int>(wholeNumber(options, "operations", 484));
+    int count = static_cast<int>(wholeNumber(options, "operations", 484, 1, largest_operations));
+    std::string keep_text = required(options, "keep");
     double keep = 0.0;
-    if (!acvex::parseLibertyNumber(required(options, "keep"), keep))
-      throw UsageError("--keep takes a number, not '" + options["keep"] + "'");
-    acvex::CorrelatedTrace trace = acvex::correlatedTrace(unit, width, count, keep, seed);
+    if (!acvex::parseDecimal(keep_text, keep) || keep > 1.0)
+      throw UsageError("--keep takes a decimal from 0 to 1, not '" + keep_text + "'");
     int bits = acvex::resultWidth(unit, width);
+
+    // The redraws' own shift of the kept share at this width, against the
+    // chance of a trace of this length
+    if (count > 1) {
+      double shift = acvex::redrawShift(unit, width, keep);
+      double bound = acvex::keptShareBound(keep, count, bits);
+      if (std::fabs(shift) > bound)
+        throw std::runtime_error(
+          "at width " + std::to_string(width) + " the redraws move the kept share of keep " +
+          keep_text + " to " + fixed(keep + shift, 4) + " over " +
+          std::to_string(acvex::redraw_reference_operations) + " operations, more than the " +
+          fixed(bound, 4) + " that " + std::to_string(count) + " operations can tell; a "
+          "wider --width keeps it");
+    }
+    acvex::CorrelatedTrace trace = acvex::correlatedTrace(unit, width, count, keep, seed);
     acvex::TraceFile file;
     file.width = width;
     file.operations = trace.operations;
     file.header = {{"generator", "correlated"},
                    {"unit", acvex::unitName(unit)},
                    {"width", std::to_string(width)},
-                   {"keep", fixed(keep, 3)},
+                   {"keep", keep_text},
                    {"seed", std::to_string(seed)},
                    {"operations", std::to_string(count)},
                    {"redraws", std::to_string(trace.redraws)}};
     if (count > 1)
       file.header.push_back({"kept_share", fixed(acvex::keptShare(trace.results, bits), 4)});
-    if (unit == acvex::Unit::adder)
+    std::vector<double> ones = acvex::onesShares(trace.results, bits);
+    file.header.push_back({"ones_share", fixed(*std::min_element(ones.begin(), ones.end()), 4) +
+                                           " to " +
+                                           fixed(*std::max_element(ones.begin(), ones.end()), 4)});
+    if (unit == acvex::Unit::adder) {
+      std::uint64_t all_ones = (std::uint64_t{1} << bits) - 1;
       file.header.push_back(
-        {"bias", "the result " + std::to_string((1ull << bits) - 1) +
-                   " has no operand pair and is drawn again, so bit " +
-                   std::to_string(bits - 1) +
-                   " is 1 slightly less often than the keep share alone gives"});
+        {"bias", "the result " + std::to_string(all_ones) + " has no operand pair and is drawn "
+                 "again; it has every bit at 1, so the redraws lower the share of 1 of every "
+                 "result bit alike, to " + std::to_string(all_ones / 2) + "/" +
+                 std::to_string(all_ones) + " at keep 0.5, and single out no bit"});
+    }
     std::filesystem::path path(out);
     if (path.has_parent_path())
       std::filesystem::create_directories(path.parent_path());
-    acvex::writeTraceFile(out, file);
+    acvex::writeTraceFileWhole(out, file);
     std::cout << "trace: " << out << ": " << acvex::unitName(unit) << ", " << count
-              << " operations, keep " << fixed(keep, 3) << ", kept share "
+              << " operations, keep " << keep_text << ", kept share "
               << (count > 1 ? fixed(acvex::keptShare(trace.results, bits), 4) : "none")
               << ", " << trace.redraws << " redraws\n";
     return 0;
@@ -362,6 +403,7 @@ int trace(int argc, char **argv)
   throw UsageError("--kind is tiled or correlated, not '" + kind + "'");
 }
 
+// Totals over job summaries; a summary that cannot be read is an error.
 int runstats(int argc, char **argv)
 {
   if (argc < 3)

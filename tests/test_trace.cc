@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 
 #include "paths.h"
 #include "trace/trace.h"
@@ -169,6 +170,122 @@ TEST(TraceFile, GarbledInputFailsWithFileAndLine)
             std::string::npos)
     << readMessage("trace_short.trace");
   EXPECT_NE(readMessage("trace_missing.trace").find("cannot read"), std::string::npos);
+}
+
+// Repairs of the trace review
+
+TEST(CorrelatedTrace, RedrawsEndAtTheirCountNamingKeepAndSeed)
+{
+  // keep 0 flips every bit, so a first result of 0 always asks for 511
+  for (auto [width, seed] : {std::pair<int, std::uint64_t>{8, 148}, {1, 2}, {1, 4}}) {
+    try {
+      correlatedTrace(Unit::adder, width, 2, 0.0, seed);
+      FAIL() << "width " << width << " seed " << seed << " ended";
+    } catch (const TraceError &error) {
+      std::string message = error.what();
+      EXPECT_NE(message.find("keep 0 and seed " + std::to_string(seed)), std::string::npos)
+        << message;
+      EXPECT_NE(message.find(std::to_string(max_redraws) + " redraws"), std::string::npos)
+        << message;
+    }
+  }
+}
+
+TEST(Numbers, WholeNumbersParsedWhole)
+{
+  std::uint64_t value = 0;
+  EXPECT_TRUE(parseWhole("32", 32, value));
+  EXPECT_EQ(value, 32u);
+  EXPECT_FALSE(parseWhole("33", 32, value));
+  for (const char *text : {"4294967304", "4294967318", "4294967297", "4294967298"})
+    EXPECT_FALSE(parseWhole(text, 4294967295u, value)) << text;
+  EXPECT_TRUE(parseWhole("18446744073709551615", ~std::uint64_t{0}, value));
+  for (const char *text : {"99999999999999999999", "18446744073709551616", "", "-1", "+3",
+                           " 8", "8 ", "8.5", "8 bits", "4abc", "banana", "0x10"})
+    EXPECT_FALSE(parseWhole(text, ~std::uint64_t{0}, value)) << "'" << text << "'";
+}
+
+TEST(Numbers, DecimalsWithoutExponentOrSign)
+{
+  double value = 0.0;
+  EXPECT_TRUE(parseDecimal("0.8125", value));
+  EXPECT_DOUBLE_EQ(value, 0.8125);
+  EXPECT_TRUE(parseDecimal(".5", value));
+  EXPECT_TRUE(parseDecimal("1", value));
+  for (const char *text : {"", "1e-1", "-0.5", "0.5.1", "0,5", "0.5 ", "nan", "inf", "."})
+    EXPECT_FALSE(parseDecimal(text, value)) << "'" << text << "'";
+}
+
+TEST(TraceFile, MalformedHeaderFieldsAreRefused)
+{
+  for (auto [name, field] : {std::pair<const char *, const char *>{"trace_width_fraction", "width"},
+                             {"trace_width_unit", "width"},
+                             {"trace_operations_garbled", "operations"},
+                             {"trace_seed_word", "seed"}}) {
+    std::string message = readMessage(std::string(name) + ".trace");
+    EXPECT_NE(message.find(std::string("header ") + field), std::string::npos)
+      << name << ": " << message;
+  }
+  // Every field, known or not, is checked
+  std::string good = "# acvex trace\n# generator: tiled\n# width: 8\n# seed: 3\n"
+                     "# operations: 1\n";
+  EXPECT_NO_THROW(readTraceText(good + "01 02\n", "good"));
+  for (const char *line : {"# tiles: 2 by 3\n", "# keep: 1.5\n", "# held_out: maybe\n",
+                           "# permutation: 3 of 2\n", "# colour: blue\n", "# width: 8\n",
+                           "# kept_share: 0.5e0\n", "# ones_share: 0.4 to\n"})
+    EXPECT_THROW(readTraceText(good + line + "01 02\n", line), TraceError) << line;
+}
+
+TEST(PermutedTrace, DistinctFromTheTraceAndEachOther)
+{
+  std::vector<Operation> tiled = tiledTrace(8, 2, 1);
+  std::vector<Permutation> set = distinctPermutations(tiled, 10, 1, 1010);
+  ASSERT_EQ(set.size(), 10u);
+  std::set<std::vector<Operation>> orders{tiled};
+  for (const Permutation &permutation : set)
+    EXPECT_TRUE(orders.insert(permutation.operations).second) << "seed " << permutation.seed;
+  // Seed 1's shuffles 2 and 10 are the same order; the later one is passed over
+  EXPECT_EQ(permutedTrace(tiled, 1 + 2), permutedTrace(tiled, 1 + 10));
+  EXPECT_NE(set[9].seed, 11u);
+  // Four operations have 23 orders besides their own
+  EXPECT_EQ(distinctOrders(tiled, 1000), 24u);
+  EXPECT_NO_THROW(distinctPermutations(tiled, 23, 1, 100000));
+  EXPECT_THROW(distinctPermutations(tiled, 24, 1, 100000), TraceError);
+  EXPECT_THROW(distinctPermutations(tiledTrace(8, 1, 1), 1, 1, 1000), TraceError);
+  // Too few draws to pass over the repeats
+  EXPECT_THROW(distinctPermutations(tiled, 23, 1, 30), TraceError);
+}
+
+TEST(DistinctOrders, RepeatedOperationsCountOnce)
+{
+  std::vector<Operation> repeated{{1, 1}, {1, 1}, {2, 2}};
+  EXPECT_EQ(distinctOrders(repeated, 100), 3u);
+  EXPECT_EQ(distinctOrders(tiledTrace(8, 22, 7), 1000), 1000u);
+}
+
+// Over 3,000,000 operations at keep 0.5 the redraws reject 511 alone, so
+// each of the 9 bits is 1 with probability 255/511 = 0.49902; the standard
+// error of a share is 0.00029.
+TEST(CorrelatedTrace, RedrawBiasIsEvenAcrossTheBits)
+{
+  CorrelatedTrace trace = correlatedTrace(Unit::adder, 8, 3000000, 0.5, 1);
+  std::vector<double> shares = onesShares(trace.results, 9);
+  ASSERT_EQ(shares.size(), 9u);
+  for (size_t bit = 0; bit < shares.size(); bit++)
+    EXPECT_NEAR(shares[bit], 255.0 / 511.0, 4 * 0.00029) << "bit " << bit;
+  EXPECT_THROW(onesShares({}, 9), TraceError);
+}
+
+TEST(CorrelatedTrace, NarrowWidthsMoveTheKeptShare)
+{
+  // Width 1 at keep 0.5: 0.555 over the reference run, past the bound of
+  // 484 operations (0.048); width 8 stays within it
+  double shift = redrawShift(Unit::adder, 1, 0.5);
+  EXPECT_GT(std::fabs(shift), keptShareBound(0.5, 484, 2));
+  EXPECT_NEAR(shift, 0.055, 0.01);
+  EXPECT_LT(std::fabs(redrawShift(Unit::adder, 8, 0.5)), keptShareBound(0.5, 484, 9));
+  EXPECT_NEAR(keptShareBound(0.5, 484, 2), 3 * std::sqrt(0.25 / 966), 1e-12);
+  EXPECT_THROW(keptShareBound(0.5, 1, 2), TraceError);
 }
 
 } // namespace

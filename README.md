@@ -29,20 +29,19 @@ Datasheet.
 
 ## 1. Set-up and use
 
-The commands below do all the set-up on a fresh machine of this kind. The
-first installs the Debian packages that the build uses. The second builds the
-program and characterises the default sample into build/lib/datapath/,
-running one job per cell and temperature on every core of the machine. The
-third maps the registered adder and XOR unit with Yosys and ABC onto every
-library written and proves each netlist equal to its RTL. The
-last builds and runs the unit tests and the flow checks on the written
+The two commands below do all the work on a fresh machine of this kind. The
+first installs the Debian packages that the build uses and then runs the
+main job on the default sample on every core of the machine: it builds the
+program, characterises the cells one job per cell and temperature, merges
+the libraries into build/lib/datapath/, maps the registered adder and XOR
+unit with Yosys and ABC onto every library written, proving each netlist
+equal to its RTL, and writes the CI operand traces to build/trace/ci/. The
+second builds and runs the unit tests and the flow checks on the written
 libraries, among them the off-grid setup, hold and pulse width check
 (`make offgrid`, which can also run alone).
 
 ```
-apt-get install -y cmake g++ make patch libeigen3-dev libgtest-dev nlohmann-json3-dev
-make datapath
-make map
+apt-get update && apt-get install -y cmake g++ make gawk time coreutils grep patch libeigen3-dev libgtest-dev nlohmann-json3-dev && make
 make test
 ```
 
@@ -50,8 +49,8 @@ A job count given on the command line (`make -j 2 datapath`) replaces the
 default. `LAUNCH` prefixes every characterisation job, for example
 `LAUNCH="srun -c1"` on a Slurm cluster.
 
-CI runs `bash .ci/run`, which does the same with its own job count and signs
-the libraries off.
+CI runs `bash .ci/run`, which runs the same two commands and then signs the
+libraries off.
 
 ## 2. Tools
 
@@ -198,9 +197,28 @@ acvex trace --kind correlated --unit adder|xor --keep C --out FILE [--width 8]
 ```
 
 The first writes DIR/tiled.trace and DIR/permutation_1.trace to
-DIR/permutation_P.trace, the last held out. The second writes one trace whose
-result bits keep their value with probability C. The same arguments give the
-same file byte for byte.
+DIR/permutation_P.trace, the last held out, every permutation a different
+order. The set is written into a new folder beside DIR and swapped in whole,
+so a failed run leaves an earlier set as it was and a rerun leaves none of
+its files behind; a DIR that holds anything other than such a set is
+refused. The second writes one trace whose result bits keep their value with
+probability C, written beside FILE and renamed onto it. The same arguments
+give the same file byte for byte. Every number is parsed whole and checked
+against its range (the table below), and anything else is a usage error
+with exit status 2.
+
+| Option           | Range                                              |
+|------------------|----------------------------------------------------|
+| `--width`        | 1 to 32                                            |
+| `--tiles`        | 1 to 2^width, at most 3,162                        |
+| `--permutations` | 0 to 1,000, and fewer than the tiled trace's other orders |
+| `--operations`   | 1 to 10,000,000                                    |
+| `--keep`         | a decimal from 0 to 1, written to the header as given |
+| `--seed`         | 0 to 2^64 - 2,001                                  |
+
+A correlated trace whose width lets the redraws move the kept share by more
+than three binomial standard errors of a trace of that length is refused
+(Section 9 of the datasheet).
 
 ## 8. Low-supply method run
 

@@ -892,9 +892,13 @@ transistor-level reference are to replay. A trace is text: a header of
 comment lines (`# key: value`) that names the generator, its arguments, the
 seed and the counts, then one operation a line with both operands in
 hexadecimal. The reader refuses a file without the `# acvex trace` line or
-without generator, width, seed or operations in its header, a line that is
-not two hexadecimal operands, an operand out of range for the width and an
-operation count that differs from the header's, each with the file and line.
+without generator, width, seed or operations in its header, a header field
+that it does not know, is given twice or does not parse whole (a width of
+`8.5` or `8 bits`, operations of `4abc`, a seed of `banana`), a line that
+is not two hexadecimal operands, an operand out of range for the width and
+an operation count that differs from the header's, each with the file and
+line. The writer puts every argument into the header as it was given, so
+`--keep 0.8125` and `--keep 0.812` give different headers.
 Every draw comes from std::mt19937_64 with a fixed seed, and bounded draws
 use rejection, so the same arguments give the same file byte for byte.
 
@@ -903,13 +907,31 @@ The generators are given below.
 | Kind         | Construction                                                                 |
 |--------------|------------------------------------------------------------------------------|
 | Tiled        | The plane [0, 2^w) by [0, 2^w) is cut into n by n tiles with edges at floor(i 2^w / n), and one uniform point is drawn in each tile, row by row (N = n^2). n above 2^w is refused. |
-| Permutation  | A Fisher-Yates shuffle of the tiled trace, with the seed of the tiled trace plus the permutation's number. The last permutation's header says `held_out: yes`. |
+| Permutation  | A Fisher-Yates shuffle of the tiled trace, with the seed of the tiled trace plus one, two and on. A shuffle whose order equals the tiled trace's or an earlier permutation's is passed over, so every permutation differs from the rest, and each header gives its seed. At most 1,000 seeds are passed over, and a tiled trace with too few orders for the permutations asked (one tile, or 24 permutations of four tiles) is refused. The last permutation's header says `held_out: yes`. |
 | Correlated   | Each result bit keeps its previous value with probability c, else flips, so c = 0.5 is uncorrelated. The operands are then drawn: for the adder (w + 1 result bits) a is uniform over the range that gives the result and b is the result less a, and for the XOR unit a is uniform and b = a ^ result. The first result is uniform over the results that some operand pair gives. |
 
 The adder's result 2^(w+1) - 1 (511 for w = 8) has no operand pair. It is
-drawn again from the same previous result, the header counts the redraws,
-and it states that the top bit is then 1 slightly less often than the keep
-share alone gives.
+drawn again from the same previous result, at most 1,000 times an operation,
+and the header counts the redraws. A keep share of 0 flips every bit, so a
+result of 0 always asks for 511, and such a trace fails with a message that
+names the keep share and the seed. The rejected result has every bit at 1,
+so the redraws lower the share of 1 of every result bit alike, and no one
+bit more than another. At c = 0.5 every proposal is uniform over the 512
+sums, and the rejection leaves each bit at 1 with probability 255/511
+(0.4990). A run of `acvex trace --kind correlated --unit adder --keep 0.5
+--operations 3000000 --seed 1` on 2026-12-21 gave every bit of the 9-bit
+sum at 1 in 0.4983 to 0.4993 of the operations, within 2.5 standard errors
+(0.00029) of 0.4990, and the test CorrelatedTrace.RedrawBiasIsEvenAcrossTheBits
+holds each bit of that run within four. Each header gives the range of the
+share of 1 over the result bits (`ones_share`).
+
+At narrow widths the redraws also move the kept share, because the rejected
+result is a larger share of the sums. At keep 0.5 a run of 200,001
+operations of the adder gives a kept share of 0.555 at width 1. The program
+measures that shift for the width and keep share asked, from such a run
+with seed 1, and refuses a trace whose shift exceeds three binomial
+standard errors of its own kept share, 3 sqrt(c (1 - c) / ((N - 1) b)). At
+w = 8 and c = 0.5 to 0.9 no trace of the sets below comes near it.
 
 The trace sets are made by make, with the arguments below and w = 8.
 
@@ -918,8 +940,9 @@ The trace sets are made by make, with the arguments below and w = 8.
 | `traces-ci`   | 22 by 22 | 5            | adder and XOR at c = 0.8, 484 operations | 101 (tiles), 28 (adder), 38 (XOR) |
 | `traces-full` | 45 by 45 | 10           | adder and XOR at c = 0.5 to 0.9, 2,025 operations | 101 (tiles), 25 to 29 (adder), 35 to 39 (XOR) |
 
-The files of `make traces-ci traces-full`, run on 2026-12-20 on this
-repository's sources, are measured below. Every tile of both tiled traces
+The files of `make traces-ci traces-full`, run on 2026-12-20 and again on
+2026-12-21 with the repaired generator (the same files, every permutation of
+seed 101 already distinct), are measured below. Every tile of both tiled traces
 held exactly one point (484 of 484 and 2,025 of 2,025). The kept share is
 the share of result bits equal to the bit of the result before.
 
