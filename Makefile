@@ -47,7 +47,7 @@ all: datapath map traces-ci
 # program and unit tests
 
 build:
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/cmake
 
 $(ACVEX): build

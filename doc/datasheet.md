@@ -822,7 +822,12 @@ condition of Section 1, with no other load. The steps of the second run
 took 225 s (build), 1460 s (characterise), 194 s (test) and 130 s
 (signoff). The dfxtp_1 job holds the characterise step, so the 25 minutes
 of the CI budget are not met, and acvex:ci:budget stays in
-signoff/pending. `.ci/run` on clean clones, limited to 2 cores with
+signoff/pending. On commit c80968a, which brought the decided centres and
+the shorter trials of Section 8.5.2, the same run took 29 min 52 s: 303 s
+(build), 1042 s (characterise), 239 s (test) and 199 s (signoff), with
+SIGNOFF PASS. The dfxtp_1 job fell from about 1,460 s to 1,040 s of the
+characterise step, while the build, the test step and the planted fault's
+off-grid run in signoff took longer than in the run on 045058e. `.ci/run` on clean clones, limited to 2 cores with
 taskset on 2026-12-20, took the times below. Commit bb2275f holds the five
 cells of the previous release, commit 42b82c4 adds nor2_1, xnor2_1, maj3_1,
 a21oi_1 and o21ai_0 and the registered designs, and commit 9d484a9 adds the
