@@ -184,16 +184,17 @@ struct ClockTiming
 const ClockTiming fast_clock{50e-12, ".param tfall=1n tedge=2n"};
 const ClockTiming slow_clock{500e-12, ".param tfall=1.2n tedge=3n"};
 
-// One setup trial of the plain deck: clock-to-output and Q before and after
-std::map<std::string, double> runSetupDeck(double data_slew, double offset, bool rising,
-                                           const ClockTiming &clock = fast_clock)
+// One setup trial of the plain deck, for a batch: clock-to-output and Q
+// before and after
+PlainCase setupCase(double data_slew, double offset, bool rising,
+                    const ClockTiming &clock = fast_clock)
 {
-  char point[192];
+  char point[256];
   std::snprintf(point, sizeof point,
-                ".param vdd=1.8 dslew=%.9e cslew=%gp offset=%.9e load=4.4f d0=%g d1=%g",
-                data_slew, clock.slew * 1e12, offset, rising ? 0.0 : 1.8, rising ? 1.8 : 0.0);
-  return runPlainDeck("dfxtp_1_setup_hand.sp", point,
-                      {{fast_clock.timing, clock.timing}});
+                ".param vdd=1.8 dslew=%.9e cslew=%gp offset=%.9e load=4.4f d0=%g d1=%g %s",
+                data_slew, clock.slew * 1e12, offset, rising ? 0.0 : 1.8, rising ? 1.8 : 0.0,
+                clock.timing.substr(7).c_str());
+  return PlainCase{point, {}};
 }
 
 // Pass rule of the plain deck: Q leaves the old value, ends at the new one
@@ -225,6 +226,9 @@ TEST(HandCheck, RegisterSetupAgainstPlainDeck)
       setup = timing;
   ASSERT_NE(setup, nullptr) << "dfxtp_1 pin D has no setup_rising group";
 
+  // Relaxed, over and under for each D edge, in one ngspice run
+  std::vector<PlainCase> cases;
+  std::vector<double> written_values;
   for (bool rising : {true, false}) {
     Table table = readTable(child(*setup, rising ? "rise_constraint" : "fall_constraint", ""),
                             1e-9, 1e-9, 1e-9);
@@ -237,10 +241,18 @@ TEST(HandCheck, RegisterSetupAgainstPlainDeck)
     ASSERT_NEAR(table.index2().at(clock_point), 50e-12, 1e-15);
     double data_slew = table.index1()[data_point];
     double written = table.value(data_point, clock_point);
+    written_values.push_back(written);
+    for (double offset : {500e-12, written + 1e-12, written - 1e-12})
+      cases.push_back(setupCase(data_slew, offset, rising));
+  }
+  auto trials = runPlainDeckCases("dfxtp_1_setup_hand.sp", cases);
 
-    double relaxed = runSetupDeck(data_slew, 500e-12, rising).at("cq");
-    auto over = runSetupDeck(data_slew, written + 1e-12, rising);
-    auto under = runSetupDeck(data_slew, written - 1e-12, rising);
+  for (bool rising : {true, false}) {
+    size_t first = rising ? 0 : 3;
+    double written = written_values[rising ? 0 : 1];
+    double relaxed = trials[first].at("cq");
+    const auto &over = trials[first + 1];
+    const auto &under = trials[first + 2];
     EXPECT_TRUE(plainTrialPasses(over, relaxed, rising))
       << (rising ? "rise" : "fall") << " setup " << written * 1e12 << " ps + 1 ps: cq "
       << over.at("cq") * 1e12 << " ps against relaxed " << relaxed * 1e12 << " ps";
@@ -248,6 +260,25 @@ TEST(HandCheck, RegisterSetupAgainstPlainDeck)
       << (rising ? "rise" : "fall") << " setup " << written * 1e12 << " ps - 1 ps: cq "
       << under.at("cq") * 1e12 << " ps against relaxed " << relaxed * 1e12 << " ps";
   }
+}
+
+// A batch resets the circuit between its cases, so its second case must
+// give what the same trial gives alone
+TEST(HandCheck, BatchCaseMatchesSingleRun)
+{
+  auto batch = runPlainDeckCases(
+    "dfxtp_1_setup_hand.sp",
+    {setupCase(50e-12, 500e-12, true, slow_clock), setupCase(50e-12, 40e-12, false)});
+  auto alone = runPlainDeck(
+    "dfxtp_1_setup_hand.sp",
+    ".param vdd=1.8 dslew=50p cslew=50p offset=40p load=4.4f d0=1.8 d1=0");
+  ASSERT_EQ(batch.size(), 2u);
+  for (const char *name : {"cq", "qbefore", "qend"})
+    EXPECT_NEAR(batch[1].at(name), alone.at(name), std::abs(alone.at(name)) * 1e-9 + 1e-15)
+      << name;
+  EXPECT_GT(std::abs(batch[0].at("cq") - batch[1].at("cq")), 1e-12);
+  EXPECT_THROW(runPlainDeckCases("dfxtp_1_setup_hand.sp", {PlainCase{"vdd=1.8", {}}}),
+               std::runtime_error);
 }
 
 // The written setup at a 500 ps clock transition, past the 150 ps where the
@@ -271,6 +302,9 @@ TEST(HandCheck, RegisterSetupAtSlowClock)
   // 5 ps: a table within 3 ps still clears the deck by 2 ps; 28.5 and 43 ps errors fail
   const double margin = 5e-12;
 
+  // Relaxed, over and under for each D edge, in one ngspice run
+  std::vector<PlainCase> cases;
+  std::vector<double> written_values;
   for (bool rising : {true, false}) {
     const char *edge = rising ? "rise" : "fall";
     const LibertyGroup &group = child(*setup, rising ? "rise_constraint" : "fall_constraint", "");
@@ -286,12 +320,22 @@ TEST(HandCheck, RegisterSetupAtSlowClock)
       << edge << " setup clock point, " << last_clock * 1e12 << " ps";
 
     double written = table.lookup(data_slew, slow_clock.slew);
-    auto relaxed_trial = runSetupDeck(data_slew, relaxed_offset, rising, slow_clock);
+    written_values.push_back(written);
+    for (double offset : {relaxed_offset, written + margin, written - margin})
+      cases.push_back(setupCase(data_slew, offset, rising, slow_clock));
+  }
+  auto trials = runPlainDeckCases("dfxtp_1_setup_hand.sp", cases);
+
+  for (bool rising : {true, false}) {
+    const char *edge = rising ? "rise" : "fall";
+    size_t first = rising ? 0 : 3;
+    double written = written_values[rising ? 0 : 1];
+    const auto &relaxed_trial = trials[first];
     double relaxed = relaxed_trial.at("cq");
     ASSERT_TRUE(plainTrialPasses(relaxed_trial, relaxed, rising))
       << edge << " trial at " << relaxed_offset * 1e12 << " ps did not store D";
-    auto over = runSetupDeck(data_slew, written + margin, rising, slow_clock);
-    auto under = runSetupDeck(data_slew, written - margin, rising, slow_clock);
+    const auto &over = trials[first + 1];
+    const auto &under = trials[first + 2];
     std::printf("dfxtp_1 %s setup at %.0f ps D, %.0f ps CLK: table %.2f ps, relaxed cq %.2f ps, "
                 "cq %.2f ps at +%.0f ps, %.2f ps at -%.0f ps\n",
                 edge, data_slew * 1e12, slow_clock.slew * 1e12, written * 1e12, relaxed * 1e12,
@@ -317,7 +361,7 @@ const LibertyGroup &registerPin(const LibertyGroup &library, const std::string &
 
 // Clock of one pulse trial at a 20 ps clock transition: a high pulse that
 // starts at 2 ns, or a low pulse that ends there
-std::string pulseClock(bool high, double width)
+std::vector<std::pair<double, double>> pulseClock(bool high, double width)
 {
   double ramp = 20e-12 / 0.6;
   std::vector<std::pair<double, double>> points{{0, 0}, {100e-12, 0}, {100e-12 + ramp, 1.8}};
@@ -329,22 +373,15 @@ std::string pulseClock(bool high, double width)
     points.insert(points.end(), {{2e-9 - width - ramp / 2, 1.8}, {2e-9 - width + ramp / 2, 0},
                                  {2e-9 - ramp / 2, 0}, {2e-9 + ramp / 2, 1.8}});
   }
-  std::string line = "vclk clk 0 pwl(";
-  for (const auto &[time, level] : points) {
-    char pair[64];
-    std::snprintf(pair, sizeof pair, " %.9e %g", time, level);
-    line += pair;
-  }
-  return line + ")";
+  return points;
 }
 
-std::map<std::string, double> runPulseDeck(bool high, double width, bool stores_one)
+PlainCase pulseCase(bool high, double width, bool stores_one)
 {
   char point[128];
   std::snprintf(point, sizeof point, ".param vdd=1.8 load=4.4f d0=%g d1=%g",
                 stores_one ? 0.0 : 1.8, stores_one ? 1.8 : 0.0);
-  return runPlainDeck("dfxtp_1_pulse_hand.sp", point,
-                      {{"vclk clk 0 pwl(0 0 1 0)", pulseClock(high, width)}});
+  return PlainCase{point, {{"vclk", pulseClock(high, width)}}};
 }
 
 } // namespace
@@ -360,21 +397,30 @@ TEST(HandCheck, RegisterPulseWidthsAgainstPlainDeck)
   const LibertyGroup &pulse = child(clock, "timing", "");
   ASSERT_EQ(pulse.findAttribute("timing_type")->values.at(0), "min_pulse_width");
 
+  // Relaxed, over and under for each pulse and stored value, in one ngspice run
+  std::vector<PlainCase> cases;
+  std::vector<double> written_values;
   for (bool high : {true, false}) {
     Table table = readTable(child(pulse, high ? "rise_constraint" : "fall_constraint", ""),
                             1e-9, 1e-9, 1e-9);
     ASSERT_NEAR(table.index1().at(0), 20e-12, 1e-15);
     double written = table.value(0, 0);
+    written_values.push_back(written);
+    for (bool stores_one : {true, false})
+      for (double width : {800e-12, written + 1e-12, written - 1e-12})
+        cases.push_back(pulseCase(high, width, stores_one));
+  }
+  auto trials = runPlainDeckCases("dfxtp_1_pulse_hand.sp", cases);
+
+  for (bool high : {true, false}) {
+    double written = written_values[high ? 0 : 1];
     bool over_passes = true;
     bool under_passes = true;
     for (bool stores_one : {true, false}) {
-      double relaxed = runPulseDeck(high, 800e-12, stores_one).at("cq");
-      over_passes = over_passes &&
-                    plainTrialPasses(runPulseDeck(high, written + 1e-12, stores_one), relaxed,
-                                stores_one);
-      under_passes = under_passes &&
-                     plainTrialPasses(runPulseDeck(high, written - 1e-12, stores_one), relaxed,
-                                 stores_one);
+      size_t first = (high ? 0 : 6) + (stores_one ? 0 : 3);
+      double relaxed = trials[first].at("cq");
+      over_passes = over_passes && plainTrialPasses(trials[first + 1], relaxed, stores_one);
+      under_passes = under_passes && plainTrialPasses(trials[first + 2], relaxed, stores_one);
     }
     EXPECT_TRUE(over_passes) << (high ? "high" : "low") << " pulse " << written * 1e12
                              << " ps + 1 ps";

@@ -675,7 +675,12 @@ under by the pass rule of Section 5.2. The pulse deck
 (tests/cases/dfxtp_1_pulse_hand.sp) does the same for the high and low
 pulse widths at the 20 ps clock (99.33 ps and 127.35 ps), storing both
 values. The charge deck (tests/cases/dfxtp_1_charge_hand.sp) holds the
-rise and fall capacitances of CLK and D to 2 %. All three passed.
+rise and fall capacitances of CLK and D to 2 %. All three passed. The
+trials of the setup and pulse checks run in one ngspice process a check,
+each trial setting its parameters with `alterparam` and `reset` and its
+clock with `alter`, because loading the models takes about 10 s and a trial
+well under one. HandCheck.BatchCaseMatchesSingleRun holds a trial run second
+in a batch, after one at another clock, equal to the same trial run alone.
 
 The planted fault of tests/faults/master_latch.patch doubles the length of
 X7, the NMOS of the master latch's forward inverter, in the run-time netlist
