@@ -262,9 +262,9 @@ so it scales with k (315 ps at tt_025C_1v80).
 | Item                | Value                                                              |
 |---------------------|--------------------------------------------------------------------|
 | Preconditioning edge | 10 ps after the start                                             |
-| Phase               | preconditioning ramp (the measured clock ramp in a low pulse trial), three estimates and half the data ramp (the whole data ramp in a hold trial) |
+| Phase               | setup: half of the offset, the data ramp, the preconditioning ramp and 1.25 estimates; hold: half of the preconditioning ramp, a quarter estimate, the data ramp and the larger of two estimates and one estimate less the offset plus the data ramp; each at least half of the preconditioning ramp and three estimates. Other trials: the preconditioning ramp (the measured clock ramp in a low pulse trial), three estimates and half the data ramp |
 | First D ramp        | a quarter estimate after the preconditioning clock ramp            |
-| Run after the edge  | three relaxed clock-to-output delays and two relaxed output slews past the last edge |
+| Run after the edge  | two relaxed clock-to-output delays and two relaxed output slews past the last edge |
 | Early end           | once Q lies within 1 % of the new rail, from three tenths of an estimate past the last input ramp's end and the end of Q's window on |
 | Output load         | fourth load index (4.40 fF) in constraint trials                   |
 | Step near edges     | 5 ps between breakpoints                                           |
@@ -273,8 +273,10 @@ so it scales with k (315 ps at tt_025C_1v80).
 A trial ends early through ngspice's `stop when` once every input ramp has
 ended and Q has settled at the new value, because nothing after that can
 change its outcome; a trial whose Q has not settled runs to its end. A Q
-that flips later than three relaxed delays after its edge counts as not
-flipped, where it has long failed the pass rule. The outer step was one
+that flips later than two relaxed delays after the last edge counts as not
+flipped, where it has long failed the pass rule. The phases of setup and
+hold trials follow the offset, so that D's ramps fit each offset with
+little idle time before them. The outer step was one
 twentieth of the estimate until commit 7569f9a. At the slowest data and
 clock transitions (1.5 ns) the inputs' switching lies outside the guarded
 windows, and there halving that step moved the hold search of a stored 1
@@ -293,7 +295,7 @@ absolute and does not grow with k. The breakpoints cover the windows below.
 |---------------------|-------------------------------------------|--------------------------------------|
 | Each D and clock edge near the measured one | a tenth of the estimate ahead of its crossing, and as much again of its ramp at most | three tenths of the estimate past it |
 | Q in a relaxed trial | the measured clock crossing              | 1.5 estimates and a quarter of the clock ramp past it |
-| Q in a constraint trial | 0.9 relaxed delays less one relaxed slew past the clock crossing | 1.10 relaxed delays and one relaxed slew past it |
+| Q in a constraint trial | one relaxed delay less half a relaxed slew past the clock crossing | 1.10 relaxed delays and half a relaxed slew past it |
 
 ngspice cuts or garbles an `alter` vector of more than about 1,200 characters
 without an error (a PWL of 50 long pairs ran at 4.5 V), so each of the deck's
