@@ -764,6 +764,12 @@ it, 0.898 ps, under the 1 ps limit. A time point costs more than it did
 (332 us against 248 us on average), because the points removed were those of
 the quiet phases, where Newton's iterations are fewest.
 
+At tt_025C_1v40 the same sources gave a noise floor of 2.00 ps, from the
+hold search at the 2.68 ns data and clock transitions (-762.86 ps against
+-760.86 ps), so the setup, hold and pulse width arcs of dfxtp_1 are left out
+there and stand in signoff/pending. The floor at the 150 ps clock alone was
+0.006 ps. The report Datapath Set at tt_025C_1v40 gives the run.
+
 ### 8.6 Mapping
 
 `make map` on the datasheet run's libraries read each library with
@@ -834,7 +840,13 @@ the shorter trials of Section 8.5.2, the same run took 29 min 52 s: 303 s
 (build), 1042 s (characterise), 239 s (test) and 199 s (signoff), with
 SIGNOFF PASS. The dfxtp_1 job fell from about 1,460 s to 1,040 s of the
 characterise step, while the build, the test step and the planted fault's
-off-grid run in signoff took longer than in the run on 045058e. `.ci/run` on clean clones, limited to 2 cores with
+off-grid run in signoff took longer than in the run on 045058e. Commit
+4f0bbb5 builds without debug information and runs the trials of each
+plain-deck register check in one ngspice process. Its run, with the CI
+commands of the README, took 27 min 37 s: 1302 s for the main command
+(build, characterise, map and traces), 154 s (test) and 200 s (signoff),
+with SIGNOFF PASS. The datapath run of tt_025C_1v40 used the machine's
+other 6 cores meanwhile, so the 2 cores of the run were not the only load. `.ci/run` on clean clones, limited to 2 cores with
 taskset on 2026-12-20, took the times below. Commit bb2275f holds the five
 cells of the previous release, commit 42b82c4 adds nor2_1, xnor2_1, maj3_1,
 a21oi_1 and o21ai_0 and the registered designs, and commit 9d484a9 adds the

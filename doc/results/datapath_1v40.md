@@ -1,12 +1,12 @@
 # Datapath Set at tt_025C_1v40
 
 This report covers the corner tt_025C_1v40 of the run `make datapath
-DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40"` of 2026-12-20 on the sources of
-commit 51b9373, on the 8 cores of this machine beside other runs (the
-clock-axis run of the acvex Characteriser Datasheet, Section 8.5.1). The
-corner was cut from the CI sample by that commit and is built outside CI.
-The library of the corner was not written, so neither `make offgrid` nor
-`signoff run signoff/datapath_1v40.toml` ran on it.
+DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40"` of 2026-12-21 on the sources of
+commit 4f0bbb5, on 6 of the 8 cores of this machine while CI ran on the
+other two. The corner was cut from the CI sample by commit 51b9373 and is
+built outside CI. `make offgrid DATAPATH_CORNERS="tt_025C_1v80
+tt_025C_1v40"` and `signoff run signoff/datapath_1v40.toml` then ran on the
+written library.
 
 ## 1. Cells
 
@@ -17,42 +17,53 @@ from different checks), its transients and its CPU at this corner.
 
 | Cell     | Status  | Arcs | Largest grid | Largest check error  | Transients | CPU     |
 |----------|---------|------|--------------|----------------------|------------|---------|
-| inv_1    | written | 1    | 9 by 8       | 4.65 % (22.13 ps)    | 195        | 11.1 s  |
-| buf_1    | written | 1    | 9 by 8       | 3.21 % (13.53 ps)    | 195        | 25.8 s  |
-| nand2_1  | written | 2    | 9 by 8       | 4.12 % (23.98 ps)    | 390        | 28.7 s  |
-| nor2_1   | written | 2    | 9 by 8       | 4.16 % (22.91 ps)    | 390        | 40.1 s  |
-| xor2_1   | written | 4    | 9 by 8       | 4.81 % (23.06 ps)    | 780        | 185.9 s |
-| xnor2_1  | written | 4    | 9 by 8       | 3.14 % (20.79 ps)    | 780        | 171.3 s |
-| maj3_1   | written | 6    | 10 by 8      | 4.21 % (21.16 ps)    | 1192       | 441.1 s |
-| a21oi_1  | written | 5    | 9 by 8       | 4.57 % (23.90 ps)    | 975        | 138.9 s |
-| o21ai_0  | written | 5    | 9 by 8       | 4.07 % (27.26 ps)    | 975        | 100.3 s |
-| dfxtp_1  | failed  |      |              |                      | 16574      | 4572.1 s |
+| inv_1    | written | 1    | 9 by 8       | 4.65 % (22.13 ps)    | 195        | 6.0 s   |
+| buf_1    | written | 1    | 9 by 8       | 3.15 % (13.53 ps)    | 195        | 12.7 s  |
+| nand2_1  | written | 2    | 9 by 8       | 4.13 % (23.98 ps)    | 390        | 17.9 s  |
+| nor2_1   | written | 2    | 9 by 8       | 4.16 % (22.91 ps)    | 390        | 20.5 s  |
+| xor2_1   | written | 4    | 9 by 8       | 4.80 % (23.06 ps)    | 780        | 97.6 s  |
+| xnor2_1  | written | 4    | 9 by 8       | 3.14 % (20.85 ps)    | 780        | 88.1 s  |
+| maj3_1   | written | 6    | 10 by 8      | 4.21 % (21.16 ps)    | 1192       | 189.8 s |
+| a21oi_1  | written | 5    | 9 by 8       | 4.58 % (23.86 ps)    | 975        | 67.8 s  |
+| o21ai_0  | written | 5    | 9 by 8       | 4.07 % (27.27 ps)    | 975        | 65.6 s  |
+| dfxtp_1  | CLK-to-Q only | 1 | 9 by 8   | 1.57 % (11.56 ps)    | 8325       | 2561.3 s |
 
 ## 2. dfxtp_1
 
-The clock index started at 20, 50 and 150 ps and the CLK-to-Q table's last
-slew, 2.68 ns. The job wrote its CLK-to-Q tables (9 by 8, largest check
-error 1.56 %) and refined setup_rising to 15 data by 10 clock points in 4
-rounds, with a largest centre error of 2.75 ps over 380 centre searches. Its
-noise floor was 0.071 ps (61.351 ps at the job's step against 61.280 ps at
-half of it). The hold_rising table took 9,126 trials, and the job stopped
-before it recorded that table's grid.
+The job completed at this corner. Its CLK-to-Q tables (9 by 8) were
+written. Its setup_rising and hold_rising tables were refined and its
+pulse width table was not run, because the noise floor came out at 2.00 ps,
+over the 1 ps limit, and the rule of the datasheet's Section 5.2 leaves
+every constraint arc of the corner out at such a floor. The two searches of
+the floor are given below.
 
-The job then failed in the pulse width table. The low pulse search at the
-5 ps data transition and a 27.5 ps clock, a new interval centre, took its
-first bracket from the width already found at the 2.68 ns clock, moved
-outward to a low pulse of 1852.08 ps and stopped there, because such a pulse
-leaves the preconditioning phase too short. The cell was therefore left out,
-and the merge of the corner's library stopped. The first bracket of a pulse
-width search now comes from the nearest clock transitions already searched
-(neighbourBracket, tested in test_constraint.cc), and the corner is to be
-built again. Until then the corner and the review point of
-tests/cases/review_points.txt at this corner stand in signoff/pending.
+| Search                                              | Job's step  | Half the step | Change  |
+|-----------------------------------------------------|-------------|---------------|---------|
+| setup, stored 1, middle data transition, 150 ps clock | 61.263 ps | 61.257 ps     | 0.006 ps |
+| hold, stored 1, 2.68 ns data and 2.68 ns clock      | -762.857 ps | -760.860 ps   | 1.997 ps |
 
-## 3. Cost
+The earlier floor, taken at the 150 ps clock alone, would have passed at
+0.006 ps and written tables whose slowest entries move by 2 ps when the
+step is halved. The outer step of a fortieth of the estimate scales with k
+like every step of the job, and at this corner it does not resolve the
+slowest data and clock ramps to 1 ps. setup_rising, hold_rising and
+min_pulse_width stand in signoff/pending as
+acvex:omitted:sky130_fd_sc_hd__dfxtp_1/tt_025C_1v40/ARC with this floor.
 
-The dfxtp_1 job took 4587.0 s of CPU and 4614.9 s of wall time before it
-failed, 16,574 transients (6,896 setup and 9,126 hold trials, 212 CLK-to-Q
-transients). The same job of commit ea66c7c, with a clock index that ended
-at 150 ps, took 918.7 s and 3,350 transients in a run of `make datapath` on
-that commit the same day.
+## 3. Checks
+
+`signoff run signoff/datapath_1v40.toml` ended in SIGNOFF PASS (3 passed;
+not applicable: lock, reference, spec, rebuilt, goals, faults). `make
+offgrid` passed at tt_025C_1v80 (worst 2.37 ps, the low pulse at a 706.27 ps
+clock) and failed at tt_025C_1v40 on the review point of
+tests/cases/review_points.txt, whose hold_rising fall_constraint table is
+left out at this corner, so the point cannot be searched. The review point
+stands in signoff/pending as acvex:review:dfxtp_1_hold_1v40.
+
+## 4. Cost
+
+The dfxtp_1 job took 2561.3 s of CPU and 2616.5 s of wall time, 8,325
+transients (4,122 setup and 3,956 hold trials, 212 CLK-to-Q transients and
+34 noise floor trials) over 7,793,286 time points, and peaked at 554 MB. The
+same job of commit 51b9373 took 4587.0 s and 16,574 transients before it
+failed in the pulse width table, which this run did not reach.
