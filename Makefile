@@ -39,24 +39,29 @@ DATAPATH_TEMPS := $(sort $(foreach c,$(DATAPATH_CORNERS),$(call temp_of,$(c))))
 # that its constraint searches run side by side.
 job_of = $(if $(filter $(1),$(REGISTER_CELLS)),$(1).$(2),$(1).$(call temp_of,$(2)))
 
-.PHONY: all build unit check test datapath samples runstats clean-lib
-# Main job of the default sample: build, characterise, merge, map and traces
-all: datapath map traces-ci
+.PHONY: all program build unit check test datapath samples runstats clean-lib
+# Main job of the default sample: build, characterise, merge, map and traces.
+# The tests compile last, beside the longest job.
+all: datapath map traces-ci build
 
 # ----------------------------------------------------------------------------
 # program and unit tests
 
-build:
+# The program first, so that the jobs can start while the tests compile
+program:
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/cmake --target acvex
+
+build: program
 	cmake --build $(BUILD)/cmake
 
-$(ACVEX): build
+$(ACVEX): program
 
 unit: build
 	cd $(BUILD)/cmake && ctest -L unit --output-on-failure -j $(JOBS)
 
 # Flow checks on the written libraries
-check: datapath
+check: datapath build
 	$(MAKE) offgrid
 	cd $(BUILD)/cmake && ctest -L flow --output-on-failure -j $(JOBS)
 
@@ -65,7 +70,7 @@ test: unit check
 # ----------------------------------------------------------------------------
 # kit header and run-time netlists
 
-$(BUILD)/kit/header.json: | build
+$(BUILD)/kit/header.json: | program
 	mkdir -p $(dir $@)
 	$(ACVEX) libhead --kit $(KIT) --out $@
 
@@ -89,7 +94,7 @@ CHAR_SOURCES := $(wildcard src/char/* src/spice/* src/liberty/*)
 
 define job_rule
 $(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/cell.sp decks/chain.sp $(BUILD)/kit/header.json \
-    $(BUILD)/netlist/$(KIT)__$(1).spice $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | build
+    $(BUILD)/netlist/$(KIT)__$(1).spice $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | program
 	rm -rf $(BUILD)/run/$(1).$(2)
 	mkdir -p $(BUILD)/run/$(1).$(2)
 	$(LAUNCH) $(ACVEX) char --cell cells/$(1).lib --chain-cell cells/inv_1.lib \
@@ -104,7 +109,7 @@ $(foreach cell,$(filter-out $(REGISTER_CELLS),$(DATAPATH_CELLS)),$(foreach temp,
 define register_rule
 $(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/register.sp decks/chain.sp \
     $(BUILD)/kit/header.json $(BUILD)/netlist/$(KIT)__$(1).spice \
-    $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | build
+    $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | program
 	rm -rf $(BUILD)/run/$(1).$(2)
 	mkdir -p $(BUILD)/run/$(1).$(2)
 	$(LAUNCH) $(ACVEX) char --cell cells/$(1).lib --deck decks/register.sp \
@@ -166,7 +171,7 @@ LOWVDD_CORNERS := tt_025C_1v80,tt_025C_0v90,tt_025C_0v70,tt_025C_0v60
 
 define lowvdd_rule
 $(BUILD)/lowvdd/$(1)/summary.json: cells/$(1).lib decks/cell.sp decks/chain.sp $(BUILD)/kit/header.json \
-    $(BUILD)/netlist/$(KIT)__$(1).spice $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | build
+    $(BUILD)/netlist/$(KIT)__$(1).spice $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | program
 	rm -rf $(BUILD)/lowvdd/$(1)
 	mkdir -p $(BUILD)/lowvdd/$(1)
 	$(LAUNCH) $(ACVEX) char --cell cells/$(1).lib --chain-cell cells/inv_1.lib \
@@ -212,7 +217,7 @@ NOMINAL_CORNER       := tt_025C_1v80
 
 define map_rule
 $(BUILD)/map/$(1)/$(2)/summary.json: $(BUILD)/lib/$(1)/$(2).lib $(foreach d,$(MAP_DESIGNS),rtl/$(d).v) \
-    synth/map.ys synth/equiv.ys | build
+    synth/map.ys synth/equiv.ys | program
 	$(ACVEX) map --lib $$< --out $(BUILD)/map/$(1)/$(2) --designs $(subst $(space),$(comma),$(MAP_DESIGNS))
 endef
 $(foreach set,$(MAP_SETS),$(foreach corner,$(MAP_CORNERS_$(set)),$(eval $(call map_rule,$(set),$(corner)))))
@@ -238,13 +243,13 @@ TRACE_SEED_adder := 2
 TRACE_SEED_xor   := 3
 
 define tiled_rule
-$(BUILD)/trace/$(1)/tiled.trace: | build
+$(BUILD)/trace/$(1)/tiled.trace: | program
 	$(ACVEX) trace --kind tiled --tiles $(2) --permutations $(3) --seed $(TRACE_SEED) \
 	  --out $(BUILD)/trace/$(1)
 endef
 
 define correlated_rule
-$(BUILD)/trace/$(1)/$(2)_c0$(3).trace: | build
+$(BUILD)/trace/$(1)/$(2)_c0$(3).trace: | program
 	$(ACVEX) trace --kind correlated --unit $(2) --keep 0.$(3) --operations $(4) \
 	  --seed $(TRACE_SEED_$(2))$(3) --out $$@
 endef

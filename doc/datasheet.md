@@ -909,6 +909,15 @@ ea66c7c the same day, four jobs at a time, because its constraint tables grew fr
 register trial still runs its whole window, about 780 time points. Both
 ratios miss a third of the earlier cost and stand in signoff/pending.
 
+The dfxtp_1 job of Section 8.5.2 (commit c80968a, 2026-12-21) is split by
+its stages below, each entry transients / time points / seconds in
+transients. Its chain took 2 / 8,480 / 1.3 s and its CPU was 1,022.0 s,
+1.71 times the 596.0 s of commit ea66c7c.
+
+| Pin charge | Clock to output | Setup | Hold | Noise floor | Pulse width |
+|---|---|---|---|---|---|
+| 2 / 367 / 0.1 s | 215 / 247,870 / 78.1 s | 1,948 / 1,162,215 / 395.7 s | 1,833 / 1,238,383 / 409.5 s | 30 / 44,216 / 14.2 s | 475 / 389,716 / 124.5 s |
+
 ## 9. Operand traces
 
 `acvex trace` writes the operand traces that the calculator and the
