@@ -846,7 +846,15 @@ plain-deck register check in one ngspice process. Its run, with the CI
 commands of the README, took 27 min 37 s: 1302 s for the main command
 (build, characterise, map and traces), 154 s (test) and 200 s (signoff),
 with SIGNOFF PASS. The datapath run of tt_025C_1v40 used the machine's
-other 6 cores meanwhile, so the 2 cores of the run were not the only load. `.ci/run` on clean clones, limited to 2 cores with
+other 6 cores meanwhile, so the 2 cores of the run were not the only load.
+With no other load, commit a064d54 took 26 min 45 s (main 1271 s, test
+172 s, signoff 162 s). Commit ba7f8a5 builds the program first and compiles
+the tests beside the dfxtp_1 job, on the core that the shorter jobs leave
+idle at the end, and took 25 min 4 s (main 1128 s, test 176 s, signoff
+200 s), both with SIGNOFF PASS. The signoff step of the same sources took
+162 s in one run and 200 s in the other, so the 25 minutes of the budget
+are missed by 4 s in the last run and acvex:ci:budget stays in
+signoff/pending. `.ci/run` on clean clones, limited to 2 cores with
 taskset on 2026-12-20, took the times below. Commit bb2275f holds the five
 cells of the previous release, commit 42b82c4 adds nor2_1, xnor2_1, maj3_1,
 a21oi_1 and o21ai_0 and the registered designs, and commit 9d484a9 adds the
