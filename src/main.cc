@@ -174,6 +174,22 @@ int libhead(int argc, char **argv)
   return 0;
 }
 
+// Whole number option from `least` to `largest`, parsed whole; anything
+// else is a usage error.
+std::uint64_t wholeNumber(const std::map<std::string, std::string> &options,
+                          const std::string &name, std::uint64_t fallback,
+                          std::uint64_t least, std::uint64_t largest)
+{
+  auto found = options.find(name);
+  if (found == options.end())
+    return fallback;
+  std::uint64_t value = 0;
+  if (!acvex::parseWhole(found->second, largest, value) || value < least)
+    throw UsageError("--" + name + " takes a whole number from " + std::to_string(least) +
+                     " to " + std::to_string(largest) + ", not '" + found->second + "'");
+  return value;
+}
+
 int characterise(int argc, char **argv, bool offgrid)
 {
   std::vector<std::string> known{"cell", "chain-cell", "header", "corners", "run",
@@ -210,12 +226,7 @@ int characterise(int argc, char **argv, bool offgrid)
     job.offgrid_library = required(options, "library");
     job.pending = options.count("pending") ? options["pending"] : "";
     job.review_points = options.count("points") ? options["points"] : "";
-    if (options.count("seed")) {
-      char *end = nullptr;
-      job.offgrid_seed = std::strtoull(options["seed"].c_str(), &end, 10);
-      if (options["seed"].empty() || *end)
-        throw UsageError("--seed takes a whole number, not '" + options["seed"] + "'");
-    }
+    job.offgrid_seed = wholeNumber(options, "seed", 1, 0, ~std::uint64_t{0});
     int failed = acvex::runCharacterisation(job);
     if (failed)
       std::cerr << "acvex offgrid: " << job.cell_template << " missed at " << failed
@@ -256,22 +267,6 @@ int merge(int argc, char **argv)
   std::cout << "acvex merge: " << out << ": " << result.written.size() << " cells, "
             << result.templates.size() << " table templates\n";
   return 0;
-}
-
-// Whole number option from `least` to `largest`, parsed whole; anything
-// else is a usage error.
-std::uint64_t wholeNumber(const std::map<std::string, std::string> &options,
-                          const std::string &name, std::uint64_t fallback,
-                          std::uint64_t least, std::uint64_t largest)
-{
-  auto found = options.find(name);
-  if (found == options.end())
-    return fallback;
-  std::uint64_t value = 0;
-  if (!acvex::parseWhole(found->second, largest, value) || value < least)
-    throw UsageError("--" + name + " takes a whole number from " + std::to_string(least) +
-                     " to " + std::to_string(largest) + ", not '" + found->second + "'");
-  return value;
 }
 
 std::string fixed(double value, int digits)
