@@ -62,7 +62,7 @@ unit: build
 
 # Flow checks on the written libraries
 check: datapath build
-	$(MAKE) offgrid
+	$(MAKE) offgrid probe-ci
 	cd $(BUILD)/cmake && ctest -L flow --output-on-failure -j $(JOBS)
 
 test: unit check
@@ -185,6 +185,46 @@ $(foreach cell,$(LOWVDD_CELLS),$(eval $(call lowvdd_rule,$(cell))))
 .PHONY: lowvdd
 lowvdd: $(foreach cell,$(LOWVDD_CELLS),$(BUILD)/lowvdd/$(cell)/summary.json)
 	$(ACVEX) runstats $^
+
+# ----------------------------------------------------------------------------
+# probe: Vmin per temperature from transistor-level capture
+
+# One job a register and temperature walks the ladder down from nominal
+# until a step fails; acvex vmin joins the rows into the ladders.
+PROBE_CELLS := dfxtp_1 dfrtp_2 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_1
+PROBE_TEMPS := n40C 025C 125C
+probe_temp   = $(patsubst n%,-%,$(patsubst 0%,%,$(subst C,,$(1))))
+PROBE_INPUTS := cells/registers.csv decks/probe.sp decks/chain.sp decks/cell.sp cells/inv_1.lib \
+                $(BUILD)/kit/header.json $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES)
+
+# probe_rule CELL TEMP FOLDER EXTRA
+define probe_rule
+$(BUILD)/$(3)/$(1).$(2)/probe.csv: $(PROBE_INPUTS) $(BUILD)/netlist/$(KIT)__$(1).spice | program
+	rm -rf $(BUILD)/$(3)/$(1).$(2)
+	mkdir -p $(BUILD)/$(3)/$(1).$(2)
+	$(LAUNCH) $(ACVEX) probe --cell $(1) --registers cells/registers.csv \
+	  --header $(BUILD)/kit/header.json --temperature $(call probe_temp,$(2)) $(4) \
+	  --run $(BUILD)/$(3)/$(1).$(2) --netlist $(BUILD)/netlist/$(KIT)__$(1).spice \
+	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice
+endef
+$(foreach cell,$(PROBE_CELLS),$(foreach temp,$(PROBE_TEMPS),$(eval $(call probe_rule,$(cell),$(temp),probe,))))
+
+PROBE_ROWS := $(foreach cell,$(PROBE_CELLS),$(foreach temp,$(PROBE_TEMPS),$(BUILD)/probe/$(cell).$(temp)/probe.csv))
+$(BUILD)/probe/vmin.csv $(BUILD)/corners.mk &: $(PROBE_ROWS) | program
+	$(ACVEX) vmin --registers cells/registers.csv --header $(BUILD)/kit/header.json \
+	  --temperatures -40,25,125 --rows $(subst $(space),$(comma),$(PROBE_ROWS)) \
+	  --out $(BUILD)/probe/vmin.csv --corners-mk $(BUILD)/corners.mk
+
+.PHONY: probe probe-ci
+probe: $(BUILD)/probe/vmin.csv $(BUILD)/corners.mk
+
+# CI: dfxtp_1 at one low 25 C step, which the 25 C ladder run passed
+PROBE_CI_CORNER := tt_025C_0v60
+$(eval $(call probe_rule,dfxtp_1,025C,probe-ci,--from 0.60 --to 0.60))
+probe-ci: $(BUILD)/probe-ci/dfxtp_1.025C/probe.csv
+	grep -q '^$(PROBE_CI_CORNER),dfxtp_1,.*,pass,$$' $< || \
+	  { echo "probe-ci: dfxtp_1 did not capture at $(PROBE_CI_CORNER):" >&2; cat $< >&2; exit 1; }
+	@echo "probe-ci: dfxtp_1 captures at $(PROBE_CI_CORNER)"
 
 # ----------------------------------------------------------------------------
 # off-grid setup, hold and pulse width check

@@ -18,6 +18,8 @@
 
 #include "char/corner.h"
 #include "char/job.h"
+#include "char/probe.h"
+#include "char/probe_job.h"
 #include "char/runstats.h"
 #include "liberty/header.h"
 #include "liberty/merge.h"
@@ -51,6 +53,18 @@ const char *const usage_text =
   "      direct setup, hold and pulse width searches at off-grid points of the\n"
   "      register's tables in DIR/CORNER.lib, and at the review points of\n"
   "      POINTS, bound 3 ps; exits 1 on a miss\n"
+  "  probe --cell CELL --registers registers.csv --header HEADER.json\n"
+  "        --temperature T --run DIR --netlist CELL.spice --chain-netlist INV.spice\n"
+  "        [--from V] [--to V] [--deck decks/probe.sp] [--chain-cell inv_1.lib]\n"
+  "        [--chain-deck decks/chain.sp] [--cell-deck decks/cell.sp] [--kit KIT]\n"
+  "      walk one register down the supply ladder at T (nominal, or V, down\n"
+  "      in 0.10 V steps to 0.30 V, or to V) until a step fails to capture;\n"
+  "      rows in DIR/probe.csv\n"
+  "  vmin --registers registers.csv --header HEADER.json --temperatures T1,T2\n"
+  "       --rows A.csv,B.csv --out vmin.csv --corners-mk corners.mk\n"
+  "       [--from V] [--to V]\n"
+  "      Vmin per temperature from the probe's rows, and the ladders as make\n"
+  "      variables\n"
   "  merge --set SET --corner CORNER --head HEAD.lib --fragments DIR\n"
   "        --cells CELL1,CELL2 --pending PENDING --out LIB\n"
   "      one library of a set from its header and the cells' fragments\n"
@@ -238,6 +252,89 @@ int characterise(int argc, char **argv, bool offgrid)
   if (failed)
     std::cerr << "acvex char: " << job.cell_template << " failed at " << failed
               << " corner(s); see the .fail records\n";
+  return 0;
+}
+
+// Supply or temperature option parsed whole
+double decimalOption(const std::map<std::string, std::string> &options, const std::string &name,
+                     double fallback)
+{
+  auto found = options.find(name);
+  if (found == options.end())
+    return fallback;
+  size_t used = 0;
+  double value = 0.0;
+  try {
+    value = std::stod(found->second, &used);
+  } catch (const std::exception &) {
+    used = 0;
+  }
+  if (used == 0 || used != found->second.size() || !std::isfinite(value))
+    throw UsageError("--" + name + " takes a number, not '" + found->second + "'");
+  return value;
+}
+
+// Ladder of one temperature, from the header's nominal supply or --from
+std::vector<std::string> ladderOption(const std::map<std::string, std::string> &options,
+                                      const acvex::LibertyHeader &header, double temperature)
+{
+  double top = decimalOption(options, "from", header.nom_voltage);
+  double bottom = decimalOption(options, "to", acvex::lowest_supply);
+  try {
+    return acvex::supplyLadder("tt", temperature, top, bottom);
+  } catch (const acvex::ProbeError &error) {
+    throw UsageError(error.what());
+  }
+}
+
+int probe(int argc, char **argv)
+{
+  auto options = parseOptions(argc, argv, {"cell", "registers", "header", "temperature", "run",
+                                          "netlist", "chain-netlist", "from", "to", "deck",
+                                          "chain-cell", "chain-deck", "cell-deck", "kit"});
+  acvex::Kit kit = acvex::Kit::find(options.count("kit") ? options["kit"] : "sky130_fd_sc_hd",
+                                    pdkRoot());
+  acvex::ProbeOptions job;
+  job.cell = required(options, "cell");
+  job.kit = kit.name;
+  job.registers = required(options, "registers");
+  job.header = required(options, "header");
+  acvex::LibertyHeader header = acvex::headerFromJson(readJson(job.header));
+  if (!options.count("temperature"))
+    throw UsageError("missing --temperature");
+  job.corners = ladderOption(options, header, decimalOption(options, "temperature", 0.0));
+  job.run_folder = required(options, "run");
+  job.netlist = required(options, "netlist");
+  job.chain_netlist = required(options, "chain-netlist");
+  job.deck = options.count("deck") ? options["deck"] : "decks/probe.sp";
+  job.chain_template = options.count("chain-cell") ? options["chain-cell"] : "cells/inv_1.lib";
+  job.chain_deck = options.count("chain-deck") ? options["chain-deck"] : "decks/chain.sp";
+  job.cell_deck = options.count("cell-deck") ? options["cell-deck"] : "decks/cell.sp";
+  job.lef = kit.lefFile();
+  job.models = kit.modelLibrary();
+  acvex::runProbe(job);
+  return 0;
+}
+
+int vmin(int argc, char **argv)
+{
+  auto options = parseOptions(argc, argv, {"registers", "header", "temperatures", "rows", "out",
+                                          "corners-mk", "from", "to"});
+  acvex::VminOptions job;
+  job.registers = required(options, "registers");
+  acvex::LibertyHeader header = acvex::headerFromJson(readJson(required(options, "header")));
+  std::vector<std::string> temperatures = splitList(required(options, "temperatures"));
+  if (temperatures.empty())
+    throw UsageError("--temperatures names no temperature");
+  for (const std::string &text : temperatures)
+    job.ladders.push_back(ladderOption(options, header, decimalOption({{"temperatures", text}},
+                                                                      "temperatures", 0.0)));
+  job.rows = splitList(required(options, "rows"));
+  if (job.rows.empty())
+    throw UsageError("--rows names no file");
+  job.out = required(options, "out");
+  job.makefile = required(options, "corners-mk");
+  std::fputs(acvex::runVmin(job).c_str(), stdout);
   return 0;
 }
 
@@ -462,6 +559,10 @@ int main(int argc, char **argv)
       return characterise(argc, argv, true);
     if (command == "merge")
       return merge(argc, argv);
+    if (command == "probe")
+      return probe(argc, argv);
+    if (command == "vmin")
+      return vmin(argc, argv);
     if (command == "runstats")
       return runstats(argc, argv);
     if (command == "trace")

@@ -94,9 +94,9 @@ signoff run signoff/datapath_1v40.toml
 |-------------|--------------------------------------------------------|
 | src/spice   | libngspice session and deck templates                  |
 | src/liberty | Liberty reader, header, tables, writer and merge       |
-| src/char    | functions, arcs, measurement, grids, register trials and searches, off-grid check, jobs |
+| src/char    | functions, arcs, measurement, grids, register trials and searches, off-grid check, Vmin probe, jobs |
 | src/trace   | operand trace generators, writer and reader            |
-| cells/      | cell templates (Liberty cell groups with pins and functions) |
+| cells/      | cell templates (Liberty cell groups with pins and functions), the probe's register list |
 | decks/      | SPICE deck templates                                   |
 | signoff/    | signoff configuration and the pending list             |
 | tests/      | unit tests, flow checks, cases/ (own inputs), faults/ (planted faults) |
@@ -242,3 +242,25 @@ acvex char --cell CELL.lib --header HEADER.json --corners C1,C2 --run DIR --lib 
 | `--chain-only`  | measures k at every corner and stops                          |
 | `--step-check`  | runs the first and last slew rows again at half the step; a move over 0.5 % and 0.1 ps fails |
 | `--decks-only`  | writes the filled decks and stops                             |
+
+## 9. Vmin probe
+
+`make probe` decides Vmin per temperature at transistor level. One job a
+register of cells/registers.csv (dfxtp_1, dfrtp_2, sdfxtp_1, edfxtp_1,
+dlxtp_1, dlclkp_1) and temperature (-40, 25 and 125 C) measures k with the
+inverter chain, then clocks the register with a period of 2,000 times its
+nominal clock-to-output delay times k, doubled at most four times, at every
+0.10 V step from 1.80 V down until a step fails. Its rows go to
+build/probe/CELL.TEMP/probe.csv, and `acvex vmin` joins them into
+build/probe/vmin.csv and writes the ladders to build/corners.mk as make
+variables (`VMIN_025C`, `LADDER_025C`, `LADDER_CORNERS`). `make probe-ci`,
+part of `make test`, runs dfxtp_1 at tt_025C_0v60 alone. The method and the
+ladders found are in Section 3.1 of the datasheet.
+
+```
+acvex probe --cell CELL --registers cells/registers.csv --header HEADER.json
+            --temperature T --run DIR --netlist CELL.spice --chain-netlist INV.spice
+            [--from V] [--to V]
+acvex vmin --registers cells/registers.csv --header HEADER.json --temperatures -40,25,125
+           --rows A.csv,B.csv --out vmin.csv --corners-mk corners.mk
+```

@@ -205,6 +205,65 @@ values at the columns.
 Each input pin carries `max_transition` at the last slew index and each
 output `max_capacitance` at the last load index.
 
+### 3.1 Vmin probe
+
+`acvex probe` decides how far each temperature's ladder reaches. One job a
+register and temperature (`make probe`, 18 jobs) measures k at every step
+of the ladder with the inverter chain, walking down from nominal so that
+each step's first chain window comes from the k of the step above it. It
+then clocks the register at nominal (1.80 V, 25 C) to find its
+clock-to-output delay, and walks the ladder from 1.80 V down in 0.10 V
+steps to 0.30 V, the least supply that a corner name may hold, until a step
+fails. `acvex vmin` joins the rows into build/probe/vmin.csv and writes each
+ladder down to its Vmin into build/corners.mk. The register list, with the
+pins of each register and the inputs held at a rail, is cells/registers.csv.
+The Liberty of these registers is not needed.
+
+| Item              | Value                                                        |
+|-------------------|--------------------------------------------------------------|
+| Period            | 2,000 nominal clock-to-output delays times k, doubled after a failing run at most four times |
+| Clock             | high for a quarter period after each of three edges          |
+| Data              | moves half a period ahead of each edge: edge 1 stores 1, edge 2 captures 0 from it, edge 3 captures 1 from the stored 0, and D falls again half a period after edge 3 |
+| Ramps             | 50 ps (0 % to 100 %) times k, clock and data                  |
+| Load              | 5 fF on the output                                           |
+| Pass              | after each edge the output enters the band of 10 % of the supply around its value and stays in it at every time point to the next edge (to the clock's fall for the clock gate dlclkp_1, whose output follows the clock) |
+| Time step         | at most a 500th of the period                                |
+| Not decided       | a run that does not converge, ends early, gives a garbled vector or holds no time point inside a clock ramp fails its step at once; a step whose k the chain did not measure fails |
+
+The ramps grow with k because ngspice merges breakpoints closer than a
+fraction of the step bound: with 50 ps ramps and a 145 us step bound (dfrtp_2
+at tt_n40C_0v60), the run stepped over the clock ramp and Q fell within that
+one step, 13 us before it fell in a run of the same deck with the ramp
+resolved. A run that holds no time point inside a clock ramp is therefore
+undecided. Because the third edge follows the second, each measured capture
+starts from a stored opposite value that the edge before it wrote and the
+pass rule checked, whatever the operating point held (design review R13).
+
+`make probe` on 2026-12-21, on the sources of the commit that brought the
+probe (6 jobs at a time on 8 cores), gave the ladders below. Every register
+passed every step it ran at its first period, without a doubling. The whole
+run took 294 transients (74 s in transients) besides the chains.
+
+| Temperature | Vmin    | First failing step | Why it failed                                   | k at Vmin  | Corners |
+|-------------|---------|--------------------|-------------------------------------------------|------------|---------|
+| -40 C       | 0.50 V  | 0.40 V             | the chain did not settle within six doublings of its window (228 ms), so k and the step are not decided | 3.56e6 | 14 |
+| 25 C        | 0.30 V  | none               | every register captured at every step           | 2.58e6     | 16 |
+| 125 C       | 0.30 V  | none               | every register captured at every step           | 1.01e4     | 16 |
+
+The nominal clock-to-output delays were 211.8 ps (dfxtp_1), 250.0 ps
+(dfrtp_2), 211.7 ps (sdfxtp_1), 269.7 ps (edfxtp_1), 227.5 ps (dlxtp_1, GATE to
+Q with D set half a period before) and 105.9 ps (dlclkp_1, CLK to
+GCLK). dfxtp_1's 211.8 ps lies 0.1 % from its characterised CLK-to-Q table
+at the same clock transition (30 ps) and load, 211.6 ps
+(ProbeFlow.NominalClockToOutputAgainstLibrary). The ladders end lower than
+the plan's expectation (near 0.7 V at -40 C, 0.5 V at 25 C and 0.4 V at
+125 C): with the period scaled by k, every register still captures at 0.30 V
+at 25 C and 125 C, where a 25 C period is 1.1 s to 1.4 s. The -40 C ladder
+ends where k can no longer be measured, not where a register was seen to
+fail, which stands in signoff/pending. CI runs the probe for dfxtp_1 at
+tt_025C_0v60 alone (`make probe-ci`, within `make test`), where the ladder
+run passed it.
+
 ## 4. Cells and arcs
 
 A cell template in cells/ is a Liberty cell group that holds only the pg_pin
