@@ -246,8 +246,8 @@ signoff/pending.
      - The capture tables are counted, and CI confirms the period on the
        least-slack operations only.
      - Not built yet (acvex:capture, acvex:calc). The step times of
-       `.ci/run` on a clean clone will show the cost, and CI already stands
-       over its budget (acvex:ci:budget).
+       `.ci/run` on a clean clone will show the cost. CI took 12 min 7 s on
+       2 quiet cores on commit 0d1bce9, before these runs are added.
 
    * - R22
      - The constraint clock index stopped at 150 ps, while CLK's
@@ -323,7 +323,8 @@ signoff/pending.
        35 min after. The CI sample is the datapath set at tt_025C_1v80, and
        the set at tt_025C_1v40 is built and signed off outside CI.
      - The step times of `.ci/run` on a clean clone, limited to 2 cores,
-       in each closing note and in the datasheet's cost section.
+       in each closing note and in the datasheet's cost section: 12 min 7 s
+       on 2 quiet cores on commit 0d1bce9 (2026-12-21).
 
 
 2. Changes made while building

@@ -913,7 +913,21 @@ idle at the end, and took 25 min 4 s (main 1128 s, test 176 s, signoff
 200 s), both with SIGNOFF PASS. The signoff step of the same sources took
 162 s in one run and 200 s in the other, so the 25 minutes of the budget
 are missed by 4 s in the last run and acvex:ci:budget stays in
-signoff/pending. `.ci/run` on clean clones, limited to 2 cores with
+signoff/pending.
+
+The runs of 2026-12-21 below are on another machine of the same kind, whose
+AMD EPYC cores run the same jobs in about half the CPU time (the dfxtp_1 job
+of the CI sample took 491.2 s here against about 1,020 s before). `.ci/run`
+on a clean clone of commit dd61baa, limited to 2 cores while two
+single-thread runs used 2 of the other 6, took 13 min 54 s: 676 s (main
+command), 75 s (test) and 83 s (signoff), with SIGNOFF PASS. On commit
+0d1bce9, which adds the probe and `make probe-ci` to the test step, with no
+other load (the 25 C ladder run of Section 3.1 was stopped for its length),
+it took 12 min 7 s: 555 s (main command), 88 s (test) and 85 s (signoff),
+with SIGNOFF PASS. CI is inside its 25 minutes on 2 quiet cores on this
+machine, and acvex:ci:budget has left signoff/pending. On the earlier
+machine the same sample took 25 min 4 s to 25 min 24 s, within the 60
+minutes of the slowest runner of the plan. `.ci/run` on clean clones, limited to 2 cores with
 taskset on 2026-12-20, took the times below. Commit bb2275f holds the five
 cells of the previous release, commit 42b82c4 adds nor2_1, xnor2_1, maj3_1,
 a21oi_1 and o21ai_0 and the registered designs, and commit 9d484a9 adds the
@@ -946,35 +960,39 @@ peaked at 315.8 MB with its longer trials.
 `acvex runstats` prints the transients, time points and seconds in
 transients of every job, corner and kind of run. The kinds are grid points
 and interval checks (told apart by the final grid), step reruns, retries,
-pin charge, the chain, the step check, and the register's stages. The run
-`make datapath` of 2026-12-20 on the sources of commit b4f0a43 (the CI
-sample, six jobs at a time on 6 of the 8 cores beside other runs) gave the table below. Each entry is
-transients / time points, and the microseconds a point are the seconds in
-transients over the job's time points.
+pin charge, the chain, the step check, and the register's stages. The
+clean-clone `.ci/run` of commit 0d1bce9 on 2 quiet cores (2026-12-21, the CI
+sample) gave the table below, which CI prints after its main command. Each
+entry is transients / time points, and the microseconds a point are the
+seconds in transients over the job's time points.
 
 | Job | Corner | Grid | Checks | Step reruns | Pin charge | Chain | Constraint trials | Time points | us a point | CPU | Peak memory |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1.025C | tt_025C_1v80 | 180 / 187,919 | 58 / 82,152 | 24 / 57,373 | 1 / 2,356 | 2 / 8,480 | 0 | 338,280 | 36 | 29.0 s | 80.1 MB |
-| buf_1.025C | tt_025C_1v80 | 144 / 135,421 | 48 / 65,736 | 2 / 1,356 | 1 / 2,356 | 2 / 8,480 | 0 | 213,349 | 52 | 28.9 s | 83.1 MB |
-| nand2_1.025C | tt_025C_1v80 | 320 / 290,934 | 108 / 158,618 | 28 / 70,836 | 2 / 4,712 | 2 / 8,480 | 0 | 533,580 | 53 | 47.9 s | 82.3 MB |
-| nor2_1.025C | tt_025C_1v80 | 340 / 349,483 | 112 / 162,293 | 34 / 79,096 | 2 / 4,712 | 2 / 8,480 | 0 | 604,064 | 59 | 44.1 s | 83.2 MB |
-| xor2_1.025C | tt_025C_1v80 | 576 / 506,537 | 192 / 216,847 | 16 / 16,311 | 4 / 9,424 | 2 / 8,480 | 0 | 757,599 | 94 | 89.8 s | 86.3 MB |
-| xnor2_1.025C | tt_025C_1v80 | 592 / 514,435 | 198 / 245,702 | 22 / 38,460 | 4 / 9,424 | 2 / 8,480 | 0 | 816,501 | 112 | 101.5 s | 86.3 MB |
-| maj3_1.025C | tt_025C_1v80 | 864 / 744,393 | 288 / 331,322 | 12 / 8,762 | 6 / 14,136 | 2 / 8,480 | 0 | 1,107,093 | 166 | 177.4 s | 89.3 MB |
-| a21oi_1.025C | tt_025C_1v80 | 808 / 790,739 | 266 / 346,585 | 74 / 171,767 | 5 / 11,780 | 2 / 8,480 | 0 | 1,329,351 | 76 | 107.9 s | 83.9 MB |
-| o21ai_0.025C | tt_025C_1v80 | 752 / 610,524 | 252 / 287,291 | 42 / 73,060 | 5 / 11,780 | 2 / 8,480 | 0 | 991,135 | 73 | 87.7 s | 83.8 MB |
-| dfxtp_1.tt_025C_1v80 | tt_025C_1v80 | 0 | 0 | 0 | 2 / 367 | 2 / 8,480 | 7407 / 5,797,968 | 5,806,815 | 248 | 1465.5 s | 315.8 MB |
+| inv_1.025C | tt_025C_1v80 | 180 / 187,919 | 58 / 82,152 | 24 / 57,373 | 1 / 2,356 | 2 / 8,480 | 0 | 338,280 | 16 | 14.9 s | 80.3 MB |
+| buf_1.025C | tt_025C_1v80 | 144 / 135,421 | 48 / 65,736 | 2 / 1,356 | 1 / 2,356 | 2 / 8,480 | 0 | 213,349 | 26 | 15.1 s | 83.4 MB |
+| nand2_1.025C | tt_025C_1v80 | 320 / 290,934 | 108 / 158,618 | 28 / 70,836 | 2 / 4,712 | 2 / 8,480 | 0 | 533,580 | 26 | 23.0 s | 82.6 MB |
+| nor2_1.025C | tt_025C_1v80 | 340 / 349,483 | 112 / 162,293 | 34 / 79,096 | 2 / 4,712 | 2 / 8,480 | 0 | 604,064 | 25 | 24.2 s | 83.2 MB |
+| xor2_1.025C | tt_025C_1v80 | 576 / 506,537 | 192 / 216,847 | 16 / 16,311 | 4 / 9,424 | 2 / 8,480 | 0 | 757,599 | 54 | 51.3 s | 86.6 MB |
+| xnor2_1.025C | tt_025C_1v80 | 592 / 514,435 | 198 / 245,702 | 22 / 38,460 | 4 / 9,424 | 2 / 8,480 | 0 | 816,501 | 54 | 53.1 s | 86.6 MB |
+| maj3_1.025C | tt_025C_1v80 | 864 / 744,393 | 288 / 331,322 | 12 / 8,762 | 6 / 14,136 | 2 / 8,480 | 0 | 1,107,093 | 76 | 95.5 s | 89.6 MB |
+| a21oi_1.025C | tt_025C_1v80 | 808 / 790,739 | 266 / 346,585 | 74 / 171,767 | 5 / 11,780 | 2 / 8,480 | 0 | 1,329,351 | 36 | 58.0 s | 84.3 MB |
+| o21ai_0.025C | tt_025C_1v80 | 752 / 610,524 | 252 / 287,291 | 42 / 73,060 | 5 / 11,780 | 2 / 8,480 | 0 | 991,135 | 33 | 43.0 s | 83.8 MB |
+| dfxtp_1.tt_025C_1v80 | tt_025C_1v80 | 0 | 0 | 0 | 2 / 367 | 2 / 8,480 | 4501 / 3,082,400 | 3,091,247 | 155 | 491.2 s | 264.2 MB |
 
 A combinational edge now ends where its output has settled (Section 1).
 xor2_1 at tt_025C_1v80 ran 757,599 time points, where the same job of
-commit ea66c7c, run alone on one core, ran 1,640,889, and three paired runs of
-the xor2_1 job alone (farm-bench, one core, the same day) took 91.8 s of
-CPU against 160.3 s for commit ea66c7c, a median ratio of 0.57. dfxtp_1
-took 1465.5 s against 596.0 s in a run of `make datapath` on commit
-ea66c7c the same day, four jobs at a time, because its constraint tables grew from
-11 by 3 and 5 points to 11 by 7 and 10 points (Section 8.5.1), and a
-register trial still runs its whole window, about 780 time points. Both
-ratios miss a third of the earlier cost and stand in signoff/pending.
+commit ea66c7c, run alone on one core, ran 1,640,889. On 2026-12-20 three
+paired runs of the xor2_1 job alone, each on one core, took 91.8 s of CPU
+against 160.3 s for commit ea66c7c, a median ratio of 0.57. On 2026-12-21,
+on the machine of the runs above, three paired runs after one unpaired
+warm-up each took 69.1 s against 107.2 s (medians), a median ratio of 0.59
+(0.53 to 0.68), while builds ran on other cores. Two paired runs of the
+dfxtp_1 job alone the same day took 623.0 s against 288.6 s (medians), a
+ratio of 1.85 in the first pair and 2.53 in the second, which ran beside the
+25 C ladder run, because its constraint tables grew from 11 by 3 and 5
+points to 11 by 7 and 10 points (Section 8.5.1): 4,503 transients against
+2,734. Both ratios miss a third of the earlier cost and stand in
+signoff/pending with these figures.
 
 The dfxtp_1 job of Section 8.5.2 (commit c80968a, 2026-12-21) is split by
 its stages below, each entry transients / time points / seconds in
