@@ -238,6 +238,45 @@ TEST(RegisterStimulus, RefusesBadTiming)
 
 // Step guard
 
+TEST(StepGuard, SpacingHoldsToKOfThreeThenGrowsWithK)
+{
+  EXPECT_DOUBLE_EQ(guardSpacing(5 * ps, 1.0), 5 * ps);
+  EXPECT_DOUBLE_EQ(guardSpacing(5 * ps, 2.99), 5 * ps);
+  EXPECT_DOUBLE_EQ(guardSpacing(5 * ps, 3.0), 5 * ps);
+  EXPECT_NEAR(guardSpacing(5 * ps, 3.03), 5.05 * ps, 1e-18);
+  EXPECT_NEAR(guardSpacing(5 * ps, 9.65), 5 * ps * 9.65 / 3, 1e-18);
+  EXPECT_THROW(guardSpacing(0.0, 1.0), MeasureError);
+  EXPECT_THROW(guardSpacing(5 * ps, 0.0), MeasureError);
+  EXPECT_THROW(guardSpacing(5 * ps, std::nan("")), MeasureError);
+}
+
+// The widest trial of a job, the relaxed one at the slowest clock
+// transition (1.5 ns times k), fits the deck's 40 guard sources of 40
+// corners at every k with the spacing, at the job's step and at half of it
+// (the noise floor), and not at k = 9.65 with 5 ps, nor at half of 5 ps at
+// k = 4.99. Its
+// windows are those of the register characteriser: a tenth of the
+// estimate (twelve 26.3 ps stages times k) ahead of the clock crossing,
+// as much again of the ramp, three tenths after it, and Q's window of 1.5
+// estimates and a quarter ramp from the crossing.
+TEST(StepGuard, WidestTrialFitsTheGuardSourcesAtEveryK)
+{
+  auto breakpoints = [](double k, double spacing) {
+    double estimate = 12 * 26.3 * ps * k;
+    double ramp = 1.5e-9 * k / 0.6;
+    double crossing = 1e-9 * k + 0.5 * ramp;
+    auto windows = edgeWindows({{crossing, ramp}}, 0.1 * estimate, 0.3 * estimate);
+    windows.push_back({crossing, crossing + 1.5 * estimate + 0.25 * ramp});
+    return stepGuard(windows, spacing, crossing + ramp + 3 * estimate).size();
+  };
+  for (double k : {1.0, 3.0, 4.99, 9.65, 449.0, 2.58e6}) {
+    EXPECT_LE(breakpoints(k, guardSpacing(5 * ps, k)), 1600u) << k;
+    EXPECT_LE(breakpoints(k, 0.5 * guardSpacing(5 * ps, k)), 1600u) << k;
+  }
+  EXPECT_GT(breakpoints(9.65, 5 * ps), 1600u);
+  EXPECT_GT(breakpoints(4.99, 2.5 * ps), 1600u);
+}
+
 TEST(StepGuard, BreakpointsCoverEachWindowAtTheStep)
 {
   // Windows 50-160 ps (ramp 40 ps: 20 ps more), 155-250 ps, merged, and

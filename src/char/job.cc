@@ -878,7 +878,7 @@ SequentialSetup Characteriser::registerSetup()
   setup.clock_index = constraintClockIndex(slew_index_.back());
   setup.pulse_clock_index = pulseClockIndex(slew_index_.back());
   setup.constraint_load = load_index_[(load_index_.size() - 1) / 2];
-  setup.step_bound = options_.constraint_step;
+  setup.step_bound = guardSpacing(options_.constraint_step, k_);
   setup.retries = options_.retries;
   setup.settle_doublings = options_.settle_doublings;
   setup.max_added_points = options_.max_added_points;

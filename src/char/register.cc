@@ -228,6 +228,13 @@ edgeWindows(const std::vector<std::pair<double, double>> &edges, double before, 
   return windows;
 }
 
+double guardSpacing(double step, double k)
+{
+  if (!(step > 0.0) || !(k > 0.0) || !std::isfinite(step) || !std::isfinite(k))
+    throw MeasureError("guard spacing needs a positive step and k");
+  return step * std::max(1.0, k / guard_spacing_k);
+}
+
 Pwl stepGuard(const std::vector<std::pair<double, double>> &edge_windows, double step,
               double stop)
 {

@@ -78,6 +78,17 @@ double leastOffset(TrialKind kind, bool captured, const TrialTiming &timing,
 std::vector<std::pair<double, double>>
 edgeWindows(const std::vector<std::pair<double, double>> &edges, double before, double after);
 
+// Breakpoint spacing of the step guard at a corner's k: the job's step up
+// to k = guard_spacing_k, then growing with k. The windows grow with k, so
+// a fixed spacing took more breakpoints than the deck's guard sources hold
+// (1,600) once k passed about 6.9, and at half the step, in the noise
+// floor's searches, once it passed about 3.4. With the spacing the widest
+// trial takes the same count at every k above guard_spacing_k, and fits at
+// half the step. Throws MeasureError on a step or k that is not positive
+// and finite.
+constexpr double guard_spacing_k = 3.0;
+double guardSpacing(double step, double k);
+
 // Breakpoints every `step` over the windows, merged where they overlap.
 // ngspice places a time point on every source corner, so these bound the
 // time step near the edges in absolute time without shortening it

@@ -326,7 +326,7 @@ so it scales with k (315 ps at tt_025C_1v80).
 | Run after the edge  | two relaxed clock-to-output delays and two relaxed output slews past the last edge |
 | Early end           | once Q lies within 1 % of the new rail, from three tenths of an estimate past the last input ramp's end and the end of Q's window on |
 | Output load         | fourth load index (4.40 fF) in constraint trials                   |
-| Step near edges     | 5 ps between breakpoints                                           |
+| Step near edges     | 5 ps between breakpoints up to k = 3, and 5 ps times k/3 above it  |
 | Step elsewhere      | one fortieth of the estimate (7.9 ps at tt_025C_1v80)              |
 
 A trial ends early through ngspice's `stop when` once every input ramp has
@@ -347,8 +347,18 @@ by 0.92 ps, and the noise floor is now also measured there (Section 5.2).
 The step near the edges is bounded by breakpoints every 5 ps on isolated
 piecewise-linear sources of the register deck (decks/register.sp). ngspice
 places a time point on every source corner and cuts the next step to a tenth
-of the spacing, so the steps there run from 0.5 ps to 5 ps, and the bound is
-absolute and does not grow with k. The breakpoints cover the windows below.
+of the spacing, so the steps there run from 0.5 ps to 5 ps. The bound is
+absolute up to k = 3 and grows as k/3 above it, because the windows grow
+with k: with 5 ps, the widest trial (the relaxed one at the slowest clock
+transition) took more corners than the deck's guard sources hold once k
+passed about 6.9, and about 3.4 at half the step, in the noise floor's
+searches. At tt_025C_1v80, halving the spacing alone moved the hold search
+of a stored 1 at the slowest data and clock transitions by 0.004 ps
+(-409.976 ps against -409.980 ps), where halving the outer step alone moved
+it by 0.68 ps (-409.293 ps), and at tt_025C_1v40 by 1.99 ps (scratch runs
+of 2026-12-21 on the sources of commit dd61baa), so the outer step, not the
+spacing, sets the noise floor there. The breakpoints cover the windows
+below.
 
 | Window              | From                                      | To                                   |
 |---------------------|-------------------------------------------|--------------------------------------|
