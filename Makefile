@@ -22,10 +22,14 @@ endif
 
 # The default corner list is the CI sample. The datapath set's other corner
 # is built outside CI with DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40" and
-# signed off by signoff/datapath_1v40.toml.
+# signed off by signoff/datapath_1v40.toml, and the 25 C ladder with
+# DATAPATH_CORNERS="$(LADDER_025C)" (build/corners.mk, make probe) and
+# DATAPATH_SIGNOFF=datapath_ladder. DATAPATH_SIGNOFF names the signoff
+# configuration whose pending rows may leave a failed cell out.
 DATAPATH_CELLS   := inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1 maj3_1 a21oi_1 o21ai_0 dfxtp_1
 DATAPATH_CORNERS ?= tt_025C_1v80
 REGISTER_CELLS   := dfxtp_1
+DATAPATH_SIGNOFF ?= datapath
 
 # Temperature field of a corner name (025C), and the corners at it
 temp_of     = $(word 2,$(subst _, ,$(1)))
@@ -92,6 +96,12 @@ $(BUILD)/lib/head/%.lib: $(BUILD)/kit/header.json
 # A job reruns when the characteriser's sources change, not only its inputs.
 CHAR_SOURCES := $(wildcard src/char/* src/spice/* src/liberty/*)
 
+# K_ESTIMATES names a corner,k file (make probe writes build/probe/k.csv)
+# whose k gives each corner's first chain window; a job on a low corner
+# alone needs it, because its chain starts from k = 1 otherwise.
+K_ESTIMATES ?=
+k_option = $(if $(K_ESTIMATES),--k-estimates $(K_ESTIMATES))
+
 define job_rule
 $(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/cell.sp decks/chain.sp $(BUILD)/kit/header.json \
     $(BUILD)/netlist/$(KIT)__$(1).spice $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | program
@@ -99,7 +109,7 @@ $(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/cell.sp decks/chain.sp
 	mkdir -p $(BUILD)/run/$(1).$(2)
 	$(LAUNCH) $(ACVEX) char --cell cells/$(1).lib --chain-cell cells/inv_1.lib \
 	  --header $(BUILD)/kit/header.json --corners $(call corners_at,$(2)) \
-	  --run $(BUILD)/run/$(1).$(2) --lib $(BUILD)/lib \
+	  --run $(BUILD)/run/$(1).$(2) --lib $(BUILD)/lib $(k_option) \
 	  --netlist $(BUILD)/netlist/$(KIT)__$(1).spice \
 	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice
 endef
@@ -114,7 +124,7 @@ $(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/register.sp decks/chai
 	mkdir -p $(BUILD)/run/$(1).$(2)
 	$(LAUNCH) $(ACVEX) char --cell cells/$(1).lib --deck decks/register.sp \
 	  --chain-cell cells/inv_1.lib --header $(BUILD)/kit/header.json --corners $(2) \
-	  --run $(BUILD)/run/$(1).$(2) --lib $(BUILD)/lib \
+	  --run $(BUILD)/run/$(1).$(2) --lib $(BUILD)/lib $(k_option) \
 	  --netlist $(BUILD)/netlist/$(KIT)__$(1).spice \
 	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice
 endef
@@ -129,11 +139,11 @@ define merge_rule
 $(BUILD)/lib/$(1)/$(3).lib: $(BUILD)/lib/head/$(3).lib signoff/pending \
     $(foreach cell,$(2),$(BUILD)/run/$(call job_of,$(cell),$(3))/summary.json)
 	mkdir -p $$(dir $$@)
-	$(ACVEX) merge --set $(1) --corner $(3) --head $$< --fragments $(BUILD)/lib/$(3) \
+	$(ACVEX) merge --set $(4) --corner $(3) --head $$< --fragments $(BUILD)/lib/$(3) \
 	  --cells $(subst $(space),$(comma),$(strip $(addprefix $(KIT)__,$(2)))) \
 	  --pending signoff/pending --out $$@
 endef
-$(foreach corner,$(DATAPATH_CORNERS),$(eval $(call merge_rule,datapath,$(DATAPATH_CELLS),$(corner))))
+$(foreach corner,$(DATAPATH_CORNERS),$(eval $(call merge_rule,datapath,$(DATAPATH_CELLS),$(corner),$(DATAPATH_SIGNOFF))))
 
 # Longest jobs first, so that few cores are not left with one long job at
 # the end: registers from the last corner (the lowest supply), then the
@@ -215,8 +225,14 @@ $(BUILD)/probe/vmin.csv $(BUILD)/corners.mk &: $(PROBE_ROWS) | program
 	  --temperatures -40,25,125 --rows $(subst $(space),$(comma),$(PROBE_ROWS)) \
 	  --out $(BUILD)/probe/vmin.csv --corners-mk $(BUILD)/corners.mk
 
+# k of every step that the probe's chains measured, for K_ESTIMATES
+$(BUILD)/probe/k.csv: $(BUILD)/probe/vmin.csv
+	awk -F, 'NR == 1 { print "corner,k"; next } $$3 > 0 && !seen[$$1]++ { print $$1 "," $$3 }' \
+	  $< > $@.part
+	mv $@.part $@
+
 .PHONY: probe probe-ci
-probe: $(BUILD)/probe/vmin.csv $(BUILD)/corners.mk
+probe: $(BUILD)/probe/vmin.csv $(BUILD)/corners.mk $(BUILD)/probe/k.csv
 
 # CI: dfxtp_1 at one low 25 C step, which the 25 C ladder run passed
 PROBE_CI_CORNER := tt_025C_0v60

@@ -253,7 +253,14 @@ nominal clock-to-output delay times k, doubled at most four times, at every
 0.10 V step from 1.80 V down until a step fails. Its rows go to
 build/probe/CELL.TEMP/probe.csv, and `acvex vmin` joins them into
 build/probe/vmin.csv and writes the ladders to build/corners.mk as make
-variables (`VMIN_025C`, `LADDER_025C`, `LADDER_CORNERS`). `make probe-ci`,
+variables (`VMIN_025C`, `LADDER_025C`, `LADDER_CORNERS`), and the k of every
+step to build/probe/k.csv. A characterisation job that starts on a low
+corner needs that k for its first chain window: `K_ESTIMATES=build/probe/k.csv`
+passes it to every job. The 25 C ladder is built with
+`make datapath DATAPATH_CORNERS="..." DATAPATH_SIGNOFF=datapath_ladder
+K_ESTIMATES=build/probe/k.csv`, the corners being `LADDER_025C`, and signed
+off by signoff/datapath_ladder.toml; DATAPATH_SIGNOFF names the
+configuration whose pending rows leave a failed cell out. `make probe-ci`,
 part of `make test`, runs dfxtp_1 at tt_025C_0v60 alone. The method and the
 ladders found are in Section 3.1 of the datasheet.
 
