@@ -96,6 +96,22 @@ TEST(SearchBoundary, FailsWhenNotResolvedWithinTheTrials)
   SearchLimits limits;
   limits.max_trials = 5;
   EXPECT_THROW(searchBoundary(std::ref(rule), 0.0, 100 * ps, limits), SearchError);
+  // The error carries the last bracket: 100 ps halved three times
+  try {
+    Step again{37.3 * ps};
+    searchBoundary(std::ref(again), 0.0, 100 * ps, limits);
+    ADD_FAILURE() << "no SearchError";
+  } catch (const SearchError &error) {
+    EXPECT_NEAR(error.bracket(), 12.5 * ps, 1e-18);
+  }
+  // and an unbracketed boundary none
+  try {
+    Step never{1.0};
+    searchBoundary(std::ref(never), 0.0, 1 * ps);
+    ADD_FAILURE() << "no SearchError";
+  } catch (const SearchError &error) {
+    EXPECT_TRUE(std::isinf(error.bracket()));
+  }
 }
 
 TEST(SearchBoundary, NeverTriesUnderTheLeastOffset)

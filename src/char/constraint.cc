@@ -70,11 +70,14 @@ SearchResult searchBoundary(const std::function<TrialScore(double offset)> &tria
                                 ", width " + picoseconds(width) + ", resolution " +
                                 picoseconds(limits.resolution));
   SearchResult result;
+  bool bracketed = false;
   auto run = [&](double offset) {
     if (result.trials >= limits.max_trials)
       throw SearchError("boundary not found within " + std::to_string(limits.max_trials) +
-                        " trials (last bracket " + picoseconds(result.failing) + " to " +
-                        picoseconds(result.boundary) + ")");
+                          " trials (last bracket " + picoseconds(result.failing) + " to " +
+                          picoseconds(result.boundary) + ")",
+                        bracketed ? result.boundary - result.failing
+                                  : std::numeric_limits<double>::infinity());
     result.trials++;
     return trial(offset);
   };
@@ -111,6 +114,7 @@ SearchResult searchBoundary(const std::function<TrialScore(double offset)> &tria
   }
 
   // Close the bracket
+  bracketed = true;
   bool bisect = false;
   while (high - low > limits.resolution) {
     double before = high - low;

@@ -50,10 +50,21 @@ double scoreTarget(double relaxed);
 // ---------------------------------------------------------------------------
 // Bracketing search
 
+// A boundary not bracketed or not resolved. bracket is the width of the
+// last bracket of a boundary that was bracketed, and infinite otherwise.
 class SearchError : public std::runtime_error
 {
 public:
-  using std::runtime_error::runtime_error;
+  explicit SearchError(const std::string &what,
+                       double bracket = std::numeric_limits<double>::infinity()) :
+    std::runtime_error(what),
+    bracket_(bracket)
+  {
+  }
+  double bracket() const { return bracket_; }
+
+private:
+  double bracket_;
 };
 
 struct SearchLimits

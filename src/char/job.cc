@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <limits>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -94,6 +95,13 @@ std::string format(double value)
   char buffer[64];
   std::snprintf(buffer, sizeof buffer, "%.6g", value);
   return buffer;
+}
+
+// Last bracket of a search that did not resolve, in ps; null where the
+// boundary was never bracketed
+json bracketPs(const ConstraintSearchError &error)
+{
+  return std::isfinite(error.bracket()) ? json(error.bracket() * 1e12) : json(nullptr);
 }
 
 // Grid and check figures of one refined arc, for the job summary
@@ -893,9 +901,11 @@ SequentialSetup Characteriser::registerSetup()
   return setup;
 }
 
-// A constraint arc that misses 3 ps within the point cap, or a job whose
-// noise floor is over 1 ps, leaves its arcs out of the fragment; each is
-// listed in CELL.omitted with its measured error.
+// A constraint arc that misses 3 ps within the point cap, or whose
+// searches do not resolve within their trials, or a job whose noise floor
+// is over 1 ps or not measured, leaves its arcs out of the fragment; each
+// is listed in CELL.omitted with its measured error (the last bracket of an
+// unresolved search).
 void Characteriser::characteriseRegister(CellGroup &cell, json &record)
 {
   std::string clock = cell_.clocks.at(0);
@@ -973,6 +983,8 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
         omitted.push_back({{"arc", type},
                            {"reason", error.what()},
                            {"error_ps", error.miss().error() * 1e12}});
+      } catch (const ConstraintSearchError &error) {
+        omitted.push_back({{"arc", type}, {"reason", error.what()}, {"error_ps", bracketPs(error)}});
       }
       stage(type == "setup_rising" ? "setup" : "hold");
     }
@@ -986,22 +998,30 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
                : 0.0;
     };
     next("noise_floor");
-    std::vector<NoiseFloor> noises = bench.noiseFloorSearches(
-      guess("setup_rising", "rise_constraint", bench.noiseDataSlew(), bench.noiseClockSlew()),
-      guess("hold_rising", "fall_constraint", bench.slowDataSlew(), bench.slowClockSlew()));
-    double floor = largestFloor(noises).floor();
-    record["noise_floor_ps"] = floor * 1e12;
-    record["noise_floor_searches_ps"] = json::array();
-    for (const NoiseFloor &noise : noises)
-      record["noise_floor_searches_ps"].push_back({noise.first * 1e12, noise.halved * 1e12});
+    // A floor whose searches do not resolve is not known, and leaves every
+    // constraint arc out like a floor over the limit
+    double floor = std::numeric_limits<double>::infinity();
+    std::string noise_reason;
+    try {
+      std::vector<NoiseFloor> noises = bench.noiseFloorSearches(
+        guess("setup_rising", "rise_constraint", bench.noiseDataSlew(), bench.noiseClockSlew()),
+        guess("hold_rising", "fall_constraint", bench.slowDataSlew(), bench.slowClockSlew()));
+      floor = largestFloor(noises).floor();
+      record["noise_floor_ps"] = floor * 1e12;
+      record["noise_floor_searches_ps"] = json::array();
+      for (const NoiseFloor &noise : noises)
+        record["noise_floor_searches_ps"].push_back({noise.first * 1e12, noise.halved * 1e12});
+      noise_reason = "noise floor " + format(floor * 1e12) + " ps is over 1 ps";
+    } catch (const ConstraintSearchError &error) {
+      record["noise_floor_failure"] = error.what();
+      noise_reason = std::string("noise floor not measured: ") + error.what();
+    }
     stage("noise_floor");
     bool noisy = noiseFloorExceeds(floor);
+    json floor_ps = std::isfinite(floor) ? json(floor * 1e12) : json(nullptr);
     if (noisy) {
       for (const auto &[type, tables] : constraints)
-        omitted.push_back({{"arc", type},
-                           {"reason", "noise floor " + format(floor * 1e12) +
-                                        " ps is over 1 ps"},
-                           {"error_ps", floor * 1e12}});
+        omitted.push_back({{"arc", type}, {"reason", noise_reason}, {"error_ps", floor_ps}});
       constraints.clear();
     }
     for (const auto &[type, tables] : constraints) {
@@ -1021,9 +1041,7 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
     // Pulse widths
     next("pulse_width");
     if (noisy) {
-      omitted.push_back({{"arc", "min_pulse_width"},
-                         {"reason", "noise floor " + format(floor * 1e12) + " ps is over 1 ps"},
-                         {"error_ps", floor * 1e12}});
+      omitted.push_back({{"arc", "min_pulse_width"}, {"reason", noise_reason}, {"error_ps", floor_ps}});
     } else {
       try {
         RefinedTables pulses = bench.pulseWidthTables();
@@ -1042,6 +1060,9 @@ void Characteriser::characteriseRegister(CellGroup &cell, json &record)
         omitted.push_back({{"arc", "min_pulse_width"},
                            {"reason", error.what()},
                            {"error_ps", error.miss().error() * 1e12}});
+      } catch (const ConstraintSearchError &error) {
+        omitted.push_back(
+          {{"arc", "min_pulse_width"}, {"reason", error.what()}, {"error_ps", bracketPs(error)}});
       }
     }
     stage("pulse_width");

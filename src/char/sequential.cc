@@ -274,13 +274,16 @@ double SequentialCharacteriser::search(TrialKind kind, bool captured, double dat
   SearchLimits limits;
   limits.lowest = lowestOffset(kind, captured, data_slew, clock_slew);
   SearchResult result;
+  std::string where = std::string(trialKindName(kind)) + " search with Q to " +
+                      (captured ? "1" : "0") + " at data transition " +
+                      picoseconds(data_slew) + ", clock transition " + picoseconds(clock_slew) +
+                      ": ";
   try {
     result = searchBoundary(trial, scoreTarget(reference), guess, width, limits);
+  } catch (const SearchError &error) {
+    throw ConstraintSearchError(where + error.what(), error.bracket());
   } catch (const std::runtime_error &error) {
-    throw MeasureError(std::string(trialKindName(kind)) + " search with Q to " +
-                       (captured ? "1" : "0") + " at data transition " +
-                       picoseconds(data_slew) + ", clock transition " +
-                       picoseconds(clock_slew) + ": " + error.what());
+    throw MeasureError(where + error.what());
   }
   searches_.push_back({trialKindName(kind), captured, data_slew, clock_slew, result.boundary,
                        result.trials});

@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "char/constraint.h"
+#include "char/measure.h"
 #include "char/refine.h"
 #include "char/register.h"
 #include "liberty/header.h"
@@ -42,6 +43,22 @@ struct SequentialSetup
 };
 
 
+
+// A constraint search that did not resolve its boundary; bracket as in
+// SearchError
+class ConstraintSearchError : public MeasureError
+{
+public:
+  ConstraintSearchError(const std::string &what, double bracket) :
+    MeasureError(what),
+    bracket_(bracket)
+  {
+  }
+  double bracket() const { return bracket_; }
+
+private:
+  double bracket_;
+};
 
 struct SearchRecord
 {
