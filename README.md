@@ -7,8 +7,10 @@ registered datapath latch wrong values when Vdd is lowered under a fixed
 clock, after the bit-level history-based error model. This release holds the
 characteriser and its first library set, the cells of the datapath list
 (inv_1, buf_1, nand2_1, nor2_1, xor2_1, xnor2_1, maj3_1, a21oi_1, o21ai_0
-and the register dfxtp_1) at tt_025C_1v80 and tt_025C_1v40, the registered
-adder and XOR unit mapped onto it, and the operand trace generators. What is not built yet is listed in signoff/pending.
+and the register dfxtp_1) at tt_025C_1v80 and, built outside CI, at every
+step of the 25 C ladder down to 0.40 V, the Vmin probe that finds the
+ladders, the registered adder and XOR unit mapped onto it, and the operand
+trace generators. What is not built yet is listed in signoff/pending.
 
 The characteriser is a C++17 program, `acvex`, linked against libngspice
 through its shared API. Each job loads the sky130A tt models once, derives the
@@ -86,6 +88,17 @@ outside CI by the commands below, and its report is kept in doc/results.
 make datapath DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40"
 make test DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40"
 signoff run signoff/datapath_1v40.toml
+```
+
+The set on the 25 C ladder, from 1.80 V down to the Vmin that `make probe`
+finds, is built and signed off the same way (Section 9), with its report
+Datapath Set on the 25 C Ladder in doc/results:
+
+```
+make probe
+make datapath map DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v70 ... tt_025C_0v40" \
+     DATAPATH_SIGNOFF=datapath_ladder K_ESTIMATES=build/probe/k.csv
+signoff run signoff/datapath_ladder.toml
 ```
 
 ## 4. Layout

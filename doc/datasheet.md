@@ -262,7 +262,10 @@ at 25 C and 125 C, where a 25 C period is 1.1 s to 1.4 s. The -40 C ladder
 ends where k can no longer be measured, not where a register was seen to
 fail, which stands in signoff/pending. CI runs the probe for dfxtp_1 at
 tt_025C_0v60 alone (`make probe-ci`, within `make test`), where the ladder
-run passed it.
+run passed it. The datapath set on the 25 C ladder is reported in Datapath
+Set on the 25 C Ladder (doc/results): it is written at the 15 steps down to
+tt_025C_0v40, and at the 25 C Vmin, tt_025C_0v30, most cells' outputs do
+not start at their rails, so no library is written there.
 
 ## 4. Cells and arcs
 
@@ -1012,6 +1015,48 @@ transients. Its chain took 2 / 8,480 / 1.3 s and its CPU was 1,022.0 s,
 | Pin charge | Clock to output | Setup | Hold | Noise floor | Pulse width |
 |---|---|---|---|---|---|
 | 2 / 367 / 0.1 s | 215 / 247,870 / 78.1 s | 1,948 / 1,162,215 / 395.7 s | 1,833 / 1,238,383 / 409.5 s | 30 / 44,216 / 14.2 s | 475 / 389,716 / 124.5 s |
+
+### 8.7.2 Cost against k and the full library's budget
+
+The 25 C ladder run of 2026-12-21 (report Datapath Set on the 25 C Ladder,
+in doc/results) characterised the datapath set at the 16 steps from
+tt_025C_1v80 to tt_025C_0v30. Its CPU by cell and step is given below
+against k, measured while more jobs ran than the machine has cores, so
+above a quiet run's (dfxtp_1 at tt_025C_1v80: 696 s against 491 s in the
+quiet CI run). The nine combinational cells are summed in one column.
+
+| Step         | k          | Combinational cells | dfxtp_1  |
+|--------------|------------|---------------------|----------|
+| tt_025C_1v80 | 1.00       | 304 s               | 696 s    |
+| tt_025C_1v60 | 1.26       | 267 s               | 837 s    |
+| tt_025C_1v40 | 1.79       | 268 s               | 1,605 s  |
+| tt_025C_1v20 | 3.18       | 305 s               | 2,578 s  |
+| tt_025C_1v00 | 9.65       | 382 s               | 1,640 s  |
+| tt_025C_0v90 | 26.1       | 468 s               | 2,845 s  |
+| tt_025C_0v80 | 99.8       | 531 s               | 1,525 s  |
+| tt_025C_0v60 | 2,345      | 525 s               | 2,256 s  |
+| tt_025C_0v40 | 196,594    | 636 s               | 254 s    |
+
+A combinational cell stays within 2.6 times its nominal CPU down to
+tt_025C_0v40, close to the plan's 2.5 times. dfxtp_1 costs up to 4.1
+times its nominal CPU, but below tt_025C_1v80 it writes only its CLK-to-Q
+tables, because its noise floor grows with k (Section 5.2 and the
+report).
+
+The full library is 15 cells (the nine combinational cells and the six
+registers of cells/registers.csv) at the 46 corners of the three ladders
+that the probe found (14 at -40 C, 16 at 25 C and 16 at 125 C, Section
+3.1). Taking each corner's CPU from the 25 C step of the nearest k (in log
+k), the combinational cells take 18,545 s (5.2 h) and dfxtp_1 72,304 s
+(20.1 h). The other five registers have not run; counted at dfxtp_1's cost
+times their constraint arcs over dfxtp_1's three (dfrtp_2 and edfxtp_1
+5/3, sdfxtp_1 7/3, dlxtp_1 and dlclkp_1 1 each, 8.67 in all), the
+registers take 174 h, and the full library about 179 h of CPU, 22 h on 8
+cores, against the plan's 60 h and 8 h. The registers' constraint searches
+set the budget, most of them at corners whose constraint arcs are then left
+out; the full library does not fit the plan's one temperature a session
+until they cost less or stop where the noise floor already rules their
+arcs out.
 
 ## 9. Operand traces
 
