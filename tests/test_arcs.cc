@@ -184,3 +184,84 @@ TEST(CellArcs, SideStatesAreExactlyTheSensitisingStates)
     EXPECT_EQ(sensitising, arcs.size()) << name;
   }
 }
+
+// ---------------------------------------------------------------------------
+// Setup and hold conditions of the scan and enable registers
+
+namespace {
+
+// Under each condition, for every value of the dropped variables, the next
+// state follows the pin; and every assignment where it follows the pin
+// meets one condition of that pin.
+void expectConditionsMatch(const BoolFunction &next_state, const std::string &state,
+                           const std::vector<ConstraintCondition> &conditions)
+{
+  std::vector<std::string> variables = next_state.variables();
+  size_t count = variables.size();
+  for (unsigned long code = 0; code < (1ul << count); ++code) {
+    std::map<std::string, bool> values;
+    for (size_t i = 0; i < count; ++i)
+      values[variables[i]] = (code >> i) & 1ul;
+    for (const std::string &pin : variables) {
+      if (pin == state)
+        continue;
+      std::map<std::string, bool> low = values, high = values;
+      low[pin] = false;
+      high[pin] = true;
+      bool follows = next_state.evaluate(low) != next_state.evaluate(high);
+      bool met = false;
+      for (const ConstraintCondition &condition : conditions) {
+        if (condition.pin != pin)
+          continue;
+        bool all = true;
+        for (const auto &[side, level] : condition.side)
+          all = all && values.at(side) == level;
+        met = met || all;
+      }
+      EXPECT_EQ(follows, met) << pin << " at code " << code;
+    }
+  }
+}
+
+// Conditions of a committed register template, each checked against its
+// next_state
+std::vector<ConstraintCondition> templateConditions(const std::string &name)
+{
+  CellTemplate cell = CellTemplate::readFile(sourcePath("cells/" + name + ".lib"));
+  BoolFunction next_state(cell.ff.next_state);
+  std::vector<ConstraintCondition> conditions = constraintConditions(next_state, cell.ff.state);
+  expectConditionsMatch(next_state, cell.ff.state, conditions);
+  return conditions;
+}
+
+} // namespace
+
+TEST(ConstraintConditions, ScanAndEnableRegisters)
+{
+  auto listed = [](const std::vector<ConstraintCondition> &conditions) {
+    std::vector<std::string> text;
+    for (const ConstraintCondition &condition : conditions)
+      text.push_back(condition.pin + " when " + condition.when());
+    return text;
+  };
+  std::vector<ConstraintCondition> scan = templateConditions("sdfxtp_1");
+  EXPECT_EQ(listed(scan), (std::vector<std::string>{"D when !SCE", "SCD when SCE",
+                                                    "SCE when !D&SCD", "SCE when D&!SCD"}));
+  ASSERT_FALSE(scan.empty());
+  EXPECT_EQ(scan[0].sdfCond(), "SCE == 1'b0");
+  // The enable register's conditions name its state
+  EXPECT_EQ(listed(templateConditions("edfxtp_1")),
+            (std::vector<std::string>{"D when DE", "DE when !D&IQ", "DE when D&!IQ"}));
+}
+
+TEST(ConstraintConditions, PlainAndClearRegistersHaveNoSide)
+{
+  for (const char *name : {"dfxtp_1", "dfrtp_2"}) {
+    std::vector<ConstraintCondition> conditions = templateConditions(name);
+    ASSERT_EQ(conditions.size(), 1u) << name;
+    EXPECT_EQ(conditions[0].pin, "D");
+    EXPECT_EQ(conditions[0].when(), "");
+  }
+  // A next state of the state alone has no data pin
+  EXPECT_THROW(constraintConditions(BoolFunction("IQ"), "IQ"), FunctionError);
+}

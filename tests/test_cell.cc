@@ -29,7 +29,8 @@ TEST(CellTemplate, Xor2)
 
 TEST(CellTemplate, EveryCommittedTemplateReads)
 {
-  for (const char *name : {"inv_1", "buf_1", "nand2_1", "xor2_1", "dfxtp_1"})
+  for (const char *name : {"inv_1", "buf_1", "nand2_1", "xor2_1", "dfxtp_1", "dfrtp_2",
+                           "sdfxtp_1", "edfxtp_1"})
     EXPECT_NO_THROW(CellTemplate::readFile(sourcePath(std::string("cells/") + name + ".lib"))) << name;
 }
 
@@ -72,16 +73,32 @@ TEST(CellTemplate, Dfxtp1)
   EXPECT_EQ(cell.supply("pwell").name, "VNB");
 }
 
-// The template names exactly the ports of the kit's subckt
-TEST(CellTemplate, Dfxtp1PortsMatchTheKit)
+// Each register template names exactly the ports of the kit's subckt
+TEST(CellTemplate, RegisterPortsMatchTheKit)
 {
-  CellTemplate cell = CellTemplate::readFile(sourcePath("cells/dfxtp_1.lib"));
-  std::vector<std::string> names = cell.inputs;
-  for (const SupplyPin &supply : cell.supplies)
-    names.push_back(supply.name);
-  for (const OutputPin &output : cell.outputs)
-    names.push_back(output.name);
-  EXPECT_EQ(readSubcktPorts(kitPath("spice", "sky130_fd_sc_hd.spice"), cell.name), names);
+  for (const char *name : {"dfxtp_1", "dfrtp_2", "sdfxtp_1", "edfxtp_1"}) {
+    CellTemplate cell = CellTemplate::readFile(sourcePath(std::string("cells/") + name + ".lib"));
+    std::vector<std::string> names = cell.inputs;
+    for (const SupplyPin &supply : cell.supplies)
+      names.push_back(supply.name);
+    for (const OutputPin &output : cell.outputs)
+      names.push_back(output.name);
+    EXPECT_EQ(readSubcktPorts(kitPath("spice", "sky130_fd_sc_hd.spice"), cell.name), names)
+      << name;
+  }
+}
+
+TEST(CellTemplate, ClearScanAndEnableRegisters)
+{
+  CellTemplate clear = CellTemplate::readFile(sourcePath("cells/dfrtp_2.lib"));
+  EXPECT_EQ(clear.ff.clear, "!RESET_B");
+  EXPECT_EQ(clear.ff.next_state, "D");
+  CellTemplate scan = CellTemplate::readFile(sourcePath("cells/sdfxtp_1.lib"));
+  EXPECT_TRUE(scan.ff.clear.empty());
+  EXPECT_EQ(scan.inputs, (std::vector<std::string>{"CLK", "D", "SCD", "SCE"}));
+  // The enable register's next state keeps its own state
+  CellTemplate enable = CellTemplate::readFile(sourcePath("cells/edfxtp_1.lib"));
+  EXPECT_EQ(enable.ff.next_state, "(D&DE) | (IQ&!DE)");
 }
 
 // clock : "false" is no clock, and an output may name the inverted state
@@ -129,21 +146,30 @@ TEST(CellTemplate, StateWithoutFfFails)
   }
 }
 
-TEST(CellTemplate, RegisterTextErrors)
+namespace {
+
+// Error text of a register template of supplies, CLK, D and `more` inputs,
+// then `body`; empty where it reads
+std::string registerTextMessage(const std::string &more, const std::string &body)
 {
   std::string head = "cell (c_1) { pg_pin (VGND) { pg_type : primary_ground; }\n"
                      "pg_pin (VNB) { pg_type : pwell; } pg_pin (VPB) { pg_type : nwell; }\n"
                      "pg_pin (VPWR) { pg_type : primary_power; }\n"
                      "pin (CLK) { direction : input; clock : true; }\n"
-                     "pin (D) { direction : input; }\n";
-  auto message = [&](const std::string &body) -> std::string {
-    try {
-      CellTemplate::readText(head + body + "}\n", "text.lib");
-    } catch (const CellError &error) {
-      return error.what();
-    }
-    return "";
-  };
+                     "pin (D) { direction : input; }" + more + "\n";
+  try {
+    CellTemplate::readText(head + body + "}\n", "text.lib");
+  } catch (const CellError &error) {
+    return error.what();
+  }
+  return "";
+}
+
+} // namespace
+
+TEST(CellTemplate, RegisterTextErrors)
+{
+  auto message = [](const std::string &body) { return registerTextMessage("", body); };
   std::string good = "ff (IQ, IQ_N) { clocked_on : CLK; next_state : D; }\n"
                      "pin (Q) { direction : output; function : IQ; }\n";
   EXPECT_EQ(message(good), "");
@@ -168,6 +194,28 @@ TEST(CellTemplate, RegisterTextErrors)
   EXPECT_NE(message("ff (IQ, IQ_N) { clocked_on : CLK; next_state : D; }\n"
                     "pin (Q) { direction : output; function : IQ; clock : true; }\n")
               .find("text.lib:7: pin Q is a clock but no input"), std::string::npos);
+}
+
+// A clear pin that the ff group does not name, and a clear that names the
+// clock, the data, no input or garbled text, each fail
+TEST(CellTemplate, ClearTextErrors)
+{
+  auto message = [](const std::string &ff) {
+    return registerTextMessage(" pin (RESET_B) { direction : input; }",
+                               ff + "pin (Q) { direction : output; function : IQ; }\n");
+  };
+  EXPECT_EQ(message("ff (IQ, IQ_N) { clocked_on : CLK; next_state : D; clear : \"!RESET_B\"; }\n"),
+            "");
+  EXPECT_NE(message("ff (IQ, IQ_N) { clocked_on : CLK; next_state : D; }\n")
+              .find("text.lib:6: input RESET_B is named by neither clocked_on, next_state nor "
+                    "clear"),
+            std::string::npos);
+  for (const char *bad : {"!CLK", "!D", "!RST", "\"!RESET_B&\""}) {
+    std::string text = message(std::string("ff (IQ, IQ_N) { clocked_on : CLK; next_state : D; "
+                                           "clear : ") +
+                               (bad[0] == '"' ? bad : std::string("\"") + bad + "\"") + "; }\n");
+    EXPECT_NE(text.find("text.lib:6: ff clear"), std::string::npos) << bad << ": " << text;
+  }
 }
 
 TEST(Netlist, SubcktPorts)

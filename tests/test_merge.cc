@@ -108,7 +108,7 @@ CellGroup flipFlop(const std::string &name, const std::vector<double> &clock_sle
   cell.name = name;
   cell.footprint = "sky130_fd_sc_hd__dfxtp";
   cell.area = 20.0;
-  cell.ff = {"IQ", "IQ_N", "CLK", "D"};
+  cell.ff = {"IQ", "IQ_N", "CLK", "D", ""};
   cell.pg_pins = {{"VGND", "primary_ground", "VNB"}, {"VPWR", "primary_power", "VPB"}};
 
   PinGroup clock = inputPin("CLK", 1.8e-15);
@@ -333,6 +333,14 @@ TEST(Writer, RegisterGroups)
   EXPECT_EQ(between(text, "pin (\"CLK\")", "pin (\"Q\")").find("timing_sense"),
             std::string::npos);
   EXPECT_NE(text.find("timing_sense : \"non_unate\";\n        timing_type : \"rising_edge\";"),
+            std::string::npos);
+
+  // A clear follows next_state in the ff group
+  CellGroup cleared = flipFlop("cell_r_2", {10e-12, 100e-12}, {20e-12, 200e-12});
+  cleared.ff.clear = "!RESET_B";
+  std::vector<TableTemplate> cleared_templates;
+  EXPECT_NE(writeCellGroup(cleared, header, cleared_templates)
+              .find("      next_state : \"D\";\n      clear : \"!RESET_B\";\n    }\n"),
             std::string::npos);
 
   ASSERT_EQ(templates.size(), 3u);

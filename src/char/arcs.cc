@@ -42,6 +42,22 @@ CombinationalArc::sdfCond() const
   return condition;
 }
 
+std::string
+ConstraintCondition::when() const
+{
+  CombinationalArc arc;
+  arc.side_state = side;
+  return arc.when();
+}
+
+std::string
+ConstraintCondition::sdfCond() const
+{
+  CombinationalArc arc;
+  arc.side_state = side;
+  return arc.sdfCond();
+}
+
 // ----------------------------------------------------------------------------
 
 std::vector<CombinationalArc>
@@ -93,6 +109,50 @@ deriveArcs(const std::string &output, const BoolFunction &function,
     }
   }
   return arcs;
+}
+
+std::vector<ConstraintCondition>
+constraintConditions(const BoolFunction &next_state, const std::string &state)
+{
+  std::vector<std::string> variables = next_state.variables();
+  std::sort(variables.begin(), variables.end());
+  std::vector<CombinationalArc> arcs = deriveArcs("next_state", next_state, variables);
+  std::vector<ConstraintCondition> conditions;
+  for (const std::string &pin : variables) {
+    if (pin == state)
+      continue;
+    std::vector<std::map<std::string, bool>> sides;
+    for (const CombinationalArc &arc : arcs)
+      if (arc.related_pin == pin)
+        sides.push_back(arc.side_state);
+
+    // A side variable is dropped where flipping it keeps every side
+    // sensitising
+    std::vector<std::string> others;
+    for (const std::string &variable : variables)
+      if (variable != pin)
+        others.push_back(variable);
+    for (const std::string &variable : others) {
+      bool needed = false;
+      for (const auto &side : sides) {
+        std::map<std::string, bool> flipped = side;
+        if (!flipped.count(variable))
+          continue;
+        flipped[variable] = !flipped[variable];
+        needed = needed || std::find(sides.begin(), sides.end(), flipped) == sides.end();
+      }
+      if (!needed)
+        for (auto &side : sides)
+          side.erase(variable);
+    }
+    std::sort(sides.begin(), sides.end());
+    sides.erase(std::unique(sides.begin(), sides.end()), sides.end());
+    for (const auto &side : sides)
+      conditions.push_back({pin, side});
+  }
+  if (conditions.empty())
+    throw FunctionError("next_state \"" + next_state.text() + "\" names no data pin");
+  return conditions;
 }
 
 } // namespace acvex

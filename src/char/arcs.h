@@ -34,4 +34,25 @@ std::vector<CombinationalArc> deriveArcs(const std::string &output,
                                          const BoolFunction &function,
                                          const std::vector<std::string> &inputs);
 
+// A setup and hold condition of one data pin of a register: the side
+// values of the other next_state variables (the ff state among them) under
+// which the next state follows the pin, with every variable that the
+// dependence does not need dropped. sdfxtp_1 gives D when !SCE, SCD when
+// SCE, and SCE when D&!SCD or !D&SCD.
+struct ConstraintCondition
+{
+  std::string pin;
+  std::map<std::string, bool> side;
+
+  std::string when() const;     // "!SCE", empty with no side
+  std::string sdfCond() const;  // "SCE == 1'b0"
+};
+
+// Conditions of every variable of next_state but the ff state, in name
+// order, each pin's conditions in binary order of its side. Throws
+// FunctionError on a next_state of more than 16 variables, or one that
+// names no data pin.
+std::vector<ConstraintCondition> constraintConditions(const BoolFunction &next_state,
+                                                      const std::string &state);
+
 } // namespace acvex

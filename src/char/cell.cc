@@ -93,7 +93,7 @@ CellTemplate CellTemplate::readText(const std::string &text, const std::string &
       throw CellError(where(*ff_group) +
                       "ff needs two distinct names, the state and its inverse");
     cell.ff = {states[0], states[1], attribute(*ff_group, "clocked_on", true),
-               attribute(*ff_group, "next_state", true)};
+               attribute(*ff_group, "next_state", true), attribute(*ff_group, "clear", false)};
   }
 
   // Consistency
@@ -135,15 +135,39 @@ CellTemplate CellTemplate::readText(const std::string &text, const std::string &
     if (!contains(cell.clocks, cell.ff.clocked_on))
       throw CellError(where(*ff_group) + "ff clocked_on " + cell.ff.clocked_on +
                       " is no input marked clock");
+    // next_state names inputs and the state (an enable register keeps it);
+    // clear names inputs other than the clock and the data
+    std::set<std::string> named{cell.ff.clocked_on};
     try {
       BoolFunction next_state(cell.ff.next_state);
-      for (const std::string &variable : next_state.variables())
-        if (!contains(cell.inputs, variable))
+      for (const std::string &variable : next_state.variables()) {
+        if (!contains(cell.inputs, variable) && variable != cell.ff.state)
           throw CellError(where(*ff_group) + "ff next_state names " + variable +
-                          ", which is not an input");
+                          ", which is neither an input nor the ff state");
+        named.insert(variable);
+      }
     } catch (const FunctionError &error) {
       throw CellError(where(*ff_group) + "ff next_state: " + error.what());
     }
+    if (!cell.ff.clear.empty()) {
+      try {
+        BoolFunction clear(cell.ff.clear);
+        for (const std::string &variable : clear.variables()) {
+          if (!contains(cell.inputs, variable) || named.count(variable))
+            throw CellError(where(*ff_group) + "ff clear names " + variable +
+                            ", which is not an input apart from the clock and the data");
+          named.insert(variable);
+        }
+      } catch (const FunctionError &error) {
+        throw CellError(where(*ff_group) + "ff clear: " + error.what());
+      }
+    }
+    // Every input drives the state: a clear pin that the ff group does not
+    // name would be left without arcs
+    for (const std::string &input : cell.inputs)
+      if (!named.count(input))
+        throw CellError(where(*ff_group) + "input " + input +
+                        " is named by neither clocked_on, next_state nor clear");
   }
   for (const char *pg_type : {"primary_power", "primary_ground", "nwell", "pwell"})
     try {

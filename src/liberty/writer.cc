@@ -215,8 +215,10 @@ std::string writeCellGroup(const CellGroup &cell, const LibertyHeader &header,
                                   " needs its inverse, clocked_on and next_state");
     out << "    ff (" << quoted(ff.state) << "," << quoted(ff.state_inverted) << ") {\n"
         << "      clocked_on : " << quoted(ff.clocked_on) << ";\n"
-        << "      next_state : " << quoted(ff.next_state) << ";\n"
-        << "    }\n";
+        << "      next_state : " << quoted(ff.next_state) << ";\n";
+    if (!ff.clear.empty())
+      out << "      clear : " << quoted(ff.clear) << ";\n";
+    out << "    }\n";
   }
 
   for (const PgPinGroup &pg_pin : cell.pg_pins) {

@@ -1,0 +1,21 @@
+/* ============================================================================
+ * edfxtp_1.lib  rising-edge D flip-flop with data enable template
+ * ============================================================================ */
+
+cell ("sky130_fd_sc_hd__edfxtp_1") {
+  ff ("IQ","IQ_N") {
+    clocked_on : "CLK";
+    next_state : "(D&DE) | (IQ&!DE)";
+  }
+  pg_pin ("VGND") { pg_type : "primary_ground"; related_bias_pin : "VNB"; }
+  pg_pin ("VNB")  { pg_type : "pwell"; }
+  pg_pin ("VPB")  { pg_type : "nwell"; }
+  pg_pin ("VPWR") { pg_type : "primary_power"; related_bias_pin : "VPB"; }
+  pin ("CLK") { direction : "input"; clock : "true"; }
+  pin ("D")   { direction : "input"; }
+  pin ("DE")  { direction : "input"; }
+  pin ("Q") {
+    direction : "output";
+    function : "IQ";
+  }
+}

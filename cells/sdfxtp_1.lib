@@ -1,0 +1,22 @@
+/* ============================================================================
+ * sdfxtp_1.lib  rising-edge scan D flip-flop template
+ * ============================================================================ */
+
+cell ("sky130_fd_sc_hd__sdfxtp_1") {
+  ff ("IQ","IQ_N") {
+    clocked_on : "CLK";
+    next_state : "(D&!SCE) | (SCD&SCE)";
+  }
+  pg_pin ("VGND") { pg_type : "primary_ground"; related_bias_pin : "VNB"; }
+  pg_pin ("VNB")  { pg_type : "pwell"; }
+  pg_pin ("VPB")  { pg_type : "nwell"; }
+  pg_pin ("VPWR") { pg_type : "primary_power"; related_bias_pin : "VPB"; }
+  pin ("CLK") { direction : "input"; clock : "true"; }
+  pin ("D")   { direction : "input"; }
+  pin ("SCD") { direction : "input"; }
+  pin ("SCE") { direction : "input"; }
+  pin ("Q") {
+    direction : "output";
+    function : "IQ";
+  }
+}

@@ -278,8 +278,22 @@ function gives there. The arcs of this release are listed in the table below.
 
 A register template also holds one ff group, and its clock input is marked
 `clock : "true"`. The output functions may then name the ff state variables
-(Q of dfxtp_1 has function `IQ`), next_state may name inputs only, and
-clocked_on must name an input marked as a clock.
+(Q of dfxtp_1 has function `IQ`), next_state may name inputs and the ff
+state (edfxtp_1 keeps its state while DE is low), an optional clear names
+inputs other than the clock and the data (`!RESET_B` of dfrtp_2), and
+clocked_on must name an input marked as a clock. Every input must be named
+by clocked_on, next_state or clear, so a clear pin that the ff group does
+not name fails the template.
+
+The templates of dfrtp_2, sdfxtp_1 and edfxtp_1 are written, and their
+setup and hold conditions are derived from next_state like the
+combinational arcs, with every side variable that the dependence does not
+need dropped: sdfxtp_1 gives D when `!SCE`, SCD when `SCE`, and SCE when
+`!D&SCD` and `D&!SCD`; edfxtp_1 gives D when `DE`, and DE when `!D&IQ` and
+`D&!IQ`. Their arcs are not characterised yet, and a job refuses any
+register other than a D flip-flop with one clock and one data pin; they
+stand in signoff/pending. sdfxtp_1's test_cell group is not in its template
+yet.
 
 | Cell     | Output function      | Timing groups (related pin, when, sense)                      |
 |----------|----------------------|---------------------------------------------------------------|
