@@ -201,7 +201,7 @@ lowvdd: $(foreach cell,$(LOWVDD_CELLS),$(BUILD)/lowvdd/$(cell)/summary.json)
 
 # One job a register and temperature walks the ladder down from nominal
 # until a step fails; acvex vmin joins the rows into the ladders.
-PROBE_CELLS := dfxtp_1 dfrtp_2 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_1
+PROBE_CELLS := $(shell awk -F, '!/^\#/ && NF && $$1 != "cell" { print $$1 }' cells/registers.csv)
 PROBE_TEMPS := n40C 025C 125C
 probe_temp   = $(patsubst n%,-%,$(patsubst 0%,%,$(subst C,,$(1))))
 PROBE_INPUTS := cells/registers.csv decks/probe.sp decks/chain.sp decks/cell.sp cells/inv_1.lib \
@@ -222,7 +222,8 @@ $(foreach cell,$(PROBE_CELLS),$(foreach temp,$(PROBE_TEMPS),$(eval $(call probe_
 PROBE_ROWS := $(foreach cell,$(PROBE_CELLS),$(foreach temp,$(PROBE_TEMPS),$(BUILD)/probe/$(cell).$(temp)/probe.csv))
 $(BUILD)/probe/vmin.csv $(BUILD)/corners.mk &: $(PROBE_ROWS) | program
 	$(ACVEX) vmin --registers cells/registers.csv --header $(BUILD)/kit/header.json \
-	  --temperatures -40,25,125 --rows $(subst $(space),$(comma),$(PROBE_ROWS)) \
+	  --temperatures $(subst $(space),$(comma),$(foreach t,$(PROBE_TEMPS),$(call probe_temp,$(t)))) \
+	  --rows $(subst $(space),$(comma),$(PROBE_ROWS)) \
 	  --out $(BUILD)/probe/vmin.csv --corners-mk $(BUILD)/corners.mk
 
 # k of every step that the probe's chains measured, for K_ESTIMATES

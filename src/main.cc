@@ -27,6 +27,7 @@
 #include "liberty/writer.h"
 #include "map/mapcheck.h"
 #include "trace/trace.h"
+#include "util/text.h"
 
 namespace {
 
@@ -262,14 +263,8 @@ double decimalOption(const std::map<std::string, std::string> &options, const st
   auto found = options.find(name);
   if (found == options.end())
     return fallback;
-  size_t used = 0;
   double value = 0.0;
-  try {
-    value = std::stod(found->second, &used);
-  } catch (const std::exception &) {
-    used = 0;
-  }
-  if (used == 0 || used != found->second.size() || !std::isfinite(value))
+  if (!acvex::parseNumber(found->second, value))
     throw UsageError("--" + name + " takes a number, not '" + found->second + "'");
   return value;
 }

@@ -250,34 +250,33 @@ TEST(ProbeOutcome, ClockGateTimesOnlyTheEdgeThatMovesItsOutput)
 // ---------------------------------------------------------------------------
 // Doublings
 
-TEST(ProbeStep, PassesAtTheFourthDoubling)
+// A register that captures from `multiple` first periods on; counts its runs
+std::function<ProbeOutcome(double)> capturesFrom(double multiple, int &runs)
 {
-  std::vector<double> periods;
-  auto run = [&](double p) {
-    periods.push_back(p);
+  return [multiple, &runs](double p) {
+    runs++;
     ProbeOutcome outcome;
-    outcome.passed = p >= 16 * period * 0.999;
-    outcome.reason = outcome.passed ? "" : "slow";
+    outcome.passed = p >= multiple * period * 0.999;
+    outcome.reason = outcome.passed ? "" : "edge 2 (0): slow";
     return outcome;
   };
-  StepOutcome step = probeStep(run, period);
+}
+
+TEST(ProbeStep, PassesAtTheFourthDoubling)
+{
+  int runs = 0;
+  StepOutcome step = probeStep(capturesFrom(16, runs), period);
   EXPECT_TRUE(step.passed);
   EXPECT_EQ(step.doublings, 4);
   EXPECT_NEAR(step.period, 16 * period, 1e-15);
-  EXPECT_EQ(periods.size(), 5u);
+  EXPECT_EQ(runs, 5);
+  EXPECT_TRUE(step.reason.empty());
 }
 
 TEST(ProbeStep, FailsWhenItNeedsAFifthDoubling)
 {
   int runs = 0;
-  auto run = [&](double p) {
-    runs++;
-    ProbeOutcome outcome;
-    outcome.passed = p >= 32 * period * 0.999;
-    outcome.reason = outcome.passed ? "" : "edge 2 (0): slow";
-    return outcome;
-  };
-  StepOutcome step = probeStep(run, period);
+  StepOutcome step = probeStep(capturesFrom(32, runs), period);
   EXPECT_FALSE(step.passed);
   EXPECT_EQ(step.doublings, 4);
   EXPECT_EQ(runs, 5);

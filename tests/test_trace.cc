@@ -10,6 +10,7 @@
 
 #include "paths.h"
 #include "trace/trace.h"
+#include "util/text.h"
 
 using namespace acvex;
 

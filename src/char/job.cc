@@ -72,19 +72,6 @@ public:
   using std::runtime_error::runtime_error;
 };
 
-std::string nodeName(const std::string &pin)
-{
-  std::string name = "p_";
-  for (char c : pin)
-    name += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return name;
-}
-
-std::string sourceName(const std::string &pin)
-{
-  return "v" + nodeName(pin);
-}
-
 std::string loadName(const std::string &pin)
 {
   return "cl_" + nodeName(pin).substr(2);

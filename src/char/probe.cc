@@ -10,23 +10,14 @@
 #include <fstream>
 #include <map>
 #include <set>
-#include <sstream>
 
 #include "char/corner.h"
 #include "char/measure.h"
+#include "util/text.h"
 
 namespace acvex {
 
 namespace {
-
-std::string trim(const std::string &text)
-{
-  size_t first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos)
-    return "";
-  size_t last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
-}
 
 std::vector<std::string> splitFields(const std::string &line, char separator, size_t most)
 {
@@ -53,20 +44,6 @@ bool isName(const std::string &text)
   return true;
 }
 
-// Number parsed whole, finite
-bool parseNumber(const std::string &text, double &value)
-{
-  if (text.empty())
-    return false;
-  size_t used = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception &) {
-    return false;
-  }
-  return used == text.size() && std::isfinite(value);
-}
-
 std::string picoseconds(double seconds)
 {
   char buffer[64];
@@ -74,13 +51,25 @@ std::string picoseconds(double seconds)
   return buffer;
 }
 
-// Lines of a file, numbered, without comments and blank lines
-std::vector<std::pair<int, std::string>> contentLines(const std::string &path)
+// Rows of a CSV file under its header line, each with its place for
+// messages and exactly `count` fields (the last takes any commas left).
+// Comment lines (#) and blank lines are skipped. Throws ProbeError naming
+// the file and line on a missing file, another header or a row of another
+// field count.
+struct CsvRow
+{
+  std::string where;  // path:line:
+  std::vector<std::string> fields;
+};
+
+std::vector<CsvRow> csvRows(const std::string &path, const std::string &header, size_t count,
+                            bool last_takes_commas)
 {
   std::ifstream in(path);
   if (!in)
     throw ProbeError(path + ": cannot read");
-  std::vector<std::pair<int, std::string>> lines;
+  std::vector<CsvRow> rows;
+  bool headed = false;
   std::string line;
   int number = 0;
   while (std::getline(in, line)) {
@@ -88,9 +77,22 @@ std::vector<std::pair<int, std::string>> contentLines(const std::string &path)
     std::string text = trim(line);
     if (text.empty() || text[0] == '#')
       continue;
-    lines.push_back({number, text});
+    if (!headed) {
+      if (text != header)
+        throw ProbeError(path + ": the first line must be " + header);
+      headed = true;
+      continue;
+    }
+    CsvRow row{path + ":" + std::to_string(number) + ": ",
+               splitFields(text, ',', last_takes_commas ? count : 99)};
+    if (row.fields.size() != count)
+      throw ProbeError(row.where + "expected " + std::to_string(count) + " fields, found " +
+                       std::to_string(row.fields.size()));
+    rows.push_back(row);
   }
-  return lines;
+  if (!headed)
+    throw ProbeError(path + ": the first line must be " + header);
+  return rows;
 }
 
 } // namespace
@@ -100,17 +102,10 @@ std::vector<std::pair<int, std::string>> contentLines(const std::string &path)
 
 std::vector<ProbeRegister> readProbeRegisters(const std::string &path)
 {
-  std::vector<std::pair<int, std::string>> lines = contentLines(path);
-  if (lines.empty() || lines.front().second != "cell,clock,data,output,window,held")
-    throw ProbeError(path + ": the first line must be cell,clock,data,output,window,held");
   std::vector<ProbeRegister> list;
   std::set<std::string> cells;
-  for (size_t i = 1; i < lines.size(); i++) {
-    const auto &[number, text] = lines[i];
-    std::string where = path + ":" + std::to_string(number) + ": ";
-    std::vector<std::string> fields = splitFields(text, ',', 99);
-    if (fields.size() != 6)
-      throw ProbeError(where + "expected 6 fields, found " + std::to_string(fields.size()));
+  for (const auto &[where, fields] :
+       csvRows(path, "cell,clock,data,output,window,held", 6, false)) {
     ProbeRegister entry;
     entry.cell = fields[0];
     entry.clock = fields[1];
@@ -308,16 +303,8 @@ std::string probeRowsCsv(const std::vector<ProbeRow> &rows)
 
 std::vector<ProbeRow> readProbeRows(const std::string &path)
 {
-  std::vector<std::pair<int, std::string>> lines = contentLines(path);
-  if (lines.empty() || lines.front().second != rows_header)
-    throw ProbeError(path + ": the first line must be " + rows_header);
   std::vector<ProbeRow> rows;
-  for (size_t i = 1; i < lines.size(); i++) {
-    const auto &[number, text] = lines[i];
-    std::string where = path + ":" + std::to_string(number) + ": ";
-    std::vector<std::string> fields = splitFields(text, ',', 7);
-    if (fields.size() != 7)
-      throw ProbeError(where + "expected 7 fields, found " + std::to_string(fields.size()));
+  for (const auto &[where, fields] : csvRows(path, rows_header, 7, true)) {
     ProbeRow row;
     try {
       row.corner = Corner::parse(fields[0]).name();
@@ -329,10 +316,9 @@ std::vector<ProbeRow> readProbeRows(const std::string &path)
     row.cell = fields[1];
     if (!isName(row.cell))
       throw ProbeError(where + "'" + row.cell + "' is not a cell name");
-    double doublings = 0.0;
+    std::uint64_t doublings = 0;
     if (!parseNumber(fields[2], row.k) || row.k < 0.0 || !parseNumber(fields[3], row.period) ||
-        row.period < 0.0 || !parseNumber(fields[4], doublings) || doublings < 0 ||
-        doublings != std::floor(doublings) || doublings > probe_max_doublings)
+        row.period < 0.0 || !parseWhole(fields[4], probe_max_doublings, doublings))
       throw ProbeError(where + "k, period or doublings is not a number in range");
     row.doublings = static_cast<int>(doublings);
     if (fields[5] != "pass" && fields[5] != "fail")

@@ -32,14 +32,6 @@ namespace {
 
 constexpr double estimate_stages = 12.0;  // first clock-to-output guess, chain stages
 
-std::string node(const std::string &pin)
-{
-  std::string name = "p_";
-  for (char c : pin)
-    name += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return name;
-}
-
 std::string number(double value)
 {
   char buffer[64];
@@ -141,7 +133,7 @@ void runProbe(const ProbeOptions &options)
     if (held != entry.held.end())
       net = held->second ? "vdd" : "0";
     if (port == entry.clock || port == entry.data || port == entry.output)
-      net = node(port);
+      net = nodeName(port);
     if (net.empty())
       throw ProbeError(options.netlist + ": port " + port + " of " + cell +
                        " is neither a supply nor a pin of the register list");
@@ -154,8 +146,8 @@ void runProbe(const ProbeOptions &options)
   for (const auto &[pin, level] : entry.held)
     if (!used.count(pin))
       throw ProbeError(options.netlist + ": " + cell + " has no port " + pin);
-  std::string clock = "v" + node(entry.clock);
-  std::string data = "v" + node(entry.data);
+  std::string clock = sourceName(entry.clock);
+  std::string data = sourceName(entry.data);
   DeckTemplate deck = DeckTemplate::readFile(options.deck);
   std::vector<std::string> lines = deck.fill({
     {"models", options.models},
@@ -163,12 +155,12 @@ void runProbe(const ProbeOptions &options)
     {"netlist", fs::absolute(options.netlist).string()},
     {"dut_ports", dut_ports},
     {"cell", cell},
-    {"input_sources", clock + ' ' + node(entry.clock) + " 0 pwl(0 0 1 0)\n" + data + ' ' +
-                        node(entry.data) + " 0 pwl(0 0 1 0)"},
-    {"output_load", "cl_out " + node(entry.output) + " 0 " + number(probe_load)},
+    {"input_sources", clock + ' ' + nodeName(entry.clock) + " 0 pwl(0 0 1 0)\n" + data + ' ' +
+                        nodeName(entry.data) + " 0 pwl(0 0 1 0)"},
+    {"output_load", "cl_out " + nodeName(entry.output) + " 0 " + number(probe_load)},
     {"vdd", number(header.nom_voltage)},
     {"temperature", number(header.nom_temperature)},
-    {"saves", saveLine({node(entry.output)})},
+    {"saves", saveLine({nodeName(entry.output)})},
   });
   {
     std::ofstream copy(fs::path(options.run_folder) / "probe.sp");
@@ -185,8 +177,8 @@ void runProbe(const ProbeOptions &options)
     session.alterPwl(clock, stimulus.clock);
     session.alterPwl(data, stimulus.data);
     double step = period / probe_steps_a_period;
-    Waveforms wave = session.transient(step, stimulus.stop, step, {node(entry.output)});
-    return probeOutcome(stimulus, wave.time, wave[node(entry.output)], vdd);
+    Waveforms wave = session.transient(step, stimulus.stop, step, {nodeName(entry.output)});
+    return probeOutcome(stimulus, wave.time, wave[nodeName(entry.output)], vdd);
   };
   auto setCorner = [&](double supply, double temperature) {
     vdd = supply;

@@ -13,19 +13,11 @@
 #include <vector>
 
 #include "liberty/reader.h"
+#include "util/text.h"
 
 namespace acvex {
 
 namespace {
-
-std::string trim(const std::string &text)
-{
-  size_t first = text.find_first_not_of(" \t\r\n");
-  if (first == std::string::npos)
-    return "";
-  size_t last = text.find_last_not_of(" \t\r\n");
-  return text.substr(first, last - first + 1);
-}
 
 std::string lower(std::string text)
 {

@@ -4,6 +4,7 @@
 
 #include "spice/deck.h"
 
+#include <cctype>
 #include <fstream>
 #include <sstream>
 
@@ -49,6 +50,19 @@ DeckTemplate::fill(const std::map<std::string, std::string> &fields) const
   while (std::getline(stream, line))
     lines.push_back(line);
   return lines;
+}
+
+std::string nodeName(const std::string &pin)
+{
+  std::string name = "p_";
+  for (char c : pin)
+    name += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return name;
+}
+
+std::string sourceName(const std::string &pin)
+{
+  return "v" + nodeName(pin);
 }
 
 std::string saveLine(const std::vector<std::string> &vectors)

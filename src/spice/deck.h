@@ -34,6 +34,11 @@ private:
   std::string name_;
 };
 
+// Node of a cell pin in the decks (p_ and the pin in lower case), and the
+// source that drives it
+std::string nodeName(const std::string &pin);
+std::string sourceName(const std::string &pin);
+
 // .save line for exactly these vectors.
 std::string saveLine(const std::vector<std::string> &vectors);
 

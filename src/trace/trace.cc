@@ -19,6 +19,8 @@
 #include <set>
 #include <sstream>
 
+#include "util/text.h"
+
 namespace acvex {
 
 namespace {
@@ -262,32 +264,6 @@ double keptShareBound(double keep, int count, int bits)
   if (count < 2 || bits < 1)
     throw TraceError("a kept share bound needs two operations and one bit or more");
   return 3.0 * std::sqrt(keep * (1.0 - keep) / (static_cast<double>(count - 1) * bits));
-}
-
-// ---------------------------------------------------------------------------
-// Numbers
-
-bool parseWhole(const std::string &text, std::uint64_t largest, std::uint64_t &value)
-{
-  if (text.empty() || text.size() > 20 ||
-      !std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isdigit(c); }))
-    return false;
-  errno = 0;
-  char *end = nullptr;
-  unsigned long long parsed = std::strtoull(text.c_str(), &end, 10);
-  if (errno == ERANGE || *end || parsed > largest)
-    return false;
-  value = parsed;
-  return true;
-}
-
-bool parseDecimal(const std::string &text, double &value)
-{
-  static const std::regex decimal("[0-9]+(\\.[0-9]+)?|\\.[0-9]+");
-  if (!std::regex_match(text, decimal))
-    return false;
-  value = std::strtod(text.c_str(), nullptr);
-  return std::isfinite(value);
 }
 
 // ---------------------------------------------------------------------------

@@ -113,15 +113,6 @@ double keptShareBound(double keep, int count, int bits);
 // consecutive pairs
 double keptShare(const std::vector<std::uint64_t> &results, int bits);
 
-// ---------------------------------------------------------------------------
-// Numbers
-
-// A whole number of decimal digits alone, at most `largest`; false on
-// anything else (a sign, a point, a unit, a blank or an overflow).
-bool parseWhole(const std::string &text, std::uint64_t largest, std::uint64_t &value);
-
-// A decimal of digits with at most one point and no exponent or sign.
-bool parseDecimal(const std::string &text, double &value);
 
 // ---------------------------------------------------------------------------
 // Files
