@@ -65,9 +65,12 @@ unit: build
 	cd $(BUILD)/cmake && ctest -L unit --output-on-failure -j $(JOBS)
 
 # Flow checks on the written libraries
+# The plain-deck check of the noise floor's hold search reads the
+# tt_025C_1v40 job, which only a corner list that holds it builds
+FLOW_EXCLUDE := $(if $(filter tt_025C_1v40,$(DATAPATH_CORNERS)),,-E LowSupplyHand)
 check: datapath build
 	$(MAKE) offgrid probe-ci
-	cd $(BUILD)/cmake && ctest -L flow --output-on-failure -j $(JOBS)
+	cd $(BUILD)/cmake && ctest -L flow $(FLOW_EXCLUDE) --output-on-failure -j $(JOBS)
 
 test: unit check
 
@@ -259,7 +262,7 @@ $(OFFGRID_CHECKS): offgrid-%:
 	$(LAUNCH) $(ACVEX) offgrid --cell cells/$(word 1,$(subst ., ,$*)).lib \
 	  --deck decks/register.sp --chain-cell cells/inv_1.lib \
 	  --header $(BUILD)/kit/header.json --corners $(word 2,$(subst ., ,$*)) \
-	  --run $(BUILD)/offgrid/$* --library $(BUILD)/lib/datapath \
+	  --run $(BUILD)/offgrid/$* --library $(BUILD)/lib/datapath --char-run $(BUILD)/run/$* \
 	  --netlist $(BUILD)/netlist/$(KIT)__$(word 1,$(subst ., ,$*)).spice \
 	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice --pending signoff/pending \
 	  --points tests/cases/review_points.txt

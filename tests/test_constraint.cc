@@ -298,7 +298,7 @@ TEST(ConstraintRefine, SplitsOnlyTheIntervalsThatMiss)
   int calls = 0;
   std::vector<double> data{5 * ps, 20 * ps, 40 * ps, 80 * ps};
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
-  RefinedTables tables = refineConstraintTables(data, clock, curvedSetup(&calls), 3 * ps, 8, setup_axes);
+  RefinedTables tables = refineConstraintTables(data, clock, curvedSetup(&calls), 3 * ps, 16, setup_axes);
 
   // Centre error of an interval [a, b] is 0.002 (b - a)^2 / 4 ps on the
   // rise table (half on fall): 0.11 ps at 5-20, 0.2 ps at 20-40 and 0.8 ps
@@ -308,7 +308,7 @@ TEST(ConstraintRefine, SplitsOnlyTheIntervalsThatMiss)
   EXPECT_EQ(tables.tables.at("rise_constraint").index2(), clock);
 
   std::vector<double> wide{5 * ps, 20 * ps, 40 * ps, 160 * ps};
-  RefinedTables refined = refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 8, setup_axes);
+  RefinedTables refined = refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 16, setup_axes);
   // 40-160: 7.2 ps at the centre, then 1.8 ps on each half
   std::vector<double> expected{5 * ps, 20 * ps, 40 * ps, 100 * ps, 160 * ps};
   ASSERT_EQ(refined.index1.size(), expected.size());
@@ -322,7 +322,7 @@ TEST(ConstraintRefine, OneAxisTablesWithAnEmptySecondIndex)
 {
   int calls = 0;
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
-  RefinedTables pulses = refineConstraintTables(clock, {}, curvedSetup(&calls), 3 * ps, 8, pulse_axes);
+  RefinedTables pulses = refineConstraintTables(clock, {}, curvedSetup(&calls), 3 * ps, 16, pulse_axes);
   // 50-150: 5 ps at the centre on rise, then 1.25 ps on each half
   std::vector<double> expected{20 * ps, 50 * ps, 100 * ps, 150 * ps};
   ASSERT_EQ(pulses.index1.size(), expected.size());
@@ -339,7 +339,7 @@ TEST(ConstraintRefine, FailsPastThePointCap)
   std::vector<double> wide{5 * ps, 20 * ps, 40 * ps, 1000 * ps};
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
   try {
-    refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 1, setup_axes);
+    refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 5, setup_axes);
     FAIL() << "no RefineError";
   } catch (const RefineError &error) {
     EXPECT_GT(error.miss().error(), 3 * ps);
@@ -365,7 +365,7 @@ TEST(ConstraintRefine, ClockAxisRefinedLikeTheDataAxis)
   std::vector<double> data{5 * ps, 20 * ps, 40 * ps};
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
   RefinedTables tables =
-    refineConstraintTables(data, clock, curvedInClock(&calls), 3 * ps, 8, setup_axes);
+    refineConstraintTables(data, clock, curvedInClock(&calls), 3 * ps, 16, setup_axes);
   // 50-150: 5 ps at the centre, then 1.25 ps on each half; the data axis is
   // straight and stays
   std::vector<double> expected{20 * ps, 50 * ps, 100 * ps, 150 * ps};
@@ -391,7 +391,7 @@ TEST(ConstraintRefine, ClockMissOnOneDataColumnSplits)
   };
   std::vector<double> data{5 * ps, 20 * ps, 40 * ps};
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
-  RefinedTables tables = refineConstraintTables(data, clock, sampler, 3 * ps, 8, setup_axes);
+  RefinedTables tables = refineConstraintTables(data, clock, sampler, 3 * ps, 16, setup_axes);
   EXPECT_EQ(tables.index1, data);
   ASSERT_EQ(tables.index2.size(), 4u);
   EXPECT_NEAR(tables.index2[2], 100 * ps, 1e-18);
@@ -403,7 +403,7 @@ TEST(ConstraintRefine, MissNamesTheTableAxes)
   int calls = 0;
   std::vector<double> clock{20 * ps, 50 * ps, 1000 * ps};
   try {
-    refineConstraintTables(clock, {}, curvedSetup(&calls), 3 * ps, 1, pulse_axes);
+    refineConstraintTables(clock, {}, curvedSetup(&calls), 3 * ps, 4, pulse_axes);
     FAIL() << "no RefineError";
   } catch (const RefineError &error) {
     std::string message = error.what();
@@ -414,7 +414,7 @@ TEST(ConstraintRefine, MissNamesTheTableAxes)
   std::vector<double> data{5 * ps, 20 * ps};
   std::vector<double> wide_clock{20 * ps, 1000 * ps};
   try {
-    refineConstraintTables(data, wide_clock, curvedInClock(&calls), 3 * ps, 1, setup_axes);
+    refineConstraintTables(data, wide_clock, curvedInClock(&calls), 3 * ps, 3, setup_axes);
     FAIL() << "no RefineError";
   } catch (const RefineError &error) {
     std::string message = error.what();
@@ -648,9 +648,9 @@ TEST(ConstraintRefine, DecidedCentresSplitWhereSearchedCentresDo)
   std::vector<double> wide{5 * ps, 20 * ps, 40 * ps, 160 * ps};
   std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
   RefinedTables searched =
-    refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 8, setup_axes);
+    refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 16, setup_axes);
   RefinedTables decided = refineConstraintTables(
-    wide, clock, curvedSetup(&calls), decidedCurve(curvedSetup(&calls), &decisions), 3 * ps, 8,
+    wide, clock, curvedSetup(&calls), decidedCurve(curvedSetup(&calls), &decisions), 3 * ps, 16,
     setup_axes);
   EXPECT_EQ(decided.index1, searched.index1);
   EXPECT_EQ(decided.index2, searched.index2);
@@ -677,7 +677,7 @@ TEST(ConstraintRefine, CheckerMustGiveEveryTable)
     checks["rise_constraint"].decided_within = true;
     return checks;
   };
-  EXPECT_THROW(refineConstraintTables(data, clock, curvedSetup(&calls), partial, 3 * ps, 8,
+  EXPECT_THROW(refineConstraintTables(data, clock, curvedSetup(&calls), partial, 3 * ps, 16,
                                       setup_axes),
                std::runtime_error);
   CentreChecker extra = [](double, double, const PointValues &) {
@@ -686,7 +686,7 @@ TEST(ConstraintRefine, CheckerMustGiveEveryTable)
       checks[kind].decided_within = true;
     return checks;
   };
-  EXPECT_THROW(refineConstraintTables(data, clock, curvedSetup(&calls), extra, 3 * ps, 8,
+  EXPECT_THROW(refineConstraintTables(data, clock, curvedSetup(&calls), extra, 3 * ps, 16,
                                       setup_axes),
                std::runtime_error);
   // A table that is neither decided nor given a direct value misses
@@ -696,7 +696,7 @@ TEST(ConstraintRefine, CheckerMustGiveEveryTable)
       checks[kind];
     return checks;
   };
-  EXPECT_THROW(refineConstraintTables(data, clock, curvedSetup(&calls), empty, 3 * ps, 1,
+  EXPECT_THROW(refineConstraintTables(data, clock, curvedSetup(&calls), empty, 3 * ps, 3,
                                       setup_axes),
                RefineError);
 }
@@ -710,4 +710,199 @@ TEST(NoiseFloor, LargestOfTheRepeatedSearchesInEitherOrder)
   EXPECT_TRUE(noiseFloorExceeds(largestFloor({small, broken}).floor()));
   EXPECT_TRUE(noiseFloorExceeds(largestFloor({broken, small}).floor()));
   EXPECT_THROW(largestFloor({}), std::invalid_argument);
+}
+
+// Trial step rule
+
+TEST(StepRule, NominalAndLowCorner)
+{
+  StepRule nominal{4.7 * ps, 1.0};
+  EXPECT_DOUBLE_EQ(nominal.ruleStep(0), 4.7 * ps);
+  EXPECT_DOUBLE_EQ(nominal.countStep(), 4.7 * ps / 8);
+  EXPECT_DOUBLE_EQ(nominal.step(0), 4.7 * ps);
+  EXPECT_DOUBLE_EQ(nominal.step(2), 4.7 * ps / 4);
+  EXPECT_EQ(nominal.halvingsAllowed(), 3);
+  EXPECT_DOUBLE_EQ(nominal.pointFactor(0), 1.0);
+  EXPECT_DOUBLE_EQ(nominal.pointFactor(1), 2.0);
+
+  // tt_025C_1v00: the step grows as the square root of k, not as k
+  StepRule low{4.7 * ps, 9.65};
+  EXPECT_NEAR(low.ruleStep(0), 4.7 * ps * std::sqrt(9.65), 1e-18);
+  EXPECT_NEAR(low.countStep(), 4.7 * ps * 9.65 / 8, 1e-18);
+  EXPECT_EQ(low.halvingsAllowed(), 1);
+  EXPECT_NEAR(low.step(1), 0.5 * low.ruleStep(0), 1e-18);
+  EXPECT_NEAR(low.pointFactor(0), std::sqrt(9.65), 1e-12);
+
+  // Where the count binds, the trial takes the step that the count allows
+  StepRule lowest{4.7 * ps, 2345.0};
+  EXPECT_EQ(lowest.halvingsAllowed(), 0);
+  EXPECT_DOUBLE_EQ(lowest.step(0), lowest.countStep());
+  EXPECT_DOUBLE_EQ(lowest.pointFactor(0), 8.0);
+}
+
+TEST(StepRule, CountJustPastItsLimit)
+{
+  // At k = 16 one halving takes the rule's step exactly to the count's
+  StepRule at_limit{5 * ps, 16.0};
+  EXPECT_EQ(at_limit.halvingsAllowed(), 1);
+  StepRule past{5 * ps, 16.01};
+  EXPECT_EQ(past.halvingsAllowed(), 0);
+  EXPECT_LE(past.ruleStep(1), past.countStep());
+}
+
+TEST(StepRule, BadInputs)
+{
+  EXPECT_THROW((StepRule{0.0, 1.0}.step(0)), std::invalid_argument);
+  EXPECT_THROW((StepRule{5 * ps, 0.0}.step(0)), std::invalid_argument);
+  EXPECT_THROW((StepRule{5 * ps, not_a_number}.step(0)), std::invalid_argument);
+  EXPECT_THROW((StepRule{5 * ps, 1.0, 0.0}.step(0)), std::invalid_argument);
+}
+
+TEST(ConstraintPointCap, NominalAndGrowingAsTheRootOfK)
+{
+  EXPECT_EQ(constraintPointCap(1.0), 16);
+  EXPECT_EQ(constraintPointCap(0.99), 15);
+  // 16 sqrt(20) = 71.55
+  EXPECT_EQ(constraintPointCap(20.0), 71);
+  EXPECT_EQ(constraintPointCap(20.25), 72);
+  EXPECT_EQ(constraintPointCap(20.24), 71);
+  EXPECT_THROW(constraintPointCap(0.0), std::invalid_argument);
+  EXPECT_THROW(constraintPointCap(not_a_number), std::invalid_argument);
+}
+
+TEST(SearchCount, FallsWithThePointFactor)
+{
+  EXPECT_EQ(searchCount(1.0), nominal_searches);
+  EXPECT_EQ(searchCount(2.5, 1000), 400);
+  EXPECT_EQ(searchCount(2.501, 1000), 399);
+  EXPECT_EQ(searchCount(8.0, 1000), 125);
+  EXPECT_EQ(searchCount(5000.0, 1000), 1);
+  EXPECT_THROW(searchCount(0.0), std::invalid_argument);
+  EXPECT_THROW(searchCount(1.0, 0), std::invalid_argument);
+}
+
+// Exactly the cap of points on an axis passes, one fewer fails: 40-160
+// splits once at 100 (7.2 ps at the centre, then 1.8 ps)
+TEST(ConstraintRefine, ExactlyTheCapPassesAndOneFewerFails)
+{
+  int calls = 0;
+  std::vector<double> wide{5 * ps, 20 * ps, 40 * ps, 160 * ps};
+  std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
+  RefinedTables tables =
+    refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 5, setup_axes);
+  EXPECT_EQ(tables.index1.size(), 5u);
+  EXPECT_THROW(refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 4, setup_axes),
+               RefineError);
+  // A starting axis over the cap is refused before any sample
+  int before = calls;
+  EXPECT_THROW(refineConstraintTables(wide, clock, curvedSetup(&calls), 3 * ps, 3, setup_axes),
+               std::invalid_argument);
+  EXPECT_EQ(calls, before);
+}
+
+// A sampler that reaches the search count after a miss was measured leaves
+// that miss; one that reaches it first passes the count on
+TEST(ConstraintRefine, SearchCountLeavesTheLastMiss)
+{
+  std::vector<double> wide{5 * ps, 20 * ps, 40 * ps, 160 * ps};
+  std::vector<double> clock{20 * ps, 50 * ps, 150 * ps};
+  int calls = 0;
+  Sampler curve = curvedSetup(&calls);
+  int allowed = 12 + 9 + 4;  // the grid, its data centres and a few more
+  Sampler counted = [&](double x1, double x2) {
+    if (calls >= allowed)
+      throw SearchCountError("count of " + std::to_string(allowed) + " reached");
+    return curve(x1, x2);
+  };
+  try {
+    refineConstraintTables(wide, clock, counted, 3 * ps, 16, setup_axes);
+    FAIL() << "no RefineError";
+  } catch (const RefineError &error) {
+    EXPECT_NEAR(error.miss().error(), 0.002 * 60 * 60 * ps, 1e-15);
+    EXPECT_NE(std::string(error.what()).find("still refining"), std::string::npos);
+  }
+  calls = 0;
+  allowed = 5;
+  EXPECT_THROW(refineConstraintTables(wide, clock, counted, 3 * ps, 16, setup_axes),
+               SearchCountError);
+}
+
+// Noise floor settling
+
+// Two searches whose values move as the square of the step
+std::function<std::vector<double>(double)> squareLaw(double setup_per_ps2, double hold_per_ps2,
+                                                     int *runs)
+{
+  return [=](double step) {
+    (*runs)++;
+    double h = step / ps;
+    return std::vector<double>{(300 + setup_per_ps2 * h * h) * ps,
+                               (-700 + hold_per_ps2 * h * h) * ps};
+  };
+}
+
+TEST(SettleNoiseFloor, UnderTheTargetKeepsTheRuleStep)
+{
+  // 0.75 c h^2 at h = 4 ps: 0.48 ps
+  int runs = 0;
+  FloorSettlement settled = settleNoiseFloor(StepRule{4 * ps, 1.0}, squareLaw(0.04, 0.01, &runs));
+  EXPECT_TRUE(settled.measured);
+  EXPECT_EQ(settled.halvings, 0);
+  EXPECT_DOUBLE_EQ(settled.step, 4 * ps);
+  EXPECT_NEAR(settled.floor(), 0.48 * ps, 1e-18);
+  EXPECT_EQ(runs, 2);
+}
+
+TEST(SettleNoiseFloor, JustOverTheTargetHalvesOnce)
+{
+  // 0.51 ps at 4 ps, then 0.1275 ps at 2 ps
+  int runs = 0;
+  FloorSettlement settled =
+    settleNoiseFloor(StepRule{4 * ps, 1.0}, squareLaw(0.0425, 0.01, &runs));
+  EXPECT_EQ(settled.halvings, 1);
+  EXPECT_DOUBLE_EQ(settled.step, 2 * ps);
+  EXPECT_NEAR(settled.floor(), 0.1275 * ps, 1e-18);
+  EXPECT_EQ(runs, 3);
+}
+
+TEST(SettleNoiseFloor, LargerMoveInEitherOrder)
+{
+  int runs = 0;
+  EXPECT_NEAR(settleNoiseFloor(StepRule{4 * ps, 1.0}, squareLaw(0.04, 0.01, &runs)).floor(),
+              0.48 * ps, 1e-18);
+  EXPECT_NEAR(settleNoiseFloor(StepRule{4 * ps, 1.0}, squareLaw(0.01, 0.04, &runs)).floor(),
+              0.48 * ps, 1e-18);
+  EXPECT_NEAR(settleNoiseFloor(StepRule{4 * ps, 1.0}, squareLaw(-0.04, 0.01, &runs)).floor(),
+              0.48 * ps, 1e-18);
+}
+
+TEST(SettleNoiseFloor, CountStopsTheHalving)
+{
+  // k = 100: the count binds at once, so the floor stays over the target
+  // at the count's step and its halved search takes twice the count
+  int runs = 0;
+  StepRule rule{4 * ps, 100.0};
+  FloorSettlement settled = settleNoiseFloor(rule, squareLaw(0.01, 0.0, &runs));
+  EXPECT_TRUE(settled.measured);
+  EXPECT_EQ(settled.halvings, 0);
+  EXPECT_DOUBLE_EQ(settled.step, rule.countStep());
+  EXPECT_NEAR(settled.floor(), 0.75 * 0.01 * 50 * 50 * ps, 1e-15);
+  EXPECT_TRUE(noiseFloorExceeds(settled.floor()));
+
+  // A halved search held to the trial's own count would pass it
+  FloorSettlement held = settleNoiseFloor(rule, squareLaw(0.01, 0.0, &runs),
+                                          noise_floor_target, 1.0);
+  EXPECT_FALSE(held.measured);
+  EXPECT_TRUE(noiseFloorExceeds(held.floor()));
+  EXPECT_NE(held.reason.find("count"), std::string::npos) << held.reason;
+}
+
+TEST(SettleNoiseFloor, SearchesThatDisagreeInNumberFail)
+{
+  auto uneven = [](double step) {
+    return step > 3 * ps ? std::vector<double>{1 * ps, 2 * ps} : std::vector<double>{1 * ps};
+  };
+  EXPECT_THROW(settleNoiseFloor(StepRule{4 * ps, 1.0}, uneven), std::invalid_argument);
+  auto none = [](double) { return std::vector<double>{}; };
+  EXPECT_THROW(settleNoiseFloor(StepRule{4 * ps, 1.0}, none), std::invalid_argument);
 }

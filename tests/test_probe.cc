@@ -9,6 +9,7 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <limits>
 
 #include "char/probe.h"
 #include "paths.h"
@@ -245,6 +246,29 @@ TEST(ProbeOutcome, ClockGateTimesOnlyTheEdgeThatMovesItsOutput)
   EXPECT_TRUE(outcome.passed) << outcome.reason;
   ASSERT_EQ(outcome.clock_to_output.size(), 1u);
   EXPECT_NEAR(outcome.clock_to_output[0], 3.5 * ns, 0.05 * ns);
+}
+
+// ---------------------------------------------------------------------------
+// Period
+
+TEST(ProbePeriod, TwoThousandDelaysTimesK)
+{
+  // dfxtp_1 at nominal, and k of tt_025C_0v60
+  const double delay = 211.8e-12;
+  EXPECT_EQ(probePeriod(delay, 2345.0), 2000.0 * delay * 2345.0);
+  EXPECT_NEAR(probePeriod(delay, 2345.0), 993.342e-6, 1e-12);
+  EXPECT_EQ(probePeriod(delay, 1.0), 2000.0 * delay);
+  EXPECT_NEAR(probePeriod(250.0e-12, 0.5), 250.0e-9, 1e-21);
+}
+
+TEST(ProbePeriod, DelayOrKNotPositiveAndFiniteFails)
+{
+  const double delay = 211.8e-12;
+  const double infinity = std::numeric_limits<double>::infinity();
+  for (double k : {0.0, -1.0, std::nan(""), infinity})
+    EXPECT_THROW(probePeriod(delay, k), ProbeError) << k;
+  for (double bad : {0.0, -delay, std::nan(""), infinity})
+    EXPECT_THROW(probePeriod(bad, 2345.0), ProbeError) << bad;
 }
 
 // ---------------------------------------------------------------------------

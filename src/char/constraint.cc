@@ -59,6 +59,63 @@ double scoreTarget(double relaxed)
 }
 
 // ---------------------------------------------------------------------------
+// Trial step and counts
+
+void StepRule::check() const
+{
+  for (double value : {nominal_step, k, count_factor})
+    if (!(value > 0.0) || !std::isfinite(value))
+      throw std::invalid_argument("step rule needs a positive nominal step, k and count "
+                                  "factor, not " + picoseconds(nominal_step) + ", " +
+                                  std::to_string(k) + " and " + std::to_string(count_factor));
+}
+
+double StepRule::ruleStep(int halvings) const
+{
+  check();
+  return nominal_step * std::sqrt(k) * std::ldexp(1.0, -halvings);
+}
+
+double StepRule::countStep() const
+{
+  check();
+  return k * nominal_step / count_factor;
+}
+
+double StepRule::step(int halvings) const
+{
+  return std::max(ruleStep(halvings), countStep());
+}
+
+int StepRule::halvingsAllowed() const
+{
+  int halvings = 0;
+  while (ruleStep(halvings + 1) >= countStep())
+    halvings++;
+  return halvings;
+}
+
+double StepRule::pointFactor(int halvings) const
+{
+  return k * nominal_step / step(halvings);
+}
+
+int constraintPointCap(double k)
+{
+  if (!(k > 0.0) || !std::isfinite(k))
+    throw std::invalid_argument("constraint point cap needs a positive k, not " +
+                                std::to_string(k));
+  return static_cast<int>(std::floor(16.0 * std::sqrt(k) + 1e-9));
+}
+
+int searchCount(double point_factor, int nominal)
+{
+  if (!(point_factor > 0.0) || !std::isfinite(point_factor) || nominal < 1)
+    throw std::invalid_argument("search count needs a positive point factor and count");
+  return std::max(1, static_cast<int>(std::floor(nominal / point_factor + 1e-9)));
+}
+
+// ---------------------------------------------------------------------------
 // Bracketing search
 
 SearchResult searchBoundary(const std::function<TrialScore(double offset)> &trial,
@@ -205,7 +262,7 @@ Bracket neighbourBracket(const std::map<double, double> &found, double x, Bracke
 }
 
 RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<double> index2,
-                                     const Sampler &sampler, double bound, int max_added,
+                                     const Sampler &sampler, double bound, int max_points,
                                      const ConstraintAxes &axes)
 {
   CentreChecker searched = [&](double x1, double x2, const PointValues &) {
@@ -215,7 +272,7 @@ RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<dou
     return checks;
   };
   return refineConstraintTables(std::move(index1), std::move(index2), sampler, searched, bound,
-                                max_added, axes);
+                                max_points, axes);
 }
 
 std::optional<bool> boundaryWithin(const std::function<std::optional<bool>(double offset)> &passes,
@@ -260,12 +317,15 @@ largerBoundaryWithin(const std::function<std::optional<bool>(double offset)> &fi
 
 RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<double> index2,
                                      const Sampler &sampler, const CentreChecker &checker,
-                                     double bound, int max_added, const ConstraintAxes &axes)
+                                     double bound, int max_points, const ConstraintAxes &axes)
 {
   if (index1.size() < 2 || index2.size() == 1)
     throw std::invalid_argument("refineConstraintTables: an axis needs two points");
-  const size_t max1 = index1.size() + max_added;
-  const size_t max2 = index2.size() + max_added;
+  if (max_points < 2 || index1.size() > static_cast<size_t>(max_points) ||
+      index2.size() > static_cast<size_t>(max_points))
+    throw std::invalid_argument("refineConstraintTables: a starting axis holds more than " +
+                                std::to_string(max_points) + " points");
+  const size_t max_size = static_cast<size_t>(max_points);
   const bool two_axes = !index2.empty();
   RefinedTables result;
   // Checks already counted, and the largest measured error and the tables
@@ -278,13 +338,37 @@ RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<dou
     CentreChecks outcome;
   };
   std::map<std::tuple<int, double, double, double>, Checked> checked;
+  std::vector<TableMiss> misses;
+  auto describe = [&](const TableMiss &miss) {
+    std::string where = picoseconds(miss.x1) + " " + axes.variable_1;
+    if (two_axes)
+      where += ", " + picoseconds(miss.x2) + " " + axes.variable_2;
+    return miss.table + " at " + where + " interpolates to " + picoseconds(miss.interpolated) +
+           " against " + picoseconds(miss.direct) + " direct, over " + picoseconds(bound);
+  };
+  // The search count reached while the table still misses leaves the miss
+  // measured last; one reached before any miss is passed on
+  std::vector<TableMiss> earlier_misses;
+  auto countReached = [&](const SearchCountError &error) {
+    const std::vector<TableMiss> &known = misses.empty() ? earlier_misses : misses;
+    if (known.empty())
+      throw;
+    const TableMiss &miss = largestMiss(known);
+    throw RefineError(describe(miss) + ", still refining when " + error.what(), miss);
+  };
   while (true) {
-    result.tables = sampleTables(index1, index2, sampler);
+    try {
+      result.tables = sampleTables(index1, index2, sampler);
+    } catch (const SearchCountError &error) {
+      countReached(error);
+    }
     const std::vector<double> rows = two_axes ? index2 : std::vector<double>{0.0};
 
     // Interval centres of one axis along every point of the other
     std::set<int> split1, split2;
-    std::vector<TableMiss> misses;
+    if (!misses.empty())
+      earlier_misses = misses;
+    misses.clear();
     auto check = [&](int axis, const std::vector<double> &index, size_t interval,
                      double other) {
       double low = index[interval], high = index[interval + 1];
@@ -299,10 +383,14 @@ RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<dou
       auto earlier = checked.find(key);
       if (earlier == checked.end())
         result.checks++;
-      CentreChecks outcome = earlier != checked.end() &&
-                                 earlier->second.interpolated == interpolated
-                               ? earlier->second.outcome
-                               : checker(x1, x2, interpolated);
+      CentreChecks outcome;
+      try {
+        outcome = earlier != checked.end() && earlier->second.interpolated == interpolated
+                    ? earlier->second.outcome
+                    : checker(x1, x2, interpolated);
+      } catch (const SearchCountError &error) {
+        countReached(error);
+      }
       Checked &record = checked[key];
       record = Checked{0.0, 0, interpolated, outcome};
       for (const auto &[kind, check] : outcome)
@@ -358,15 +446,11 @@ RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<dou
     for (auto interval = split2.rbegin(); interval != split2.rend(); ++interval)
       index2 = splitInterval(index2, *interval);
     result.refinements++;
-    if (index1.size() > max1 || index2.size() > max2) {
+    if (index1.size() > max_size || index2.size() > max_size) {
       const TableMiss &miss = largestMiss(misses);
-      std::string where = picoseconds(miss.x1) + " " + axes.variable_1;
-      if (two_axes)
-        where += ", " + picoseconds(miss.x2) + " " + axes.variable_2;
-      throw RefineError(miss.table + " at " + where + " interpolates to " +
-                        picoseconds(miss.interpolated) + " against " +
-                        picoseconds(miss.direct) + " direct, over " + picoseconds(bound) +
-                        " with " + std::to_string(max_added) + " points added", miss);
+      throw RefineError(describe(miss) + " with " + std::to_string(max_points) +
+                          " points on an axis",
+                        miss);
     }
   }
 }
@@ -401,6 +485,47 @@ const NoiseFloor &largestFloor(const std::vector<NoiseFloor> &floors)
 bool noiseFloorExceeds(double floor, double limit)
 {
   return !std::isfinite(floor) || floor > limit;
+}
+
+double FloorSettlement::floor() const
+{
+  if (!measured || floors.empty())
+    return std::numeric_limits<double>::infinity();
+  return largestFloor(floors).floor();
+}
+
+FloorSettlement settleNoiseFloor(const StepRule &rule,
+                                 const std::function<std::vector<double>(double step)> &searches,
+                                 double target, double halved_count)
+{
+  if (!(halved_count > 0.0) || !(target > 0.0))
+    throw std::invalid_argument("noise floor needs a positive target and halved count");
+  FloorSettlement result;
+  result.step = rule.step(0);
+  std::vector<double> first = searches(result.step);
+  while (true) {
+    double halved_step = 0.5 * result.step;
+    if (halved_step < rule.countStep() / halved_count) {
+      result.reason = "the halved search at " + picoseconds(halved_step) +
+                      " would take more than " + std::to_string(halved_count) +
+                      " times the trial's count of time points (step " +
+                      picoseconds(rule.countStep()) + ")";
+      return result;
+    }
+    std::vector<double> halved = searches(halved_step);
+    if (halved.size() != first.size() || first.empty())
+      throw std::invalid_argument("noise floor searches gave " + std::to_string(first.size()) +
+                                  " and " + std::to_string(halved.size()) + " values");
+    result.floors.clear();
+    for (size_t i = 0; i < first.size(); i++)
+      result.floors.push_back({first[i], halved[i]});
+    result.measured = true;
+    if (!(result.floor() > target) || result.halvings >= rule.halvingsAllowed())
+      return result;
+    result.halvings++;
+    result.step = rule.step(result.halvings);
+    first = halved;
+  }
 }
 
 // ---------------------------------------------------------------------------

@@ -20,6 +20,8 @@ namespace acvex {
 constexpr double push_out_limit = 1.10;      // of the relaxed clock-to-output
 constexpr double constraint_bound = 3e-12;   // s, tables and the off-grid check
 constexpr double noise_floor_limit = 1e-12;  // s
+constexpr double noise_floor_target = 0.5e-12;  // s, the step is halved down to it
+constexpr double offgrid_resolution = 0.05e-12; // s, off-grid searches
 
 // ---------------------------------------------------------------------------
 // Pass rule
@@ -46,6 +48,53 @@ struct TrialScore
 };
 TrialScore scoreTrial(const TrialOutcome &trial, double relaxed);
 double scoreTarget(double relaxed);
+
+// ---------------------------------------------------------------------------
+// Trial step and counts
+
+// Outer time step of a register trial at a corner. The rule's step grows as
+// the square root of k, because the error of a step h goes roughly as h
+// squared over k, and is halved `halvings` times where the noise floor asks
+// for it. A trial's time points are limited to count_factor times those of
+// the same trial at nominal, whose window is k times shorter, so the step
+// never falls under k nominal_step / count_factor.
+struct StepRule
+{
+  double nominal_step = 0.0;  // s, the rule's step at k = 1
+  double k = 1.0;
+  double count_factor = 8.0;
+
+  // Throws std::invalid_argument on a step, k or factor that is not
+  // positive and finite
+  void check() const;
+  double ruleStep(int halvings) const;
+  double countStep() const;
+  double step(int halvings) const;   // the larger of the two
+  // Halvings that the count allows: the most for which the rule's step is
+  // still at least the count's; 0 where the count binds at once
+  int halvingsAllowed() const;
+  // Time points of a trial at step(halvings) over those at nominal
+  double pointFactor(int halvings) const;
+};
+
+// Points on each axis of a constraint table: 16 at nominal, growing as 16
+// times the square root of k, because the interpolation error of the curved
+// last intervals scales with the constraint. Throws std::invalid_argument
+// on a k that is not positive and finite.
+int constraintPointCap(double k);
+
+// Constraint searches a register may run at one corner: as many time points
+// as nominal_searches searches at nominal, so fewer as the trial's point
+// factor grows. At least one.
+constexpr int nominal_searches = 1000;
+int searchCount(double point_factor, int nominal = nominal_searches);
+
+// The corner's count of constraint searches was reached
+class SearchCountError : public std::runtime_error
+{
+public:
+  using std::runtime_error::runtime_error;
+};
 
 // ---------------------------------------------------------------------------
 // Bracketing search
@@ -157,15 +206,16 @@ using CentreChecker =
 // at a centre, from the interpolated values; a table that it does not give
 // fails. An empty index2 gives one-axis tables over index1, sampled at
 // x2 = 0. Throws RefineError carrying the largest miss, named by the axes'
-// variables, once an axis would hold more than max_added points over its
-// starting index.
+// variables, once an axis would hold more than max_points points, or when
+// the sampler or checker reaches the search count (SearchCountError) after
+// a miss was measured; a count reached before any miss is passed on.
 RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<double> index2,
                                      const Sampler &sampler, const CentreChecker &checker,
-                                     double bound, int max_added, const ConstraintAxes &axes);
+                                     double bound, int max_points, const ConstraintAxes &axes);
 
 // The same with every centre searched by the sampler
 RefinedTables refineConstraintTables(std::vector<double> index1, std::vector<double> index2,
-                                     const Sampler &sampler, double bound, int max_added,
+                                     const Sampler &sampler, double bound, int max_points,
                                      const ConstraintAxes &axes);
 
 // Whether a search's boundary lies within bound of `interpolated`, from a
@@ -197,6 +247,28 @@ NoiseFloor measureNoiseFloor(const std::function<double(double step_scale)> &sea
 const NoiseFloor &largestFloor(const std::vector<NoiseFloor> &floors);
 // True when the floor is over the limit or not finite.
 bool noiseFloorExceeds(double floor, double limit = noise_floor_limit);
+
+// Step of a corner, settled by its noise floor before any constraint table
+struct FloorSettlement
+{
+  int halvings = 0;
+  double step = 0.0;               // s, outer step of the corner's trials
+  std::vector<NoiseFloor> floors;  // of each floor search at that step
+  bool measured = false;
+  std::string reason;              // why the floor is not measured
+  double floor() const;            // the largest; infinite when not measured
+};
+
+// The floor searches run at the rule's step and at half of it; while the
+// largest move is over `target` and the count allows a halving, the step is
+// halved and the halved values become the new first ones. The halved
+// search may take halved_count times a trial's points; one whose step
+// would need more leaves the floor not measured, because a halved search
+// held to the trial's count takes the trial's step and reads a floor of 0.
+// searches(step) gives every floor search's value at that outer step.
+FloorSettlement settleNoiseFloor(const StepRule &rule,
+                                 const std::function<std::vector<double>(double step)> &searches,
+                                 double target = noise_floor_target, double halved_count = 2.0);
 
 // ---------------------------------------------------------------------------
 // Off-grid check

@@ -30,6 +30,7 @@
 #include "char/netlist.h"
 #include "char/offgrid.h"
 #include "char/refine.h"
+#include "char/register_job.h"
 #include "char/sequential.h"
 #include "liberty/header.h"
 #include "liberty/merge.h"
@@ -37,6 +38,7 @@
 #include "liberty/writer.h"
 #include "spice/deck.h"
 #include "spice/session.h"
+#include "util/text.h"
 
 namespace acvex {
 
@@ -63,7 +65,6 @@ constexpr int switching_points = 100;
 constexpr double chain_ramp = 50e-12;        // s, chain input 0-100 %
 constexpr double start_offset = 10e-12;      // s, before the first edge
 constexpr double settle_fraction = 0.01;     // of the rail
-constexpr int guard_sources = 40;            // register deck, step guard
 
 // A point that could not be measured, kept for the failure record.
 class PointError : public std::runtime_error
@@ -72,36 +73,9 @@ public:
   using std::runtime_error::runtime_error;
 };
 
-std::string loadName(const std::string &pin)
-{
-  return "cl_" + nodeName(pin).substr(2);
-}
-
 std::string format(double value)
 {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
-
-// Last bracket of a search that did not resolve, in ps; null where the
-// boundary was never bracketed
-json bracketPs(const ConstraintSearchError &error)
-{
-  return std::isfinite(error.bracket()) ? json(error.bracket() * 1e12) : json(nullptr);
-}
-
-// Grid and check figures of one refined arc, for the job summary
-json tableRecord(const RefinedTables &tables, const char *axis1, const char *axis2)
-{
-  json record{{axis1, tables.index1.size()},
-              {"checks", tables.checks},
-              {"tables_decided_within", tables.decided},
-              {"refinements", tables.refinements},
-              {"largest_check_error_ps", tables.largest_error * 1e12}};
-  if (axis2)
-    record[axis2] = tables.index2.size();
-  return record;
+  return formatNumber(value);
 }
 
 // Output edges seen after the input's rising and falling ramps.
@@ -198,20 +172,13 @@ private:
                                           double slew, double load);
 
   RefinedTables characteriseArc(const CombinationalArc &arc, json &record);
-  SequentialSetup registerSetup();
-  void characteriseRegister(CellGroup &cell, json &record);
-  bool checkRegisterOffgrid(const Corner &corner, json &record);
+  RegisterCorner registerCorner(const Corner &corner);
   std::string arcName(const CombinationalArc &arc) const;
   void writeFragment(const Corner &corner, const CellGroup &cell);
   void writeFailure(const Corner &corner, const std::string &reason);
   void writeSummary(std::chrono::steady_clock::time_point wall_start);
   json stepCheck(const CombinationalArc &arc, const RefinedTables &outcome,
                  const std::map<std::pair<double, double>, PointResult> &points);
-
-  std::string dataPin() const
-  {
-    return cell_.inputs[0] == cell_.clocks.at(0) ? cell_.inputs[1] : cell_.inputs[0];
-  }
 
   double longerRamp(double slew) const
   {
@@ -231,10 +198,12 @@ private:
   std::vector<std::string> chain_deck_;
   std::vector<std::string> cell_deck_;
   std::map<std::string, double> k_estimates_;
+  std::unique_ptr<RegisterJob> register_job_;
 
   // Corner state
   double vdd_ = 0.0;
   double stage_delay_ = 0.0;
+  double nominal_stage_ = 0.0;
   double k_ = 1.0;
   std::vector<double> slew_index_;
   // Cost of each point of the arc being refined, then grid and check sums
@@ -298,11 +267,7 @@ Characteriser::Characteriser(const JobOptions &options) :
     throw std::runtime_error("the off-grid check takes a register; " + cell_.name +
                              " has no ff group");
   if (cell_.isRegister()) {
-    if (cell_.clocks.size() != 1 || cell_.inputs.size() != 2 || cell_.outputs.size() != 1 ||
-        cell_.ff.next_state != dataPin() || cell_.outputs[0].function != cell_.ff.state)
-      throw std::runtime_error(options_.cell_template + ": register " + cell_.name +
-                               " is not a D flip-flop with one clock, one data pin and Q; "
-                               "no other register kind is characterised yet");
+    register_job_ = std::make_unique<RegisterJob>(cell_, header_, options_);
     return;
   }
   for (const OutputPin &output : cell_.outputs) {
@@ -487,7 +452,7 @@ std::vector<std::string> Characteriser::cellDeckLines()
   std::map<std::string, std::string> fields;
   if (cell_.isRegister()) {
     std::string guard;
-    for (int i = 1; i <= guard_sources; i++)
+    for (int i = 1; i <= register_guard_sources; i++)
       guard += "vguard" + std::to_string(i) + " guard" + std::to_string(i) +
                " 0 pwl(0 0 1 0)\nrguard" + std::to_string(i) + " guard" + std::to_string(i) +
                " 0 1meg\n";
@@ -858,280 +823,18 @@ RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc, json &
 // ---------------------------------------------------------------------------
 // Registers
 
-SequentialSetup Characteriser::registerSetup()
+RegisterCorner Characteriser::registerCorner(const Corner &corner)
 {
-  std::string clock = cell_.clocks.at(0);
-  std::string data = dataPin();
-  const OutputPin &output = cell_.outputs.at(0);
-  SequentialSetup setup;
-  setup.session = session_.get();
-  setup.header = header_;
-  setup.vdd = vdd_;
-  setup.stage_delay = stage_delay_;
-  setup.slew_index = slew_index_;
-  setup.load_index = load_index_;
-  setup.clock_index = constraintClockIndex(slew_index_.back());
-  setup.pulse_clock_index = pulseClockIndex(slew_index_.back());
-  setup.constraint_load = load_index_[(load_index_.size() - 1) / 2];
-  setup.step_bound = guardSpacing(options_.constraint_step, k_);
-  setup.retries = options_.retries;
-  setup.settle_doublings = options_.settle_doublings;
-  setup.max_added_points = options_.max_added_points;
-  setup.clock_source = sourceName(clock);
-  setup.data_source = sourceName(data);
-  for (int i = 1; i <= guard_sources; i++)
-    setup.guard_sources.push_back("vguard" + std::to_string(i));
-  setup.output_load = loadName(output.name);
-  setup.clock_node = nodeName(clock);
-  setup.data_node = nodeName(data);
-  setup.output_node = nodeName(output.name);
-  return setup;
-}
-
-// A constraint arc that misses 3 ps within the point cap, or whose
-// searches do not resolve within their trials, or a job whose noise floor
-// is over 1 ps or not measured, leaves its arcs out of the fragment; each
-// is listed in CELL.omitted with its measured error (the last bracket of an
-// unresolved search).
-void Characteriser::characteriseRegister(CellGroup &cell, json &record)
-{
-  std::string clock = cell_.clocks.at(0);
-  std::string data = dataPin();
-  const OutputPin &output = cell_.outputs.at(0);
-  std::string power = cell_.supply("primary_power").name;
-  std::string ground = cell_.supply("primary_ground").name;
-
-  SequentialCharacteriser bench(registerSetup());
-  int transients_before = session_->transientCount();
-  auto stage = [&](const char *name) {
-    record["register_transients"][name] = session_->transientCount() - transients_before;
-    transients_before = session_->transientCount();
-  };
-  auto next = [&](const char *name) { session_->setRunKind(name); };
-  next("pin_charge");
-
-  try {
-    cell.ff = cell_.ff;
-
-    // Input pins
-    double middle_load = load_index_[(load_index_.size() - 1) / 2];
-    PinGroup clock_pin, data_pin;
-    for (PinGroup *pin : {&clock_pin, &data_pin}) {
-      pin->name = pin == &clock_pin ? clock : data;
-      pin->direction = "input";
-      pin->clock = pin == &clock_pin;
-      pin->related_power_pin = power;
-      pin->related_ground_pin = ground;
-      pin->max_transition = slew_index_.back();
-      auto [rise, fall] = bench.pinCharge(sourceName(pin->name),
-                                          sourceName(pin->name) + "#branch", charge_slew,
-                                          middle_load);
-      PinCapacitance charge = largestCapacitance({{rise, fall}});
-      pin->rise_capacitance = charge.rise;
-      pin->fall_capacitance = charge.fall;
-      pin->capacitance = charge.larger();
-      record["capacitance_ff"][pin->name] = {rise * 1e15, fall * 1e15};
-    }
-    stage("capacitance");
-    next("clock_to_output");
-
-    // Clock to Q
-    PinGroup q;
-    q.name = output.name;
-    q.direction = "output";
-    q.function = output.function;
-    q.related_power_pin = power;
-    q.related_ground_pin = ground;
-    q.max_capacitance = load_index_.back();
-    RefinedTables delays = bench.clockToOutput();
-    TimingGroup edge;
-    edge.related_pin = clock;
-    edge.timing_sense = "non_unate";
-    edge.timing_type = "rising_edge";
-    for (const char *kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
-      edge.tables.emplace_back(kind, delays.tables.at(kind));
-    q.timings.push_back(edge);
-    json delay_record = tableRecord(delays, "slew_points", "load_points");
-    delay_record["related_pin"] = clock;
-    delay_record["timing_type"] = "rising_edge";
-    delay_record["largest_check_error_pct"] = delays.largest_error_percent;
-    record["arcs"].push_back(delay_record);
-    stage("clock_to_output");
-
-    // Setup and hold
-    json omitted = json::array();
-    std::map<std::string, RefinedTables> constraints;
-    for (TrialKind kind : {TrialKind::setup, TrialKind::hold}) {
-      std::string type = kind == TrialKind::setup ? "setup_rising" : "hold_rising";
-      next(kind == TrialKind::setup ? "setup" : "hold");
-      try {
-        constraints.emplace(type, bench.constraintTables(kind));
-      } catch (const RefineError &error) {
-        omitted.push_back({{"arc", type},
-                           {"reason", error.what()},
-                           {"error_ps", error.miss().error() * 1e12}});
-      } catch (const ConstraintSearchError &error) {
-        omitted.push_back({{"arc", type}, {"reason", error.what()}, {"error_ps", bracketPs(error)}});
-      }
-      stage(type == "setup_rising" ? "setup" : "hold");
-    }
-
-    // Noise floor, at a point of the setup table and at the slowest point
-    // of the hold table (Q to 1 is its fall_constraint)
-    auto guess = [&](const char *type, const char *table, double data_slew,
-                     double clock_slew) {
-      return constraints.count(type)
-               ? constraints.at(type).tables.at(table).lookup(data_slew, clock_slew)
-               : 0.0;
-    };
-    next("noise_floor");
-    // A floor whose searches do not resolve is not known, and leaves every
-    // constraint arc out like a floor over the limit
-    double floor = std::numeric_limits<double>::infinity();
-    std::string noise_reason;
-    try {
-      std::vector<NoiseFloor> noises = bench.noiseFloorSearches(
-        guess("setup_rising", "rise_constraint", bench.noiseDataSlew(), bench.noiseClockSlew()),
-        guess("hold_rising", "fall_constraint", bench.slowDataSlew(), bench.slowClockSlew()));
-      floor = largestFloor(noises).floor();
-      record["noise_floor_ps"] = floor * 1e12;
-      record["noise_floor_searches_ps"] = json::array();
-      for (const NoiseFloor &noise : noises)
-        record["noise_floor_searches_ps"].push_back({noise.first * 1e12, noise.halved * 1e12});
-      noise_reason = "noise floor " + format(floor * 1e12) + " ps is over 1 ps";
-    } catch (const ConstraintSearchError &error) {
-      record["noise_floor_failure"] = error.what();
-      noise_reason = std::string("noise floor not measured: ") + error.what();
-    }
-    stage("noise_floor");
-    bool noisy = noiseFloorExceeds(floor);
-    json floor_ps = std::isfinite(floor) ? json(floor * 1e12) : json(nullptr);
-    if (noisy) {
-      for (const auto &[type, tables] : constraints)
-        omitted.push_back({{"arc", type}, {"reason", noise_reason}, {"error_ps", floor_ps}});
-      constraints.clear();
-    }
-    for (const auto &[type, tables] : constraints) {
-      TimingGroup timing;
-      timing.related_pin = clock;
-      timing.timing_type = type;
-      for (const char *kind : {"rise_constraint", "fall_constraint"})
-        timing.tables.emplace_back(kind, tables.tables.at(kind));
-      data_pin.timings.push_back(timing);
-      json constraint_record = tableRecord(tables, "data_points", "clock_points");
-      constraint_record["related_pin"] = clock;
-      constraint_record["pin"] = data;
-      constraint_record["timing_type"] = type;
-      record["arcs"].push_back(constraint_record);
-    }
-
-    // Pulse widths
-    next("pulse_width");
-    if (noisy) {
-      omitted.push_back({{"arc", "min_pulse_width"}, {"reason", noise_reason}, {"error_ps", floor_ps}});
-    } else {
-      try {
-        RefinedTables pulses = bench.pulseWidthTables();
-        TimingGroup pulse;
-        pulse.related_pin = clock;
-        pulse.timing_type = "min_pulse_width";
-        for (const char *kind : {"rise_constraint", "fall_constraint"})
-          pulse.tables.emplace_back(kind, pulses.tables.at(kind));
-        clock_pin.timings.push_back(pulse);
-        json pulse_record = tableRecord(pulses, "clock_points", nullptr);
-        pulse_record["related_pin"] = clock;
-        pulse_record["pin"] = clock;
-        pulse_record["timing_type"] = "min_pulse_width";
-        record["arcs"].push_back(pulse_record);
-      } catch (const RefineError &error) {
-        omitted.push_back({{"arc", "min_pulse_width"},
-                           {"reason", error.what()},
-                           {"error_ps", error.miss().error() * 1e12}});
-      } catch (const ConstraintSearchError &error) {
-        omitted.push_back(
-          {{"arc", "min_pulse_width"}, {"reason", error.what()}, {"error_ps", bracketPs(error)}});
-      }
-    }
-    stage("pulse_width");
-
-    cell.pins.push_back(clock_pin);
-    cell.pins.push_back(data_pin);
-    cell.pins.push_back(q);
-    record["omitted"] = omitted;
-    record["trials"] = bench.trials();
-    json searches = json::array();
-    for (const SearchRecord &search : bench.searches())
-      searches.push_back({search.kind, search.captured ? 1 : 0, search.data_slew * 1e12,
-                          search.clock_slew * 1e12, search.value * 1e12, search.trials});
-    record["searches"] = searches;
-  } catch (const RefineError &error) {
-    failed_points_++;
-    throw PointError("clock to " + output.name + ": " + error.what());
-  } catch (const std::runtime_error &error) {
-    failed_points_++;
-    throw PointError(error.what());
-  }
-}
-
-// Direct searches at off-grid points of the corner's written library,
-// against its interpolated tables. Every point is printed; any miss, a
-// missing table or a failed search fails the corner.
-bool Characteriser::checkRegisterOffgrid(const Corner &corner, json &record)
-{
-  std::string clock = cell_.clocks.at(0);
-  std::string library_path =
-    (fs::path(options_.offgrid_library) / (corner.name() + ".lib")).string();
-  std::string title = cell_.name + " at " + corner.name() + " against " + library_path;
-  std::vector<OffgridPoint> points;
-  try {
-    std::unique_ptr<LibertyGroup> library = readLibertyFile(library_path);
-    if (library->value("time_unit") != header_.time_unit)
-      throw OffgridError(library_path + ": time_unit is not the header's " +
-                         header_.time_unit);
-    std::vector<std::string> omitted;
-    for (const char *arc : {"setup_rising", "hold_rising", "min_pulse_width"})
-      if (!options_.pending.empty() &&
-          pendingHasRow(options_.pending,
-                        "acvex:omitted:" + cell_.name + "/" + corner.name() + "/" + arc))
-        omitted.push_back(arc);
-    std::vector<ConstraintEntry> entries = registerConstraints(
-      *library, cell_.name, clock, dataPin(), header_.timeScale(), omitted);
-
-    SequentialCharacteriser bench(registerSetup());
-    DirectSearch search = [&](TrialKind kind, bool captured, double data_slew,
-                              double clock_slew, double guess) {
-      if (kind == TrialKind::pulse_high || kind == TrialKind::pulse_low)
-        return bench.pulseSearch(kind, captured, clock_slew, guess, 4 * constraint_bound);
-      return bench.search(kind, captured, data_slew, clock_slew, guess, 4 * constraint_bound);
-    };
-    std::vector<ReviewPoint> reviews;
-    if (!options_.review_points.empty())
-      reviews = readReviewPoints(options_.review_points);
-    points = checkOffgrid(entries, search, options_.offgrid_seed);
-    for (const OffgridPoint &point :
-         checkReviewPoints(entries, reviews, cell_.name, corner.name(), search))
-      points.push_back(point);
-    record["trials"] = bench.trials();
-  } catch (const std::runtime_error &error) {
-    std::string text = title + "\nFAIL: " + error.what() + "\n";
-    std::fputs(text.c_str(), stdout);
-    record["status"] = "failed";
-    record["failure"] = error.what();
-    return false;
-  }
-
-  std::string text = offgridReport(title, points);
-  std::fputs(text.c_str(), stdout);
-  std::ofstream(fs::path(options_.run_folder) / ("offgrid." + corner.name() + ".txt")) << text;
-  bool passed = offgridPasses(points);
-  record["status"] = passed ? "passed" : "failed";
-  json listed = json::array();
-  for (const OffgridPoint &point : points)
-    listed.push_back({point.table, point.x1 * 1e12, point.x2 * 1e12,
-                      point.table_value * 1e12, point.direct * 1e12, point.error() * 1e12});
-  record["points"] = listed;
-  record["worst_error_ps"] = points.empty() ? 0.0 : worstPoint(points).error() * 1e12;
-  return passed;
+  RegisterCorner measured;
+  measured.session = session_.get();
+  measured.corner = corner;
+  measured.vdd = vdd_;
+  measured.stage_delay = stage_delay_;
+  measured.nominal_stage_delay = nominal_stage_;
+  measured.k = k_;
+  measured.slew_index = slew_index_;
+  measured.load_index = load_index_;
+  return measured;
 }
 
 // ---------------------------------------------------------------------------
@@ -1178,6 +881,7 @@ int Characteriser::run()
   auto wall_start = std::chrono::steady_clock::now();
   json chain = measureChain();
   double nominal_stage = chain.at("nominal_stage_delay_s").get<double>();
+  nominal_stage_ = nominal_stage;
   summary_["cell"] = cell_.name;
   summary_["nominal_stage_delay_ps"] = nominal_stage * 1e12;
   summary_["chain"] = chain;
@@ -1235,7 +939,7 @@ int Characteriser::run()
       load_index_ = geometricIndex(first_load, last_load, load_points);
       current_loads_.clear();
       if (!options_.offgrid_library.empty()) {
-        if (!checkRegisterOffgrid(corner, record))
+        if (!register_job_->checkOffgrid(registerCorner(corner), record))
           failed_corners++;
         record["transients"] = session_->transientCount() - transients_before;
         summary_["corners"].push_back(record);
@@ -1254,7 +958,12 @@ int Characteriser::run()
       std::string power = cell_.supply("primary_power").name;
       std::string ground = cell_.supply("primary_ground").name;
       if (cell_.isRegister()) {
-        characteriseRegister(cell, record);
+        try {
+          register_job_->characterise(registerCorner(corner), cell, record);
+        } catch (const std::runtime_error &error) {
+          failed_points_++;
+          throw PointError(error.what());
+        }
       } else {
         // Input pins
         double middle_load = load_index_[(load_index_.size() - 1) / 2];

@@ -36,6 +36,7 @@ struct JobOptions
   std::string pending;         // signoff/pending, for arcs left out
   std::uint64_t offgrid_seed = 1;
   std::string review_points;   // review draws, checked again beside the seeded points
+  std::string characterisation_run;  // build/run/CELL.CORNER, whose step the check halves
 };
 
 // Runs the job; returns the number of corners at which the cell failed, or

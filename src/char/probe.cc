@@ -245,6 +245,15 @@ ProbeOutcome probeOutcome(const ProbeStimulus &stimulus, const std::vector<doubl
 // ---------------------------------------------------------------------------
 // One ladder step
 
+double probePeriod(double nominal_clock_to_output, double k)
+{
+  if (!(nominal_clock_to_output > 0.0) || !std::isfinite(nominal_clock_to_output) ||
+      !(k > 0.0) || !std::isfinite(k))
+    throw ProbeError("probe period needs a positive clock-to-output and k; clock-to-output " +
+                     picoseconds(nominal_clock_to_output) + ", k " + std::to_string(k));
+  return probe_period_delays * nominal_clock_to_output * k;
+}
+
 StepOutcome probeStep(const std::function<ProbeOutcome(double period)> &run,
                       double first_period, int max_doublings)
 {

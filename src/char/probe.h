@@ -100,6 +100,11 @@ ProbeOutcome probeOutcome(const ProbeStimulus &stimulus, const std::vector<doubl
 // ---------------------------------------------------------------------------
 // One ladder step
 
+// First period of a step: probe_period_delays nominal clock-to-output
+// delays, times the step's k. Throws ProbeError on a delay or k that is not
+// positive and finite.
+double probePeriod(double nominal_clock_to_output, double k);
+
 // A step runs at its first period, then doubles it after a failing run, at
 // most max_doublings times. A run that cannot be decided (ngspice did not
 // converge, a missing vector) fails the step at once and is never a pass.

@@ -221,7 +221,7 @@ void runProbe(const ProbeOptions &options)
       row.k = found->second.at("k").get<double>();
       k = std::max(1.0, row.k);
       setCorner(corner.vdd, corner.temperature);
-      StepOutcome step = probeStep(runAt, probe_period_delays * nominal_delay * row.k);
+      StepOutcome step = probeStep(runAt, probePeriod(nominal_delay, row.k));
       row.period = step.period;
       row.doublings = step.doublings;
       row.passed = step.passed;

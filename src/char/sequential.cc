@@ -24,7 +24,6 @@ constexpr double delay_in_stages = 12.0;     // clock-to-output estimate, chain 
 constexpr double retry_shift = 0.13e-12;     // s, per retry
 constexpr double guard_before = 0.1;         // step guard around each edge, in
 constexpr double guard_after = 0.3;          // clock-to-output estimates
-constexpr double far_steps = 40.0;           // outer step: estimates over this
 constexpr double settled_margin = 0.3;       // estimates past the last input ramp
 
 std::string picoseconds(double seconds)
@@ -35,6 +34,13 @@ std::string picoseconds(double seconds)
 }
 
 } // namespace
+
+double nominalOuterStep(double nominal_stage_delay)
+{
+  if (!(nominal_stage_delay > 0.0) || !std::isfinite(nominal_stage_delay))
+    throw std::invalid_argument("nominal outer step needs a positive stage delay");
+  return delay_in_stages * nominal_stage_delay / outer_steps_nominal;
+}
 
 SequentialCharacteriser::SequentialCharacteriser(const SequentialSetup &setup) :
   setup_(setup),
@@ -51,7 +57,29 @@ SequentialCharacteriser::SequentialCharacteriser(const SequentialSetup &setup) :
       setup_.slew_index.size() < 2)
     throw std::invalid_argument("register characterisation needs a step bound, a stage "
                                 "delay, a constraint load and two-point indexes");
+  rule_ = StepRule{setup_.nominal_step, setup_.k, setup_.count_factor};
+  rule_.check();
   delay_estimate_ = delay_in_stages * setup_.stage_delay;
+}
+
+void SequentialCharacteriser::setHalvings(int halvings)
+{
+  if (halvings < 0 || halvings > rule_.halvingsAllowed())
+    throw std::invalid_argument("register step: " + std::to_string(halvings) +
+                                " halvings, where the count allows " +
+                                std::to_string(rule_.halvingsAllowed()));
+  halvings_ = halvings;
+}
+
+int SequentialCharacteriser::searchLimit() const
+{
+  return searchCount(rule_.pointFactor(halvings_), setup_.nominal_searches);
+}
+
+void SequentialCharacteriser::stage(const char *name)
+{
+  if (setup_.on_stage)
+    setup_.on_stage(name);
 }
 
 double SequentialCharacteriser::ramp(double slew) const
@@ -135,11 +163,11 @@ void SequentialCharacteriser::setGuard(const Pwl &guard, double stop)
 
 TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, double offset,
                                                double data_slew, double clock_slew,
-                                               double load, double step_scale,
+                                               double load, double outer_step,
                                                EdgeTiming *edge)
 {
   setLoad(load);
-  SpiceSession &session = *setup_.session;
+  TransientSimulator &session = *setup_.session;
   // Q's edge: over the whole reach of a relaxed edge, and from the relaxed
   // delay to the pass limit of a constraint trial. A constraint trial runs
   // until two relaxed delays after its last edge, where Q has long failed
@@ -147,7 +175,7 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
   double window = ramp(clock_slew) + 3 * delay_estimate_;
   std::pair<double, double> output_window{0.0, 1.5 * delay_estimate_ + 0.25 * ramp(clock_slew)};
   if (kind != TrialKind::relaxed) {
-    const EdgeTiming &reference = relaxed(captured, clock_slew, load, step_scale);
+    const EdgeTiming &reference = relaxedAt(captured, clock_slew, load, outer_step);
     window = 2 * reference.delay + 2 * reference.slew;
     output_window = {reference.delay - 0.5 * reference.slew,
                      push_out_limit * reference.delay + 0.5 * reference.slew};
@@ -159,14 +187,20 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
                                    retry * retry_shift);
     RegisterStimulus stimulus =
       registerStimulus(kind, captured, offset, timing, thresholds_, setup_.vdd);
-    double step = step_scale * setup_.step_bound * std::pow(0.5, retry);
-    double far_step = std::max(step, step_scale * delay_estimate_ / far_steps);
+    // The guard spacing follows the outer step down from the rule's own,
+    // and a guard no finer than the outer step is left off, because its
+    // corners would only add time points.
+    double step = setup_.step_bound * outer_step / rule_.step(0) * std::pow(0.5, retry);
+    double far_step = outer_step;
+    last_steps_ = {step, far_step};
     session.alterPwl(setup_.clock_source, stimulus.clock);
     session.alterPwl(setup_.data_source, stimulus.data);
     auto windows = edgeWindows(stimulus.edges, guard_before * delay_estimate_,
                                guard_after * delay_estimate_);
     windows.push_back({stimulus.clock_crossing + output_window.first,
                        stimulus.clock_crossing + output_window.second});
+    if (step >= far_step)
+      windows.clear();
     setGuard(stepGuard(windows, step, stimulus.stop), stimulus.stop);
     StopCondition until{setup_.output_node, captured,
                         captured ? (1 - settle_fraction) * setup_.vdd
@@ -192,9 +226,10 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
   };
 
   // A heavy load can leave Q short of its rail when the measured edge
-  // comes, so an unsettled start doubles the phase at that load.
+  // comes, so an unsettled start doubles the phase at that load, at most
+  // settle_doublings times over all trials and retries at that load.
   auto settled = [&](int retry) {
-    for (int doubling = 0;; doubling++) {
+    while (true) {
       try {
         if (kind != TrialKind::relaxed)
           return *attempt(retry, window);
@@ -203,7 +238,7 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
                                              return attempt(retry, trial_window);
                                            });
       } catch (const StartStateError &) {
-        if (doubling >= setup_.settle_doublings)
+        if (phase_scale_[load] >= std::ldexp(1.0, setup_.settle_doublings))
           throw;
         phase_scale_[load] *= 2;
       }
@@ -234,13 +269,19 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
 EdgeTiming SequentialCharacteriser::relaxed(bool captured, double clock_slew, double load,
                                             double step_scale)
 {
-  auto key = std::make_tuple(captured, clock_slew, load, step_scale);
+  return relaxedAt(captured, clock_slew, load, step_scale * trialStep());
+}
+
+EdgeTiming SequentialCharacteriser::relaxedAt(bool captured, double clock_slew, double load,
+                                              double outer_step)
+{
+  auto key = std::make_tuple(captured, clock_slew, load, outer_step);
   auto found = relaxed_.find(key);
   if (found != relaxed_.end())
     return found->second;
   EdgeTiming edge;
   runTrial(TrialKind::relaxed, captured, 0.0, setup_.slew_index.front(), clock_slew, load,
-           step_scale, &edge);
+           outer_step, &edge);
   return relaxed_.emplace(key, edge).first->second;
 }
 
@@ -263,21 +304,41 @@ double SequentialCharacteriser::lowestOffset(TrialKind kind, bool captured, doub
 
 double SequentialCharacteriser::search(TrialKind kind, bool captured, double data_slew,
                                        double clock_slew, double guess, double width,
-                                       double step_scale)
+                                       double step_scale, double resolution)
 {
-  double reference = relaxed(captured, clock_slew, setup_.constraint_load, step_scale).delay;
-  std::function<TrialScore(double)> trial = [&](double offset) {
-    return scoreTrial(runTrial(kind, captured, offset, data_slew, clock_slew,
-                               setup_.constraint_load, step_scale),
-                      reference);
-  };
-  SearchLimits limits;
-  limits.lowest = lowestOffset(kind, captured, data_slew, clock_slew);
-  SearchResult result;
+  return searchAtStep(kind, captured, data_slew, clock_slew, guess, width,
+                      step_scale * trialStep(), resolution);
+}
+
+double SequentialCharacteriser::searchAtStep(TrialKind kind, bool captured, double data_slew,
+                                             double clock_slew, double guess, double width,
+                                             double outer_step, double resolution)
+{
+  auto key = std::make_tuple(static_cast<int>(kind), captured, data_slew, clock_slew,
+                             outer_step, resolution);
+  auto known = found_.find(key);
+  if (known != found_.end())
+    return known->second;
   std::string where = std::string(trialKindName(kind)) + " search with Q to " +
                       (captured ? "1" : "0") + " at data transition " +
                       picoseconds(data_slew) + ", clock transition " + picoseconds(clock_slew) +
                       ": ";
+  if (searches_run_ >= searchLimit())
+    throw SearchCountError(where + "the corner's count of " + std::to_string(searchLimit()) +
+                           " constraint searches is reached");
+  searches_run_++;
+
+  double reference =
+    relaxedAt(captured, clock_slew, setup_.constraint_load, outer_step).delay;
+  std::function<TrialScore(double)> trial = [&](double offset) {
+    return scoreTrial(runTrial(kind, captured, offset, data_slew, clock_slew,
+                               setup_.constraint_load, outer_step),
+                      reference);
+  };
+  SearchLimits limits;
+  limits.resolution = resolution;
+  limits.lowest = lowestOffset(kind, captured, data_slew, clock_slew);
+  SearchResult result;
   try {
     result = searchBoundary(trial, scoreTarget(reference), guess, width, limits);
   } catch (const SearchError &error) {
@@ -287,6 +348,7 @@ double SequentialCharacteriser::search(TrialKind kind, bool captured, double dat
   }
   searches_.push_back({trialKindName(kind), captured, data_slew, clock_slew, result.boundary,
                        result.trials});
+  found_.emplace(key, result.boundary);
   return result.boundary;
 }
 
@@ -298,17 +360,19 @@ std::optional<bool> SequentialCharacteriser::passesAt(TrialKind kind, bool captu
     return std::nullopt;
   double reference = relaxed(captured, clock_slew, setup_.constraint_load).delay;
   return trialPasses(runTrial(kind, captured, offset, data_slew, clock_slew,
-                              setup_.constraint_load, 1.0),
+                              setup_.constraint_load, trialStep()),
                      reference);
 }
 
 // Pulse trials take D at the first data transition, settled long before
 double SequentialCharacteriser::pulseSearch(TrialKind kind, bool captured, double clock_slew,
-                                            double guess, double width)
+                                            double guess, double width, double step_scale,
+                                            double resolution)
 {
   if (kind != TrialKind::pulse_high && kind != TrialKind::pulse_low)
     throw std::invalid_argument("pulse searches are pulse_high or pulse_low");
-  return search(kind, captured, setup_.slew_index.front(), clock_slew, guess, width);
+  return search(kind, captured, setup_.slew_index.front(), clock_slew, guess, width,
+                step_scale, resolution);
 }
 
 RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
@@ -409,7 +473,7 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
   };
   TableAxes axes = tableAxes(kind == TrialKind::setup ? "setup_rising" : "hold_rising");
   return refineConstraintTables(setup_.slew_index, setup_.clock_index, sampler, checker,
-                                constraint_bound, setup_.max_added_points,
+                                constraint_bound, constraintPointCap(setup_.k),
                                 {axes.variable_1, axes.variable_2});
 }
 
@@ -464,23 +528,101 @@ RefinedTables SequentialCharacteriser::pulseWidthTables()
   };
   TableAxes axes = tableAxes("min_pulse_width");
   return refineConstraintTables(setup_.pulse_clock_index, {}, sampler, checker,
-                                constraint_bound, setup_.max_added_points,
+                                constraint_bound, constraintPointCap(setup_.k),
                                 {axes.variable_1, axes.variable_2});
 }
 
-std::vector<NoiseFloor> SequentialCharacteriser::noiseFloorSearches(double setup_guess,
-                                                                   double hold_guess)
+// First brackets of searches that no table value leads: setup a third of
+// the clock-to-output estimate, hold zero, a whole estimate wide
+double SequentialCharacteriser::guessFor(TrialKind kind) const
 {
-  auto repeated = [&](TrialKind kind, double data_slew, double clock_slew, double guess) {
-    return measureNoiseFloor([&](double step_scale) {
-      double found = search(kind, true, data_slew, clock_slew, guess, 4 * constraint_bound,
-                            step_scale);
-      guess = found;
-      return found;
-    });
+  return kind == TrialKind::setup ? 0.3 * delay_estimate_ : 0.0;
+}
+
+std::vector<double> SequentialCharacteriser::noiseFloorSearches(double outer_step)
+{
+  // Each search starts from the value found at the step before, where there
+  // is one
+  static const std::vector<std::tuple<TrialKind, int>> searches{{TrialKind::setup, 0},
+                                                               {TrialKind::hold, 1}};
+  std::vector<double> values;
+  for (const auto &[kind, which] : searches) {
+    double data_slew = which == 0 ? noiseDataSlew() : slowDataSlew();
+    double clock_slew = which == 0 ? noiseClockSlew() : slowClockSlew();
+    double guess = guessFor(kind);
+    double width = delay_estimate_;
+    for (const auto &[key, value] : found_)
+      if (std::get<0>(key) == static_cast<int>(kind) && std::get<1>(key) &&
+          std::get<2>(key) == data_slew && std::get<3>(key) == clock_slew) {
+        guess = value;
+        width = 4 * constraint_bound;
+      }
+    values.push_back(searchAtStep(kind, true, data_slew, clock_slew, guess, width, outer_step,
+                                  SearchLimits{}.resolution));
+  }
+  return values;
+}
+
+FloorSettlement SequentialCharacteriser::settleStep()
+{
+  FloorSettlement settled =
+    settleNoiseFloor(rule_, [&](double step) { return noiseFloorSearches(step); });
+  halvings_ = settled.halvings;
+  return settled;
+}
+
+ConstraintArcs SequentialCharacteriser::constraintArcs()
+{
+  static const char *const arcs[] = {"setup_rising", "hold_rising", "min_pulse_width"};
+  ConstraintArcs result;
+  auto leaveOut = [&](const std::string &arc, const std::string &reason, double error) {
+    result.omitted.push_back({arc, reason, error});
   };
-  return {repeated(TrialKind::setup, noiseDataSlew(), noiseClockSlew(), setup_guess),
-          repeated(TrialKind::hold, slowDataSlew(), slowClockSlew(), hold_guess)};
+  double unknown = std::numeric_limits<double>::quiet_NaN();
+
+  // Noise floor first
+  stage("noise_floor");
+  try {
+    result.floor = settleStep();
+  } catch (const ConstraintSearchError &error) {
+    result.floor_failure = error.what();
+  } catch (const SearchCountError &error) {
+    result.floor_failure = error.what();
+  }
+  double floor = result.floor.floor();
+  if (noiseFloorExceeds(floor)) {
+    std::string reason =
+      !result.floor_failure.empty()
+        ? "noise floor not measured: " + result.floor_failure
+      : !result.floor.measured
+        ? "noise floor not measured: " + result.floor.reason
+        : "noise floor " + picoseconds(floor) + " is over 1 ps at a " +
+            picoseconds(result.floor.step) + " outer step, which the point count allows " +
+            "no further halving of";
+    for (const char *arc : arcs)
+      leaveOut(arc, reason, std::isfinite(floor) ? floor : unknown);
+    return result;
+  }
+
+  // Tables at the settled step
+  auto tables = [&](const char *arc, const std::function<RefinedTables()> &build) {
+    try {
+      result.tables.emplace(arc, build());
+    } catch (const RefineError &error) {
+      leaveOut(arc, error.what(), error.miss().error());
+    } catch (const ConstraintSearchError &error) {
+      leaveOut(arc, error.what(), std::isfinite(error.bracket()) ? error.bracket() : unknown);
+    } catch (const SearchCountError &error) {
+      leaveOut(arc, std::string("no miss measured before ") + error.what(), unknown);
+    }
+  };
+  stage("setup");
+  tables(arcs[0], [&] { return constraintTables(TrialKind::setup); });
+  stage("hold");
+  tables(arcs[1], [&] { return constraintTables(TrialKind::hold); });
+  stage("pulse_width");
+  tables(arcs[2], [&] { return pulseWidthTables(); });
+  return result;
 }
 
 // ---------------------------------------------------------------------------
@@ -509,7 +651,7 @@ std::pair<double, double> SequentialCharacteriser::pinCharge(const std::string &
                                                              const std::string &branch,
                                                              double slew, double load)
 {
-  SpiceSession &session = *setup_.session;
+  TransientSimulator &session = *setup_.session;
   setLoad(load);
   double input_ramp = ramp(slew);
   ChargeWindows windows = chargeWindows(10e-12, input_ramp, setup_.stage_delay);

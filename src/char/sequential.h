@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <functional>
 #include <map>
 #include <optional>
 #include <string>
@@ -19,27 +20,53 @@
 
 namespace acvex {
 
-class SpiceSession;
+class TransientSimulator;
 
 // Sources, nodes and limits of a register deck at one corner
 struct SequentialSetup
 {
-  SpiceSession *session = nullptr;
+  TransientSimulator *session = nullptr;
   LibertyHeader header;
   double vdd = 0.0;
   double stage_delay = 0.0;               // s, inv_1 chain at this corner
+  double k = 1.0;                         // stage delay over nominal
   std::vector<double> slew_index;         // s, delay tables and first data index
   std::vector<double> load_index;         // F
   std::vector<double> clock_index;        // s, constraint related-pin index
   std::vector<double> pulse_clock_index;  // s, first index of the pulse widths
   double constraint_load = 0.0;           // F, on Q during constraint searches
-  double step_bound = 0.0;                // s, time step near the edges
+  double step_bound = 0.0;                // s, guard spacing near the edges
+  double nominal_step = 0.0;              // s, outer step rule at k = 1
+  double count_factor = 8.0;              // trial points over those at nominal
   int retries = 2;
   int settle_doublings = 6;
-  int max_added_points = 8;
+  int max_added_points = 8;               // CLK-to-Q tables
+  int nominal_searches = acvex::nominal_searches;
   std::string clock_source, data_source, output_load;
   std::vector<std::string> guard_sources;  // each takes guard_points_per_source
   std::string clock_node, data_node, output_node;
+  // Called as each stage of the constraint arcs starts (noise_floor, setup,
+  // hold, pulse_width), for the job's cost by kind
+  std::function<void(const char *stage)> on_stage;
+};
+
+// A constraint arc left out of the corner's library, with its measured
+// error (NaN where it is not known)
+struct OmittedArc
+{
+  std::string arc;     // setup_rising, hold_rising, min_pulse_width
+  std::string reason;
+  double error = 0.0;  // s
+};
+
+// Constraint arcs of one corner: the step that the noise floor settled and
+// the tables written or left out
+struct ConstraintArcs
+{
+  FloorSettlement floor;
+  std::string floor_failure;  // a floor search that did not resolve
+  std::map<std::string, RefinedTables> tables;  // by timing_type
+  std::vector<OmittedArc> omitted;
 };
 
 
@@ -70,6 +97,11 @@ struct SearchRecord
   int trials = 0;
 };
 
+// Outer step of the rule at nominal: the twelve-stage clock-to-output
+// estimate over outer_steps_nominal
+constexpr double outer_steps_nominal = 60.0;
+double nominalOuterStep(double nominal_stage_delay);
+
 class SequentialCharacteriser
 {
 public:
@@ -77,6 +109,23 @@ public:
 
   // CLK to Q delay and slew tables, refined like a combinational arc
   RefinedTables clockToOutput();
+
+  // The noise floor first, then, where it is at most 1 ps, the setup, hold
+  // and pulse width tables at the step it settled. An arc that misses 3 ps
+  // within the point cap, whose searches do not resolve or that is still
+  // refining when the search count is reached is left out with its error;
+  // a floor over 1 ps or not measured leaves every arc out and runs no
+  // table search.
+  ConstraintArcs constraintArcs();
+
+  // Settles the corner's step by the noise floor and keeps it for the
+  // trials that follow
+  FloorSettlement settleStep();
+  // Sets the corner's halvings of the rule's step, as a settled job found
+  void setHalvings(int halvings);
+  const StepRule &stepRule() const { return rule_; }
+  double trialStep() const { return rule_.step(halvings_); }
+  int searchLimit() const;
 
   // setup_rising or hold_rising: rise_constraint and fall_constraint over
   // the data transition (refined) and the clock transition
@@ -87,24 +136,27 @@ public:
   RefinedTables pulseWidthTables();
 
   // One search: the boundary offset for Liberty's table entry. step_scale
-  // scales the step guard's spacing and the outer step.
+  // scales the step guard's spacing and the corner's outer step. A search
+  // already run with the same arguments is not run again. Throws
+  // SearchCountError once the corner's count of searches is reached.
   double search(TrialKind kind, bool captured, double data_slew, double clock_slew,
-                double guess, double width, double step_scale = 1.0);
+                double guess, double width, double step_scale = 1.0,
+                double resolution = SearchLimits{}.resolution);
 
   // One pulse width search, D settled at the first data transition
   double pulseSearch(TrialKind kind, bool captured, double clock_slew, double guess,
-                     double width);
+                     double width, double step_scale = 1.0,
+                     double resolution = SearchLimits{}.resolution);
 
   // Whether one trial passes at an offset; nothing where the waveform
   // cannot take the offset
   std::optional<bool> passesAt(TrialKind kind, bool captured, double data_slew,
                                double clock_slew, double offset);
 
-  // Two searches, each at the job's step and at half of it: the setup
-  // search of Q to 1 at the middle data transition and the middle clock
-  // transition, and the hold search of Q to 1 at the last of each, where
-  // both ramps are slowest
-  std::vector<NoiseFloor> noiseFloorSearches(double setup_guess, double hold_guess);
+  // The floor's two searches at an outer step: the setup search of Q to 1
+  // at the middle data transition and the middle clock transition, and the
+  // hold search of Q to 1 at the last of each, where both ramps are slowest
+  std::vector<double> noiseFloorSearches(double outer_step);
   double noiseDataSlew() const { return setup_.slew_index[(setup_.slew_index.size() - 1) / 2]; }
   double noiseClockSlew() const { return setup_.clock_index[setup_.clock_index.size() / 2]; }
   double slowDataSlew() const { return setup_.slew_index.back(); }
@@ -112,6 +164,7 @@ public:
 
   // Relaxed clock-to-output and output slew (cached)
   EdgeTiming relaxed(bool captured, double clock_slew, double load, double step_scale = 1.0);
+  EdgeTiming relaxedAt(bool captured, double clock_slew, double load, double outer_step);
 
   // Charge over swing of an input's rising and falling ramp
   std::pair<double, double> pinCharge(const std::string &source, const std::string &branch,
@@ -119,11 +172,19 @@ public:
 
   int trials() const { return trials_; }
   const std::vector<SearchRecord> &searches() const { return searches_; }
+  // Guard spacing and outer step of the last trial run
+  std::pair<double, double> lastSteps() const { return last_steps_; }
 
 private:
   TrialOutcome runTrial(TrialKind kind, bool captured, double offset, double data_slew,
                         double clock_slew, double load, double step_scale,
                         EdgeTiming *edge = nullptr);
+  // Search at an outer step given in seconds, the guard spacing following
+  // it from the corner's
+  double searchAtStep(TrialKind kind, bool captured, double data_slew, double clock_slew,
+                      double guess, double width, double outer_step, double resolution);
+  double guessFor(TrialKind kind) const;
+  void stage(const char *name);
   void setLoad(double load);
   void setGuard(const Pwl &guard, double stop);
   double ramp(double slew) const;
@@ -135,9 +196,17 @@ private:
 
   SequentialSetup setup_;
   Thresholds thresholds_;
+  StepRule rule_;
+  int halvings_ = 0;
   double current_load_ = -1.0;
   double delay_estimate_ = 0.0;   // relaxed clock-to-output, for windows
+  std::pair<double, double> last_steps_{0.0, 0.0};
+  // Relaxed edges by stored value, clock transition, load and outer step
   std::map<std::tuple<bool, double, double, double>, EdgeTiming> relaxed_;
+  // Searches run, by kind, stored value, transitions, outer step and
+  // resolution
+  std::map<std::tuple<int, bool, double, double, double, double>, double> found_;
+  int searches_run_ = 0;
   std::map<double, double> phase_scale_;  // by load
   std::vector<SearchRecord> searches_;
   int trials_ = 0;

@@ -65,6 +65,11 @@ std::string sourceName(const std::string &pin)
   return "v" + nodeName(pin);
 }
 
+std::string loadName(const std::string &pin)
+{
+  return "cl_" + nodeName(pin).substr(2);
+}
+
 std::string saveLine(const std::vector<std::string> &vectors)
 {
   if (vectors.empty())

@@ -38,6 +38,8 @@ private:
 // source that drives it
 std::string nodeName(const std::string &pin);
 std::string sourceName(const std::string &pin);
+// Load capacitor on an output pin (cl_ and the pin in lower case)
+std::string loadName(const std::string &pin);
 
 // .save line for exactly these vectors.
 std::string saveLine(const std::vector<std::string> &vectors);

@@ -58,41 +58,64 @@ struct RunCost
   double seconds = 0.0;
 };
 
-class SpiceSession
+// What a register bench asks of its simulator: source and load changes and
+// transients. SpiceSession is the product's; the unit tests give a
+// behavioural register.
+class TransientSimulator
+{
+public:
+  virtual ~TransientSimulator() = default;
+
+  // Runs one control command; throws SpiceError on error text.
+  virtual void command(const std::string &text) = 0;
+  virtual void alterValue(const std::string &device, double value) = 0;
+  // Piecewise-linear source, as time and value pairs; throws SpiceError on a
+  // command longer than longest_vector_command
+  virtual void alterPwl(const std::string &source,
+                        const std::vector<std::pair<double, double>> &points) = 0;
+  // Spreads a step guard's corners (after a first one at time 0) over the
+  // sources in order, at most guard_points_per_source each, and leaves the
+  // others flat to 2 stop. Throws SpiceError when they do not fit.
+  virtual void alterGuard(const std::vector<std::string> &sources,
+                          const std::vector<std::pair<double, double>> &corners,
+                          double stop) = 0;
+
+  // .tran with the given maximum step; the result must reach stop_time, or
+  // with `until` stop early where its condition holds at the last point.
+  virtual Waveforms transient(double step, double stop_time, double max_step,
+                              const std::vector<std::string> &names,
+                              const StopCondition *until = nullptr) = 0;
+};
+
+class SpiceSession : public TransientSimulator
 {
 public:
   explicit SpiceSession(const std::string &log_path = "");
-  ~SpiceSession();
+  ~SpiceSession() override;
   SpiceSession(const SpiceSession &) = delete;
   SpiceSession &operator=(const SpiceSession &) = delete;
 
   // Loads a deck given line by line (title first, .end last).
   void load(const std::vector<std::string> &deck);
-  // Runs one control command; throws SpiceError on error text.
-  void command(const std::string &text);
+  void command(const std::string &text) override;
 
-  void alterValue(const std::string &device, double value);
+  void alterValue(const std::string &device, double value) override;
   void alterPulse(const std::string &source, double initial, double pulsed,
                   double delay, double rise, double fall, double width,
                   double period);
-  // Piecewise-linear source, as time and value pairs; throws SpiceError on a
-  // command longer than longest_vector_command
-  void alterPwl(const std::string &source, const std::vector<std::pair<double, double>> &points);
-  // Spreads a step guard's corners (after a first one at time 0) over the
-  // sources in order, at most guard_points_per_source each, and leaves the
-  // others flat to 2 stop. Throws SpiceError when they do not fit.
+  void alterPwl(const std::string &source,
+                const std::vector<std::pair<double, double>> &points) override;
   void alterGuard(const std::vector<std::string> &sources,
-                  const std::vector<std::pair<double, double>> &corners, double stop);
+                  const std::vector<std::pair<double, double>> &corners,
+                  double stop) override;
   void setTemperature(double celsius);
 
-  // .tran with the given maximum step; the result must reach stop_time, or
-  // with `until` stop early where its condition holds at the last point.
   // The plot is destroyed once its vectors are copied, and the stop
   // condition deleted. A run whose stop time over its step bound exceeds
   // max_transient_points is refused before it starts.
   Waveforms transient(double step, double stop_time, double max_step,
                       const std::vector<std::string> &names,
-                      const StopCondition *until = nullptr);
+                      const StopCondition *until = nullptr) override;
 
   // Kind of the runs that follow (grid, check, constraint, ...), for the
   // cost by kind

@@ -23,4 +23,7 @@ bool parseDecimal(const std::string &text, double &value);
 // false on anything else (a unit, a blank, nan, inf or an empty text).
 bool parseNumber(const std::string &text, double &value);
 
+// Six significant digits, as %g writes them (1.8, 2.58e+06)
+std::string formatNumber(double value);
+
 } // namespace acvex

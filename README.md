@@ -186,8 +186,15 @@ nothing.
 ```
 acvex offgrid --cell cells/dfxtp_1.lib --deck decks/register.sp --header HEADER.json
               --corners CORNER --run DIR --library build/lib/datapath
+              --char-run build/run/dfxtp_1.CORNER
               --netlist CELL.spice --chain-netlist INV.spice [--pending signoff/pending] [--seed N]
 ```
+
+The direct searches run at half the outer step that the characterisation
+settled at that corner, read from the summary.json of its run folder, and
+to a resolution of 0.05 ps, so that a direct value carries little of the
+step error that the table's own searches may hold. A corner whose summary
+gives no settled step fails the check.
 
 Every point is printed with its table value, its direct value and the error,
 then a PASS or FAIL line that names the worst point. The bound is 3 ps. A
