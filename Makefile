@@ -120,12 +120,13 @@ $(foreach cell,$(filter-out $(REGISTER_CELLS),$(DATAPATH_CELLS)),$(foreach temp,
 
 # A register at one corner
 define register_rule
-$(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/register.sp decks/chain.sp \
+$(BUILD)/run/$(1).$(2)/summary.json: cells/$(1).lib decks/register.sp decks/chain.sp cells/registers.csv \
     $(BUILD)/kit/header.json $(BUILD)/netlist/$(KIT)__$(1).spice \
     $(BUILD)/netlist/$(KIT)__inv_1.spice $(CHAR_SOURCES) | program
 	rm -rf $(BUILD)/run/$(1).$(2)
 	mkdir -p $(BUILD)/run/$(1).$(2)
 	$(LAUNCH) $(ACVEX) char --cell cells/$(1).lib --deck decks/register.sp \
+	  --registers cells/registers.csv \
 	  --chain-cell cells/inv_1.lib --header $(BUILD)/kit/header.json --corners $(2) \
 	  --run $(BUILD)/run/$(1).$(2) --lib $(BUILD)/lib $(k_option) \
 	  --netlist $(BUILD)/netlist/$(KIT)__$(1).spice \
@@ -260,7 +261,7 @@ $(OFFGRID_CHECKS): offgrid-%:
 	rm -rf $(BUILD)/offgrid/$*
 	mkdir -p $(BUILD)/offgrid/$*
 	$(LAUNCH) $(ACVEX) offgrid --cell cells/$(word 1,$(subst ., ,$*)).lib \
-	  --deck decks/register.sp --chain-cell cells/inv_1.lib \
+	  --deck decks/register.sp --registers cells/registers.csv --chain-cell cells/inv_1.lib \
 	  --header $(BUILD)/kit/header.json --corners $(word 2,$(subst ., ,$*)) \
 	  --run $(BUILD)/offgrid/$* --library $(BUILD)/lib/datapath --char-run $(BUILD)/run/$* \
 	  --netlist $(BUILD)/netlist/$(KIT)__$(word 1,$(subst ., ,$*)).spice \

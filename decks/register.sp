@@ -12,6 +12,11 @@ xdut {dut_ports} {cell}
 {input_sources}
 {output_loads}
 
+* state source
+* Sets the register's storage node during the operating point and lets go
+* before the first edge, in place of a preconditioning clock cycle.
+{state_source}
+
 * step guard
 * Isolated PWL sources whose corners are breakpoints only; they bound the
 * time step near the clock and data edges in absolute time.

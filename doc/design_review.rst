@@ -16,7 +16,8 @@ again after it. R12 to R16 come from the review of the second turn's changes
 to the characteriser, and R17 to R21 from the review of the calculator's
 changes after the feasibility trial. R22 to R24 come from measurements of the
 landed characteriser in the third turn and the review of the plan changed by
-them. Each finding states the failing case, the change made to the design and
+them, and R30, R33 and R34 from the register runs on the 25 C ladder. Each
+finding states the failing case, the change made to the design and
 the test or run that covers it. Where the part is not built yet, the column
 names the part that will carry the test, and the part stands in
 signoff/pending.
@@ -325,6 +326,56 @@ signoff/pending.
      - The step times of `.ci/run` on a clean clone, limited to 2 cores,
        in each closing note and in the datasheet's cost section: 12 min 7 s
        on 2 quiet cores on commit 0d1bce9 (2026-12-21).
+   * - R30
+     - An outer step that grew as k made the noise floor grow as k (0.90 ps
+       at nominal, 2.0 ps at 1.4 V, 10.7 ps at 1.0 V), because the step
+       error goes as h squared over k, so every constraint arc of the 25 C
+       ladder below nominal was left out.
+     - high
+     - The outer step starts from a rule that grows as the square root of
+       k (a sixtieth of the nominal clock-to-output estimate at k = 1,
+       5.26 ps at tt_025C_1v80) and is halved at each corner while the
+       measured floor is over 0.5 ps and the point count allows. The floor
+       is measured first, and a corner still over 1 ps runs no constraint
+       search.
+     - test_constraint.cc (StepRule.NominalAndLowCorner,
+       SettleNoiseFloor.JustOverTheTargetHalvesOnce,
+       SettleNoiseFloor.UnderTheTargetKeepsTheRuleStep);
+       test_sequential.cc (SequentialFloor.FloorOverLimitLeavesEveryArcOut,
+       SequentialFloor.FloorOverTargetHalvesStep,
+       SequentialFloor.FloorIsLargerMoveOfItsSearches); the floor per
+       ladder step in the report Datapath Set on the 25 C Ladder; the
+       floor's hold search at tt_025C_1v40 against a plain deck at a 1 ps
+       step (tests/flow/test_floor_hand.cc), run where the corner is built.
+   * - R33
+     - The off-grid check searched at the table's own step, so it could not
+       see the step's error, which at a floor of 0.99 ps can reach about
+       1.6 ps.
+     - medium
+     - The off-grid check searches at half the step that the corner's
+       characterisation settled, read from its summary, and to 0.05 ps.
+     - `make offgrid` at every corner whose constraint tables are written,
+       in CI and in the 25 C ladder run; the off-grid settled-step reader
+       fails on a missing run summary or corner.
+   * - R34
+     - Where the point count binds, a halved-step search held to the same
+       count takes the same step, so the floor reads 0 while the step
+       leaves a large error; and the budget rested on tables stopped at 8
+       added points.
+     - high
+     - The halved search takes twice the trial's count, and one that would
+       need more leaves the floor not measured and the arcs out. Each
+       register and corner may run as many searches as 1,000 searches at
+       nominal cost, fewer as the trial's point factor grows, and an arc
+       still refining when the count is reached is left out with its
+       largest miss.
+     - test_constraint.cc (SettleNoiseFloor.CountStopsTheHalving,
+       StepRule.CountJustPastItsLimit, SearchCount.FallsWithThePointFactor,
+       ConstraintRefine.SearchCountLeavesTheLastMiss,
+       ConstraintRefine.ExactlyTheCapPassesAndOneFewerFails);
+       test_sequential.cc (SequentialCount.SearchPastCountThrows,
+       SequentialCount.CountReachedLeavesArcsOutWithMiss); the CPU per
+       ladder step in the report Datapath Set on the 25 C Ladder.
 
 
 2. Changes made while building

@@ -42,15 +42,16 @@ const char *const usage_text =
   "       --lib DIR --netlist CELL.spice --chain-netlist INV.spice\n"
   "       [--chain-cell inv_1.lib] [--deck decks/cell.sp]\n"
   "       [--chain-deck decks/chain.sp] [--kit KIT] [--k-estimates K.csv]\n"
-  "       [--decks-only] [--chain-only] [--step-check]\n"
+  "       [--decks-only] [--chain-only] [--step-check] [--registers registers.csv]\n"
   "      characterise one cell at one temperature across its corners;\n"
+  "      --registers gives a register's storage node for its state source;\n"
   "      --decks-only writes the filled decks to the run folder and stops,\n"
   "      --chain-only measures k and stops, --step-check runs the first and\n"
   "      last slew rows again at half the step\n"
   "  offgrid --cell CELL.lib --header HEADER.json --corners C1,C2 --run DIR\n"
   "          --library DIR --char-run RUN --netlist CELL.spice --chain-netlist INV.spice\n"
   "          [--deck decks/register.sp] [--pending PENDING] [--seed N]\n"
-  "          [--points POINTS]\n"
+  "          [--points POINTS] [--registers registers.csv]\n"
   "      direct setup, hold and pulse width searches at off-grid points of the\n"
   "      register's tables in DIR/CORNER.lib, and at the review points of\n"
   "      POINTS, at half the step that the characterisation in RUN settled\n"
@@ -210,7 +211,7 @@ int characterise(int argc, char **argv, bool offgrid)
 {
   std::vector<std::string> known{"cell", "chain-cell", "header", "corners", "run",
                                  "netlist", "chain-netlist", "deck", "chain-deck", "kit",
-                                 "k-estimates"};
+                                 "k-estimates", "registers"};
   for (const char *name : offgrid ? std::vector<const char *>{"library", "char-run", "pending", "seed",
                                                             "points"}
                                   : std::vector<const char *>{"lib"})
@@ -229,6 +230,7 @@ int characterise(int argc, char **argv, bool offgrid)
   job.chain_deck = options.count("chain-deck") ? options["chain-deck"] : "decks/chain.sp";
   job.netlist = required(options, "netlist");
   job.chain_netlist = required(options, "chain-netlist");
+  job.kit = options.count("kit") ? options["kit"] : "sky130_fd_sc_hd";
   job.lef = kit.lefFile();
   job.models = kit.modelLibrary();
   job.corners = splitList(required(options, "corners"));
@@ -238,6 +240,8 @@ int characterise(int argc, char **argv, bool offgrid)
   job.step_check = options.count("step-check") > 0;
   if (options.count("k-estimates"))
     job.k_estimates = options["k-estimates"];
+  if (options.count("registers"))
+    job.registers = options["registers"];
   if (offgrid) {
     job.library_folder = job.run_folder;
     job.offgrid_library = required(options, "library");
@@ -308,6 +312,7 @@ int probe(int argc, char **argv)
   job.chain_template = options.count("chain-cell") ? options["chain-cell"] : "cells/inv_1.lib";
   job.chain_deck = options.count("chain-deck") ? options["chain-deck"] : "decks/chain.sp";
   job.cell_deck = options.count("cell-deck") ? options["cell-deck"] : "decks/cell.sp";
+  job.kit = options.count("kit") ? options["kit"] : "sky130_fd_sc_hd";
   job.lef = kit.lefFile();
   job.models = kit.modelLibrary();
   acvex::runProbe(job);

@@ -66,6 +66,11 @@ struct RegisterModel
   int ignored_edges           = 0;         // first rising clock edges of each run
   std::string clock_source    = "vclk";
   std::string data_source     = "vd";
+  // State source: while its control is over half a volt, Q is tied to the
+  // store source's level and no clock edge moves it
+  std::string state_source    = "vstate";
+  std::string store_source    = "vstore";
+  bool state_never_released   = false;     // the source left connected throughout
   std::string output_load     = "cload";
   std::string clock_node      = "clk";
   std::string data_node       = "d";
@@ -396,9 +401,38 @@ private:
     return found;
   }
 
+  // Q at time 0: the store source's level where the state source holds it,
+  // else the initial level
+  double startLevel() const
+  {
+    auto control = pwls_.find(model_.state_source);
+    auto store = pwls_.find(model_.store_source);
+    if (control != pwls_.end() && store != pwls_.end() && pwlAt(control->second, 0.0) > 0.5)
+      return pwlAt(store->second, 0.0);
+    return model_.initial_level.value_or(model_.vdd);
+  }
+
+  // End of the time from 0 in which the state source ties Q
+  double tiedUntil() const
+  {
+    auto control = pwls_.find(model_.state_source);
+    if (control == pwls_.end() || !(pwlAt(control->second, 0.0) > 0.5))
+      return -1.0;
+    if (model_.state_never_released)
+      return std::numeric_limits<double>::infinity();
+    const PwlPoints &points = control->second;
+    for (size_t i = 1; i < points.size(); i++)
+      if (points[i].second <= 0.5) {
+        double t0 = points[i - 1].first, t1 = points[i].first;
+        double v0 = points[i - 1].second, v1 = points[i].second;
+        return v0 <= 0.5 ? t0 : t0 + (v0 - 0.5) / (v0 - v1) * (t1 - t0);
+      }
+    return std::numeric_limits<double>::infinity();
+  }
+
   double outputAt(const std::vector<std::pair<double, double>> &ramps, double t) const
   {
-    double level = model_.initial_level.value_or(model_.vdd);
+    double level = startLevel();
     for (const auto &[start, change] : ramps)
       level += change * std::clamp((t - start) / model_.q_ramp, 0.0, 1.0);
     return level;
@@ -410,7 +444,8 @@ private:
                                     std::vector<std::pair<double, double>> &q_ramps) const
   {
     double half = 0.5 * model_.vdd;
-    double level = model_.initial_level.value_or(model_.vdd);
+    double level = startLevel();
+    double tied = tiedUntil();
     std::vector<Crossing> clock_crossings = crossings(clock);
     std::vector<Crossing> data_crossings = crossings(data);
     std::vector<ClockEdge> edges;
@@ -444,7 +479,7 @@ private:
       // Capture
       std::optional<bool> value;
       double delay = 0.0;
-      if (rising_count++ < model_.ignored_edges) {
+      if (rising_count++ < model_.ignored_edges || crossing.time < tied) {
         edge.result = EdgeResult::ignored;
       } else if (edge.high_pulse < model_.pulse_high_min ||
                  edge.low_phase < model_.pulse_low_min) {

@@ -906,3 +906,96 @@ TEST(SettleNoiseFloor, SearchesThatDisagreeInNumberFail)
   auto none = [](double) { return std::vector<double>{}; };
   EXPECT_THROW(settleNoiseFloor(StepRule{4 * ps, 1.0}, none), std::invalid_argument);
 }
+
+// First brackets from measured prediction errors
+
+TEST(PredictionMargin, UnequalErrorsInEitherOrder)
+{
+  PredictionMargin forward(6 * ps), backward(6 * ps);
+  for (double error : {1.0, -3.0, 2.0})
+    forward.add(100 * ps, (100 + error) * ps);
+  for (double error : {2.0, -3.0, 1.0})
+    backward.add(100 * ps, (100 + error) * ps);
+  // 1.5 times the root mean square of 1, 3 and 2 ps
+  double expected = 1.5 * std::sqrt(14.0 / 3.0) * ps;
+  EXPECT_NEAR(forward.margin(), expected, 1e-18);
+  EXPECT_NEAR(backward.margin(), expected, 1e-18);
+}
+
+TEST(PredictionMargin, FallbackUntilMeasuredAndLeastMargin)
+{
+  PredictionMargin margin(6 * ps);
+  margin.add(0.0, 1 * ps);
+  margin.add(0.0, 1 * ps);
+  EXPECT_FALSE(margin.measured());
+  EXPECT_DOUBLE_EQ(margin.margin(), 6 * ps);
+  margin.add(0.0, 1 * ps);
+  EXPECT_TRUE(margin.measured());
+  EXPECT_NEAR(margin.margin(), 1.5 * ps, 1e-18);
+  // Exact predictions leave the least margin, never a zero-width bracket
+  PredictionMargin exact(6 * ps);
+  for (int i = 0; i < 3; i++)
+    exact.add(5 * ps, 5 * ps);
+  EXPECT_DOUBLE_EQ(exact.margin(), 0.25 * ps);
+  EXPECT_THROW(exact.add(not_a_number, 0.0), std::invalid_argument);
+  EXPECT_THROW(PredictionMargin(0.0), std::invalid_argument);
+}
+
+// An entry whose prediction is off by just over the margin still resolves
+// to the resolution, the bracket moved outward
+TEST(PredictionMargin, PredictionJustPastTheMarginStillResolves)
+{
+  double margin = 2 * ps;
+  for (double side : {1.0, -1.0}) {
+    Curve inside = convex();
+    SearchResult near_guess = searchBoundary(std::ref(inside), scoreTarget(inside.relaxed),
+                                             100 * ps + side * 0.9 * margin, 2 * margin);
+    Curve outside = convex();
+    SearchResult far_guess = searchBoundary(std::ref(outside), scoreTarget(outside.relaxed),
+                                            100 * ps + side * 1.05 * margin, 2 * margin);
+    for (const SearchResult *found : {&near_guess, &far_guess}) {
+      EXPECT_GE(found->boundary, 100 * ps - 1e-18) << side;
+      EXPECT_LE(found->boundary - found->failing, 0.25 * ps + 1e-18) << side;
+    }
+    // The boundary lay outside the first bracket, and one outward move
+    // found it
+    double guess = 100 * ps + side * 1.05 * margin;
+    EXPECT_GT(std::abs(far_guess.boundary - guess), margin - 0.25 * ps) << side;
+    EXPECT_LE(far_guess.trials, near_guess.trials + 2) << side;
+  }
+}
+
+// Two known trials either side of the boundary need no bracketing trial
+TEST(KnownTrials, BracketFromAnIntervalCentresTwoTrials)
+{
+  Curve curve = convex();
+  std::vector<KnownTrial> known{{103 * ps, curve(103 * ps)}, {97 * ps, curve(97 * ps)}};
+  int before = curve.calls;
+  SearchResult found = searchBoundary(std::ref(curve), scoreTarget(curve.relaxed), 150 * ps,
+                                      12 * ps, {}, known);
+  EXPECT_GE(found.boundary, 100 * ps - 1e-18);
+  EXPECT_LE(found.boundary - found.failing, 0.25 * ps + 1e-18);
+  EXPECT_EQ(found.trials, curve.calls - before);
+  Curve fresh = convex();
+  SearchResult unknown = searchBoundary(std::ref(fresh), scoreTarget(fresh.relaxed), 150 * ps,
+                                        12 * ps);
+  EXPECT_LT(found.trials, unknown.trials);
+  EXPECT_NEAR(found.boundary, unknown.boundary, 0.25 * ps);
+
+  // Two known passes: the least one is the upper end, and the bracket
+  // moves down from it
+  Curve passes = convex();
+  std::vector<KnownTrial> both_pass{{106 * ps, passes(106 * ps)}, {103 * ps, passes(103 * ps)}};
+  SearchResult below = searchBoundary(std::ref(passes), scoreTarget(passes.relaxed), 120 * ps,
+                                      12 * ps, {}, both_pass);
+  EXPECT_GE(below.boundary, 100 * ps - 1e-18);
+  EXPECT_LE(below.boundary - below.failing, 0.25 * ps + 1e-18);
+
+  // A known failure above the guess's bracket moves the bracket up
+  Curve fails = convex();
+  std::vector<KnownTrial> failing{{95 * ps, fails(95 * ps)}};
+  SearchResult above = searchBoundary(std::ref(fails), scoreTarget(fails.relaxed), 80 * ps,
+                                      6 * ps, {}, failing);
+  EXPECT_GE(above.boundary, 100 * ps - 1e-18);
+  EXPECT_LE(above.boundary - above.failing, 0.25 * ps + 1e-18);
+}

@@ -403,18 +403,21 @@ TEST(ProbeFiles, RegisterListReads)
   EXPECT_EQ(scan.held.size(), 2u);
   EXPECT_FALSE(scan.held.at("SCE"));
   EXPECT_TRUE(findProbeRegister(list, "dfrtp_2").held.at("RESET_B"));
+  EXPECT_EQ(findProbeRegister(list, "dfxtp_1").storage, "a_891_413#");
+  EXPECT_EQ(findProbeRegister(list, "dlxtp_1").storage, "");
   EXPECT_THROW(findProbeRegister(list, "nokit_dff"), ProbeError);
 }
 
 TEST(ProbeFiles, GarbledRegisterListFails)
 {
-  const std::string header = "cell,clock,data,output,window,held\n";
+  const std::string header = "cell,clock,data,output,window,held,storage\n";
   for (const std::string &body :
-       {std::string("dfxtp_1,CLK,D,Q,cycle\n"), std::string("dfxtp_1,CLK,D,Q,edge,\n"),
-        std::string("dfxtp_1,CLK,D,CLK,cycle,\n"), std::string("dfxtp_1,CLK,D,Q,cycle,D=1\n"),
-        std::string("dfxtp_1,CLK,D,Q,cycle,DE=2\n"), std::string("dfxtp_1,CLK,D,Q,cycle,DE\n"),
-        std::string("dfxtp_1,CLK,D,Q,cycle,\ndfxtp_1,CLK,D,Q,cycle,\n"),
-        std::string("dfxtp 1,CLK,D,Q,cycle,\n"), std::string("")}) {
+       {std::string("dfxtp_1,CLK,D,Q,cycle,\n"), std::string("dfxtp_1,CLK,D,Q,edge,,\n"),
+        std::string("dfxtp_1,CLK,D,CLK,cycle,,\n"), std::string("dfxtp_1,CLK,D,Q,cycle,D=1,\n"),
+        std::string("dfxtp_1,CLK,D,Q,cycle,DE=2,\n"), std::string("dfxtp_1,CLK,D,Q,cycle,DE,\n"),
+        std::string("dfxtp_1,CLK,D,Q,cycle,,\ndfxtp_1,CLK,D,Q,cycle,,\n"),
+        std::string("dfxtp 1,CLK,D,Q,cycle,,\n"), std::string("dfxtp_1,CLK,D,Q,cycle,,xdut.a_1#\n"),
+        std::string("dfxtp_1,CLK,D,Q,cycle,,a 1\n"), std::string("")}) {
     std::string path = writeCase("acvex_registers_garbled.csv", header + body);
     EXPECT_THROW(readProbeRegisters(path), ProbeError) << body;
   }

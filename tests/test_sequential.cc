@@ -349,28 +349,175 @@ TEST(SequentialGuard, GuardLeftOffWhenNotFinerThanStep)
   }
 }
 
+// A guard too fine for the deck's guard sources is widened until its
+// corners fit, and the trial runs; one that fits is left as it is
+TEST(SequentialGuard, WidenedToFitTheGuardSources)
+{
+  BehaviouralRegister simulator;
+  SequentialSetup setup = benchSetup(simulator);
+  setup.step_bound = 0.05 * ps;
+  setup.guard_sources.resize(2);
+  SequentialCharacteriser bench(setup);
+  ASSERT_EQ(bench.passesAt(TrialKind::setup, true, data_slew, clock_slew, 150 * ps), true);
+  EXPECT_GT(bench.guardWidened(), 0);
+  for (const auto &record : simulator.guards())
+    EXPECT_LE(record.corners.size(), 2 * guard_points_per_source);
+  auto [spacing, outer_step] = bench.lastSteps();
+  EXPECT_GT(spacing, 0.05 * ps);
+  EXPECT_LE(spacing, outer_step);
+
+  BehaviouralRegister roomy;
+  SequentialSetup fits = benchSetup(roomy);
+  fits.step_bound = 1 * ps;
+  SequentialCharacteriser wide(fits);
+  ASSERT_EQ(wide.passesAt(TrialKind::setup, true, data_slew, clock_slew, 150 * ps), true);
+  EXPECT_EQ(wide.guardWidened(), 0);
+  EXPECT_DOUBLE_EQ(wide.lastSteps().first, 1 * ps);
+}
+
+// On a setup surface that is a sum of a data term and a clock term, the
+// step between two data transitions is the same on every clock row, so an
+// entry predicted from the nearest row's step is exact and its search
+// closes in few trials
+TEST(SequentialTables, ParallelPredictionFromTheNearestRow)
+{
+  RegisterModel model = negativeHoldModel();
+  model.setup_flip = [](bool new_value, double data_ramp, double clock_ramp) {
+    return (new_value ? 40 * ps : 30 * ps) + 0.05 * data_ramp + 0.1 * clock_ramp;
+  };
+  BehaviouralRegister simulator(model);
+  SequentialSetup setup = benchSetup(simulator);
+  setup.slew_index = {20 * ps, 100 * ps, 200 * ps};
+  setup.clock_index = constraintClockIndex(setup.slew_index.back());
+  SequentialCharacteriser bench(setup);
+  bench.constraintTables(TrialKind::setup);
+  int parallel = 0, trials = 0;
+  for (const SearchRecord &search : bench.searches())
+    if (search.prediction == "parallel") {
+      parallel++;
+      trials += search.trials;
+      EXPECT_NEAR(search.value, search.guess, 0.5 * ps)
+        << search.data_slew / ps << " " << search.clock_slew / ps;
+    }
+  EXPECT_GE(parallel, 8);
+  EXPECT_LE(trials, 4 * parallel);
+}
+
+// ----------------------------------------------------------------------------
+// State source
+
+// A preset trial's D settles two estimates ahead of the edge, against
+// about three in a preconditioned one. The default model's push-out falls
+// as 1/margin, 1.3 ps at two estimates, which a register's does not, so
+// these tests take a push-out a twelfth as large.
+RegisterModel shortTailModel(RegisterModel model = {})
+{
+  model.setup_push = 5e-23;
+  model.hold_push = 5e-23;
+  return model;
+}
+
+SequentialSetup presetSetup(BehaviouralRegister &simulator)
+{
+  SequentialSetup setup = benchSetup(simulator);
+  setup.state_source = "vstate";
+  setup.store_source = "vstore";
+  return setup;
+}
+
+// A preset trial stores the opposite value through the state source, so
+// its clock has the measured edge alone, and it is shorter than a
+// preconditioned one
+TEST(SequentialState, PresetTrialHasNoPreconditioningEdge)
+{
+  for (bool captured : {true, false}) {
+    SCOPED_TRACE(captured);
+    RegisterModel model = shortTailModel();
+    model.initial_level = captured ? model.vdd : 0.0;  // the wrong rail
+    BehaviouralRegister simulator(model);
+    SequentialCharacteriser bench(presetSetup(simulator));
+    EdgeTiming relaxed = bench.relaxed(captured, clock_slew, constraint_load);
+    const TransientRecord &trial = simulator.transients().back();
+    ASSERT_EQ(trial.edges.size(), 1u);
+    EXPECT_EQ(trial.edges[0].result, EdgeResult::captured);
+    EXPECT_NEAR(relaxed.delay, simulator.baseDelay(captured), 1 * ps);
+    EXPECT_DOUBLE_EQ(simulator.pwl("vstore").front().second, captured ? 0.0 : model.vdd);
+    EXPECT_GT(simulator.pwl("vstate").front().second, 0.5);
+    EXPECT_LT(simulator.pwl("vstate").back().second, 0.5);
+
+    BehaviouralRegister plain(model);
+    SequentialCharacteriser preconditioned(benchSetup(plain));
+    preconditioned.relaxed(captured, clock_slew, constraint_load);
+    EXPECT_EQ(plain.transients().back().edges.size(), 2u);
+    EXPECT_LT(trial.stop, plain.transients().back().stop);
+  }
+}
+
+// The same search with and without the state source finds the same
+// boundary
+TEST(SequentialState, PresetSearchFindsTheSameBoundary)
+{
+  BehaviouralRegister preset_register(shortTailModel(negativeHoldModel()));
+  SequentialCharacteriser preset(presetSetup(preset_register));
+  BehaviouralRegister plain_register(shortTailModel(negativeHoldModel()));
+  SequentialCharacteriser plain(benchSetup(plain_register));
+  for (TrialKind kind : {TrialKind::setup, TrialKind::hold})
+    for (bool captured : {true, false}) {
+      double guess = kind == TrialKind::setup ? 100 * ps : 0.0;
+      double with = preset.search(kind, captured, data_slew, clock_slew, guess, 50 * ps);
+      double without = plain.search(kind, captured, data_slew, clock_slew, guess, 50 * ps);
+      EXPECT_NEAR(with, without, 0.25 * ps) << trialKindName(kind) << captured;
+    }
+}
+
+// A state source left connected through the measured edge holds Q, so the
+// trial fails and never passes
+TEST(SequentialState, SourceLeftConnectedFails)
+{
+  RegisterModel model;
+  model.state_never_released = true;
+  BehaviouralRegister simulator(model);
+  SequentialCharacteriser bench(presetSetup(simulator));
+  EXPECT_THROW(bench.relaxed(true, clock_slew, constraint_load), MeasureError);
+  EXPECT_THROW(bench.relaxed(false, clock_slew, constraint_load), MeasureError);
+}
+
+// A low pulse trial's clock is high before the pulse, so it keeps its
+// preconditioning edge and leaves the state source open
+TEST(SequentialState, LowPulseKeepsItsPreconditioningEdge)
+{
+  BehaviouralRegister simulator;
+  SequentialCharacteriser bench(presetSetup(simulator));
+  std::optional<bool> passed =
+    bench.passesAt(TrialKind::pulse_low, true, data_slew, clock_slew, 400 * ps);
+  ASSERT_TRUE(passed.has_value());
+  EXPECT_TRUE(*passed);
+  const TransientRecord &trial = simulator.transients().back();
+  EXPECT_EQ(trial.edges.size(), 2u);
+  for (const auto &point : simulator.pwl("vstate"))
+    EXPECT_LT(point.second, 0.5);
+}
+
 // ----------------------------------------------------------------------------
 // Noise floor
 
 // At k = 64 the point count allows no halving, so the floor settles at the
-// rule's step. Only the setup flip moves with the step, and its search
-// moves with the model to within 0.01 ps, because both searches close on
-// the boundary the same way; the bounds below hold the measured floor on
-// the intended side of 1 ps.
+// rule's step. Only the setup flip moves with the step. Each search lands
+// within its 0.25 ps resolution of the model's boundary, so the measured
+// floor differs from the model's by a landing offset; a first run measures
+// that offset and the model is moved by it, which puts the measured floor
+// within 0.005 ps of 0.01 ps over and under 1 ps.
 TEST(SequentialFloor, FloorOverLimitLeavesEveryArcOut)
 {
   const std::vector<std::string> all_stages{"noise_floor", "setup", "hold", "pulse_width"};
-  for (double model_floor : {1.01 * ps, 0.99 * ps}) {
-    SCOPED_TRACE(model_floor / ps);
+  for (double target : {1.01 * ps, 0.99 * ps}) {
+    SCOPED_TRACE(target / ps);
     BehaviouralRegister probe;
     SequentialSetup probe_setup = benchSetup(probe);
     probe_setup.k = 64.0;
     StepRule rule{probe_setup.nominal_step, probe_setup.k, probe_setup.count_factor};
     ASSERT_EQ(rule.halvingsAllowed(), 0);
 
-    RegisterModel model = negativeHoldModel();
-    model.setup_step_error = stepErrorFor(model_floor, rule.step(0));
-    model.hold_step_error = 0.0;
     auto setupOf = [](BehaviouralRegister &simulator, std::vector<std::string> *stages) {
       SequentialSetup setup = benchSetup(simulator);
       setup.k = 64.0;
@@ -378,6 +525,18 @@ TEST(SequentialFloor, FloorOverLimitLeavesEveryArcOut)
         setup.on_stage = [stages](const char *stage) { stages->push_back(stage); };
       return setup;
     };
+    auto modelWith = [&](double floor) {
+      RegisterModel model = negativeHoldModel();
+      model.setup_step_error = stepErrorFor(floor, rule.step(0));
+      model.hold_step_error = 0.0;
+      return model;
+    };
+
+    // Landing offset of the measured floor
+    BehaviouralRegister landing(modelWith(target));
+    SequentialCharacteriser first(setupOf(landing, nullptr));
+    double model_floor = target + (target - first.settleStep().floor());
+    RegisterModel model = modelWith(model_floor);
 
     // Trials of the floor alone
     BehaviouralRegister twin(model);
@@ -397,9 +556,9 @@ TEST(SequentialFloor, FloorOverLimitLeavesEveryArcOut)
     EXPECT_EQ(bench.searches()[0].kind, "setup");
     EXPECT_EQ(bench.searches()[1].kind, "hold");
 
-    if (model_floor > noise_floor_limit) {
+    ASSERT_NEAR(floor, target, 0.005 * ps);
+    if (target > noise_floor_limit) {
       ASSERT_GT(floor, noise_floor_limit);
-      ASSERT_LE(floor, 1.02 * ps);
       EXPECT_TRUE(arcs.tables.empty());
       EXPECT_EQ(arcs.omitted.size(), 3u);
       for (const char *arc : {"setup_rising", "hold_rising", "min_pulse_width"}) {
@@ -413,7 +572,6 @@ TEST(SequentialFloor, FloorOverLimitLeavesEveryArcOut)
       EXPECT_EQ(stages, std::vector<std::string>{"noise_floor"});
     } else {
       ASSERT_LT(floor, noise_floor_limit);
-      ASSERT_GE(floor, 0.98 * ps);
       for (const char *arc : {"setup_rising", "hold_rising", "min_pulse_width"}) {
         const OmittedArc *omitted = omittedArc(arcs, arc);
         EXPECT_TRUE(arcs.tables.count(arc) || (omitted && !mentionsFloor(*omitted))) << arc;

@@ -19,6 +19,11 @@ namespace acvex {
 
 namespace {
 
+// The trial after an interpolated one lies this share of a resolution on
+// its other side, under a whole resolution so that rounding cannot leave
+// the closed bracket a hair wider than the resolution
+constexpr double other_side_share = 0.98;
+
 std::string picoseconds(double seconds)
 {
   char buffer[64];
@@ -120,7 +125,7 @@ int searchCount(double point_factor, int nominal)
 
 SearchResult searchBoundary(const std::function<TrialScore(double offset)> &trial,
                             double target, double guess, double width,
-                            const SearchLimits &limits)
+                            const SearchLimits &limits, const std::vector<KnownTrial> &known)
 {
   if (!(width > 0.0) || !(limits.resolution > 0.0) || !std::isfinite(guess))
     throw std::invalid_argument("searchBoundary: guess " + picoseconds(guess) +
@@ -139,13 +144,40 @@ SearchResult searchBoundary(const std::function<TrialScore(double offset)> &tria
     return trial(offset);
   };
 
+  // Known trials: the least pass and the greatest failure below it
+  const KnownTrial *known_pass = nullptr, *known_fail = nullptr;
+  for (const KnownTrial &entry : known)
+    if (entry.score.passes && (!known_pass || entry.offset < known_pass->offset))
+      known_pass = &entry;
+  for (const KnownTrial &entry : known)
+    if (!entry.score.passes && (!known_pass || entry.offset < known_pass->offset) &&
+        entry.offset >= limits.lowest && (!known_fail || entry.offset > known_fail->offset))
+      known_fail = &entry;
+
   // Bracket
   double high = std::max(guess + 0.5 * width, limits.lowest + width);
   double low = std::max(guess - 0.5 * width, limits.lowest);
+  if (known_pass && known_pass->offset < high)
+    high = known_pass->offset;
+  if (known_fail && known_fail->offset > low)
+    low = known_fail->offset;
+  if (low >= high) {
+    // A known end on the far side of the other bracket end
+    if (known_pass && high == known_pass->offset)
+      low = std::max(high - width, limits.lowest);
+    else
+      high = low + width;
+  }
   double step = width;
   result.failing = low;
   result.boundary = high;
-  TrialScore at_high = run(high);
+  auto runOrKnown = [&](double offset) {
+    for (const KnownTrial &entry : known)
+      if (entry.offset == offset)
+        return entry.score;
+    return run(offset);
+  };
+  TrialScore at_high = runOrKnown(high);
   TrialScore at_low;
   if (!at_high.passes) {
     do {
@@ -157,7 +189,7 @@ SearchResult searchBoundary(const std::function<TrialScore(double offset)> &tria
       result.boundary = high;
     } while (!(at_high = run(high)).passes);
   } else {
-    while ((at_low = run(low)).passes) {
+    while ((at_low = runOrKnown(low)).passes) {
       if (low <= limits.lowest)
         throw SearchError("the rule passes at the least offset tried, " +
                           picoseconds(limits.lowest));
@@ -170,20 +202,32 @@ SearchResult searchBoundary(const std::function<TrialScore(double offset)> &tria
     }
   }
 
-  // Close the bracket
+  // Close the bracket. An interpolated trial is followed by one just under
+  // a resolution on its other side, which closes the bracket at once where
+  // the estimate was right; a pair that does not halve the bracket is
+  // followed by a bisection step.
   bracketed = true;
   bool bisect = false;
+  std::optional<double> other_side;
+  double before = high - low;
   while (high - low > limits.resolution) {
-    double before = high - low;
     double offset = 0.5 * (low + high);
+    bool interpolated = false;
     bool finite = std::isfinite(at_low.score) && std::isfinite(at_high.score) &&
                   std::isfinite(target) && at_high.score > at_low.score;
-    if (!bisect && finite) {
+    if (other_side && *other_side > low && *other_side < high) {
+      offset = *other_side;
+    } else if (!bisect && finite) {
+      before = high - low;
       double share = (target - at_low.score) / (at_high.score - at_low.score);
       double margin = 0.5 * limits.resolution;
       offset = std::clamp(low + share * (high - low), low + margin, high - margin);
+      interpolated = true;
+    } else {
+      before = high - low;
     }
-    bool interpolated = !bisect && finite;
+    bool probe = other_side.has_value();
+    other_side.reset();
     TrialScore at = run(offset);
     if (at.passes) {
       high = offset;
@@ -192,11 +236,39 @@ SearchResult searchBoundary(const std::function<TrialScore(double offset)> &tria
       low = offset;
       at_low = at;
     }
-    bisect = interpolated && high - low > 0.5 * before;
+    if (interpolated)
+      other_side = offset + (at.passes ? -1 : 1) * other_side_share * limits.resolution;
+    else
+      bisect = probe && high - low > 0.5 * before;
     result.failing = low;
     result.boundary = high;
   }
   return result;
+}
+
+PredictionMargin::PredictionMargin(double fallback, double least, int min_errors) :
+  fallback_(fallback),
+  least_(least),
+  min_errors_(min_errors)
+{
+  if (!(fallback > 0.0) || !(least > 0.0) || min_errors < 1)
+    throw std::invalid_argument("prediction margin needs a positive fallback and least margin");
+}
+
+void PredictionMargin::add(double predicted, double found)
+{
+  if (!std::isfinite(predicted) || !std::isfinite(found))
+    throw std::invalid_argument("prediction error of " + picoseconds(predicted) + " against " +
+                                picoseconds(found));
+  sum_squares_ += (found - predicted) * (found - predicted);
+  count_++;
+}
+
+double PredictionMargin::margin() const
+{
+  if (count_ < min_errors_)
+    return fallback_;
+  return std::max(least_, 1.5 * std::sqrt(sum_squares_ / count_));
 }
 
 SearchResult searchBoundary(const std::function<bool(double offset)> &passes, double guess,

@@ -130,8 +130,19 @@ struct SearchResult
   int trials = 0;
 };
 
+// A trial already run at a search's point, such as one of an interval
+// centre's two
+struct KnownTrial
+{
+  double offset = 0.0;
+  TrialScore score;
+};
+
 // Least passing offset of a rule that passes at large offsets. The first
-// bracket is guess -/+ width / 2; an end on the wrong side moves the bracket
+// bracket is guess -/+ width / 2, with its ends taken from the known trials
+// where they lie nearer: the least known pass and the greatest known
+// failure below it, so two known trials either side of the boundary need
+// no bracketing trial. An end on the wrong side moves the bracket
 // outward by a step that doubles each time. The bracket is then closed to
 // the resolution by steps that interpolate the score linearly to the target
 // between the bracket's ends, each held half a resolution inside them, so
@@ -143,7 +154,29 @@ struct SearchResult
 // at limits.lowest.
 SearchResult searchBoundary(const std::function<TrialScore(double offset)> &trial,
                             double target, double guess, double width,
-                            const SearchLimits &limits = {});
+                            const SearchLimits &limits = {},
+                            const std::vector<KnownTrial> &known = {});
+
+// Half width of a search's first bracket, from the prediction errors of the
+// entries already searched: 1.5 times their root mean square, and at least
+// `least`. Until min_errors are known, the fallback.
+class PredictionMargin
+{
+public:
+  explicit PredictionMargin(double fallback, double least = 0.25e-12, int min_errors = 3);
+  // Throws std::invalid_argument on a value that is not finite
+  void add(double predicted, double found);
+  double margin() const;
+  int count() const { return count_; }
+  bool measured() const { return count_ >= min_errors_; }
+
+private:
+  double fallback_;
+  double least_;
+  int min_errors_;
+  int count_ = 0;
+  double sum_squares_ = 0.0;
+};
 
 // The same by bisection alone, on a rule that gives no score
 SearchResult searchBoundary(const std::function<bool(double offset)> &passes, double guess,

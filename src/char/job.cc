@@ -29,6 +29,7 @@
 #include "char/measure.h"
 #include "char/netlist.h"
 #include "char/offgrid.h"
+#include "char/probe.h"
 #include "char/refine.h"
 #include "char/register_job.h"
 #include "char/sequential.h"
@@ -199,6 +200,7 @@ private:
   std::vector<std::string> cell_deck_;
   std::map<std::string, double> k_estimates_;
   std::unique_ptr<RegisterJob> register_job_;
+  std::string storage_node_;  // of a register, from the register list
 
   // Corner state
   double vdd_ = 0.0;
@@ -267,7 +269,15 @@ Characteriser::Characteriser(const JobOptions &options) :
     throw std::runtime_error("the off-grid check takes a register; " + cell_.name +
                              " has no ff group");
   if (cell_.isRegister()) {
-    register_job_ = std::make_unique<RegisterJob>(cell_, header_, options_);
+    if (!options_.registers.empty()) {
+      std::string kit_prefix = options_.kit + "__";
+      std::string short_name = cell_.name.rfind(kit_prefix, 0) == 0
+                                 ? cell_.name.substr(kit_prefix.size())
+                                 : cell_.name;
+      storage_node_ =
+        findProbeRegister(readProbeRegisters(options_.registers), short_name).storage;
+    }
+    register_job_ = std::make_unique<RegisterJob>(cell_, header_, options_, storage_node_);
     return;
   }
   for (const OutputPin &output : cell_.outputs) {
@@ -457,6 +467,7 @@ std::vector<std::string> Characteriser::cellDeckLines()
                " 0 pwl(0 0 1 0)\nrguard" + std::to_string(i) + " guard" + std::to_string(i) +
                " 0 1meg\n";
     fields["step_guard"] = guard;
+    fields["state_source"] = stateSourceLines(storage_node_);
   }
   DeckTemplate deck = DeckTemplate::readFile(options_.deck);
   fields.insert({

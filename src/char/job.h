@@ -21,6 +21,7 @@ struct JobOptions
   std::string chain_netlist;   // build/netlist/sky130_fd_sc_hd__inv_1.spice
   std::string lef;
   std::string models;
+  std::string kit = "sky130_fd_sc_hd";  // prefix of the cell names, KIT__CELL
   std::vector<std::string> corners;  // one temperature
   std::string run_folder;      // build/run/CELL.TEMP
   std::string library_folder;  // build/lib; fragments go to CORNER/CELL.lib
@@ -37,6 +38,8 @@ struct JobOptions
   std::uint64_t offgrid_seed = 1;
   std::string review_points;   // review draws, checked again beside the seeded points
   std::string characterisation_run;  // build/run/CELL.CORNER, whose step the check halves
+  std::string registers;       // cells/registers.csv, whose storage column a register's
+                               // state source takes
 };
 
 // Runs the job; returns the number of corners at which the cell failed, or

@@ -105,7 +105,7 @@ std::vector<ProbeRegister> readProbeRegisters(const std::string &path)
   std::vector<ProbeRegister> list;
   std::set<std::string> cells;
   for (const auto &[where, fields] :
-       csvRows(path, "cell,clock,data,output,window,held", 6, false)) {
+       csvRows(path, "cell,clock,data,output,window,held,storage", 7, false)) {
     ProbeRegister entry;
     entry.cell = fields[0];
     entry.clock = fields[1];
@@ -134,6 +134,10 @@ std::vector<ProbeRegister> readProbeRegisters(const std::string &path)
         entry.held[pair[0]] = pair[1] == "1";
       }
     }
+    entry.storage = fields[6];
+    for (char c : entry.storage)
+      if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '#')
+        throw ProbeError(where + "storage '" + entry.storage + "' is not a node of the kit netlist");
     if (!cells.insert(entry.cell).second)
       throw ProbeError(where + "cell " + entry.cell + " is given twice");
     list.push_back(entry);

@@ -41,11 +41,13 @@ struct ProbeRegister
   std::string clock, data, output;    // pins
   ProbeWindow window = ProbeWindow::cycle;
   std::map<std::string, bool> held;   // other inputs at a fixed level
+  std::string storage;                // kit node holding the output's value
 };
 
 // The register list from a CSV file whose first line is
-// "cell,clock,data,output,window,held", window "cycle" or "high" and held
-// pins as "PIN=0;PIN=1". Lines starting with # and blank lines are
+// "cell,clock,data,output,window,held,storage", window "cycle" or "high",
+// held pins as "PIN=0;PIN=1" and storage a node of the kit netlist (letters,
+// digits, _ and #) or empty. Lines starting with # and blank lines are
 // skipped. Throws ProbeError naming the file and line on a missing file, a
 // bad header, a garbled line, a pin named twice or a cell given twice.
 std::vector<ProbeRegister> readProbeRegisters(const std::string &path);

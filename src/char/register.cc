@@ -106,10 +106,15 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
   double to_new_share = captured ? rise_share : fall_share;
   double to_old_share = captured ? fall_share : rise_share;
 
-  // Clock: preconditioning edge, then the measured edge two phases later
+  if (timing.preset && kind == TrialKind::pulse_low)
+    throw MeasureError("a low pulse trial takes a preconditioning edge, not a preset state");
+
+  // Clock: preconditioning edge, then the measured edge two phases later;
+  // in a preset trial the measured edge alone, one phase after the start
   double first = timing.shift + start_offset;
-  double measured = first + 2 * phase;
+  double measured = first + (timing.preset ? 1 : 2) * phase;
   RegisterStimulus stimulus;
+  stimulus.release = first;
   stimulus.clock_crossing = measured + rise_share * clock_ramp;
   stimulus.check_time = measured;
   stimulus.stop = stimulus.clock_crossing + timing.window;
@@ -119,7 +124,8 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
   // the pulse width kept between the two threshold crossings.
   double fall_level = thresholds.input_fall / vdd;
   PwlBuilder clock(0.0, "clock");
-  clock.ramp(first, store_ramp, vdd);
+  if (!timing.preset)
+    clock.ramp(first, store_ramp, vdd);
   if (kind == TrialKind::pulse_low) {
     double turn = 0.5 * (offset + clock_ramp * (2 - rise_share - fall_level));
     if (turn < clock_ramp * (1 - fall_level))
@@ -140,7 +146,8 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
     stimulus.check_time = fall;
     stimulus.edges.push_back({stimulus.clock_crossing - offset, clock_ramp});
   } else {
-    clock.ramp(first + phase, store_ramp, 0.0);
+    if (!timing.preset)
+      clock.ramp(first + phase, store_ramp, 0.0);
     clock.to(measured, 0.0);
     if (kind == TrialKind::pulse_high) {
       double turn = 0.5 * (offset + clock_ramp * (fall_level + rise_share));
@@ -163,9 +170,9 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
   stimulus.clock = clock.points();
 
   // Data: the new value soon after the preconditioning edge, while the
-  // master is still closed
+  // master is still closed, or soon after the release
   PwlBuilder data(old_level, "data");
-  double early_start = first + store_ramp + timing.hold_margin;
+  double early_start = first + (timing.preset ? 0.0 : store_ramp) + timing.hold_margin;
   switch (kind) {
   case TrialKind::relaxed:
   case TrialKind::pulse_high:
@@ -203,8 +210,10 @@ double leastOffset(TrialKind kind, bool captured, const TrialTiming &timing,
   switch (kind) {
   case TrialKind::hold: {
     double first = timing.shift + start_offset;
-    double clock_crossing = first + 2 * timing.phase + rise_level * timing.clock_ramp;
-    double first_end = first + timing.store_ramp + timing.hold_margin + timing.data_ramp;
+    double clock_crossing =
+      first + (timing.preset ? 1 : 2) * timing.phase + rise_level * timing.clock_ramp;
+    double first_end = first + (timing.preset ? 0.0 : timing.store_ramp) + timing.hold_margin +
+                       timing.data_ramp;
     double back_share = captured ? fallingShare(thresholds, vdd) : risingShare(thresholds, vdd);
     return first_end - clock_crossing + back_share * timing.data_ramp + 1e-15;
   }

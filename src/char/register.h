@@ -31,6 +31,10 @@ struct TrialTiming
   double window = 0.0;      // s, after the measured clock edge
   double shift = 0.0;       // s, added to every time
   double hold_margin = 0.0; // s, first D ramp after the preconditioning ramp
+  // The stored value is set during the operating point by the state source
+  // and released at the start, so there is no preconditioning edge and the
+  // measured edge comes one phase after the start
+  bool preset = false;
 };
 
 using Pwl = std::vector<std::pair<double, double>>;
@@ -43,10 +47,13 @@ public:
 };
 
 // Waveforms and measurement times of one trial. The register first stores
-// the opposite of `captured` on a preconditioning clock edge, because its
-// operating point holds no defined state. That edge and the fall after it
-// take store_ramp; the low pulse's fall and every edge after it take
-// clock_ramp.
+// the opposite of `captured`, because its operating point holds no defined
+// state: in a preset trial through the state source, which sets it during
+// the operating point and lets go at `release`, before the first D ramp;
+// otherwise on a preconditioning clock edge. That edge and the fall after
+// it take store_ramp; the low pulse's fall and every edge after it take
+// clock_ramp. A low pulse trial cannot be preset, because its clock is high
+// before the pulse.
 struct RegisterStimulus
 {
   Pwl clock;
@@ -55,6 +62,7 @@ struct RegisterStimulus
   double check_time = 0.0;       // Q must still hold the old value here
   double stop = 0.0;
   double inputs_settled = 0.0;   // end of the last input ramp
+  double release = 0.0;          // the state source lets go, in a preset trial
   std::vector<std::pair<double, double>> edges;  // crossing and ramp time of each
                                                  // edge near the measured one
 };

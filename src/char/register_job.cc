@@ -50,7 +50,7 @@ json picosecondsOrNull(double seconds)
 
 SequentialSetup benchSetup(const RegisterCorner &corner, const CellTemplate &cell,
                            const LibertyHeader &header, const JobOptions &options,
-                           const std::string &data)
+                           const std::string &data, const std::string &storage_node)
 {
   std::string clock = cell.clocks.at(0);
   const OutputPin &output = cell.outputs.at(0);
@@ -75,6 +75,10 @@ SequentialSetup benchSetup(const RegisterCorner &corner, const CellTemplate &cel
   for (int i = 1; i <= register_guard_sources; i++)
     setup.guard_sources.push_back("vguard" + std::to_string(i));
   setup.output_load = loadName(output.name);
+  if (!storage_node.empty()) {
+    setup.state_source = "vstate";
+    setup.store_source = "vstore";
+  }
   setup.clock_node = nodeName(clock);
   setup.data_node = nodeName(data);
   setup.output_node = nodeName(output.name);
@@ -83,11 +87,22 @@ SequentialSetup benchSetup(const RegisterCorner &corner, const CellTemplate &cel
 
 } // namespace
 
+std::string stateSourceLines(const std::string &storage_node)
+{
+  if (storage_node.empty())
+    return "* none: every trial is preconditioned by a clock edge";
+  return "vstore store 0 pwl(0 0 1 0)\n"
+         "vstate state 0 pwl(0 0 1 0)\n"
+         "sstate xdut." + storage_node + " store state 0 swstate\n"
+         ".model swstate sw vt=0.5 vh=0.1 ron=10 roff=1e15";
+}
+
 RegisterJob::RegisterJob(const CellTemplate &cell, const LibertyHeader &header,
-                         const JobOptions &options) :
+                         const JobOptions &options, const std::string &storage_node) :
   cell_(cell),
   header_(header),
-  options_(options)
+  options_(options),
+  storage_node_(storage_node)
 {
   if (cell_.clocks.size() != 1 || cell_.inputs.size() != 2 || cell_.outputs.size() != 1 ||
       cell_.ff.next_state != dataPin() || cell_.outputs[0].function != cell_.ff.state)
@@ -125,7 +140,7 @@ void RegisterJob::characterise(const RegisterCorner &corner, CellGroup &cell, js
     session.setRunKind(name);
   };
   session.setRunKind(current);
-  SequentialSetup setup = benchSetup(corner, cell_, header_, options_, data);
+  SequentialSetup setup = benchSetup(corner, cell_, header_, options_, data, storage_node_);
   setup.on_stage = next;
   SequentialCharacteriser bench(setup);
   cell.ff = cell_.ff;
@@ -239,11 +254,13 @@ void RegisterJob::characterise(const RegisterCorner &corner, CellGroup &cell, js
   cell.pins.push_back(data_pin);
   cell.pins.push_back(q);
   record["trials"] = bench.trials();
+  record["guard_widened_trials"] = bench.guardWidened();
   record["searches_run"] = bench.searches().size();
   json searches = json::array();
   for (const SearchRecord &search : bench.searches())
     searches.push_back({search.kind, search.captured ? 1 : 0, search.data_slew * 1e12,
-                        search.clock_slew * 1e12, search.value * 1e12, search.trials});
+                        search.clock_slew * 1e12, search.value * 1e12, search.trials,
+                        search.guess * 1e12, search.width * 1e12, search.prediction});
   record["searches"] = searches;
 }
 
@@ -295,7 +312,7 @@ bool RegisterJob::checkOffgrid(const RegisterCorner &corner, json &record)
     std::vector<ConstraintEntry> entries = registerConstraints(
       *library, cell_.name, clock, dataPin(), header_.timeScale(), omitted);
 
-    SequentialSetup setup = benchSetup(corner, cell_, header_, options_, dataPin());
+    SequentialSetup setup = benchSetup(corner, cell_, header_, options_, dataPin(), storage_node_);
     SequentialCharacteriser bench(setup);
     if (entries.empty()) {
       record["halvings"] = nullptr;

@@ -22,6 +22,10 @@ class SpiceSession;
 // Step guard sources of the register deck
 constexpr int register_guard_sources = 40;
 
+// Lines of the register deck's state source on the storage node of the
+// device under test (xdut), or a comment where there is none
+std::string stateSourceLines(const std::string &storage_node);
+
 // What the job has measured of a corner before the register's tables
 struct RegisterCorner
 {
@@ -40,7 +44,8 @@ class RegisterJob
 public:
   // Throws on a template that is not a D flip-flop with one clock, one data
   // pin and Q, the only register kind characterised yet
-  RegisterJob(const CellTemplate &cell, const LibertyHeader &header, const JobOptions &options);
+  RegisterJob(const CellTemplate &cell, const LibertyHeader &header, const JobOptions &options,
+              const std::string &storage_node);
 
   // Pins, CLK-to-Q, then the noise floor and the constraint arcs. A
   // constraint arc that misses 3 ps within the point cap, whose searches
@@ -62,6 +67,7 @@ private:
   CellTemplate cell_;
   LibertyHeader header_;
   JobOptions options_;
+  std::string storage_node_;
 };
 
 // Halvings of the outer step that the characterisation of a corner

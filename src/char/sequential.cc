@@ -25,6 +25,7 @@ constexpr double retry_shift = 0.13e-12;     // s, per retry
 constexpr double guard_before = 0.1;         // step guard around each edge, in
 constexpr double guard_after = 0.3;          // clock-to-output estimates
 constexpr double settled_margin = 0.3;       // estimates past the last input ramp
+constexpr double state_release_ramp = 1e-12; // s, the state source's control fall
 
 std::string picoseconds(double seconds)
 {
@@ -108,6 +109,22 @@ double SequentialCharacteriser::phaseFor(TrialKind kind, double data_slew,
 {
   double store = storeRamp();
   double data_ramp = ramp(data_slew);
+  double margin = 0.25 * delay_estimate_;
+
+  // Preset: the one phase from the release to the measured edge holds the
+  // first D ramp, D's settling in the open master and the setup offset,
+  // or D's return after the edge
+  if (presetTrial(kind)) {
+    switch (kind) {
+    case TrialKind::setup:
+      return std::max(2 * margin, margin + offset + data_ramp + margin);
+    case TrialKind::hold:
+      return margin + data_ramp + std::max(1.25 * delay_estimate_, data_ramp - offset + margin);
+    default:
+      return margin + data_ramp + 2 * delay_estimate_;
+    }
+  }
+
   double settle = 0.5 * (store + 3 * delay_estimate_);
   switch (kind) {
   case TrialKind::setup:
@@ -135,7 +152,31 @@ TrialTiming SequentialCharacteriser::timingFor(TrialKind kind, double data_slew,
                        phaseFor(kind, data_slew, clock_slew, offset),
                      window,
                      shift,
-                     0.25 * delay_estimate_};
+                     0.25 * delay_estimate_,
+                     presetTrial(kind)};
+}
+
+// A low pulse trial's clock is high before the pulse, which the state
+// source cannot hold, so it keeps its preconditioning edge.
+bool SequentialCharacteriser::presetTrial(TrialKind kind) const
+{
+  return !setup_.state_source.empty() && kind != TrialKind::pulse_low;
+}
+
+// The state source ties the storage node to `level` from the operating
+// point until `release`, or stays open.
+void SequentialCharacteriser::setStateSource(bool on, double level, double release)
+{
+  if (setup_.state_source.empty())
+    return;
+  TransientSimulator &session = *setup_.session;
+  if (!on) {
+    session.alterPwl(setup_.state_source, {{0.0, 0.0}, {1.0, 0.0}});
+    return;
+  }
+  session.alterPwl(setup_.store_source, {{0.0, level}, {1.0, level}});
+  session.alterPwl(setup_.state_source,
+                   {{0.0, 1.0}, {release, 1.0}, {release + state_release_ramp, 0.0}});
 }
 
 void SequentialCharacteriser::setLoad(double load)
@@ -192,16 +233,33 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
     // corners would only add time points.
     double step = setup_.step_bound * outer_step / rule_.step(0) * std::pow(0.5, retry);
     double far_step = outer_step;
-    last_steps_ = {step, far_step};
     session.alterPwl(setup_.clock_source, stimulus.clock);
     session.alterPwl(setup_.data_source, stimulus.data);
+    setStateSource(timing.preset, captured ? 0.0 : setup_.vdd, stimulus.release);
     auto windows = edgeWindows(stimulus.edges, guard_before * delay_estimate_,
                                guard_after * delay_estimate_);
     windows.push_back({stimulus.clock_crossing + output_window.first,
                        stimulus.clock_crossing + output_window.second});
     if (step >= far_step)
       windows.clear();
-    setGuard(stepGuard(windows, step, stimulus.stop), stimulus.stop);
+    Pwl guard = stepGuard(windows, step, stimulus.stop);
+    // The guard follows the outer step down through the noise floor's
+    // halvings, and past a few of them the widest trial's windows hold more
+    // corners than the deck's guard sources. The spacing is then widened
+    // until they fit, because its own effect on a search (0.004 ps when
+    // halved alone at tt_025C_1v80) is far under the outer step's.
+    size_t capacity = guard_points_per_source * setup_.guard_sources.size();
+    for (int widening = 0; guard.size() > capacity && widening < 8; widening++) {
+      step *= 1.05 * static_cast<double>(guard.size()) / capacity;
+      if (step >= far_step) {
+        windows.clear();
+        step = far_step;
+      }
+      guard = stepGuard(windows, step, stimulus.stop);
+      guard_widened_ += widening == 0;
+    }
+    last_steps_ = {step, far_step};
+    setGuard(guard, stimulus.stop);
     StopCondition until{setup_.output_node, captured,
                         captured ? (1 - settle_fraction) * setup_.vdd
                                  : settle_fraction * setup_.vdd,
@@ -330,24 +388,29 @@ double SequentialCharacteriser::searchAtStep(TrialKind kind, bool captured, doub
 
   double reference =
     relaxedAt(captured, clock_slew, setup_.constraint_load, outer_step).delay;
+  std::vector<KnownTrial> &log = trial_log_[std::make_tuple(static_cast<int>(kind), captured,
+                                                            data_slew, clock_slew, outer_step)];
+  std::vector<KnownTrial> earlier = log;
   std::function<TrialScore(double)> trial = [&](double offset) {
-    return scoreTrial(runTrial(kind, captured, offset, data_slew, clock_slew,
-                               setup_.constraint_load, outer_step),
-                      reference);
+    TrialScore score = scoreTrial(runTrial(kind, captured, offset, data_slew, clock_slew,
+                                           setup_.constraint_load, outer_step),
+                                  reference);
+    log.push_back({offset, score});
+    return score;
   };
   SearchLimits limits;
   limits.resolution = resolution;
   limits.lowest = lowestOffset(kind, captured, data_slew, clock_slew);
   SearchResult result;
   try {
-    result = searchBoundary(trial, scoreTarget(reference), guess, width, limits);
+    result = searchBoundary(trial, scoreTarget(reference), guess, width, limits, earlier);
   } catch (const SearchError &error) {
     throw ConstraintSearchError(where + error.what(), error.bracket());
   } catch (const std::runtime_error &error) {
     throw MeasureError(where + error.what());
   }
   searches_.push_back({trialKindName(kind), captured, data_slew, clock_slew, result.boundary,
-                       result.trials});
+                       result.trials, guess, width});
   found_.emplace(key, result.boundary);
   return result.boundary;
 }
@@ -359,9 +422,35 @@ std::optional<bool> SequentialCharacteriser::passesAt(TrialKind kind, bool captu
   if (offset < lowestOffset(kind, captured, data_slew, clock_slew))
     return std::nullopt;
   double reference = relaxed(captured, clock_slew, setup_.constraint_load).delay;
-  return trialPasses(runTrial(kind, captured, offset, data_slew, clock_slew,
-                              setup_.constraint_load, trialStep()),
-                     reference);
+  TrialScore score = scoreTrial(runTrial(kind, captured, offset, data_slew, clock_slew,
+                                         setup_.constraint_load, trialStep()),
+                                reference);
+  trial_log_[std::make_tuple(static_cast<int>(kind), captured, data_slew, clock_slew,
+                             trialStep())]
+    .push_back({offset, score});
+  return score.passes;
+}
+
+// A table entry's search from its neighbours' prediction. Once a kind of
+// prediction has missed often enough to be measured, its first bracket is
+// the prediction plus and less the margin of those misses, in place of the
+// fixed width.
+double SequentialCharacteriser::predicted(const char *prediction, TrialKind kind, bool captured,
+                                          double data_slew, double clock_slew, double guess,
+                                          double width)
+{
+  if (!prediction)
+    return search(kind, captured, data_slew, clock_slew, guess, width);
+  std::string name = std::string(trialKindName(kind)) + "." + prediction;
+  PredictionMargin &margin =
+    margins_.emplace(name, PredictionMargin(0.5 * width)).first->second;
+  size_t before = searches_.size();
+  double found = search(kind, captured, data_slew, clock_slew, guess,
+                        margin.measured() ? 2 * margin.margin() : width);
+  if (searches_.size() > before)
+    searches_.back().prediction = prediction;
+  margin.add(guess, found);
+  return found;
 }
 
 // Pulse trials take D at the first data transition, settled long before
@@ -395,14 +484,43 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
     // Bracket from the nearest data transitions already searched on this row
     double guess = kind == TrialKind::setup ? 0.3 * delay_estimate_ : 0.0;
     double width = delay_estimate_;
+    const char *prediction = nullptr;
     auto above = row.upper_bound(data_slew);
     bool has_above = above != row.end();
     bool has_below = above != row.begin();
-    if (has_below && has_above) {
+
+    // The nearest clock row that holds this data transition and this row's
+    // nearest one: its step between the two, carried over to this row,
+    // follows the surface's bend along the data axis
+    const std::map<double, double> *parallel = nullptr;
+    double parallel_distance = 0.0;
+    auto nearest = row.end();
+    if (has_below || has_above) {
+      nearest = has_below ? std::prev(above) : above;
+      if (has_below && has_above &&
+          std::abs(above->first - data_slew) < std::abs(nearest->first - data_slew))
+        nearest = above;
+      for (const auto &[key, other] : rows) {
+        if (key.first != captured || key.second == clock_slew || !other.count(data_slew) ||
+            !other.count(nearest->first))
+          continue;
+        double distance = std::abs(std::log(key.second / clock_slew));
+        if (!parallel || distance < parallel_distance) {
+          parallel = &other;
+          parallel_distance = distance;
+        }
+      }
+    }
+    if (parallel) {
+      guess = parallel->at(data_slew) + nearest->second - parallel->at(nearest->first);
+      width = 4 * constraint_bound;
+      prediction = "parallel";
+    } else if (has_below && has_above) {
       auto below = std::prev(above);
       guess = below->second + (above->second - below->second) * (data_slew - below->first) /
                                 (above->first - below->first);
       width = 4 * constraint_bound;
+      prediction = "between";
     } else if (has_below || has_above) {
       // Straight on from the two nearest points of the row where there are two
       auto near = has_below ? std::prev(above) : above;
@@ -413,10 +531,12 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
         next = std::next(near);
       guess = near->second;
       width = delay_estimate_ / 20;
+      prediction = "nearest";
       if (next != row.end()) {
         guess += (near->second - next->second) * (data_slew - near->first) /
                  (near->first - next->first);
         width = std::max(4 * constraint_bound, 0.5 * std::abs(guess - near->second));
+        prediction = "along";
       }
     } else {
       // The same data transition on the nearest clock rows that have it,
@@ -439,12 +559,15 @@ RefinedTables SequentialCharacteriser::constraintTables(TrialKind kind)
         double low = lower->at(data_slew), high = upper->at(data_slew);
         guess = low + (high - low) * (clock_slew - lower_clock) / (upper_clock - lower_clock);
         width = std::max(4 * constraint_bound, 0.5 * std::abs(high - low));
+        prediction = "across";
       } else if (lower || upper) {
         guess = (lower ? lower : upper)->at(data_slew);
         width = 32e-12;
+        prediction = "across_one";
       }
     }
-    return row.emplace(data_slew, search(kind, captured, data_slew, clock_slew, guess, width))
+    return row.emplace(data_slew, predicted(prediction, kind, captured, data_slew, clock_slew,
+                                            guess, width))
       .first->second;
   };
 
@@ -496,7 +619,8 @@ RefinedTables SequentialCharacteriser::pulseWidthTables()
     double width = bracket.width;
     double longest = 0.0;
     for (bool captured : {true, false}) {
-      double pulse = pulseSearch(kind, captured, clock_slew, guess, width);
+      double pulse = predicted(row.empty() ? nullptr : captured ? "pulse" : "pulse_other", kind,
+                               captured, setup_.slew_index.front(), clock_slew, guess, width);
       longest = std::max(longest, pulse);
       guess = pulse;
     }
@@ -657,6 +781,7 @@ std::pair<double, double> SequentialCharacteriser::pinCharge(const std::string &
   ChargeWindows windows = chargeWindows(10e-12, input_ramp, setup_.stage_delay);
   return withRetries<std::pair<double, double>>(setup_.retries, [&](int retry) {
     double step = std::max(setup_.step_bound, delay_estimate_ / 20) * std::pow(0.5, retry);
+    setStateSource(false, 0.0, 0.0);
     Pwl quiet{{0.0, 0.0}, {2 * windows.stop, 0.0}};
     for (const std::string &other : {setup_.clock_source, setup_.data_source})
       if (other != source)

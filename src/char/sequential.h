@@ -43,6 +43,9 @@ struct SequentialSetup
   int max_added_points = 8;               // CLK-to-Q tables
   int nominal_searches = acvex::nominal_searches;
   std::string clock_source, data_source, output_load;
+  // Control and level sources of the state source on the storage node;
+  // empty where the deck has none, and every trial is preconditioned
+  std::string state_source, store_source;
   std::vector<std::string> guard_sources;  // each takes guard_points_per_source
   std::string clock_node, data_node, output_node;
   // Called as each stage of the constraint arcs starts (noise_floor, setup,
@@ -95,6 +98,9 @@ struct SearchRecord
   double clock_slew = 0.0;
   double value = 0.0;
   int trials = 0;
+  double guess = 0.0;  // s, first bracket's middle
+  double width = 0.0;  // s, first bracket's width
+  std::string prediction;  // kind of prediction of the guess, empty for none
 };
 
 // Outer step of the rule at nominal: the twelve-stage clock-to-output
@@ -174,6 +180,8 @@ public:
   const std::vector<SearchRecord> &searches() const { return searches_; }
   // Guard spacing and outer step of the last trial run
   std::pair<double, double> lastSteps() const { return last_steps_; }
+  // Trials whose guard spacing was widened to fit the guard sources
+  int guardWidened() const { return guard_widened_; }
 
 private:
   TrialOutcome runTrial(TrialKind kind, bool captured, double offset, double data_slew,
@@ -184,12 +192,16 @@ private:
   double searchAtStep(TrialKind kind, bool captured, double data_slew, double clock_slew,
                       double guess, double width, double outer_step, double resolution);
   double guessFor(TrialKind kind) const;
+  double predicted(const char *prediction, TrialKind kind, bool captured, double data_slew,
+                   double clock_slew, double guess, double width);
   void stage(const char *name);
   void setLoad(double load);
   void setGuard(const Pwl &guard, double stop);
   double ramp(double slew) const;
   double storeRamp() const;
   double phaseFor(TrialKind kind, double data_slew, double clock_slew, double offset) const;
+  bool presetTrial(TrialKind kind) const;
+  void setStateSource(bool on, double level, double release);
   TrialTiming timingFor(TrialKind kind, double data_slew, double clock_slew, double load,
                         double offset, double window, double shift) const;
   double lowestOffset(TrialKind kind, bool captured, double data_slew, double clock_slew) const;
@@ -207,6 +219,12 @@ private:
   // resolution
   std::map<std::tuple<int, bool, double, double, double, double>, double> found_;
   int searches_run_ = 0;
+  int guard_widened_ = 0;
+  // Trials run at each search point, by kind, stored value, transitions
+  // and outer step
+  std::map<std::tuple<int, bool, double, double, double>, std::vector<KnownTrial>> trial_log_;
+  // Prediction errors by kind of trial and of prediction
+  std::map<std::string, PredictionMargin> margins_;
   std::map<double, double> phase_scale_;  // by load
   std::vector<SearchRecord> searches_;
   int trials_ = 0;

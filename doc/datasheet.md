@@ -318,18 +318,24 @@ pg_pin groups VGND (primary_ground), VNB (pwell), VPB (nwell) and VPWR
 ## 5. Registers
 
 A register is measured by trials. Each trial is one transient that first
-stores the opposite of the value under test on a preconditioning clock
-edge, because the DC operating point of dfxtp_1 holds no defined state. D
-then takes the new value while the preconditioning clock is still high, so
-the master latch is closed, and the measured clock edge follows two phases
-after the first. The preconditioning edge and the clock fall after it take
-the ramp of the first clock transition of the constraint index (20 ps),
-whatever the measured clock transition, so a slow measured clock does not
-stretch the preconditioning cycle; in a low pulse trial the fall is part of
-the measured pulse and takes the measured ramp. Q must lie within 1 % of the stored rail when the measured
-clock ramp starts. A trial whose Q has not settled there doubles the phase at
-that load and runs again, at most six times, and a register that never
-settles fails its corner. Offsets are taken between input threshold
+stores the opposite of the value under test, because the DC operating point
+of dfxtp_1 holds no defined state. A state source (a switch of 10 ohm from
+the slave storage node a_891_413# to a level source, decks/register.sp)
+sets the stored value during the operating point, with the clock low and D
+at the old value, and opens 10 ps after the start, before the first input
+edge. D then takes the new value while the master is open, and the
+measured clock edge follows one phase after the start. Q must lie within
+1 % of the stored rail when the measured clock ramp starts, and a trial
+whose Q is not there doubles the phase at that load and runs again, at
+most six times over all its trials and retries at that load, so a register
+that never settles fails its corner. A low pulse trial keeps a
+preconditioning clock edge, because its clock is high before the pulse: the
+edge stores the old value, D takes the new value while the clock is high,
+and the clock falls for the measured pulse. The preconditioning edge and
+the fall after it take the ramp of the first clock transition of the
+constraint index (20 ps). The storage node of each register is the storage
+column of cells/registers.csv, and a register without one is
+preconditioned in every trial. Offsets are taken between input threshold
 crossings, and every waveform is piecewise linear.
 
 The trial timing is given below. The estimate is twelve chain stage delays,
@@ -337,14 +343,15 @@ so it scales with k (315 ps at tt_025C_1v80).
 
 | Item                | Value                                                              |
 |---------------------|--------------------------------------------------------------------|
-| Preconditioning edge | 10 ps after the start                                             |
-| Phase               | setup: half of the offset, the data ramp, the preconditioning ramp and 1.25 estimates; hold: half of the preconditioning ramp, a quarter estimate, the data ramp and the larger of two estimates and one estimate less the offset plus the data ramp; each at least half of the preconditioning ramp and three estimates. Other trials: the preconditioning ramp (the measured clock ramp in a low pulse trial), three estimates and half the data ramp |
-| First D ramp        | a quarter estimate after the preconditioning clock ramp            |
+| State source release | 10 ps after the start, over 1 ps                                  |
+| First D ramp        | a quarter estimate after the release (after the preconditioning ramp in a low pulse trial) |
+| Phase to the measured edge | setup: a quarter estimate, the offset, the data ramp and a quarter estimate, at least half an estimate; hold: a quarter estimate, the data ramp and the larger of 1.25 estimates and the data ramp less the offset and a quarter estimate; relaxed and high pulse: a quarter estimate, the data ramp and two estimates |
+| Low pulse phases    | two, each the measured clock ramp, three estimates and half the data ramp |
 | Run after the edge  | two relaxed clock-to-output delays and two relaxed output slews past the last edge |
 | Early end           | once Q lies within 1 % of the new rail, from three tenths of an estimate past the last input ramp's end and the end of Q's window on |
 | Output load         | fourth load index (4.40 fF) in constraint trials                   |
-| Step near edges     | 5 ps between breakpoints up to k = 3, and 5 ps times k/3 above it  |
-| Step elsewhere      | one fortieth of the estimate (7.9 ps at tt_025C_1v80)              |
+| Outer step          | the corner's settled step (Section 5.2): a sixtieth of the nominal estimate times the square root of k, halved while the noise floor asks, never under k times the nominal step over 8 |
+| Step near edges     | 5 ps between breakpoints up to k = 3 and 5 ps times k/3 above it, scaled with the outer step and left off where not finer than it |
 
 A trial ends early through ngspice's `stop when` once every input ramp has
 ended and Q has settled at the new value, because nothing after that can
@@ -352,30 +359,31 @@ change its outcome; a trial whose Q has not settled runs to its end. A Q
 that flips later than two relaxed delays after the last edge counts as not
 flipped, where it has long failed the pass rule. The phases of setup and
 hold trials follow the offset, so that D's ramps fit each offset with
-little idle time before them. The outer step was one
-twentieth of the estimate until commit 7569f9a. At the slowest data and
-clock transitions (1.5 ns) the inputs' switching lies outside the guarded
-windows, and there halving that step moved the hold search of a stored 1
-by 2.4 ps (-412.5 ps against -410.1 ps, scratch runs of 2026-12-21 on the
-sources of commit 7569f9a), while the noise floor, then measured at the
-150 ps clock alone, showed 0.006 ps. At a fortieth the same halving moved it
-by 0.92 ps, and the noise floor is now also measured there (Section 5.2).
+little idle time before them.
 
-The step near the edges is bounded by breakpoints every 5 ps on isolated
-piecewise-linear sources of the register deck (decks/register.sp). ngspice
-places a time point on every source corner and cuts the next step to a tenth
-of the spacing, so the steps there run from 0.5 ps to 5 ps. The bound is
-absolute up to k = 3 and grows as k/3 above it, because the windows grow
-with k: with 5 ps, the widest trial (the relaxed one at the slowest clock
-transition) took more corners than the deck's guard sources hold once k
-passed about 6.9, and about 3.4 at half the step, in the noise floor's
-searches. At tt_025C_1v80, halving the spacing alone moved the hold search
-of a stored 1 at the slowest data and clock transitions by 0.004 ps
-(-409.976 ps against -409.980 ps), where halving the outer step alone moved
-it by 0.68 ps (-409.293 ps), and at tt_025C_1v40 by 1.99 ps (scratch runs
-of 2026-12-21 on the sources of commit dd61baa), so the outer step, not the
-spacing, sets the noise floor there. The breakpoints cover the windows
-below.
+The outer step sets the noise floor. The error of a step h goes roughly as
+h squared over k, so an outer step that grew as k (a fortieth of the
+estimate until commit 1f86677) made the floor grow as k, from 0.90 ps at
+nominal to 10.7 ps at tt_025C_1v00, and left every constraint arc below
+nominal out of the 25 C ladder. The outer step now grows as the square root
+of k. A trial's time points are limited to 8 times those of the same trial
+at nominal, whose window is k times shorter, so the outer step is never
+under k/8 times the nominal one, and past k = 64 it is the step that this
+count allows.
+
+The step near the edges is bounded by breakpoints on isolated
+piecewise-linear sources of the register deck. ngspice places a time point
+on every source corner and cuts the next step to a tenth of the spacing.
+The spacing grows as k/3 above k = 3, because the windows grow with k, and
+it follows the outer step down when the noise floor halves it. Where the
+widest trial's windows would then hold more corners than the deck's 40
+guard sources of 40 corners each, the spacing is widened until they fit, and
+the job summary counts such trials (guard_widened_trials). At tt_025C_1v80,
+halving the spacing alone moved the hold search of a stored 1 at the
+slowest data and clock transitions by 0.004 ps, where halving the outer
+step alone moved it by 0.68 ps (scratch runs of 2026-12-21 on the sources
+of commit dd61baa), so the outer step, not the spacing, sets the noise
+floor. The breakpoints cover the windows below.
 
 | Window              | From                                      | To                                   |
 |---------------------|-------------------------------------------|--------------------------------------|
@@ -385,8 +393,7 @@ below.
 
 ngspice cuts or garbles an `alter` vector of more than about 1,200 characters
 without an error (a PWL of 50 long pairs ran at 4.5 V), so each of the deck's
-40 guard sources takes at most 40 corners, and a trial that needs more fails
-its point.
+40 guard sources takes at most 40 corners.
 
 ### 5.1 Clock to output
 
@@ -416,7 +423,9 @@ by a bisection step. The search limits are given below.
 |----------------------|------------------------------------------------------------|
 | Resolution           | 0.25 ps; the least passing offset is written               |
 | Trials               | 40 per search, bracket included                            |
-| First bracket, table point | straight on from the two nearest points of the same clock row, else the nearest one with a width of a twentieth estimate, else straight between the clock rows above and below at the same data transition (half their difference wide, at least 12 ps), else the nearest such row (32 ps wide), else 0.3 estimates for setup and 0 for hold, one estimate wide |
+| First bracket, table point | straight between the two neighbours of the same clock row, else straight on from the two nearest points of the row, else the nearest one, else straight between the clock rows above and below at the same data transition, else the nearest such row, else 0.3 estimates for setup and 0 for hold, one estimate wide |
+| First bracket width  | the prediction plus and less 1.5 times the root mean square of the errors of that kind of prediction measured so far at the corner, at least 0.25 ps, once three are measured; before that 12 ps between neighbours, half the step from the nearest point straight on (at least 12 ps), a twentieth estimate from one point, half the difference of two clock rows (at least 12 ps), or 32 ps from one row |
+| Known trials         | every trial already run at the point, such as an interval centre's two, bounds the first bracket where it lies nearer |
 | Interval centre      | two trials, at the interpolated value plus and less 3 ps; a centre where the first passes and the second fails is within 3 ps, and any other is searched from the interpolated value, 12 ps wide |
 | First bracket, pulse width | the last width of its kind, a tenth estimate wide, else half an estimate, a quarter estimate wide |
 | Bracket moves        | outward by a step that doubles each time                   |
@@ -448,7 +457,8 @@ starts as the delay tables' slew index. Both axes are refined alike. The
 value at the centre of each data interval is searched directly on every
 clock row, and the value at the centre of each clock interval on every data
 column, and an interval whose interpolated value misses by more than 3 ps
-is split, up to 8 added points on each axis. A centre is decided by two
+is split, up to a cap of 16 points on each axis at nominal, growing as 16
+times the square root of k. A centre is decided by two
 trials, because the pass rule is monotonic in the offset: a trial that
 passes 3 ps above the interpolated value and one that fails 3 ps below it
 put the boundary within 3 ps, with no search. A pulse width centre takes
@@ -469,18 +479,32 @@ missed by 2.46 ps. A table that misses 3 ps within the cap is reported with
 its point named by the template's own variables (constrained_pin_transition,
 related_pin_transition).
 
-Each job measures its noise floor as the larger change of two searches when
-the step guard's spacing and the outer step are both halved, the relaxed
-clock-to-output included: the setup search of a stored 1 at the middle data
-index and the 150 ps clock, and the hold search of a stored 1 at the last
-data index and the last clock index, where both ramps are slowest and the
-outer step matters most (Section 5). Shifting the whole stimulus by a fraction of the step, as an
-earlier floor did, moves the guard with the edges and leaves the result
-unchanged. An arc that misses 3 ps within 8 added points, or every setup and
-hold arc where the floor exceeds 1 ps, is left out of the corner's cell
-group, and the pulse width arc with them where the floor is over 1 ps. The
-job lists it in CELL.omitted with its error, and the merge stops unless
-signoff/pending holds the row acvex:omitted:CELL/CORNER/ARC.
+Each job measures its noise floor first, before any constraint table, as
+the larger change of two searches when the step guard's spacing and the
+outer step are both halved, the relaxed clock-to-output included: the setup
+search of a stored 1 at the middle data index and the middle clock index,
+and the hold search of a stored 1 at the last data index and the last clock
+index, where both ramps are slowest and the outer step matters most. While
+the floor is over 0.5 ps and the point count allows, the outer step is
+halved and the halved searches become the first ones of the next step. The
+halved search may take twice a trial's count of time points, because a
+halved search held to the trial's count would take the trial's step and
+read a floor of 0, and one that would need more leaves the floor not
+measured. A corner whose settled floor is over 1 ps, or not measured, runs
+no constraint search, and its setup, hold and pulse width arcs are left out
+with the floor as their error. Shifting the whole stimulus by a fraction of
+the step, as an earlier floor did, moves the guard with the edges and
+leaves the result unchanged.
+
+Each register and corner may run as many constraint searches as 1,000
+searches at nominal cost: 1,000 over the trial's point factor (its time
+points over those at nominal, the square root of k times two to the
+halvings, at most 8). An arc that misses 3 ps within the point cap, that is
+still refining when the count is reached (with its largest miss), or whose
+searches do not resolve (with the last bracket) is left out of the
+corner's cell group. The job lists it in CELL.omitted with its error, and
+the merge stops unless signoff/pending holds the row
+acvex:omitted:CELL/CORNER/ARC.
 
 ### 5.3 Pin capacitance
 
@@ -492,7 +516,11 @@ taken as in Section 6.
 `make offgrid` runs `acvex offgrid` for each register at each corner of the
 datapath set, against the library as it stands in build/lib/datapath. The
 targets remake nothing, so a changed netlist is checked against unchanged
-tables. Each setup and hold table is searched directly at four points that
+tables. Each direct search runs at half the outer step that the corner's
+characterisation settled, read from the summary of its run folder, and to a
+resolution of 0.05 ps, so that the direct value carries little of the step
+error that the table's own searches may hold (at a floor of 0.99 ps the
+step alone can leave about 1.6 ps). Each setup and hold table is searched directly at four points that
 no table holds, from a fixed seed: in the last interval of both axes, in the
 last data interval, in the last clock interval, and in inner intervals of
 both. Each point lies between 15 % and 40 % of its interval from one of its
