@@ -16,7 +16,8 @@ again after it. R12 to R16 come from the review of the second turn's changes
 to the characteriser, and R17 to R21 from the review of the calculator's
 changes after the feasibility trial. R22 to R24 come from measurements of the
 landed characteriser in the third turn and the review of the plan changed by
-them, and R30, R33 and R34 from the register runs on the 25 C ladder. Each
+them, and R30 to R34 from the register runs on the 25 C ladder and the
+cost of the register method. Each
 finding states the failing case, the change made to the design and
 the test or run that covers it. Where the part is not built yet, the column
 names the part that will carry the test, and the part stands in
@@ -347,6 +348,39 @@ signoff/pending.
        ladder step in the report Datapath Set on the 25 C Ladder; the
        floor's hold search at tt_025C_1v40 against a plain deck at a 1 ps
        step (tests/flow/test_floor_hand.cc), run where the corner is built.
+   * - R31
+     - Writing a table entry from two trials at the prediction plus and
+       less a margin leaves it up to twice the margin off, and a margin
+       learned only from entries that missed can only grow.
+     - high
+     - Every entry is still searched to 0.25 ps and the least passing
+       offset written. Only its first bracket comes from the prediction:
+       plus and less 1.5 times the root mean square of the errors of that
+       kind of prediction over all entries searched at the corner, and a
+       search starts from any trials already run at its point.
+     - test_constraint.cc (PredictionMargin.UnequalErrorsInEitherOrder,
+       PredictionMargin.PredictionJustPastTheMarginStillResolves,
+       PredictionMargin.FallbackUntilMeasuredAndLeastMargin,
+       KnownTrials.BracketFromAnIntervalCentresTwoTrials);
+       test_sequential.cc (SequentialTables.ParallelPredictionFromTheNearestRow).
+   * - R32
+     - Checking Q at the stored rail before the measured edge would fail
+       every relaxed dlxtp_1 setup trial, because its Q follows D while
+       GATE is high, and a state source left on dlclkp_1 cannot be seen,
+       because GCLK is 0 before CLK rises whatever its latch holds.
+     - high
+     - A flip-flop's stored value is set during the operating point by a
+       state source on its storage node, released before the first edge,
+       and Q is checked at the stored rail before the measured edge. The
+       latch is to be checked before its first D ramp, and the clock gate
+       takes no state source.
+     - test_sequential.cc (SequentialState.PresetTrialHasNoPreconditioningEdge,
+       SequentialState.SourceLeftConnectedFails,
+       SequentialState.LowPulseKeepsItsPreconditioningEdge);
+       tests/flow/test_state_hand.cc (StateSource.StartStateAtBothCiCorners,
+       with the source left connected through the measured edge). The
+       latch and clock-gate part comes with those cells (acvex:cells:dlxtp_1,
+       acvex:cells:dlclkp_1).
    * - R33
      - The off-grid check searched at the table's own step, so it could not
        see the step's error, which at a floor of 0.99 ps can reach about

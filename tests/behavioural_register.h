@@ -167,24 +167,10 @@ public:
   void alterGuard(const std::vector<std::string> &sources, const PwlPoints &corners,
                   double stop) override
   {
-    size_t capacity = guard_points_per_source * sources.size();
-    if (corners.size() > capacity + 1)
-      throw SpiceError("step guard needs " + std::to_string(corners.size()) +
-                       " breakpoints, and its sources take " + std::to_string(capacity));
+    std::vector<std::pair<std::string, PwlPoints>> spread = spreadGuard(sources, corners, stop);
     guards_.push_back({sources, corners, stop});
-    size_t next = 0;
-    for (const std::string &source : sources) {
-      PwlPoints points{{0.0, 0.0}};
-      for (size_t count = 0; count < guard_points_per_source && next < corners.size(); next++) {
-        if (corners[next].first <= points.back().first)
-          continue;
-        points.push_back(corners[next]);
-        count++;
-      }
-      if (points.size() < 2)
-        points.push_back({2 * stop, 0.0});
+    for (const auto &[source, points] : spread)
       alterPwl(source, points);
-    }
   }
 
   Waveforms transient(double step, double stop_time, double max_step,

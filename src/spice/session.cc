@@ -227,14 +227,15 @@ void SpiceSession::alterPwl(const std::string &source,
   command(text);
 }
 
-void SpiceSession::alterGuard(const std::vector<std::string> &sources,
-                              const std::vector<std::pair<double, double>> &corners,
-                              double stop)
+std::vector<std::pair<std::string, std::vector<std::pair<double, double>>>>
+spreadGuard(const std::vector<std::string> &sources,
+            const std::vector<std::pair<double, double>> &corners, double stop)
 {
   size_t capacity = guard_points_per_source * sources.size();
   if (corners.size() > capacity + 1)
     throw SpiceError("step guard needs " + std::to_string(corners.size()) +
                      " breakpoints, and its sources take " + std::to_string(capacity));
+  std::vector<std::pair<std::string, std::vector<std::pair<double, double>>>> spread;
   size_t next = 0;
   for (const std::string &source : sources) {
     std::vector<std::pair<double, double>> points{{0.0, 0.0}};
@@ -246,8 +247,17 @@ void SpiceSession::alterGuard(const std::vector<std::string> &sources,
     }
     if (points.size() < 2)
       points.push_back({2 * stop, 0.0});
-    alterPwl(source, points);
+    spread.emplace_back(source, points);
   }
+  return spread;
+}
+
+void SpiceSession::alterGuard(const std::vector<std::string> &sources,
+                              const std::vector<std::pair<double, double>> &corners,
+                              double stop)
+{
+  for (const auto &[source, points] : spreadGuard(sources, corners, stop))
+    alterPwl(source, points);
 }
 
 void SpiceSession::setTemperature(double celsius)

@@ -149,6 +149,14 @@ private:
   double load_seconds_ = 0.0;
 };
 
+// Each guard source's PWL: the corners in order, at most
+// guard_points_per_source a source after a first one at time 0, and a
+// source left without one flat to 2 stop. Throws SpiceError when they do
+// not fit.
+std::vector<std::pair<std::string, std::vector<std::pair<double, double>>>>
+spreadGuard(const std::vector<std::string> &sources,
+            const std::vector<std::pair<double, double>> &corners, double stop);
+
 // True when an ngspice output line reports a failure.
 bool isFailureLine(const std::string &line);
 

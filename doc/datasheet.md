@@ -1100,6 +1100,41 @@ out; the full library does not fit the plan's one temperature a session
 until they cost less or stop where the noise floor already rules their
 arcs out.
 
+### 8.7.3 Register method at the square-root step
+
+The runs below characterised dfxtp_1 at tt_025C_1v80 alone, one job each,
+while eight to nine other single-thread jobs ran on the machine's eight
+cores (2026-12-21, an Intel Xeon at 2.0 GHz, on which the nine
+combinational jobs of the 25 C ladder took 11,975 s of CPU against 6,277 s
+on the machine of the earlier reports). CPU figures are therefore only
+comparable within the table, and time points are the machine-independent
+figure. The first row is the square-root step with preconditioned trials,
+the second adds the state source, the first brackets from measured
+prediction errors and the known trials, the third the trial on the
+interpolated offset's other side, and the last the prediction parallel to
+the nearest clock row, which is commit e86b349 (its clean-clone CI run's
+job).
+
+| Sources                        | Trials | Searches | Trials a search (setup, hold, pulse) | Time points | Points a trial | CPU     |
+|--------------------------------|--------|----------|--------------------------------------|-------------|----------------|---------|
+| 1f86677                        | 4,518  | 350      | 8.22, 7.73, 9.8                       | 3,694,476   | 818            | 1,119 s |
+| working tree, state source and margins | 4,316 | 372 | 6.28, 6.46, 10.5                 | 3,269,254   | 757            | 1,011 s |
+| working tree, other-side trial | 4,278  | 374      | 6.21, 5.98, 11.2                      | 3,256,887   | 761            | 992 s   |
+| e86b349                        | 3,884  | 374      | 4.89, 4.94, 11.2                      | 2,943,142   | 758            | 1,009 s |
+
+The quiet CI run of commit 0d1bce9 took 3,091,247 time points in 4,503
+trials at the fortieth step, so e86b349 holds 0.95 times its points at a
+step that gives each trial about 1.3 times the points, and 0.80 times
+those of 1f86677. The state source took less off a trial than expected: a
+setup or hold trial at the slow data transitions spends most of its points
+on the data and clock ramps themselves, which the preconditioning cycle of
+the earlier trials overlapped. Of the 3,884 trials of e86b349, the setup and
+hold stages ran 3,076, of which 1,632 were searches and the rest the two
+trials that decide an interval centre, the pulse width stage 544, of which
+470 were searches, whose first brackets still come from the other stored
+value, and the relaxed and floor trials 264. The target of the cost repair, half of the sources before it, is
+not met, and it stands in signoff/pending as acvex:cost:dfxtp_1.
+
 ## 9. Operand traces
 
 `acvex trace` writes the operand traces that the calculator and the
