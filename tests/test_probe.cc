@@ -403,8 +403,11 @@ TEST(ProbeFiles, RegisterListReads)
   EXPECT_EQ(scan.held.size(), 2u);
   EXPECT_FALSE(scan.held.at("SCE"));
   EXPECT_TRUE(findProbeRegister(list, "dfrtp_2").held.at("RESET_B"));
-  EXPECT_EQ(findProbeRegister(list, "dfxtp_1").storage, "a_891_413#");
   EXPECT_EQ(findProbeRegister(list, "dlxtp_1").storage, "");
+  std::vector<ProbeRegister> named = readProbeRegisters(
+    writeCase("acvex_registers_storage.csv", "cell,clock,data,output,window,held,storage\n"
+                                             "dfxtp_1,CLK,D,Q,cycle,,a_891_413#\n"));
+  EXPECT_EQ(findProbeRegister(named, "dfxtp_1").storage, "a_891_413#");
   EXPECT_THROW(findProbeRegister(list, "nokit_dff"), ProbeError);
 }
 

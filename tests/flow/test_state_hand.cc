@@ -11,6 +11,7 @@
 #include <map>
 #include <optional>
 #include <regex>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -18,6 +19,7 @@
 #include "char/constraint.h"
 #include "char/measure.h"
 #include "char/register.h"
+#include "char/register_job.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 #include "plain_deck.h"
@@ -247,11 +249,13 @@ std::string scanBracket(const std::vector<double> &offsets, const std::vector<bo
 
 } // namespace
 
-// The product's register deck at both supplies: the state source must store
-// each value before the measured edge, and a relaxed trial must then take
-// the new one. Left tied through the edge it must hold Q, so that trial
-// must never pass. One session serves every case, because libngspice
-// allows one a process.
+// The product's register deck at both supplies, with the state source of
+// the register job on dfxtp_1's slave storage node put in where the deck
+// has none (dfxtp_1 keeps its preconditioning edge, so its own deck has
+// none): the state source must store each value before the measured edge,
+// and a relaxed trial must then take the new one. Left tied through the
+// edge it must hold Q, so that trial must never pass. One session serves
+// every case, because libngspice allows one a process.
 TEST(StateSource, StartStateAtBothCiCorners)
 {
   std::string path = runFolder() + "/cell.sp";
@@ -265,7 +269,16 @@ TEST(StateSource, StartStateAtBothCiCorners)
     has_store = has_store || line.rfind("vstore ", 0) == 0;
     deck.push_back(line);
   }
-  ASSERT_TRUE(has_state && has_store) << path << " has no state source (vstate and vstore)";
+  ASSERT_EQ(has_state, has_store) << path << " holds half a state source";
+  ASSERT_FALSE(deck.empty());
+  ASSERT_EQ(deck.back(), ".end") << path << " does not end with .end";
+  if (!has_state) {
+    std::istringstream lines(stateSourceLines("a_891_413#"));
+    deck.pop_back();
+    for (std::string line; std::getline(lines, line);)
+      deck.push_back(line);
+    deck.push_back(".end");
+  }
 
   SpiceSession session;
   session.load(deck);
