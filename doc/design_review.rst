@@ -369,11 +369,14 @@ signoff/pending.
        GATE is high, and a state source left on dlclkp_1 cannot be seen,
        because GCLK is 0 before CLK rises whatever its latch holds.
      - high
-     - A flip-flop's stored value is set during the operating point by a
-       state source on its storage node, released before the first edge,
-       and Q is checked at the stored rail before the measured edge. The
-       latch is to be checked before its first D ramp, and the clock gate
-       takes no state source.
+     - A flip-flop whose register-list row names its storage node may have
+       its stored value set during the operating point by a state source,
+       released before the first edge; Q is checked at the stored rail
+       before the measured edge either way. dfxtp_1 keeps its
+       preconditioning edge, because preset trials put its fall setup
+       1.1 ps to 1.5 ps under the preconditioned plain deck. The latch is
+       to be checked before its first D ramp, and the clock gate takes no
+       state source.
      - test_sequential.cc (SequentialState.PresetTrialHasNoPreconditioningEdge,
        SequentialState.SourceLeftConnectedFails,
        SequentialState.LowPulseKeepsItsPreconditioningEdge);

@@ -24,9 +24,8 @@ interval on every other load column, at the centre of its last load interval
 (the slew at its middle interval's centre) and at its centre, and an
 interval whose check misses ngspice by more than 5 % and 2 ps is split. A
 register's setup, hold and pulse width are found by a bracketing search on
-the offset. Each trial first stores the opposite value through a state
-source on the register's storage node, set during the operating point and
-released before the first edge. The job first settles its outer time step
+the offset, each trial preconditioned with the opposite value. The job
+first settles its outer time step
 by the noise floor, a step that grows as the square root of k and is halved
 while the floor is over 0.5 ps, and its constraint tables are refined and
 checked off the grid to 3 ps. The
@@ -266,7 +265,7 @@ acvex char --cell CELL.lib --header HEADER.json --corners C1,C2 --run DIR --lib 
 | `--chain-only`  | measures k at every corner and stops                          |
 | `--step-check`  | runs the first and last slew rows again at half the step; a move over 0.5 % and 0.1 ps fails |
 | `--decks-only`  | writes the filled decks and stops                             |
-| `--registers`   | the register list, whose storage column names the node that a register's state source sets |
+| `--registers`   | the register list, whose storage column names the node that a register's state source sets, where a register is preset rather than preconditioned |
 
 ## 9. Vmin probe
 

@@ -318,35 +318,47 @@ pg_pin groups VGND (primary_ground), VNB (pwell), VPB (nwell) and VPWR
 ## 5. Registers
 
 A register is measured by trials. Each trial is one transient that first
-stores the opposite of the value under test, because the DC operating point
-of dfxtp_1 holds no defined state. A state source (a switch of 10 ohm from
-the slave storage node a_891_413# to a level source, decks/register.sp)
-sets the stored value during the operating point, with the clock low and D
-at the old value, and opens 10 ps after the start, before the first input
-edge. D then takes the new value while the master is open, and the
-measured clock edge follows one phase after the start. Q must lie within
-1 % of the stored rail when the measured clock ramp starts, and a trial
-whose Q is not there doubles the phase at that load and runs again, at
-most six times over all its trials and retries at that load, so a register
-that never settles fails its corner. A low pulse trial keeps a
-preconditioning clock edge, because its clock is high before the pulse: the
-edge stores the old value, D takes the new value while the clock is high,
-and the clock falls for the measured pulse. The preconditioning edge and
-the fall after it take the ramp of the first clock transition of the
-constraint index (20 ps). The storage node of each register is the storage
-column of cells/registers.csv, and a register without one is
-preconditioned in every trial. Offsets are taken between input threshold
+stores the opposite of the value under test on a preconditioning clock
+edge, because the DC operating point of dfxtp_1 holds no defined state. D
+then takes the new value while the preconditioning clock is still high, so
+the master latch is closed, and the measured clock edge follows two phases
+after the first. The preconditioning edge and the clock fall after it take
+the ramp of the first clock transition of the constraint index (20 ps),
+whatever the measured clock transition, so a slow measured clock does not
+stretch the preconditioning cycle; in a low pulse trial the fall is part of
+the measured pulse and takes the measured ramp. Q must lie within 1 % of
+the stored rail when the measured clock ramp starts. A trial whose Q has
+not settled there doubles the phase at that load and runs again, at most
+six times over all its trials and retries at that load, and a register that
+never settles fails its corner. Offsets are taken between input threshold
 crossings, and every waveform is piecewise linear.
+
+A register whose storage column in cells/registers.csv names a node of its
+kit netlist is instead preset: a state source (a switch of 10 ohm from that
+node to a level source, decks/register.sp) sets the stored value during the
+operating point, with the clock low and D at the old value, and opens 10 ps
+after the start, before the first input edge, and the measured edge comes
+one phase after the start. A low pulse trial keeps its preconditioning
+edge, because its clock is high before the pulse. dfxtp_1's column is
+empty. Preset on its slave node a_891_413#, its setup_rising
+fall_constraint at tt_025C_1v80 came out 1.1 ps to 1.5 ps under the
+preconditioned trials' over the whole table (83.5 ps against 84.9 ps at
+the 50 ps data and clock points), and the plain deck with a whole
+preconditioning cycle failed 1 ps over the preset value
+(HandCheck.RegisterSetupAgainstPlainDeck). A cell that starts from its DC
+operating point keeps none of the charge that an earlier edge leaves on its
+internal nodes, which the preconditioned trial and the plain deck both
+hold. The preset saved 7 % of a trial's time points (Section 8.7.3).
 
 The trial timing is given below. The estimate is twelve chain stage delays,
 so it scales with k (315 ps at tt_025C_1v80).
 
 | Item                | Value                                                              |
 |---------------------|--------------------------------------------------------------------|
-| State source release | 10 ps after the start, over 1 ps                                  |
-| First D ramp        | a quarter estimate after the release (after the preconditioning ramp in a low pulse trial) |
-| Phase to the measured edge | setup: a quarter estimate, the offset, the data ramp and a quarter estimate, at least half an estimate; hold: a quarter estimate, the data ramp and the larger of 1.25 estimates and the data ramp less the offset and a quarter estimate; relaxed and high pulse: a quarter estimate, the data ramp and two estimates |
-| Low pulse phases    | two, each the measured clock ramp, three estimates and half the data ramp |
+| Preconditioning edge | 10 ps after the start                                             |
+| Phase               | setup: half of the offset, the data ramp, the preconditioning ramp and 1.25 estimates; hold: half of the preconditioning ramp, a quarter estimate, the data ramp and the larger of two estimates and one estimate less the offset plus the data ramp; each at least half of the preconditioning ramp and three estimates. Other trials: the preconditioning ramp (the measured clock ramp in a low pulse trial), three estimates and half the data ramp |
+| First D ramp        | a quarter estimate after the preconditioning clock ramp            |
+| Preset trial        | the state source opens 10 ps after the start over 1 ps, D ramps a quarter estimate later, and one phase runs to the measured edge: setup a quarter estimate, the offset, the data ramp and a quarter estimate, at least half an estimate; hold a quarter estimate, the data ramp and the larger of 1.25 estimates and the data ramp less the offset and a quarter estimate; relaxed and high pulse a quarter estimate, the data ramp and two estimates |
 | Run after the edge  | two relaxed clock-to-output delays and two relaxed output slews past the last edge |
 | Early end           | once Q lies within 1 % of the new rail, from three tenths of an estimate past the last input ramp's end and the end of Q's window on |
 | Output load         | fourth load index (4.40 fF) in constraint trials                   |
@@ -1096,9 +1108,24 @@ times their constraint arcs over dfxtp_1's three (dfrtp_2 and edfxtp_1
 registers take 174 h, and the full library about 179 h of CPU, 22 h on 8
 cores, against the plan's 60 h and 8 h. The registers' constraint searches
 set the budget, most of them at corners whose constraint arcs are then left
-out; the full library does not fit the plan's one temperature a session
-until they cost less or stop where the noise floor already rules their
-arcs out.
+out.
+
+The square-root step, the floor first and the search count change that
+count. The 25 C ladder run of commit e86b349 (report dfxtp_1 on the 25 C
+Ladder at the Square-Root Step) spent 17,414 s of CPU on the fourteen steps
+that ended, and about 22,400 s with the two stopped steps counted between
+their neighbours, on a machine that took 11,692 s for the nine
+combinational jobs of the same ladder where the earlier machine took
+6,277 s. The steps whose floor is over 1 ps now end after the floor's four
+searches (275 s to 815 s), and the steps with tables cost what their
+search count allows. Taking the -40 C and 125 C ladders at the 25 C
+ladder's cost, dfxtp_1 takes about 67,000 s (18.7 h) for the three
+temperatures, the six registers 8.67 times that (162 h), and the full
+library about 172 h of CPU on this machine, 21 h on 8 cores, or about 57 h
+a temperature. On the earlier machine, 1.9 times faster on the
+combinational jobs, that is about 30 h a temperature, the figure that the
+search count was set from, so one temperature fits a session on 8 cores
+there (3.8 h) and not on this machine (7.2 h).
 
 ### 8.7.3 Register method at the square-root step
 
@@ -1113,7 +1140,9 @@ the second adds the state source, the first brackets from measured
 prediction errors and the known trials, the third the trial on the
 interpolated offset's other side, and the last the prediction parallel to
 the nearest clock row, which is commit e86b349 (its clean-clone CI run's
-job).
+job). Commit 145c498 keeps all of these but the state source, because the
+preset moved the fall setup (Section 5), and its row is the tt_025C_1v80
+job of its 25 C ladder run, which gave the committed sample.
 
 | Sources                        | Trials | Searches | Trials a search (setup, hold, pulse) | Time points | Points a trial | CPU     |
 |--------------------------------|--------|----------|--------------------------------------|-------------|----------------|---------|
@@ -1121,11 +1150,13 @@ job).
 | working tree, state source and margins | 4,316 | 372 | 6.28, 6.46, 10.5                 | 3,269,254   | 757            | 1,011 s |
 | working tree, other-side trial | 4,278  | 374      | 6.21, 5.98, 11.2                      | 3,256,887   | 761            | 992 s   |
 | e86b349                        | 3,884  | 374      | 4.89, 4.94, 11.2                      | 2,943,142   | 758            | 1,009 s |
+| 145c498, preconditioned again  | 3,695  | 352      | 5.10, 4.97, 11.4                      | 3,180,615   | 861            | 1,057 s |
 
 The quiet CI run of commit 0d1bce9 took 3,091,247 time points in 4,503
 trials at the fortieth step, so e86b349 holds 0.95 times its points at a
 step that gives each trial about 1.3 times the points, and 0.80 times
-those of 1f86677. The state source took less off a trial than expected: a
+those of 1f86677; 145c498 holds 1.03 and 0.86 times. The state source took
+less off a trial than expected: a
 setup or hold trial at the slow data transitions spends most of its points
 on the data and clock ramps themselves, which the preconditioning cycle of
 the earlier trials overlapped. Of the 3,884 trials of e86b349, the setup and

@@ -1,0 +1,65 @@
+# dfxtp_1 on the 25 C Ladder at the Square-Root Step
+
+This report covers dfxtp_1 at every step of the 25 C ladder with the outer
+time step that grows as the square root of k, settled first by the noise
+floor at each step (datasheet Section 5). The jobs ran on 2026-12-21 on the
+program of commit e86b349, one job a step with
+`K_ESTIMATES=build/probe/k.csv`, eight at a time on the machine's eight
+cores, beside a CI run on two of them for part of the time. That commit
+preset every trial but the low pulses through the state source of
+datasheet Section 5. The preset was then found to put the setup_rising
+fall_constraint 1.1 ps to 1.5 ps under the preconditioned trials, and
+commit 145c498 returned dfxtp_1 to its preconditioning edge. The tables of
+this run are therefore written into no library, and no merge, mapping,
+`make offgrid` or `signoff run` was made on them. The run shows where the
+step rule, the floor and the counts leave dfxtp_1's constraint arcs on the
+ladder; the step's noise floor does not depend on how the stored value is
+set. The jobs at tt_025C_1v30 and tt_025C_1v20 were stopped before they
+ended, when the preset was dropped.
+
+## 1. Steps
+
+The table gives each step's k, the halvings of the rule's outer step that
+the floor asked for, the settled outer step, the floor there, the sizes of
+the setup_rising, hold_rising and min_pulse_width tables (data by clock
+points), the searches run against the step's search count, the trials and
+the CPU of the job.
+
+| Corner | k | Halvings | Outer step | Floor | setup_rising | hold_rising | min_pulse_width | Searches (count) | Trials | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1 | 0 | 5.26 ps | 0.478 ps | 11 x 8 | 11 x 7 | 10 | 374 (1000) | 3884 | 977 s |
+| tt_025C_1v70 | 1.11 | 1 | 2.77 ps | 0.133 ps | 11 x 8 | 11 x 8 | 12 | 404 (474) | 4278 | 2099 s |
+| tt_025C_1v60 | 1.26 | 0 | 5.90 ps | 0.492 ps | 12 x 10 | 13 x 8 | 11 | 494 (890) | 5181 | 1561 s |
+| tt_025C_1v50 | 1.473 | 0 | 6.38 ps | 0.443 ps | 12 x 11 | 13 x 9 | 13 | 552 (824) | 5952 | 1958 s |
+| tt_025C_1v40 | 1.789 | 0 | 7.03 ps | 0.482 ps | 13 x 11 | 14 x 10 | 14 | 624 (747) | 6928 | 2686 s |
+| tt_025C_1v10 | 4.988 | 1 | 5.87 ps | 0.166 ps | left out | left out | left out | 223 (223) | 2362 | 2397 s |
+| tt_025C_1v00 | 9.651 | 1 | 8.16 ps | 0.190 ps | left out | left out | left out | 160 (160) | 1874 | 2133 s |
+| tt_025C_0v90 | 26.05 | 0 | 26.8 ps | 3.08 ps | left out | left out | left out | 4 (195) | 346 | 275 s |
+| tt_025C_0v80 | 99.74 | 0 | 65.5 ps | 1.73 ps | left out | left out | left out | 4 (125) | 378 | 431 s |
+| tt_025C_0v70 | 449.2 | 0 | 295 ps | 107 ps | left out | left out | left out | 4 (125) | 425 | 453 s |
+| tt_025C_0v60 | 2345 | 0 | 1.54 ns | 655 ps | left out | left out | left out | 4 (125) | 479 | 514 s |
+| tt_025C_0v50 | 1.749e+04 | 0 | 11.5 ns | 1,633 ps | left out | left out | left out | 4 (125) | 541 | 538 s |
+| tt_025C_0v40 | 1.967e+05 | 0 | 129 ns | 8,548 ps | left out | left out | left out | 4 (125) | 601 | 577 s |
+| tt_025C_0v30 | 2.58e+06 | 0 | 1.70 us | 61,970 ps | left out | left out | left out | 4 (125) | 720 | 815 s |
+
+Every constraint arc is written from tt_025C_1v80 down to tt_025C_1v40,
+where the earlier run of the fortieth step wrote them at tt_025C_1v80
+alone. At tt_025C_1v10 and tt_025C_1v00 the floor is 0.17 ps and 0.19 ps
+after one halving, but the search count ends the setup tables while they
+still refine: the largest measured misses are 139.13 ps and 4.59 ps, and
+hold_rising and min_pulse_width start no search before the count is
+reached, so their errors are not known. Above k = 16 the point count allows
+no halving, and the floor at the rule's step is over 1 ps from
+tt_025C_0v90 down, so those steps run no table search. tt_025C_0v80 comes
+nearest, at 1.73 ps with a 65.5 ps step.
+
+## 2. Cost
+
+The fourteen jobs that ended took 17,414 s of CPU. The steps from
+tt_025C_1v70 to tt_025C_1v00 cost 1.6 to 2.7 times the job at
+tt_025C_1v80, and the steps that run no table search about half of it.
+Counting tt_025C_1v30 and tt_025C_1v20 at 2,500 s each, between their
+neighbours, dfxtp_1 takes about 22,400 s (6.2 h) of CPU on the 25 C ladder
+on this machine, on which the nine combinational jobs of the same ladder
+took 11,692 s. The datasheet recounts the full library's budget from these
+figures (Section 8.7.2).
