@@ -1166,6 +1166,12 @@ trials that decide an interval centre, the pulse width stage 544, of which
 value, and the relaxed and floor trials 264. The target of the cost repair, half of the sources before it, is
 not met, and it stands in signoff/pending as acvex:cost:dfxtp_1.
 
+`.ci/run` on a clean clone of commit bfce008, limited to 2 cores by
+taskset while the other six cores ran ladder jobs, took 33 min 31 s: 1,272 s
+for the main command, 305 s for the test step and 434 s for `signoff run`,
+which ended in SIGNOFF PASS. The CI budget of 25 minutes is not met on this
+machine, and it stands in signoff/pending as acvex:ci:budget.
+
 ## 9. Operand traces
 
 `acvex trace` writes the operand traces that the calculator and the

@@ -63,3 +63,24 @@ neighbours, dfxtp_1 takes about 22,400 s (6.2 h) of CPU on the 25 C ladder
 on this machine, on which the nine combinational jobs of the same ladder
 took 11,692 s. The datasheet recounts the full library's budget from these
 figures (Section 8.7.2).
+
+## 3. Rerun with preconditioned trials
+
+The ladder was started again on the program of commit 145c498, whose
+trials are preconditioned again, with the same make command, six jobs at a
+time on six of the cores. The steps that ended before this report was
+written are given below, in the form of Section 1.
+
+RERUN_TABLE
+
+Every constraint arc is written from tt_025C_1v80 down to tt_025C_1v60.
+At tt_025C_1v50 and tt_025C_1v40 the floor at the rule's step came out over
+0.5 ps, where the preset run had it under (0.443 ps and 0.482 ps), so the
+step was halved, the search count halved with it, and the count ran out
+while hold_rising still refined: its largest measured misses are given,
+and min_pulse_width started no search. The floor compares two searches
+that each resolve to 0.25 ps, so near the 0.5 ps target it can decide a
+halving either way (signoff/pending, acvex:search:floor_resolution), and
+the count is spent in the order setup, hold, pulse width
+(acvex:search:count_order). RERUN_OFFGRID
+
