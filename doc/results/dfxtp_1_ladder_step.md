@@ -69,18 +69,58 @@ figures (Section 8.7.2).
 The ladder was started again on the program of commit 145c498, whose
 trials are preconditioned again, with the same make command, six jobs at a
 time on six of the cores. The steps that ended before this report was
-written are given below, in the form of Section 1.
+written are given below, in the form of Section 1. The jobs at tt_025C_1v20, tt_025C_0v40 and tt_025C_0v30 were still running and are not given.
 
-RERUN_TABLE
+| Corner | k | Halvings | Outer step | Floor | setup_rising | hold_rising | min_pulse_width | Searches (count) | Trials | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1 | 0 | 5.26 ps | 0.432 ps | 11 x 7 | 11 x 7 | 10 | 352 (1000) | 3695 | 1078 s |
+| tt_025C_1v70 | 1.11 | 0 | 5.54 ps | 0.490 ps | 11 x 8 | 11 x 8 | 12 | 402 (949) | 4271 | 1343 s |
+| tt_025C_1v60 | 1.26 | 0 | 5.90 ps | 0.371 ps | 12 x 10 | 12 x 8 | 11 | 480 (890) | 5032 | 1702 s |
+| tt_025C_1v50 | 1.473 | 1 | 3.19 ps | 0.137 ps | 12 x 11 | left out | left out | 412 (412) | 4254 | 2615 s |
+| tt_025C_1v40 | 1.789 | 1 | 3.51 ps | 0.144 ps | 13 x 11 | left out | left out | 373 (373) | 3940 | 2761 s |
+| tt_025C_1v30 | 2.292 | 0 | 7.96 ps | 0.388 ps | 15 x 13 | left out | left out | 660 (660) | 6918 | 3338 s |
+| tt_025C_1v10 | 4.988 | 1 | 5.87 ps | 0.169 ps | left out | left out | left out | 223 (223) | 2372 | 2589 s |
+| tt_025C_1v00 | 9.651 | 1 | 8.16 ps | 0.201 ps | left out | left out | left out | 160 (160) | 1862 | 2325 s |
+| tt_025C_0v90 | 26.05 | 0 | 26.8 ps | 3.36 ps | left out | left out | left out | 4 (195) | 346 | 356 s |
+| tt_025C_0v80 | 99.74 | 0 | 65.5 ps | 1.54 ps | left out | left out | left out | 4 (125) | 379 | 593 s |
+| tt_025C_0v70 | 449.2 | 0 | 295 ps | 127 ps | left out | left out | left out | 4 (125) | 426 | 617 s |
+| tt_025C_0v60 | 2345 | 0 | 1.54 ns | 663 ps | left out | left out | left out | 4 (125) | 472 | 692 s |
+| tt_025C_0v50 | 1.749e+04 | 0 | 11.49 ns | 1,688 ps | left out | left out | left out | 4 (125) | 542 | 784 s |
 
 Every constraint arc is written from tt_025C_1v80 down to tt_025C_1v60.
 At tt_025C_1v50 and tt_025C_1v40 the floor at the rule's step came out over
 0.5 ps, where the preset run had it under (0.443 ps and 0.482 ps), so the
-step was halved, the search count halved with it, and the count ran out
-while hold_rising still refined: its largest measured misses are given,
-and min_pulse_width started no search. The floor compares two searches
-that each resolve to 0.25 ps, so near the 0.5 ps target it can decide a
-halving either way (signoff/pending, acvex:search:floor_resolution), and
-the count is spent in the order setup, hold, pulse width
-(acvex:search:count_order). RERUN_OFFGRID
+step was halved and the search count with it, and the count ran out while
+hold_rising still refined. At tt_025C_1v30 the floor held at the rule's
+step, but the setup table grew to 15 by 13 points and took the whole count.
+Where the count ran out, hold_rising is left out with its largest measured
+miss and min_pulse_width, which started no search, with its error not
+known; tt_025C_1v10 and tt_025C_1v00 end as in the preset run. The floor
+compares two searches that each resolve to 0.25 ps, so near the 0.5 ps
+target it can decide a halving either way (signoff/pending,
+acvex:search:floor_resolution), and the count is spent in the order setup,
+hold, pulse width (acvex:search:count_order).
 
+The libraries of tt_025C_1v80, tt_025C_1v70 and tt_025C_1v60 were merged
+from these jobs and the combinational fragments of the same ladder, with
+`acvex merge` and `acvex offgrid` run directly (the make targets would have
+remade the combinational jobs, whose sources had not changed in their
+path). The library at tt_025C_1v80 is the committed sample, byte for byte.
+The off-grid check at half the settled step and 0.05 ps passed at all
+three, each table searched at its four seeded points (two on a pulse width
+table); the one review point of tests/cases/review_points.txt lies at
+tt_025C_1v40, where hold_rising is left out, so it stays listed as
+acvex:review:dfxtp_1_hold_1v40. The worst errors are given below.
+
+| Corner | setup_rising | hold_rising | min_pulse_width |
+|---|---|---|---|
+| tt_025C_1v80 | 1.77 ps | 1.36 ps | 2.35 ps |
+| tt_025C_1v70 | 1.08 ps | 1.40 ps | 1.15 ps |
+| tt_025C_1v60 | 0.92 ps | 1.21 ps | 1.54 ps |
+
+The floor's hold search at tt_025C_1v40, -760.34 ps at the settled
+3.51 ps step, agreed with the plain deck at a 1 ps step within 1 ps
+(LowSupplyHand.FloorHoldAgainstPlainDeck: the deck fails at -760.84 ps and
+passes at -760.59 ps, so the entry is 0.25 ps to 0.50 ps pessimistic). No
+mapping or `signoff run` was made on these libraries, and none at the
+steps below tt_025C_1v60.
