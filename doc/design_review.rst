@@ -391,9 +391,11 @@ signoff/pending.
      - medium
      - The off-grid check searches at half the step that the corner's
        characterisation settled, read from its summary, and to 0.05 ps.
-     - `make offgrid` at every corner whose constraint tables are written,
-       in CI and in the 25 C ladder run; the off-grid settled-step reader
-       fails on a missing run summary or corner.
+     - `make offgrid` in CI, and the off-grid check at tt_025C_1v80,
+       tt_025C_1v70 and tt_025C_1v60 of the preconditioned ladder rerun
+       (report dfxtp_1 on the 25 C Ladder at the Square-Root Step);
+       test_register_job.cc (SettledHalvings.ReadsTheCornersRecord,
+       SettledHalvings.MissingOrGarbledSummaryFails).
    * - R34
      - Where the point count binds, a halved-step search held to the same
        count takes the same step, so the floor reads 0 while the step
