@@ -68,8 +68,8 @@ figures (Section 8.7.2).
 
 The ladder was started again on the program of commit 145c498, whose
 trials are preconditioned again, with the same make command, six jobs at a
-time on six of the cores. The steps that ended before this report was
-written are given below, in the form of Section 1. The jobs at tt_025C_1v20, tt_025C_0v40 and tt_025C_0v30 were still running and are not given.
+time on six of the cores. All sixteen steps ended, and they are given
+below in the form of Section 1. The sixteen jobs took 25,780 s of CPU.
 
 | Corner | k | Halvings | Outer step | Floor | setup_rising | hold_rising | min_pulse_width | Searches (count) | Trials | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -79,6 +79,7 @@ written are given below, in the form of Section 1. The jobs at tt_025C_1v20, tt_
 | tt_025C_1v50 | 1.473 | 1 | 3.19 ps | 0.137 ps | 12 x 11 | left out | left out | 412 (412) | 4254 | 2615 s |
 | tt_025C_1v40 | 1.789 | 1 | 3.51 ps | 0.144 ps | 13 x 11 | left out | left out | 373 (373) | 3940 | 2761 s |
 | tt_025C_1v30 | 2.292 | 0 | 7.96 ps | 0.388 ps | 15 x 13 | left out | left out | 660 (660) | 6918 | 3338 s |
+| tt_025C_1v20 | 3.177 | 1 | 4.68 ps | 0.154 ps | left out | left out | left out | 280 (280) | 3072 | 3172 s |
 | tt_025C_1v10 | 4.988 | 1 | 5.87 ps | 0.169 ps | left out | left out | left out | 223 (223) | 2372 | 2589 s |
 | tt_025C_1v00 | 9.651 | 1 | 8.16 ps | 0.201 ps | left out | left out | left out | 160 (160) | 1862 | 2325 s |
 | tt_025C_0v90 | 26.05 | 0 | 26.8 ps | 3.36 ps | left out | left out | left out | 4 (195) | 346 | 356 s |
@@ -86,6 +87,8 @@ written are given below, in the form of Section 1. The jobs at tt_025C_1v20, tt_
 | tt_025C_0v70 | 449.2 | 0 | 295 ps | 127 ps | left out | left out | left out | 4 (125) | 426 | 617 s |
 | tt_025C_0v60 | 2345 | 0 | 1.54 ns | 663 ps | left out | left out | left out | 4 (125) | 472 | 692 s |
 | tt_025C_0v50 | 1.749e+04 | 0 | 11.49 ns | 1,688 ps | left out | left out | left out | 4 (125) | 542 | 784 s |
+| tt_025C_0v40 | 1.967e+05 | 0 | 129 ns | 8,328 ps | left out | left out | left out | 4 (125) | 609 | 794 s |
+| tt_025C_0v30 | 2.58e+06 | 0 | 1.70 us | 61,206 ps | left out | left out | left out | 4 (125) | 695 | 1021 s |
 
 Every constraint arc is written from tt_025C_1v80 down to tt_025C_1v60.
 At tt_025C_1v50 and tt_025C_1v40 the floor at the rule's step came out over
@@ -95,7 +98,9 @@ hold_rising still refined. At tt_025C_1v30 the floor held at the rule's
 step, but the setup table grew to 15 by 13 points and took the whole count.
 Where the count ran out, hold_rising is left out with its largest measured
 miss and min_pulse_width, which started no search, with its error not
-known; tt_025C_1v10 and tt_025C_1v00 end as in the preset run. The floor
+known. From tt_025C_1v20 to tt_025C_1v00 the step was halved and the count
+ended the setup table itself (largest misses 50.9 ps, 139.9 ps and
+4.96 ps), as in the preset run at tt_025C_1v10 and tt_025C_1v00. The floor
 compares two searches that each resolve to 0.25 ps, so near the 0.5 ps
 target it can decide a halving either way (signoff/pending,
 acvex:search:floor_resolution), and the count is spent in the order setup,
