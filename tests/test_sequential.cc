@@ -503,13 +503,13 @@ TEST(SequentialState, LowPulseKeepsItsPreconditioningEdge)
 
 // At k = 64 the point count allows no halving, so the floor settles at the
 // rule's step. Only the setup flip moves with the step. Each search lands
-// within its 0.25 ps resolution of the model's boundary, so the measured
+// within its 0.05 ps resolution of the model's boundary, so the measured
 // floor differs from the model's by a landing offset; a first run measures
 // that offset and the model is moved by it, which puts the measured floor
 // within 0.005 ps of 0.01 ps over and under 1 ps.
 TEST(SequentialFloor, FloorOverLimitLeavesEveryArcOut)
 {
-  const std::vector<std::string> all_stages{"noise_floor", "setup", "hold", "pulse_width"};
+  const std::vector<std::string> all_stages{"noise_floor", "pulse_width", "setup", "hold"};
   for (double target : {1.01 * ps, 0.99 * ps}) {
     SCOPED_TRACE(target / ps);
     BehaviouralRegister probe;
@@ -617,9 +617,8 @@ TEST(SequentialFloor, FloorIsLargerMoveOfItsSearches)
 
     double setup_floor = arcs.floor.floors[0].floor();
     double hold_floor = arcs.floor.floors[1].floor();
-    double resolution = SearchLimits{}.resolution;
-    EXPECT_NEAR(setup_floor, modelSetupMove(bench, simulator, rule.step(0)), resolution);
-    EXPECT_NEAR(hold_floor, modelHoldMove(bench, simulator, rule.step(0)), resolution);
+    EXPECT_NEAR(setup_floor, modelSetupMove(bench, simulator, rule.step(0)), floor_resolution);
+    EXPECT_NEAR(hold_floor, modelHoldMove(bench, simulator, rule.step(0)), floor_resolution);
     double larger = moves.setup > moves.hold ? setup_floor : hold_floor;
     double smaller = moves.setup > moves.hold ? hold_floor : setup_floor;
     ASSERT_GT(larger, smaller + 0.5 * ps);
@@ -805,10 +804,11 @@ TEST(SequentialCount, GarbledStepAndCountFail)
 }
 
 // Q to 1 sets up in a time that bends with the data ramp, so the setup
-// table's first centre on the data axis misses by about 10 ps. The count
-// takes the floor's four searches, the grid's seven new ones (its Q to 1
-// point at the floor's slews is the floor's own) and that centre's search;
-// the next centre reaches it.
+// table's first centre on the data axis misses by about 10 ps. Pulse width
+// comes first; a twin run with no count gives the searches of the floor and
+// the pulse width. The count adds the setup grid's seven new searches (its
+// Q to 1 point at the floor's slews is the floor's own) and that centre's
+// search; the next centre reaches it, and hold starts none.
 TEST(SequentialCount, CountReachedLeavesArcsOutWithMiss)
 {
   RegisterModel model = negativeHoldModel();
@@ -816,17 +816,39 @@ TEST(SequentialCount, CountReachedLeavesArcsOutWithMiss)
     double bend = new_value ? data_ramp * data_ramp / (2250 * ps) : 0.0;
     return defaultSetupFlip(new_value, data_ramp, clock_ramp) + bend;
   };
+  auto setupOf = [](BehaviouralRegister &simulator) {
+    SequentialSetup setup = benchSetup(simulator);
+    setup.slew_index = {20 * ps, 200 * ps};
+    return setup;
+  };
+
+  // Searches before setup starts
+  BehaviouralRegister twin(model);
+  SequentialSetup twin_setup = setupOf(twin);
+  size_t before_setup = 0;
+  SequentialCharacteriser *twin_bench = nullptr;
+  twin_setup.on_stage = [&](const char *stage) {
+    if (std::string(stage) == "setup")
+      before_setup = twin_bench->searches().size();
+  };
+  SequentialCharacteriser uncounted(twin_setup);
+  twin_bench = &uncounted;
+  ConstraintArcs all = uncounted.constraintArcs();
+  ASSERT_TRUE(all.tables.count("min_pulse_width"));
+  ASSERT_GT(before_setup, 4u);
+
   BehaviouralRegister simulator(model);
-  SequentialSetup setup = benchSetup(simulator);
-  setup.slew_index = {20 * ps, 200 * ps};
-  setup.nominal_searches = 12;
+  SequentialSetup setup = setupOf(simulator);
+  setup.nominal_searches = static_cast<int>(before_setup) + 8;
   SequentialCharacteriser bench(setup);
-  ASSERT_EQ(bench.searchLimit(), 12);
+  ASSERT_EQ(bench.searchLimit(), setup.nominal_searches);
   ConstraintArcs arcs = bench.constraintArcs();
   ASSERT_TRUE(arcs.floor.measured) << arcs.floor.reason << arcs.floor_failure;
   ASSERT_LE(arcs.floor.floor(), noise_floor_limit);
-  EXPECT_TRUE(arcs.tables.empty());
-  EXPECT_EQ(bench.searches().size(), 12u);
+  EXPECT_TRUE(arcs.tables.count("min_pulse_width"));
+  EXPECT_FALSE(arcs.tables.count("setup_rising"));
+  EXPECT_FALSE(arcs.tables.count("hold_rising"));
+  EXPECT_EQ(bench.searches().size(), before_setup + 8);
 
   double clock = setup.clock_index.front();
   double centre = 0.5 * (setup.slew_index.front() + setup.slew_index.back());
@@ -841,11 +863,10 @@ TEST(SequentialCount, CountReachedLeavesArcsOutWithMiss)
   ASSERT_NE(setup_arc, nullptr);
   EXPECT_FALSE(mentionsFloor(*setup_arc)) << setup_arc->reason;
   EXPECT_NEAR(setup_arc->error, miss, 1e-6 * ps) << setup_arc->reason;
-  for (const char *arc : {"hold_rising", "min_pulse_width"}) {
-    const OmittedArc *omitted = omittedArc(arcs, arc);
-    ASSERT_NE(omitted, nullptr) << arc;
-    EXPECT_TRUE(std::isnan(omitted->error)) << arc << ": " << omitted->reason;
-  }
+  const OmittedArc *hold_arc = omittedArc(arcs, "hold_rising");
+  ASSERT_NE(hold_arc, nullptr);
+  EXPECT_TRUE(std::isnan(hold_arc->error)) << hold_arc->reason;
+  EXPECT_EQ(omittedArc(arcs, "min_pulse_width"), nullptr);
 }
 
 // ----------------------------------------------------------------------------

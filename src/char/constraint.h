@@ -22,6 +22,7 @@ constexpr double constraint_bound = 3e-12;   // s, tables and the off-grid check
 constexpr double noise_floor_limit = 1e-12;  // s
 constexpr double noise_floor_target = 0.5e-12;  // s, the step is halved down to it
 constexpr double offgrid_resolution = 0.05e-12; // s, off-grid searches
+constexpr double floor_resolution = 0.05e-12;   // s, the noise floor's searches
 
 // ---------------------------------------------------------------------------
 // Pass rule

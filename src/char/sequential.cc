@@ -377,6 +377,12 @@ double SequentialCharacteriser::searchAtStep(TrialKind kind, bool captured, doub
   auto known = found_.find(key);
   if (known != found_.end())
     return known->second;
+  // A value found at the same step to a finer resolution serves as well
+  for (const auto &[other, value] : found_)
+    if (std::get<0>(other) == std::get<0>(key) && std::get<1>(other) == captured &&
+        std::get<2>(other) == data_slew && std::get<3>(other) == clock_slew &&
+        std::get<4>(other) == outer_step && std::get<5>(other) <= resolution)
+      return value;
   std::string where = std::string(trialKindName(kind)) + " search with Q to " +
                       (captured ? "1" : "0") + " at data transition " +
                       picoseconds(data_slew) + ", clock transition " + picoseconds(clock_slew) +
@@ -410,7 +416,7 @@ double SequentialCharacteriser::searchAtStep(TrialKind kind, bool captured, doub
     throw MeasureError(where + error.what());
   }
   searches_.push_back({trialKindName(kind), captured, data_slew, clock_slew, result.boundary,
-                       result.trials, guess, width});
+                       result.trials, guess, width, ""});
   found_.emplace(key, result.boundary);
   return result.boundary;
 }
@@ -682,7 +688,7 @@ std::vector<double> SequentialCharacteriser::noiseFloorSearches(double outer_ste
         width = 4 * constraint_bound;
       }
     values.push_back(searchAtStep(kind, true, data_slew, clock_slew, guess, width, outer_step,
-                                  SearchLimits{}.resolution));
+                                  floor_resolution));
   }
   return values;
 }
@@ -740,12 +746,14 @@ ConstraintArcs SequentialCharacteriser::constraintArcs()
       leaveOut(arc, std::string("no miss measured before ") + error.what(), unknown);
     }
   };
+  // Pulse width first, whose one axis takes few searches, then setup, on
+  // which the datapath's timing at a lowered supply turns, then hold
+  stage("pulse_width");
+  tables(arcs[2], [&] { return pulseWidthTables(); });
   stage("setup");
   tables(arcs[0], [&] { return constraintTables(TrialKind::setup); });
   stage("hold");
   tables(arcs[1], [&] { return constraintTables(TrialKind::hold); });
-  stage("pulse_width");
-  tables(arcs[2], [&] { return pulseWidthTables(); });
   return result;
 }
 
