@@ -395,7 +395,12 @@ halving the spacing alone moved the hold search of a stored 1 at the
 slowest data and clock transitions by 0.004 ps, where halving the outer
 step alone moved it by 0.68 ps (scratch runs of 2026-12-21 on the sources
 of commit dd61baa), so the outer step, not the spacing, sets the noise
-floor. The breakpoints cover the windows below.
+floor. The guard also lowers the cost. With the guard taken off the
+constraint trials alone, a scratch job at tt_025C_1v80 (a working tree of
+commit fe65359) took 936 time points a setup trial against 717, 1,212 a
+hold trial against 841 and 1,452 a pulse width trial against 1,019, in
+about the same trials, and its noise floor fell from 0.43 ps to 0.15 ps.
+The breakpoints cover the windows below.
 
 | Window              | From                                      | To                                   |
 |---------------------|-------------------------------------------|--------------------------------------|
@@ -496,7 +501,11 @@ the larger change of two searches when the step guard's spacing and the
 outer step are both halved, the relaxed clock-to-output included: the setup
 search of a stored 1 at the middle data index and the middle clock index,
 and the hold search of a stored 1 at the last data index and the last clock
-index, where both ramps are slowest and the outer step matters most. While
+index, where both ramps are slowest and the outer step matters most. The
+floor's searches resolve to 0.05 ps, the off-grid check's resolution, so
+that a floor near 0.5 ps decides the halving by its own size and not by
+where two 0.25 ps searches landed, and a table entry at the same point and
+step takes the finer value in place of a search of its own. While
 the floor is over 0.5 ps and the point count allows, the outer step is
 halved and the halved searches become the first ones of the next step. The
 halved search may take twice a trial's count of time points, because a
@@ -511,7 +520,14 @@ leaves the result unchanged.
 Each register and corner may run as many constraint searches as 1,000
 searches at nominal cost: 1,000 over the trial's point factor (its time
 points over those at nominal, the square root of k times two to the
-halvings, at most 8). An arc that misses 3 ps within the point cap, that is
+halvings, at most 8). The tables are built in the order min_pulse_width,
+setup_rising, hold_rising, and each may take what the ones before it left
+of the count. The pulse width table has one axis and took 42 to 48
+searches at tt_025C_1v80 to tt_025C_1v60 (run of commit 145c498), so it is
+written wherever the floor allows. Setup comes before hold because the
+datapath's failures at a lowered supply are setup failures. Where setup
+takes the rest of the count, hold starts no search and is left out with no
+measured error. An arc that misses 3 ps within the point cap, that is
 still refining when the count is reached (with its largest miss), or whose
 searches do not resolve (with the last bracket) is left out of the
 corner's cell group. The job lists it in CELL.omitted with its error, and
