@@ -334,15 +334,16 @@ signoff/pending.
        ladder below nominal was left out.
      - high
      - The outer step starts from a rule that grows as the square root of
-       k (a sixtieth of the nominal clock-to-output estimate at k = 1,
-       5.26 ps at tt_025C_1v80) and is halved at each corner while the
+       k (a seventy-second of the nominal clock-to-output estimate at
+       k = 1, 4.38 ps at tt_025C_1v80) and is halved at each corner while the
        measured floor is over 0.5 ps and the point count allows. The floor
        is measured first, and a corner still over 1 ps runs no constraint
        search.
      - test_constraint.cc (StepRule.NominalAndLowCorner,
        SettleNoiseFloor.JustOverTheTargetHalvesOnce,
        SettleNoiseFloor.UnderTheTargetKeepsTheRuleStep);
-       test_sequential.cc (SequentialFloor.FloorOverLimitLeavesEveryArcOut,
+       test_sequential.cc (StepRule.NominalStepOfTheRule,
+       SequentialFloor.FloorOverLimitLeavesEveryArcOut,
        SequentialFloor.FloorOverTargetHalvesStep,
        SequentialFloor.FloorIsLargerMoveOfItsSearches); the floor per
        ladder step in the report Datapath Set on the 25 C Ladder; the

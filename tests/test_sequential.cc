@@ -175,6 +175,14 @@ const SearchRecord *searchRecord(const SequentialCharacteriser &bench, const std
 // ----------------------------------------------------------------------------
 // Relaxed clock-to-output
 
+// A seventy-second of the twelve-stage estimate, a sixth of a stage
+TEST(StepRule, NominalStepOfTheRule)
+{
+  EXPECT_DOUBLE_EQ(nominalOuterStep(26.28 * ps), 26.28 * ps / 6);
+  EXPECT_THROW(nominalOuterStep(0.0), std::invalid_argument);
+  EXPECT_THROW(nominalOuterStep(std::numeric_limits<double>::quiet_NaN()), std::invalid_argument);
+}
+
 TEST(SequentialBench, RelaxedDelayIsBaseDelay)
 {
   BehaviouralRegister simulator;
@@ -264,7 +272,7 @@ TEST(SequentialBench, TrialJustEitherSideOfBoundary)
 TEST(SequentialBench, StepErrorMovesSetupBoundary)
 {
   RegisterModel model;
-  model.step_error = 0.1 / ps;  // 1.8 ps at a 4.3 ps outer step
+  model.step_error = 0.15 / ps;  // 1.7 ps at a 3.3 ps outer step
   BehaviouralRegister simulator(model);
   SequentialCharacteriser bench(benchSetup(simulator));
   std::map<double, double> found;

@@ -362,7 +362,7 @@ so it scales with k (315 ps at tt_025C_1v80).
 | Run after the edge  | two relaxed clock-to-output delays and two relaxed output slews past the last edge |
 | Early end           | once Q lies within 1 % of the new rail, from three tenths of an estimate past the last input ramp's end and the end of Q's window on |
 | Output load         | fourth load index (4.40 fF) in constraint trials                   |
-| Outer step          | the corner's settled step (Section 5.2): a sixtieth of the nominal estimate times the square root of k, halved while the noise floor asks, never under k times the nominal step over 8 |
+| Outer step          | the corner's settled step (Section 5.2): a seventy-second of the nominal estimate (4.38 ps at tt_025C_1v80) times the square root of k, halved while the noise floor asks, never under k times the nominal step over 8 |
 | Step near edges     | 5 ps between breakpoints up to k = 3 and 5 ps times k/3 above it, scaled with the outer step and left off where not finer than it |
 
 A trial ends early through ngspice's `stop when` once every input ramp has
@@ -378,7 +378,13 @@ h squared over k, so an outer step that grew as k (a fortieth of the
 estimate until commit 1f86677) made the floor grow as k, from 0.90 ps at
 nominal to 10.7 ps at tt_025C_1v00, and left every constraint arc below
 nominal out of the 25 C ladder. The outer step now grows as the square root
-of k. A trial's time points are limited to 8 times those of the same trial
+of k. At a sixtieth of the nominal estimate the floor at the rule's step
+was 0.44 ps at tt_025C_1v80 and 0.52 ps to 0.68 ps at every step from
+tt_025C_1v70 to tt_025C_1v10 (the 25 C ladder run of commit fe65359), so
+each of those steps halved the step, which doubled a search's cost and
+halved the search count. The rule is therefore a seventy-second, which
+puts the nominal floor near 0.3 ps and the others under 0.5 ps by the
+square of the step. A trial's time points are limited to 8 times those of the same trial
 at nominal, whose window is k times shorter, so the outer step is never
 under k/8 times the nominal one, and past k = 64 it is the step that this
 count allows.
