@@ -252,6 +252,8 @@ probe-ci: $(BUILD)/probe-ci/dfxtp_1.025C/probe.csv
 
 # Direct searches against the written libraries as they stand: the targets
 # remake nothing, so a changed netlist is checked against unchanged tables.
+# A corner whose library holds no constraint table fails its check, so on a
+# ladder the targets are named for the corners with tables.
 OFFGRID_CHECKS := $(foreach cell,$(REGISTER_CELLS),$(foreach corner,$(DATAPATH_CORNERS),offgrid-$(cell).$(corner)))
 
 .PHONY: offgrid $(OFFGRID_CHECKS)
@@ -263,7 +265,7 @@ $(OFFGRID_CHECKS): offgrid-%:
 	$(LAUNCH) $(ACVEX) offgrid --cell cells/$(word 1,$(subst ., ,$*)).lib \
 	  --deck decks/register.sp --registers cells/registers.csv --chain-cell cells/inv_1.lib \
 	  --header $(BUILD)/kit/header.json --corners $(word 2,$(subst ., ,$*)) \
-	  --run $(BUILD)/offgrid/$* --library $(BUILD)/lib/datapath --char-run $(BUILD)/run/$* \
+	  --run $(BUILD)/offgrid/$* --library $(BUILD)/lib/datapath --char-run $(BUILD)/run/$* $(k_option) \
 	  --netlist $(BUILD)/netlist/$(KIT)__$(word 1,$(subst ., ,$*)).spice \
 	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice --pending signoff/pending \
 	  --points tests/cases/review_points.txt
