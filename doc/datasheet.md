@@ -379,12 +379,13 @@ estimate until commit 1f86677) made the floor grow as k, from 0.90 ps at
 nominal to 10.7 ps at tt_025C_1v00, and left every constraint arc below
 nominal out of the 25 C ladder. The outer step now grows as the square root
 of k. At a sixtieth of the nominal estimate the floor at the rule's step
-was 0.44 ps at tt_025C_1v80 and 0.52 ps to 0.68 ps at every step from
-tt_025C_1v70 to tt_025C_1v10 (the 25 C ladder run of commit fe65359), so
-each of those steps halved the step, which doubled a search's cost and
-halved the search count. The rule is therefore a seventy-second, which
-puts the nominal floor near 0.3 ps and the others under 0.5 ps by the
-square of the step. A trial's time points are limited to 8 times those of the same trial
+was 0.44 ps at tt_025C_1v80 and 0.52 ps to 0.75 ps at every step from
+tt_025C_1v70 to tt_025C_1v00 but tt_025C_1v60 (the 25 C ladder run of
+commit fe65359), so each of those steps halved the step, which doubled a
+search's cost and halved the search count. The rule is therefore a
+seventy-second (4.38 ps at tt_025C_1v80), at which the floor stayed at
+0.38 ps to 0.47 ps from tt_025C_1v80 to tt_025C_1v10 with no halving (the
+ladder run of commit a345c54). A trial's time points are limited to 8 times those of the same trial
 at nominal, whose window is k times shorter, so the outer step is never
 under k/8 times the nominal one, and past k = 64 it is the step that this
 count allows.
@@ -403,9 +404,10 @@ step alone moved it by 0.68 ps (scratch runs of 2026-12-21 on the sources
 of commit dd61baa), so the outer step, not the spacing, sets the noise
 floor. The guard also lowers the cost. With the guard taken off the
 constraint trials alone, a scratch job at tt_025C_1v80 (a working tree of
-commit fe65359) took 936 time points a setup trial against 717, 1,212 a
-hold trial against 841 and 1,452 a pulse width trial against 1,019, in
-about the same trials, and its noise floor fell from 0.43 ps to 0.15 ps.
+commit fe65359) took 936 time points a setup trial against 709, 1,212 a
+hold trial against 841 and 1,452 a pulse width trial against 1,029 in the
+ladder job of fe65359, in about the same trials, and its noise floor fell
+from 0.44 ps to 0.15 ps.
 The breakpoints cover the windows below.
 
 | Window              | From                                      | To                                   |
@@ -1149,6 +1151,20 @@ combinational jobs, that is about 30 h a temperature, the figure that the
 search count was set from, so one temperature fits a session on 8 cores
 there (3.8 h) and not on this machine (7.2 h).
 
+The ladder run of commit a345c54 (the seventy-second step, report Datapath
+Set on the 25 C Ladder) spent 28,239 s of CPU on dfxtp_1's fifteen steps
+from tt_025C_1v80 to tt_025C_0v40, beside other jobs on this machine. It
+writes every constraint arc down to tt_025C_1v40, where the run of commit
+e86b349 wrote them down to tt_025C_1v40 with the preset and that of commit
+fe65359 down to tt_025C_1v60, and each step with tables runs until its
+search count ends, so the count, not the step, sets its cost. Counted as
+above, with the sixteenth step at tt_025C_0v40's 914 s, dfxtp_1 takes about
+87,500 s (24.3 h) for the three temperatures, the six registers 8.67 times
+that (211 h), and the full library about 220 h of CPU on this machine, or
+about 73 h a temperature, 9.2 h on 8 cores. That is over a session, and the
+cost repair's halving (signoff/pending, acvex:cost:dfxtp_1) is what would
+bring a temperature within one.
+
 ### 8.7.3 Register method at the square-root step
 
 The runs below characterised dfxtp_1 at tt_025C_1v80 alone, one job each,
@@ -1173,6 +1189,9 @@ job of its 25 C ladder run, which gave the committed sample.
 | working tree, other-side trial | 4,278  | 374      | 6.21, 5.98, 11.2                      | 3,256,887   | 761            | 992 s   |
 | e86b349                        | 3,884  | 374      | 4.89, 4.94, 11.2                      | 2,943,142   | 758            | 1,009 s |
 | 145c498, preconditioned again  | 3,695  | 352      | 5.10, 4.97, 11.4                      | 3,180,615   | 861            | 1,057 s |
+| fe65359, floor at 0.05 ps, pulse width first | 3,712 | 352 | 5.15, 5.02, 11.4             | 3,208,198   | 864            | 1,003 s |
+| working tree, no guard on constraint trials | 3,708 | 356 | 5.15, 4.98, 10.9              | 4,327,356   | 1,166          | 1,292 s |
+| a345c54, a seventy-second step | 3,667  | 350      | 5.17, 4.98, 11.0                      | 2,696,105   | 735            | 766 s   |
 
 The quiet CI run of commit 0d1bce9 took 3,091,247 time points in 4,503
 trials at the fortieth step, so e86b349 holds 0.95 times its points at a
@@ -1185,8 +1204,20 @@ the earlier trials overlapped. Of the 3,884 trials of e86b349, the setup and
 hold stages ran 3,076, of which 1,632 were searches and the rest the two
 trials that decide an interval centre, the pulse width stage 544, of which
 470 were searches, whose first brackets still come from the other stored
-value, and the relaxed and floor trials 264. The target of the cost repair, half of the sources before it, is
-not met, and it stands in signoff/pending as acvex:cost:dfxtp_1.
+value, and the relaxed and floor trials 264.
+
+The last three rows ran beside the 25 C ladder runs of the same day. Taking
+the step guard off the constraint trials raised their points by 1.35 times
+at the same trials, so the guard stays (Section 5). The seventy-second
+step of commit a345c54 is 0.83 times the sixtieth, and its guard spacing
+of 5 ps is then not finer than the outer step, so the guard is left off at
+tt_025C_1v80. It took 0.84 times the points of commit fe65359 (580, 749 and
+902 points a setup, hold and pulse width trial against 709, 841 and 1,029)
+and 0.76 times its CPU, with a noise floor of 0.413 ps against 0.439 ps.
+Against commit 1f86677, the sources before the cost repair, it holds 0.73
+times the time points. The target of the cost repair, half of the sources
+before it, is not met, and it stands in signoff/pending as
+acvex:cost:dfxtp_1.
 
 `.ci/run` on a clean clone of commit bfce008, limited to 2 cores by
 taskset while the other six cores ran ladder jobs, took 33 min 31 s: 1,272 s

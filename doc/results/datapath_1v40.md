@@ -8,6 +8,12 @@ built outside CI. `make offgrid DATAPATH_CORNERS="tt_025C_1v80
 tt_025C_1v40"` and `signoff run signoff/datapath_1v40.toml` then ran on the
 written library.
 
+The corner was built again in the 25 C ladder run of commit a345c54, with
+every constraint arc of dfxtp_1 written. That library passed `signoff run
+signoff/datapath_1v40.toml` and `make offgrid`, the review point included,
+and is given in the report Datapath Set on the 25 C Ladder. The sections
+below are the earlier run's.
+
 ## 1. Cells
 
 The nine combinational cells were written at k = 1.79. The table below gives
@@ -57,8 +63,9 @@ not applicable: lock, reference, spec, rebuilt, goals, faults). `make
 offgrid` passed at tt_025C_1v80 (worst 2.37 ps, the low pulse at a 706.27 ps
 clock) and failed at tt_025C_1v40 on the review point of
 tests/cases/review_points.txt, whose hold_rising fall_constraint table is
-left out at this corner, so the point cannot be searched. The review point
-stands in signoff/pending as acvex:review:dfxtp_1_hold_1v40.
+left out at this corner, so the point could not be searched, and it stood
+in signoff/pending as acvex:review:dfxtp_1_hold_1v40 until the ladder run
+of commit a345c54.
 
 ## 4. Cost
 

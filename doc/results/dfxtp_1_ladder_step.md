@@ -129,3 +129,70 @@ The floor's hold search at tt_025C_1v40, -760.34 ps at the settled
 passes at -760.59 ps, so the entry is 0.25 ps to 0.50 ps pessimistic). No
 mapping or `signoff run` was made on these libraries, and none at the
 steps below tt_025C_1v60.
+
+## 4. Floor at 0.05 ps and pulse width first
+
+The ladder ran again on the program of commit fe65359, whose floor
+searches resolve to 0.05 ps and whose tables are built in the order
+min_pulse_width, setup_rising, hold_rising (datasheet Section 5.2). The
+fifteen jobs from tt_025C_1v80 to tt_025C_0v40 ran eight at a time on the
+machine's eight cores, from 17:18 to 18:34 on 2026-12-21, with the
+combinational jobs of the run of commit e86b349, whose sources had not
+changed in their path. They took 28,008 s of CPU. The table is in the form
+of Section 1.
+
+| Corner | k | Halvings | Outer step | Floor | setup_rising | hold_rising | min_pulse_width | Searches (count) | Trials | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1 | 0 | 5.26 ps | 0.439 ps | 11 x 7 | 11 x 7 | 10 | 352 (1000) | 3712 | 1003 s |
+| tt_025C_1v70 | 1.11 | 1 | 2.77 ps | 0.132 ps | 11 x 8 | 11 x 8 | 12 | 404 (474) | 4301 | 2078 s |
+| tt_025C_1v60 | 1.26 | 0 | 5.90 ps | 0.469 ps | 12 x 10 | 12 x 8 | 11 | 480 (890) | 5044 | 1439 s |
+| tt_025C_1v50 | 1.473 | 1 | 3.19 ps | 0.138 ps | 12 x 11 | left out, count (39.88 ps) | 13 | 412 (412) | 4430 | 2453 s |
+| tt_025C_1v40 | 1.789 | 1 | 3.51 ps | 0.096 ps | 13 x 11 | left out, count (not known) | 14 | 373 (373) | 4385 | 2795 s |
+| tt_025C_1v30 | 2.292 | 1 | 3.98 ps | 0.154 ps | left out, count (26.99 ps) | left out, count (not known) | 18 | 330 (330) | 3886 | 3118 s |
+| tt_025C_1v20 | 3.177 | 1 | 4.68 ps | 0.154 ps | left out, count (81.53 ps) | left out, count (not known) | 21 | 280 (280) | 3556 | 3409 s |
+| tt_025C_1v10 | 4.988 | 1 | 5.87 ps | 0.171 ps | left out, count (36.43 ps) | left out, count (not known) | 28 | 223 (223) | 3101 | 3620 s |
+| tt_025C_1v00 | 9.651 | 1 | 8.16 ps | 0.203 ps | left out, count (not known) | left out, count (not known) | left out, count (5.08 ps) | 160 (160) | 3145 | 4538 s |
+| tt_025C_0v90 | 26.05 | 0 | 26.83 ps | 3.357 ps | left out, floor | left out, floor | left out, floor | 4 (195) | 349 | 355 s |
+| tt_025C_0v80 | 99.74 | 0 | 65.53 ps | 1.580 ps | left out, floor | left out, floor | left out, floor | 4 (125) | 380 | 514 s |
+| tt_025C_0v70 | 449.2 | 0 | 295.15 ps | 126.98 ps | left out, floor | left out, floor | left out, floor | 4 (125) | 426 | 578 s |
+| tt_025C_0v60 | 2345 | 0 | 1540.48 ps | 663.31 ps | left out, floor | left out, floor | left out, floor | 4 (125) | 476 | 641 s |
+| tt_025C_0v50 | 1.749e+04 | 0 | 11491.98 ps | 1688.25 ps | left out, floor | left out, floor | left out, floor | 4 (125) | 548 | 719 s |
+| tt_025C_0v40 | 1.967e+05 | 0 | 129225.09 ps | 8327.93 ps | left out, floor | left out, floor | left out, floor | 4 (125) | 614 | 747 s |
+
+min_pulse_width is now written at every step from tt_025C_1v80 to
+tt_025C_1v10, and setup_rising down to tt_025C_1v40. The finer floor put
+every step from tt_025C_1v70 to tt_025C_1v00 over 0.5 ps at the rule's
+step (0.52 ps to 0.75 ps from tt_025C_1v70 to tt_025C_1v00) except
+tt_025C_1v60 (0.469 ps), so each of them halved the step and the search
+count with it. tt_025C_1v30 lost its setup table that way, which the
+0.25 ps floor had kept. At tt_025C_1v00 the pulse width table took the
+whole count and still missed.
+
+`make map` mapped both designs onto all fifteen libraries, and `signoff
+run signoff/datapath_ladder.toml` ended in SIGNOFF OPEN, open only on the
+pending row of tt_025C_0v30, which has no library (liberty 510 of 511
+items, reference 1 of 1, logic 150 of 150 and arcs 4,085 of 4,085 passed).
+`make offgrid` passed at every step with a constraint table but
+tt_025C_1v40, where the review point of tests/cases/review_points.txt
+falls on the left-out hold_rising and fails the check before its seeded
+points. `acvex offgrid` at tt_025C_1v40 without the review points passed.
+The steps with no constraint table fail with no point checked, so the
+check is run only where tables are written. The worst errors are given
+below.
+
+| Corner | Points | setup_rising | hold_rising | min_pulse_width |
+|---|---|---|---|---|
+| tt_025C_1v80 | 20 | 1.76 ps | 1.41 ps | 2.35 ps |
+| tt_025C_1v70 | 20 | 1.06 ps | 1.31 ps | 1.14 ps |
+| tt_025C_1v60 | 20 | 0.92 ps | 1.22 ps | 1.54 ps |
+| tt_025C_1v50 | 12 | 1.37 ps | left out | 2.01 ps |
+| tt_025C_1v40 | 12 | 1.28 ps | left out | 1.48 ps |
+| tt_025C_1v30 | 4 | left out | left out | 2.33 ps |
+| tt_025C_1v20 | 4 | left out | left out | 1.56 ps |
+| tt_025C_1v10 | 4 | left out | left out | 2.65 ps |
+
+The ladder ran once more on commit a345c54, whose outer step is a
+seventy-second of the nominal estimate, so that no step down to
+tt_025C_1v10 halved it. That run wrote every constraint arc down to
+tt_025C_1v40, and its libraries are the ones of the report Datapath Set on
+the 25 C Ladder.
