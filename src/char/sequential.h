@@ -48,8 +48,8 @@ struct SequentialSetup
   std::string state_source, store_source;
   std::vector<std::string> guard_sources;  // each takes guard_points_per_source
   std::string clock_node, data_node, output_node;
-  // Called as each stage of the constraint arcs starts (noise_floor, setup,
-  // hold, pulse_width), for the job's cost by kind
+  // Called as each stage of the constraint arcs starts (noise_floor,
+  // pulse_width, setup, hold), for the job's cost by kind
   std::function<void(const char *stage)> on_stage;
 };
 
@@ -120,8 +120,8 @@ public:
   // CLK to Q delay and slew tables, refined like a combinational arc
   RefinedTables clockToOutput();
 
-  // The noise floor first, then, where it is at most 1 ps, the setup, hold
-  // and pulse width tables at the step it settled. An arc that misses 3 ps
+  // The noise floor first, then, where it is at most 1 ps, the pulse width,
+  // setup and hold tables at the step it settled. An arc that misses 3 ps
   // within the point cap, whose searches do not resolve or that is still
   // refining when the search count is reached is left out with its error;
   // a floor over 1 ps or not measured leaves every arc out and runs no
