@@ -173,7 +173,7 @@ const SearchRecord *searchRecord(const SequentialCharacteriser &bench, const std
 } // namespace
 
 // ----------------------------------------------------------------------------
-// Relaxed clock-to-output
+// Step rule
 
 // A seventy-second of the twelve-stage estimate, a sixth of a stage
 TEST(StepRule, NominalStepOfTheRule)
@@ -182,6 +182,9 @@ TEST(StepRule, NominalStepOfTheRule)
   EXPECT_THROW(nominalOuterStep(0.0), std::invalid_argument);
   EXPECT_THROW(nominalOuterStep(std::numeric_limits<double>::quiet_NaN()), std::invalid_argument);
 }
+
+// ----------------------------------------------------------------------------
+// Relaxed clock-to-output
 
 TEST(SequentialBench, RelaxedDelayIsBaseDelay)
 {

@@ -104,11 +104,8 @@ struct SearchRecord
 };
 
 // Outer step of the rule at nominal: the twelve-stage clock-to-output
-// estimate over outer_steps_nominal. At a sixtieth the floor at the rule's
-// step was 0.44 ps at tt_025C_1v80 and 0.52 to 0.75 ps at every step down
-// to tt_025C_1v00 but tt_025C_1v60, so those halved the step and the search
-// count; at a seventy-second it stayed at 0.38 to 0.47 ps down to
-// tt_025C_1v10.
+// estimate over outer_steps_nominal. A sixtieth left the floor just over
+// 0.5 ps below nominal, which halved the step and the search count there.
 constexpr double outer_steps_nominal = 72.0;
 double nominalOuterStep(double nominal_stage_delay);
 
