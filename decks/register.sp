@@ -17,16 +17,13 @@ xdut {dut_ports} {cell}
 * before the first edge, in place of a preconditioning clock cycle.
 {state_source}
 
-* step guard
-* Isolated PWL sources whose corners are breakpoints only; they bound the
-* time step near the clock and data edges in absolute time.
-{step_guard}
-
 * supply
 vvdd vdd 0 {vdd}
 
 * options
-.options method=gear reltol=1e-4
+* Trapezoidal integration: at the same outer step it moved the noise
+* floor's searches a quarter to a half as far as gear did.
+.options method=trap reltol=1e-4
 .temp {temperature}
 {saves}
 

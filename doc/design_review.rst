@@ -291,8 +291,9 @@ signoff/pending.
        not fail, while halving the guard moved a clock-to-output by
        1.69 ps.
      - medium
-     - The noise floor is the larger change of two searches when the step
-       guard's spacing and the outer step are both halved: setup at the
+     - The noise floor is the larger change of two searches when the outer
+       step is halved (and, while the register deck had a step guard, its
+       spacing with it): setup at the
        middle data transition and the 150 ps clock, and hold of a stored 1
        at the last data and clock transitions, where the outer step
        matters most.
@@ -561,9 +562,10 @@ machine.
        without an error. A step guard of 1,000 breakpoints in one source
        would have bounded the step over 170 ps only.
      - high
-     - `alterPwl` refuses a command over 1,000 characters, and the register
-       deck spreads its step guard over 40 sources of at most 40 corners
-       each. A trial that needs more fails its point.
+     - `alterPwl` refuses a command over 1,000 characters. The register
+       deck spread its step guard over 40 sources of at most 40 corners
+       each until the guard was taken out with trapezoidal integration
+       (datasheet Section 5).
      - test_session.cc (Session.PwlAlterAndItsLengthLimit).
    * - D12
      - With Q's breakpoints only three tenths of an estimate past the clock

@@ -59,6 +59,7 @@ struct RegisterModel
   FlipTime hold_flip          = defaultHoldFlip;
   double pulse_high_min       = 120e-12;   // s, between clock crossings
   double pulse_low_min        = 150e-12;   // s
+  double pulse_zero_shift     = 0.0;       // s, added to both when D is 0
   double q_ramp               = 50e-12;    // s, 0-100 %
   double step_error           = 0.0;       // 1/s, flip shift over max_step^2
   std::optional<double> setup_step_error;  // 1/s, setup flips; step_error when empty
@@ -287,6 +288,8 @@ public:
     return value ? model_.delay_to_one : model_.delay_to_zero;
   }
 
+  double pulseShift(bool value) const { return value ? 0.0 : model_.pulse_zero_shift; }
+
   double setupFlip(bool value, double data_ramp, double clock_ramp, double max_step = 0.0) const
   {
     return model_.setup_flip(value, data_ramp, clock_ramp) +
@@ -467,8 +470,8 @@ private:
       double delay = 0.0;
       if (rising_count++ < model_.ignored_edges || crossing.time < tied) {
         edge.result = EdgeResult::ignored;
-      } else if (edge.high_pulse < model_.pulse_high_min ||
-                 edge.low_phase < model_.pulse_low_min) {
+      } else if (edge.high_pulse < model_.pulse_high_min + pulseShift(edge.candidate) ||
+                 edge.low_phase < model_.pulse_low_min + pulseShift(edge.candidate)) {
         edge.result = EdgeResult::short_pulse;
       } else {
         bool candidate = edge.candidate;

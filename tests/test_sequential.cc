@@ -67,13 +67,10 @@ SequentialSetup benchSetup(BehaviouralRegister &simulator)
   setup.clock_index = {20 * ps, 150 * ps};
   setup.pulse_clock_index = {20 * ps, 150 * ps};
   setup.constraint_load = constraint_load;
-  setup.step_bound = 2 * ps;
   setup.nominal_step = nominalOuterStep(setup.stage_delay);
   setup.clock_source = model.clock_source;
   setup.data_source = model.data_source;
   setup.output_load = model.output_load;
-  for (int i = 0; i < 40; i++)
-    setup.guard_sources.push_back("vguard" + std::to_string(i));
   setup.clock_node = model.clock_node;
   setup.data_node = model.data_node;
   setup.output_node = model.output_node;
@@ -175,10 +172,10 @@ const SearchRecord *searchRecord(const SequentialCharacteriser &bench, const std
 // ----------------------------------------------------------------------------
 // Step rule
 
-// A seventy-second of the twelve-stage estimate, a sixth of a stage
+// A forty-eighth of the twelve-stage estimate, a quarter of a stage
 TEST(StepRule, NominalStepOfTheRule)
 {
-  EXPECT_DOUBLE_EQ(nominalOuterStep(26.28 * ps), 26.28 * ps / 6);
+  EXPECT_DOUBLE_EQ(nominalOuterStep(26.28 * ps), 26.28 * ps / 4);
   EXPECT_THROW(nominalOuterStep(0.0), std::invalid_argument);
   EXPECT_THROW(nominalOuterStep(std::numeric_limits<double>::quiet_NaN()), std::invalid_argument);
 }
@@ -309,81 +306,51 @@ TEST(SequentialBench, PulseSearchFindsMinimumWidth)
   EXPECT_GE(low, model.pulse_low_min);
 }
 
+// Each pulse width entry is the longer of storing 1 and storing 0, with
+// either one longer; the shorter one takes a single trial at the longer
+// one's width
+TEST(SequentialBench, PulseEntryIsTheLongerStoredValue)
+{
+  for (double shift : {15 * ps, -15 * ps}) {
+    SCOPED_TRACE(shift > 0 ? "storing 0 longer" : "storing 1 longer");
+    RegisterModel model = negativeHoldModel();
+    model.pulse_zero_shift = shift;
+    BehaviouralRegister simulator(model);
+    SequentialCharacteriser bench(benchSetup(simulator));
+    RefinedTables tables = bench.pulseWidthTables();
+    double extra = std::max(shift, 0.0);
+    for (const auto &[table, least] :
+         {std::pair<std::string, double>{"rise_constraint", model.pulse_high_min},
+          {"fall_constraint", model.pulse_low_min}}) {
+      ASSERT_TRUE(tables.tables.count(table)) << table;
+      for (double value : tables.tables.at(table).values()) {
+        EXPECT_GE(value, least + extra) << table;
+        EXPECT_NEAR(value, least + extra, search_margin) << table;
+      }
+    }
+    // Past the first clock transition, where storing 1 goes first, the
+    // shorter value is not searched
+    bool shorter = shift > 0;
+    for (const char *kind : {"pulse_high", "pulse_low"}) {
+      EXPECT_NE(searchRecord(bench, kind, !shorter, 20 * ps, 150 * ps), nullptr) << kind;
+      EXPECT_EQ(searchRecord(bench, kind, shorter, 20 * ps, 150 * ps), nullptr) << kind;
+    }
+  }
+}
+
 // ----------------------------------------------------------------------------
-// Step guard
+// Time step
 
-// Q's window runs to the pass limit of the slowest passing Q, so a trial
-// that passes just inside the limit still has its crossing guarded.
-TEST(SequentialGuard, OutputWindowReachesPushOutLimit)
-{
-  for (bool captured : {true, false}) {
-    SCOPED_TRACE(captured);
-    BehaviouralRegister simulator;
-    SequentialSetup setup = benchSetup(simulator);
-    setup.step_bound = 0.5 * ps;
-    SequentialCharacteriser bench(setup);
-    EdgeTiming relaxed = bench.relaxed(captured, clock_slew, constraint_load);
-    ASSERT_EQ(bench.passesAt(TrialKind::setup, captured, data_slew, clock_slew, 150 * ps), true);
-    auto [spacing, outer_step] = bench.lastSteps();
-    ASSERT_LT(spacing, 0.25 * outer_step);
-
-    double crossing = measuredEdge(simulator).time;
-    double from = crossing + relaxed.delay - 0.5 * relaxed.slew;
-    double to = crossing + push_out_limit * relaxed.delay + 0.5 * relaxed.slew;
-    std::vector<double> times;
-    for (const auto &corner : simulator.guards().back().corners)
-      if (corner.first > crossing + 0.5 * relaxed.delay)
-        times.push_back(corner.first);
-    ASSERT_FALSE(times.empty());
-    EXPECT_NEAR(times.front(), from, spacing);
-    EXPECT_NEAR(times.back(), to, spacing);
-    EXPECT_GT(times.back(), crossing + relaxed.delay + 0.5 * relaxed.slew + spacing);
-    for (size_t i = 1; i < times.size(); i++)
-      EXPECT_LE(times[i] - times[i - 1], spacing * (1 + 1e-9)) << times[i] / ps;
-  }
-}
-
-TEST(SequentialGuard, GuardLeftOffWhenNotFinerThanStep)
-{
-  for (double share : {1.0, 0.99}) {
-    SCOPED_TRACE(share);
-    BehaviouralRegister simulator;
-    SequentialSetup setup = benchSetup(simulator);
-    setup.step_bound = share * StepRule{setup.nominal_step, setup.k, setup.count_factor}.step(0);
-    SequentialCharacteriser bench(setup);
-    ASSERT_EQ(bench.passesAt(TrialKind::setup, true, data_slew, clock_slew, 150 * ps), true);
-    const PwlPoints &corners = simulator.guards().back().corners;
-    if (share >= 1.0)
-      EXPECT_EQ(corners.size(), 1u);
-    else
-      EXPECT_GT(corners.size(), 10u);
-  }
-}
-
-// A guard too fine for the deck's guard sources is widened until its
-// corners fit, and the trial runs; one that fits is left as it is
-TEST(SequentialGuard, WidenedToFitTheGuardSources)
+// A trial runs at the corner's outer step from start to end, with no
+// breakpoints of its own beyond its input ramps
+TEST(SequentialBench, TrialRunsAtTheOuterStep)
 {
   BehaviouralRegister simulator;
-  SequentialSetup setup = benchSetup(simulator);
-  setup.step_bound = 0.05 * ps;
-  setup.guard_sources.resize(2);
-  SequentialCharacteriser bench(setup);
+  SequentialCharacteriser bench(benchSetup(simulator));
   ASSERT_EQ(bench.passesAt(TrialKind::setup, true, data_slew, clock_slew, 150 * ps), true);
-  EXPECT_GT(bench.guardWidened(), 0);
-  for (const auto &record : simulator.guards())
-    EXPECT_LE(record.corners.size(), 2 * guard_points_per_source);
-  auto [spacing, outer_step] = bench.lastSteps();
-  EXPECT_GT(spacing, 0.05 * ps);
-  EXPECT_LE(spacing, outer_step);
-
-  BehaviouralRegister roomy;
-  SequentialSetup fits = benchSetup(roomy);
-  fits.step_bound = 1 * ps;
-  SequentialCharacteriser wide(fits);
-  ASSERT_EQ(wide.passesAt(TrialKind::setup, true, data_slew, clock_slew, 150 * ps), true);
-  EXPECT_EQ(wide.guardWidened(), 0);
-  EXPECT_DOUBLE_EQ(wide.lastSteps().first, 1 * ps);
+  EXPECT_DOUBLE_EQ(simulator.transients().back().max_step, bench.trialStep());
+  EXPECT_DOUBLE_EQ(bench.lastStep(), bench.trialStep());
+  EXPECT_TRUE(simulator.guards().empty());
 }
 
 // On a setup surface that is a sum of a data term and a clock term, the

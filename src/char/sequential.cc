@@ -22,8 +22,6 @@ namespace {
 constexpr double settle_fraction = 0.01;     // of the rail
 constexpr double delay_in_stages = 12.0;     // clock-to-output estimate, chain stages
 constexpr double retry_shift = 0.13e-12;     // s, per retry
-constexpr double guard_before = 0.1;         // step guard around each edge, in
-constexpr double guard_after = 0.3;          // clock-to-output estimates
 constexpr double settled_margin = 0.3;       // estimates past the last input ramp
 constexpr double state_release_ramp = 1e-12; // s, the state source's control fall
 
@@ -52,7 +50,7 @@ SequentialCharacteriser::SequentialCharacteriser(const SequentialSetup &setup) :
   if (setup_.header.slewSpanRise() != setup_.header.slewSpanFall())
     throw MeasureError("register trials use one ramp time per slew, so the rise and fall "
                        "slew thresholds must span the same share of the supply");
-  if (!(setup_.step_bound > 0.0) || !(setup_.stage_delay > 0.0) ||
+  if (!(setup_.stage_delay > 0.0) ||
       !(setup_.constraint_load > 0.0) || setup_.clock_index.size() < 2 ||
       setup_.pulse_clock_index.size() < 2 ||
       setup_.slew_index.size() < 2)
@@ -187,17 +185,6 @@ void SequentialCharacteriser::setLoad(double load)
   }
 }
 
-// The guard's breakpoints are spread over several sources, because ngspice
-// takes a PWL of a few dozen points at most in one alter command.
-void SequentialCharacteriser::setGuard(const Pwl &guard, double stop)
-{
-  size_t capacity = guard_points_per_source * setup_.guard_sources.size();
-  if (guard.size() > capacity)
-    throw MeasureError("step guard needs " + std::to_string(guard.size()) +
-                       " breakpoints, and the deck's guard sources take " +
-                       std::to_string(capacity));
-  setup_.session->alterGuard(setup_.guard_sources, guard, stop);
-}
 
 // ---------------------------------------------------------------------------
 // Trials
@@ -209,8 +196,9 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
 {
   setLoad(load);
   TransientSimulator &session = *setup_.session;
-  // Q's edge: over the whole reach of a relaxed edge, and from the relaxed
-  // delay to the pass limit of a constraint trial. A constraint trial runs
+  // Q's window, which the stop condition waits past: the whole reach of a
+  // relaxed edge, and from the relaxed delay to the pass limit of a
+  // constraint trial. A constraint trial runs
   // until two relaxed delays after its last edge, where Q has long failed
   // the pass rule, or ends once Q has settled after every input ramp.
   double window = ramp(clock_slew) + 3 * delay_estimate_;
@@ -228,38 +216,12 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
                                    retry * retry_shift);
     RegisterStimulus stimulus =
       registerStimulus(kind, captured, offset, timing, thresholds_, setup_.vdd);
-    // The guard spacing follows the outer step down from the rule's own,
-    // and a guard no finer than the outer step is left off, because its
-    // corners would only add time points.
-    double step = setup_.step_bound * outer_step / rule_.step(0) * std::pow(0.5, retry);
-    double far_step = outer_step;
+    // A retry halves the step
+    double step = outer_step * std::pow(0.5, retry);
+    last_step_ = step;
     session.alterPwl(setup_.clock_source, stimulus.clock);
     session.alterPwl(setup_.data_source, stimulus.data);
     setStateSource(timing.preset, captured ? 0.0 : setup_.vdd, stimulus.release);
-    auto windows = edgeWindows(stimulus.edges, guard_before * delay_estimate_,
-                               guard_after * delay_estimate_);
-    windows.push_back({stimulus.clock_crossing + output_window.first,
-                       stimulus.clock_crossing + output_window.second});
-    if (step >= far_step)
-      windows.clear();
-    Pwl guard = stepGuard(windows, step, stimulus.stop);
-    // The guard follows the outer step down through the noise floor's
-    // halvings, and past a few of them the widest trial's windows hold more
-    // corners than the deck's guard sources. The spacing is then widened
-    // until they fit, because its own effect on a search (0.004 ps when
-    // halved alone at tt_025C_1v80) is far under the outer step's.
-    size_t capacity = guard_points_per_source * setup_.guard_sources.size();
-    for (int widening = 0; guard.size() > capacity && widening < 8; widening++) {
-      step *= 1.05 * static_cast<double>(guard.size()) / capacity;
-      if (step >= far_step) {
-        windows.clear();
-        step = far_step;
-      }
-      guard = stepGuard(windows, step, stimulus.stop);
-      guard_widened_ += widening == 0;
-    }
-    last_steps_ = {step, far_step};
-    setGuard(guard, stimulus.stop);
     StopCondition until{setup_.output_node, captured,
                         captured ? (1 - settle_fraction) * setup_.vdd
                                  : settle_fraction * setup_.vdd,
@@ -267,7 +229,7 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
                                  stimulus.clock_crossing + output_window.second) +
                           settled_margin * delay_estimate_};
     bool may_stop = kind != TrialKind::relaxed && until.after < stimulus.stop;
-    Waveforms wave = session.transient(far_step, stimulus.stop, far_step,
+    Waveforms wave = session.transient(step, stimulus.stop, step,
                                        {setup_.clock_node, setup_.output_node},
                                        may_stop ? &until : nullptr);
     trials_++;
@@ -611,8 +573,25 @@ RefinedTables SequentialCharacteriser::pulseWidthTables()
   // Each entry is the longer pulse of storing 1 and storing 0. The bracket
   // comes from the clock transitions nearest this one, because the widths
   // at the slowest clock (657 ps low at tt_025C_1v80) are several times
-  // those at 20 ps.
+  // those at 20 ps. The stored value that set the nearest entry is searched
+  // first; the other takes one trial at that width, and is searched only
+  // where it fails there.
   std::map<TrialKind, std::map<double, double>> found;
+  std::map<TrialKind, std::map<double, bool>> setter;
+  auto longerAt = [&](TrialKind kind, double clock_slew) {
+    const std::map<double, bool> &set = setter[kind];
+    if (set.empty())
+      return true;
+    auto above = set.lower_bound(clock_slew);
+    if (above == set.end())
+      return std::prev(above)->second;
+    if (above == set.begin())
+      return above->second;
+    auto below = std::prev(above);
+    return std::log(above->first / clock_slew) < std::log(clock_slew / below->first)
+             ? above->second
+             : below->second;
+  };
   auto value = [&](TrialKind kind, double clock_slew) {
     std::map<double, double> &row = found[kind];
     auto cached = row.find(clock_slew);
@@ -621,15 +600,21 @@ RefinedTables SequentialCharacteriser::pulseWidthTables()
     Bracket bracket = neighbourBracket(row, clock_slew,
                                        {0.5 * delay_estimate_, delay_estimate_ / 4},
                                        delay_estimate_ / 10, 4 * constraint_bound);
-    double guess = bracket.guess;
-    double width = bracket.width;
-    double longest = 0.0;
-    for (bool captured : {true, false}) {
-      double pulse = predicted(row.empty() ? nullptr : captured ? "pulse" : "pulse_other", kind,
-                               captured, setup_.slew_index.front(), clock_slew, guess, width);
-      longest = std::max(longest, pulse);
-      guess = pulse;
+    double data_slew = setup_.slew_index.front();
+    bool first = longerAt(kind, clock_slew);
+    double longest = predicted(row.empty() ? nullptr : "pulse", kind, first, data_slew,
+                               clock_slew, bracket.guess, bracket.width);
+    bool sets = first;
+    std::optional<bool> other = passesAt(kind, !first, data_slew, clock_slew, longest);
+    if (!other || !*other) {
+      double pulse = predicted(row.empty() ? nullptr : "pulse_other", kind, !first, data_slew,
+                               clock_slew, longest, bracket.width);
+      if (pulse > longest) {
+        longest = pulse;
+        sets = !first;
+      }
     }
+    setter[kind][clock_slew] = sets;
     return row.emplace(clock_slew, longest).first->second;
   };
   Sampler sampler = [&](double clock_slew, double) {
@@ -648,7 +633,8 @@ RefinedTables SequentialCharacteriser::pulseWidthTables()
           return passesAt(kind, captured, data_slew, clock_slew, offset);
         };
       };
-      std::optional<bool> within = largerBoundaryWithin(storing(true), storing(false), at);
+      bool first = longerAt(kind, clock_slew);
+      std::optional<bool> within = largerBoundaryWithin(storing(first), storing(!first), at);
       if (within && *within)
         checks[table].decided_within = true;
       else
@@ -788,13 +774,12 @@ std::pair<double, double> SequentialCharacteriser::pinCharge(const std::string &
   double input_ramp = ramp(slew);
   ChargeWindows windows = chargeWindows(10e-12, input_ramp, setup_.stage_delay);
   return withRetries<std::pair<double, double>>(setup_.retries, [&](int retry) {
-    double step = std::max(setup_.step_bound, delay_estimate_ / 20) * std::pow(0.5, retry);
+    double step = delay_estimate_ / 20 * std::pow(0.5, retry);
     setStateSource(false, 0.0, 0.0);
     Pwl quiet{{0.0, 0.0}, {2 * windows.stop, 0.0}};
     for (const std::string &other : {setup_.clock_source, setup_.data_source})
       if (other != source)
         session.alterPwl(other, quiet);
-    setGuard({}, windows.stop);
     session.alterPwl(source, {{0.0, 0.0},
                               {windows.start, 0.0},
                               {windows.start + input_ramp, setup_.vdd},

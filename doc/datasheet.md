@@ -51,7 +51,7 @@ The simulator settings are given in the table below.
 
 | Setting            | Value                                                    |
 |--------------------|----------------------------------------------------------|
-| Integration        | gear, `reltol=1e-4`                                      |
+| Integration        | gear, `reltol=1e-4`; the register deck trapezoidal (Section 5) |
 | Maximum step       | 1/20 of the smaller of the output slew and the delay, the delay floored at half the chain stage delay |
 | Settling           | output within 1 % of its starting rail in the operating point and of the other rail at the end |
 | Stop condition     | a combinational edge ends once the input ramp is over and the output lies within 0.5 % of its new rail |
@@ -362,8 +362,8 @@ so it scales with k (315 ps at tt_025C_1v80).
 | Run after the edge  | two relaxed clock-to-output delays and two relaxed output slews past the last edge |
 | Early end           | once Q lies within 1 % of the new rail, from three tenths of an estimate past the last input ramp's end and the end of Q's window on |
 | Output load         | fourth load index (4.40 fF) in constraint trials                   |
-| Outer step          | the corner's settled step (Section 5.2): a seventy-second of the nominal estimate (4.38 ps at tt_025C_1v80) times the square root of k, halved while the noise floor asks, never under k times the nominal step over 8 |
-| Step near edges     | 5 ps between breakpoints up to k = 3 and 5 ps times k/3 above it, scaled with the outer step and left off where not finer than it |
+| Outer step          | the corner's settled step (Section 5.2): a forty-eighth of the nominal estimate (6.57 ps at tt_025C_1v80) times the square root of k, halved while the noise floor asks, never under k times the nominal step over 8; halved again on each retry |
+| Integration         | trapezoidal, `reltol=1e-4`                                         |
 
 A trial ends early through ngspice's `stop when` once every input ramp has
 ended and Q has settled at the new value, because nothing after that can
@@ -378,47 +378,41 @@ h squared over k, so an outer step that grew as k (a fortieth of the
 estimate until commit 1f86677) made the floor grow as k, from 0.90 ps at
 nominal to 10.7 ps at tt_025C_1v00, and left every constraint arc below
 nominal out of the 25 C ladder. The outer step now grows as the square root
-of k. At a sixtieth of the nominal estimate the floor at the rule's step
-was 0.44 ps at tt_025C_1v80 and 0.52 ps to 0.75 ps at every step from
-tt_025C_1v70 to tt_025C_1v00 but tt_025C_1v60 (the 25 C ladder run of
-commit fe65359), so each of those steps halved the step, which doubled a
-search's cost and halved the search count. The rule is therefore a
-seventy-second (4.38 ps at tt_025C_1v80), at which the floor stayed at
-0.38 ps to 0.47 ps from tt_025C_1v80 to tt_025C_1v10 with no halving (the
-ladder run of commit a345c54). A trial's time points are limited to 8 times those of the same trial
-at nominal, whose window is k times shorter, so the outer step is never
-under k/8 times the nominal one, and past k = 64 it is the step that this
-count allows.
+of k. Under gear integration, a sixtieth of the nominal estimate left the
+floor at 0.52 ps to 0.75 ps at most steps from tt_025C_1v70 to tt_025C_1v00
+(the 25 C ladder run of commit fe65359), which halved the step there, and
+a seventy-second (4.38 ps at tt_025C_1v80) held it at 0.38 ps to 0.47 ps
+down to tt_025C_1v10 (the ladder run of commit a345c54). A trial's time
+points are limited to 8 times those of the same trial at nominal, whose
+window is k times shorter, so the outer step is never under k/8 times the
+nominal one, and past k = 64 it is the step that this count allows.
 
-The step near the edges is bounded by breakpoints on isolated
-piecewise-linear sources of the register deck. ngspice places a time point
-on every source corner and cuts the next step to a tenth of the spacing.
-The spacing grows as k/3 above k = 3, because the windows grow with k, and
-it follows the outer step down when the noise floor halves it. Where the
-widest trial's windows would then hold more corners than the deck's 40
-guard sources of 40 corners each, the spacing is widened until they fit, and
-the job summary counts such trials (guard_widened_trials). At tt_025C_1v80,
-halving the spacing alone moved the hold search of a stored 1 at the
-slowest data and clock transitions by 0.004 ps, where halving the outer
-step alone moved it by 0.68 ps (scratch runs of 2026-12-21 on the sources
-of commit dd61baa), so the outer step, not the spacing, sets the noise
-floor. The guard also lowers the cost. With the guard taken off the
-constraint trials alone, a scratch job at tt_025C_1v80 (a working tree of
-commit fe65359) took 936 time points a setup trial against 709, 1,212 a
-hold trial against 841 and 1,452 a pulse width trial against 1,029 in the
-ladder job of fe65359, in about the same trials, and its noise floor fell
-from 0.44 ps to 0.15 ps.
-The breakpoints cover the windows below.
+The register deck integrates with the trapezoidal rule. A trial's time
+points are set by the outer step, not by the truncation error: at the
+seventy-second step dfxtp_1 at tt_025C_1v80 took 2,531,814 time points
+under trapezoidal integration and 2,542,560 under gear, in about the same
+trials, while its noise floor was 0.090 ps against 0.413 ps (scratch jobs
+of 2026-12-21 on the sources of this section). The rule is therefore a
+forty-eighth of the nominal estimate. The floor at the rule's step, from
+scratch floor runs of the same day, is given below; tt_025C_1v00 halves its
+step, as it did under gear at the seventy-second.
 
-| Window              | From                                      | To                                   |
-|---------------------|-------------------------------------------|--------------------------------------|
-| Each D and clock edge near the measured one | a tenth of the estimate ahead of its crossing, and as much again of its ramp at most | three tenths of the estimate past it |
-| Q in a relaxed trial | the measured clock crossing              | 1.5 estimates and a quarter of the clock ramp past it |
-| Q in a constraint trial | one relaxed delay less half a relaxed slew past the clock crossing | 1.10 relaxed delays and half a relaxed slew past it |
+| Step         | Rule's step | Floor at it | Floor at a thirty-sixth |
+|--------------|-------------|-------------|-------------------------|
+| tt_025C_1v80 | 6.57 ps     | 0.224 ps    | 0.427 ps                |
+| tt_025C_1v40 | 8.79 ps     | 0.250 ps    |                         |
+| tt_025C_1v10 | 14.67 ps    | 0.330 ps    |                         |
+| tt_025C_1v00 | 20.41 ps    | over 0.5 ps, 0.086 ps at 10.21 ps |        |
 
-ngspice cuts or garbles an `alter` vector of more than about 1,200 characters
-without an error (a PWL of 50 long pairs ran at 4.5 V), so each of the deck's
-40 guard sources takes at most 40 corners.
+The trials have no step guard of their own. Breakpoints every 5 ps near the
+clock, data and Q edges, on isolated piecewise-linear sources, bounded the
+step there until this section's change; ngspice cuts the step after each
+breakpoint to a tenth of the spacing, so the guard cost about four time
+points per spacing. At the forty-eighth step the guard would be on at
+tt_025C_1v80 (5 ps under 6.57 ps), and with it the job took 2,629,861 time
+points against 1,717,307 without it, for a floor of 0.151 ps against
+0.224 ps (scratch jobs of 2026-12-21). The floor, not the guard, holds the
+step's error.
 
 ### 5.1 Clock to output
 
@@ -453,6 +447,7 @@ by a bisection step. The search limits are given below.
 | Known trials         | every trial already run at the point, such as an interval centre's two, bounds the first bracket where it lies nearer |
 | Interval centre      | two trials, at the interpolated value plus and less 3 ps; a centre where the first passes and the second fails is within 3 ps, and any other is searched from the interpolated value, 12 ps wide |
 | First bracket, pulse width | the last width of its kind, a tenth estimate wide, else half an estimate, a quarter estimate wide |
+| Pulse width's other stored value | the stored value that set the nearest entry of the table is searched first (storing 1 at the first); the other takes one trial at the width found, and is searched only where it fails there |
 | Bracket moves        | outward by a step that doubles each time                   |
 | Least offset         | hold: D returns after its first ramp ends; pulse: 1 ps over a pulse that just reaches both thresholds; a search that passes there fails its point |
 
@@ -487,7 +482,8 @@ times the square root of k. A centre is decided by two
 trials, because the pass rule is monotonic in the offset: a trial that
 passes 3 ps above the interpolated value and one that fails 3 ps below it
 put the boundary within 3 ps, with no search. A pulse width centre takes
-both stored values at the upper offset and one that fails at the lower. A
+both stored values at the upper offset and one that fails at the lower,
+the value that set the nearest entry first. A
 centre that is not decided so, or whose offsets the waveform cannot take,
 is searched, and its error is measured. The job summary gives, for every
 table, the centres decided within 3 ps (tables_decided_within) and the
@@ -505,8 +501,8 @@ its point named by the template's own variables (constrained_pin_transition,
 related_pin_transition).
 
 Each job measures its noise floor first, before any constraint table, as
-the larger change of two searches when the step guard's spacing and the
-outer step are both halved, the relaxed clock-to-output included: the setup
+the larger change of two searches when the outer step is halved, the
+relaxed clock-to-output included: the setup
 search of a stored 1 at the middle data index and the middle clock index,
 and the hold search of a stored 1 at the last data index and the last clock
 index, where both ramps are slowest and the outer step matters most. The
@@ -522,8 +518,8 @@ read a floor of 0, and one that would need more leaves the floor not
 measured. A corner whose settled floor is over 1 ps, or not measured, runs
 no constraint search, and its setup, hold and pulse width arcs are left out
 with the floor as their error. Shifting the whole stimulus by a fraction of
-the step, as an earlier floor did, moves the guard with the edges and
-leaves the result unchanged.
+the step, as an earlier floor did, left the result nearly unchanged
+(design review R24).
 
 Each register and corner may run as many constraint searches as 1,000
 searches at nominal cost: 1,000 over the trial's point factor (its time
