@@ -20,14 +20,13 @@ endif
 # ----------------------------------------------------------------------------
 # library sets
 
-# The default corner list is the CI sample. The datapath set's other corner
-# is built outside CI with DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40" and
-# signed off by signoff/datapath_1v40.toml, and the 25 C ladder with
-# DATAPATH_CORNERS="$(LADDER_025C)" (build/corners.mk, make probe) and
-# DATAPATH_SIGNOFF=datapath_ladder. DATAPATH_SIGNOFF names the signoff
-# configuration whose pending rows may leave a failed cell out.
+# The default corner list is the CI sample, the datapath set at nominal and
+# at 1.40 V. The 25 C ladder is built with DATAPATH_CORNERS="$(LADDER_025C)"
+# (build/corners.mk, make probe) and DATAPATH_SIGNOFF=datapath_ladder.
+# DATAPATH_SIGNOFF names the signoff configuration whose pending rows may
+# leave a failed cell out.
 DATAPATH_CELLS   := inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1 maj3_1 a21oi_1 o21ai_0 dfxtp_1
-DATAPATH_CORNERS ?= tt_025C_1v80
+DATAPATH_CORNERS ?= tt_025C_1v80 tt_025C_1v40
 REGISTER_CELLS   := dfxtp_1
 DATAPATH_SIGNOFF ?= datapath
 

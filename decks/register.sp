@@ -17,6 +17,12 @@ xdut {dut_ports} {cell}
 * before the first edge, in place of a preconditioning clock cycle.
 {state_source}
 
+* step guard
+* Isolated PWL sources whose corners are breakpoints only; they bound the
+* time step near the clock and Q edges of a clock-to-output trial in
+* absolute time.
+{step_guard}
+
 * supply
 vvdd vdd 0 {vdd}
 

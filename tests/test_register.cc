@@ -236,6 +236,85 @@ TEST(RegisterStimulus, RefusesBadTiming)
                MeasureError);
 }
 
+// Step guard
+
+TEST(StepGuard, SpacingHoldsToKOfThreeThenGrowsWithK)
+{
+  EXPECT_DOUBLE_EQ(guardSpacing(5 * ps, 1.0), 5 * ps);
+  EXPECT_DOUBLE_EQ(guardSpacing(5 * ps, 2.99), 5 * ps);
+  EXPECT_DOUBLE_EQ(guardSpacing(5 * ps, 3.0), 5 * ps);
+  EXPECT_NEAR(guardSpacing(5 * ps, 3.03), 5.05 * ps, 1e-18);
+  EXPECT_NEAR(guardSpacing(5 * ps, 9.65), 5 * ps * 9.65 / 3, 1e-18);
+  EXPECT_THROW(guardSpacing(0.0, 1.0), MeasureError);
+  EXPECT_THROW(guardSpacing(5 * ps, 0.0), MeasureError);
+  EXPECT_THROW(guardSpacing(5 * ps, std::nan("")), MeasureError);
+}
+
+// The widest trial of a job, the relaxed one at the slowest clock
+// transition (1.5 ns times k), fits the deck's 40 guard sources of 40
+// corners at every k with the spacing, at the job's step and at half of it
+// (the noise floor), and not at k = 9.65 with 5 ps, nor at half of 5 ps at
+// k = 4.99. Its
+// windows are those of the register characteriser: a tenth of the
+// estimate (twelve 26.3 ps stages times k) ahead of the clock crossing,
+// as much again of the ramp, three tenths after it, and Q's window of 1.5
+// estimates and a quarter ramp from the crossing.
+TEST(StepGuard, WidestTrialFitsTheGuardSourcesAtEveryK)
+{
+  auto breakpoints = [](double k, double spacing) {
+    double estimate = 12 * 26.3 * ps * k;
+    double ramp = 1.5e-9 * k / 0.6;
+    double crossing = 1e-9 * k + 0.5 * ramp;
+    auto windows = edgeWindows({{crossing, ramp}}, 0.1 * estimate, 0.3 * estimate);
+    windows.push_back({crossing, crossing + 1.5 * estimate + 0.25 * ramp});
+    return stepGuard(windows, spacing, crossing + ramp + 3 * estimate).size();
+  };
+  for (double k : {1.0, 3.0, 4.99, 9.65, 449.0, 2.58e6}) {
+    EXPECT_LE(breakpoints(k, guardSpacing(5 * ps, k)), 1600u) << k;
+    EXPECT_LE(breakpoints(k, 0.5 * guardSpacing(5 * ps, k)), 1600u) << k;
+  }
+  EXPECT_GT(breakpoints(9.65, 5 * ps), 1600u);
+  EXPECT_GT(breakpoints(4.99, 2.5 * ps), 1600u);
+}
+
+TEST(StepGuard, BreakpointsCoverEachWindowAtTheStep)
+{
+  // Windows 50-160 ps (ramp 40 ps: 20 ps more), 155-250 ps, merged, and
+  // 590-710 ps (ramp 400 ps, held to 30 ps more)
+  auto windows =
+    edgeWindows({{100 * ps, 40 * ps}, {190 * ps, 10 * ps}, {650 * ps, 400 * ps}}, 30 * ps,
+                60 * ps);
+  ASSERT_EQ(windows.size(), 3u);
+  EXPECT_NEAR(windows[0].first, 50 * ps, 1e-18);
+  EXPECT_NEAR(windows[2].first, 590 * ps, 1e-18);
+  EXPECT_NEAR(windows[2].second, 710 * ps, 1e-18);
+  Pwl guard = stepGuard(windows, 2 * ps, 1000 * ps);
+  expectIncreasing(guard);
+  EXPECT_LT(guard.back().first, 1000 * ps - 2 * ps + 1e-18);
+  auto inside = [](double t) {
+    return (t > 50 * ps && t < 250 * ps) || (t > 590 * ps && t < 710 * ps);
+  };
+  int close = 0;
+  for (size_t i = 1; i < guard.size(); i++) {
+    double middle = 0.5 * (guard[i].first + guard[i - 1].first);
+    double gap = guard[i].first - guard[i - 1].first;
+    if (middle > 52 * ps && middle < 248 * ps) {
+      EXPECT_LE(gap, 2 * ps + 1e-18) << middle;
+    } else if (middle > 592 * ps && middle < 708 * ps) {
+      EXPECT_LE(gap, 2 * ps + 1e-18) << middle;
+    }
+    if (gap <= 2 * ps + 1e-18) {
+      close++;
+      EXPECT_TRUE(inside(middle)) << middle;
+    }
+  }
+  EXPECT_GT(close, 150);
+  EXPECT_THROW(stepGuard({{0, 1}}, 0.0, 2), MeasureError);
+  EXPECT_THROW(edgeWindows({{0, 1}}, -1.0, 0.0), MeasureError);
+  // A window past the stop time adds nothing
+  EXPECT_EQ(stepGuard({{2000 * ps, 2100 * ps}}, 2 * ps, 1000 * ps).size(), 1u);
+}
+
 // Outcome
 
 struct Trace

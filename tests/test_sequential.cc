@@ -67,10 +67,13 @@ SequentialSetup benchSetup(BehaviouralRegister &simulator)
   setup.clock_index = {20 * ps, 150 * ps};
   setup.pulse_clock_index = {20 * ps, 150 * ps};
   setup.constraint_load = constraint_load;
+  setup.step_bound = 2 * ps;
   setup.nominal_step = nominalOuterStep(setup.stage_delay);
   setup.clock_source = model.clock_source;
   setup.data_source = model.data_source;
   setup.output_load = model.output_load;
+  for (int i = 0; i < 40; i++)
+    setup.guard_sources.push_back("vguard" + std::to_string(i));
   setup.clock_node = model.clock_node;
   setup.data_node = model.data_node;
   setup.output_node = model.output_node;
@@ -339,18 +342,83 @@ TEST(SequentialBench, PulseEntryIsTheLongerStoredValue)
 }
 
 // ----------------------------------------------------------------------------
-// Time step
+// Step guard
 
-// A trial runs at the corner's outer step from start to end, with no
-// breakpoints of its own beyond its input ramps
-TEST(SequentialBench, TrialRunsAtTheOuterStep)
+// A clock-to-output trial guards its Q edge over the whole reach of a
+// relaxed edge, 1.5 estimates and a quarter of the clock ramp past the
+// clock crossing; a constraint trial runs at the outer step with no guard.
+TEST(SequentialGuard, RelaxedTrialGuardsItsQEdge)
+{
+  for (bool captured : {true, false}) {
+    SCOPED_TRACE(captured);
+    BehaviouralRegister simulator;
+    SequentialSetup setup = benchSetup(simulator);
+    setup.step_bound = 0.5 * ps;
+    SequentialCharacteriser bench(setup);
+    EdgeTiming relaxed = bench.relaxed(captured, clock_slew, constraint_load);
+    auto [spacing, outer_step] = bench.lastSteps();
+    ASSERT_LT(spacing, 0.25 * outer_step);
+
+    double crossing = measuredEdge(simulator).time;
+    double q_crossing = crossing + relaxed.delay;
+    std::vector<double> times;
+    for (const auto &corner : simulator.guards().back().corners)
+      if (corner.first > crossing)
+        times.push_back(corner.first);
+    ASSERT_FALSE(times.empty());
+    EXPECT_LT(times.front(), q_crossing - 0.5 * relaxed.slew);
+    EXPECT_NEAR(times.back(), crossing + 1.5 * 12 * setup.stage_delay + 0.25 * rampOf(clock_slew),
+                spacing);
+    for (size_t i = 1; i < times.size(); i++)
+      EXPECT_LE(times[i] - times[i - 1], spacing * (1 + 1e-9)) << times[i] / ps;
+
+    ASSERT_EQ(bench.passesAt(TrialKind::setup, captured, data_slew, clock_slew, 150 * ps), true);
+    EXPECT_EQ(simulator.guards().back().corners.size(), 1u);
+    EXPECT_DOUBLE_EQ(simulator.transients().back().max_step, bench.trialStep());
+  }
+}
+
+TEST(SequentialGuard, GuardLeftOffWhenNotFinerThanStep)
+{
+  for (double share : {1.0, 0.99}) {
+    SCOPED_TRACE(share);
+    BehaviouralRegister simulator;
+    SequentialSetup setup = benchSetup(simulator);
+    setup.step_bound = share * StepRule{setup.nominal_step, setup.k, setup.count_factor}.step(0);
+    SequentialCharacteriser bench(setup);
+    bench.relaxed(true, clock_slew, constraint_load);
+    const PwlPoints &corners = simulator.guards().back().corners;
+    if (share >= 1.0)
+      EXPECT_EQ(corners.size(), 1u);
+    else
+      EXPECT_GT(corners.size(), 10u);
+  }
+}
+
+// A guard too fine for the deck's guard sources is widened until its
+// corners fit, and the trial runs; one that fits is left as it is
+TEST(SequentialGuard, WidenedToFitTheGuardSources)
 {
   BehaviouralRegister simulator;
-  SequentialCharacteriser bench(benchSetup(simulator));
-  ASSERT_EQ(bench.passesAt(TrialKind::setup, true, data_slew, clock_slew, 150 * ps), true);
-  EXPECT_DOUBLE_EQ(simulator.transients().back().max_step, bench.trialStep());
-  EXPECT_DOUBLE_EQ(bench.lastStep(), bench.trialStep());
-  EXPECT_TRUE(simulator.guards().empty());
+  SequentialSetup setup = benchSetup(simulator);
+  setup.step_bound = 0.05 * ps;
+  setup.guard_sources.resize(2);
+  SequentialCharacteriser bench(setup);
+  bench.relaxed(true, clock_slew, constraint_load);
+  EXPECT_GT(bench.guardWidened(), 0);
+  for (const auto &record : simulator.guards())
+    EXPECT_LE(record.corners.size(), 2 * guard_points_per_source);
+  auto [spacing, outer_step] = bench.lastSteps();
+  EXPECT_GT(spacing, 0.05 * ps);
+  EXPECT_LE(spacing, outer_step);
+
+  BehaviouralRegister roomy;
+  SequentialSetup fits = benchSetup(roomy);
+  fits.step_bound = 1 * ps;
+  SequentialCharacteriser wide(fits);
+  wide.relaxed(true, clock_slew, constraint_load);
+  EXPECT_EQ(wide.guardWidened(), 0);
+  EXPECT_DOUBLE_EQ(wide.lastSteps().first, 1 * ps);
 }
 
 // On a setup surface that is a sum of a data term and a clock term, the

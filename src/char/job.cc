@@ -461,6 +461,12 @@ std::vector<std::string> Characteriser::cellDeckLines()
 
   std::map<std::string, std::string> fields;
   if (cell_.isRegister()) {
+    std::string guard;
+    for (int i = 1; i <= register_guard_sources; i++)
+      guard += "vguard" + std::to_string(i) + " guard" + std::to_string(i) +
+               " 0 pwl(0 0 1 0)\nrguard" + std::to_string(i) + " guard" + std::to_string(i) +
+               " 0 1meg\n";
+    fields["step_guard"] = guard;
     fields["state_source"] = stateSourceLines(storage_node_);
   }
   DeckTemplate deck = DeckTemplate::readFile(options_.deck);

@@ -28,6 +28,7 @@ struct JobOptions
   int max_added_points = 8;       // per axis, over the starting grid
   int settle_doublings = 6;
   int retries = 2;
+  double constraint_step = 5e-12;  // s, time step bound near register edges
   bool decks_only = false;     // write the filled decks and stop
   bool chain_only = false;     // measure the inverter chain's k and stop
   std::string k_estimates;     // corner,k file for the chain's first windows

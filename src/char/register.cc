@@ -118,6 +118,7 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
   stimulus.clock_crossing = measured + rise_share * clock_ramp;
   stimulus.check_time = measured;
   stimulus.stop = stimulus.clock_crossing + timing.window;
+  stimulus.edges.push_back({stimulus.clock_crossing, clock_ramp});
 
   // A pulse shorter than its two ramps turns before it reaches the rail, with
   // the pulse width kept between the two threshold crossings.
@@ -143,6 +144,7 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
       clock.to(measured, 0.0);
     clock.to(measured + clock_ramp, vdd);
     stimulus.check_time = fall;
+    stimulus.edges.push_back({stimulus.clock_crossing - offset, clock_ramp});
   } else {
     if (!timing.preset)
       clock.ramp(first + phase, store_ramp, 0.0);
@@ -159,6 +161,7 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
         clock.to(measured + clock_ramp, vdd);
         clock.ramp(stimulus.clock_crossing + offset - fall_share * clock_ramp, clock_ramp, 0.0);
       }
+      stimulus.edges.push_back({stimulus.clock_crossing + offset, clock_ramp});
       stimulus.stop = std::max(stimulus.stop, clock.end() + timing.window);
     } else {
       clock.to(measured + clock_ramp, vdd);
@@ -182,12 +185,14 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
       throw MeasureError("setup offset " + picoseconds(offset) + " does not fit a phase of " +
                          picoseconds(phase));
     data.ramp(start, data_ramp, new_level);
+    stimulus.edges.push_back({stimulus.clock_crossing - offset, data_ramp});
     break;
   }
   case TrialKind::hold: {
     data.ramp(early_start, data_ramp, new_level);
     double start = stimulus.clock_crossing + offset - to_old_share * data_ramp;
     data.ramp(start, data_ramp, old_level);
+    stimulus.edges.push_back({stimulus.clock_crossing + offset, data_ramp});
     stimulus.stop = std::max(stimulus.stop, start + data_ramp + timing.window);
     break;
   }
@@ -219,6 +224,60 @@ double leastOffset(TrialKind kind, bool captured, const TrialTiming &timing,
   default:
     return -std::numeric_limits<double>::infinity();
   }
+}
+
+std::vector<std::pair<double, double>>
+edgeWindows(const std::vector<std::pair<double, double>> &edges, double before, double after)
+{
+  if (before < 0.0 || after < 0.0)
+    throw MeasureError("edge windows need margins of zero or more");
+  std::vector<std::pair<double, double>> windows;
+  for (const auto &[crossing, ramp] : edges)
+    windows.push_back({crossing - before - std::min(0.5 * ramp, before), crossing + after});
+  return windows;
+}
+
+double guardSpacing(double step, double k)
+{
+  if (!(step > 0.0) || !(k > 0.0) || !std::isfinite(step) || !std::isfinite(k))
+    throw MeasureError("guard spacing needs a positive step and k");
+  return step * std::max(1.0, k / guard_spacing_k);
+}
+
+Pwl stepGuard(const std::vector<std::pair<double, double>> &edge_windows, double step,
+              double stop)
+{
+  if (!(step > 0.0))
+    throw MeasureError("step guard needs a positive step");
+
+  // Merged windows, in time order
+  std::vector<std::pair<double, double>> windows;
+  for (const auto &[from, to] : edge_windows)
+    if (std::max(0.0, from) < std::min(stop - step, to))
+      windows.push_back({std::max(0.0, from), std::min(stop - step, to)});
+  std::sort(windows.begin(), windows.end());
+  std::vector<std::pair<double, double>> merged;
+  for (const auto &window : windows) {
+    if (!merged.empty() && window.first <= merged.back().second)
+      merged.back().second = std::max(merged.back().second, window.second);
+    else
+      merged.push_back(window);
+  }
+
+  // Alternating levels so that no corner is redundant
+  Pwl guard{{0.0, 0.0}};
+  double level = 0.0;
+  for (const auto &[from, to] : merged) {
+    int count = static_cast<int>(std::ceil((to - from) / step));
+    for (int i = 0; i <= count; i++) {
+      double time = from + i * step;
+      if (time <= guard.back().first)
+        continue;
+      level = level == 0.0 ? 1.0 : 0.0;
+      guard.push_back({time, level});
+    }
+  }
+  return guard;
 }
 
 // ---------------------------------------------------------------------------

@@ -63,6 +63,8 @@ struct RegisterStimulus
   double stop = 0.0;
   double inputs_settled = 0.0;   // end of the last input ramp
   double release = 0.0;          // the state source lets go, in a preset trial
+  std::vector<std::pair<double, double>> edges;  // crossing and ramp time of each
+                                                 // edge near the measured one
 };
 
 // Offsets run between threshold crossings: D's before the clock's for
@@ -78,6 +80,29 @@ RegisterStimulus registerStimulus(TrialKind kind, bool captured, double offset,
 // input thresholds for the pulse widths, and no limit otherwise.
 double leastOffset(TrialKind kind, bool captured, const TrialTiming &timing,
                    const Thresholds &thresholds, double vdd);
+
+// Time windows from `before` ahead of each edge's crossing, and as much
+// again of its ramp at most, to `after` past it.
+std::vector<std::pair<double, double>>
+edgeWindows(const std::vector<std::pair<double, double>> &edges, double before, double after);
+
+// Breakpoint spacing of the step guard at a corner's k: the job's step up
+// to k = guard_spacing_k, then growing with k. The windows grow with k, so
+// a fixed spacing took more breakpoints than the deck's guard sources hold
+// (1,600) once k passed about 6.9, and at half the step, in the noise
+// floor's searches, once it passed about 3.4. With the spacing the widest
+// trial takes the same count at every k above guard_spacing_k, and fits at
+// half the step. Throws MeasureError on a step or k that is not positive
+// and finite.
+constexpr double guard_spacing_k = 3.0;
+double guardSpacing(double step, double k);
+
+// Breakpoints every `step` over the windows, merged where they overlap.
+// ngspice places a time point on every source corner, so these bound the
+// time step near the edges in absolute time without shortening it
+// elsewhere. No corner lies within a step of the stop time, where a
+// breakpoint made the time step collapse.
+Pwl stepGuard(const std::vector<std::pair<double, double>> &windows, double step, double stop);
 
 // Outcome of a trial from its vectors: Q must hold the old value at the
 // check time (throws StartStateError when it does not, as the

@@ -65,12 +65,15 @@ SequentialSetup benchSetup(const RegisterCorner &corner, const CellTemplate &cel
   setup.clock_index = constraintClockIndex(corner.slew_index.back());
   setup.pulse_clock_index = pulseClockIndex(corner.slew_index.back());
   setup.constraint_load = corner.load_index[(corner.load_index.size() - 1) / 2];
+  setup.step_bound = guardSpacing(options.constraint_step, corner.k);
   setup.nominal_step = nominalOuterStep(corner.nominal_stage_delay);
   setup.retries = options.retries;
   setup.settle_doublings = options.settle_doublings;
   setup.max_added_points = options.max_added_points;
   setup.clock_source = sourceName(clock);
   setup.data_source = sourceName(data);
+  for (int i = 1; i <= register_guard_sources; i++)
+    setup.guard_sources.push_back("vguard" + std::to_string(i));
   setup.output_load = loadName(output.name);
   if (!storage_node.empty()) {
     setup.state_source = "vstate";
@@ -251,6 +254,7 @@ void RegisterJob::characterise(const RegisterCorner &corner, CellGroup &cell, js
   cell.pins.push_back(data_pin);
   cell.pins.push_back(q);
   record["trials"] = bench.trials();
+  record["guard_widened_trials"] = bench.guardWidened();
   record["searches_run"] = bench.searches().size();
   json searches = json::array();
   for (const SearchRecord &search : bench.searches())

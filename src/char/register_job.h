@@ -19,6 +19,9 @@ namespace acvex {
 
 class SpiceSession;
 
+// Step guard sources of the register deck
+constexpr int register_guard_sources = 40;
+
 // Lines of the register deck's state source on the storage node of the
 // device under test (xdut), or a comment where there is none
 std::string stateSourceLines(const std::string &storage_node);

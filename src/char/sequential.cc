@@ -22,6 +22,8 @@ namespace {
 constexpr double settle_fraction = 0.01;     // of the rail
 constexpr double delay_in_stages = 12.0;     // clock-to-output estimate, chain stages
 constexpr double retry_shift = 0.13e-12;     // s, per retry
+constexpr double guard_before = 0.1;         // step guard around each edge, in
+constexpr double guard_after = 0.3;          // clock-to-output estimates
 constexpr double settled_margin = 0.3;       // estimates past the last input ramp
 constexpr double state_release_ramp = 1e-12; // s, the state source's control fall
 
@@ -50,7 +52,7 @@ SequentialCharacteriser::SequentialCharacteriser(const SequentialSetup &setup) :
   if (setup_.header.slewSpanRise() != setup_.header.slewSpanFall())
     throw MeasureError("register trials use one ramp time per slew, so the rise and fall "
                        "slew thresholds must span the same share of the supply");
-  if (!(setup_.stage_delay > 0.0) ||
+  if (!(setup_.step_bound > 0.0) || !(setup_.stage_delay > 0.0) ||
       !(setup_.constraint_load > 0.0) || setup_.clock_index.size() < 2 ||
       setup_.pulse_clock_index.size() < 2 ||
       setup_.slew_index.size() < 2)
@@ -177,6 +179,18 @@ void SequentialCharacteriser::setStateSource(bool on, double level, double relea
                    {{0.0, 1.0}, {release, 1.0}, {release + state_release_ramp, 0.0}});
 }
 
+// The guard's breakpoints are spread over several sources, because ngspice
+// takes a PWL of a few dozen points at most in one alter command.
+void SequentialCharacteriser::setGuard(const Pwl &guard, double stop)
+{
+  size_t capacity = guard_points_per_source * setup_.guard_sources.size();
+  if (guard.size() > capacity)
+    throw MeasureError("step guard needs " + std::to_string(guard.size()) +
+                       " breakpoints, and the deck's guard sources take " +
+                       std::to_string(capacity));
+  setup_.session->alterGuard(setup_.guard_sources, guard, stop);
+}
+
 void SequentialCharacteriser::setLoad(double load)
 {
   if (load != current_load_) {
@@ -196,9 +210,8 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
 {
   setLoad(load);
   TransientSimulator &session = *setup_.session;
-  // Q's window, which the stop condition waits past: the whole reach of a
-  // relaxed edge, and from the relaxed delay to the pass limit of a
-  // constraint trial. A constraint trial runs
+  // Q's edge: over the whole reach of a relaxed edge, and from the relaxed
+  // delay to the pass limit of a constraint trial. A constraint trial runs
   // until two relaxed delays after its last edge, where Q has long failed
   // the pass rule, or ends once Q has settled after every input ramp.
   double window = ramp(clock_slew) + 3 * delay_estimate_;
@@ -216,12 +229,39 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
                                    retry * retry_shift);
     RegisterStimulus stimulus =
       registerStimulus(kind, captured, offset, timing, thresholds_, setup_.vdd);
-    // A retry halves the step
-    double step = outer_step * std::pow(0.5, retry);
-    last_step_ = step;
+    // The guard spacing follows the outer step down from the rule's own,
+    // and a guard no finer than the outer step is left off, because its
+    // corners would only add time points. Only a clock-to-output trial
+    // takes one: its Q edge is written to the delay and slew tables, where
+    // a constraint trial's outcome turns on the offset alone.
+    double step = setup_.step_bound * outer_step / rule_.step(0) * std::pow(0.5, retry);
+    double far_step = outer_step * std::pow(0.5, retry);
     session.alterPwl(setup_.clock_source, stimulus.clock);
     session.alterPwl(setup_.data_source, stimulus.data);
     setStateSource(timing.preset, captured ? 0.0 : setup_.vdd, stimulus.release);
+    auto windows = edgeWindows(stimulus.edges, guard_before * delay_estimate_,
+                               guard_after * delay_estimate_);
+    windows.push_back({stimulus.clock_crossing + output_window.first,
+                       stimulus.clock_crossing + output_window.second});
+    if (step >= far_step || kind != TrialKind::relaxed)
+      windows.clear();
+    Pwl guard = stepGuard(windows, step, stimulus.stop);
+    // The guard follows the outer step down through the noise floor's
+    // halvings, and past a few of them the widest trial's windows hold more
+    // corners than the deck's guard sources. The spacing is then widened
+    // until they fit.
+    size_t capacity = guard_points_per_source * setup_.guard_sources.size();
+    for (int widening = 0; guard.size() > capacity && widening < 8; widening++) {
+      step *= 1.05 * static_cast<double>(guard.size()) / capacity;
+      if (step >= far_step) {
+        windows.clear();
+        step = far_step;
+      }
+      guard = stepGuard(windows, step, stimulus.stop);
+      guard_widened_ += widening == 0;
+    }
+    last_steps_ = {windows.empty() ? far_step : step, far_step};
+    setGuard(guard, stimulus.stop);
     StopCondition until{setup_.output_node, captured,
                         captured ? (1 - settle_fraction) * setup_.vdd
                                  : settle_fraction * setup_.vdd,
@@ -229,7 +269,7 @@ TrialOutcome SequentialCharacteriser::runTrial(TrialKind kind, bool captured, do
                                  stimulus.clock_crossing + output_window.second) +
                           settled_margin * delay_estimate_};
     bool may_stop = kind != TrialKind::relaxed && until.after < stimulus.stop;
-    Waveforms wave = session.transient(step, stimulus.stop, step,
+    Waveforms wave = session.transient(far_step, stimulus.stop, far_step,
                                        {setup_.clock_node, setup_.output_node},
                                        may_stop ? &until : nullptr);
     trials_++;
@@ -774,12 +814,13 @@ std::pair<double, double> SequentialCharacteriser::pinCharge(const std::string &
   double input_ramp = ramp(slew);
   ChargeWindows windows = chargeWindows(10e-12, input_ramp, setup_.stage_delay);
   return withRetries<std::pair<double, double>>(setup_.retries, [&](int retry) {
-    double step = delay_estimate_ / 20 * std::pow(0.5, retry);
+    double step = std::max(setup_.step_bound, delay_estimate_ / 20) * std::pow(0.5, retry);
     setStateSource(false, 0.0, 0.0);
     Pwl quiet{{0.0, 0.0}, {2 * windows.stop, 0.0}};
     for (const std::string &other : {setup_.clock_source, setup_.data_source})
       if (other != source)
         session.alterPwl(other, quiet);
+    setGuard({}, windows.stop);
     session.alterPwl(source, {{0.0, 0.0},
                               {windows.start, 0.0},
                               {windows.start + input_ramp, setup_.vdd},

@@ -35,6 +35,7 @@ struct SequentialSetup
   std::vector<double> clock_index;        // s, constraint related-pin index
   std::vector<double> pulse_clock_index;  // s, first index of the pulse widths
   double constraint_load = 0.0;           // F, on Q during constraint searches
+  double step_bound = 0.0;                // s, guard spacing near the edges
   double nominal_step = 0.0;              // s, outer step rule at k = 1
   double count_factor = 8.0;              // trial points over those at nominal
   int retries = 2;
@@ -45,6 +46,7 @@ struct SequentialSetup
   // Control and level sources of the state source on the storage node;
   // empty where the deck has none, and every trial is preconditioned
   std::string state_source, store_source;
+  std::vector<std::string> guard_sources;  // each takes guard_points_per_source
   std::string clock_node, data_node, output_node;
   // Called as each stage of the constraint arcs starts (noise_floor,
   // pulse_width, setup, hold), for the job's cost by kind
@@ -178,8 +180,11 @@ public:
 
   int trials() const { return trials_; }
   const std::vector<SearchRecord> &searches() const { return searches_; }
-  // Outer step of the last trial run
-  double lastStep() const { return last_step_; }
+  // Guard spacing (the outer step where there is no guard) and outer step
+  // of the last trial run
+  std::pair<double, double> lastSteps() const { return last_steps_; }
+  // Trials whose guard spacing was widened to fit the guard sources
+  int guardWidened() const { return guard_widened_; }
 
 private:
   TrialOutcome runTrial(TrialKind kind, bool captured, double offset, double data_slew,
@@ -194,6 +199,7 @@ private:
                    double clock_slew, double guess, double width);
   void stage(const char *name);
   void setLoad(double load);
+  void setGuard(const Pwl &guard, double stop);
   double ramp(double slew) const;
   double storeRamp() const;
   double phaseFor(TrialKind kind, double data_slew, double clock_slew, double offset) const;
@@ -209,13 +215,14 @@ private:
   int halvings_ = 0;
   double current_load_ = -1.0;
   double delay_estimate_ = 0.0;   // relaxed clock-to-output, for windows
-  double last_step_ = 0.0;
+  std::pair<double, double> last_steps_{0.0, 0.0};
   // Relaxed edges by stored value, clock transition, load and outer step
   std::map<std::tuple<bool, double, double, double>, EdgeTiming> relaxed_;
   // Searches run, by kind, stored value, transitions, outer step and
   // resolution
   std::map<std::tuple<int, bool, double, double, double, double>, double> found_;
   int searches_run_ = 0;
+  int guard_widened_ = 0;
   // Trials run at each search point, by kind, stored value, transitions
   // and outer step
   std::map<std::tuple<int, bool, double, double, double>, std::vector<KnownTrial>> trial_log_;

@@ -84,14 +84,8 @@ of SIGNOFF PASS is signed off. Open items stand in signoff/pending, which CI
 prints.
 
 The default corner list of the make file is the CI sample, the datapath set
-at tt_025C_1v80. The set's second corner is built, checked and signed off
-outside CI by the commands below, and its report is kept in doc/results.
-
-```
-make datapath DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40"
-make test DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v40"
-signoff run signoff/datapath_1v40.toml
-```
+at tt_025C_1v80 and tt_025C_1v40, so that a lowered supply is signed off on
+every landing.
 
 The set on the 25 C ladder, from 1.80 V down to the Vmin that `make probe`
 finds, is built and signed off the same way (Section 9), with its report
