@@ -291,9 +291,8 @@ signoff/pending.
        not fail, while halving the guard moved a clock-to-output by
        1.69 ps.
      - medium
-     - The noise floor is the larger change of two searches when the outer
-       step is halved (and, while the register deck had a step guard, its
-       spacing with it): setup at the
+     - The noise floor is the larger change of two searches when the step
+       guard's spacing and the outer step are both halved: setup at the
        middle data transition and the 150 ps clock, and hold of a stored 1
        at the last data and clock transitions, where the outer step
        matters most.
@@ -562,10 +561,9 @@ machine.
        without an error. A step guard of 1,000 breakpoints in one source
        would have bounded the step over 170 ps only.
      - high
-     - `alterPwl` refuses a command over 1,000 characters. The register
-       deck spread its step guard over 40 sources of at most 40 corners
-       each until the guard was taken out with trapezoidal integration
-       (datasheet Section 5).
+     - `alterPwl` refuses a command over 1,000 characters, and the register
+       deck spreads its step guard over 40 sources of at most 40 corners
+       each. A trial that needs more fails its point.
      - test_session.cc (Session.PwlAlterAndItsLengthLimit).
    * - D12
      - With Q's breakpoints only three tenths of an estimate past the clock
@@ -574,9 +572,10 @@ machine.
        could not meet 5 % or 2 ps within 16 points (34.27 ps against 31.78
        ps at 1012 ps).
      - medium
-     - Q has its own breakpoint window: 1.5 estimates and a quarter of the
-       clock ramp in a relaxed trial, and 0.9 to 1.10 relaxed delays, widened
-       by one relaxed slew, in a constraint trial.
+     - Q has its own breakpoint window in a relaxed trial: 1.5 estimates and
+       a quarter of the clock ramp. Constraint trials, whose outcome turns
+       on the offset alone, have run with no guard since the register deck
+       took trapezoidal integration (datasheet Section 5).
      - The datasheet run at both corners; signoff arcs.
    * - D13
      - The low pulse width of tt_025C_1v80, indexed at 20, 50 and 150 ps,

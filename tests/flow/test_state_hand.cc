@@ -378,7 +378,7 @@ TEST(StateSource, SetupEntryAgainstPreconditionedDeck)
 }
 
 // A listed miss (acvex:hand:hold_entry_1v80 in signoff/pending): the hold
-// entry, -45.33 ps, lies about 0.75 ps above the plain deck's boundary
+// entry, -45.06 ps, lies about 1 ps above the plain deck's boundary
 // (between -46.13 ps and -46.03 ps), so its trial 0.5 ps under it passes.
 TEST(StateSource, DISABLED_HoldEntryAgainstPreconditionedDeck)
 {

@@ -363,6 +363,7 @@ so it scales with k (315 ps at tt_025C_1v80).
 | Early end           | once Q lies within 1 % of the new rail, from three tenths of an estimate past the last input ramp's end and the end of Q's window on |
 | Output load         | fourth load index (4.40 fF) in constraint trials                   |
 | Outer step          | the corner's settled step (Section 5.2): a forty-eighth of the nominal estimate (6.57 ps at tt_025C_1v80) times the square root of k, halved while the noise floor asks, never under k times the nominal step over 8; halved again on each retry |
+| Step near edges     | clock-to-output trials: a guard of 5 ps between breakpoints up to k = 3 and 5 ps times k/3 above it, scaled with the outer step and left off where not finer than it; constraint trials: none |
 | Integration         | trapezoidal, `reltol=1e-4`                                         |
 
 A trial ends early through ngspice's `stop when` once every input ramp has
@@ -404,15 +405,34 @@ step, as it did under gear at the seventy-second.
 | tt_025C_1v10 | 14.67 ps    | 0.330 ps    |                         |
 | tt_025C_1v00 | 20.41 ps    | over 0.5 ps, 0.086 ps at 10.21 ps |        |
 
-The trials have no step guard of their own. Breakpoints every 5 ps near the
-clock, data and Q edges, on isolated piecewise-linear sources, bounded the
-step there until this section's change; ngspice cuts the step after each
-breakpoint to a tenth of the spacing, so the guard cost about four time
-points per spacing. At the forty-eighth step the guard would be on at
-tt_025C_1v80 (5 ps under 6.57 ps), and with it the job took 2,629,861 time
-points against 1,717,307 without it, for a floor of 0.151 ps against
-0.224 ps (scratch jobs of 2026-12-21). The floor, not the guard, holds the
-step's error.
+Only the clock-to-output (relaxed) trials keep a step guard: breakpoints
+every 5 ps up to k = 3 and 5 ps times k/3 above it, on isolated
+piecewise-linear sources of the register deck, over the windows below,
+scaled with the outer step and left off where not finer than it. ngspice
+places a time point on every source corner and cuts the next step to a
+tenth of the spacing, so the guard costs about four time points per
+spacing. Its Q window is what the delay and slew tables need: the fall
+transition of dfxtp_1 at tt_025C_1v80, 0.5 fF and a 5 ps clock came out
+11.65 ps at a 6.57 ps trapezoidal step with no guard, 11.41 ps at a
+4.38 ps gear step, and 10.76 ps at a 0.1 ps step under either method
+(scratch decks of 2026-12-21), and the guarded trials of a scratch job gave
+10.79 ps to 10.87 ps over the clock index. A constraint trial's outcome
+turns on the offset alone, and there the guard cost more than it gave: at
+the forty-eighth step a scratch job with the guard on every trial took
+2,629,861 time points against 1,717,307 with none, for a noise floor of
+0.151 ps against 0.224 ps. Where the widest trial's windows hold more
+corners than the deck's 40 guard sources of 40 corners each, the spacing
+is widened until they fit, and the job summary counts such trials
+(guard_widened_trials).
+
+| Window              | From                                      | To                                   |
+|---------------------|-------------------------------------------|--------------------------------------|
+| The measured clock edge | a tenth of the estimate ahead of its crossing, and as much again of its ramp at most | three tenths of the estimate past it |
+| Q                   | the measured clock crossing               | 1.5 estimates and a quarter of the clock ramp past it |
+
+ngspice cuts or garbles an `alter` vector of more than about 1,200 characters
+without an error (a PWL of 50 long pairs ran at 4.5 V), so each of the deck's
+40 guard sources takes at most 40 corners.
 
 ### 5.1 Clock to output
 
@@ -501,8 +521,8 @@ its point named by the template's own variables (constrained_pin_transition,
 related_pin_transition).
 
 Each job measures its noise floor first, before any constraint table, as
-the larger change of two searches when the outer step is halved, the
-relaxed clock-to-output included: the setup
+the larger change of two searches when the step guard's spacing and the
+outer step are both halved, the relaxed clock-to-output included: the setup
 search of a stored 1 at the middle data index and the middle clock index,
 and the hold search of a stored 1 at the last data index and the last clock
 index, where both ramps are slowest and the outer step matters most. The
@@ -518,8 +538,8 @@ read a floor of 0, and one that would need more leaves the floor not
 measured. A corner whose settled floor is over 1 ps, or not measured, runs
 no constraint search, and its setup, hold and pulse width arcs are left out
 with the floor as their error. Shifting the whole stimulus by a fraction of
-the step, as an earlier floor did, left the result nearly unchanged
-(design review R24).
+the step, as an earlier floor did, moves the guard with the edges and
+leaves the result unchanged.
 
 Each register and corner may run as many constraint searches as 1,000
 searches at nominal cost: 1,000 over the trial's point factor (its time
@@ -973,7 +993,9 @@ index reaches the last clock transition of the CLK-to-Q table (Section 5.2),
 the CI sample is the datapath set at tt_025C_1v80 alone, and the set at
 tt_025C_1v40 is built and signed off outside CI by
 signoff/datapath_1v40.toml, with its report Datapath Set at tt_025C_1v40 in
-doc/results. The cut stands in signoff/pending as acvex:ci:sample.
+doc/results. The cut stood in signoff/pending as acvex:ci:sample until
+the register method of Section 8.7.3 brought tt_025C_1v40 back into the CI
+sample, which signoff/datapath.toml signs off at both corners.
 `.ci/run` on clean clones limited to 2 cores took 33 min 41 s on commit
 51b9373, which brought the wider clock index and the cut, beside other runs
 on the machine, and 33 min 36 s on commit 045058e, which adds the stop
@@ -1161,6 +1183,18 @@ about 73 h a temperature, 9.2 h on 8 cores. That is over a session, and the
 cost repair's halving (signoff/pending, acvex:cost:dfxtp_1) is what would
 bring a temperature within one.
 
+The ladder run of commit 8668476 (the trapezoidal register deck at a
+forty-eighth step, Section 5, report Datapath Set on the 25 C Ladder)
+spent 11,283 s of CPU on dfxtp_1's fifteen steps, 0.40 times the run of
+commit a345c54, six jobs at a time on six cores beside two paired cost runs
+on the other two. It writes every constraint arc down to tt_025C_1v40, as
+before, and min_pulse_width one step lower, down to tt_025C_1v00. Counted
+as above, with the sixteenth step at tt_025C_0v40's 537 s, dfxtp_1 takes
+about 35,500 s (9.9 h) for the three temperatures and the six registers
+8.67 times that (85 h). With the combinational cells at 1.9 times the
+18,545 s above (9.8 h), the full library takes about 95 h of CPU on this
+machine, about 32 h a temperature, or 4.0 h on 8 cores, within a session.
+
 ### 8.7.3 Register method at the square-root step
 
 The runs below characterised dfxtp_1 at tt_025C_1v80 alone, one job each,
@@ -1188,6 +1222,10 @@ job of its 25 C ladder run, which gave the committed sample.
 | fe65359, floor at 0.05 ps, pulse width first | 3,712 | 352 | 5.15, 5.02, 11.4             | 3,208,198   | 864            | 1,003 s |
 | working tree, no guard on constraint trials | 3,708 | 356 | 5.15, 4.98, 10.9              | 4,327,356   | 1,166          | 1,292 s |
 | a345c54, a seventy-second step | 3,667  | 350      | 5.17, 4.98, 11.0                      | 2,696,105   | 735            | 766 s   |
+| working tree, shorter pulse width value in one trial | 3,475 | 332 | 5.17, 4.98, 10.5                 | 2,542,560   | 732            | 597 s   |
+| working tree, trapezoidal      | 3,471  | 333      | 5.10, 4.97, 10.7                      | 2,531,814   | 729            | 594 s   |
+| working tree, trapezoidal at a forty-eighth, no guard | 3,478 | 332 | 5.19, 4.94, 10.8            | 1,717,307   | 494            | 415 s   |
+| 8668476, guard on clock-to-output trials | 3,502 | 332    | 5.25, 4.97, 11.2                      | 1,868,072   | 533            | 437 s   |
 
 The quiet CI run of commit 0d1bce9 took 3,091,247 time points in 4,503
 trials at the fortieth step, so e86b349 holds 0.95 times its points at a
@@ -1214,6 +1252,41 @@ Against commit 1f86677, the sources before the cost repair, it holds 0.73
 times the time points. The target of the cost repair, half of the sources
 before it, is not met, and it stands in signoff/pending as
 acvex:cost:dfxtp_1.
+
+The last four rows ran on the sources of this section's change, on a
+quieter machine: four to eight jobs at a time, the first three as scratch
+jobs of 2026-12-21 and the last as the tt_025C_1v80 job of the 25 C ladder
+run of commit 8668476. Searching the shorter stored value of a pulse width
+entry only where it fails at the longer one's width took the pulse width
+stage from 40 searches to 22 (346 pulse width trials in the scratch
+job). Trapezoidal integration
+left the time points where they were at the same step, because a trial's
+points are set by the outer step, and cut the noise floor from 0.413 ps to
+0.090 ps, which lets the step grow to a forty-eighth (Section 5). Keeping
+the guard on the clock-to-output trials alone adds 150,765 time points
+(9 %) and puts the fall transition of the CLK-to-Q tables at 0.5 fF within
+0.11 ps of a 0.1 ps step (Section 5).
+
+Paired runs of the tt_025C_1v80 job, commit 8668476 (A) against commit
+1f86677 (B), the sources before the cost repair, each job alone on one
+core pinned by taskset, two pairs on each of two cores in turn (A B A B)
+while the 25 C ladder run used six other cores, gave the whole-process
+figures below (medians, and the ratio A/B pair by pair).
+
+| Core | A CPU (min to max) | B CPU (min to max) | A/B CPU (min to max) |
+|------|--------------------|--------------------|----------------------|
+| 6    | 475 s (429 to 521 s) | 955 s (933 to 977 s) | 0.499 (0.439 to 0.559) |
+| 7    | 478 s (439 to 517 s) | 946 s (930 to 962 s) | 0.506 (0.456 to 0.555) |
+
+A took 3,502 trials in 332 searches (5.25, 4.97 and 11.2 trials a setup,
+hold and pulse width search) and 1,868,072 time points, 533 a trial; B took
+4,520 trials in 350 searches (8.17, 7.76 and 9.9) and 3,845,774 time
+points, 851 a trial. The register method thus costs half of what it did
+before the cost repair (0.50 of the CPU, 0.49 of the time points). The
+250 s of CPU on one quiet core that the repair set for dfxtp_1 at
+tt_025C_1v80 was taken from the 491 s of commit 0d1bce9 on the earlier
+machine; on this machine the job takes 437 s to 521 s, and the target
+stands in signoff/pending as acvex:cost:dfxtp_1.
 
 `.ci/run` on a clean clone of commit bfce008, limited to 2 cores by
 taskset while the other six cores ran ladder jobs, took 33 min 31 s: 1,272 s
