@@ -179,6 +179,14 @@ void SequentialCharacteriser::setStateSource(bool on, double level, double relea
                    {{0.0, 1.0}, {release, 1.0}, {release + state_release_ramp, 0.0}});
 }
 
+void SequentialCharacteriser::setLoad(double load)
+{
+  if (load != current_load_) {
+    setup_.session->alterValue(setup_.output_load, load);
+    current_load_ = load;
+  }
+}
+
 // The guard's breakpoints are spread over several sources, because ngspice
 // takes a PWL of a few dozen points at most in one alter command.
 void SequentialCharacteriser::setGuard(const Pwl &guard, double stop)
@@ -190,15 +198,6 @@ void SequentialCharacteriser::setGuard(const Pwl &guard, double stop)
                        std::to_string(capacity));
   setup_.session->alterGuard(setup_.guard_sources, guard, stop);
 }
-
-void SequentialCharacteriser::setLoad(double load)
-{
-  if (load != current_load_) {
-    setup_.session->alterValue(setup_.output_load, load);
-    current_load_ = load;
-  }
-}
-
 
 // ---------------------------------------------------------------------------
 // Trials

@@ -97,7 +97,7 @@ at the Square-Root Step:
 make probe
 make datapath map DATAPATH_CORNERS="tt_025C_1v80 tt_025C_1v70 ... tt_025C_0v40" \
      DATAPATH_SIGNOFF=datapath_ladder K_ESTIMATES=build/probe/k.csv
-make offgrid DATAPATH_CORNERS="tt_025C_1v80 ... tt_025C_1v10" K_ESTIMATES=build/probe/k.csv
+make offgrid DATAPATH_CORNERS="tt_025C_1v80 ... tt_025C_1v00" K_ESTIMATES=build/probe/k.csv
 signoff run signoff/datapath_ladder.toml
 ```
 

@@ -394,16 +394,12 @@ seventy-second step dfxtp_1 at tt_025C_1v80 took 2,531,814 time points
 under trapezoidal integration and 2,542,560 under gear, in about the same
 trials, while its noise floor was 0.090 ps against 0.413 ps (scratch jobs
 of 2026-12-21 on the sources of this section). The rule is therefore a
-forty-eighth of the nominal estimate. The floor at the rule's step, from
-scratch floor runs of the same day, is given below; tt_025C_1v00 halves its
-step, as it did under gear at the seventy-second.
-
-| Step         | Rule's step | Floor at it | Floor at a thirty-sixth |
-|--------------|-------------|-------------|-------------------------|
-| tt_025C_1v80 | 6.57 ps     | 0.224 ps    | 0.427 ps                |
-| tt_025C_1v40 | 8.79 ps     | 0.250 ps    |                         |
-| tt_025C_1v10 | 14.67 ps    | 0.330 ps    |                         |
-| tt_025C_1v00 | 20.41 ps    | over 0.5 ps, 0.086 ps at 10.21 ps |        |
+forty-eighth of the nominal estimate. In the 25 C ladder run of commit
+8668476 the floor at the rule's step was 0.12 ps to 0.29 ps at every step
+from tt_025C_1v80 to tt_025C_1v00, with no halving (report Datapath Set on
+the 25 C Ladder). A thirty-sixth left it at 0.43 ps at tt_025C_1v80 and
+over 0.5 ps at tt_025C_1v10 and tt_025C_1v00, which then halved their
+step, in scratch floor runs of the same day.
 
 Only the clock-to-output (relaxed) trials keep a step guard: breakpoints
 every 5 ps up to k = 3 and 5 ps times k/3 above it, on isolated

@@ -16,7 +16,7 @@ the make file of the same commit:
 
 ```
 make datapath map DATAPATH_CORNERS="tt_025C_1v80 ... tt_025C_0v40" DATAPATH_SIGNOFF=datapath_ladder K_ESTIMATES=build/probe/k.csv
-make offgrid DATAPATH_CORNERS="tt_025C_1v80 ... tt_025C_1v10" K_ESTIMATES=build/probe/k.csv
+make offgrid DATAPATH_CORNERS="tt_025C_1v80 ... tt_025C_1v00" K_ESTIMATES=build/probe/k.csv
 ```
 
 The earlier runs of dfxtp_1 on this ladder, at the fortieth step and at
