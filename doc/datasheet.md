@@ -1290,6 +1290,18 @@ for the main command, 305 s for the test step and 434 s for `signoff run`,
 which ended in SIGNOFF PASS. The CI budget of 25 minutes is not met on this
 machine, and it stands in signoff/pending as acvex:ci:budget.
 
+With the register method of this section, the CI sample holds
+tt_025C_1v40 again (Section 7). `.ci/run` on a clean clone of commit
+9030046, with tt_025C_1v80 alone, took 24 min 4 s on 2 cores pinned by
+taskset with the other six idle (main 926 s, test 229 s, signoff 288 s),
+and on a clean clone of commit a9add33, with both corners, 37 min 39 s:
+1,687 s for the main command (3,230 s of CPU), 332 s for the test step and
+239 s for `signoff run`, which ended in SIGNOFF PASS. The longest job was
+dfxtp_1 at tt_025C_1v40, 1,178 s of wall time. A lowered supply is signed
+off on every landing again, and the 25 minutes of the CI budget are not met
+on this machine; acvex:ci:budget stays in signoff/pending with these
+figures.
+
 ## 9. Operand traces
 
 `acvex trace` writes the operand traces that the calculator and the

@@ -111,10 +111,14 @@ on the pending row of tt_025C_0v30, which has no library: liberty 510 of
 passed. The kit ships cells at none of the steps below 1.80 V, so the
 reference check compared tt_025C_1v80 alone. `make map` mapped rtl/adder8.v
 and rtl/xor8.v onto every written library through dfflibmap and ABC and
-proved each netlist equal to its RTL. The libraries at tt_025C_1v80 and
-tt_025C_1v40 are the same files as those of the CI sample of commit
-8668476, and the one at tt_025C_1v80 is the committed sample
-doc/liberty/datapath/tt_025C_1v80.lib.
+proved each netlist equal to its RTL. The library at tt_025C_1v80 is the
+same file as the one that the clean-clone CI run of commit a9add33 built
+and as the committed sample doc/liberty/datapath/tt_025C_1v80.lib. The one
+at tt_025C_1v40 differs from that CI run's in the fifth significant digit
+of k (1.78876 against 1.78871) and so in its indexes and values, because
+the ladder's chains start from the probe's k (`K_ESTIMATES`) and the CI
+sample's from the nominal window; the CI run signed its own off
+(SIGNOFF PASS, signoff/datapath.toml).
 
 `make offgrid` ran at every step with a constraint table, at half the
 settled step and 0.05 ps, and passed at each. The steps with no constraint
