@@ -1294,7 +1294,8 @@ With the register method of this section, the CI sample holds
 tt_025C_1v40 again (Section 7). `.ci/run` on a clean clone of commit
 9030046, with tt_025C_1v80 alone, took 24 min 4 s on 2 cores pinned by
 taskset with the other six idle (main 926 s, test 229 s, signoff 288 s),
-and on a clean clone of commit a9add33, with both corners, 37 min 39 s:
+and on a clean clone of commit a9add33, with both corners and the other six
+cores idle but for a two-thread build of about a minute, 37 min 39 s:
 1,687 s for the main command (3,230 s of CPU), 332 s for the test step and
 239 s for `signoff run`, which ended in SIGNOFF PASS. The longest job was
 dfxtp_1 at tt_025C_1v40, 1,178 s of wall time. A lowered supply is signed
