@@ -88,7 +88,8 @@ at tt_025C_1v80 and tt_025C_1v40, so that a lowered supply is signed off on
 every landing.
 
 The set on the 25 C ladder, from 1.80 V down to the Vmin that `make probe`
-finds, is built and signed off the same way (Section 9), with its report
+finds, is built and signed off outside CI by the commands below (Section
+9), with its report
 Datapath Set on the 25 C Ladder in doc/results. dfxtp_1's runs on the
 ladder at the square-root step are reported in dfxtp_1 on the 25 C Ladder
 at the Square-Root Step:

@@ -986,10 +986,10 @@ constraint transient is one trial, and the 640 searches of the two jobs took
 The CI sample was the datapath set, ten cells at tt_025C_1v80 and
 tt_025C_1v40 (Section 7), in the runs below. Since the constraint clock
 index reaches the last clock transition of the CLK-to-Q table (Section 5.2),
-the CI sample is the datapath set at tt_025C_1v80 alone, and the set at
-tt_025C_1v40 is built and signed off outside CI by
-signoff/datapath_1v40.toml, with its report Datapath Set at tt_025C_1v40 in
-doc/results. The cut stood in signoff/pending as acvex:ci:sample until
+the CI sample became the datapath set at tt_025C_1v80 alone, and the set at
+tt_025C_1v40 was built and signed off outside CI by
+signoff/datapath_1v40.toml (since removed), with its report Datapath Set at
+tt_025C_1v40 in doc/results. The cut stood in signoff/pending as acvex:ci:sample until
 the register method of Section 8.7.3 brought tt_025C_1v40 back into the CI
 sample, which signoff/datapath.toml signs off at both corners.
 `.ci/run` on clean clones limited to 2 cores took 33 min 41 s on commit

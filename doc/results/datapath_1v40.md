@@ -12,7 +12,9 @@ The corner was built again in the 25 C ladder run of commit a345c54, with
 every constraint arc of dfxtp_1 written. That library passed `signoff run
 signoff/datapath_1v40.toml` and `make offgrid`, the review point included,
 and is given in the report Datapath Set on the 25 C Ladder. The sections
-below are the earlier run's.
+below are the earlier run's. Since commit 8668476 the corner is in the CI
+sample again and signoff/datapath.toml signs it off on every landing;
+signoff/datapath_1v40.toml, which this report names, was removed then.
 
 ## 1. Cells
 
