@@ -247,7 +247,7 @@ probe-ci: $(BUILD)/probe-ci/dfxtp_1.025C/probe.csv
 	@echo "probe-ci: dfxtp_1 captures at $(PROBE_CI_CORNER)"
 
 # ----------------------------------------------------------------------------
-# off-grid setup, hold and pulse width check
+# off-grid checks: register constraints, and delay tables at listed points
 
 # Direct searches against the written libraries as they stand: the targets
 # remake nothing, so a changed netlist is checked against unchanged tables.
@@ -255,8 +255,14 @@ probe-ci: $(BUILD)/probe-ci/dfxtp_1.025C/probe.csv
 # ladder the targets are named for the corners with tables.
 OFFGRID_CHECKS := $(foreach cell,$(REGISTER_CELLS),$(foreach corner,$(DATAPATH_CORNERS),offgrid-$(cell).$(corner)))
 
-.PHONY: offgrid $(OFFGRID_CHECKS)
-offgrid: $(OFFGRID_CHECKS)
+# One check a cell and corner of the delay points, at the corners built
+DELAY_POINTS := tests/cases/delay_points.txt
+DELAY_CHECKS := $(filter $(foreach corner,$(DATAPATH_CORNERS),%.$(corner)), \
+                  $(shell awk '!/^\#/ && NF { sub(/^$(KIT)__/, "", $$1); print "offgrid-" $$1 "." $$2 }' \
+                          $(DELAY_POINTS) | sort -u))
+
+.PHONY: offgrid $(OFFGRID_CHECKS) $(DELAY_CHECKS)
+offgrid: $(OFFGRID_CHECKS) $(DELAY_CHECKS)
 
 $(OFFGRID_CHECKS): offgrid-%:
 	rm -rf $(BUILD)/offgrid/$*
@@ -268,6 +274,15 @@ $(OFFGRID_CHECKS): offgrid-%:
 	  --netlist $(BUILD)/netlist/$(KIT)__$(word 1,$(subst ., ,$*)).spice \
 	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice --pending signoff/pending \
 	  --points tests/cases/review_points.txt
+
+$(DELAY_CHECKS): offgrid-%:
+	rm -rf $(BUILD)/offgrid/$*
+	mkdir -p $(BUILD)/offgrid/$*
+	$(LAUNCH) $(ACVEX) offgrid --cell cells/$(word 1,$(subst ., ,$*)).lib --chain-cell cells/inv_1.lib \
+	  --header $(BUILD)/kit/header.json --corners $(word 2,$(subst ., ,$*)) \
+	  --run $(BUILD)/offgrid/$* --library $(BUILD)/lib/datapath $(k_option) \
+	  --netlist $(BUILD)/netlist/$(KIT)__$(word 1,$(subst ., ,$*)).spice \
+	  --chain-netlist $(BUILD)/netlist/$(KIT)__inv_1.spice --points $(DELAY_POINTS)
 
 # ----------------------------------------------------------------------------
 # mapping: the registered designs on every written library

@@ -49,13 +49,15 @@ const char *const usage_text =
   "      --chain-only measures k and stops, --step-check runs the first and\n"
   "      last slew rows again at half the step\n"
   "  offgrid --cell CELL.lib --header HEADER.json --corners C1,C2 --run DIR\n"
-  "          --library DIR --char-run RUN --netlist CELL.spice --chain-netlist INV.spice\n"
-  "          [--deck decks/register.sp] [--pending PENDING] [--seed N]\n"
-  "          [--points POINTS] [--registers registers.csv]\n"
-  "      direct setup, hold and pulse width searches at off-grid points of the\n"
-  "      register's tables in DIR/CORNER.lib, and at the review points of\n"
+  "          --library DIR --netlist CELL.spice --chain-netlist INV.spice\n"
+  "          [--char-run RUN] [--deck decks/register.sp] [--pending PENDING]\n"
+  "          [--seed N] [--points POINTS] [--registers registers.csv]\n"
+  "      a register: direct setup, hold and pulse width searches at off-grid\n"
+  "      points of its tables in DIR/CORNER.lib, and at the review points of\n"
   "      POINTS, at half the step that the characterisation in RUN settled\n"
-  "      (RUN/summary.json) and 0.05 ps resolution, bound 3 ps; exits 1 on a miss\n"
+  "      (RUN/summary.json) and 0.05 ps resolution, bound 3 ps;\n"
+  "      a combinational cell: direct runs at the delay points of POINTS at half\n"
+  "      the characteriser's step, bound 5 % or 2 ps; exits 1 on a miss\n"
   "  probe --cell CELL --registers registers.csv --header HEADER.json\n"
   "        --temperature T --run DIR --netlist CELL.spice --chain-netlist INV.spice\n"
   "        [--from V] [--to V] [--deck decks/probe.sp] [--chain-cell inv_1.lib]\n"
@@ -245,7 +247,7 @@ int characterise(int argc, char **argv, bool offgrid)
   if (offgrid) {
     job.library_folder = job.run_folder;
     job.offgrid_library = required(options, "library");
-    job.characterisation_run = required(options, "char-run");
+    job.characterisation_run = options.count("char-run") ? options["char-run"] : "";
     job.pending = options.count("pending") ? options["pending"] : "";
     job.review_points = options.count("points") ? options["points"] : "";
     job.offgrid_seed = wholeNumber(options, "seed", 1, 0, ~std::uint64_t{0});

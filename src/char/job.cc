@@ -18,12 +18,14 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include <nlohmann/json.hpp>
 
 #include "char/arcs.h"
 #include "char/cell.h"
 #include "char/corner.h"
+#include "char/delay_points.h"
 #include "char/function.h"
 #include "char/grid.h"
 #include "char/measure.h"
@@ -173,6 +175,7 @@ private:
                                           double slew, double load);
 
   RefinedTables characteriseArc(const CombinationalArc &arc, json &record);
+  bool checkDelayPoints(const Corner &corner, json &record);
   RegisterCorner registerCorner(const Corner &corner);
   std::string arcName(const CombinationalArc &arc) const;
   void writeFragment(const Corner &corner, const CellGroup &cell);
@@ -265,9 +268,9 @@ Characteriser::Characteriser(const JobOptions &options) :
   chain_ports_ = readSubcktPorts(options_.chain_netlist, chain_cell_.name);
   area_ = readMacroArea(options_.lef, cell_.name);
 
-  if (!options_.offgrid_library.empty() && !cell_.isRegister())
-    throw std::runtime_error("the off-grid check takes a register; " + cell_.name +
-                             " has no ff group");
+  if (!options_.offgrid_library.empty() && !cell_.isRegister() && options_.review_points.empty())
+    throw std::runtime_error("the off-grid check of " + cell_.name +
+                             ", which has no ff group, takes its delay points from --points");
   if (cell_.isRegister()) {
     if (!options_.registers.empty()) {
       std::string kit_prefix = options_.kit + "__";
@@ -832,6 +835,85 @@ RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc, json &
 }
 
 // ---------------------------------------------------------------------------
+// Delay points
+
+// Each point is measured with the step that the characteriser would take
+// and then again at half that step with twice the guard points, and the
+// finer run is the direct value.
+bool Characteriser::checkDelayPoints(const Corner &corner, json &record)
+{
+  std::string name = corner.name();
+  std::string library_path = (fs::path(options_.offgrid_library) / (name + ".lib")).string();
+  std::string title = cell_.name + " at " + name + " against " + library_path;
+  std::vector<DelayCheck> checks;
+  try {
+    std::unique_ptr<LibertyGroup> library = readLibertyFile(library_path);
+    if (library->value("time_unit") != header_.time_unit)
+      throw OffgridError(library_path + ": time_unit is not the header's " + header_.time_unit);
+    // Finer runs by arc, slew and load, shared by the tables of one point
+    std::map<std::tuple<const CombinationalArc *, double, double>, PointResult> measured;
+    for (const DelayPoint &point : readDelayPoints(options_.review_points)) {
+      if (point.cell != cell_.name || point.corner != name)
+        continue;
+      const CombinationalArc *arc = nullptr;
+      for (const CombinationalArc &candidate : arcs_)
+        if (candidate.output == point.output && candidate.related_pin == point.related_pin &&
+            candidate.when() == point.when)
+          arc = &candidate;
+      if (!arc)
+        throw OffgridError(options_.review_points + ":" + std::to_string(point.line) + ": " +
+                           cell_.name + " has no arc " + point.name());
+      DelayCheck check;
+      check.point = point;
+      check.table_value =
+        delayTable(*library, point, header_.timeScale(), header_.capacitanceScale())
+          .lookup(point.slew, point.load);
+
+      auto key = std::make_tuple(arc, point.slew, point.load);
+      if (!measured.count(key)) {
+        PointResult coarse = measurePoint(*arc, point.slew, point.load, nullptr, 1.0);
+        session_->setRunKind("delay_point");
+        // A run that follows one which reached its stop time can pause at its
+        // first point in ngspice 45, so a failed run is retried.
+        try {
+          measured[key] = withRetries<PointResult>(options_.retries, [&](int) {
+            return measurePointOnce(*arc, point.slew, point.load, 0.5 * coarse.step, 2);
+          });
+        } catch (const std::runtime_error &error) {
+          throw OffgridError(options_.review_points + ":" + std::to_string(point.line) + ": " +
+                             point.name() + " at half the step of " +
+                             format(coarse.step * 1e12) + " ps: " + error.what());
+        }
+      }
+      const PointResult &fine = measured.at(key);
+      bool after_rise = (point.table.find("rise") != std::string::npos) == arc->positive_unate;
+      const EdgeTiming &edge = after_rise ? fine.after_input_rise : fine.after_input_fall;
+      check.direct = point.table.rfind("cell_", 0) == 0 ? edge.delay : edge.slew;
+      checks.push_back(check);
+    }
+  } catch (const std::runtime_error &error) {
+    std::string text = title + "\nFAIL: " + error.what() + "\n";
+    std::fputs(text.c_str(), stdout);
+    record["status"] = "failed";
+    record["failure"] = error.what();
+    return false;
+  }
+
+  std::string text = delayCheckReport(title, checks);
+  std::fputs(text.c_str(), stdout);
+  std::ofstream(fs::path(options_.run_folder) / ("offgrid." + name + ".txt")) << text;
+  bool passed = delayChecksPass(checks);
+  record["status"] = passed ? "passed" : "failed";
+  json listed = json::array();
+  for (const DelayCheck &check : checks)
+    listed.push_back({check.point.name(), check.point.slew * 1e12, check.point.load * 1e15,
+                      check.table_value * 1e12, check.direct * 1e12, check.error() * 1e12,
+                      check.bound() * 1e12});
+  record["points"] = listed;
+  return passed;
+}
+
+// ---------------------------------------------------------------------------
 // Registers
 
 RegisterCorner Characteriser::registerCorner(const Corner &corner)
@@ -950,7 +1032,10 @@ int Characteriser::run()
       load_index_ = geometricIndex(first_load, last_load, load_points);
       current_loads_.clear();
       if (!options_.offgrid_library.empty()) {
-        if (!register_job_->checkOffgrid(registerCorner(corner), record))
+        bool passed = cell_.isRegister()
+                        ? register_job_->checkOffgrid(registerCorner(corner), record)
+                        : checkDelayPoints(corner, record);
+        if (!passed)
           failed_corners++;
         record["transients"] = session_->transientCount() - transients_before;
         summary_["corners"].push_back(record);

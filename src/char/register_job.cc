@@ -317,6 +317,9 @@ bool RegisterJob::checkOffgrid(const RegisterCorner &corner, json &record)
     if (entries.empty()) {
       record["halvings"] = nullptr;
     } else {
+      if (options_.characterisation_run.empty())
+        throw OffgridError(cell_.name + ": the off-grid check of a register needs the "
+                           "characterisation's run folder (--char-run)");
       int halvings = settledHalvings(options_.characterisation_run, name);
       bench.setHalvings(halvings);
       record["halvings"] = halvings;

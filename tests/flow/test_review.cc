@@ -82,3 +82,36 @@ TEST(ReviewPoints, O21aiB1FallAtSlowSlewSecondColumn)
   ASSERT_TRUE(std::isfinite(table) && std::isfinite(deck));
   EXPECT_LE(std::abs(error), std::max(0.05 * std::abs(deck), 2e-12));
 }
+
+// The delay point check's direct value for o21ai_0 B1 when !A1&A2 at
+// 1129.9 ps and 0.766 fF, from its report in build/offgrid, against the plain
+// deck with A1 held low. make check runs make offgrid before the flow checks.
+TEST(ReviewPoints, DelayPointDirectValueAgainstPlainDeck)
+{
+  const std::string report_path =
+    source_dir + "/build/offgrid/o21ai_0.tt_025C_1v80/offgrid.tt_025C_1v80.txt";
+  std::ifstream report(report_path);
+  ASSERT_TRUE(report) << "no report " << report_path;
+  std::regex row("B1 to Y when !A1&A2 cell_fall +1129\\.9 +0\\.766 +([-0-9.]+) +([-0-9.]+) .*");
+  double checked = 0.0;
+  int rows = 0;
+  for (std::string line; std::getline(report, line);) {
+    std::smatch match;
+    if (std::regex_match(line, match, row)) {
+      checked = std::stod(match[2]) * 1e-12;
+      rows++;
+    }
+  }
+  ASSERT_EQ(rows, 1) << report_path << " holds the point " << rows << " times";
+
+  std::map<std::string, double> hand =
+    runPlainDeck("o21ai_0_hand.sp", ".param vdd=1.8 slew=1129.9p load=0.766f",
+                 {{"va1 a1 0 {vdd}", "va1 a1 0 0"}});
+  for (const char *name : {"cell_fall", "start", "end"})
+    ASSERT_EQ(hand.count(name), 1u) << "the deck printed no " << name;
+  EXPECT_NEAR(hand["start"], 1.8, 0.018) << "Y did not start high";
+  EXPECT_NEAR(hand["end"], 0.0, 0.018) << "Y did not settle low";
+  std::printf("o21ai_0 B1 to Y when !A1&A2, cell_fall at 1129.9 ps, 0.766 fF: check %.2f ps, "
+              "deck %.2f ps\n", checked * 1e12, hand["cell_fall"] * 1e12);
+  EXPECT_NEAR(checked, hand["cell_fall"], 0.005 * hand["cell_fall"]);
+}

@@ -42,8 +42,9 @@ the libraries into build/lib/datapath/, maps the registered adder and XOR
 unit with Yosys and ABC onto every library written, proving each netlist
 equal to its RTL, and writes the CI operand traces to build/trace/ci/. The
 second builds and runs the unit tests and the flow checks on the written
-libraries, among them the off-grid setup, hold and pulse width check
-(`make offgrid`, which can also run alone).
+libraries, among them the off-grid check of the setup, hold and pulse
+width tables and of the listed delay points (`make offgrid`, which can also
+run alone).
 
 ```
 apt-get update && apt-get install -y cmake g++ make gawk time coreutils grep patch libeigen3-dev libgtest-dev nlohmann-json3-dev && make
@@ -192,6 +193,7 @@ acvex offgrid --cell cells/dfxtp_1.lib --deck decks/register.sp --header HEADER.
               --corners CORNER --run DIR --library build/lib/datapath
               --char-run build/run/dfxtp_1.CORNER
               --netlist CELL.spice --chain-netlist INV.spice [--pending signoff/pending] [--seed N]
+              [--points tests/cases/review_points.txt]
 ```
 
 The direct searches run at half the outer step that the characterisation
@@ -206,6 +208,23 @@ point over it, a failed search or a missing table fails the check (exit
 status 1), unless signoff/pending holds the arc as
 acvex:omitted:CELL/CORNER/ARC. `--seed` draws other points, as a review
 does.
+
+`make offgrid` also runs the delay points of tests/cases/delay_points.txt,
+one target per combinational cell and corner that the file names among the
+corners built. Each line gives the cell, corner, output, related pin, when
+condition ('-' for none), table, input transition in ps and load in fF.
+Each point is run directly in the characteriser's deck, once with the step
+that a grid point would take and again at half that step with twice the
+guard points, and the finer run is compared with the bilinear value of the
+written table. The bound is the tables' own, 5 % or 2 ps, whichever is
+larger, and a point over it, a failed run, a missing arc or table, or a
+point outside the table's grid fails the check.
+
+```
+acvex offgrid --cell cells/o21ai_0.lib --header HEADER.json --corners CORNER --run DIR
+              --library build/lib/datapath --points tests/cases/delay_points.txt
+              --netlist CELL.spice --chain-netlist INV.spice
+```
 
 ## 7. Operand traces
 

@@ -267,6 +267,23 @@ Set on the 25 C Ladder (doc/results): it is written at the 15 steps down to
 tt_025C_0v40, and at the 25 C Vmin, tt_025C_0v30, most cells' outputs do
 not start at their rails, so no library is written there.
 
+### 3.2 Delay points
+
+`make offgrid` runs each point of tests/cases/delay_points.txt against the
+written library of its corner, one target per combinational cell and corner
+among the corners built. A point names the cell, the corner, the output, the
+related pin, the `when` condition and the table, with the input transition
+and the load. It is run in the characteriser's deck under the stimulus of
+Section 2, once with the step that a grid point would take and again at
+half that step with twice the guard points. The finer run is the direct
+value. Its table value is the bilinear interpolation of the written table,
+and a point outside the table's grid fails. The bound is that of the
+interval check, 5 % or 2 ps, whichever is larger. A miss, a failed run or a
+missing arc, table or template fails the check and `make check`. The points
+are centres of grid cells between two load columns at which the written
+tables of both CI corners miss the bound; each stands in signoff/pending
+with its error.
+
 ## 4. Cells and arcs
 
 A cell template in cells/ is a Liberty cell group that holds only the pg_pin
