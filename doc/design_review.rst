@@ -611,6 +611,15 @@ machine.
        Session.TransientPointLimit, JobChain.SyntheticFactorOf2000NeedsItsEstimate;
        `make lowvdd` with its step check, reported in Time Step and Slew
        Grid at Falling Supply.
+   * - D15
+     - Cell centres went unchecked. o21ai_0 B1 when !A1&A2 missed by
+       2.86 ps (bound 2 ps) at 1129.9 ps, 0.766 fF.
+     - medium
+     - Every cell centre is checked. A miss splits its larger error part's
+       axis.
+     - Grid.CellSplitTakesTheLargerPart,
+       Grid.CellCentreMissesBetweenPassingColumns; `make offgrid` delay
+       points.
 
 3. Cases from the second review
 ===============================

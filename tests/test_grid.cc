@@ -131,7 +131,7 @@ TEST(Grid, CheckPointsEightByEight)
   std::vector<double> index1 = {1, 2, 4, 8, 16, 32, 64, 128};
   std::vector<double> index2 = {0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0};
   auto points = intervalCheckPoints(index1, index2);
-  ASSERT_EQ(points.size(), 23u);
+  ASSERT_EQ(points.size(), 70u);
 
   // Slowest slew row: slew 128 at every load interval's centre
   for (int i = 0; i < 7; i++) {
@@ -165,16 +165,20 @@ TEST(Grid, CheckPointsEightByEight)
     EXPECT_TRUE(point.split1 && !point.split2);
   }
 
-  // Intervals 6 (last) and 3 (middle): 1.5 and 0.15 on axis 2, 12 on axis 1
-  EXPECT_STREQ(points[21].name, "last2");
-  EXPECT_DOUBLE_EQ(points[21].x1, 12.0);
-  EXPECT_DOUBLE_EQ(points[21].x2, 1.5);
-  EXPECT_TRUE(!points[21].split1 && points[21].split2);
-
-  EXPECT_STREQ(points[22].name, "centre");
-  EXPECT_DOUBLE_EQ(points[22].x1, 12.0);
-  EXPECT_DOUBLE_EQ(points[22].x2, 0.15);
-  EXPECT_TRUE(points[22].split1 && points[22].split2);
+  // Every cell's centre, row by row, splitting the larger part's interval
+  ASSERT_EQ(points.size(), 21u + 49u);
+  for (int row = 0; row < 7; row++)
+    for (int interval = 0; interval < 7; interval++) {
+      const CheckPoint &point = points[21 + 7 * row + interval];
+      EXPECT_STREQ(point.name, "cell");
+      EXPECT_DOUBLE_EQ(point.x1, 0.5 * (index1[row] + index1[row + 1]));
+      EXPECT_DOUBLE_EQ(point.x2, 0.5 * (index2[interval] + index2[interval + 1]));
+      EXPECT_EQ(point.interval1, row);
+      EXPECT_EQ(point.interval2, interval);
+      EXPECT_TRUE(point.split1 && point.split2 && point.split_larger);
+    }
+  for (int i = 0; i < 21; i++)
+    EXPECT_FALSE(points[i].split_larger) << points[i].name << " " << i;
 
   // No point twice
   for (size_t i = 0; i < points.size(); i++)
@@ -202,8 +206,10 @@ TEST(Grid, CheckPointsTwoPointAxis)
   EXPECT_STREQ(points[4].name, "last1");
   EXPECT_DOUBLE_EQ(points[4].x2, 30.0);
   EXPECT_EQ(points[4].interval2, 1);
-  EXPECT_DOUBLE_EQ(points[5].x2, 25.0);
-  EXPECT_DOUBLE_EQ(points[6].x2, 15.0);
+  EXPECT_STREQ(points[5].name, "cell");
+  EXPECT_DOUBLE_EQ(points[5].x2, 15.0);
+  EXPECT_DOUBLE_EQ(points[6].x2, 25.0);
+  EXPECT_EQ(points[6].interval2, 1);
 }
 
 // Two load points, the fewest: last1 on the second column only
@@ -216,8 +222,12 @@ TEST(Grid, CheckPointsTwoLoadPoints)
   EXPECT_DOUBLE_EQ(points[3].x2, 20.0);
   EXPECT_EQ(points[3].interval1, 1);
   EXPECT_EQ(points[3].interval2, 0);
-  EXPECT_STREQ(points[4].name, "last2");
-  EXPECT_STREQ(points[5].name, "centre");
+  EXPECT_STREQ(points[4].name, "cell");
+  EXPECT_DOUBLE_EQ(points[4].x1, 1.5);
+  EXPECT_DOUBLE_EQ(points[4].x2, 15.0);
+  EXPECT_STREQ(points[5].name, "cell");
+  EXPECT_DOUBLE_EQ(points[5].x1, 3.0);
+  EXPECT_EQ(points[5].interval1, 1);
 
   EXPECT_THROW(intervalCheckPoints({1.0, 2.0, 4.0}, {10.0}), std::invalid_argument);
 }
@@ -311,6 +321,98 @@ TEST(Grid, FallOnSecondColumnJustPastTolerance)
   EXPECT_EQ(over.refinements, 1);
   EXPECT_EQ(over.index1, (std::vector<double>{1.0, 2.0, 4.0, 6.0, 8.0}));
   EXPECT_EQ(over.index2, loads);
+}
+
+// ----------------------------------------------------------------------------
+// a bend between two load columns
+
+// Cell centre errors by hand: the slew part is the mean of the column
+// errors, the load part the rest
+TEST(Grid, CellSplitTakesTheLargerPart)
+{
+  // Slew part -1.5, load part -1.0, and the reverse
+  CellSplit split = cellSplit(-2.5, -1.0, -2.0);
+  EXPECT_TRUE(split.slew && !split.load);
+  split = cellSplit(-2.5, -0.5, -1.5);
+  EXPECT_TRUE(!split.slew && split.load);
+
+  // Column errors of opposite sign leave the load part alone
+  split = cellSplit(3.0, 2.0, -2.0);
+  EXPECT_TRUE(!split.slew && split.load);
+
+  // Tie, and errors that are not finite
+  split = cellSplit(2.0, 1.0, 1.0);
+  EXPECT_TRUE(split.slew && split.load);
+  split = cellSplit(std::nan(""), 1.0, 1.0);
+  EXPECT_TRUE(split.slew && split.load);
+  split = cellSplit(2.0, INFINITY, 1.0);
+  EXPECT_TRUE(split.slew && split.load);
+}
+
+namespace {
+
+// Delay in ps with a slew-axis curve of `curve` ps across the last slew
+// interval, equal on every load column, and a bend of `bend` ps that peaks
+// at the centre of the cell between loads 1 and 2 in that interval and is
+// zero on every grid line and on the slow row. The centre (6, 1.5) then
+// misses by curve / 4 plus bend, and its column midpoints by curve / 4.
+Sampler bendBetweenColumns(double curve, double bend)
+{
+  return [curve, bend](double x1, double x2) {
+    double slew = x1 > 4.0 ? -curve * std::pow((x1 - 4.0) / 4.0, 2) : 0.0;
+    double across = x1 > 4.0 ? (x1 - 4.0) * (8.0 - x1) / 4.0 : 0.0;
+    double between = x2 > 1.0 && x2 < 2.0 ? 4.0 * (x2 - 1.0) * (2.0 - x2) : 0.0;
+    return PointValues{{"cell_fall", (20.0 + x2 + slew + bend * across * between) * 1e-12}};
+  };
+}
+
+} // namespace
+
+// The case of o21ai_0 B1 when !A1&A2 at tt_025C_1v80: both columns within
+// the bound, the cell centre over it, the slew part the larger
+TEST(Grid, CellCentreMissesBetweenPassingColumns)
+{
+  Sampler sampler = bendBetweenColumns(6.0, 1.0);
+  const Table table = sampleTables(slews, loads, sampler).at("cell_fall");
+  std::vector<CheckPoint> misses;
+  for (const CheckPoint &point : intervalCheckPoints(slews, loads)) {
+    double direct = sampler(point.x1, point.x2).at("cell_fall");
+    if (missesTolerance(table.lookup(point.x1, point.x2), direct, Tolerance{}))
+      misses.push_back(point);
+  }
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_STREQ(misses[0].name, "cell");
+  EXPECT_DOUBLE_EQ(misses[0].x1, 6.0);
+  EXPECT_DOUBLE_EQ(misses[0].x2, 1.5);
+
+  RefinedTables result = refineTables(slews, loads, sampler, Tolerance{}, 4);
+  EXPECT_EQ(result.refinements, 1);
+  EXPECT_EQ(result.index1, (std::vector<double>{1.0, 2.0, 4.0, 6.0, 8.0}));
+  EXPECT_EQ(result.index2, loads);
+}
+
+// The load part the larger: the load interval is split first, and the new
+// column's last1 check then splits the slew interval
+TEST(Grid, BendBetweenColumnsSplitsTheLoadInterval)
+{
+  RefinedTables result = refineTables(slews, loads, bendBetweenColumns(0.0, 3.0),
+                                      Tolerance{}, 4);
+  EXPECT_EQ(result.refinements, 2);
+  EXPECT_EQ(result.index2, (std::vector<double>{1.0, 1.5, 2.0, 3.0, 4.0}));
+  EXPECT_EQ(result.index1, (std::vector<double>{1.0, 2.0, 4.0, 6.0, 8.0}));
+}
+
+// Just past the bound at the centre: curve 6 ps and a bend of 0.49 ps give
+// 1.99 ps, 0.51 ps 2.01 ps
+TEST(Grid, CellCentreJustPastTolerance)
+{
+  RefinedTables under = refineTables(slews, loads, bendBetweenColumns(6.0, 0.49),
+                                     Tolerance{}, 4);
+  EXPECT_EQ(under.refinements, 0);
+  RefinedTables over = refineTables(slews, loads, bendBetweenColumns(6.0, 0.51),
+                                    Tolerance{}, 4);
+  EXPECT_EQ(over.refinements, 1);
+  EXPECT_EQ(over.index1, (std::vector<double>{1.0, 2.0, 4.0, 6.0, 8.0}));
 }
 
 TEST(Grid, SplitInterval)

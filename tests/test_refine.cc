@@ -55,7 +55,7 @@ TEST(Refine, BilinearNeedsNoPoints)
 {
   RefinedTables result = refineTables(axis1, axis2, bilinear(), loose(), 8);
   EXPECT_EQ(result.refinements, 0);
-  EXPECT_EQ(result.checks, 23);
+  EXPECT_EQ(result.checks, 70);
   EXPECT_EQ(result.index1, axis1);
   EXPECT_NEAR(result.largest_error, 0.0, 1e-9);
   EXPECT_DOUBLE_EQ(result.tables.at("cell_rise").value(7, 7), 3.0 + 256 + 4 + 256);

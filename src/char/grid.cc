@@ -134,35 +134,43 @@ intervalCheckPoints(const std::vector<double> &index1,
 
   // One-axis table
   if (index2.empty())
-    return {{intervalCentre(index1, last1), 0.0, last1, 0, true, false, "last1"},
-            {intervalCentre(index1, middle1), 0.0, middle1, 0, true, false, "centre"}};
+    return {{intervalCentre(index1, last1), 0.0, last1, 0, true, false, false, "last1"},
+            {intervalCentre(index1, middle1), 0.0, middle1, 0, true, false, false, "centre"}};
 
   const int last2 = lastInterval(index2.size());
-  const int middle2 = middleInterval(index2.size());
   std::vector<CheckPoint> points;
 
   // Slowest slew row, along the load axis
   for (int interval = 0; interval <= last2; interval++)
     points.push_back({index1.back(), intervalCentre(index2, interval), last1, interval,
-                      false, true, "slow_row"});
+                      false, true, false, "slow_row"});
 
   // Lightest load column, along the slew axis
   for (int interval = 0; interval <= last1; interval++)
     points.push_back({intervalCentre(index1, interval), index2.front(), interval, 0,
-                      true, false, "light_column"});
+                      true, false, false, "light_column"});
 
   // Last slew interval on every other load column
   for (int column = 1; column <= last2 + 1; column++)
     points.push_back({intervalCentre(index1, last1), index2[column], last1,
-                      std::min(column, last2), true, false, "last1"});
+                      std::min(column, last2), true, false, false, "last1"});
 
-  // Last load interval and the centre
-  double centre1 = intervalCentre(index1, middle1);
-  double centre2 = intervalCentre(index2, middle2);
-  points.push_back({centre1, intervalCentre(index2, last2), middle1, last2, false, true,
-                    "last2"});
-  points.push_back({centre1, centre2, middle1, middle2, true, true, "centre"});
+  // Centre of every grid cell
+  for (int row = 0; row <= last1; row++)
+    for (int interval = 0; interval <= last2; interval++)
+      points.push_back({intervalCentre(index1, row), intervalCentre(index2, interval), row,
+                        interval, true, true, true, "cell"});
   return points;
+}
+
+CellSplit cellSplit(double centre_error, double lower_column_error,
+                    double upper_column_error)
+{
+  double slew_part = 0.5 * (lower_column_error + upper_column_error);
+  double load_part = centre_error - slew_part;
+  if (!std::isfinite(slew_part) || !std::isfinite(load_part))
+    return {true, true};
+  return {std::abs(slew_part) >= std::abs(load_part), std::abs(load_part) >= std::abs(slew_part)};
 }
 
 std::vector<double>

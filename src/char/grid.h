@@ -50,13 +50,11 @@ bool missesTolerance(double interpolated, double direct,
 //   last1         the last slew interval's centre at every load index but
 //                 the first, which light_column holds (splits the slew
 //                 interval)
-//   last2         the middle slew interval's centre at the last load
-//                 interval's centre (splits the load interval)
-//   centre        both middle intervals' centres (splits both)
-// The delay can fall with slew on any load column, so last1 checks each of
-// them. No last1 point is placed between two columns, because its bilinear
-// value blends the two column values. What remains there is load-axis
-// error, which slow_row checks and no slew split can repair.
+//   cell          the centre of every grid cell (splits the interval of the
+//                 larger part of its error, see cellSplit)
+// A cell centre's bilinear value is the mean of its column midpoints', so
+// its error adds the load-axis bend at that slew to the columns' slew-axis
+// error, and it can miss where both columns pass.
 // A one-axis table is checked at the centres of its last and middle
 // intervals.
 struct CheckPoint
@@ -67,10 +65,24 @@ struct CheckPoint
   int interval2 = 0;
   bool split1 = false;
   bool split2 = false;
+  bool split_larger = false;  // of split1 and split2, only the larger part's
   const char *name = "";
 };
 std::vector<CheckPoint> intervalCheckPoints(const std::vector<double> &index1,
                                             const std::vector<double> &index2);
+
+// Intervals to split at a cell centre that missed, from the signed errors
+// (interpolated less direct) at the centre and at the midpoints of the
+// cell's two load columns. The slew part of the centre's error is the mean
+// of the column errors and the load part is the rest. The larger part's
+// interval is split, both on a tie or on an error that is not finite.
+struct CellSplit
+{
+  bool slew = false;
+  bool load = false;
+};
+CellSplit cellSplit(double centre_error, double lower_column_error,
+                    double upper_column_error);
 
 // New index with the centre of interval i inserted.
 std::vector<double> splitInterval(const std::vector<double> &index, int interval);

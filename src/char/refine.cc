@@ -89,9 +89,24 @@ RefinedTables refineTables(std::vector<double> index1, std::vector<double> index
             std::max(result.largest_error_percent, 100.0 * miss.error() / std::abs(direct));
         if (!missesTolerance(miss.interpolated, direct, tolerance))
           continue;
-        if (check.split1)
+        bool slew = check.split1;
+        bool load = check.split2;
+        if (check.split_larger) {
+          // Errors at the midpoints of the cell's two load columns
+          double column_errors[2];
+          for (int side = 0; side < 2; side++) {
+            double column = index2[check.interval2 + side];
+            column_errors[side] = table->second.lookup(check.x1, column) -
+                                  sampler(check.x1, column).at(kind);
+          }
+          CellSplit split = cellSplit(miss.interpolated - direct, column_errors[0],
+                                      column_errors[1]);
+          slew = slew && split.slew;
+          load = load && split.load;
+        }
+        if (slew)
           split1.insert(check.interval1);
-        if (check.split2)
+        if (load)
           split2.insert(check.interval2);
         misses.push_back(miss);
       }

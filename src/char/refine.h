@@ -61,7 +61,8 @@ private:
 
 // Samples every grid point, checks the points of intervalCheckPoints against
 // direct samples, and splits the intervals of each miss on the axes that its
-// check names, until every check passes. Throws RefineError once an axis
+// check names, until every check passes. A cell centre that misses has its
+// two column midpoints sampled as well, for cellSplit. Throws RefineError once an axis
 // would hold more than max_added points over its starting index.
 // The sampler is called for every point on every round, so it should cache.
 RefinedTables refineTables(std::vector<double> index1, std::vector<double> index2,

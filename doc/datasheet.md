@@ -175,7 +175,7 @@ span from 5 ps to 50 ps always takes three ratios of 2.154.
 | total_output_net_capacitance  | 8      | 0.5 fF to 80 fF          | geometric |
 
 Each table is then checked against direct simulation at the points in the
-table below, 24 on a grid of 9 by 8. A check misses when the bilinear value
+table below, 78 on a grid of 9 by 8. A check misses when the bilinear value
 differs from ngspice by more than 5 % and more than 2 ps, or when either
 value is not a finite number. The intervals that the check names are split
 at their centres, the new points are measured and the checks repeat. A table
@@ -188,8 +188,7 @@ transients of a point give all four.
 | slow_row     | last slew index                     | centre of every load interval      | that load interval |
 | light_column | centre of every slew interval       | first load index                   | that slew interval |
 | last1        | centre of the last slew interval    | every load index but the first     | the slew interval |
-| last2        | centre of the middle slew interval  | centre of the last load interval   | the load interval |
-| centre       | centre of the middle slew interval  | centre of the middle load interval | both              |
+| cell         | centre of every slew interval       | centre of every load interval      | the interval of the larger part of the error |
 
 The light load column is checked along its whole length because the delay
 can fall with slew there. xor2_1's cell_fall from A when B at tt_025C_1v80
@@ -198,9 +197,20 @@ its last slew interval at the middle load alone had let a point at 997.4 ps
 and 0.97 fF miss by 5.2 %. The delay can fall with slew on a heavier column
 as well, so the last slew interval is checked on every load column.
 o21ai_0's cell_fall from B1 when A1&A2 did so on the second load column,
-where a point at 1238.9 ps and 1.09 fF had missed by 5.9 %. No point is
-checked between two columns, because its bilinear value is a blend of the
-values at the columns.
+where a point at 1238.9 ps and 1.09 fF had missed by 5.9 %.
+
+The bilinear value at a cell's centre is the mean of the values at the
+midpoints of its two load columns, so the error there is the mean error of
+those midpoints (the slew part) plus the bend of the delay along the load
+axis between them (the load part). A cell centre can therefore miss while
+both columns pass. On the libraries of commit 9157a79, which checked no
+cell centre, o21ai_0's cell_fall from B1 when !A1&A2 at tt_025C_1v80 was
+2.86 ps under ngspice at 1129.9 ps and 0.766 fF, against a bound of 2 ps,
+while the midpoints of its columns at 0.5 fF and 1.032 fF were 1.79 ps and
+2.28 ps under, within bounds of 2.00 ps and 2.68 ps. Where a cell
+centre misses, its two column midpoints are run as well, and the slew
+interval is split when the slew part is the larger and the load interval
+when the load part is, both on a tie.
 
 Each input pin carries `max_transition` at the last slew index and each
 output `max_capacitance` at the last load index.
@@ -280,9 +290,8 @@ value. Its table value is the bilinear interpolation of the written table,
 and a point outside the table's grid fails. The bound is that of the
 interval check, 5 % or 2 ps, whichever is larger. A miss, a failed run or a
 missing arc, table or template fails the check and `make check`. The points
-are centres of grid cells between two load columns at which the written
-tables of both CI corners miss the bound; each stands in signoff/pending
-with its error.
+are the centres of grid cells that missed on the libraries of commit
+9157a79, before the interval check placed a point at every cell centre.
 
 ## 4. Cells and arcs
 
@@ -672,50 +681,59 @@ The chain stage delays of the datasheet run are given below.
 ### 8.2 Grids and interval checks
 
 The table below gives each arc's final grid (slew by load points) and the
-largest interval-check errors of that grid, over its four tables, from the
-datasheet run. The two largest errors may come from different checks.
+largest interval-check errors of that grid, over its four tables. It comes
+from `make datapath` on the 8 cores of this machine, of 2026-12-22, on the
+sources of the commit that brought the cell check, not from the datasheet
+run. The two largest errors may come from different checks.
 
-| Cell    | Arc              | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
-|---------|------------------|-------------------|---------------------|-------------------|---------------------|
-| inv_1   | A                | 10 by 9           | 15.38 ps, 17.48 %   | 9 by 8            | 25.19 ps, 4.65 %    |
-| buf_1   | A                | 9 by 8            | 4.22 ps, 3.54 %     | 9 by 8            | 14.84 ps, 3.21 %    |
-| nand2_1 | A when B         | 9 by 8            | 15.24 ps, 64.94 %   | 9 by 8            | 24.69 ps, 4.12 %    |
-| nand2_1 | B when A         | 9 by 8            | 14.50 ps, 16.26 %   | 9 by 8            | 23.13 ps, 3.24 %    |
-| nor2_1  | A when !B        | 10 by 8           | 11.83 ps, 3.84 %    | 9 by 8            | 21.18 ps, 4.15 %    |
-| nor2_1  | B when !A        | 10 by 9           | 14.70 ps, 15.49 %   | 9 by 8            | 28.84 ps, 4.16 %    |
-| xor2_1  | A when !B        | 9 by 8            | 4.52 ps, 2.90 %     | 9 by 8            | 15.12 ps, 3.06 %    |
-| xor2_1  | A when B         | 9 by 8            | 10.20 ps, 4.16 %    | 9 by 8            | 19.44 ps, 2.82 %    |
-| xor2_1  | B when !A        | 9 by 8            | 5.05 ps, 3.22 %     | 9 by 8            | 16.68 ps, 4.81 %    |
-| xor2_1  | B when A         | 9 by 8            | 14.01 ps, 4.68 %    | 9 by 8            | 23.06 ps, 3.21 %    |
-| xnor2_1 | A when !B        | 9 by 8            | 10.22 ps, 4.23 %    | 9 by 8            | 19.42 ps, 2.81 %    |
-| xnor2_1 | A when B         | 9 by 8            | 4.83 ps, 2.76 %     | 9 by 8            | 14.82 ps, 2.33 %    |
-| xnor2_1 | B when !A        | 10 by 8           | 13.95 ps, 10.10 %   | 9 by 8            | 27.04 ps, 3.17 %    |
-| xnor2_1 | B when A         | 9 by 8            | 4.13 ps, 2.83 %     | 9 by 8            | 14.39 ps, 2.52 %    |
-| maj3_1  | A when !B&C      | 9 by 8            | 6.46 ps, 2.35 %     | 9 by 8            | 15.73 ps, 3.08 %    |
-| maj3_1  | A when B&!C      | 9 by 8            | 6.62 ps, 2.37 %     | 9 by 8            | 15.94 ps, 1.96 %    |
-| maj3_1  | B when !A&C      | 9 by 8            | 8.52 ps, 2.58 %     | 9 by 8            | 20.44 ps, 4.21 %    |
-| maj3_1  | B when A&!C      | 9 by 8            | 8.03 ps, 4.29 %     | 10 by 8           | 19.78 ps, 2.09 %    |
-| maj3_1  | C when !A&B      | 9 by 8            | 9.60 ps, 2.50 %     | 9 by 8            | 21.72 ps, 2.00 %    |
-| maj3_1  | C when A&!B      | 9 by 8            | 5.97 ps, 2.29 %     | 9 by 8            | 14.34 ps, 2.74 %    |
-| a21oi_1 | A1 when A2&!B1   | 9 by 8            | 14.01 ps, 4.68 %    | 9 by 8            | 23.06 ps, 3.19 %    |
-| a21oi_1 | A2 when A1&!B1   | 9 by 8            | 10.21 ps, 4.16 %    | 9 by 8            | 19.46 ps, 2.82 %    |
-| a21oi_1 | B1 when !A1&!A2  | 10 by 9           | 13.52 ps, 18.45 %   | 9 by 8            | 26.96 ps, 4.17 %    |
-| a21oi_1 | B1 when !A1&A2   | 10 by 9           | 14.69 ps, 15.50 %   | 9 by 8            | 28.85 ps, 4.16 %    |
-| a21oi_1 | B1 when A1&!A2   | 10 by 8           | 13.95 ps, 29.71 %   | 9 by 8            | 27.29 ps, 4.57 %    |
-| o21ai_0 | A1 when !A2&B1   | 9 by 8            | 10.13 ps, 3.47 %    | 9 by 8            | 21.15 ps, 2.72 %    |
-| o21ai_0 | A2 when !A1&B1   | 10 by 8           | 13.61 ps, 3.17 %    | 9 by 8            | 30.48 ps, 3.00 %    |
-| o21ai_0 | B1 when !A1&A2   | 9 by 8            | 18.01 ps, 8.34 %    | 9 by 8            | 28.99 ps, 3.82 %    |
-| o21ai_0 | B1 when A1&!A2   | 9 by 8            | 17.38 ps, 3.54 %    | 9 by 8            | 28.93 ps, 4.07 %    |
-| o21ai_0 | B1 when A1&A2    | 9 by 8            | 16.64 ps, 15.96 %   | 9 by 8            | 28.98 ps, 3.76 %    |
-| dfxtp_1 | CLK to Q         | 9 by 8            | 4.08 ps, 1.65 %     | 9 by 8            | 12.01 ps, 1.56 %    |
+| Cell    | Arc             | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
+|---------|-----------------|-------------------|---------------------|-------------------|---------------------|
+| inv_1   | A               | 11 by 9           | 15.39 ps, 134.56 %  | 10 by 8           | 23.59 ps, 4.40 %    |
+| buf_1   | A               | 9 by 8            | 4.22 ps, 3.78 %     | 9 by 8            | 14.83 ps, 3.15 %    |
+| nand2_1 | A when B        | 10 by 8           | 15.81 ps, 58.62 %   | 9 by 8            | 36.91 ps, 4.16 %    |
+| nand2_1 | B when A        | 10 by 8           | 14.51 ps, 16.26 %   | 9 by 8            | 33.96 ps, 3.61 %    |
+| nor2_1  | A when !B       | 10 by 8           | 12.80 ps, 3.84 %    | 9 by 8            | 35.58 ps, 4.15 %    |
+| nor2_1  | B when !A       | 11 by 9           | 15.64 ps, 112.09 %  | 9 by 8            | 36.06 ps, 4.48 %    |
+| xor2_1  | A when !B       | 9 by 8            | 4.89 ps, 2.90 %     | 9 by 8            | 15.49 ps, 3.04 %    |
+| xor2_1  | A when B        | 9 by 8            | 14.29 ps, 4.16 %    | 9 by 8            | 25.03 ps, 2.81 %    |
+| xor2_1  | B when !A       | 9 by 8            | 5.05 ps, 3.22 %     | 9 by 8            | 16.67 ps, 4.80 %    |
+| xor2_1  | B when A        | 9 by 8            | 22.15 ps, 4.68 %    | 9 by 8            | 35.66 ps, 3.48 %    |
+| xnor2_1 | A when !B       | 9 by 8            | 14.29 ps, 4.23 %    | 9 by 8            | 24.94 ps, 2.80 %    |
+| xnor2_1 | A when B        | 9 by 8            | 4.83 ps, 2.87 %     | 9 by 8            | 15.07 ps, 2.35 %    |
+| xnor2_1 | B when !A       | 10 by 8           | 14.98 ps, 10.10 %   | 9 by 8            | 33.38 ps, 3.26 %    |
+| xnor2_1 | B when A        | 9 by 8            | 4.14 ps, 2.95 %     | 9 by 8            | 14.58 ps, 2.55 %    |
+| maj3_1  | A when !B&C     | 9 by 8            | 7.71 ps, 2.44 %     | 9 by 8            | 17.69 ps, 3.08 %    |
+| maj3_1  | A when B&!C     | 9 by 8            | 7.22 ps, 2.53 %     | 9 by 8            | 16.36 ps, 2.00 %    |
+| maj3_1  | B when !A&C     | 9 by 8            | 9.82 ps, 2.61 %     | 9 by 8            | 23.94 ps, 4.21 %    |
+| maj3_1  | B when A&!C     | 9 by 8            | 9.87 ps, 4.30 %     | 10 by 8           | 24.58 ps, 2.12 %    |
+| maj3_1  | C when !A&B     | 9 by 8            | 9.74 ps, 2.66 %     | 9 by 8            | 21.96 ps, 2.05 %    |
+| maj3_1  | C when A&!B     | 9 by 8            | 7.51 ps, 2.42 %     | 9 by 8            | 19.32 ps, 2.74 %    |
+| a21oi_1 | A1 when A2&!B1  | 9 by 8            | 22.15 ps, 4.68 %    | 9 by 8            | 35.66 ps, 3.51 %    |
+| a21oi_1 | A2 when A1&!B1  | 9 by 8            | 14.29 ps, 4.16 %    | 9 by 8            | 25.03 ps, 2.81 %    |
+| a21oi_1 | B1 when !A1&!A2 | 11 by 9           | 14.58 ps, 461.77 %  | 9 by 8            | 36.05 ps, 4.49 %    |
+| a21oi_1 | B1 when !A1&A2  | 11 by 9           | 15.63 ps, 113.44 %  | 9 by 8            | 36.06 ps, 4.48 %    |
+| a21oi_1 | B1 when A1&!A2  | 11 by 8           | 15.03 ps, 37.16 %   | 9 by 8            | 36.05 ps, 4.58 %    |
+| o21ai_0 | A1 when !A2&B1  | 9 by 8            | 13.98 ps, 3.56 %    | 9 by 8            | 24.79 ps, 2.71 %    |
+| o21ai_0 | A2 when !A1&B1  | 10 by 8           | 13.62 ps, 3.63 %    | 9 by 8            | 32.21 ps, 3.23 %    |
+| o21ai_0 | B1 when !A1&A2  | 10 by 8           | 18.01 ps, 4.28 %    | 9 by 8            | 38.06 ps, 3.86 %    |
+| o21ai_0 | B1 when A1&!A2  | 9 by 8            | 20.89 ps, 3.61 %    | 9 by 8            | 37.14 ps, 4.07 %    |
+| o21ai_0 | B1 when A1&A2   | 10 by 8           | 17.89 ps, 40.19 %   | 9 by 8            | 36.21 ps, 3.88 %    |
+| dfxtp_1 | CLK to Q        | 9 by 8            | 4.10 ps, 1.52 %     | 9 by 8            | 12.05 ps, 1.58 %    |
 
 The grid of dfxtp_1 is the clock transition by the load. Every check of a
 final grid passed, so a largest percentage above 5 % comes from a check
-within 2 ps. Every slew point added at tt_025C_1v80 lies at 1.130 ns, in the
-last slew interval, and every load point at 3.27 fF (inv_1 A, nor2_1 B when
-!A, and a21oi_1 B1 when !A1&!A2 and when !A1&A2). At tt_025C_1v40 only
-maj3_1 B when A&!C gained a point, at 0.878 ns. Each arc had 18 checks on a
-grid of 9 by 8 and 37 or 38 over the two rounds where a point was added.
+within 2 ps. At tt_025C_1v80 every slew point added lies at 1129.9 ps or
+572.3 ps and every load point at 3.27 fF. The cell centres at 572.3 ps and
+1.58 fF added that slew point to inv_1 A, nor2_1 B when !A and a21oi_1 B1
+under all three conditions. At tt_025C_1v40 inv_1 A gained a point at
+1946.4 ps and maj3_1 B when A&!C one at 877.6 ps. Each arc had 78 checks on
+a grid of 9 by 8 and from 164 to 184 over the two rounds where points were
+added.
+
+The delay points of Section 3.2 all passed on these libraries (`make
+offgrid`). The largest error was that of o21ai_0 B1 when !A1&A2 at 1129.9 ps
+and 1.582 fF, 1.71 ps against a bound of 4.08 ps, where the libraries of
+commit 9157a79 had missed by 4.39 ps.
 
 ### 8.3 Pin capacitance
 
