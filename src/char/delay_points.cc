@@ -7,9 +7,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <limits>
-#include <sstream>
 #include <stdexcept>
 
 #include "char/offgrid.h"
@@ -31,20 +29,8 @@ std::string DelayPoint::name() const
 
 std::vector<DelayPoint> readDelayPoints(const std::string &path)
 {
-  std::ifstream in(path);
-  if (!in)
-    throw OffgridError(path + ": cannot read the delay points");
   std::vector<DelayPoint> points;
-  std::string text;
-  int number = 0;
-  while (std::getline(in, text)) {
-    number++;
-    std::istringstream words(text.substr(0, text.find('#')));
-    std::vector<std::string> fields;
-    for (std::string word; words >> word;)
-      fields.push_back(word);
-    if (fields.empty())
-      continue;
+  for (const auto &[number, fields] : readPointLines(path, "delay points")) {
     std::string where = path + ":" + std::to_string(number) + ": ";
     if (fields.size() != 8)
       throw OffgridError(where + "a delay point is cell, corner, output, related pin, when, "

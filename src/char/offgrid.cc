@@ -143,23 +143,29 @@ std::vector<OffgridPoint> checkOffgrid(const std::vector<ConstraintEntry> &entri
   return points;
 }
 
-std::vector<ReviewPoint> readReviewPoints(const std::string &path)
+std::vector<std::pair<int, std::vector<std::string>>> readPointLines(const std::string &path,
+                                                                     const std::string &what)
 {
   std::ifstream in(path);
   if (!in)
-    throw OffgridError(path + ": cannot read the review points");
-  std::vector<ReviewPoint> points;
+    throw OffgridError(path + ": cannot read the " + what);
+  std::vector<std::pair<int, std::vector<std::string>>> lines;
   std::string text;
-  int number = 0;
-  while (std::getline(in, text)) {
-    number++;
-    std::string content = text.substr(0, text.find('#'));
-    std::istringstream words(content);
+  for (int number = 1; std::getline(in, text); number++) {
+    std::istringstream words(text.substr(0, text.find('#')));
     std::vector<std::string> fields;
     for (std::string word; words >> word;)
       fields.push_back(word);
-    if (fields.empty())
-      continue;
+    if (!fields.empty())
+      lines.emplace_back(number, fields);
+  }
+  return lines;
+}
+
+std::vector<ReviewPoint> readReviewPoints(const std::string &path)
+{
+  std::vector<ReviewPoint> points;
+  for (const auto &[number, fields] : readPointLines(path, "review points")) {
     std::string where = path + ":" + std::to_string(number) + ": ";
     if (fields.size() != 6)
       throw OffgridError(where + "a review point is cell, corner, arc, table, data and "

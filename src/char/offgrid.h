@@ -7,6 +7,7 @@
 #include <functional>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "char/constraint.h"
@@ -72,6 +73,12 @@ struct ReviewPoint
   int line = 0;
   std::string name() const { return arc + " " + table; }
 };
+
+// Fields of each line of a points file, with its line number; '#' starts a
+// comment and a blank line is skipped. Throws OffgridError naming the file
+// and `what` when it cannot be read.
+std::vector<std::pair<int, std::vector<std::string>>> readPointLines(const std::string &path,
+                                                                     const std::string &what);
 
 // Review points of a file, a line each: cell, corner, arc, table, data and
 // clock transition in ps ('-' for the data transition of a pulse width);

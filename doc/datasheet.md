@@ -588,7 +588,8 @@ taken as in Section 6.
 ### 5.4 Off-grid check
 
 `make offgrid` runs `acvex offgrid` for each register at each corner of the
-datapath set, against the library as it stands in build/lib/datapath. The
+datapath set, against the library as it stands in build/lib/datapath, beside
+the delay points of Section 3.2. The
 targets remake nothing, so a changed netlist is checked against unchanged
 tables. Each direct search runs at half the outer step that the corner's
 characterisation settled, read from the summary of its run folder, and to a
@@ -1032,8 +1033,8 @@ sample, which signoff/datapath.toml signs off at both corners.
 on the machine, and 33 min 36 s on commit 045058e, which adds the stop
 condition of Section 1, with no other load. The steps of the second run
 took 225 s (build), 1460 s (characterise), 194 s (test) and 130 s
-(signoff). The dfxtp_1 job holds the characterise step, so the 25 minutes
-of the CI budget are not met, and acvex:ci:budget stays in
+(signoff). The dfxtp_1 job held the characterise step, so the 25 minutes
+of the CI budget were not met, and acvex:ci:budget stood in
 signoff/pending. On commit c80968a, which brought the decided centres and
 the shorter trials of Section 8.5.2, the same run took 29 min 52 s: 303 s
 (build), 1042 s (characterise), 239 s (test) and 199 s (signoff), with
@@ -1052,7 +1053,7 @@ the tests beside the dfxtp_1 job, on the core that the shorter jobs leave
 idle at the end, and took 25 min 4 s (main 1128 s, test 176 s, signoff
 200 s), both with SIGNOFF PASS. The signoff step of the same sources took
 162 s in one run and 200 s in the other, so the 25 minutes of the budget
-are missed by 4 s in the last run and acvex:ci:budget stays in
+were missed by 4 s in the last run and acvex:ci:budget stood in
 signoff/pending.
 
 The runs of 2026-12-21 below are on another machine of the same kind, whose
@@ -1064,8 +1065,8 @@ command), 75 s (test) and 83 s (signoff), with SIGNOFF PASS. On commit
 0d1bce9, which adds the probe and `make probe-ci` to the test step, with no
 other load (the 25 C ladder run of Section 3.1 was stopped for its length),
 it took 12 min 7 s: 555 s (main command), 88 s (test) and 85 s (signoff),
-with SIGNOFF PASS. CI is inside its 25 minutes on 2 quiet cores on this
-machine, and acvex:ci:budget has left signoff/pending. On the earlier
+with SIGNOFF PASS. CI was inside its 25 minutes on 2 quiet cores on that
+machine, and acvex:ci:budget left signoff/pending then. On the earlier
 machine the same sample took 25 min 4 s to 25 min 24 s, within the 60
 minutes of the slowest runner of the plan. `.ci/run` on clean clones, limited to 2 cores with
 taskset on 2026-12-20, took the times below. Commit bb2275f holds the five
@@ -1322,8 +1323,8 @@ stands in signoff/pending as acvex:cost:dfxtp_1.
 `.ci/run` on a clean clone of commit bfce008, limited to 2 cores by
 taskset while the other six cores ran ladder jobs, took 33 min 31 s: 1,272 s
 for the main command, 305 s for the test step and 434 s for `signoff run`,
-which ended in SIGNOFF PASS. The CI budget of 25 minutes is not met on this
-machine, and it stands in signoff/pending as acvex:ci:budget.
+which ended in SIGNOFF PASS. The CI budget of 25 minutes was not met on that
+machine, and it stood in signoff/pending as acvex:ci:budget.
 
 With the register method of this section, the CI sample holds
 tt_025C_1v40 again (Section 7). `.ci/run` on a clean clone of commit
@@ -1334,9 +1335,18 @@ cores idle but for a two-thread build of about a minute, 37 min 39 s:
 1,687 s for the main command (3,230 s of CPU), 332 s for the test step and
 239 s for `signoff run`, which ended in SIGNOFF PASS. The longest job was
 dfxtp_1 at tt_025C_1v40, 1,178 s of wall time. A lowered supply is signed
-off on every landing again, and the 25 minutes of the CI budget are not met
-on this machine; acvex:ci:budget stays in signoff/pending with these
-figures.
+off on every landing again, and the 25 minutes of the CI budget were not
+met on that machine.
+
+On the machine of 2026-12-22, an AMD EPYC, `.ci/run` on a clean clone of
+commit 3072379, which checks every grid-cell centre, took 24 min 38 s on 2
+cores pinned by taskset, with the other six idle but for a two-thread
+build of about a minute: 1,104 s for the main command (2,103 s of CPU),
+185 s for the test step and 187 s for `signoff run`, which ended in
+SIGNOFF PASS. The longest job was dfxtp_1 at tt_025C_1v40, 703 s of wall
+time, and the nine combinational jobs took 893 s of CPU together. CI is
+inside its 25 minutes on 2 quiet cores on this machine, and
+acvex:ci:budget has left signoff/pending.
 
 ## 9. Operand traces
 

@@ -6,7 +6,9 @@ Vmin that `make probe` found, tt_025C_0v30 (datasheet Section 3.1). The
 libraries of this report were built on 2026-12-21 on 8 cores. The nine
 combinational jobs, each walking the 16 steps, ran the sources of commit
 0d1bce9 and, for the steps from tt_025C_0v40 up, those of commit e86b349,
-whose combinational path has not changed since. dfxtp_1 ran one job a step
+whose combinational path did not change until commit 3072379 placed an
+interval check at every grid-cell centre, which these tables do not have
+(datasheet Section 3). dfxtp_1 ran one job a step
 with `K_ESTIMATES=build/probe/k.csv` on the program of commit 8668476 (the
 trapezoidal register deck at a forty-eighth of the nominal estimate,
 datasheet Section 5), six jobs at a time on six cores from 22:50 to 23:27
