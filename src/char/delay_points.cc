@@ -117,8 +117,7 @@ double DelayCheck::error() const
 
 double DelayCheck::bound() const
 {
-  Tolerance tolerance;
-  return std::max(tolerance.percent / 100.0 * std::abs(direct), tolerance.absolute);
+  return toleranceBound(direct, Tolerance{});
 }
 
 bool DelayCheck::passes() const

@@ -88,9 +88,12 @@ missesTolerance(double interpolated, double direct, const Tolerance &tolerance)
   // A value that is not finite misses, so NaN never passes a check.
   if (!std::isfinite(interpolated) || !std::isfinite(direct))
     return true;
-  double error = std::fabs(interpolated - direct);
-  return error > tolerance.percent / 100.0 * std::fabs(direct)
-      && error > tolerance.absolute;
+  return std::fabs(interpolated - direct) > toleranceBound(direct, tolerance);
+}
+
+double toleranceBound(double direct, const Tolerance &tolerance)
+{
+  return std::max(tolerance.percent / 100.0 * std::fabs(direct), tolerance.absolute);
 }
 
 // ----------------------------------------------------------------------------

@@ -40,6 +40,9 @@ struct Tolerance
 bool missesTolerance(double interpolated, double direct,
                      const Tolerance &tolerance);
 
+// The larger of percent of |direct| and absolute
+double toleranceBound(double direct, const Tolerance &tolerance);
+
 // Points at which a table is checked against direct simulation, each with
 // the intervals it tests and the axes to split where it misses:
 //   slow_row      the last slew index at the centre of every load interval
