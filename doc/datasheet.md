@@ -291,7 +291,9 @@ and a point outside the table's grid fails. The bound is that of the
 interval check, 5 % or 2 ps, whichever is larger. A miss, a failed run or a
 missing arc, table or template fails the check and `make check`. The points
 are the centres of grid cells that missed on the libraries of commit
-9157a79, before the interval check placed a point at every cell centre.
+9157a79, before the interval check placed a point at every cell centre,
+and two points of one a21oi_1 cell that missed on those of commit 3072379,
+whose check judged each cell at its centre alone.
 
 ## 4. Cells and arcs
 
