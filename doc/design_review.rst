@@ -617,9 +617,15 @@ machine.
      - medium
      - Every cell centre is checked. A miss splits its larger error part's
        axis.
-     - Grid.CellSplitTakesTheLargerPart,
+     - Grid.CellWorstSplitsTheLargerPart,
        Grid.CellCentreMissesBetweenPassingColumns; `make offgrid` delay
        points.
+   * - D16
+     - Cell centres passed while the bound fell toward the least delay
+       (a21oi_1 B1 when A1&!A2, 2.54 ps over 2.13 ps).
+     - medium
+     - Each cell is judged at its worst share on its error surface.
+     - Grid.CellWorstTowardTheLeastDelay; `make offgrid` delay points.
 
 3. Cases from the second review
 ===============================

@@ -131,54 +131,38 @@ TEST(Grid, CheckPointsEightByEight)
   std::vector<double> index1 = {1, 2, 4, 8, 16, 32, 64, 128};
   std::vector<double> index2 = {0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0};
   auto points = intervalCheckPoints(index1, index2);
-  ASSERT_EQ(points.size(), 70u);
+  ASSERT_EQ(points.size(), 56u + 56u + 49u);
 
-  // Slowest slew row: slew 128 at every load interval's centre
-  for (int i = 0; i < 7; i++) {
-    EXPECT_STREQ(points[i].name, "slow_row");
-    EXPECT_DOUBLE_EQ(points[i].x1, 128.0);
-    EXPECT_DOUBLE_EQ(points[i].x2, 0.5 * (index2[i] + index2[i + 1]));
-    EXPECT_EQ(points[i].interval2, i);
-    EXPECT_FALSE(points[i].split1);
-    EXPECT_TRUE(points[i].split2);
-  }
+  // Slew interval centres, column by column
+  for (int column = 0; column < 8; column++)
+    for (int interval = 0; interval < 7; interval++) {
+      const CheckPoint &point = points[7 * column + interval];
+      EXPECT_STREQ(point.name, "column");
+      EXPECT_DOUBLE_EQ(point.x1, 0.5 * (index1[interval] + index1[interval + 1]));
+      EXPECT_DOUBLE_EQ(point.x2, index2[column]);
+      EXPECT_EQ(point.interval1, interval);
+    }
 
-  // Lightest load column: load 0.01 at every slew interval's centre
-  for (int i = 0; i < 7; i++) {
-    const CheckPoint &point = points[7 + i];
-    EXPECT_STREQ(point.name, "light_column");
-    EXPECT_DOUBLE_EQ(point.x1, 0.5 * (index1[i] + index1[i + 1]));
-    EXPECT_DOUBLE_EQ(point.x2, 0.01);
-    EXPECT_EQ(point.interval1, i);
-    EXPECT_TRUE(point.split1);
-    EXPECT_FALSE(point.split2);
-  }
+  // Load interval centres, row by row
+  for (int row = 0; row < 8; row++)
+    for (int interval = 0; interval < 7; interval++) {
+      const CheckPoint &point = points[56 + 7 * row + interval];
+      EXPECT_STREQ(point.name, "row");
+      EXPECT_DOUBLE_EQ(point.x1, index1[row]);
+      EXPECT_DOUBLE_EQ(point.x2, 0.5 * (index2[interval] + index2[interval + 1]));
+      EXPECT_EQ(point.interval2, interval);
+    }
 
-  // Last slew interval's centre, 96, on every load column but 0.01
-  for (int column = 1; column < 8; column++) {
-    const CheckPoint &point = points[13 + column];
-    EXPECT_STREQ(point.name, "last1");
-    EXPECT_DOUBLE_EQ(point.x1, 96.0);
-    EXPECT_DOUBLE_EQ(point.x2, index2[column]);
-    EXPECT_EQ(point.interval1, 6);
-    EXPECT_EQ(point.interval2, column < 7 ? column : 6);
-    EXPECT_TRUE(point.split1 && !point.split2);
-  }
-
-  // Every cell's centre, row by row, splitting the larger part's interval
-  ASSERT_EQ(points.size(), 21u + 49u);
+  // Every cell's centre, row by row
   for (int row = 0; row < 7; row++)
     for (int interval = 0; interval < 7; interval++) {
-      const CheckPoint &point = points[21 + 7 * row + interval];
+      const CheckPoint &point = points[112 + 7 * row + interval];
       EXPECT_STREQ(point.name, "cell");
-      EXPECT_DOUBLE_EQ(point.x1, 0.5 * (index1[row] + index1[row + 1]));
-      EXPECT_DOUBLE_EQ(point.x2, 0.5 * (index2[interval] + index2[interval + 1]));
+      EXPECT_DOUBLE_EQ(point.x1, intervalCentre(index1, row));
+      EXPECT_DOUBLE_EQ(point.x2, intervalCentre(index2, interval));
       EXPECT_EQ(point.interval1, row);
       EXPECT_EQ(point.interval2, interval);
-      EXPECT_TRUE(point.split1 && point.split2 && point.split_larger);
     }
-  for (int i = 0; i < 21; i++)
-    EXPECT_FALSE(points[i].split_larger) << points[i].name << " " << i;
 
   // No point twice
   for (size_t i = 0; i < points.size(); i++)
@@ -190,44 +174,42 @@ TEST(Grid, CheckPointsEightByEight)
 TEST(Grid, CheckPointsTwoPointAxis)
 {
   auto points = intervalCheckPoints({1.0, 3.0}, {10.0, 20.0, 30.0});
-  ASSERT_EQ(points.size(), 7u);
-  EXPECT_DOUBLE_EQ(points[0].x1, 3.0);
-  EXPECT_DOUBLE_EQ(points[0].x2, 15.0);
-  EXPECT_DOUBLE_EQ(points[1].x2, 25.0);
-  EXPECT_DOUBLE_EQ(points[2].x1, 2.0);
-  EXPECT_DOUBLE_EQ(points[2].x2, 10.0);
-  for (size_t i = 3; i < points.size(); i++) {
-    EXPECT_DOUBLE_EQ(points[i].x1, 2.0);
-    EXPECT_EQ(points[i].interval1, 0);
+  ASSERT_EQ(points.size(), 3u + 4u + 2u);
+  for (int column = 0; column < 3; column++) {
+    EXPECT_STREQ(points[column].name, "column");
+    EXPECT_DOUBLE_EQ(points[column].x1, 2.0);
+    EXPECT_DOUBLE_EQ(points[column].x2, 10.0 * (column + 1));
   }
-  EXPECT_STREQ(points[3].name, "last1");
-  EXPECT_DOUBLE_EQ(points[3].x2, 20.0);
-  EXPECT_EQ(points[3].interval2, 1);
-  EXPECT_STREQ(points[4].name, "last1");
-  EXPECT_DOUBLE_EQ(points[4].x2, 30.0);
-  EXPECT_EQ(points[4].interval2, 1);
-  EXPECT_STREQ(points[5].name, "cell");
-  EXPECT_DOUBLE_EQ(points[5].x2, 15.0);
+  EXPECT_STREQ(points[3].name, "row");
+  EXPECT_DOUBLE_EQ(points[3].x1, 1.0);
+  EXPECT_DOUBLE_EQ(points[3].x2, 15.0);
+  EXPECT_DOUBLE_EQ(points[6].x1, 3.0);
   EXPECT_DOUBLE_EQ(points[6].x2, 25.0);
   EXPECT_EQ(points[6].interval2, 1);
+  EXPECT_STREQ(points[7].name, "cell");
+  EXPECT_DOUBLE_EQ(points[7].x2, 15.0);
+  EXPECT_DOUBLE_EQ(points[8].x2, 25.0);
+  EXPECT_EQ(points[8].interval2, 1);
 }
 
-// Two load points, the fewest: last1 on the second column only
+// Two load points, the fewest
 TEST(Grid, CheckPointsTwoLoadPoints)
 {
   auto points = intervalCheckPoints({1.0, 2.0, 4.0}, {10.0, 20.0});
-  ASSERT_EQ(points.size(), 6u);
-  EXPECT_STREQ(points[3].name, "last1");
+  ASSERT_EQ(points.size(), 4u + 3u + 2u);
+  EXPECT_STREQ(points[3].name, "column");
   EXPECT_DOUBLE_EQ(points[3].x1, 3.0);
   EXPECT_DOUBLE_EQ(points[3].x2, 20.0);
   EXPECT_EQ(points[3].interval1, 1);
-  EXPECT_EQ(points[3].interval2, 0);
-  EXPECT_STREQ(points[4].name, "cell");
-  EXPECT_DOUBLE_EQ(points[4].x1, 1.5);
-  EXPECT_DOUBLE_EQ(points[4].x2, 15.0);
-  EXPECT_STREQ(points[5].name, "cell");
-  EXPECT_DOUBLE_EQ(points[5].x1, 3.0);
-  EXPECT_EQ(points[5].interval1, 1);
+  EXPECT_STREQ(points[6].name, "row");
+  EXPECT_DOUBLE_EQ(points[6].x1, 4.0);
+  EXPECT_DOUBLE_EQ(points[6].x2, 15.0);
+  EXPECT_STREQ(points[7].name, "cell");
+  EXPECT_DOUBLE_EQ(points[7].x1, 1.5);
+  EXPECT_DOUBLE_EQ(points[7].x2, 15.0);
+  EXPECT_STREQ(points[8].name, "cell");
+  EXPECT_DOUBLE_EQ(points[8].x1, 3.0);
+  EXPECT_EQ(points[8].interval1, 1);
 
   EXPECT_THROW(intervalCheckPoints({1.0, 2.0, 4.0}, {10.0}), std::invalid_argument);
 }
@@ -275,23 +257,16 @@ TEST(Grid, FallOnSecondColumnMissesOnlyThere)
   Sampler sampler = fallOnSecondColumn(40.0);
   const Table table = sampleTables(slews, loads, sampler).at("cell_fall");
   std::vector<CheckPoint> misses;
-  int last1_columns = 0;
   for (const CheckPoint &point : intervalCheckPoints(slews, loads)) {
-    if (std::string(point.name) == "last1" && point.x1 == 6.0)
-      last1_columns++;
     double direct = sampler(point.x1, point.x2).at("cell_fall");
     if (missesTolerance(table.lookup(point.x1, point.x2), direct, Tolerance{}))
       misses.push_back(point);
   }
-
-  // Columns 2 to 4 here, column 1 in light_column
-  EXPECT_EQ(last1_columns, 3);
   ASSERT_EQ(misses.size(), 1u);
-  EXPECT_STREQ(misses[0].name, "last1");
+  EXPECT_STREQ(misses[0].name, "column");
   EXPECT_DOUBLE_EQ(misses[0].x1, 6.0);
   EXPECT_DOUBLE_EQ(misses[0].x2, 2.0);
   EXPECT_EQ(misses[0].interval1, 2);
-  EXPECT_TRUE(misses[0].split1 && !misses[0].split2);
 
   // 10 ps on 98 ps at the column, 5 ps on 103.5 ps between the columns
   double between = sampler(6.0, 2.5).at("cell_fall");
@@ -326,27 +301,151 @@ TEST(Grid, FallOnSecondColumnJustPastTolerance)
 // ----------------------------------------------------------------------------
 // a bend between two load columns
 
-// Cell centre errors by hand: the slew part is the mean of the column
-// errors, the load part the rest
-TEST(Grid, CellSplitTakesTheLargerPart)
+// Surface values by hand on errors that all differ
+TEST(Grid, CellSurfaceHoldsTheFiveErrors)
 {
-  // Slew part -1.5, load part -1.0, and the reverse
-  CellSplit split = cellSplit(-2.5, -1.0, -2.0);
-  EXPECT_TRUE(split.slew && !split.load);
-  split = cellSplit(-2.5, -0.5, -1.5);
-  EXPECT_TRUE(!split.slew && split.load);
+  CellErrors errors{2.0, 0.4, -0.6, 1.0, 0.2};
+  EXPECT_DOUBLE_EQ(cellSurface(errors, 0.5, 0.5).total(), 2.0);
+  EXPECT_DOUBLE_EQ(cellSurface(errors, 0.5, 0.0).total(), 0.4);
+  EXPECT_DOUBLE_EQ(cellSurface(errors, 0.5, 1.0).total(), -0.6);
+  EXPECT_DOUBLE_EQ(cellSurface(errors, 0.0, 0.5).total(), 1.0);
+  EXPECT_DOUBLE_EQ(cellSurface(errors, 1.0, 0.5).total(), 0.2);
+  for (double u : {0.0, 1.0})
+    for (double v : {0.0, 1.0})
+      EXPECT_DOUBLE_EQ(cellSurface(errors, u, v).total(), 0.0);
 
-  // Column errors of opposite sign leave the load part alone
-  split = cellSplit(3.0, 2.0, -2.0);
-  EXPECT_TRUE(!split.slew && split.load);
+  // At (0.25, 0.75) both parabolas are 0.75 and the twist is 1.5
+  SurfaceError parts = cellSurface(errors, 0.25, 0.75);
+  EXPECT_NEAR(parts.slew, (0.25 * 0.4 - 0.75 * 0.6) * 0.75, 1e-15);
+  EXPECT_NEAR(parts.load, (0.75 * 1.0 + 0.25 * 0.2) * 0.75 + 1.5 * 0.75 * 0.75, 1e-15);
+}
 
-  // Tie, and errors that are not finite
-  split = cellSplit(2.0, 1.0, 1.0);
-  EXPECT_TRUE(split.slew && split.load);
-  split = cellSplit(std::nan(""), 1.0, 1.0);
-  EXPECT_TRUE(split.slew && split.load);
-  split = cellSplit(2.0, INFINITY, 1.0);
-  EXPECT_TRUE(split.slew && split.load);
+namespace {
+
+CellNodes flatNodes(double value)
+{
+  return {value, value, value, value};
+}
+
+// A load-axis error e at the lower slew only, tapering to zero at the upper
+CellErrors lowerRowError(double error)
+{
+  return {0.5 * error, 0.0, 0.0, error, 0.0};
+}
+
+} // namespace
+
+// Worst at the lower row's midpoint, where the direct value is 100 ps - e;
+// 5 % of it is passed at e = 4.7619 ps
+TEST(Grid, CellWorstJustPastTheRelativeBound)
+{
+  CellWorst under = cellWorst(lowerRowError(4.76e-12), flatNodes(100e-12), Tolerance{});
+  EXPECT_FALSE(under.misses);
+  EXPECT_DOUBLE_EQ(under.u, 0.0);
+  EXPECT_DOUBLE_EQ(under.v, 0.5);
+  EXPECT_NEAR(under.direct, 95.24e-12, 1e-18);
+  EXPECT_NEAR(under.share, 4.76 / 4.762, 1e-9);
+
+  CellWorst over = cellWorst(lowerRowError(4.77e-12), flatNodes(100e-12), Tolerance{});
+  EXPECT_TRUE(over.misses);
+  EXPECT_GT(over.share, 1.0);
+  EXPECT_TRUE(over.split_load && !over.split_slew);
+}
+
+TEST(Grid, CellWorstJustPastTheAbsoluteBound)
+{
+  EXPECT_FALSE(cellWorst(lowerRowError(-1.99e-12), flatNodes(20e-12), Tolerance{}).misses);
+  CellWorst over = cellWorst(lowerRowError(-2.01e-12), flatNodes(20e-12), Tolerance{});
+  EXPECT_TRUE(over.misses);
+  EXPECT_NEAR(over.share, 2.01 / 2.0, 1e-9);
+}
+
+namespace {
+
+// The node values of a21oi_1's cell_fall from B1 when A1&!A2 at
+// tt_025C_1v80 between 1129.9 ps and 1500 ps and 2.132 fF and 4.401 fF,
+// with the library under direct runs by a load-axis bend of 3.0 ps at the
+// lower slew and 2.3 ps at the upper.
+CellNodes fallingCellNodes()
+{
+  return {34.68e-12, 14.83e-12, 88.25e-12, 77.44e-12};
+}
+
+CellErrors fallingCellErrors()
+{
+  return {-2.65e-12, 0.0, 0.0, -3.0e-12, -2.3e-12};
+}
+
+double shareAt(const CellErrors &errors, const CellNodes &nodes, double u, double v)
+{
+  double interpolated = (1 - u) * (1 - v) * nodes.lower_lower + u * (1 - v) * nodes.upper_lower +
+                        (1 - u) * v * nodes.lower_upper + u * v * nodes.upper_upper;
+  double error = cellSurface(errors, u, v).total();
+  return std::fabs(error) / toleranceBound(interpolated - error, Tolerance{});
+}
+
+} // namespace
+
+// The centre and every edge midpoint pass, while the share of the bound
+// passes 1 toward the least delay (u = 0.8, v = 0.35: 2.22 ps on 42.3 ps)
+TEST(Grid, CellWorstTowardTheLeastDelay)
+{
+  const CellErrors errors = fallingCellErrors();
+  const CellNodes nodes = fallingCellNodes();
+  EXPECT_LT(shareAt(errors, nodes, 0.5, 0.5), 0.95);
+  EXPECT_LT(shareAt(errors, nodes, 0.0, 0.5), 0.95);
+  EXPECT_LT(shareAt(errors, nodes, 1.0, 0.5), 0.96);
+  EXPECT_NEAR(shareAt(errors, nodes, 0.8, 0.35), 2.2204 / (0.05 * 42.3011), 1e-6);
+
+  CellWorst worst = cellWorst(errors, nodes, Tolerance{});
+  EXPECT_TRUE(worst.misses);
+  EXPECT_GE(worst.share, shareAt(errors, nodes, 0.8, 0.35));
+  EXPECT_GT(worst.u, 0.5);
+  EXPECT_LT(worst.v, 0.5);
+  EXPECT_TRUE(worst.split_load && !worst.split_slew);
+
+  // The same cell with the slew axis reversed
+  CellErrors reversed = errors;
+  std::swap(reversed.lower_row, reversed.upper_row);
+  CellNodes mirror{nodes.upper_lower, nodes.lower_lower, nodes.upper_upper, nodes.lower_upper};
+  CellWorst mirrored = cellWorst(reversed, mirror, Tolerance{});
+  EXPECT_TRUE(mirrored.misses);
+  EXPECT_NEAR(mirrored.u, 1.0 - worst.u, 1e-12);
+  EXPECT_NEAR(mirrored.v, worst.v, 1e-12);
+  EXPECT_NEAR(mirrored.share, worst.share, 1e-12);
+}
+
+// Slew and load parts of opposite sign cancel at the centre; the edge
+// midpoints still miss
+TEST(Grid, CellWorstWherePartsCancel)
+{
+  CellErrors errors{0.0, 2.5e-12, 2.5e-12, -2.5e-12, -2.5e-12};
+  CellWorst worst = cellWorst(errors, flatNodes(20e-12), Tolerance{});
+  EXPECT_TRUE(worst.misses);
+  EXPECT_NEAR(worst.share, 1.25, 1e-9);
+}
+
+// The larger part at the worst point is split, in both orders
+TEST(Grid, CellWorstSplitsTheLargerPart)
+{
+  CellWorst slew = cellWorst({-3e-12, -4e-12, -4e-12, -1e-12, -1e-12}, flatNodes(20e-12),
+                             Tolerance{});
+  EXPECT_TRUE(slew.misses && slew.split_slew && !slew.split_load);
+  CellWorst load = cellWorst({-3e-12, -1e-12, -1e-12, -4e-12, -4e-12}, flatNodes(20e-12),
+                             Tolerance{});
+  EXPECT_TRUE(load.misses && load.split_load && !load.split_slew);
+  CellWorst tie = cellWorst({-6e-12, -3e-12, -3e-12, -3e-12, -3e-12}, flatNodes(20e-12),
+                            Tolerance{});
+  EXPECT_TRUE(tie.misses && tie.split_load && tie.split_slew);
+}
+
+TEST(Grid, CellWorstNotFiniteMisses)
+{
+  CellWorst error = cellWorst({NAN, 0.0, 0.0, 0.0, 0.0}, flatNodes(20e-12), Tolerance{});
+  EXPECT_TRUE(error.misses && error.split_slew && error.split_load);
+  EXPECT_TRUE(std::isinf(error.share));
+  CellWorst node = cellWorst({}, {20e-12, INFINITY, 20e-12, 20e-12}, Tolerance{});
+  EXPECT_TRUE(node.misses);
 }
 
 namespace {
@@ -391,8 +490,8 @@ TEST(Grid, CellCentreMissesBetweenPassingColumns)
   EXPECT_EQ(result.index2, loads);
 }
 
-// The load part the larger: the load interval is split first, and the new
-// column's last1 check then splits the slew interval
+// The load part the larger: the load interval is split first, and the
+// midpoint on the new column then splits the slew interval
 TEST(Grid, BendBetweenColumnsSplitsTheLoadInterval)
 {
   RefinedTables result = refineTables(slews, loads, bendBetweenColumns(0.0, 3.0),
@@ -413,6 +512,26 @@ TEST(Grid, CellCentreJustPastTolerance)
                                     Tolerance{}, 4);
   EXPECT_EQ(over.refinements, 1);
   EXPECT_EQ(over.index1, (std::vector<double>{1.0, 2.0, 4.0, 6.0, 8.0}));
+}
+
+// The falling cell as a table of one cell whose delay bends along the load
+// axis exactly as fallingCellErrors gives: the load interval is split once
+TEST(Grid, FallingCellSplitsTheLoadInterval)
+{
+  const CellNodes nodes = fallingCellNodes();
+  Sampler sampler = [&nodes](double x1, double x2) {
+    double u = (x1 - 1129.9) / (1500.0 - 1129.9);
+    double v = (x2 - 2.132) / (4.401 - 2.132);
+    double bilinear = (1 - u) * (1 - v) * nodes.lower_lower + u * (1 - v) * nodes.upper_lower +
+                      (1 - u) * v * nodes.lower_upper + u * v * nodes.upper_upper;
+    double bend = ((1 - u) * 3.0e-12 + u * 2.3e-12) * 4 * v * (1 - v);
+    return PointValues{{"cell_fall", bilinear + bend}};
+  };
+  RefinedTables result = refineTables({1129.9, 1500.0}, {2.132, 4.401}, sampler, Tolerance{}, 4);
+  EXPECT_EQ(result.refinements, 1);
+  EXPECT_EQ(result.index1, (std::vector<double>{1129.9, 1500.0}));
+  EXPECT_EQ(result.index2, (std::vector<double>{2.132, 0.5 * (2.132 + 4.401), 4.401}));
+  EXPECT_LT(result.largest_share, 0.5);
 }
 
 TEST(Grid, SplitInterval)

@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <string>
 
 #include "char/measure.h"
 #include "char/refine.h"
@@ -55,7 +56,8 @@ TEST(Refine, BilinearNeedsNoPoints)
 {
   RefinedTables result = refineTables(axis1, axis2, bilinear(), loose(), 8);
   EXPECT_EQ(result.refinements, 0);
-  EXPECT_EQ(result.checks, 70);
+  EXPECT_EQ(result.checks, 56 + 56 + 49);
+  EXPECT_NEAR(result.largest_share, 0.0, 1e-9);
   EXPECT_EQ(result.index1, axis1);
   EXPECT_NEAR(result.largest_error, 0.0, 1e-9);
   EXPECT_DOUBLE_EQ(result.tables.at("cell_rise").value(7, 7), 3.0 + 256 + 4 + 256);
@@ -120,7 +122,10 @@ TEST(Refine, PointCapJustPast)
     FAIL() << "refinement passed with " << needed - 1 << " points added";
   } catch (const RefineError &error) {
     EXPECT_EQ(error.miss().table, "cell_rise");
+    EXPECT_EQ(error.miss().check, "cell");
+    EXPECT_TRUE(error.miss().estimated);
     EXPECT_GT(error.miss().error(), 0.1);
+    EXPECT_NE(std::string(error.what()).find("on the cell's error surface"), std::string::npos);
   }
 }
 
@@ -131,6 +136,24 @@ TEST(Refine, LargestMissEitherOrder)
   EXPECT_EQ(largestMiss({small, large}).table, "cell_fall");
   EXPECT_EQ(largestMiss({large, small}).table, "cell_fall");
   EXPECT_THROW(largestMiss({}), std::invalid_argument);
+}
+
+// A check point that lacks a table kind of the grid, or gives one the
+// grid lacks, stops the refinement
+TEST(Refine, CheckPointKindsMustMatchTheGrid)
+{
+  auto kinds = [](bool on_grid, bool extra) {
+    return [on_grid, extra](double x1, double x2) {
+      bool grid = std::find(axis1.begin(), axis1.end(), x1) != axis1.end() &&
+                  std::find(axis2.begin(), axis2.end(), x2) != axis2.end();
+      PointValues values{{"cell_rise", x1 + x2}};
+      if (grid == on_grid)
+        values[extra ? "cell_fall" : "rise_transition"] = 1.0;
+      return values;
+    };
+  };
+  EXPECT_THROW(refineTables(axis1, axis2, kinds(true, false), loose(), 8), std::runtime_error);
+  EXPECT_THROW(refineTables(axis1, axis2, kinds(false, true), loose(), 8), std::runtime_error);
 }
 
 TEST(Refine, SamplerFailureStops)

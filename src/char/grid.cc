@@ -112,13 +112,13 @@ lastInterval(size_t size)
   return static_cast<int>(size - 2);
 }
 
+} // namespace
+
 double
 intervalCentre(const std::vector<double> &index, int interval)
 {
   return 0.5 * (index[interval] + index[interval + 1]);
 }
-
-} // namespace
 
 std::vector<CheckPoint>
 intervalCheckPoints(const std::vector<double> &index1,
@@ -137,43 +137,85 @@ intervalCheckPoints(const std::vector<double> &index1,
 
   // One-axis table
   if (index2.empty())
-    return {{intervalCentre(index1, last1), 0.0, last1, 0, true, false, false, "last1"},
-            {intervalCentre(index1, middle1), 0.0, middle1, 0, true, false, false, "centre"}};
+    return {{intervalCentre(index1, last1), 0.0, last1, 0, "last1"},
+            {intervalCentre(index1, middle1), 0.0, middle1, 0, "centre"}};
 
   const int last2 = lastInterval(index2.size());
   std::vector<CheckPoint> points;
 
-  // Slowest slew row, along the load axis
-  for (int interval = 0; interval <= last2; interval++)
-    points.push_back({index1.back(), intervalCentre(index2, interval), last1, interval,
-                      false, true, false, "slow_row"});
+  // Slew interval centres on every load column
+  for (int column = 0; column <= last2 + 1; column++)
+    for (int interval = 0; interval <= last1; interval++)
+      points.push_back({intervalCentre(index1, interval), index2[column], interval,
+                        std::min(column, last2), "column"});
 
-  // Lightest load column, along the slew axis
-  for (int interval = 0; interval <= last1; interval++)
-    points.push_back({intervalCentre(index1, interval), index2.front(), interval, 0,
-                      true, false, false, "light_column"});
-
-  // Last slew interval on every other load column
-  for (int column = 1; column <= last2 + 1; column++)
-    points.push_back({intervalCentre(index1, last1), index2[column], last1,
-                      std::min(column, last2), true, false, false, "last1"});
+  // Load interval centres on every slew row
+  for (int row = 0; row <= last1 + 1; row++)
+    for (int interval = 0; interval <= last2; interval++)
+      points.push_back({index1[row], intervalCentre(index2, interval), std::min(row, last1),
+                        interval, "row"});
 
   // Centre of every grid cell
   for (int row = 0; row <= last1; row++)
     for (int interval = 0; interval <= last2; interval++)
       points.push_back({intervalCentre(index1, row), intervalCentre(index2, interval), row,
-                        interval, true, true, true, "cell"});
+                        interval, "cell"});
   return points;
 }
 
-CellSplit cellSplit(double centre_error, double lower_column_error,
-                    double upper_column_error)
+// ----------------------------------------------------------------------------
+// cell surface
+
+SurfaceError
+cellSurface(const CellErrors &errors, double u, double v)
 {
-  double slew_part = 0.5 * (lower_column_error + upper_column_error);
-  double load_part = centre_error - slew_part;
-  if (!std::isfinite(slew_part) || !std::isfinite(load_part))
-    return {true, true};
-  return {std::abs(slew_part) >= std::abs(load_part), std::abs(load_part) >= std::abs(slew_part)};
+  const double along_slew = 4.0 * u * (1.0 - u);
+  const double along_load = 4.0 * v * (1.0 - v);
+  const double twist = errors.centre - 0.5 * (errors.lower_column + errors.upper_column) -
+                       0.5 * (errors.lower_row + errors.upper_row);
+  SurfaceError error;
+  error.slew = ((1.0 - v) * errors.lower_column + v * errors.upper_column) * along_slew;
+  error.load = ((1.0 - u) * errors.lower_row + u * errors.upper_row) * along_load +
+               twist * along_slew * along_load;
+  return error;
+}
+
+CellWorst
+cellWorst(const CellErrors &errors, const CellNodes &nodes, const Tolerance &tolerance)
+{
+  CellWorst worst;
+  worst.share = -1.0;
+  SurfaceError worst_parts;
+  for (int i = 0; i <= cell_steps; i++)
+    for (int j = 0; j <= cell_steps; j++) {
+      const double u = static_cast<double>(i) / cell_steps;
+      const double v = static_cast<double>(j) / cell_steps;
+      const double interpolated =
+        (1.0 - u) * (1.0 - v) * nodes.lower_lower + u * (1.0 - v) * nodes.upper_lower +
+        (1.0 - u) * v * nodes.lower_upper + u * v * nodes.upper_upper;
+      const SurfaceError parts = cellSurface(errors, u, v);
+      const double direct = interpolated - parts.total();
+      const double share = std::isfinite(interpolated) && std::isfinite(direct)
+                             ? std::fabs(parts.total()) / toleranceBound(direct, tolerance)
+                             : INFINITY;
+      if (share > worst.share) {
+        worst.u = u;
+        worst.v = v;
+        worst.interpolated = interpolated;
+        worst.direct = direct;
+        worst.share = share;
+        worst_parts = parts;
+      }
+    }
+
+  worst.misses = missesTolerance(worst.interpolated, worst.direct, tolerance);
+  if (!std::isfinite(worst_parts.slew) || !std::isfinite(worst_parts.load)) {
+    worst.split_slew = worst.split_load = true;
+  } else {
+    worst.split_slew = std::fabs(worst_parts.slew) >= std::fabs(worst_parts.load);
+    worst.split_load = std::fabs(worst_parts.load) >= std::fabs(worst_parts.slew);
+  }
+  return worst;
 }
 
 std::vector<double>

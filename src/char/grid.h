@@ -43,22 +43,14 @@ bool missesTolerance(double interpolated, double direct,
 // The larger of percent of |direct| and absolute
 double toleranceBound(double direct, const Tolerance &tolerance);
 
-// Points at which a table is checked against direct simulation, each with
-// the intervals it tests and the axes to split where it misses:
-//   slow_row      the last slew index at the centre of every load interval
-//                 (splits that load interval)
-//   light_column  the first load index at the centre of every slew interval
-//                 (splits that slew interval), where the delay can fall with
-//                 slew
-//   last1         the last slew interval's centre at every load index but
-//                 the first, which light_column holds (splits the slew
-//                 interval)
-//   cell          the centre of every grid cell (splits the interval of the
-//                 larger part of its error, see cellSplit)
-// A cell centre's bilinear value is the mean of its column midpoints', so
-// its error adds the load-axis bend at that slew to the columns' slew-axis
-// error, and it can miss where both columns pass.
-// A one-axis table is checked at the centres of its last and middle
+// Points at which a table is checked against direct simulation:
+//   column  the centre of every slew interval at every load index
+//   row     every slew index at the centre of every load interval
+//   cell    the centre of every grid cell
+// A two-axis table is judged cell by cell, on the error surface through
+// the errors at the cell's centre and edge midpoints (cellWorst), because
+// the 5 % bound falls toward a cell's least delay while the error does
+// not. A one-axis table is checked at the centres of its last and middle
 // intervals.
 struct CheckPoint
 {
@@ -66,26 +58,70 @@ struct CheckPoint
   double x2 = 0.0;
   int interval1 = 0;  // x1 lies in [index1[interval1], index1[interval1 + 1]]
   int interval2 = 0;
-  bool split1 = false;
-  bool split2 = false;
-  bool split_larger = false;  // of split1 and split2, only the larger part's
   const char *name = "";
 };
 std::vector<CheckPoint> intervalCheckPoints(const std::vector<double> &index1,
                                             const std::vector<double> &index2);
 
-// Intervals to split at a cell centre that missed, from the signed errors
-// (interpolated less direct) at the centre and at the midpoints of the
-// cell's two load columns. The slew part of the centre's error is the mean
-// of the column errors and the load part is the rest. The larger part's
-// interval is split, both on a tie or on an error that is not finite.
-struct CellSplit
+// Centre of interval i, the point that the checks use
+double intervalCentre(const std::vector<double> &index, int interval);
+
+// Errors (interpolated less direct) at a grid cell's centre and at the
+// midpoints of its edges: the columns at its lower and upper load, the rows
+// at its lower and upper slew.
+struct CellErrors
 {
-  bool slew = false;
-  bool load = false;
+  double centre = 0.0;
+  double lower_column = 0.0;
+  double upper_column = 0.0;
+  double lower_row = 0.0;
+  double upper_row = 0.0;
 };
-CellSplit cellSplit(double centre_error, double lower_column_error,
-                    double upper_column_error);
+
+// Table values at a cell's nodes, slew first
+struct CellNodes
+{
+  double lower_lower = 0.0;
+  double upper_lower = 0.0;
+  double lower_upper = 0.0;
+  double upper_upper = 0.0;
+};
+
+// Error surface at fractions u (slew) and v (load) of a cell. It is zero
+// at the nodes, a parabola along each axis, and equal to the five errors
+// at their points:
+//   slew  ((1 - v) lower_column + v upper_column) 4u(1 - u)
+//   load  ((1 - u) lower_row + u upper_row) 4v(1 - v) + twist 16u(1 - u)v(1 - v)
+// The twist makes the centre exact, and counts in the load part.
+struct SurfaceError
+{
+  double slew = 0.0;
+  double load = 0.0;
+  double total() const { return slew + load; }
+};
+SurfaceError cellSurface(const CellErrors &errors, double u, double v);
+
+// Steps of the sub-grid on which a cell's worst share is taken, in each
+// axis; it holds the centre and the edge midpoints.
+constexpr int cell_steps = 20;
+
+// Point of a cell's largest share of the tolerance bound, over the
+// sub-grid. The direct value there is the bilinear value less the
+// surface's error. The larger part's interval is split where it misses,
+// both on a tie or on a value that is not finite.
+struct CellWorst
+{
+  double u = 0.0;
+  double v = 0.0;
+  double interpolated = 0.0;
+  double direct = 0.0;
+  double share = 0.0;  // infinite where a value is not finite
+  bool misses = false;
+  bool split_slew = false;
+  bool split_load = false;
+};
+CellWorst cellWorst(const CellErrors &errors, const CellNodes &nodes,
+                    const Tolerance &tolerance);
 
 // New index with the centre of interval i inserted.
 std::vector<double> splitInterval(const std::vector<double> &index, int interval);

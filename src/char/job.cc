@@ -829,7 +829,9 @@ RefinedTables Characteriser::characteriseArc(const CombinationalArc &arc, json &
                      format(miss.x1 * 1e12) + " ps, load " + format(miss.x2 * 1e15) +
                      " fF interpolates to " + format(miss.interpolated * 1e12) +
                      " ps against " + format(miss.direct * 1e12) +
-                     " ps in ngspice, over 5 % and 2 ps with " +
+                     (miss.estimated ? " ps on the error surface of the cell's ngspice checks"
+                                     : " ps in ngspice") +
+                     ", over 5 % and 2 ps with " +
                      std::to_string(options_.max_added_points) + " points added to an axis");
   }
 }
@@ -1121,6 +1123,7 @@ int Characteriser::run()
               {"refinements", outcome.refinements},
               {"largest_check_error_ps", outcome.largest_error * 1e12},
               {"largest_check_error_pct", outcome.largest_error_percent},
+              {"largest_cell_share", outcome.largest_share},
             });
             record["arcs"].back()["points"] = arc_record["points"];
             if (arc_record.contains("step_check"))

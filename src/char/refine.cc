@@ -59,6 +59,22 @@ std::map<std::string, Table> sampleTables(const std::vector<double> &index1,
   return tables;
 }
 
+namespace {
+
+// Error of one table kind at a check point already run
+double errorAt(const std::map<std::pair<double, double>, PointValues> &errors, double x1,
+               double x2, const std::string &kind)
+{
+  auto point = errors.find({x1, x2});
+  auto value = point == errors.end() ? PointValues::const_iterator{} : point->second.find(kind);
+  if (point == errors.end() || value == point->second.end())
+    throw std::runtime_error("check point (" + number(x1) + ", " + number(x2) +
+                             ") gave no " + kind + " value");
+  return value->second;
+}
+
+} // namespace
+
 RefinedTables refineTables(std::vector<double> index1, std::vector<double> index2,
                            const Sampler &sampler, const Tolerance &tolerance,
                            int max_added)
@@ -69,13 +85,16 @@ RefinedTables refineTables(std::vector<double> index1, std::vector<double> index
   while (true) {
     result.tables = sampleTables(index1, index2, sampler);
 
-    // Interval checks
+    // Interval checks, each point's error by table kind
+    std::map<std::pair<double, double>, PointValues> errors;
     std::set<int> split1, split2;
     std::vector<TableMiss> misses;
     result.largest_error = 0.0;
     result.largest_error_percent = 0.0;
+    result.largest_share = 0.0;
     for (const CheckPoint &check : intervalCheckPoints(index1, index2)) {
       result.checks++;
+      PointValues &point_errors = errors[{check.x1, check.x2}];
       for (const auto &[kind, direct] : sampler(check.x1, check.x2)) {
         auto table = result.tables.find(kind);
         if (table == result.tables.end())
@@ -83,34 +102,52 @@ RefinedTables refineTables(std::vector<double> index1, std::vector<double> index
                                    ", which the grid did not");
         TableMiss miss{kind, check.name, check.x1, check.x2,
                        table->second.lookup(check.x1, check.x2), direct};
+        point_errors[kind] = miss.interpolated - direct;
         result.largest_error = std::max(result.largest_error, miss.error());
         if (direct != 0.0)
           result.largest_error_percent =
             std::max(result.largest_error_percent, 100.0 * miss.error() / std::abs(direct));
-        if (!missesTolerance(miss.interpolated, direct, tolerance))
+
+        // One-axis table, judged at its points
+        if (!index2.empty())
           continue;
-        bool slew = check.split1;
-        bool load = check.split2;
-        if (check.split_larger) {
-          // Errors at the midpoints of the cell's two load columns
-          double column_errors[2];
-          for (int side = 0; side < 2; side++) {
-            double column = index2[check.interval2 + side];
-            column_errors[side] = table->second.lookup(check.x1, column) -
-                                  sampler(check.x1, column).at(kind);
-          }
-          CellSplit split = cellSplit(miss.interpolated - direct, column_errors[0],
-                                      column_errors[1]);
-          slew = slew && split.slew;
-          load = load && split.load;
-        }
-        if (slew)
+        result.largest_share =
+          std::max(result.largest_share, miss.error() / toleranceBound(direct, tolerance));
+        if (missesTolerance(miss.interpolated, direct, tolerance)) {
           split1.insert(check.interval1);
-        if (load)
-          split2.insert(check.interval2);
-        misses.push_back(miss);
+          misses.push_back(miss);
+        }
       }
     }
+
+    // Two-axis table, judged at each cell's worst share
+    for (size_t row = 0; !index2.empty() && row + 1 < index1.size(); row++)
+      for (size_t interval = 0; interval + 1 < index2.size(); interval++) {
+        const double slew = intervalCentre(index1, row);
+        const double load = intervalCentre(index2, interval);
+        for (const auto &[kind, table] : result.tables) {
+          CellErrors cell;
+          cell.centre = errorAt(errors, slew, load, kind);
+          cell.lower_column = errorAt(errors, slew, index2[interval], kind);
+          cell.upper_column = errorAt(errors, slew, index2[interval + 1], kind);
+          cell.lower_row = errorAt(errors, index1[row], load, kind);
+          cell.upper_row = errorAt(errors, index1[row + 1], load, kind);
+          CellNodes nodes{table.value(row, interval), table.value(row + 1, interval),
+                          table.value(row, interval + 1), table.value(row + 1, interval + 1)};
+          CellWorst worst = cellWorst(cell, nodes, tolerance);
+          result.largest_share = std::max(result.largest_share, worst.share);
+          if (!worst.misses)
+            continue;
+          if (worst.split_slew)
+            split1.insert(static_cast<int>(row));
+          if (worst.split_load)
+            split2.insert(static_cast<int>(interval));
+          double x1 = index1[row] + worst.u * (index1[row + 1] - index1[row]);
+          double x2 = index2[interval] + worst.v * (index2[interval + 1] - index2[interval]);
+          misses.push_back({kind, "cell", x1, x2, worst.interpolated, worst.direct, true});
+        }
+      }
+
     if (misses.empty()) {
       result.index1 = index1;
       result.index2 = index2;
@@ -127,8 +164,10 @@ RefinedTables refineTables(std::vector<double> index1, std::vector<double> index
       const TableMiss &miss = largestMiss(misses);
       throw RefineError(miss.table + " at (" + number(miss.x1) + ", " + number(miss.x2) +
                         ") interpolates to " + number(miss.interpolated) + " against " +
-                        number(miss.direct) + " direct, still over the tolerance with " +
-                        std::to_string(max_added) + " points added to an axis", miss);
+                        number(miss.direct) + (miss.estimated ? " on the cell's error surface"
+                                                              : " direct") +
+                        ", still over the tolerance with " + std::to_string(max_added) +
+                        " points added to an axis", miss);
     }
   }
 }

@@ -28,6 +28,7 @@ struct TableMiss
   double x2 = 0.0;
   double interpolated = 0.0;
   double direct = 0.0;
+  bool estimated = false;  // direct taken from a cell's error surface, not a run
   double error() const;  // |interpolated - direct|
 };
 
@@ -45,6 +46,9 @@ struct RefinedTables
   // whose centre value was measured
   double largest_error = 0.0;          // same unit as the values
   double largest_error_percent = 0.0;
+  // Largest share of the tolerance bound over the final grid's cells, on
+  // their error surfaces (at the checks of a one-axis table)
+  double largest_share = 0.0;
 };
 
 // The grid could not meet the tolerance within the point cap; carries the
@@ -59,12 +63,13 @@ private:
   TableMiss miss_;
 };
 
-// Samples every grid point, checks the points of intervalCheckPoints against
-// direct samples, and splits the intervals of each miss on the axes that its
-// check names, until every check passes. A cell centre that misses has its
-// two column midpoints sampled as well, for cellSplit. Throws RefineError once an axis
-// would hold more than max_added points over its starting index.
-// The sampler is called for every point on every round, so it should cache.
+// Samples every grid point and every point of intervalCheckPoints, and
+// splits the intervals that each miss names until nothing misses: a cell
+// of a two-axis table misses where its worst share is over the bound
+// (cellWorst), a check of a one-axis table where its own error is. Throws
+// RefineError once an axis would hold more than max_added points over its
+// starting index. The sampler is called for every point on every round, so
+// it should cache.
 RefinedTables refineTables(std::vector<double> index1, std::vector<double> index2,
                            const Sampler &sampler, const Tolerance &tolerance,
                            int max_added);

@@ -190,6 +190,7 @@ void RegisterJob::characterise(const RegisterCorner &corner, CellGroup &cell, js
   delay_record["related_pin"] = clock;
   delay_record["timing_type"] = "rising_edge";
   delay_record["largest_check_error_pct"] = delays.largest_error_percent;
+  delay_record["largest_cell_share"] = delays.largest_share;
   record["arcs"].push_back(delay_record);
 
   // Noise floor, then setup, hold and pulse width at the settled step

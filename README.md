@@ -17,12 +17,12 @@ through its shared API. Each job loads the sky130A tt models once, derives the
 cell's timing arcs from its Liberty function by the Boolean difference, and
 measures delay, slew and input capacitance tables on index grids that it
 refines until interpolation agrees with direct simulation. Each input edge
-is simulated from the cell's DC operating point. A table is checked at the
-centre of every load interval on its slowest slew row, at the centre of every
-slew interval on its lightest load column, at the centre of its last slew
-interval on every other load column, at the centre of its last load interval
-(the slew at its middle interval's centre) and at its centre, and an
-interval whose check misses ngspice by more than 5 % and 2 ps is split. A
+is simulated from the cell's DC operating point. Each table is compared with
+direct runs at the centre of every grid cell and at the midpoint of every
+interval on each grid line. Each cell is judged on the error surface through
+its centre and edge midpoints, and where that error exceeds both 5 % of the
+delay and 2 ps anywhere in the cell, the interval of its larger part is
+split. A
 register's setup, hold and pulse width are found by a bracketing search on
 the offset, each trial preconditioned with the opposite value. The job
 first settles its outer time step

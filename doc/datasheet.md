@@ -174,43 +174,46 @@ span from 5 ps to 50 ps always takes three ratios of 2.154.
 | input_net_transition          | 9 at k = 1, 13 at k = 26, 16 at k = 449, 18 at k = 2000 | 5 ps to 1.5 ns times k | geometric through 50 ps, ratio at most 2.26 |
 | total_output_net_capacitance  | 8      | 0.5 fF to 80 fF          | geometric |
 
-Each table is then checked against direct simulation at the points in the
-table below, 78 on a grid of 9 by 8. A check misses when the bilinear value
-differs from ngspice by more than 5 % and more than 2 ps, or when either
-value is not a finite number. The intervals that the check names are split
-at their centres, the new points are measured and the checks repeat. A table
-that would need more than 8 points added to an axis fails its cell at that
+Each table is then compared with direct simulation at the points in the
+table below, 183 on a grid of 9 by 8, and judged cell by cell. A cell misses
+when the bilinear value anywhere in it differs from ngspice, as its error
+surface gives, by more than 5 % and more than 2 ps, or when a value is not a
+finite number. The intervals that its misses name are split at their
+centres, the new points are measured and the checks repeat. A table that
+would need more than 8 points added to an axis fails its cell at that
 corner. The four tables of one arc share one grid, because the two edge
 transients of a point give all four.
 
-| Check        | Slew                                | Load                               | Splits            |
-|--------------|-------------------------------------|------------------------------------|-------------------|
-| slow_row     | last slew index                     | centre of every load interval      | that load interval |
-| light_column | centre of every slew interval       | first load index                   | that slew interval |
-| last1        | centre of the last slew interval    | every load index but the first     | the slew interval |
-| cell         | centre of every slew interval       | centre of every load interval      | the interval of the larger part of the error |
+| Point  | Slew                          | Load                          |
+|--------|-------------------------------|-------------------------------|
+| column | centre of every slew interval | every load index              |
+| row    | every slew index              | centre of every load interval |
+| cell   | centre of every slew interval | centre of every load interval |
 
-The light load column is checked along its whole length because the delay
-can fall with slew there. xor2_1's cell_fall from A when B at tt_025C_1v80
-fell from 79.8 ps at 664 ps to 58.6 ps at 1.5 ns at 0.5 fF, and a check of
-its last slew interval at the middle load alone had let a point at 997.4 ps
-and 0.97 fF miss by 5.2 %. The delay can fall with slew on a heavier column
-as well, so the last slew interval is checked on every load column.
-o21ai_0's cell_fall from B1 when A1&A2 did so on the second load column,
-where a point at 1238.9 ps and 1.09 fF had missed by 5.9 %.
+A cell's error surface is zero at its nodes and passes through the errors
+(bilinear less direct) at its centre and at the midpoints of its four
+edges. With u and v the fractions of the cell's slew and load intervals, it
+is the sum of the terms below, where the twist makes the centre exact.
 
-The bilinear value at a cell's centre is the mean of the values at the
-midpoints of its two load columns, so the error there is the mean error of
-those midpoints (the slew part) plus the bend of the delay along the load
-axis between them (the load part). A cell centre can therefore miss while
-both columns pass. On the libraries of commit 9157a79, which checked no
-cell centre, o21ai_0's cell_fall from B1 when !A1&A2 at tt_025C_1v80 was
-2.86 ps under ngspice at 1129.9 ps and 0.766 fF, against a bound of 2 ps,
-while the midpoints of its columns at 0.5 fF and 1.032 fF were 1.79 ps and
-2.28 ps under, within bounds of 2.00 ps and 2.68 ps. Where a cell
-centre misses, its two column midpoints are run as well, and the slew
-interval is split when the slew part is the larger and the load interval
-when the load part is, both on a tie.
+| Term  | Value                                                               |
+|-------|---------------------------------------------------------------------|
+| slew  | ((1 - v) lower column + v upper column) 4u(1 - u)                   |
+| load  | ((1 - u) lower row + u upper row) 4v(1 - v)                         |
+| twist | (centre - mean of the columns - mean of the rows) 16u(1 - u)v(1 - v) |
+
+The share of the bound is taken at every step of 1/20 in u and v, with the
+direct value there taken as the bilinear value less the surface. Where the
+largest share exceeds 1, the slew interval is split when the slew term is
+the larger there, and the load interval when the load and twist terms
+together are, both on a tie or on a value that is not finite. A cell is not
+judged at its centre alone, because the bound is 5 % of the delay, which
+can fall several times across one cell while the error does not. In
+a21oi_1's cell_fall from B1 when A1&!A2 at tt_025C_1v80, on a grid without
+its load point at 3.267 fF, the delay falls from 88.2 ps to 14.8 ps across
+the cell between 1129.9 ps and 1500 ps and 2.132 fF and 4.401 fF, and the
+share of the bound peaks near 0.8 of the slew interval and 0.35 of the
+load interval. The delay can also fall with slew on any load column and
+bend between two columns that pass, so every edge midpoint is run.
 
 Each input pin carries `max_transition` at the last slew index and each
 output `max_capacitance` at the last load index.
@@ -683,60 +686,62 @@ The chain stage delays of the datasheet run are given below.
 
 ### 8.2 Grids and interval checks
 
-The table below gives each arc's final grid (slew by load points) and the
-largest interval-check errors of that grid, over its four tables. It comes
-from `make datapath` on the 8 cores of this machine, of 2026-12-22, on the
-sources of the commit that brought the cell check, not from the datasheet
-run. The two largest errors may come from different checks.
+The table below gives each arc's final grid (slew by load points), the
+largest error of its direct check points and the largest share of the bound
+over its cells' error surfaces (Section 3), each over its four tables. It
+comes from `make` on the 8 cores of this machine, of 2026-12-22, on the
+sources of the commit that brought the cell surfaces, not from the
+datasheet run. The two largest errors may come from different points.
 
-| Cell    | Arc             | tt_025C_1v80 grid | Largest check error | tt_025C_1v40 grid | Largest check error |
-|---------|-----------------|-------------------|---------------------|-------------------|---------------------|
-| inv_1   | A               | 11 by 9           | 15.39 ps, 134.56 %  | 10 by 8           | 23.59 ps, 4.40 %    |
-| buf_1   | A               | 9 by 8            | 4.22 ps, 3.78 %     | 9 by 8            | 14.83 ps, 3.15 %    |
-| nand2_1 | A when B        | 10 by 8           | 15.81 ps, 58.62 %   | 9 by 8            | 36.91 ps, 4.16 %    |
-| nand2_1 | B when A        | 10 by 8           | 14.51 ps, 16.26 %   | 9 by 8            | 33.96 ps, 3.61 %    |
-| nor2_1  | A when !B       | 10 by 8           | 12.80 ps, 3.84 %    | 9 by 8            | 35.58 ps, 4.15 %    |
-| nor2_1  | B when !A       | 11 by 9           | 15.64 ps, 112.09 %  | 9 by 8            | 36.06 ps, 4.48 %    |
-| xor2_1  | A when !B       | 9 by 8            | 4.89 ps, 2.90 %     | 9 by 8            | 15.49 ps, 3.04 %    |
-| xor2_1  | A when B        | 9 by 8            | 14.29 ps, 4.16 %    | 9 by 8            | 25.03 ps, 2.81 %    |
-| xor2_1  | B when !A       | 9 by 8            | 5.05 ps, 3.22 %     | 9 by 8            | 16.67 ps, 4.80 %    |
-| xor2_1  | B when A        | 9 by 8            | 22.15 ps, 4.68 %    | 9 by 8            | 35.66 ps, 3.48 %    |
-| xnor2_1 | A when !B       | 9 by 8            | 14.29 ps, 4.23 %    | 9 by 8            | 24.94 ps, 2.80 %    |
-| xnor2_1 | A when B        | 9 by 8            | 4.83 ps, 2.87 %     | 9 by 8            | 15.07 ps, 2.35 %    |
-| xnor2_1 | B when !A       | 10 by 8           | 14.98 ps, 10.10 %   | 9 by 8            | 33.38 ps, 3.26 %    |
-| xnor2_1 | B when A        | 9 by 8            | 4.14 ps, 2.95 %     | 9 by 8            | 14.58 ps, 2.55 %    |
-| maj3_1  | A when !B&C     | 9 by 8            | 7.71 ps, 2.44 %     | 9 by 8            | 17.69 ps, 3.08 %    |
-| maj3_1  | A when B&!C     | 9 by 8            | 7.22 ps, 2.53 %     | 9 by 8            | 16.36 ps, 2.00 %    |
-| maj3_1  | B when !A&C     | 9 by 8            | 9.82 ps, 2.61 %     | 9 by 8            | 23.94 ps, 4.21 %    |
-| maj3_1  | B when A&!C     | 9 by 8            | 9.87 ps, 4.30 %     | 10 by 8           | 24.58 ps, 2.12 %    |
-| maj3_1  | C when !A&B     | 9 by 8            | 9.74 ps, 2.66 %     | 9 by 8            | 21.96 ps, 2.05 %    |
-| maj3_1  | C when A&!B     | 9 by 8            | 7.51 ps, 2.42 %     | 9 by 8            | 19.32 ps, 2.74 %    |
-| a21oi_1 | A1 when A2&!B1  | 9 by 8            | 22.15 ps, 4.68 %    | 9 by 8            | 35.66 ps, 3.51 %    |
-| a21oi_1 | A2 when A1&!B1  | 9 by 8            | 14.29 ps, 4.16 %    | 9 by 8            | 25.03 ps, 2.81 %    |
-| a21oi_1 | B1 when !A1&!A2 | 11 by 9           | 14.58 ps, 461.77 %  | 9 by 8            | 36.05 ps, 4.49 %    |
-| a21oi_1 | B1 when !A1&A2  | 11 by 9           | 15.63 ps, 113.44 %  | 9 by 8            | 36.06 ps, 4.48 %    |
-| a21oi_1 | B1 when A1&!A2  | 11 by 8           | 15.03 ps, 37.16 %   | 9 by 8            | 36.05 ps, 4.58 %    |
-| o21ai_0 | A1 when !A2&B1  | 9 by 8            | 13.98 ps, 3.56 %    | 9 by 8            | 24.79 ps, 2.71 %    |
-| o21ai_0 | A2 when !A1&B1  | 10 by 8           | 13.62 ps, 3.63 %    | 9 by 8            | 32.21 ps, 3.23 %    |
-| o21ai_0 | B1 when !A1&A2  | 10 by 8           | 18.01 ps, 4.28 %    | 9 by 8            | 38.06 ps, 3.86 %    |
-| o21ai_0 | B1 when A1&!A2  | 9 by 8            | 20.89 ps, 3.61 %    | 9 by 8            | 37.14 ps, 4.07 %    |
-| o21ai_0 | B1 when A1&A2   | 10 by 8           | 17.89 ps, 40.19 %   | 9 by 8            | 36.21 ps, 3.88 %    |
-| dfxtp_1 | CLK to Q        | 9 by 8            | 4.10 ps, 1.52 %     | 9 by 8            | 12.05 ps, 1.58 %    |
+| Cell    | Arc             | tt_025C_1v80 grid | Largest point error | Share | tt_025C_1v40 grid | Largest point error | Share |
+|---------|-----------------|-------------------|---------------------|-------|-------------------|---------------------|-------|
+| inv_1   | A               | 11 by 9           | 15.39 ps, 134.56 %  | 0.91  | 10 by 8           | 23.59 ps, 4.40 %    | 0.77  |
+| buf_1   | A               | 9 by 8            | 4.22 ps, 3.78 %     | 0.76  | 9 by 8            | 14.83 ps, 3.15 %    | 0.55  |
+| nand2_1 | A when B        | 10 by 8           | 15.81 ps, 58.62 %   | 0.88  | 9 by 8            | 36.91 ps, 4.16 %    | 0.84  |
+| nand2_1 | B when A        | 10 by 8           | 14.51 ps, 16.26 %   | 0.85  | 9 by 8            | 33.96 ps, 3.72 %    | 0.75  |
+| nor2_1  | A when !B       | 10 by 8           | 12.80 ps, 3.84 %    | 0.76  | 9 by 8            | 35.58 ps, 4.15 %    | 0.67  |
+| nor2_1  | B when !A       | 11 by 9           | 15.64 ps, 112.09 %  | 0.89  | 9 by 8            | 36.06 ps, 4.48 %    | 0.91  |
+| xor2_1  | A when !B       | 9 by 8            | 4.89 ps, 2.90 %     | 0.58  | 9 by 8            | 15.49 ps, 3.04 %    | 0.44  |
+| xor2_1  | A when B        | 9 by 8            | 14.29 ps, 4.16 %    | 0.85  | 9 by 8            | 25.03 ps, 2.81 %    | 0.57  |
+| xor2_1  | B when !A       | 9 by 8            | 5.05 ps, 3.22 %     | 0.65  | 9 by 8            | 16.67 ps, 4.80 %    | 0.65  |
+| xor2_1  | B when A        | 9 by 8            | 22.15 ps, 4.68 %    | 0.96  | 9 by 8            | 35.66 ps, 3.52 %    | 0.64  |
+| xnor2_1 | A when !B       | 9 by 8            | 14.29 ps, 4.23 %    | 0.86  | 9 by 8            | 24.94 ps, 2.80 %    | 0.57  |
+| xnor2_1 | A when B        | 9 by 8            | 4.83 ps, 2.87 %     | 0.58  | 9 by 8            | 15.07 ps, 2.35 %    | 0.48  |
+| xnor2_1 | B when !A       | 10 by 8           | 14.98 ps, 10.10 %   | 0.84  | 9 by 8            | 33.38 ps, 3.26 %    | 0.66  |
+| xnor2_1 | B when A        | 9 by 8            | 4.14 ps, 2.95 %     | 0.59  | 9 by 8            | 14.58 ps, 2.55 %    | 0.52  |
+| maj3_1  | A when !B&C     | 9 by 8            | 7.71 ps, 2.44 %     | 0.49  | 9 by 8            | 17.69 ps, 3.08 %    | 0.62  |
+| maj3_1  | A when B&!C     | 9 by 8            | 7.22 ps, 2.53 %     | 0.51  | 9 by 8            | 16.36 ps, 2.00 %    | 0.41  |
+| maj3_1  | B when !A&C     | 9 by 8            | 9.82 ps, 2.61 %     | 0.52  | 9 by 8            | 23.94 ps, 4.21 %    | 0.84  |
+| maj3_1  | B when A&!C     | 9 by 8            | 9.87 ps, 4.30 %     | 0.60  | 10 by 8           | 24.58 ps, 2.12 %    | 0.43  |
+| maj3_1  | C when !A&B     | 9 by 8            | 9.74 ps, 2.66 %     | 0.53  | 9 by 8            | 21.96 ps, 2.05 %    | 0.41  |
+| maj3_1  | C when A&!B     | 9 by 8            | 7.51 ps, 2.42 %     | 0.49  | 9 by 8            | 19.32 ps, 2.89 %    | 0.58  |
+| a21oi_1 | A1 when A2&!B1  | 9 by 8            | 22.15 ps, 4.68 %    | 0.96  | 9 by 8            | 35.66 ps, 3.61 %    | 0.64  |
+| a21oi_1 | A2 when A1&!B1  | 9 by 8            | 14.29 ps, 4.16 %    | 0.85  | 9 by 8            | 25.03 ps, 2.81 %    | 0.57  |
+| a21oi_1 | B1 when !A1&!A2 | 11 by 9           | 14.58 ps, 461.77 %  | 0.87  | 9 by 8            | 36.05 ps, 4.49 %    | 0.91  |
+| a21oi_1 | B1 when !A1&A2  | 11 by 9           | 15.63 ps, 113.44 %  | 0.89  | 9 by 8            | 36.06 ps, 4.48 %    | 0.91  |
+| a21oi_1 | B1 when A1&!A2  | 11 by 9           | 15.03 ps, 37.16 %   | 0.85  | 9 by 8            | 36.05 ps, 4.58 %    | 0.89  |
+| o21ai_0 | A1 when !A2&B1  | 9 by 8            | 13.98 ps, 3.56 %    | 0.72  | 9 by 8            | 24.79 ps, 2.71 %    | 0.55  |
+| o21ai_0 | A2 when !A1&B1  | 10 by 8           | 13.62 ps, 3.63 %    | 0.73  | 9 by 8            | 32.21 ps, 3.23 %    | 0.66  |
+| o21ai_0 | B1 when !A1&A2  | 10 by 8           | 18.01 ps, 4.28 %    | 0.80  | 9 by 8            | 38.06 ps, 3.86 %    | 0.78  |
+| o21ai_0 | B1 when A1&!A2  | 9 by 8            | 20.89 ps, 3.61 %    | 0.73  | 9 by 8            | 37.14 ps, 4.07 %    | 0.74  |
+| o21ai_0 | B1 when A1&A2   | 10 by 8           | 17.89 ps, 40.19 %   | 0.91  | 9 by 8            | 36.21 ps, 3.88 %    | 0.78  |
+| dfxtp_1 | CLK to Q        | 9 by 8            | 4.10 ps, 1.52 %     | 0.30  | 9 by 8            | 12.05 ps, 1.58 %    | 0.32  |
 
-The grid of dfxtp_1 is the clock transition by the load. Every check of a
-final grid passed, so a largest percentage above 5 % comes from a check
+The grid of dfxtp_1 is the clock transition by the load. Every cell of a
+final grid passed, so a largest percentage above 5 % comes from a point
 within 2 ps. At tt_025C_1v80 every slew point added lies at 1129.9 ps or
-572.3 ps and every load point at 3.27 fF. The cell centres at 572.3 ps and
-1.58 fF added that slew point to inv_1 A, nor2_1 B when !A and a21oi_1 B1
-under all three conditions. At tt_025C_1v40 inv_1 A gained a point at
-1946.4 ps and maj3_1 B when A&!C one at 877.6 ps. Each arc had 78 checks on
-a grid of 9 by 8 and from 164 to 184 over the two rounds where points were
-added.
+572.3 ps and every load point at 3.267 fF. The cell surfaces added the load
+point to a21oi_1 B1 when A1&!A2, whose cell between 1129.9 ps and 1500 ps
+and 2.132 fF and 4.401 fF had passed at its centre. At tt_025C_1v40 inv_1 A
+gained a point at 1946.4 ps and maj3_1 B when A&!C one at 877.6 ps. Each
+arc had 183 checks on a grid of 9 by 8, and 388 or 668 where the grid took
+two or three rounds.
 
 The delay points of Section 3.2 all passed on these libraries (`make
 offgrid`). The largest error was that of o21ai_0 B1 when !A1&A2 at 1129.9 ps
-and 1.582 fF, 1.71 ps against a bound of 4.08 ps, where the libraries of
-commit 9157a79 had missed by 4.39 ps.
+and 1.582 fF, 1.71 ps against a bound of 4.08 ps, and the largest share of
+the bound that of a21oi_1 B1 when A1&!A2 at 1314.9 ps and 2.926 fF, 1.10 ps
+against 2.39 ps.
 
 ### 8.3 Pin capacitance
 
