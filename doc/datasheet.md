@@ -743,6 +743,21 @@ and 1.582 fF, 1.71 ps against a bound of 4.08 ps, and the largest share of
 the bound that of a21oi_1 B1 when A1&!A2 at 1314.9 ps and 2.926 fF, 1.10 ps
 against 2.39 ps.
 
+A probe of 2026-12-22 ran `acvex offgrid --points` on generated points
+files against these libraries, in every grid cell of every combinational
+table and all four tables at each point. At tt_025C_1v80 it took 25 points
+at fractions 0.2 to 0.8 of both intervals in steps of 0.15 and 4 points just
+inside the edge midpoints (53,620 points), and at tt_025C_1v40 9 points at
+fractions 0.2, 0.5 and 0.8 and the same 4 (22,018 points). None missed. The
+largest share of the bound was 0.957, a21oi_1 A1 when A2&!B1 cell_fall at
+1129.9 ps and 0.606 fF (3.01 ps against 3.15 ps). The error surface of
+Section 3, taken through the probe's own five points of each cell, gave a
+worst share within 0.032 of the largest measured one in each of the 144
+cells where it reached 0.7, and fell short by up to 0.153 in cells whose
+largest share was at most 0.72. Five points could not be measured, because
+ngspice paused their runs at the first point (acvex:spice:stop_in_the_past
+in signoff/pending).
+
 ### 8.3 Pin capacitance
 
 The capacitances of the datasheet run are given below, rise and fall.
@@ -1354,6 +1369,15 @@ SIGNOFF PASS. The longest job was dfxtp_1 at tt_025C_1v40, 703 s of wall
 time, and the nine combinational jobs took 893 s of CPU together. CI is
 inside its 25 minutes on 2 quiet cores on this machine, and
 acvex:ci:budget has left signoff/pending.
+
+The same run on commit 5a9bd5e, whose interval check runs 183 points on a
+grid of 9 by 8 and judges each cell on its error surface (Section 3), took
+28 min 7 s with the other six cores idle: 1,321 s for the main command
+(2,591 s of CPU), 192 s for the test step and 173 s for `signoff run`,
+which ended in SIGNOFF PASS. The nine combinational jobs took 1,237 s of
+CPU together and dfxtp_1 at tt_025C_1v40 747 s of wall time. The 25
+minutes of the CI budget are not met, and acvex:ci:budget stands in
+signoff/pending again.
 
 ## 9. Operand traces
 
