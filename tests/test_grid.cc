@@ -322,9 +322,20 @@ TEST(Grid, CellSurfaceHoldsTheFiveErrors)
 
 namespace {
 
-CellNodes flatNodes(double value)
+// One cell on unit axes, so that x1 and x2 are the fractions u and v
+Table cellTable(double lower_lower, double upper_lower, double lower_upper, double upper_upper)
 {
-  return {value, value, value, value};
+  return Table({0.0, 1.0}, {0.0, 1.0}, {lower_lower, lower_upper, upper_lower, upper_upper});
+}
+
+Table flatNodes(double value)
+{
+  return cellTable(value, value, value, value);
+}
+
+CellWorst worstOf(const CellErrors &errors, const Table &table)
+{
+  return cellWorst(errors, table, 0, 0, Tolerance{});
 }
 
 // A load-axis error e at the lower slew only, tapering to zero at the upper
@@ -339,14 +350,14 @@ CellErrors lowerRowError(double error)
 // 5 % of it is passed at e = 4.7619 ps
 TEST(Grid, CellWorstJustPastTheRelativeBound)
 {
-  CellWorst under = cellWorst(lowerRowError(4.76e-12), flatNodes(100e-12), Tolerance{});
+  CellWorst under = worstOf(lowerRowError(4.76e-12), flatNodes(100e-12));
   EXPECT_FALSE(under.misses);
   EXPECT_DOUBLE_EQ(under.u, 0.0);
   EXPECT_DOUBLE_EQ(under.v, 0.5);
   EXPECT_NEAR(under.direct, 95.24e-12, 1e-18);
   EXPECT_NEAR(under.share, 4.76 / 4.762, 1e-9);
 
-  CellWorst over = cellWorst(lowerRowError(4.77e-12), flatNodes(100e-12), Tolerance{});
+  CellWorst over = worstOf(lowerRowError(4.77e-12), flatNodes(100e-12));
   EXPECT_TRUE(over.misses);
   EXPECT_GT(over.share, 1.0);
   EXPECT_TRUE(over.split_load && !over.split_slew);
@@ -354,8 +365,8 @@ TEST(Grid, CellWorstJustPastTheRelativeBound)
 
 TEST(Grid, CellWorstJustPastTheAbsoluteBound)
 {
-  EXPECT_FALSE(cellWorst(lowerRowError(-1.99e-12), flatNodes(20e-12), Tolerance{}).misses);
-  CellWorst over = cellWorst(lowerRowError(-2.01e-12), flatNodes(20e-12), Tolerance{});
+  EXPECT_FALSE(worstOf(lowerRowError(-1.99e-12), flatNodes(20e-12)).misses);
+  CellWorst over = worstOf(lowerRowError(-2.01e-12), flatNodes(20e-12));
   EXPECT_TRUE(over.misses);
   EXPECT_NEAR(over.share, 2.01 / 2.0, 1e-9);
 }
@@ -366,9 +377,9 @@ namespace {
 // tt_025C_1v80 between 1129.9 ps and 1500 ps and 2.132 fF and 4.401 fF,
 // with the library under direct runs by a load-axis bend of 3.0 ps at the
 // lower slew and 2.3 ps at the upper.
-CellNodes fallingCellNodes()
+Table fallingCellTable()
 {
-  return {34.68e-12, 14.83e-12, 88.25e-12, 77.44e-12};
+  return cellTable(34.68e-12, 14.83e-12, 88.25e-12, 77.44e-12);
 }
 
 CellErrors fallingCellErrors()
@@ -376,10 +387,9 @@ CellErrors fallingCellErrors()
   return {-2.65e-12, 0.0, 0.0, -3.0e-12, -2.3e-12};
 }
 
-double shareAt(const CellErrors &errors, const CellNodes &nodes, double u, double v)
+double shareAt(const CellErrors &errors, const Table &nodes, double u, double v)
 {
-  double interpolated = (1 - u) * (1 - v) * nodes.lower_lower + u * (1 - v) * nodes.upper_lower +
-                        (1 - u) * v * nodes.lower_upper + u * v * nodes.upper_upper;
+  double interpolated = nodes.lookup(u, v);
   double error = cellSurface(errors, u, v).total();
   return std::fabs(error) / toleranceBound(interpolated - error, Tolerance{});
 }
@@ -391,13 +401,13 @@ double shareAt(const CellErrors &errors, const CellNodes &nodes, double u, doubl
 TEST(Grid, CellWorstTowardTheLeastDelay)
 {
   const CellErrors errors = fallingCellErrors();
-  const CellNodes nodes = fallingCellNodes();
+  const Table nodes = fallingCellTable();
   EXPECT_LT(shareAt(errors, nodes, 0.5, 0.5), 0.95);
   EXPECT_LT(shareAt(errors, nodes, 0.0, 0.5), 0.95);
   EXPECT_LT(shareAt(errors, nodes, 1.0, 0.5), 0.96);
   EXPECT_NEAR(shareAt(errors, nodes, 0.8, 0.35), 2.2204 / (0.05 * 42.3011), 1e-6);
 
-  CellWorst worst = cellWorst(errors, nodes, Tolerance{});
+  CellWorst worst = worstOf(errors, nodes);
   EXPECT_TRUE(worst.misses);
   EXPECT_GE(worst.share, shareAt(errors, nodes, 0.8, 0.35));
   EXPECT_GT(worst.u, 0.5);
@@ -407,8 +417,9 @@ TEST(Grid, CellWorstTowardTheLeastDelay)
   // The same cell with the slew axis reversed
   CellErrors reversed = errors;
   std::swap(reversed.lower_row, reversed.upper_row);
-  CellNodes mirror{nodes.upper_lower, nodes.lower_lower, nodes.upper_upper, nodes.lower_upper};
-  CellWorst mirrored = cellWorst(reversed, mirror, Tolerance{});
+  Table mirror = cellTable(nodes.value(1, 0), nodes.value(0, 0), nodes.value(1, 1),
+                           nodes.value(0, 1));
+  CellWorst mirrored = worstOf(reversed, mirror);
   EXPECT_TRUE(mirrored.misses);
   EXPECT_NEAR(mirrored.u, 1.0 - worst.u, 1e-12);
   EXPECT_NEAR(mirrored.v, worst.v, 1e-12);
@@ -420,31 +431,43 @@ TEST(Grid, CellWorstTowardTheLeastDelay)
 TEST(Grid, CellWorstWherePartsCancel)
 {
   CellErrors errors{0.0, 2.5e-12, 2.5e-12, -2.5e-12, -2.5e-12};
-  CellWorst worst = cellWorst(errors, flatNodes(20e-12), Tolerance{});
+  CellWorst worst = worstOf(errors, flatNodes(20e-12));
   EXPECT_TRUE(worst.misses);
   EXPECT_NEAR(worst.share, 1.25, 1e-9);
+}
+
+// The worst point's table coordinates on a cell away from the first, and a
+// cell outside the table
+TEST(Grid, CellWorstOnItsTableCell)
+{
+  const Table table({1.0, 2.0, 4.0}, {10.0, 20.0, 40.0},
+                    {20e-12, 21e-12, 23e-12, 22e-12, 24e-12, 27e-12, 25e-12, 28e-12, 33e-12});
+  CellWorst worst = cellWorst(lowerRowError(4e-12), table, 1, 1, Tolerance{});
+  EXPECT_DOUBLE_EQ(worst.x1, 2.0);
+  EXPECT_DOUBLE_EQ(worst.x2, 30.0);
+  EXPECT_DOUBLE_EQ(worst.interpolated, table.lookup(2.0, 30.0));
+  EXPECT_DOUBLE_EQ(worst.direct, table.lookup(2.0, 30.0) - 4e-12);
+  EXPECT_THROW(cellWorst({}, table, 2, 0, Tolerance{}), std::out_of_range);
+  EXPECT_THROW(cellWorst({}, table, 0, -1, Tolerance{}), std::out_of_range);
 }
 
 // The larger part at the worst point is split, in both orders
 TEST(Grid, CellWorstSplitsTheLargerPart)
 {
-  CellWorst slew = cellWorst({-3e-12, -4e-12, -4e-12, -1e-12, -1e-12}, flatNodes(20e-12),
-                             Tolerance{});
+  CellWorst slew = worstOf({-3e-12, -4e-12, -4e-12, -1e-12, -1e-12}, flatNodes(20e-12));
   EXPECT_TRUE(slew.misses && slew.split_slew && !slew.split_load);
-  CellWorst load = cellWorst({-3e-12, -1e-12, -1e-12, -4e-12, -4e-12}, flatNodes(20e-12),
-                             Tolerance{});
+  CellWorst load = worstOf({-3e-12, -1e-12, -1e-12, -4e-12, -4e-12}, flatNodes(20e-12));
   EXPECT_TRUE(load.misses && load.split_load && !load.split_slew);
-  CellWorst tie = cellWorst({-6e-12, -3e-12, -3e-12, -3e-12, -3e-12}, flatNodes(20e-12),
-                            Tolerance{});
+  CellWorst tie = worstOf({-6e-12, -3e-12, -3e-12, -3e-12, -3e-12}, flatNodes(20e-12));
   EXPECT_TRUE(tie.misses && tie.split_load && tie.split_slew);
 }
 
 TEST(Grid, CellWorstNotFiniteMisses)
 {
-  CellWorst error = cellWorst({NAN, 0.0, 0.0, 0.0, 0.0}, flatNodes(20e-12), Tolerance{});
+  CellWorst error = worstOf({NAN, 0.0, 0.0, 0.0, 0.0}, flatNodes(20e-12));
   EXPECT_TRUE(error.misses && error.split_slew && error.split_load);
   EXPECT_TRUE(std::isinf(error.share));
-  CellWorst node = cellWorst({}, {20e-12, INFINITY, 20e-12, 20e-12}, Tolerance{});
+  CellWorst node = worstOf({}, cellTable(20e-12, INFINITY, 20e-12, 20e-12));
   EXPECT_TRUE(node.misses);
 }
 
@@ -518,12 +541,11 @@ TEST(Grid, CellCentreJustPastTolerance)
 // axis exactly as fallingCellErrors gives: the load interval is split once
 TEST(Grid, FallingCellSplitsTheLoadInterval)
 {
-  const CellNodes nodes = fallingCellNodes();
+  const Table nodes = fallingCellTable();
   Sampler sampler = [&nodes](double x1, double x2) {
     double u = (x1 - 1129.9) / (1500.0 - 1129.9);
     double v = (x2 - 2.132) / (4.401 - 2.132);
-    double bilinear = (1 - u) * (1 - v) * nodes.lower_lower + u * (1 - v) * nodes.upper_lower +
-                      (1 - u) * v * nodes.lower_upper + u * v * nodes.upper_upper;
+    double bilinear = nodes.lookup(u, v);
     double bend = ((1 - u) * 3.0e-12 + u * 2.3e-12) * 4 * v * (1 - v);
     return PointValues{{"cell_fall", bilinear + bend}};
   };

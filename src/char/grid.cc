@@ -181,8 +181,18 @@ cellSurface(const CellErrors &errors, double u, double v)
 }
 
 CellWorst
-cellWorst(const CellErrors &errors, const CellNodes &nodes, const Tolerance &tolerance)
+cellWorst(const CellErrors &errors, const Table &table, int row, int interval,
+          const Tolerance &tolerance)
 {
+  const std::vector<double> &index1 = table.index1();
+  const std::vector<double> &index2 = table.index2();
+  if (row < 0 || interval < 0 || static_cast<size_t>(row) + 1 >= index1.size() ||
+      static_cast<size_t>(interval) + 1 >= index2.size())
+    throw std::out_of_range("cellWorst: cell " + std::to_string(row) + ", " +
+                            std::to_string(interval) + " of a table of " +
+                            std::to_string(index1.size()) + " by " +
+                            std::to_string(index2.size()) + " points");
+
   CellWorst worst;
   worst.share = -1.0;
   SurfaceError worst_parts;
@@ -190,9 +200,9 @@ cellWorst(const CellErrors &errors, const CellNodes &nodes, const Tolerance &tol
     for (int j = 0; j <= cell_steps; j++) {
       const double u = static_cast<double>(i) / cell_steps;
       const double v = static_cast<double>(j) / cell_steps;
-      const double interpolated =
-        (1.0 - u) * (1.0 - v) * nodes.lower_lower + u * (1.0 - v) * nodes.upper_lower +
-        (1.0 - u) * v * nodes.lower_upper + u * v * nodes.upper_upper;
+      const double x1 = index1[row] + u * (index1[row + 1] - index1[row]);
+      const double x2 = index2[interval] + v * (index2[interval + 1] - index2[interval]);
+      const double interpolated = table.lookup(x1, x2);
       const SurfaceError parts = cellSurface(errors, u, v);
       const double direct = interpolated - parts.total();
       const double share = std::isfinite(interpolated) && std::isfinite(direct)
@@ -201,6 +211,8 @@ cellWorst(const CellErrors &errors, const CellNodes &nodes, const Tolerance &tol
       if (share > worst.share) {
         worst.u = u;
         worst.v = v;
+        worst.x1 = x1;
+        worst.x2 = x2;
         worst.interpolated = interpolated;
         worst.direct = direct;
         worst.share = share;

@@ -6,6 +6,8 @@
 
 #include <vector>
 
+#include "liberty/table.h"
+
 namespace acvex {
 
 // count points from first to last, equal ratios; throws on count < 2,
@@ -78,15 +80,6 @@ struct CellErrors
   double upper_row = 0.0;
 };
 
-// Table values at a cell's nodes, slew first
-struct CellNodes
-{
-  double lower_lower = 0.0;
-  double upper_lower = 0.0;
-  double lower_upper = 0.0;
-  double upper_upper = 0.0;
-};
-
 // Error surface at fractions u (slew) and v (load) of a cell. It is zero
 // at the nodes, a parabola along each axis, and equal to the five errors
 // at their points:
@@ -105,14 +98,17 @@ SurfaceError cellSurface(const CellErrors &errors, double u, double v);
 // axis; it holds the centre and the edge midpoints.
 constexpr int cell_steps = 20;
 
-// Point of a cell's largest share of the tolerance bound, over the
-// sub-grid. The direct value there is the bilinear value less the
-// surface's error. The larger part's interval is split where it misses,
-// both on a tie or on a value that is not finite.
+// Point of the largest share of the tolerance bound over the sub-grid of
+// the table's cell between slew points row and row + 1 and load points
+// interval and interval + 1. The direct value there is the table's lookup
+// less the surface's error. The larger part's interval is split where it
+// misses, both on a tie or on a value that is not finite.
 struct CellWorst
 {
   double u = 0.0;
   double v = 0.0;
+  double x1 = 0.0;
+  double x2 = 0.0;
   double interpolated = 0.0;
   double direct = 0.0;
   double share = 0.0;  // infinite where a value is not finite
@@ -120,7 +116,7 @@ struct CellWorst
   bool split_slew = false;
   bool split_load = false;
 };
-CellWorst cellWorst(const CellErrors &errors, const CellNodes &nodes,
+CellWorst cellWorst(const CellErrors &errors, const Table &table, int row, int interval,
                     const Tolerance &tolerance);
 
 // New index with the centre of interval i inserted.

@@ -132,9 +132,8 @@ RefinedTables refineTables(std::vector<double> index1, std::vector<double> index
           cell.upper_column = errorAt(errors, slew, index2[interval + 1], kind);
           cell.lower_row = errorAt(errors, index1[row], load, kind);
           cell.upper_row = errorAt(errors, index1[row + 1], load, kind);
-          CellNodes nodes{table.value(row, interval), table.value(row + 1, interval),
-                          table.value(row, interval + 1), table.value(row + 1, interval + 1)};
-          CellWorst worst = cellWorst(cell, nodes, tolerance);
+          CellWorst worst = cellWorst(cell, table, static_cast<int>(row),
+                                      static_cast<int>(interval), tolerance);
           result.largest_share = std::max(result.largest_share, worst.share);
           if (!worst.misses)
             continue;
@@ -142,9 +141,8 @@ RefinedTables refineTables(std::vector<double> index1, std::vector<double> index
             split1.insert(static_cast<int>(row));
           if (worst.split_load)
             split2.insert(static_cast<int>(interval));
-          double x1 = index1[row] + worst.u * (index1[row + 1] - index1[row]);
-          double x2 = index2[interval] + worst.v * (index2[interval + 1] - index2[interval]);
-          misses.push_back({kind, "cell", x1, x2, worst.interpolated, worst.direct, true});
+          misses.push_back({kind, "cell", worst.x1, worst.x2, worst.interpolated, worst.direct,
+                            true});
         }
       }
 

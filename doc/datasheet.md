@@ -202,7 +202,7 @@ is the sum of the terms below, where the twist makes the centre exact.
 | twist | (centre - mean of the columns - mean of the rows) 16u(1 - u)v(1 - v) |
 
 The share of the bound is taken at every step of 1/20 in u and v, with the
-direct value there taken as the bilinear value less the surface. Where the
+direct value there taken as the table's lookup less the surface. Where the
 largest share exceeds 1, the slew interval is split when the slew term is
 the larger there, and the load interval when the load and twist terms
 together are, both on a tie or on a value that is not finite. A cell is not
